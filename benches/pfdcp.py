@@ -106,11 +106,11 @@ def cp_deck(e, frac):
     s = (f"* pfdcp: pump up-down mismatch at vctrl = {frac} VDD\n" + spicelib.header_lines(e) +
          "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n"
          "Xb en icp idtc icml ibuf vdd 0 bias\nXld idtc idtc 0 0 sg13_lv_nmos w=2u l=1u m=4\n" +
-         bits(ICP_CODE, 5, "icp") + "Vh1 hold1 0 0\nVh0 hold0 0 0\n"
+         bits(ICP_CODE, 5, "icp") + "Vh2 hold2 0 0\nVh1 hold1 0 0\nVh0 hold0 0 0\n"
          f"Vc vctrl 0 {{{frac}*vdd}}\n"
          f"Vup up 0 {pulses(both, vdd, False)}\nVupb upb 0 {pulses(both, vdd, True)}\n"
          f"Vdn dn 0 {pulses(both, vdd, False)}\nVdnb dnb 0 {pulses(both, vdd, True)}\n"
-         "Xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 icp hold1 hold0 vctrl vdd 0 cp\n"
+         "Xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 icp hold2 hold1 hold0 vctrl vdd 0 cp\n"
          f".tran 0.5n {T0 + 2 * GAP:.4g} 0 20p\n.control\nrun\n")
     for k, name in enumerate(("q1", "q2")):
         t = T0 + k * GAP
@@ -143,10 +143,10 @@ def icp_deck(e):
     return (f"* pfdcp: up current at DC and R1\n" + spicelib.header_lines(e) +
             "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n"
             "Xb en icp idtc icml ibuf vdd 0 bias\nXld idtc idtc 0 0 sg13_lv_nmos w=2u l=1u m=4\n" +
-            bits(ICP_CODE, 5, "icp") + "Vh1 hold1 0 0\nVh0 hold0 0 0\n"
+            bits(ICP_CODE, 5, "icp") + "Vh2 hold2 0 0\nVh1 hold1 0 0\nVh0 hold0 0 0\n"
             "Vup up 0 {vdd}\nVupb upb 0 0\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n"
             "Vc vctrl 0 {0.5*vdd}\n"
-            "Xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 icp hold1 hold0 vctrl vdd 0 cp\n"
+            "Xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 icp hold2 hold1 hold0 vctrl vdd 0 cp\n"
             "* R1 as the filter has it, 20 mV across it at 0.5 VDD\n"
             "Vra ra 0 {0.5*vdd+0.01}\nVrb rb 0 {0.5*vdd-0.01}\n"
             f"XR1m ra rb 0 rppd {r1_params(e['netlist'])}\n"
@@ -171,12 +171,12 @@ def spur_deck(e, cvar):
             f".include {spicelib.STDCELL}\n"
             "Vdd vdd 0 {vdd}\nVdp vdd vdp 0\nVdc vdd vdc 0\nVdb vdd vdb 0\nVen en 0 {vdd}\n"
             "Xb en icp idtc icml ibuf vdb 0 bias\nXld idtc idtc 0 0 sg13_lv_nmos w=2u l=1u m=4\n" +
-            bits(ICP_CODE, 5, "icp") + "Vh1 hold1 0 0\nVh0 hold0 0 0\n"
+            bits(ICP_CODE, 5, "icp") + "Vh2 hold2 0 0\nVh1 hold1 0 0\nVh0 hold0 0 0\n"
             f"Vr ref 0 PULSE(0 {{vdd}} 25n 30p 30p {tper / 2:.4g} {tper:.4g})\n"
             f"Vf fb 0 PULSE(0 {{vdd}} 25n 30p 30p {tper / 2:.4g} {tper:.4g})\n"
             "Vrs rstb 0 PWL(0 0 20n 0 20.1n {vdd})\n"
             "Xpfd ref fb rstb up upb dn dnb vdp 0 pfd\n"
-            "Xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 icp hold1 hold0 vctrl vdc 0 cp\n"
+            "Xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 icp hold2 hold1 hold0 vctrl vdc 0 cp\n"
             "Xlf vctrl vtune 0 lf\n"
             f"* the varactors at vtune (cvar run): {cvar:.4g} F\nCvar vtune 0 {cvar:.4g}\n"
             ".ic v(vctrl)={0.5*vdd} v(vtune)={0.5*vdd} v(xlf.n1)={0.5*vdd}\n"

@@ -7,8 +7,10 @@
 * (MC vs MS) integrates it on CE and trims the down sink (MT), so up = down at whatever vctrl the loop sits
 * (DR-10: NMOS output conductance alone gives 10-17 % over the window in this kit; the servo removes it).
 * hold1 hold0: 00 normal, 01/10/11 force vctrl to 0.3/0.5/0.7 VDD through a switched rppd divider (band search).
+* hold2: the fourth tap, about 0.62 VDD, for the race between bands b and b+1 (second review case 3); its
+* divider is not built yet (signoff/pending, R2-3): hold2 is a port with no device behind it.
 * Figures: see benches/pfdcp.py and the run named in each comment.
-.subckt cp up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref hold1 hold0 vctrl vdd vss
+.subckt cp up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref hold2 hold1 hold0 vctrl vdd vss
 * --- reference and code DAC at 1/4 scale (unit 5 uA, W/L 2): l=1u for ratio matching; Vgs near 0.4 V
 * leaves the 5 uA tail of the buffer (gate ng) saturated at 0.12 V, the least its tail node sees.
 * The legs' drains sit at the diode's own Vds (note 46): in this kit the NMOS current moves 3 %/100 mV of

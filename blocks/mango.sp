@@ -2,11 +2,11 @@
 * A parent, not a listed cell: decks .include it after the cells and blocks/mmd.sp. The accumulator (dsm) sits
 * outside, in the deck, as a d_cosim of rtl/mango_dsm.sv: it is clocked by fb and drives p[3:0] and e[7:0].
 * Between blocks the wire loads of the undrawn layout: cw_* capacitors, 10 fF a net.
-.subckt mango ref rstb en dtc_en b3 b2 b1 b0 icp4 icp3 icp2 icp1 icp0 hold1 hold0 p3 p2 p1 p0 mmd_rst
+.subckt mango ref rstb en dtc_en b3 b2 b1 b0 icp4 icp3 icp2 icp1 icp0 hold2 hold1 hold0 p3 p2 p1 p0 mmd_rst
 + e7 e6 e5 e4 e3 e2 e1 e0 fb lo_p lo_n vdd vss
 xbias en i_cp i_dtc i_cml i_buf vdd vss bias
 xpfd ref fb rstb up upb dn dnb vdd vss pfd
-xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 i_cp hold1 hold0 vctrl vdd vss cp
+xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 i_cp hold2 hold1 hold0 vctrl vdd vss cp
 xlf vctrl vtune vss lf
 xvco vtune b3 b2 b1 b0 ta tb vdd vss vco
 xcoil ta tb vdd coil

@@ -42,7 +42,7 @@ adac [dup dupb ddn ddnb] [up upb dn dnb] pfd_dac
 .ends pfd
 
 * Pump: Icp = 20 uA (icp + 10), up and down ideal and matched; hold not modelled.
-.subckt cp up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref hold1 hold0 vctrl vdd vss
+.subckt cp up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref hold2 hold1 hold0 vctrl vdd vss
 Bi vss vctrl I = 20u*(10 + (16*v(icp4)+8*v(icp3)+4*v(icp2)+2*v(icp1)+v(icp0))/v(vdd))
 + * ((1+tanh(20*(v(up)/v(vdd)-0.5)))/2 - (1+tanh(20*(v(dn)/v(vdd)-0.5)))/2)
 Rl iref vss 10k
