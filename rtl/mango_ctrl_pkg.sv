@@ -1,0 +1,78 @@
+// mango_ctrl_pkg.sv - register map, pump hold codes and sequencer states of mango_ctrl.
+// The bit map is written out in docs/logic.md; this package is its source.
+package mango_ctrl_pkg;
+
+  // ------------------------------------------------------------------------------------------
+  // APB register byte addresses (32-bit registers, word aligned).
+  // ------------------------------------------------------------------------------------------
+  localparam logic [7:0] AddrCtrl     = 8'h00;  // en, dtc_en, dither_en, int_mode, auto_relock, start
+  localparam logic [7:0] AddrFcw      = 8'h04;  // Nint[20:16] . frac[15:0]
+  localparam logic [7:0] AddrBandOvr  = 8'h08;  // band[3:0], override enable [4]
+  localparam logic [7:0] AddrStatus   = 8'h0C;  // read only
+  localparam logic [7:0] AddrIcpFirst = 8'h10;  // ICP_TABLE[0] .. [15] at 0x10 .. 0x4C
+  localparam logic [7:0] AddrIcpLast  = 8'h4C;
+  localparam logic [7:0] AddrChan     = 8'h50;  // channel term of the pump code
+
+  // CTRL bit positions
+  localparam int unsigned CtrlEn         = 0;
+  localparam int unsigned CtrlDtcEn      = 1;
+  localparam int unsigned CtrlDitherEn   = 2;
+  localparam int unsigned CtrlIntMode    = 3;
+  localparam int unsigned CtrlAutoRelock = 4;
+  localparam int unsigned CtrlStart      = 5;
+
+  // Reset values: the FCW of 2400 MHz; every band on the loop filter's design code (icp 5,
+  // 300 uA); the channel term of Icp ~ 1/N^2 about N0 = 24.4 (docs/logic.md, DR-6).
+  localparam logic [20:0] FcwReset     = {5'd24, 16'h0000};
+  localparam logic [4:0]  IcpReset     = 5'd5;
+  localparam logic [7:0]  ChanSlopeReset = 8'sh14;         // +1.25 code per unit of N0 - N (Q3.4)
+  localparam logic [12:0] ChanN0Reset  = {5'd24, 8'd102};  // 24.398 (Q5.8)
+
+  // FCW range: the divider counts 16 + p, p in 0..15 with the carry, so Nint is 16..30.
+  localparam logic [4:0] NintMin = 5'd16;
+  localparam logic [4:0] NintMax = 5'd30;
+
+  // ------------------------------------------------------------------------------------------
+  // Pump hold codes (blocks/cp.sp hold2..hold0): the tap that vctrl is forced to.
+  // ------------------------------------------------------------------------------------------
+  typedef enum logic [2:0] {
+    HoldNone = 3'd0,   // loop closed
+    HoldLow  = 3'd1,   // 0.3 VDD: lower window test
+    HoldMid  = 3'd2,   // 0.5 VDD: binary search, parking
+    HoldHigh = 3'd3,   // 0.7 VDD: upper window test
+    HoldNear = 3'd4    // fourth tap, ~0.62 VDD: nearer of b and b+1 (second review case 3)
+  } hold_e;
+
+  // ------------------------------------------------------------------------------------------
+  // Sequencer states (STATUS[11:8] reads them).
+  // ------------------------------------------------------------------------------------------
+  typedef enum logic [3:0] {
+    SeqIdle   = 4'd0,  // everything off
+    SeqBias   = 4'd1,  // bias settling
+    SeqCfg    = 4'd2,  // divider running, the dsm taking its FCW and mode
+    SeqSearch = 4'd3,  // band search and window test (mango_search)
+    SeqAlign  = 4'd4,  // vtune to 0.5 VDD, divider held, before the loop closes
+    SeqAcq    = 4'd5,  // loop closed, waiting for the lock detector
+    SeqTrack  = 4'd6,  // locked
+    SeqPark   = 4'd7   // band_err with no earlier lock to go back to: loop open at 0.5 VDD
+  } seq_state_e;
+
+  // Pump code from the band's table entry and the channel term (docs/logic.md, DR-6):
+  //   icp = clamp(table[band] + round(slope * (N0 - N)), 0, 31)
+  // slope signed Q3.4 codes per unit of N, N0 and N in Q5.8 (N's frac truncated to 8 bits).
+  function automatic logic [4:0] icp_code(logic [4:0] entry, logic [7:0] slope, logic [12:0] n0,
+                                          logic [12:0] n);
+    logic signed [13:0] dn;      // N0 - N, Q5.8
+    logic signed [21:0] prod;    // slope * dn, 12 fractional bits
+    logic signed [21:0] term;    // rounded to whole codes
+    logic signed [21:0] sum;
+    dn   = $signed({1'b0, n0}) - $signed({1'b0, n});
+    prod = $signed(slope) * dn;
+    term = (prod + 22'sd2048) >>> 12;
+    sum  = term + $signed({17'd0, entry});
+    if (sum < 0)        return 5'd0;
+    else if (sum > 31)  return 5'd31;
+    else                return sum[4:0];
+  endfunction
+
+endpackage
