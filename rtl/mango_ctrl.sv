@@ -11,7 +11,8 @@
 //   fb edge count     -> clk_ref   mango_cdc_gray    (Gray count, two-flop synchroniser)
 //   race decision     -> clk_ref   mango_arbiter in mango_race (arbiter flop, then mango_sync)
 //   divider hold      -> ck_vco    mango_release     (async hold, released on ck_vco)
-// Every output is a flop output (or a decode of APB inputs: prdata, pslverr).
+// Every output is a flop output, or a decode of APB inputs (prdata, pslverr), or (p_o) the dsm's
+// p less RACE_SKEW_T in the first divider cycle after a restart, both flops of clk_fb.
 module mango_ctrl
   import mango_ctrl_pkg::*;
   import mango_dsm_pkg::*;
@@ -22,6 +23,9 @@ module mango_ctrl
   parameter int unsigned HOLD_SETTLE_CYC  = 15,    // 0.15 us before each race and before Acq
   parameter int unsigned RACE_EDGES       = 64,    // 640 ns races
   parameter int unsigned RACE_TIMEOUT_CYC = 8,     // a race with no divider decision ends slow
+  parameter int unsigned RACE_SKEW_T      = 5,     // VCO periods the first divider cycle after a
+                                                   // restart is shortened by: the race's start
+                                                   // skew, ~1.9-2.7 ns (docs/notes/90)
   parameter int unsigned LOCK_WINDOW_CYC  = 32,    // lock detector window, 0.32 us
   parameter int unsigned LOCK_WINDOWS     = 4,     // good windows to lock
   parameter int unsigned CFG_TIMEOUT_CYC  = 64,    // the dsm must answer within 0.64 us
@@ -269,6 +273,7 @@ module mango_ctrl
   assign fb_dither = cfg_fb[0];
 
   logic unused_dsm_cfg_err;
+  logic [3:0] dsm_p;
 
   mango_dsm #(
     .CARRY_LATENCY(CARRY_LATENCY),
@@ -280,9 +285,31 @@ module mango_ctrl
     .mode     (fb_mode),
     .dither_en(fb_dither),
     .restart  (mmd_rst),
-    .p        (p_o),
+    .p        (dsm_p),
     .e        (e_o),
     .cfg_err  (unused_dsm_cfg_err)   // the registers refuse a bad FCW before it gets here
   );
+
+  // ------------------------------------------------------------------------------------------
+  // The first divider cycle after a restart counts RACE_SKEW_T VCO periods fewer (docs/notes/90).
+  // A race's divider side starts late by x = the wait for ck_vco's edge (T/2 on average), the
+  // release flop's clock-to-Q, the chain's first edge (0.43 T after its count, mmd bench) and the
+  // DTC's delay on fb (1.3-2.1 ns): 1.9-2.7 ns, which alone would read a band 0.3-0.4 % fast as
+  // slow. Shortening the first count by round(x / T) leaves about +-T (+-0.06 %). The same makes
+  // the first fb edge of acquisition meet its ref edge. p stays within 0..15 (0 at the least).
+  // first_q is set while the divider is held and falls at its first fb edge, with the dsm's p.
+  // ------------------------------------------------------------------------------------------
+  logic first_q;
+
+  always_ff @(posedge clk_fb or posedge mmd_rst) begin
+    if (mmd_rst) first_q <= 1'b1;
+    else         first_q <= 1'b0;
+  end
+
+  always_comb begin
+    if (!first_q)                       p_o = dsm_p;
+    else if (dsm_p >= 4'(RACE_SKEW_T)) p_o = dsm_p - 4'(RACE_SKEW_T);
+    else                                p_o = 4'd0;
+  end
 
 endmodule

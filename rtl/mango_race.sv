@@ -20,6 +20,7 @@ module mango_race #(
 ) (
   input  logic clk_ref,
   input  logic rst_ni,
+  input  logic arm_i,       // clk_ref: a search step is on (the race runs only then)
   input  logic hold_i,      // clk_ref: divider held (a race runs from its fall to the next rise)
   input  logic clk_fb,
   input  logic mmd_rst_i,   // the released divider reset: clears the divider side
@@ -42,7 +43,7 @@ module mango_race #(
       ref_done_q <= 1'b0;
       done_q     <= 1'b0;
       slow_q     <= 1'b0;
-    end else if (hold_i) begin
+    end else if (hold_i || !arm_i) begin
       ref_cnt_q  <= '0;
       ref_done_q <= 1'b0;
       done_q     <= 1'b0;

@@ -66,6 +66,7 @@ module mango_search
   ) u_race (
     .clk_ref,
     .rst_ni,
+    .arm_i (racing_q),
     .hold_i,
     .clk_fb,
     .mmd_rst_i,

@@ -2,7 +2,8 @@
 #   make -C tb        runs every Icarus bench: each prints its cases, failures = N and BENCH PASS or
 #                     BENCH FAIL; the target fails if any bench does not end in BENCH PASS.
 #   make -C tb lint   Verilator's lint (-Wall) of the dsm and of mango_ctrl.
-# Benches: tb_mango_dsm (the accumulator), tb_mango_ctrl_reset (mango_ctrl: no x or z after reset).
+# Benches: tb_mango_dsm (the accumulator), tb_mango_ctrl_reset (mango_ctrl: no x or z after reset),
+# tb_mango_ctrl_seq (mango_ctrl's sequencing against an ideal oscillator and divider).
 BUILD ?= build
 RTL   := ../rtl
 PKG   := $(RTL)/mango_dsm_pkg.sv
@@ -14,7 +15,7 @@ CTRL_SRC := $(RTL)/mango_sync.sv $(RTL)/mango_rst_sync.sv $(RTL)/mango_cdc_toggl
             $(RTL)/mango_race.sv $(RTL)/mango_search.sv $(RTL)/mango_lockdet.sv \
             $(RTL)/mango_regs.sv $(RTL)/mango_seq.sv $(RTL)/mango_dsm.sv $(RTL)/mango_ctrl.sv
 
-BENCHES := tb_mango_dsm tb_mango_ctrl_reset
+BENCHES := tb_mango_dsm tb_mango_ctrl_reset tb_mango_ctrl_seq
 
 .PHONY: all run lint clean
 all: run
@@ -29,6 +30,10 @@ $(BUILD)/tb_mango_ctrl_reset.vvp: $(CTRL_PKG) tb_mango_ctrl_reset.sv $(CTRL_SRC)
 	iverilog -g2012 -s tb_mango_ctrl_reset -o $@ $(CTRL_PKG) tb_mango_ctrl_reset.sv $(CTRL_SRC)
 
 # Each bench's log ends in BENCH PASS or BENCH FAIL; all run before the verdict.
+$(BUILD)/tb_mango_ctrl_seq.vvp: $(CTRL_PKG) tb_mango_ctrl_seq.sv $(CTRL_SRC)
+	@mkdir -p $(BUILD)
+	iverilog -g2012 -s tb_mango_ctrl_seq -o $@ $(CTRL_PKG) tb_mango_ctrl_seq.sv $(CTRL_SRC)
+
 run: $(BENCHES:%=$(BUILD)/%.vvp)
 	@status=0; for b in $(BENCHES); do \
 	  echo "== $$b"; \
