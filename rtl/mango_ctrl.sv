@@ -299,17 +299,24 @@ module mango_ctrl
   // the first fb edge of acquisition meet its ref edge. p stays within 0..15 (0 at the least).
   // first_q is set while the divider is held and falls at its first fb edge, with the dsm's p.
   // ------------------------------------------------------------------------------------------
-  logic first_q;
+  logic       first_q;
+  logic [4:0] p_short;   // dsm_p - RACE_SKEW_T; bit 4 is the borrow
 
   always_ff @(posedge clk_fb or posedge mmd_rst) begin
     if (mmd_rst) first_q <= 1'b1;
     else         first_q <= 1'b0;
   end
 
+  assign p_short = {1'b0, dsm_p} - 5'(RACE_SKEW_T);
+
   always_comb begin
-    if (!first_q)                       p_o = dsm_p;
-    else if (dsm_p >= 4'(RACE_SKEW_T)) p_o = dsm_p - 4'(RACE_SKEW_T);
-    else                                p_o = 4'd0;
+    if (!first_q)        p_o = dsm_p;
+    else if (p_short[4]) p_o = 4'd0;
+    else                 p_o = p_short[3:0];
+  end
+
+  if (RACE_SKEW_T > 15) begin : gen_skew_check
+    $error("mango_ctrl: RACE_SKEW_T must be 0..15 (the divider's p range)");
   end
 
 endmodule

@@ -43,14 +43,17 @@ run: $(BENCHES:%=$(BUILD)/%.vvp)
 
 # The dsm alone, then with its cosim wrapper (the only file with a timescale: --timescale gives
 # the others the same, as build() in benches/dsm_cosim.py does); then mango_ctrl, at its default
-# parameters and at CARRY_LATENCY 3 with short timings.
+# parameters and at CARRY_LATENCY 3 with short timings, and its cosim wrapper.
 lint:
 	verilator --lint-only -Wall $(PKG) $(DSM) --top-module mango_dsm
 	verilator --lint-only -Wall -GCARRY_LATENCY=3 $(PKG) $(DSM) --top-module mango_dsm
 	verilator --lint-only -Wall --timescale 1ps/1ps $(PKG) $(RTL)/mango_dsm_cosim.sv $(DSM) --top-module mango_dsm_cosim
 	verilator --lint-only -Wall $(CTRL_PKG) $(CTRL_SRC) --top-module mango_ctrl
 	verilator --lint-only -Wall -GCARRY_LATENCY=3 -GBIAS_SETTLE_CYC=10 -GHOLD_SETTLE_CYC=2 \
-	  -GRACE_EDGES=16 -GLOCK_WINDOW_CYC=16 -GLOCK_WINDOWS=2 $(CTRL_PKG) $(CTRL_SRC) --top-module mango_ctrl
+	  -GRACE_EDGES=16 -GRACE_SKEW_T=0 -GLOCK_WINDOW_CYC=16 -GLOCK_WINDOWS=2 \
+	  $(CTRL_PKG) $(CTRL_SRC) --top-module mango_ctrl
+	verilator --lint-only -Wall --timescale 1ps/1ps $(CTRL_PKG) $(CTRL_SRC) $(RTL)/mango_ctrl_cosim.sv \
+	  --top-module mango_ctrl_cosim
 
 clean:
 	rm -rf $(BUILD)
