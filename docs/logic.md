@@ -139,7 +139,8 @@ periods at 2.44 GHz (T = 0.41 ns); the arbiter's aperture (ps) is nothing beside
   decision the same way, the window test by more than its 0.05 VDD (4.8 MHz) margin to the tuning window and
   the nearer-band choice by a third of a band step (docs/notes/90).
 - the trim: the first divider cycle after each restart counts RACE_SKEW_T = 5 VCO periods fewer (p_o =
-  p - 5 while first_q; mango_ctrl). Left: x - 5T within about ±1 T over the corners and the frozen DTC code
+  p - 5 while first_q; mango_ctrl; exact at CARRY_LATENCY 1, the mmd bench's value: with L >= 2 the short
+  count would last L cycles). Left: x - 5T within about ±1 T over the corners and the frozen DTC code
   (±0.06 %), the ck_vco wait ±T/2 (±0.03 %).
 - carry quantisation: from acc = 0, 64 cycles hold floor(64·frac/2^16) carries, up to one short of the mean:
   the threshold sits 0-0.064 % below the target (-0.044 % at frac 0.417). Presetting the accumulator to
@@ -167,7 +168,7 @@ Every crossing is a named module used the same way each time, with what it prote
 
 | crossing | module | from, to | what it protects |
 |---|---|---|---|
-| reset release | mango_rst_sync | rst_ni to clk_ref | every clk_ref flop's recovery; clk_fb flops share the released reset, as the divider is held (fb still) until the sequencer releases it |
+| reset release | mango_rst_sync | rst_ni to clk_ref | every clk_ref flop's recovery; clk_fb flops share the released reset, as the divider is held (fb still) until the sequencer releases it; its flops hold the reset active high, so the reset falls with rst_ni in a two-state simulator too (docs/notes/93) |
 | FCW, mode, dither (24 bits) | mango_cdc_toggle | clk_ref to clk_fb | a whole word: held at the source, req toggled, taken after a two-flop synchroniser, acknowledged one fb edge after the dsm's registers have it; the sequencer waits for that acknowledgement before a search |
 | fb edge count (8 bits) | mango_cdc_gray | clk_fb to clk_ref | a running count: one bit changes an edge, so a sample is the old or the new count |
 | race decision | mango_arbiter (in mango_race), then mango_sync | clk_ref level, clk_fb edge, back to clk_ref | which 64th edge came first: an arbiter flop, one fb period to resolve, a synchronised flag, the decision read once stable |
