@@ -298,8 +298,8 @@ module mango_ctrl
   // slow. Shortening the first count by round(x / T) leaves about +-T (+-0.06 %). The same makes
   // the first fb edge of acquisition meet its ref edge. p stays within 0..15 (0 at the least).
   // first_q is set while the divider is held and falls at its first fb edge, with the dsm's p.
-  // Exact for CARRY_LATENCY = 1 (the mmd bench's value at every corner): the chain counts a p change
-  // on fb in the running cycle. With L >= 2 the short count lasts L cycles (RACE_SKEW_T / L then).
+  // Exact for CARRY_LATENCY = 1 (the mmd bench's value at every corner): the chain counts a p
+  // change on fb in the running cycle. With L >= 2 the short count lasts L cycles.
   // ------------------------------------------------------------------------------------------
   logic       first_q;
   logic [4:0] p_short;   // dsm_p - RACE_SKEW_T; bit 4 is the borrow

@@ -5,7 +5,8 @@ package mango_ctrl_pkg;
   // ------------------------------------------------------------------------------------------
   // APB register byte addresses (32-bit registers, word aligned).
   // ------------------------------------------------------------------------------------------
-  localparam logic [7:0] AddrCtrl     = 8'h00;  // en, dtc_en, dither_en, int_mode, auto_relock, start
+  localparam logic [7:0] AddrCtrl     = 8'h00;  // en, dtc_en, dither_en, int_mode, auto_relock,
+                                                // start
   localparam logic [7:0] AddrFcw      = 8'h04;  // Nint[20:16] . frac[15:0]
   localparam logic [7:0] AddrBandOvr  = 8'h08;  // band[3:0], override enable [4]
   localparam logic [7:0] AddrStatus   = 8'h0C;  // read only

@@ -12,8 +12,8 @@
 // after k0 by up to one VCO period and a clock-to-Q, the divider's first edge 0.4 T late, the DTC's
 // delay on fb) delays the divider side by x ~ 1.5-2.5 ns: slow_o reads 1 up to x / 640 ns
 // (0.25-0.4 %) above the target, the same offset in every race (docs/logic.md).
-// Without RACE_EDGES fb edges by reference edge k0 + RACE_EDGES + RACE_TIMEOUT_CYC (the divider 12 %
-// slow, or not running) the race ends slow.
+// Without RACE_EDGES fb edges by reference edge k0 + RACE_EDGES + RACE_TIMEOUT_CYC (the divider
+// 12 % slow, or not running) the race ends slow.
 module mango_race #(
   parameter int unsigned RACE_EDGES       = 64,
   parameter int unsigned RACE_TIMEOUT_CYC = 8

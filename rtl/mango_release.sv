@@ -1,10 +1,12 @@
 // mango_release.sv - the divider's restart, released on the VCO clock (DR-5).
 // Protects: the release of mmd_rst, which the sequencer requests on a reference edge, from landing
-// anywhere in the VCO cycle: the 2/3 chain must leave reset away from the end of its phase b (note
-// 20; the mmd bench releases 0.25 T after a rising zero crossing of the clock and measures the first
-// divider edge 24.4 T later, within 1.5-3.5 ps). The hold is set asynchronously by hold_i (a flop
-// of clk_ref, glitch-free); its release waits for the next falling edge of ck_vco, which follows
-// the rising zero crossing of ta - tb by ckvco_delay_s, plus this flop's clock-to-Q.
+// anywhere in the VCO cycle: the 2/3 chain must leave reset away from the end of its phase b
+// (docs/notes/20; the mmd bench releases 0.25 T after a rising zero crossing of the clock and
+// measures the first divider edge 24.4 T later, within 1.5-3.5 ps). The hold is set
+// asynchronously by hold_i (a flop of clk_ref, glitch-free); its release waits for the next falling
+// edge of ck_vco, which follows the rising zero crossing of ta - tb by ckvco_delay_s, plus this
+// flop's clock-to-Q. Timing to check in the flow and the mmd bench: that this lands the release in
+// the chain's phase a, as the bench's 0.25 T does.
 // When hold_i falls inside the flop's recovery window the release may come one VCO period later
 // (0.4 ns): part of the race's start skew (docs/logic.md).
 module mango_release (

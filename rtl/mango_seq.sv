@@ -29,7 +29,7 @@ module mango_seq
   parameter int unsigned BIAS_SETTLE_CYC = 100,   // 1 us (architecture, Lock time)
   parameter int unsigned HOLD_SETTLE_CYC = 15,    // 0.15 us
   parameter int unsigned CFG_TIMEOUT_CYC = 64,    // the divider must clock the dsm within 0.64 us
-  parameter int unsigned ACQ_TIMEOUT_CYC = 1000   // 10 us: twice acquisition plus detection (5.3 us)
+  parameter int unsigned ACQ_TIMEOUT_CYC = 1000   // 10 us: twice acquisition and detection (5.3)
 ) (
   input  logic        clk_ref,
   input  logic        rst_ni,
@@ -317,20 +317,20 @@ module mango_seq
 
   always_ff @(posedge clk_ref or negedge rst_ni) begin
     if (!rst_ni) begin
-      en_q       <= 1'b0;
-      rstb_q     <= 1'b0;
-      dtc_en_q   <= 1'b0;
-      band_out_q <= 4'd0;
-      hold_q     <= HoldNone;
-      mmd_hold_q <= 1'b1;
+      en_q           <= 1'b0;
+      rstb_q         <= 1'b0;
+      dtc_en_q       <= 1'b0;
+      band_out_q     <= 4'd0;
+      hold_q         <= HoldNone;
+      mmd_hold_q     <= 1'b1;
       mmd_hold_ref_q <= 1'b1;
     end else begin
-      en_q       <= en_d;
-      rstb_q     <= rstb_d;
-      dtc_en_q   <= dtc_en_d;
-      band_out_q <= band_out_d;
-      hold_q     <= hold_d;
-      mmd_hold_q <= mmd_hold_d;
+      en_q           <= en_d;
+      rstb_q         <= rstb_d;
+      dtc_en_q       <= dtc_en_d;
+      band_out_q     <= band_out_d;
+      hold_q         <= hold_d;
+      mmd_hold_q     <= mmd_hold_d;
       mmd_hold_ref_q <= mmd_hold_d;
     end
   end
@@ -340,7 +340,7 @@ module mango_seq
   assign dtc_en_o   = dtc_en_q;
   assign band_o     = band_out_q;
   assign hold_o     = hold_q;
-  assign mmd_hold_o = mmd_hold_q;
+  assign mmd_hold_o     = mmd_hold_q;
   assign mmd_hold_ref_o = mmd_hold_ref_q;
 
   assign search_start_o = search_start;

@@ -96,12 +96,12 @@ Lock-time budget against the architecture's (Lock time; 20 us row):
 |---|---|---|
 | bias | 1 us | 1.00 us (100) |
 | dsm takes the FCW | - | about 0.08 us (divider release, 2 + 1 fb edges, 2 ref edges) |
-| binary search | 4 × (0.15 + 0.64) = 3.16 us | 4 × 0.85 us: 15 settle + 1 output flop + 64 race + 4-5 for the decision to cross |
+| binary search | 4 × (0.15 + 0.64) = 3.16 us | 4 × 0.85 us: 15 settle + 1 output flop + 64 race + 4-5 for the decision to cross (races 0.84-0.86 us apart in tb_mango_ctrl_seq's trace) |
 | nearer band (case 3) | 0.79 us | 0.85 us |
 | window test | 2 × 0.79 = 1.58 us | 2 × 0.85 us (each move to a neighbour adds 1.7 us) |
 | align | - | 0.15 us |
 | acquisition + detection | ≤ 4 + 1.28 us | the model's; detection 4 × 0.32 us at the least |
-| total | 11 us (+0.79) | 8.3 us + acquisition (≤ 12.6 us on the architecture's 4 us) |
+| total | 11 us (+0.79) | 8.5 us + acquisition (12.5 us with the architecture's 4 us) |
 
 On tb_mango_ctrl_seq's ideal loop (a first-order frequency lag of 0.4 us): locked 8.82 us after the start write
 at 2441.7 MHz, 7.7-7.8 us after an FCW write (`make -C tb`, this commit's run).
