@@ -1,0 +1,81 @@
+// bench.cpp - shared by the tasks and the tests (bench.hpp).
+#include "bench.hpp"
+
+#include <cmath>
+#include <limits>
+#include <stdexcept>
+#include <string>
+
+#include "plan.hpp"
+#include "spectrum.hpp"
+
+void attach(Loop& l, Edges& e) {
+  l.on_ref_edge = [&l, &e](long, double t) {
+    e.ref_s.push_back(t);
+    e.ref_cyc.push_back(l.vco_phase_cyc());
+    e.ref_vtune_v.push_back(l.vtune_v());
+  };
+  l.on_fb_edge = [&e](double t) { e.fb_s.push_back(t); };
+}
+
+std::vector<std::pair<double, double>> phase_errors(const Edges& e, double from_s, double to_s) {
+  std::vector<std::pair<double, double>> pe;
+  size_t j = 0;
+  for (double r : e.ref_s) {
+    if (r < from_s || r >= to_s) continue;
+    while (j + 1 < e.fb_s.size() && std::fabs(e.fb_s[j + 1] - r) < std::fabs(e.fb_s[j] - r)) ++j;
+    if (!e.fb_s.empty() && std::fabs(e.fb_s[j] - r) < 5e-9) pe.emplace_back(r, 1e12 * (e.fb_s[j] - r));
+  }
+  return pe;
+}
+
+double mean_f_hz(const Edges& e, double from_s, double to_s) {
+  long a = -1, b = -1;
+  for (size_t k = 0; k < e.ref_s.size(); ++k)
+    if (e.ref_s[k] >= from_s && e.ref_s[k] < to_s) {
+      if (a < 0) a = static_cast<long>(k);
+      b = static_cast<long>(k);
+    }
+  if (a < 0 || b <= a) return std::numeric_limits<double>::quiet_NaN();
+  return (e.ref_cyc[b] - e.ref_cyc[a]) / (e.ref_s[b] - e.ref_s[a]);
+}
+
+std::unique_ptr<Bench> near_lock(const Char& c, uint32_t fcw, int band, int icp, bool dtc_on) {
+  auto b = std::make_unique<Bench>();
+  b->setup.band = band;
+  b->setup.icp = icp;
+  b->setup.fcw = fcw;
+  b->setup.dtc_on = dtc_on;
+  b->setup.dither = true;
+  b->setup.rstb = false;
+  b->f_hz = fcw_f_hz(fcw, c.need("f_ref_hz"));
+  b->ctrl = make_dsm_ctrl(static_cast<int>(c.need("carry_latency_cycles")), &b->setup);
+  b->loop = std::make_unique<Loop>(c, *b->ctrl);
+  Loop& l = *b->loop;
+  l.reset(true);
+  l.reset(false);
+  b->v_lock = lock_vtune(l.vco, band, b->f_hz, c.vdd_v());
+  if (!std::isfinite(b->v_lock))
+    throw std::runtime_error("band " + std::to_string(band) + " cannot reach " + std::to_string(b->f_hz / 1e6) + " MHz");
+  l.set_filter_v(b->v_lock);
+  attach(l, b->edges);
+  l.run_until(100e-9);
+  if (b->edges.fb_s.size() < 3) throw std::runtime_error("fewer than 3 fb edges in the first 100 ns");
+  const double t_ref = b->edges.fb_s.back() + 1 / c.need("f_ref_hz");
+  l.restart_ref(t_ref);
+  l.run_until(t_ref - 1e-9);
+  b->setup.rstb = true;
+  l.refresh_pins();
+  b->edges.clear();
+  b->t_start_s = t_ref;
+  return b;
+}
+
+SpurResult frac_spur(const Edges& e, double f_frac_hz, double f_ref_hz) {
+  SpurResult r{-1e99, 0};
+  for (int h = 1; h <= 256 && h * f_frac_hz < 0.5 * f_ref_hz; ++h) {
+    const double d = spur_dbc(e.ref_cyc, h * f_frac_hz, f_ref_hz);
+    if (d > r.dbc) r = {d, h * f_frac_hz};
+  }
+  return r;
+}

@@ -1,0 +1,38 @@
+// bench.hpp - what the tasks and the tests share: a loop started near lock with the stand-in logic, the
+// edges it records, the phase error and mean frequency read from them, the fractional spur.
+#pragma once
+#include <memory>
+#include <utility>
+#include <vector>
+
+#include "char.hpp"
+#include "ctrl.hpp"
+#include "loop.hpp"
+
+struct Edges {                       // every reference edge (time, VCO phase, vtune) and every fb edge
+  std::vector<double> ref_s, ref_cyc, ref_vtune_v, fb_s;
+  void clear() { ref_s.clear(); ref_cyc.clear(); ref_vtune_v.clear(); fb_s.clear(); }
+};
+void attach(Loop& l, Edges& e);
+
+// (reference edge time, fb - ref in ps) for each reference edge in [from, to) with an fb edge within 5 ns
+std::vector<std::pair<double, double>> phase_errors(const Edges& e, double from_s, double to_s);
+// mean VCO frequency between the first and last reference edges in [from, to); NaN if fewer than two
+double mean_f_hz(const Edges& e, double from_s, double to_s);
+
+// A loop started near lock with the stand-in logic (fixed registers): the filter at the lock point's vtune,
+// the divider and DTC running from t = 0 with the PFD held off; the reference is laid one period after the
+// last fb edge before 100 ns and the PFD enabled 1 ns before it (as benches/loop.py starts the whole deck).
+// Recording starts at t_start_s, the first reference edge.
+struct Bench {
+  DsmSetup setup;
+  std::unique_ptr<Ctrl> ctrl;
+  std::unique_ptr<Loop> loop;
+  Edges edges;
+  double f_hz = 0, v_lock = 0, t_start_s = 0;
+};
+std::unique_ptr<Bench> near_lock(const Char& c, uint32_t fcw, int band, int icp, bool dtc_on);
+
+// the largest fractional line over the harmonics h f_frac < f_ref/2 of the phase at the reference edges
+struct SpurResult { double dbc, offset_hz; };
+SpurResult frac_spur(const Edges& e, double f_frac_hz, double f_ref_hz);

@@ -1,0 +1,71 @@
+// main.cpp - mango_model --char DIR <task> [options]: prints name = value lines, and nothing it did not compute.
+//   lock_time                              lock_time_us: worst channel of 2390-2490 MHz (5 MHz grid) from reset
+//   loopgain                               bw_min_mhz bw_max_mhz pm_min_deg: every band at its lock points
+//   spur --channel 2400.39 [--dtc off]     frac_spur_dbc
+//   step --channel 2441.7 [--band B] [--icp C]   step_peak_ps step_peak_ns step_settle_ns diff_drop_ps
+//   run --channel F [--dtc on|off] [--trace FILE]  one channel (both DTC settings unless --dtc)
+//   icp_table                              the pump table (DR-6) from this folder, on stdout (make icp-table)
+// Options: --icp-table PATH (default model/icp_table.txt). Errors go to stderr with a non-zero exit.
+#include <cstdio>
+#include <cstring>
+#include <exception>
+#include <string>
+
+#include "char.hpp"
+#include "tasks.hpp"
+
+namespace {
+
+int usage() {
+  std::fprintf(stderr,
+               "usage: mango_model --char DIR <lock_time|loopgain|spur|step|run|icp_table> [--channel MHZ] "
+               "[--dtc on|off] [--band B] [--icp C] [--icp-table PATH] [--trace FILE]\n");
+  return 2;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  Options o;
+  try {
+    for (int i = 1; i < argc; ++i) {
+      const std::string a = argv[i];
+      auto next = [&]() -> std::string {
+        if (i + 1 >= argc) throw std::invalid_argument(a + " needs a value");
+        return argv[++i];
+      };
+      if (a == "--char") o.char_dir = next();
+      else if (a == "--channel") o.channel_mhz = std::stod(next());
+      else if (a == "--band") o.band = std::stoi(next());
+      else if (a == "--icp") o.icp = std::stoi(next());
+      else if (a == "--icp-table") o.icp_table = next();
+      else if (a == "--trace") o.trace = next();
+      else if (a == "--dtc") {
+        const std::string v = next();
+        if (v != "on" && v != "off") throw std::invalid_argument("--dtc on|off");
+        o.dtc = v == "on";
+      } else if (!a.empty() && a[0] != '-' && o.task.empty()) o.task = a;
+      else throw std::invalid_argument("unknown argument " + a);
+    }
+  } catch (const std::exception& e) {
+    std::fprintf(stderr, "mango_model: %s\n", e.what());
+    return usage();
+  }
+  if (o.char_dir.empty() || o.task.empty()) return usage();
+  try {
+    if (o.task == "lock_time") return task_lock_time(o);
+    if (o.task == "loopgain") return task_loopgain(o);
+    if (o.task == "spur") return task_spur(o);
+    if (o.task == "step") return task_step(o);
+    if (o.task == "run") return task_run(o);
+    if (o.task == "icp_table") return task_icp_table(o);
+    std::fprintf(stderr, "mango_model: unknown task %s\n", o.task.c_str());
+    return usage();
+  } catch (const InputError& e) {
+    std::fprintf(stderr, "mango_model: input: %s\n", e.what());
+    return 3;
+  } catch (const std::exception& e) {
+    std::fprintf(stderr, "mango_model: %s failed: %s\n", o.task.c_str(), e.what());
+    return 1;
+  }
+}
