@@ -6,12 +6,16 @@
 CXX       ?= g++
 VERILATOR ?= verilator
 VROOT     := $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
-RTL       := ../rtl
-B         := build
+RTL       ?= ../rtl
+B         ?= build
 # carry latencies built (the characterisation's carry_latency_cycles picks one at run time)
 LATENCIES := 1 2
 # mango_ctrl is Verilated when the logic's top is in the tree; until then the stand-in (mango_dsm alone)
 MANGO_CTRL_SV := $(wildcard $(RTL)/mango_ctrl.sv)
+
+# mango_ctrl's sources: the packages first, then every module but the dsm's d_cosim wrapper
+CTRL_PKGS := $(RTL)/mango_dsm_pkg.sv $(filter-out $(RTL)/mango_dsm_pkg.sv,$(wildcard $(RTL)/*_pkg.sv))
+CTRL_MODS := $(filter-out $(CTRL_PKGS) $(RTL)/mango_dsm_cosim.sv,$(wildcard $(RTL)/*.sv))
 
 OPT       := -O2
 VLINC     := -I$(VROOT)/include -I$(VROOT)/include/vltstd
@@ -65,7 +69,7 @@ $(B)/vl/dsm_l$(1).a: $(B)/vl/dsm_l$(1)/Vmango_dsm_l$(1).h
 	  && ar rcs ../dsm_l$(1).a *.o
 $(B)/vl/ctrl_l$(1)/Vmango_ctrl_l$(1).h: $(wildcard $(RTL)/*.sv)
 	mkdir -p $(B)/vl/ctrl_l$(1) && $(VERILATOR) --cc -O3 --prefix Vmango_ctrl_l$(1) -GCARRY_LATENCY=$(1) -Mdir $(B)/vl/ctrl_l$(1) \
-	  --top-module mango_ctrl $(RTL)/mango_dsm_pkg.sv $$(filter-out $(RTL)/mango_dsm_pkg.sv $(RTL)/mango_dsm_cosim.sv,$$^)
+	  --top-module mango_ctrl $(CTRL_PKGS) $(CTRL_MODS)
 $(B)/vl/ctrl_l$(1).a: $(B)/vl/ctrl_l$(1)/Vmango_ctrl_l$(1).h
 	cd $(B)/vl/ctrl_l$(1) && rm -f *.o && for f in V*.cpp; do $(CXX) $(VLCXX) -c $$$$f -o $$$${f%.cpp}.o || exit 1; done \
 	  && ar rcs ../ctrl_l$(1).a *.o

@@ -3,6 +3,7 @@
 
 #include <cmath>
 #include <limits>
+#include <random>
 #include <stdexcept>
 #include <string>
 
@@ -68,6 +69,34 @@ std::unique_ptr<Bench> near_lock(const Char& c, uint32_t fcw, int band, int icp,
   l.refresh_pins();
   b->edges.clear();
   b->t_start_s = t_ref;
+  return b;
+}
+
+std::unique_ptr<Bench> from_reset(const Char& c, uint32_t fcw, const ResetStart& rs) {
+  auto b = std::make_unique<Bench>();
+  const double f_ref = c.need("f_ref_hz");
+  b->f_hz = fcw_f_hz(fcw, f_ref);
+  b->ctrl = make_mango_ctrl(static_cast<int>(c.need("carry_latency_cycles")));
+  b->loop = std::make_unique<Loop>(c, *b->ctrl);
+  Loop& l = *b->loop;
+  std::mt19937_64 rng(rs.seed);
+  std::uniform_real_distribution<double> u(0.0, 1.0);
+  l.vco.phase_cyc = u(rng);                 // the VCO's phase at power-up
+  l.restart_ref(u(rng) / f_ref);            // the reference's first edge within its first period
+  l.set_filter_v(0.0);                      // power-on: every capacitor discharged
+  attach(l, b->edges);
+  l.reset(true);
+  l.run_until(50e-9);
+  l.reset(false);
+  b->t_start_s = l.t_s();
+  if (rs.table || rs.icp >= 0) {
+    for (int band = 0; band < 16; ++band)
+      l.apb_write(reg::kIcp0 + 4 * band, static_cast<uint32_t>(rs.icp >= 0 ? rs.icp : rs.table->table[band]));
+    l.apb_write(reg::kChan, rs.icp >= 0 ? (static_cast<uint32_t>(24 * 256) << 16) : rs.table->chan_reg());
+  }
+  if (rs.band >= 0) l.apb_write(reg::kBandOvr, 0x10u | static_cast<uint32_t>(rs.band));
+  l.apb_write(reg::kFcw, fcw);
+  l.apb_write(reg::kCtrl, reg::kEn | (rs.dtc_on ? reg::kDtcEn : 0u) | reg::kDitherEn | reg::kAutoRelock | reg::kStart);
   return b;
 }
 

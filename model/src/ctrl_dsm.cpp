@@ -13,10 +13,14 @@ template <class V>
 class DsmCtrl : public Ctrl {
  public:
   explicit DsmCtrl(DsmSetup* s) : s_(s), ctx_(new VerilatedContext), v_(new V(ctx_.get())) {
-    v_->rst_ni = 0;
+    // Verilator is two-state and starts at 0: a reset low from the start is no falling edge and resets no
+    // flop (docs/notes/50, 95). Power-on reset is a pulse: high, then low.
+    v_->rst_ni = 1;
     v_->clk_fb = 0;
     v_->restart = 0;
     inputs();
+    v_->eval();
+    v_->rst_ni = 0;
     v_->eval();
   }
   ~DsmCtrl() override { v_->final(); }

@@ -21,8 +21,9 @@ double fcw_f_hz(uint32_t fcw, double f_ref_hz) {
 }
 
 int IcpTable::code(int band, uint32_t fcw) const {
-  const int64_t prod = static_cast<int64_t>(ch_term) * (static_cast<int64_t>(0x180000) - static_cast<int64_t>(fcw));
-  const int64_t term = (prod + (int64_t(1) << 19)) >> 20;   // arithmetic shift (floor), after adding a half
+  const int64_t n = (fcw >> 8) & 0x1FFF;                          // Q5.8
+  const int64_t prod = static_cast<int64_t>(slope_q34) * (n0_q58 - n);   // 12 fractional bits
+  const int64_t term = (prod + 2048) >> 12;                         // arithmetic shift: floor
   const int64_t c = table.at(band) + term;
   return static_cast<int>(std::min<int64_t>(31, std::max<int64_t>(0, c)));
 }
@@ -42,31 +43,37 @@ IcpTable IcpTable::load(const std::string& path) {
   std::string line;
   int no = 0;
   std::array<bool, 16> seen{};
-  bool have_ch = false;
+  bool have_slope = false, have_n0 = false;
   while (std::getline(f, line)) {
     ++no;
     if (no == 1) t.source = line;
     if (line.empty() || line[0] == '#') continue;
     std::istringstream s(line);
-    std::string w1, w2, eq;
+    std::string w1, eq;
     long v1 = 0, v2 = 0;
-    if (line.rfind("ch_term", 0) == 0) {
+    const std::string where = path + ":" + std::to_string(no) + ": ";
+    if (line.rfind("chan_slope_q34", 0) == 0) {
       if (!(s >> w1 >> eq >> v1) || eq != "=" || v1 < -128 || v1 > 127)
-        throw InputError(path + ":" + std::to_string(no) + ": 'ch_term = <-128..127>' expected");
-      t.ch_term = static_cast<int>(v1);
-      have_ch = true;
+        throw InputError(where + "'chan_slope_q34 = <-128..127>' expected");
+      t.slope_q34 = static_cast<int>(v1);
+      have_slope = true;
+    } else if (line.rfind("chan_n0_q58", 0) == 0) {
+      if (!(s >> w1 >> eq >> v1) || eq != "=" || v1 < 0 || v1 > 8191)
+        throw InputError(where + "'chan_n0_q58 = <0..8191>' expected");
+      t.n0_q58 = static_cast<int>(v1);
+      have_n0 = true;
     } else if (line.rfind("band", 0) == 0) {
       if (!(s >> w1 >> v1 >> eq >> v2) || eq != "=" || v1 < 0 || v1 > 15 || v2 < 0 || v2 > 31)
-        throw InputError(path + ":" + std::to_string(no) + ": 'band <0..15> = <0..31>' expected");
+        throw InputError(where + "'band <0..15> = <0..31>' expected");
       t.table[v1] = static_cast<int>(v2);
       seen[v1] = true;
     } else {
-      throw InputError(path + ":" + std::to_string(no) + ": unexpected line");
+      throw InputError(where + "unexpected line");
     }
   }
   for (int b = 0; b < 16; ++b)
     if (!seen[b]) throw InputError(path + ": band " + std::to_string(b) + " missing");
-  if (!have_ch) throw InputError(path + ": ch_term missing");
+  if (!have_slope || !have_n0) throw InputError(path + ": chan_slope_q34 or chan_n0_q58 missing");
   return t;
 }
 

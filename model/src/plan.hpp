@@ -15,14 +15,17 @@
 uint32_t fcw_for(double f_hz, double f_ref_hz);
 double fcw_f_hz(uint32_t fcw, double f_ref_hz);
 
-// Pump table (DR-6), one for every corner: icp = clamp(ICP_TABLE[band] + term, 0, 31) with the channel term
-//   term = (CH_TERM * (0x180000 - FCW) + 2^19) >>> 20     (arithmetic shift: round(CH_TERM/16 * (24 - N)))
-// CH_TERM (register 0x50) in 1/16 code per unit of N, signed 8 bits.
+// Pump table (DR-6), one for every corner, as mango_ctrl applies it (mango_ctrl_pkg::icp_code):
+//   icp = clamp(ICP_TABLE[band] + round(slope * (N0 - N)), 0, 31)
+// slope signed Q3.4 (1/16 code per unit of N) and N0 Q5.8, both in register 0x50 (slope [7:0], N0 [28:16]);
+// N the FCW in force in Q5.8 (FCW[20:8], frac truncated to 8 bits); round(x) = (x 2^12 + 2^11) >>> 12.
 struct IcpTable {
   std::array<int, 16> table{};
-  int ch_term = 0;
+  int slope_q34 = 0;
+  int n0_q58 = 24 * 256 + 102;
   std::string source;                       // the file's first line
   int code(int band, uint32_t fcw) const;
+  uint32_t chan_reg() const { return (static_cast<uint32_t>(n0_q58) << 16) | static_cast<uint8_t>(slope_q34); }
   static IcpTable load(const std::string& path);   // throws InputError naming file and line
   static std::string default_path();               // model/icp_table.txt beside build/
 };

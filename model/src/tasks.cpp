@@ -1,24 +1,32 @@
-// tasks.cpp - the model's tasks (tasks.hpp). Each starts its own loop(s); nothing is shared between tasks.
+// tasks.cpp - the model's tasks (tasks.hpp). Each starts its own loops; nothing is shared between tasks.
+// With the Verilated mango_ctrl every loop starts from power-on reset through the sequencer and the band
+// search; with the stand-in (mango_dsm alone) a loop starts near lock on fixed registers (bench.hpp).
 #include "tasks.hpp"
 
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <limits>
 #include <memory>
 #include <stdexcept>
 
+#include "bench.hpp"
 #include "char.hpp"
 #include "ctrl.hpp"
 #include "linear.hpp"
 #include "loop.hpp"
 #include "plan.hpp"
-#include "bench.hpp"
 #include "spectrum.hpp"
 
 namespace {
 
 constexpr double kNaN = std::numeric_limits<double>::quiet_NaN();
+constexpr double kLockRunS = 40e-6;       // a lock run from reset: lock by 35 us, then 5 us held
+constexpr double kLockHoldS = 5e-6;
+constexpr double kFreqWindowS = 1e-6;     // frequency error: mean over a microsecond (the lock row's window)
+constexpr double kFreqTolHz = 100e3;
+constexpr int kLockSeeds = 2;            // initial phases a channel
 
 void figure(const std::string& name, double v) {
   if (!std::isfinite(v)) throw std::runtime_error(name + " was not computed");
@@ -34,17 +42,104 @@ Lf lf_of(const Char& c) {
             c.need("lf_c3_f") + c.need("vco_cvar_f"));
 }
 
-// Delay from the VCO crossing that the fb edge samples (the one ending the DTC's phase 1) to the charge:
+// Delay from the VCO crossing that an fb edge samples (the one ending the DTC's phase 1) to the charge:
 // ck_vco's delay, the DTC's ramp and comparator (its delay less phase 1, at mid code) and half the PFD pulse.
 double loop_delay_s(const Char& c, const Dtc& dtc, double f_hz) {
   const double t = 1 / f_hz;
   return c.need("ckvco_delay_s") + (dtc.delay_s(128, t) - t) + 0.25 * (c.need("pfd_reset_up_s") + c.need("pfd_reset_dn_s"));
 }
 
+const char* logic_name() { return mango_ctrl_built() ? "mango_ctrl" : "stand-in (mango_dsm alone, fixed registers)"; }
+
+// --- lock from reset ---------------------------------------------------------------------------------------
+struct LockRun {
+  double lock_s = kNaN;        // from the reset's release: every 1 us mean within 100 kHz from here on
+  double detect_s = kNaN;      // locked_o first high
+  int band = -1, icp = -1;
+  bool band_err = false;
+  double vtune_v = kNaN;
+};
+
+// the end of the first 1 us window from which every later window's mean frequency is within 100 kHz
+double settled_at(const Edges& e, double f_hz, double t_end_s) {
+  const double per = e.ref_s.size() > 1 ? e.ref_s[1] - e.ref_s[0] : 10e-9;
+  const long w = std::lround(kFreqWindowS / per);
+  long last_bad = -1;
+  for (long k = w; k < static_cast<long>(e.ref_s.size()); ++k) {
+    const double f = (e.ref_cyc[k] - e.ref_cyc[k - w]) / (e.ref_s[k] - e.ref_s[k - w]);
+    if (std::fabs(f - f_hz) > kFreqTolHz) last_bad = k;
+  }
+  const long first_good = std::max(last_bad + 1, w);
+  if (first_good >= static_cast<long>(e.ref_s.size()) || t_end_s - e.ref_s[first_good] < kLockHoldS) return kNaN;
+  return e.ref_s[first_good];
+}
+
+LockRun lock_run(const Char& c, uint32_t fcw, const ResetStart& rs, double run_s = kLockRunS) {
+  auto b = from_reset(c, fcw, rs);
+  Loop& l = *b->loop;
+  LockRun r;
+  auto prev = l.on_ref_edge;
+  l.on_ref_edge = [&](long k, double t) {
+    prev(k, t);
+    if (!std::isfinite(r.detect_s) && l.pins().locked) r.detect_s = t - b->t_start_s;
+  };
+  const double t_end = b->t_start_s + run_s;
+  l.run_until(t_end);
+  r.lock_s = settled_at(b->edges, b->f_hz, t_end) - b->t_start_s;
+  r.band = l.pins().band;
+  r.icp = l.pins().icp;
+  r.band_err = l.pins().band_err;
+  r.vtune_v = l.vtune_v();
+  return r;
+}
+
+uint64_t seed_of(int channel_index, int k) { return 0x6d616e67ULL + 1000ULL * channel_index + k; }
+
+// --- lock points: the band the search gives each channel of the grid ---------------------------------------
+struct LockPoint { int band; double f_hz, v; uint32_t fcw; bool grid; };
+
+std::vector<LockPoint> lock_points(const Char& c, const Vco& vco, const Cp& cp, const IcpTable* table) {
+  const double f_ref = c.need("f_ref_hz"), vdd = c.vdd_v();
+  std::vector<LockPoint> pts;
+  std::array<bool, 16> used{};
+  const auto grid = channel_grid_hz();
+  for (size_t i = 0; i < grid.size(); ++i) {
+    const uint32_t fcw = fcw_for(grid[i], f_ref);
+    const double fx = fcw_f_hz(fcw, f_ref);
+    int b;
+    if (mango_ctrl_built()) {
+      // mango_ctrl's own search: the band in force once the loop is closed (rstb), from reset, seed fixed
+      ResetStart rs;
+      rs.table = table;
+      rs.seed = seed_of(static_cast<int>(i), 0);
+      auto bench = from_reset(c, fcw, rs);
+      Loop& l = *bench->loop;
+      while (!l.pins().rstb && !l.pins().band_err && l.t_s() < bench->t_start_s + 20e-6) l.run_ref_edges(1);
+      if (l.pins().band_err || !l.pins().rstb)
+        throw std::runtime_error("channel " + std::to_string(grid[i] / 1e6) + " MHz: the search gave no band (band_err)");
+      b = l.pins().band;
+    } else {
+      b = band_by_rule(vco, cp, fx);
+      if (b < 0) throw std::runtime_error("channel " + std::to_string(grid[i] / 1e6) + " MHz: no band passes (band_err)");
+    }
+    const double v = lock_vtune(vco, b, fx, vdd);
+    if (!std::isfinite(v)) throw std::runtime_error("channel " + std::to_string(grid[i] / 1e6) + " MHz: band " + std::to_string(b) + " cannot reach it");
+    pts.push_back({b, fx, v, fcw, true});
+    used[b] = true;
+  }
+  for (int b = 0; b < 16; ++b)
+    if (!used[b]) {
+      const double fx = vco.f_band_hz(b, 0.5 * vdd);
+      pts.push_back({b, fx, 0.5 * vdd, fcw_for(fx, f_ref), false});
+    }
+  return pts;
+}
+
+// --- a loop in lock at one channel --------------------------------------------------------------------------
 struct Plan {
   uint32_t fcw;
   double f_hz;
-  int band, icp;
+  int band = -1, icp = -1;       // given, or (stand-in) from the rule and the table
 };
 
 Plan plan_of(const Char& c, const Options& o, double default_mhz) {
@@ -54,39 +149,103 @@ Plan plan_of(const Char& c, const Options& o, double default_mhz) {
   const double f_ref = c.need("f_ref_hz");
   p.fcw = fcw_for(mhz * 1e6, f_ref);
   p.f_hz = fcw_f_hz(p.fcw, f_ref);
-  Vco vco(c);
-  Cp cp(c);
-  if (o.band >= 0) {
-    p.band = o.band;
-  } else {
-    for (int b = 0; b < 16; ++b)
-      if (!vco.has_band(b)) {   // a seeded folder holds the channel's band only: the one that reaches it
-        for (int k = 0; k < 16; ++k)
-          if (vco.has_band(k) && std::isfinite(lock_vtune(vco, k, p.f_hz, c.vdd_v()))) { p.band = k; goto have_band; }
-        throw std::runtime_error("no characterised band reaches the channel");
-      }
-    p.band = band_by_rule(vco, cp, p.f_hz);
-    if (p.band < 0) throw std::runtime_error("no band passes the window test at " + std::to_string(mhz) + " MHz (band_err)");
+  p.band = o.band;
+  p.icp = o.icp;
+  if (mango_ctrl_built()) return p;
+  const Vco vco(c);
+  const Cp cp(c);
+  if (p.band < 0) {
+    bool all = true;
+    for (int b = 0; b < 16; ++b) all = all && vco.has_band(b);
+    if (all) {
+      p.band = band_by_rule(vco, cp, p.f_hz);
+      if (p.band < 0) throw std::runtime_error("no band passes the window test at " + std::to_string(mhz) + " MHz (band_err)");
+    } else {   // a seeded folder holds the channel's band only
+      for (int b = 0; b < 16 && p.band < 0; ++b)
+        if (vco.has_band(b) && std::isfinite(lock_vtune(vco, b, p.f_hz, c.vdd_v()))) p.band = b;
+      if (p.band < 0) throw std::runtime_error("no characterised band reaches the channel");
+    }
   }
-have_band:
-  p.icp = o.icp >= 0 ? o.icp : table_of(o).code(p.band, p.fcw);
+  if (p.icp < 0) p.icp = table_of(o).code(p.band, p.fcw);
   return p;
 }
 
-void need_mango_ctrl(const char* task) {
-  if (!mango_ctrl_built())
-    throw std::runtime_error(std::string(task) +
-                             " needs the Verilated mango_ctrl (search, sequencer, lock detect), which is not merged "
-                             "into this tree yet; no figure is printed");
+// A loop at the channel in lock: t_start_s is where the lock counts from (stand-in: the first reference edge of
+// its near-lock start; mango_ctrl: locked_o's rise after the start from reset, lock_s its time from reset).
+struct Locked {
+  std::unique_ptr<Bench> b;
+  double lock_detect_s = kNaN;
+  int band = -1, icp = -1;
+};
+
+Locked locked_at(const Char& c, const Options& o, const Plan& p, bool dtc_on) {
+  Locked r;
+  if (!mango_ctrl_built()) {
+    r.b = near_lock(c, p.fcw, p.band, p.icp, dtc_on);
+    r.band = p.band;
+    r.icp = p.icp;
+    return r;
+  }
+  ResetStart rs;
+  IcpTable table;
+  if (p.icp < 0) {
+    table = table_of(o);
+    rs.table = &table;
+  }
+  rs.icp = p.icp;
+  rs.band = p.band;
+  rs.dtc_on = dtc_on;
+  rs.seed = seed_of(0, 0);
+  r.b = from_reset(c, p.fcw, rs);
+  Loop& l = *r.b->loop;
+  while (!l.pins().locked && l.t_s() < r.b->t_start_s + kLockRunS) l.run_ref_edges(1);
+  if (!l.pins().locked)
+    throw std::runtime_error("no lock detected within " + std::to_string(kLockRunS * 1e6) + " us of reset (band_err " +
+                             std::to_string(l.pins().band_err) + ", lol " + std::to_string(l.pins().lol) + ")");
+  r.lock_detect_s = l.t_s() - r.b->t_start_s;
+  r.b->t_start_s = l.t_s();
+  r.band = l.pins().band;
+  r.icp = l.pins().icp;
+  return r;
 }
 
 }  // namespace
 
 // ---------------------------------------------------------------------------------------------------------------
 int task_lock_time(const Options& o) {
-  read_char(o.char_dir).require_all_bands_and_codes();
-  need_mango_ctrl("lock_time");
-  return 1;
+  const Char c = read_char(o.char_dir);
+  c.require_all_bands_and_codes();
+  if (!mango_ctrl_built())
+    throw std::runtime_error("lock_time needs the Verilated mango_ctrl (sequencer, search, lock detect), which is not "
+                             "in this tree yet; no figure is printed");
+  const IcpTable table = table_of(o);
+  const double f_ref = c.need("f_ref_hz");
+  const auto grid = channel_grid_hz();
+  double worst = -1, worst_mhz = 0;
+  std::string failed;
+  std::fprintf(stderr, "lock_time: from reset with mango_ctrl, 1 us mean frequency within 100 kHz from then on\n");
+  std::fprintf(stderr, "channel_MHz  seed  band  icp  lock_us  locked_o_us  vtune_V\n");
+  for (size_t i = 0; i < grid.size(); ++i) {
+    const uint32_t fcw = fcw_for(grid[i], f_ref);
+    for (int k = 0; k < kLockSeeds; ++k) {
+      ResetStart rs;
+      rs.table = &table;
+      rs.seed = seed_of(static_cast<int>(i), k);
+      const LockRun r = lock_run(c, fcw, rs);
+      std::fprintf(stderr, "%11.3f  %4d  %4d  %3d  %7.3f  %11.3f  %7.4f%s\n", grid[i] / 1e6, k, r.band, r.icp,
+                   r.lock_s * 1e6, r.detect_s * 1e6, r.vtune_v, r.band_err ? "  band_err" : "");
+      if (!std::isfinite(r.lock_s) || r.band_err) {
+        failed += " " + std::to_string(grid[i] / 1e6).substr(0, 8) + " MHz (seed " + std::to_string(k) + ")";
+        continue;
+      }
+      if (r.lock_s > worst) { worst = r.lock_s; worst_mhz = grid[i] / 1e6; }
+    }
+  }
+  if (!failed.empty())
+    throw std::runtime_error("no lock within " + std::to_string(int((kLockRunS - kLockHoldS) * 1e6)) + " us at" + failed);
+  figure("lock_time_us", worst * 1e6);
+  figure("lock_time_channel_mhz", worst_mhz);
+  return 0;
 }
 
 // ---------------------------------------------------------------------------------------------------------------
@@ -98,25 +257,13 @@ int task_loopgain(const Options& o) {
   const Cp cp(c);
   const Dtc dtc(c);
   const Lf lf = lf_of(c);
-  const double f_ref = c.need("f_ref_hz"), vdd = c.vdd_v();
-  std::fprintf(stderr, "loopgain: lock points from the search rule on the tuning table (stand-in for mango_ctrl's search)\n");
-  struct Point { int band; double f_hz, v; bool grid; };
-  std::vector<Point> pts;
-  std::array<bool, 16> used{};
-  for (double f : channel_grid_hz()) {
-    const double fx = fcw_f_hz(fcw_for(f, f_ref), f_ref);
-    const int b = band_by_rule(vco, cp, fx);
-    if (b < 0) throw std::runtime_error("channel " + std::to_string(f / 1e6) + " MHz: no band (band_err)");
-    pts.push_back({b, fx, lock_vtune(vco, b, fx, vdd), true});
-    used[b] = true;
-  }
-  for (int b = 0; b < 16; ++b)
-    if (!used[b]) pts.push_back({b, vco.f_band_hz(b, 0.5 * vdd), 0.5 * vdd, false});
-  double bw_min = 1e99, bw_max = 0, pm_min = 1e99;
+  const double f_ref = c.need("f_ref_hz");
+  const auto pts = lock_points(c, vco, cp, &table);
+  std::fprintf(stderr, "loopgain: the sampled loop at each lock point (bands from the search of %s)\n", logic_name());
   std::fprintf(stderr, "band  f_MHz     vtune_V  Kvco_MHz/V  N        code  Icp_uA  delay_ns  fc_MHz  bw_MHz  pm_deg\n");
-  for (const Point& p : pts) {
-    const uint32_t fcw = fcw_for(p.f_hz, f_ref);
-    const int code = table.code(p.band, fcw);
+  double bw_min = 1e99, bw_max = 0, pm_min = 1e99;
+  for (const LockPoint& p : pts) {
+    const int code = table.code(p.band, p.fcw);
     const double icp = cp.icp_a(code, p.v), kvco = vco.kvco_hz_v(p.band, p.v), n = p.f_hz / f_ref;
     const double tau = loop_delay_s(c, dtc, p.f_hz);
     const LinearLoop ll(lf, icp, kvco, n, f_ref, tau);
@@ -143,14 +290,14 @@ int task_spur(const Options& o) {
   const double f_frac = ((p.fcw & 0xFFFF) + 0.5) / 65536.0 * f_ref;   // the dither's mean included
   const long n_rec = std::max(4096L, static_cast<long>(std::ceil(16 * f_ref / f_frac)));
   if (n_rec > 400000) throw std::runtime_error("fractional offset too small for a record of 16 periods");
-  auto b = near_lock(c, p.fcw, p.band, p.icp, dtc_on);
-  Loop& l = *b->loop;
-  l.run_until(b->t_start_s + 10e-6);          // settle
-  b->edges.clear();
+  Locked lk = locked_at(c, o, p, dtc_on);
+  Loop& l = *lk.b->loop;
+  l.run_until(lk.b->t_start_s + 10e-6);          // settle
+  lk.b->edges.clear();
   l.run_ref_edges(n_rec);
-  const SpurResult s = frac_spur(b->edges, f_frac, f_ref);
-  std::fprintf(stderr, "spur: %.5f MHz, band %d, pump code %d, DTC %s, %ld reference cycles after 10 us\n",
-               p.f_hz / 1e6, p.band, p.icp, dtc_on ? "on" : "off", n_rec);
+  const SpurResult s = frac_spur(lk.b->edges, f_frac, f_ref);
+  std::fprintf(stderr, "spur: %.5f MHz, band %d, pump code %d, DTC %s, %ld reference cycles from 10 us after lock (%s)\n",
+               p.f_hz / 1e6, lk.band, lk.icp, dtc_on ? "on" : "off", n_rec, logic_name());
   figure("frac_spur_dbc", s.dbc);
   figure("frac_spur_offset_khz", s.offset_hz / 1e3);
   return 0;
@@ -160,18 +307,22 @@ int task_spur(const Options& o) {
 int task_step(const Options& o) {
   const Char c = read_char(o.char_dir);
   const Plan p = plan_of(c, o, 2441.7);
+  const double f_ref = c.need("f_ref_hz");
   const double settle_s = 6e-6, response_s = 0.6e-6, step_ps = 50, late_ps = 100;
   // 1. the settle run's case: a 50 ps reference step from lock; figures as benches/loop.py computes them
   double peak_ps = -1e99, peak_ns = 0, settle_ns = 0, base_ps = 0;
+  int band = -1, icp = -1;
   {
-    auto b = near_lock(c, p.fcw, p.band, p.icp, true);
-    Loop& l = *b->loop;
-    l.run_until(b->t_start_s + settle_s);
+    Locked lk = locked_at(c, o, p, true);
+    band = lk.band;
+    icp = lk.icp;
+    Loop& l = *lk.b->loop;
+    l.run_until(lk.b->t_start_s + settle_s);
     const long k = l.next_ref_index();
     const double t_step = l.ref.rise_s(k);
     l.ref.step_from(k, step_ps * 1e-12);
     l.run_until(t_step + response_s + 20e-9);
-    const auto pe = phase_errors(b->edges, t_step - 100e-9, t_step + response_s);
+    const auto pe = phase_errors(lk.b->edges, t_step - 100e-9, t_step + response_s);
     std::vector<double> before;
     std::vector<std::pair<double, double>> resp;
     for (auto& [r, e] : pe) {
@@ -181,28 +332,29 @@ int task_step(const Options& o) {
     if (before.size() < 9 || resp.size() < 50) throw std::runtime_error("step: phase-error record too short");
     for (double e : before) base_ps += e / before.size();
     for (auto& [dt, e] : resp) {
-      const double r = step_ps + e - base_ps;
+      const double r = step_ps + e - base_ps;   // the divider's output phase move: 0 at the step, 50 ps settled
       if (r > peak_ps) { peak_ps = r; peak_ns = dt * 1e9; }
       if (std::fabs(r - step_ps) > 0.1 * step_ps) settle_ns = dt * 1e9;
     }
   }
   // 2. the ten-cycle case: two runs alike up to the first counted edge, the second with the reference 100 ps late
-  //    from it on; the planted error at cycle k is (fb - ref) plain less (fb - ref) late
+  //    from that edge on; the planted error at cycle k is (fb - ref) plain less (fb - ref) late
   std::array<std::vector<double>, 2> pe10;
   for (int run = 0; run < 2; ++run) {
-    auto b = near_lock(c, p.fcw, p.band, p.icp, true);
-    Loop& l = *b->loop;
-    l.run_until(b->t_start_s + settle_s);
+    Locked lk = locked_at(c, o, p, true);
+    Loop& l = *lk.b->loop;
+    l.run_until(lk.b->t_start_s + settle_s);
     const long k = l.next_ref_index();
     const double t0 = l.ref.rise_s(k);
     if (run == 1) l.ref.step_from(k, late_ps * 1e-12);
-    l.run_until(t0 + 10.5 / c.need("f_ref_hz"));   // cycles 1-10: reference edges k .. k + 9
-    for (auto& [r, e] : phase_errors(b->edges, t0 - 1e-12, t0 + 9.5 / c.need("f_ref_hz"))) pe10[run].push_back(e);
+    l.run_until(t0 + 10.5 / f_ref);   // cycles 1-10: reference edges k .. k + 9
+    for (auto& [r, e] : phase_errors(lk.b->edges, t0 - 1e-12, t0 + 9.5 / f_ref)) pe10[run].push_back(e);
     if (pe10[run].size() != 10) throw std::runtime_error("ten-cycle case: " + std::to_string(pe10[run].size()) + " cycles paired");
   }
   std::vector<double> planted(10);
   for (int i = 0; i < 10; ++i) planted[i] = pe10[0][i] - pe10[1][i];
-  std::fprintf(stderr, "step: %.4f MHz, band %d, pump code %d; planted error by cycle (ps):", p.f_hz / 1e6, p.band, p.icp);
+  std::fprintf(stderr, "step: %.4f MHz, band %d, pump code %d (%s); planted error by cycle (ps):", p.f_hz / 1e6, band, icp,
+               logic_name());
   for (double d : planted) std::fprintf(stderr, " %.2f", d);
   std::fprintf(stderr, "\n");
   figure("step_peak_ps", peak_ps);
@@ -217,7 +369,7 @@ int task_step(const Options& o) {
 int task_run(const Options& o) {
   const Char c = read_char(o.char_dir);
   const Plan p = plan_of(c, o, -1);
-  const double t_run = 20e-6, window = 1e-6;
+  const double t_run = 20e-6;
   std::vector<int> modes = o.dtc < 0 ? std::vector<int>{1, 0} : std::vector<int>{o.dtc};
   std::ofstream trace;
   if (!o.trace.empty()) {
@@ -225,41 +377,46 @@ int task_run(const Options& o) {
     if (!trace) throw std::runtime_error("cannot write " + o.trace);
     trace << "dtc,t_us,vtune_v,f_mhz,pfd_error_ps\n";
   }
-  std::fprintf(stderr, "run: %.5f MHz, band %d, pump code %d (stand-in logic: fixed registers, started near lock)\n",
-               p.f_hz / 1e6, p.band, p.icp);
+  int band = -1, icp = -1;
   for (int dtc_on : modes) {
-    auto b = near_lock(c, p.fcw, p.band, p.icp, dtc_on);
-    Loop& l = *b->loop;
-    l.run_until(b->t_start_s + t_run);
-    const double t1 = b->t_start_s + t_run, t0 = t1 - window;
+    Locked lk = locked_at(c, o, p, dtc_on);
+    Bench& b = *lk.b;
+    Loop& l = *b.loop;
+    const double t1 = b.t_start_s + t_run, t0 = t1 - kFreqWindowS;
+    l.run_until(t1);
+    band = lk.band;
+    icp = lk.icp;
     const std::string sfx = dtc_on ? "_dtc_on" : "_dtc_off";
-    const double f = mean_f_hz(b->edges, t0, t1);
-    const auto pe = phase_errors(b->edges, t0, t1);
+    const double f = mean_f_hz(b.edges, t0, t1);
+    const auto pe = phase_errors(b.edges, t0, t1);
     if (pe.size() < 50) throw std::runtime_error("run: fewer than 50 paired edges in the last microsecond");
     double mean = 0, rms = 0, vt = 0;
     for (auto& [r, e] : pe) mean += e / pe.size();
     for (auto& [r, e] : pe) rms += (e - mean) * (e - mean) / pe.size();
     long nv = 0;
-    for (size_t k = 0; k < b->edges.ref_s.size(); ++k)
-      if (b->edges.ref_s[k] >= t0) { vt += b->edges.ref_vtune_v[k]; ++nv; }
+    for (size_t k = 0; k < b.edges.ref_s.size(); ++k)
+      if (b.edges.ref_s[k] >= t0) { vt += b.edges.ref_vtune_v[k]; ++nv; }
+    if (std::isfinite(lk.lock_detect_s)) figure("lock_detect_us" + sfx, lk.lock_detect_s * 1e6);
     figure("freq_error_khz" + sfx, (f - p.f_hz) / 1e3);
     figure("pfd_error_rms_ps" + sfx, std::sqrt(rms));
     figure("phase_offset_ps" + sfx, mean);
     figure("vtune_v" + sfx, vt / nv);
     if (trace) {
-      const auto all = phase_errors(b->edges, 0, t1);
+      const auto all = phase_errors(b.edges, 0, t1);
       size_t j = 0;
-      for (size_t k = 1; k < b->edges.ref_s.size(); ++k) {
-        const double r = b->edges.ref_s[k];
+      for (size_t k = 1; k < b.edges.ref_s.size(); ++k) {
+        const double r = b.edges.ref_s[k];
         while (j < all.size() && all[j].first < r) ++j;
-        const double fk = (b->edges.ref_cyc[k] - b->edges.ref_cyc[k - 1]) / (r - b->edges.ref_s[k - 1]);
-        trace << dtc_on << "," << (r - b->t_start_s) * 1e6 << "," << b->edges.ref_vtune_v[k] << "," << fk / 1e6 << ","
+        const double fk = (b.edges.ref_cyc[k] - b.edges.ref_cyc[k - 1]) / (r - b.edges.ref_s[k - 1]);
+        trace << dtc_on << "," << (r - b.t_start_s) * 1e6 << "," << b.edges.ref_vtune_v[k] << "," << fk / 1e6 << ","
               << (j < all.size() && all[j].first == r ? all[j].second : kNaN) << "\n";
       }
     }
   }
-  figure("band", p.band);
-  figure("icp_code", p.icp);
+  std::fprintf(stderr, "run: %.5f MHz with %s; figures over the microsecond ending 20 us after %s\n", p.f_hz / 1e6,
+               logic_name(), mango_ctrl_built() ? "lock detect" : "the near-lock start");
+  figure("band", band);
+  figure("icp_code", icp);
   return 0;
 }
 
@@ -271,77 +428,74 @@ int task_icp_table(const Options& o) {
   const Cp cp(c);
   const Dtc dtc(c);
   const Lf lf = lf_of(c);
-  const double f_ref = c.need("f_ref_hz"), vdd = c.vdd_v();
+  const double f_ref = c.need("f_ref_hz");
   const double bw_target = 2.0e6;   // the centre of the 1.6-2.4 MHz window
-  struct Point { int band; double f_hz, v, kvco, icp_target; uint32_t fcw; bool grid; };
-  std::vector<Point> pts;
-  std::array<bool, 16> used{};
-  for (double f : channel_grid_hz()) {
-    const uint32_t fcw = fcw_for(f, f_ref);
-    const double fx = fcw_f_hz(fcw, f_ref);
-    const int b = band_by_rule(vco, cp, fx);
-    if (b < 0) throw std::runtime_error("channel " + std::to_string(f / 1e6) + " MHz: no band (band_err)");
-    pts.push_back({b, fx, lock_vtune(vco, b, fx, vdd), 0, 0, fcw, true});
-    used[b] = true;
-  }
-  for (int b = 0; b < 16; ++b)
-    if (!used[b]) {
-      const double fx = vco.f_band_hz(b, 0.5 * vdd);
-      pts.push_back({b, fx, 0.5 * vdd, 0, 0, fcw_for(fx, f_ref), false});
-    }
-  // each point's pump current for the target bandwidth (bisection; bandwidth rises with Icp)
-  for (Point& p : pts) {
-    p.kvco = vco.kvco_hz_v(p.band, p.v);
+  const auto pts = lock_points(c, vco, cp, nullptr);
+  // each point's pump current for the target bandwidth (bisection; the bandwidth rises with Icp)
+  std::vector<double> want(pts.size()), kvco(pts.size());
+  std::vector<std::array<double, 32>> have(pts.size());
+  for (size_t i = 0; i < pts.size(); ++i) {
+    const LockPoint& p = pts[i];
+    kvco[i] = vco.kvco_hz_v(p.band, p.v);
     const double tau = loop_delay_s(c, dtc, p.f_hz);
     double lo = 20e-6, hi = 5e-3;
-    for (int i = 0; i < 60; ++i) {
+    for (int it = 0; it < 60; ++it) {
       const double mid = std::sqrt(lo * hi);
-      (LinearLoop(lf, mid, p.kvco, p.f_hz / f_ref, f_ref, tau).bw_hz() < bw_target ? lo : hi) = mid;
+      (LinearLoop(lf, mid, kvco[i], p.f_hz / f_ref, f_ref, tau).bw_hz() < bw_target ? lo : hi) = mid;
     }
-    p.icp_target = std::sqrt(lo * hi);
+    want[i] = std::sqrt(lo * hi);
+    for (int code = 0; code < 32; ++code) have[i][code] = cp.icp_a(code, p.v);
   }
-  // one CH_TERM for all, one integer entry a band: least worst |ln(Icp / Icp_target)| over every point
+  // The channel term is Icp ~ 1/N^2 (architecture, Spread): about N0, the mean N of the grid's lock points,
+  // d(code)/dN = -2 Icp0 / (N0 dIcp/dcode), Icp0 the mean wanted current and dIcp/dcode the measured step there.
+  // Then each band's entry is the integer with the least worst |ln(Icp / Icp_wanted)| over its lock points.
+  double n_sum = 0, ln_i = 0;
+  int n_grid = 0;
+  for (size_t i = 0; i < pts.size(); ++i)
+    if (pts[i].grid) { n_sum += pts[i].f_hz / f_ref; ln_i += std::log(want[i]); ++n_grid; }
+  const double n0 = n_sum / n_grid, icp0 = std::exp(ln_i / n_grid);
+  double v_mean = 0;
+  for (const LockPoint& p : pts) v_mean += p.v / pts.size();
+  int c0 = 0;
+  while (c0 < 30 && cp.icp_a(c0 + 1, v_mean) < icp0) ++c0;
+  const double step_a = cp.icp_a(c0 + 1, v_mean) - cp.icp_a(c0, v_mean);
   IcpTable best;
-  double best_err = 1e99;
-  for (int ch = -128; ch <= 127; ++ch) {
-    IcpTable t;
-    t.ch_term = ch;
-    double worst = 0;
-    for (int b = 0; b < 16; ++b) {
-      int arg = 0;
-      double bw = 1e99;
-      for (int e = 0; e <= 31; ++e) {
-        t.table[b] = e;
-        double w = 0;
-        for (const Point& p : pts)
-          if (p.band == b) w = std::max(w, std::fabs(std::log(cp.icp_a(t.code(b, p.fcw), p.v) / p.icp_target)));
-        if (w < bw - 1e-12) { bw = w; arg = e; }
-      }
-      t.table[b] = arg;
-      worst = std::max(worst, bw);
+  best.n0_q58 = static_cast<int>(std::lround(n0 * 256));
+  best.slope_q34 = static_cast<int>(std::lround(16 * 2 * icp0 / (n0 * step_a)));
+  double best_err = 0;
+  for (int b = 0; b < 16; ++b) {
+    double bw = 1e99;
+    for (int e = 0; e <= 31; ++e) {
+      IcpTable t = best;
+      t.table[b] = e;
+      double w = 0;
+      for (size_t i = 0; i < pts.size(); ++i)
+        if (pts[i].band == b) w = std::max(w, std::fabs(std::log(have[i][t.code(b, pts[i].fcw)] / want[i])));
+      if (w < bw - 1e-12) { bw = w; best.table[b] = e; }
     }
-    if (worst < best_err - 1e-9 || (std::fabs(worst - best_err) <= 1e-9 && std::abs(ch) < std::abs(best.ch_term))) {
-      best_err = worst;
-      best = t;
-    }
+    best_err = std::max(best_err, bw);
   }
-  std::printf("# mango-synth pump table (DR-6), GENERATED by `make -C model icp-table` (model/build/mango_model --char "
-              "%s icp_table); do not edit\n", o.char_dir.c_str());
+  std::printf("# mango-synth pump table (DR-6), GENERATED by `make -C model icp-table CHAR=...` (mango_model --char %s "
+              "icp_table); do not edit\n", o.char_dir.c_str());
   std::printf("# from the characterisation:%s\n", c.run.c_str());
-  std::printf("# icp = clamp(ICP_TABLE[band] + ((CH_TERM * (0x180000 - FCW) + 2^19) >>> 20), 0, 31): CH_TERM in 1/16 code\n"
-              "# per unit of N (signed 8 bits, register 0x50), FCW = Nint[20:16].frac[15:0]. One table for every corner.\n"
-              "# Each lock point (the search's band for each channel of 2390-2490 MHz on a 5 MHz grid; a band with none at\n"
-              "# 0.5 VDD) wants the pump current that gives the sampled loop a %.1f MHz closed-loop bandwidth with its\n"
-              "# measured Kvco; the entries and CH_TERM minimise the worst |ln(Icp/Icp_wanted)|: %.1f %% here.\n",
-              bw_target / 1e6, 100 * (std::exp(best_err) - 1));
-  std::printf("ch_term = %d\n", best.ch_term);
+  std::printf("# icp = clamp(ICP_TABLE[band] + round(slope * (N0 - N)), 0, 31) as mango_ctrl_pkg::icp_code: slope Q3.4 and\n"
+              "# N0 Q5.8 in register 0x50 (slope [7:0], N0 [28:16]: 0x%08X), N = FCW[20:8]. One table for every corner.\n"
+              "# Each lock point (the band the search of %s gives each channel of 2390-2490 MHz, 5 MHz grid;\n"
+              "# a band with none at 0.5 VDD) wants the pump current that gives the sampled loop a %.1f MHz closed-loop\n"
+              "# bandwidth with its measured Kvco. The channel term is Icp ~ 1/N^2 about N0, the grid's mean N (slope =\n"
+              "# 16 x 2 Icp0 / (N0 x the pump's step), Icp0 %.0f uA the mean wanted, the step %.1f uA at code %d); each entry\n"
+              "# minimises its band's worst |ln(Icp/Icp_wanted)|. Worst over all points: %.1f %%.\n",
+              best.chan_reg(), logic_name(), bw_target / 1e6, icp0 * 1e6, step_a * 1e6, c0,
+              100 * (std::exp(best_err) - 1));
+  std::printf("chan_slope_q34 = %d\n", best.slope_q34);
+  std::printf("chan_n0_q58 = %d\n", best.n0_q58);
   for (int b = 0; b < 16; ++b) {
     std::printf("band %d = %d   #", b, best.table[b]);
-    for (const Point& p : pts)
-      if (p.band == b) {
-        const int code = best.code(b, p.fcw);
-        std::printf(" %.1f MHz%s: Kvco %.1f, want %.0f uA, code %d %.0f uA;", p.f_hz / 1e6, p.grid ? "" : " (0.5 VDD)",
-                    p.kvco / 1e6, p.icp_target * 1e6, code, cp.icp_a(code, p.v) * 1e6);
+    for (size_t i = 0; i < pts.size(); ++i)
+      if (pts[i].band == b) {
+        const int code = best.code(b, pts[i].fcw);
+        std::printf(" %.0f MHz%s: Kvco %.1f, want %.0f uA, code %d %.0f uA;", pts[i].f_hz / 1e6,
+                    pts[i].grid ? "" : " (0.5 VDD)", kvco[i] / 1e6, want[i] * 1e6, code, have[i][code] * 1e6);
       }
     std::printf("\n");
   }

@@ -387,7 +387,7 @@ void test_bad_inputs() {
   }
   {
     const fs::path t = base / "icp_table.txt";
-    std::ofstream(t) << "# x\nch_term = 0\nband 0 = 40\n";
+    std::ofstream(t) << "# x\nchan_slope_q34 = 20\nband 0 = 40\n";
     std::string msg = "(no error)";
     try {
       IcpTable::load(t.string());

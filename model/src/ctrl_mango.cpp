@@ -1,0 +1,86 @@
+// ctrl_mango.cpp - MangoCtrl: the Verilated mango_ctrl (rtl/mango_ctrl.sv) behind the Ctrl interface.
+// Built when rtl/mango_ctrl.sv is in the tree (model/Makefile), once a carry latency (CARRY_LATENCY).
+#include <stdexcept>
+
+#include "Vmango_ctrl_l1.h"
+#include "Vmango_ctrl_l2.h"
+#include "ctrl.hpp"
+
+namespace {
+
+template <class V>
+class MangoCtrl : public Ctrl {
+ public:
+  MangoCtrl() : ctx_(new VerilatedContext), v_(new V(ctx_.get())) {
+    v_->clk_ref = 0;
+    v_->clk_fb = 0;
+    v_->ck_vco = 0;
+    v_->psel_i = v_->penable_i = v_->pwrite_i = 0;
+    v_->paddr_i = 0;
+    v_->pwdata_i = 0;
+    // Verilator is two-state and starts every flop at 0: a reset low from the start is no falling edge and
+    // resets no flop, and the reset synchroniser's output starts low, so a plain pulse on rst_ni does not
+    // fall inside either (docs/notes/50, 95). Power-on: rst_ni high for four clk_ref cycles (the
+    // synchroniser's output rises), then low: the reset falls everywhere and every flop takes its reset value.
+    v_->rst_ni = 1;
+    v_->eval();
+    for (int i = 0; i < 4; ++i) {
+      v_->clk_ref = 1;
+      v_->eval();
+      v_->clk_ref = 0;
+      v_->eval();
+    }
+    v_->rst_ni = 0;
+    v_->eval();
+  }
+  ~MangoCtrl() override { v_->final(); }
+  std::string name() const override { return "mango_ctrl"; }
+  void rst_n(bool level) override { v_->rst_ni = level; v_->eval(); }
+  void clk_ref(bool level) override { v_->clk_ref = level; v_->eval(); }
+  void clk_fb(bool level) override { v_->clk_fb = level; v_->eval(); }
+  void ck_vco(bool level) override { v_->ck_vco = level; v_->eval(); }
+  bool has_apb() const override { return true; }
+  void apb_in(bool psel, bool penable, bool pwrite, uint8_t paddr, uint32_t pwdata) override {
+    v_->psel_i = psel;
+    v_->penable_i = penable;
+    v_->pwrite_i = pwrite;
+    v_->paddr_i = paddr;
+    v_->pwdata_i = pwdata;
+    v_->eval();
+  }
+  uint32_t prdata() const override { return v_->prdata_o; }
+  bool pready() const override { return v_->pready_o; }
+  bool pslverr() const override { return v_->pslverr_o; }
+  CtrlPins pins() const override {
+    CtrlPins p;
+    p.en = v_->en_o;
+    p.rstb = v_->rstb_o;
+    p.dtc_en = v_->dtc_en_o;
+    p.band = v_->band_o;
+    p.icp = v_->icp_o;
+    p.hold = v_->hold_o;
+    p.mmd_rst = v_->mmd_rst_o;
+    p.p = v_->p_o;
+    p.e = v_->e_o;
+    p.locked = v_->locked_o;
+    p.lol = v_->lol_o;
+    p.band_err = v_->band_err_o;
+    p.cfg_err = v_->cfg_err_o;
+    return p;
+  }
+
+ private:
+  std::unique_ptr<VerilatedContext> ctx_;
+  std::unique_ptr<V> v_;
+};
+
+}  // namespace
+
+bool mango_ctrl_built() { return true; }
+
+std::unique_ptr<Ctrl> make_mango_ctrl(int carry_latency) {
+  if (carry_latency == 1) return std::make_unique<MangoCtrl<Vmango_ctrl_l1>>();
+  if (carry_latency == 2) return std::make_unique<MangoCtrl<Vmango_ctrl_l2>>();
+  throw std::runtime_error("carry_latency_cycles " + std::to_string(carry_latency) +
+                           ": the model is built for 1 and 2 (model/Makefile, LATENCIES)");
+}
