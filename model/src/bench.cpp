@@ -89,14 +89,23 @@ std::unique_ptr<Bench> from_reset(const Char& c, uint32_t fcw, const ResetStart&
   l.run_until(50e-9);
   l.reset(false);
   b->t_start_s = l.t_s();
+  l.run_ref_edges(4);                       // the logic's reset synchroniser lets go after two clk_ref edges
+  std::vector<std::pair<uint8_t, uint32_t>> writes;
   if (rs.table || rs.icp >= 0) {
     for (int band = 0; band < 16; ++band)
-      l.apb_write(reg::kIcp0 + 4 * band, static_cast<uint32_t>(rs.icp >= 0 ? rs.icp : rs.table->table[band]));
-    l.apb_write(reg::kChan, rs.icp >= 0 ? (static_cast<uint32_t>(24 * 256) << 16) : rs.table->chan_reg());
+      writes.emplace_back(reg::kIcp0 + 4 * band, static_cast<uint32_t>(rs.icp >= 0 ? rs.icp : rs.table->table[band]));
+    writes.emplace_back(reg::kChan, rs.icp >= 0 ? (static_cast<uint32_t>(24 * 256) << 16) : rs.table->chan_reg());
   }
-  if (rs.band >= 0) l.apb_write(reg::kBandOvr, 0x10u | static_cast<uint32_t>(rs.band));
-  l.apb_write(reg::kFcw, fcw);
+  if (rs.band >= 0) writes.emplace_back(reg::kBandOvr, 0x10u | static_cast<uint32_t>(rs.band));
+  writes.emplace_back(reg::kFcw, fcw);
+  for (auto& [addr, data] : writes) l.apb_write(addr, data);
   l.apb_write(reg::kCtrl, reg::kEn | (rs.dtc_on ? reg::kDtcEn : 0u) | reg::kDitherEn | reg::kAutoRelock | reg::kStart);
+  for (auto& [addr, data] : writes) {       // read back (during the bias settling: it moves nothing)
+    const uint32_t got = l.apb_read(addr);
+    if (got != data)
+      throw std::runtime_error("APB read-back of 0x" + std::to_string(addr) + ": " + std::to_string(got) + ", wrote " +
+                               std::to_string(data));
+  }
   return b;
 }
 

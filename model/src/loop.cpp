@@ -18,7 +18,7 @@ Loop::Loop(const Char& c, Ctrl& ctl)
       ckvco_delay_s(c.need("ckvco_delay_s")) {
   pins_ = ctrl.pins();
   pfd.set_rstb(pins_.en && pins_.rstb);
-  if (vco.has_band(pins_.band)) vco.band = pins_.band;
+  vco.select(pins_.band);
   lf.set_hold(cp.holds(pins_.hold) ? cp.r_out_ohm(pins_.hold) : 0, cp.holds(pins_.hold) ? cp.tap_v(pins_.hold) : 0);
   if (!pins_.mmd_rst) mmd.release(vco.phase_cyc, pins_.p);
   update_pump();
@@ -31,7 +31,7 @@ void Loop::update_pump() {
 void Loop::apply_pins() {
   const CtrlPins n = ctrl.pins();
   if (n.en != pins_.en || n.rstb != pins_.rstb) pfd.set_rstb(n.en && n.rstb);
-  if (n.band != pins_.band) vco.band = n.band;
+  if (n.band != pins_.band) vco.select(n.band);
   if (n.hold != pins_.hold) {
     const bool h = cp.holds(n.hold);
     lf.set_hold(h ? cp.r_out_ohm(n.hold) : 0, h ? cp.tap_v(n.hold) : 0);

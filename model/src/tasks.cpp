@@ -151,22 +151,33 @@ Plan plan_of(const Char& c, const Options& o, double default_mhz) {
   p.f_hz = fcw_f_hz(p.fcw, f_ref);
   p.band = o.band;
   p.icp = o.icp;
-  if (mango_ctrl_built()) return p;
   const Vco vco(c);
   const Cp cp(c);
+  bool all = true;
+  for (int b = 0; b < 16; ++b) all = all && vco.has_band(b);
+  for (int k = 0; k < 32; ++k) all = all && cp.has_code(k);
+  // with mango_ctrl and a whole folder the search and the table decide
+  if (mango_ctrl_built() && all) return p;
   if (p.band < 0) {
-    bool all = true;
-    for (int b = 0; b < 16; ++b) all = all && vco.has_band(b);
-    if (all) {
+    if (all) {   // the stand-in: the search rule
       p.band = band_by_rule(vco, cp, p.f_hz);
       if (p.band < 0) throw std::runtime_error("no band passes the window test at " + std::to_string(mhz) + " MHz (band_err)");
-    } else {   // a seeded folder holds the channel's band only
+    } else {     // a seeded run's folder holds the channel's band only: it is set (no search)
       for (int b = 0; b < 16 && p.band < 0; ++b)
         if (vco.has_band(b) && std::isfinite(lock_vtune(vco, b, p.f_hz, c.vdd_v()))) p.band = b;
       if (p.band < 0) throw std::runtime_error("no characterised band reaches the channel");
     }
   }
-  if (p.icp < 0) p.icp = table_of(o).code(p.band, p.fcw);
+  if (p.icp < 0) {
+    p.icp = table_of(o).code(p.band, p.fcw);
+    if (!cp.has_code(p.icp)) {   // a seeded folder's one code
+      int k = 0;
+      while (k < 32 && !cp.has_code(k)) ++k;
+      if (k == 32) throw std::runtime_error("cp.csv holds no pump code");
+      std::fprintf(stderr, "pump code %d not characterised: code %d, the folder's, is used\n", p.icp, k);
+      p.icp = k;
+    }
+  }
   return p;
 }
 
@@ -174,6 +185,7 @@ Plan plan_of(const Char& c, const Options& o, double default_mhz) {
 // its near-lock start; mango_ctrl: locked_o's rise after the start from reset, lock_s its time from reset).
 struct Locked {
   std::unique_ptr<Bench> b;
+  double t_origin_s = 0;        // reset's release (mango_ctrl) or the near-lock start (stand-in)
   double lock_detect_s = kNaN;
   int band = -1, icp = -1;
 };
@@ -182,6 +194,7 @@ Locked locked_at(const Char& c, const Options& o, const Plan& p, bool dtc_on) {
   Locked r;
   if (!mango_ctrl_built()) {
     r.b = near_lock(c, p.fcw, p.band, p.icp, dtc_on);
+    r.t_origin_s = r.b->t_start_s;
     r.band = p.band;
     r.icp = p.icp;
     return r;
@@ -197,6 +210,7 @@ Locked locked_at(const Char& c, const Options& o, const Plan& p, bool dtc_on) {
   rs.dtc_on = dtc_on;
   rs.seed = seed_of(0, 0);
   r.b = from_reset(c, p.fcw, rs);
+  r.t_origin_s = r.b->t_start_s;
   Loop& l = *r.b->loop;
   while (!l.pins().locked && l.t_s() < r.b->t_start_s + kLockRunS) l.run_ref_edges(1);
   if (!l.pins().locked)
@@ -298,6 +312,8 @@ int task_spur(const Options& o) {
   const SpurResult s = frac_spur(lk.b->edges, f_frac, f_ref);
   std::fprintf(stderr, "spur: %.5f MHz, band %d, pump code %d, DTC %s, %ld reference cycles from 10 us after lock (%s)\n",
                p.f_hz / 1e6, lk.band, lk.icp, dtc_on ? "on" : "off", n_rec, logic_name());
+  if (l.vco.substituted)
+    std::fprintf(stderr, "spur: the logic selected uncharacterised bands %ld times (run on the nearest one)\n", l.vco.substituted);
   figure("frac_spur_dbc", s.dbc);
   figure("frac_spur_offset_khz", s.offset_hz / 1e3);
   return 0;
@@ -408,7 +424,7 @@ int task_run(const Options& o) {
         const double r = b.edges.ref_s[k];
         while (j < all.size() && all[j].first < r) ++j;
         const double fk = (b.edges.ref_cyc[k] - b.edges.ref_cyc[k - 1]) / (r - b.edges.ref_s[k - 1]);
-        trace << dtc_on << "," << (r - b.t_start_s) * 1e6 << "," << b.edges.ref_vtune_v[k] << "," << fk / 1e6 << ","
+        trace << dtc_on << "," << (r - lk.t_origin_s) * 1e6 << "," << b.edges.ref_vtune_v[k] << "," << fk / 1e6 << ","
               << (j < all.size() && all[j].first == r ? all[j].second : kNaN) << "\n";
       }
     }

@@ -56,8 +56,20 @@ class Vco {
     throw std::runtime_error("Vco::time_for: no convergence");
   }
 
+  // The band the logic selects. A folder of a seeded run holds only the channel's band: another band (the
+  // sequencer's reset band while the dsm takes its FCW) runs on the nearest characterised one, and says so.
+  void select(int b) {
+    band = b;
+    if (has_band(b)) return;
+    for (int d = 1; d < 16; ++d)
+      for (int c : {b - d, b + d})
+        if (has_band(c)) { band = c; ++substituted; return; }
+    need(b);
+  }
+
   double phase_cyc = 0;   // cycles; rising zero crossings at integers
   int band = 8;
+  long substituted = 0;   // selections of a band that is not characterised
 
  private:
   int need(int b) const {

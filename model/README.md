@@ -1,0 +1,116 @@
+# mango-synth loop model (C++17)
+
+An event-driven model of the whole synthesizer around the Verilated logic, in the manner of CppSim: one small
+class a block, named as in blocks/, each update the equation it implements. It reads one characterisation
+folder (the format of the coordination sheet: scalars.txt, vco.csv, cp.csv, cp_hold.csv, dtc.csv), never a
+schematic's numbers, and prints `name = value` lines of what it computed, nothing else.
+
+```
+ Ref ──► Pfd ──up/dn──► Cp ──i──► Lf ──vtune──► Vco (phase = ∫ f_b(vtune) dt)
+          ▲ fb                                    │ crossings
+         Dtc ◄── E (latched at div_rt) ◄── Ctrl   ├─► Mmd: 16 + p crossings, div_delay_s ─► div_rt
+          ▲ t1, t2: ck_vco falls (crossing + ckvco_delay_s)                      ▲ p (carry latency)
+ Ctrl: the Verilated mango_ctrl (or the stand-in: mango_dsm alone) on clk_ref, clk_fb, ck_vco
+```
+
+## Blocks and their equations (src/)
+| class | file | what it does |
+|---|---|---|
+| Ref | ref.hpp | rising edge k at t0 + k/f_ref, late by step_s from edge k_step on |
+| Pfd | pfd.hpp | ref sets up, fb sets dn; both set at t: up ends at t + pfd_reset_up_s, dn at t + pfd_reset_dn_s; edges lost until both end; rstb low holds both off |
+| Cp | cp.hpp | i = up·i_up(code, vctrl) − dn·i_dn(code, vctrl) from cp.csv (monotone cubic in vctrl), taken at the event; hold h: vctrl pulled to v_tap through r_out (cp_hold.csv) |
+| Lf | lf.hpp/.cpp | C2 ‖ (R1 + C1) at vctrl, R3 to vtune, C3 + vco_cvar_f at vtune; C x' = −G x + e0 u, advanced exactly mode by mode (symmetric eigen-decomposition of C^-½ G C^-½): z(t) = e^(−λt) z(0) + b u (1 − e^(−λt))/λ |
+| Vco | vco.hpp | f_b(vtune) from vco.csv (monotone cubic); phase(t) = phase(0) + ∫ f_b(vtune(τ)) dτ by 4-point Gauss-Legendre on ≤ 2 ns pieces; crossings found by Newton on that integral |
+| Mmd | mmd.hpp | a divider cycle counts 16 + p crossings; with carry latency L = 1 the running cycle takes p late (the carry computed on fb just after edge k lengthens the cycle ending at k + 1), with L ≥ 2 the p seen at edge k − (L − 2); released by mmd_rst, first edge the (16 + p)-th crossing after it (+ mmd_restart_cycles if scalars.txt has it) |
+| Dtc | dtc.hpp | fb = t2 + (D(0) − T0) − (D(0) − D(E))·(t2 − t1)/T0: phase 1 is the period actually made (t2 − t1), the code's share of it scales with it, ramp and comparator are fixed; D(E) from dtc.csv at T0 = dtc_t_s |
+| Ctrl | ctrl.hpp, ctrl_mango.cpp, ctrl_dsm.cpp | mango_ctrl's ports; MangoCtrl (Verilated rtl/mango_ctrl.sv) or DsmCtrl (Verilated rtl/mango_dsm.sv with fixed registers: the stand-in) |
+| Loop | loop.hpp/.cpp | the events: each reference edge (rise: PFD, clk_ref; fall: clk_ref), each divider crossing and its div_rt, the two ck_vco falls of the DTC's phase 1, each fb edge (PFD, clk_fb), each PFD reset end; between events the pump current is constant |
+| LinearLoop | linear.hpp/.cpp | the sampled loop about a lock point (loopgain) |
+
+Timing choices that are the model's, not measured: the first ck_vco fall after div_rt starts phase 1
+(n1 crossings after the count, n1 T > div_delay_s − ckvco_delay_s, as blocks/dtc.sp's gated clock does); the
+logic's outputs change at the clock edge (no clock-to-Q; the events are nanoseconds apart); fb (clk_fb) stays
+high 1 ns; ck_vco reaches the logic only while mmd_rst is high, for 8 VCO periods after each reference edge
+(mango_release, its only user, releases on the first falling edge); outside the characterised window
+(0.15-0.85 VDD) a pump current runs linearly to zero at the rail it pushes toward and a tuning curve goes on
+along its end slope. No noise: the jitter estimate is not this model's.
+
+## Build, test, cost
+    make -C model            # build/mango_model (Verilator and g++ of the machine; -O2, no -march=native)
+    make -C model test       # build/model_test: the unit tests, "MODEL TEST PASS" last
+    make -C model icp-table CHAR=../tests/cases/tt    # regenerate icp_table.txt (see below)
+
+mango_ctrl is Verilated when rtl/mango_ctrl.sv is in the tree, else the stand-in; each for CARRY_LATENCY 1 and
+2 (the folder's carry_latency_cycles picks one). Build on one core: 35 s with the stand-in, 56 s with
+mango_ctrl (scratch build against the logic branch, commit 2102c01). Run on one core, stand-in characterisation,
+with mango_ctrl: lock_time 1.9 s (21 channels x 2 seeds), loopgain 0.5 s, spur 0.2 s, step 0.1 s, run 0.1 s;
+the tests 0.7 s.
+
+## Command line
+`build/mango_model --char DIR <task> [--channel MHZ] [--dtc on|off] [--band B] [--icp C] [--icp-table PATH]`
+
+| task | prints | how |
+|---|---|---|
+| lock_time | lock_time_us, lock_time_channel_mhz | every channel of 2390-2490 MHz (5 MHz grid), 2 seeds each (the VCO's and the reference's phase at power-up, fixed seeds), from power-on reset: reset released at 50 ns, 4 clk_ref cycles, the APB writes (ICP_TABLE, 0x50, FCW, CTRL = en, dtc_en, dither_en, auto_relock, start), read back; the filter starts discharged. Lock time: from the reset's release to the end of the first 1 µs window from which every 1 µs mean frequency is within 100 kHz of the channel (held ≥ 5 µs; a run is 40 µs). Worst over all runs; a run that does not lock fails the task. Needs mango_ctrl |
+| loopgain | bw_min_mhz, bw_max_mhz, pm_min_deg | each band at each lock point the search gives it on the grid (mango_ctrl's search from reset; with the stand-in the rule of plan.hpp on the tuning table), a band with none at 0.5 VDD; the sampled loop at the pump code of the table, Icp = (i_up + i_dn)/2 and Kvco = df_b/dv at the lock vtune, N, delays counted |
+| spur | frac_spur_dbc, frac_spur_offset_khz | default 2400.39 MHz, DTC on (`--dtc off`: E frozen); 10 µs after lock, 16 periods of the fractional offset f_frac = (frac + ½)/2^16 f_ref (at least 4096 reference cycles) of the VCO phase at the reference edges; the largest line at ±h f_frac below f_ref/2 |
+| step | step_peak_ps, step_peak_ns, step_settle_ns, phase_offset_ps, diff_drop_ps | default 2441.7 MHz, DTC on, `--band`, `--icp` as the settle run's. 6 µs after lock a 50 ps reference step; r = 50 + (fb − ref) − mean(fb − ref over the 100 ns before): peak, its time, the last time \|r − 50\| > 5 ps within 0.6 µs (benches/loop.py's figures). Ten-cycle case: two runs alike to the first counted edge, the second with the reference 100 ps late from it on; planted error d_k = (fb − ref)_plain − (fb − ref)_late, diff_drop_ps = d_1 − d_10 |
+| run | lock_detect_us_*, freq_error_khz_*, pfd_error_rms_ps_*, phase_offset_ps_*, vtune_v_* (suffix _dtc_on, _dtc_off), band, icp_code | one channel, DTC on and off (or `--dtc`); figures over the microsecond ending 20 µs after lock detect; `--trace FILE` writes the transient (plot_lock.py draws it) |
+| icp_table | the pump table | see below |
+
+With the stand-in logic (no sequencer), spur, step and run start near lock: the band of the search rule, the
+pump code of the table, the filter at the lock vtune, the PFD enabled 1 ns before a reference edge laid one
+period after the last fb edge before 100 ns (as benches/loop.py starts the transistor deck).
+
+## The pump table (DR-6) and its generator
+`icp_table.txt` is generated (`make -C model icp-table CHAR=<tt folder>`, task icp_table) and committed; the model
+loads no other, at any corner. mango_ctrl applies it as `icp = clamp(ICP_TABLE[band] + round(slope·(N0 − N)),
+0, 31)` (mango_ctrl_pkg::icp_code: slope Q3.4 and N0 Q5.8 in register 0x50, N = FCW[20:8]). The generator takes
+each lock point of the grid (the search's band; a band with none at 0.5 VDD), finds by bisection the pump current
+that gives the sampled loop a 2.0 MHz closed-loop bandwidth there with the measured Kvco, sets the channel term to
+Icp ∝ 1/N² about N0 = the grid's mean N (slope = 16·2·Icp0/(N0·the pump's step at Icp0)), and gives each band the
+entry with the least worst |ln(Icp/Icp_wanted)| over its points. The logic's reset values and the logic bench's
+APB writes take the file's numbers; the model writes them through APB in every run from reset.
+
+## Harness for a logic bench (loop.hpp)
+```cpp
+#include "bench.hpp"                     // Loop, Ctrl, read_char, reg:: addresses
+Char c = read_char("tests/cases/tt");
+auto ctrl = make_mango_ctrl(int(c.need("carry_latency_cycles")));
+Loop loop(c, *ctrl);
+loop.reset(true); loop.run_for(50e-9); loop.reset(false); loop.run_ref_edges(4);
+loop.apb_write(reg::kFcw, fcw_for(2441.7e6, 100e6));      // APB3: setup edge, access edge(s) until pready
+loop.apb_write(reg::kCtrl, reg::kEn | reg::kDtcEn | reg::kDitherEn | reg::kAutoRelock | reg::kStart);
+uint32_t status = loop.apb_read(reg::kStatus);
+loop.run_until(20e-6);                                      // seconds of simulated time
+double f = loop.vco_f_hz();  bool ok = loop.pins().locked;  // also lol, band_err, cfg_err, band, icp, hold ...
+```
+`from_reset(c, fcw, ResetStart{...})` (bench.hpp) does the power-on and the writes. Observers `on_ref_edge`,
+`on_fb_edge`, `on_div_edge` see each edge with its time; `attach(loop, edges)` records them, and
+`phase_errors`, `mean_f_hz` read fb − ref and the mean frequency. Link with build/obj/*.o (not main.o) and the
+archives in build/vl/.
+
+## Tests (make -C model test)
+1. Lf: a current step from rest against its Laplace solution (the quadratic's two poles, closed form) for vtune
+   and vctrl over 0.1 ns-1.4 µs (relative error < 1e-6); advance equals look-ahead; a hold settles every node to
+   the tap; charge is conserved.
+2. Vco: the phase integral of a 0.2 V/µs vtune ramp on a straight tuning line against (f0 + K k) t + K r t²/2
+   (< 1e-7 cycles); Newton's inverse; a falling ramp gives fewer cycles (the sign of Kvco).
+3. The type-II third-order loop (third pole far out, fast sampler, no delay): crossover, phase margin and
+   closed-loop −3 dB against their closed forms (the two cubics in ω², Cardano); the sampled loop gain with delay
+   against the Poisson sum of the continuous one; the sampled PM against the continuous one with the same delay.
+4. The spur measure: a 0.3 rad sinusoidal PM against J1/J0.
+5. A known DTC error gives a known spur (2400.1 MHz, in band): a 10 ps sinusoid over the 256 codes against
+   20 log(J1(β)/J0(β)), β = 2π f_vco A |H(f_frac)|; a 2 % gain error against 20 log(g |H|); an exact DTC far below.
+6. The loop: an exact DTC leaves fb − ref within a DTC LSB rms at 2441.7 MHz, DTC off gives T/√12, the mean
+   frequency meets the channel; an E of reversed weight is caught; E one divider edge late (dsm latency 2 on a
+   chain of latency 1, DR-13's signature) is caught.
+7. A missing or garbled input (each file, the header, a short row, a missing scalar, a missing code, a band short
+   of points, a bad pump table) fails naming the file and the line; the command line exits non-zero with no figure.
+
+## Inputs
+The characterisation folder is read whole and checked: every file's first line, the column headers, each row's
+fields and numbers; bands and codes each cover 0.15-0.85 VDD with at least 7 points; hold codes 1-4; DTC codes
+0-255. Optional scalars: mmd_restart_cycles. model/tests/standin/ is a STAND-IN folder made by
+make_standin.py from the README's figures (tt), not a simulation; it serves the tests and the bring-up until
+tests/cases/tt/ (a tt run of benches/characterise.py) is in the tree.
