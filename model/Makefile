@@ -13,9 +13,9 @@ LATENCIES := 1 2
 # mango_ctrl is Verilated when the logic's top is in the tree; until then the stand-in (mango_dsm alone)
 MANGO_CTRL_SV := $(wildcard $(RTL)/mango_ctrl.sv)
 
-# mango_ctrl's sources: the packages first, then every module but the dsm's d_cosim wrapper
+# mango_ctrl's sources: the packages first, then every module but the d_cosim wrappers (*_cosim.sv)
 CTRL_PKGS := $(RTL)/mango_dsm_pkg.sv $(filter-out $(RTL)/mango_dsm_pkg.sv,$(wildcard $(RTL)/*_pkg.sv))
-CTRL_MODS := $(filter-out $(CTRL_PKGS) $(RTL)/mango_dsm_cosim.sv,$(wildcard $(RTL)/*.sv))
+CTRL_MODS := $(filter-out $(CTRL_PKGS) $(wildcard $(RTL)/*_cosim.sv),$(wildcard $(RTL)/*.sv))
 
 OPT       := -O2
 VLINC     := -I$(VROOT)/include -I$(VROOT)/include/vltstd
