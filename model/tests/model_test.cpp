@@ -269,40 +269,47 @@ void test_loop_cancels() {
   check(rev > 10 * on && rev > 50, fmt("E reversed: fb - ref %.1f ps rms (caught: over 50 ps)", rev, 0));
 }
 
-// 6b. DR-13's signature: an accumulator whose E is delayed for a chain of latency 2, on a chain of latency 1,
-//     puts E on the wrong divider edge; fb - ref then falls on two branches about a VCO period apart.
+// 6b. DR-13's signature: an accumulator whose E is timed for one carry latency, on a chain of the other,
+//     puts E on the wrong divider edge; fb - ref then falls on two branches a VCO period apart (at 2441.7 MHz,
+//     frac 0.417: near +0.42 T and -0.58 T for the dsm at 1 on a chain at 2, as the first loop showed).
 void test_wrong_latency() {
-  Char c = read_char(standin_dir());
-  const double f_ref = c.need("f_ref_hz");
-  const uint32_t fcw = fcw_for(2441.7e6, f_ref);
-  const double f_hz = fcw_f_hz(fcw, f_ref), t0 = 1 / f_hz;
-  for (int e = 0; e < 256; ++e) c.dtc_delay_s[e] = 1.5e-9 - e / 256.0 * t0;
-  c.scalar["dtc_t_s"] = t0;
-  Vco vco(c);
-  Cp cp(c);
-  DsmSetup s;
-  s.band = band_by_rule(vco, cp, f_hz);
-  s.icp = 5;
-  s.fcw = fcw;
-  auto ctrl = make_dsm_ctrl(2, &s);            // the chain (c) counts at latency 1
-  Loop l(c, *ctrl);
-  Edges e;
-  l.reset(true);
-  l.reset(false);
-  l.set_filter_v(lock_vtune(vco, s.band, f_hz, c.vdd_v()));
-  attach(l, e);
-  l.run_until(100e-9);
-  const double t_ref = e.fb_s.back() + 1 / f_ref;
-  l.restart_ref(t_ref);
-  l.run_until(t_ref - 1e-9);
-  s.rstb = true;
-  l.refresh_pins();
-  l.run_until(t_ref + 8e-6);
-  const auto pe = phase_errors(e, t_ref + 3e-6, t_ref + 8e-6);
-  double m = 0, r = 0;
-  for (auto& [t, x] : pe) m += x / pe.size();
-  for (auto& [t, x] : pe) r += (x - m) * (x - m) / pe.size();
-  check(std::sqrt(r) > 50, fmt("E one divider edge late (dsm latency 2, chain 1): fb - ref %.1f ps rms (caught: over 50 ps)", std::sqrt(r), 0));
+  for (const auto& [l_dsm, l_chain] : {std::pair<int, int>{2, 1}, std::pair<int, int>{1, 2}}) {
+    Char c = read_char(standin_dir());
+    c.scalar["carry_latency_cycles"] = l_chain;
+    const double f_ref = c.need("f_ref_hz");
+    const uint32_t fcw = fcw_for(2441.7e6, f_ref);
+    const double f_hz = fcw_f_hz(fcw, f_ref), t0 = 1 / f_hz;
+    for (int e = 0; e < 256; ++e) c.dtc_delay_s[e] = 1.5e-9 - e / 256.0 * t0;
+    c.scalar["dtc_t_s"] = t0;
+    Vco vco(c);
+    Cp cp(c);
+    DsmSetup s;
+    s.band = band_by_rule(vco, cp, f_hz);
+    s.icp = 5;
+    s.fcw = fcw;
+    auto ctrl = make_dsm_ctrl(l_dsm, &s);
+    Loop l(c, *ctrl);
+    Edges e;
+    l.reset(true);
+    l.reset(false);
+    l.set_filter_v(lock_vtune(vco, s.band, f_hz, c.vdd_v()));
+    attach(l, e);
+    l.run_until(100e-9);
+    const double t_ref = e.fb_s.back() + 1 / f_ref;
+    l.restart_ref(t_ref);
+    l.run_until(t_ref - 1e-9);
+    s.rstb = true;
+    l.refresh_pins();
+    l.run_until(t_ref + 8e-6);
+    const auto pe = phase_errors(e, t_ref + 3e-6, t_ref + 8e-6);
+    double m = 0, r = 0;
+    for (auto& [t, x] : pe) m += x / pe.size();
+    for (auto& [t, x] : pe) r += (x - m) * (x - m) / pe.size();
+    char buf[160];
+    std::snprintf(buf, sizeof buf, "E on the wrong divider edge (dsm latency %d, chain %d): fb - ref %.1f ps rms (caught: over 50 ps)",
+                  l_dsm, l_chain, std::sqrt(r));
+    check(std::sqrt(r) > 50, buf);
+  }
 }
 
 // 7. A missing or garbled input fails, naming the file and the line.
