@@ -42,8 +42,8 @@ along its end slope. No noise: the jitter estimate is not this model's.
 
 mango_ctrl is Verilated when rtl/mango_ctrl.sv is in the tree, else the stand-in; each for CARRY_LATENCY 1 and
 2 (the folder's carry_latency_cycles picks one). Build on one core from clean: 40 s with the stand-in, 56 s with
-mango_ctrl (scratch build against the logic branch, commit 2102c01). Run on one core, stand-in characterisation,
-with mango_ctrl: lock_time 1.9 s (21 channels x 2 seeds), loopgain 0.5 s, spur 0.2 s, step 0.1 s, run 0.1 s;
+mango_ctrl (scratch build against the logic branch, commit 2eb1191). Run on one core, stand-in characterisation,
+with mango_ctrl: lock_time 2.2 s (21 channels x 2 seeds), loopgain 0.3 s, spur 0.1 s each, step 0.1 s, run 0.1 s;
 the tests 0.7 s.
 
 ## Command line
