@@ -8,8 +8,11 @@ VERILATOR ?= verilator
 VROOT     := $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 RTL       ?= ../rtl
 B         ?= build
-# carry latencies built (the characterisation's carry_latency_cycles picks one at run time)
-LATENCIES := 1 2
+# extra Verilator options for mango_ctrl (e.g. -GRACE_SKEW_T=0 for a scratch build in another B)
+CTRL_VFLAGS ?=
+# carry latencies built (the characterisation's carry_latency_cycles picks one at run time); the tests need both,
+# the logic bench builds its folder's one (make LATENCIES=1)
+LATENCIES ?= 1 2
 # mango_ctrl is Verilated when the logic's top is in the tree; until then the stand-in (mango_dsm alone)
 MANGO_CTRL_SV := $(wildcard $(RTL)/mango_ctrl.sv)
 
@@ -32,10 +35,13 @@ VLIBS     := $(foreach l,$(LATENCIES),$(B)/vl/dsm_l$(l).a) \
 VHDRS     := $(foreach l,$(LATENCIES),$(B)/vl/dsm_l$(l)/Vmango_dsm_l$(l).h) \
              $(if $(MANGO_CTRL_SV),$(foreach l,$(LATENCIES),$(B)/vl/ctrl_l$(l)/Vmango_ctrl_l$(l).h))
 
-.PHONY: all test icp-table clean
+.PHONY: all lib test icp-table clean
 .SECONDARY:
 
 all: $(B)/mango_model
+
+# what a program built on the model links (tb/logic_bench): the objects but main.o, and the archives
+lib: $(OBJ) $(VLIBS)
 
 $(B)/mango_model: $(B)/obj/main.o $(OBJ) $(VLIBS)
 	$(CXX) -o $@ $^ -pthread
@@ -67,9 +73,9 @@ $(B)/vl/dsm_l$(1)/Vmango_dsm_l$(1).h: $(RTL)/mango_dsm_pkg.sv $(RTL)/mango_dsm.s
 $(B)/vl/dsm_l$(1).a: $(B)/vl/dsm_l$(1)/Vmango_dsm_l$(1).h
 	cd $(B)/vl/dsm_l$(1) && rm -f *.o && for f in V*.cpp; do $(CXX) $(VLCXX) -c $$$$f -o $$$${f%.cpp}.o || exit 1; done \
 	  && ar rcs ../dsm_l$(1).a *.o
-$(B)/vl/ctrl_l$(1)/Vmango_ctrl_l$(1).h: $(wildcard $(RTL)/*.sv)
-	mkdir -p $(B)/vl/ctrl_l$(1) && $(VERILATOR) --cc -O3 --prefix Vmango_ctrl_l$(1) -GCARRY_LATENCY=$(1) -Mdir $(B)/vl/ctrl_l$(1) \
-	  --top-module mango_ctrl $(CTRL_PKGS) $(CTRL_MODS)
+$(B)/vl/ctrl_l$(1)/Vmango_ctrl_l$(1).h: $(wildcard $(RTL)/*.sv) mango_ctrl.vlt
+	mkdir -p $(B)/vl/ctrl_l$(1) && $(VERILATOR) --cc -O3 --prefix Vmango_ctrl_l$(1) -GCARRY_LATENCY=$(1) $(CTRL_VFLAGS) -Mdir $(B)/vl/ctrl_l$(1) \
+	  --top-module mango_ctrl mango_ctrl.vlt $(CTRL_PKGS) $(CTRL_MODS)
 $(B)/vl/ctrl_l$(1).a: $(B)/vl/ctrl_l$(1)/Vmango_ctrl_l$(1).h
 	cd $(B)/vl/ctrl_l$(1) && rm -f *.o && for f in V*.cpp; do $(CXX) $(VLCXX) -c $$$$f -o $$$${f%.cpp}.o || exit 1; done \
 	  && ar rcs ../ctrl_l$(1).a *.o

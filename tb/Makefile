@@ -2,6 +2,9 @@
 #   make -C tb        runs every Icarus bench: each prints its cases, failures = N and BENCH PASS or
 #                     BENCH FAIL; the target fails if any bench does not end in BENCH PASS.
 #   make -C tb lint   Verilator's lint (-Wall) of the dsm and of mango_ctrl.
+#   make -C tb logic-bench [BUILD=dir] [LB_CHAR=folder]
+#                     the logic bench (row logic_bench): mango_ctrl Verilated in the C++ loop model; prints its
+#                     cases and failures = N last, exits 0 when it ran (a failed case is a figure, not a crash).
 # Benches: tb_mango_dsm (the accumulator), tb_mango_ctrl_reset (mango_ctrl: no x or z after reset),
 # tb_mango_ctrl_seq (mango_ctrl's sequencing against an ideal oscillator and divider).
 BUILD ?= build
@@ -17,7 +20,7 @@ CTRL_SRC := $(RTL)/mango_sync.sv $(RTL)/mango_rst_sync.sv $(RTL)/mango_cdc_toggl
 
 BENCHES := tb_mango_dsm tb_mango_ctrl_reset tb_mango_ctrl_seq
 
-.PHONY: all run lint clean
+.PHONY: all run lint clean logic-bench lb-model
 all: run
 
 # The packages first (the benches import them), then the bench, whose timescale the RTL inherits.
@@ -54,6 +57,30 @@ lint:
 	  $(CTRL_PKG) $(CTRL_SRC) --top-module mango_ctrl
 	verilator --lint-only -Wall --timescale 1ps/1ps $(CTRL_PKG) $(CTRL_SRC) $(RTL)/mango_ctrl_cosim.sv \
 	  --top-module mango_ctrl_cosim
+
+# ---- The logic bench ----
+# Its characterisation: tests/cases/tt (a tt run of benches/characterise.py) when it is in the tree, else the
+# model's stand-in folder (the bench says which). The model's objects are built by model/Makefile into
+# $(BUILD)/logic_bench/model at that folder's carry latency; nothing is written into the source tree.
+LB_CHAR ?= $(if $(wildcard ../tests/cases/tt/scalars.txt),../tests/cases/tt,../model/tests/standin)
+LB      := $(abspath $(BUILD))/logic_bench
+LB_LAT   = $(shell sed -n 's/^carry_latency_cycles *= *\([0-9]*\).*/\1/p' $(LB_CHAR)/scalars.txt)
+LB_OBJ  := bench char lf loop plan ctrl_dsm ctrl_mango
+LB_LIBS  = $(LB)/model/vl/ctrl_l$(LB_LAT).a $(LB)/model/vl/dsm_l$(LB_LAT).a $(LB)/model/vl/verilated.a
+CXX     ?= g++
+
+logic-bench: $(LB)/logic_bench
+	$(LB)/logic_bench --char $(LB_CHAR) --icp-table ../model/icp_table.txt
+
+lb-model:
+	@test -n "$(LB_LAT)" || { echo "$(LB_CHAR)/scalars.txt: no carry_latency_cycles"; exit 2; }
+	$(MAKE) -C ../model B=$(LB)/model LATENCIES=$(LB_LAT) $(LB_OBJ:%=$(LB)/model/obj/%.o) $(LB_LIBS)
+
+$(LB)/logic_bench.o: logic_bench.cpp $(wildcard ../model/src/*.hpp) | lb-model
+	$(CXX) -std=c++17 -O2 -Wall -Wextra -I../model/src -c $< -o $@
+
+$(LB)/logic_bench: $(LB)/logic_bench.o lb-model
+	$(CXX) -o $@ $(LB)/logic_bench.o $(LB_OBJ:%=$(LB)/model/obj/%.o) $(LB_LIBS) -pthread
 
 clean:
 	rm -rf $(BUILD)

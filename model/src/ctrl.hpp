@@ -18,6 +18,15 @@ struct CtrlPins {              // mango_ctrl's outputs, names as its ports witho
   bool locked = false, lol = false, band_err = false, cfg_err = false;
 };
 
+// Internal flops of mango_ctrl that a bench may read (model/mango_ctrl.vlt makes them readable); -1 where the
+// logic has none (the stand-in).
+struct CtrlProbe {
+  int state = -1;              // mango_seq state_q (mango_ctrl_pkg::seq_state_e; STATUS[11:8])
+  int dsm_nint = -1;           // mango_dsm nint_q, frac_q: the FCW that the dsm holds (clk_fb domain)
+  long dsm_frac = -1;
+  int dsm_mode = -1;           // mango_dsm mode (mango_dsm_pkg::dsm_mode_e: 0 normal, 1 DTC off, 2 search, 3 integer)
+};
+
 class Ctrl {
  public:
   virtual ~Ctrl() = default;
@@ -33,6 +42,7 @@ class Ctrl {
   virtual bool pready() const = 0;
   virtual bool pslverr() const = 0;
   virtual CtrlPins pins() const = 0;
+  virtual CtrlProbe probe() const { return CtrlProbe{}; }
 };
 
 // The stand-in's fixed register values.

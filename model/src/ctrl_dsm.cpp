@@ -1,9 +1,16 @@
 // ctrl_dsm.cpp - DsmCtrl: the stand-in logic, the Verilated mango_dsm with fixed register values (ctrl.hpp).
 #include <stdexcept>
 
-#include "Vmango_dsm_l1.h"
-#include "Vmango_dsm_l2.h"
 #include "ctrl.hpp"
+// the latencies built (model/Makefile LATENCIES puts each one's folder on the include path)
+#if __has_include("Vmango_dsm_l1.h")
+#include "Vmango_dsm_l1.h"
+#define MANGO_DSM_L1 1
+#endif
+#if __has_include("Vmango_dsm_l2.h")
+#include "Vmango_dsm_l2.h"
+#define MANGO_DSM_L2 1
+#endif
 
 namespace {
 
@@ -65,8 +72,12 @@ class DsmCtrl : public Ctrl {
 }  // namespace
 
 std::unique_ptr<Ctrl> make_dsm_ctrl(int carry_latency, DsmSetup* setup) {
+#ifdef MANGO_DSM_L1
   if (carry_latency == 1) return std::make_unique<DsmCtrl<Vmango_dsm_l1>>(setup);
+#endif
+#ifdef MANGO_DSM_L2
   if (carry_latency == 2) return std::make_unique<DsmCtrl<Vmango_dsm_l2>>(setup);
+#endif
   throw std::runtime_error("carry_latency_cycles " + std::to_string(carry_latency) +
-                           ": the model is built for 1 and 2 (model/Makefile, LATENCIES)");
+                           ": not built (model/Makefile, LATENCIES)");
 }

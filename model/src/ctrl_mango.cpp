@@ -2,9 +2,18 @@
 // Built when rtl/mango_ctrl.sv is in the tree (model/Makefile), once a carry latency (CARRY_LATENCY).
 #include <stdexcept>
 
-#include "Vmango_ctrl_l1.h"
-#include "Vmango_ctrl_l2.h"
 #include "ctrl.hpp"
+// the latencies built (model/Makefile LATENCIES puts each one's folder on the include path)
+#if __has_include("Vmango_ctrl_l1.h")
+#include "Vmango_ctrl_l1.h"
+#include "Vmango_ctrl_l1___024root.h"
+#define MANGO_CTRL_L1 1
+#endif
+#if __has_include("Vmango_ctrl_l2.h")
+#include "Vmango_ctrl_l2.h"
+#include "Vmango_ctrl_l2___024root.h"
+#define MANGO_CTRL_L2 1
+#endif
 
 namespace {
 
@@ -68,6 +77,16 @@ class MangoCtrl : public Ctrl {
     p.cfg_err = v_->cfg_err_o;
     return p;
   }
+  // flops made readable by model/mango_ctrl.vlt (public_flat_rd)
+  CtrlProbe probe() const override {
+    const auto* r = v_->rootp;
+    CtrlProbe q;
+    q.state = r->mango_ctrl__DOT__u_seq__DOT__state_q;
+    q.dsm_nint = r->mango_ctrl__DOT__u_dsm__DOT__nint_q;
+    q.dsm_frac = r->mango_ctrl__DOT__u_dsm__DOT__frac_q;
+    q.dsm_mode = r->mango_ctrl__DOT__u_dsm__DOT__mode;
+    return q;
+  }
 
  private:
   std::unique_ptr<VerilatedContext> ctx_;
@@ -79,8 +98,12 @@ class MangoCtrl : public Ctrl {
 bool mango_ctrl_built() { return true; }
 
 std::unique_ptr<Ctrl> make_mango_ctrl(int carry_latency) {
+#ifdef MANGO_CTRL_L1
   if (carry_latency == 1) return std::make_unique<MangoCtrl<Vmango_ctrl_l1>>();
+#endif
+#ifdef MANGO_CTRL_L2
   if (carry_latency == 2) return std::make_unique<MangoCtrl<Vmango_ctrl_l2>>();
+#endif
   throw std::runtime_error("carry_latency_cycles " + std::to_string(carry_latency) +
-                           ": the model is built for 1 and 2 (model/Makefile, LATENCIES)");
+                           ": not built (model/Makefile, LATENCIES)");
 }
