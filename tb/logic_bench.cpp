@@ -123,6 +123,8 @@ struct DivRun {                        // the divider from one release of mmd_rs
   int band, hold, state;
   uint32_t fcw;                        // the FCW in force (the bench's: the last accepted write)
   std::vector<double> edge_cyc;        // VCO phase at each divider edge
+  double v_sum = 0;                    // vtune summed over the reference edges of the run
+  long v_n = 0;
   bool aborted = false;                // the sequencer left Search while the race ran
   bool open = true;
 };
@@ -228,6 +230,7 @@ class Run {
     if (!runs.empty() && runs.back().open) {
       DivRun& r = runs.back();
       if (r.kind == DivRun::kRace && s != kSearch && !p.mmd_rst) r.aborted = true;
+      if (!p.mmd_rst) { r.v_sum += loop->vtune_v(); ++r.v_n; }
       if (p.mmd_rst) end_run();
     }
     // acquisition: from rstb's rise to lock
@@ -305,6 +308,10 @@ class LogicBench {
   Plan plan;
   const double f_ref, vdd;
   long races_checked = 0, races_wrong = 0, cycles_checked = 0;
+  // the tap's settling (docs/notes/99): each completed race's mean vtune against its tap
+  double worst_tap_pct = 0;
+  long window_outward = 0, races_tap = 0;
+  std::string worst_tap_race;
 
   std::unique_ptr<Run> run(uint64_t seed) { return std::make_unique<Run>(c, table, seed); }
 
@@ -331,6 +338,21 @@ class LogicBench {
     }
     races_checked += n;
     races_wrong += wrong;
+    for (const DivRun& race : r.races) {
+      if (race.aborted || race.v_n == 0) continue;
+      const double tap = plan.cp.tap_v(race.hold), v = race.v_sum / race.v_n;
+      const double pct = 100 * (plan.vco.f_band_hz(race.band, v) / plan.vco.f_band_hz(race.band, tap) - 1);
+      ++races_tap;
+      if (std::fabs(pct) > std::fabs(worst_tap_pct)) {
+        worst_tap_pct = pct;
+        char buf[160];
+        std::snprintf(buf, sizeof buf, "band %d at hold %d (%s): vtune %+.1f mV from its tap", race.band, race.hold,
+                      where, 1e3 * (v - tap));
+        worst_tap_race = buf;
+      }
+      // the window test's taps must not be read outside the window: hold 1 from above, hold 3 from below
+      if ((race.hold == 1 && v < tap - 1e-3) || (race.hold == 3 && v > tap + 1e-3)) ++window_outward;
+    }
     check(wrong == 0, "%s: each of %ld races counted the FCW in force (Nint + its carries, search mode)", where, n);
   }
 
@@ -719,8 +741,14 @@ int main(int argc, char** argv) {
     }
     std::printf("case %s: %s\n", g_case_failures ? "FAIL" : "pass", name);
   }
-  std::printf("--- every race seen: %ld races, %ld divider cycles counted against the FCW in force, %ld wrong\n",
-              b.races_checked, b.cycles_checked, b.races_wrong);
+  std::printf("--- every race seen\n");
+  g_case_failures = 0;
+  check(b.races_wrong == 0, "%ld races, %ld divider cycles counted against the FCW in force: %ld races wrong",
+        b.races_checked, b.cycles_checked, b.races_wrong);
+  check(std::fabs(b.worst_tap_pct) < 0.1, "each race's mean vtune within 0.1 %% of its tap's frequency (the race's "
+        "resolution, docs/logic.md): worst %+.3f %%, %s (docs/notes/99)", b.worst_tap_pct, b.worst_tap_race.c_str());
+  check(b.window_outward == 0, "no window-test race read outside 0.3-0.7 VDD (hold 1 from above, hold 3 from "
+        "below): %ld of %ld races", b.window_outward, b.races_tap);
   std::printf("%s\n", g_failures ? "BENCH FAIL" : "BENCH PASS");
   std::printf("failures = %d\n", g_failures);
   return 0;
