@@ -78,6 +78,14 @@ bool fcw_good(uint32_t w) {            // the register's rule: Nint 16..30, noth
 }
 double fcw_mhz(uint32_t w, double f_ref) { return fcw_f_hz(w, f_ref) / 1e6; }
 
+// "x.xx us after the write", or that it did not come within the lock-time limit
+std::string after(bool seen, double dt_s) {
+  char buf[64];
+  if (seen) std::snprintf(buf, sizeof buf, "%.2f us after the write", dt_s * 1e6);
+  else std::snprintf(buf, sizeof buf, "not within %.0f us", kLockLimitS * 1e6);
+  return buf;
+}
+
 // divider count of race cycle j + 1 (j >= 1): Nint + the carry of step j of an accumulator cleared at the release
 long race_count(uint32_t fcw, long j) {
   const long frac = fcw & 0xFFFF, nint = (fcw >> 16) & 0x1F;
@@ -526,7 +534,7 @@ void case_unreachable(LogicBench& b) {
     auto r = b.run(61);
     r->start(fcw_for(hi, b.f_ref));
     const bool err = r->run_until([&] { return r->pins().band_err; }, r->t_start_s + kLockLimitS);
-    check(err, "%.0f MHz from reset: band_err raised (%.2f us after start)", hi / 1e6, (r->t() - r->t_start_s) * 1e6);
+    check(err, "%.0f MHz from reset: band_err raised (%s)", hi / 1e6, after(err, r->t() - r->t_start_s).c_str());
     r->run_for(2e-6);
     const uint32_t st = r->read(reg::kStatus);
     check(r->state() == kPark && !r->pins().rstb && r->pins().hold == 2 && !r->pins().locked && (st & 4) &&
@@ -544,8 +552,7 @@ void case_unreachable(LogicBench& b) {
     r->write(reg::kFcw, fcw_for(lo, b.f_ref));
     const double t_w = r->t();
     const bool err = r->run_until([&] { return r->pins().band_err; }, t_w + kLockLimitS);
-    check(err, "%.0f MHz written in lock: band_err raised %.2f us after the write", lo / 1e6, (r->t() - t_w) * 1e6);
-    if (!err) return;
+    check(err, "%.0f MHz written in lock: band_err raised (%s)", lo / 1e6, after(err, r->t() - t_w).c_str());
     // the last good lock: its FCW and band back, no search, band_err kept
     const size_t races0 = r->races.size();
     r->fcw = good;                        // the FCW the loop must go back to (the register keeps the written one)
@@ -629,7 +636,7 @@ void case_cfg_err(LogicBench& b) {
   r->after_write();
   check(!r->pins().cfg_err, "FCW 0x1EFFFF (N 30.99998) accepted: cfg_err cleared");
   const bool err = r->run_until([&] { return r->pins().band_err; }, t_w + kLockLimitS);
-  check(err, "N 30.99998 (3100 MHz): band_err %.2f us after the write", (r->t() - t_w) * 1e6);
+  check(err, "N 30.99998 (3100 MHz): band_err raised (%s)", after(err, r->t() - t_w).c_str());
 }
 
 // loss of lock: the reference jumps 25 ns late (a reference switch-over), two and a half fb cycles to slip
