@@ -8,6 +8,8 @@
 # Benches: tb_mango_dsm (the accumulator), tb_mango_ctrl_reset (mango_ctrl: no x or z after reset),
 # tb_mango_ctrl_seq (mango_ctrl's sequencing against an ideal oscillator and divider).
 BUILD ?= build
+# the last line of a run is the bench's own (failures = N), not make's directory message
+MAKEFLAGS += --no-print-directory
 RTL   := ../rtl
 PKG   := $(RTL)/mango_dsm_pkg.sv
 DSM   := $(RTL)/mango_dsm.sv
@@ -69,18 +71,21 @@ LB_OBJ  := bench char lf loop plan ctrl_dsm ctrl_mango
 LB_LIBS  = $(LB)/model/vl/ctrl_l$(LB_LAT).a $(LB)/model/vl/dsm_l$(LB_LAT).a $(LB)/model/vl/verilated.a
 CXX     ?= g++
 
+# The build's output goes to $(LB)/build.log (shown if it fails), so that the bench's lines alone reach stdout.
 logic-bench: $(LB)/logic_bench
-	$(LB)/logic_bench --char $(LB_CHAR) --icp-table ../model/icp_table.txt
+	@$(LB)/logic_bench --char $(LB_CHAR) --icp-table ../model/icp_table.txt
 
 lb-model:
 	@test -n "$(LB_LAT)" || { echo "$(LB_CHAR)/scalars.txt: no carry_latency_cycles"; exit 2; }
-	$(MAKE) -C ../model B=$(LB)/model LATENCIES=$(LB_LAT) $(LB_OBJ:%=$(LB)/model/obj/%.o) $(LB_LIBS)
+	@mkdir -p $(LB)
+	@$(MAKE) -C ../model B=$(LB)/model LATENCIES=$(LB_LAT) $(LB_OBJ:%=$(LB)/model/obj/%.o) $(LB_LIBS) \
+	  > $(LB)/build.log 2>&1 || { cat $(LB)/build.log; exit 1; }
 
 $(LB)/logic_bench.o: logic_bench.cpp $(wildcard ../model/src/*.hpp) | lb-model
-	$(CXX) -std=c++17 -O2 -Wall -Wextra -I../model/src -c $< -o $@
+	@$(CXX) -std=c++17 -O2 -Wall -Wextra -I../model/src -c $< -o $@
 
 $(LB)/logic_bench: $(LB)/logic_bench.o lb-model
-	$(CXX) -o $@ $(LB)/logic_bench.o $(LB_OBJ:%=$(LB)/model/obj/%.o) $(LB_LIBS) -pthread
+	@$(CXX) -o $@ $(LB)/logic_bench.o $(LB_OBJ:%=$(LB)/model/obj/%.o) $(LB_LIBS) -pthread
 
 clean:
 	rm -rf $(BUILD)

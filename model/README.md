@@ -41,7 +41,11 @@ along its end slope. No noise: the jitter estimate is not this model's.
     make -C model icp-table CHAR=../tests/cases/tt    # regenerate icp_table.txt (see below)
 
 mango_ctrl is Verilated when rtl/mango_ctrl.sv is in the tree, else the stand-in; each for CARRY_LATENCY 1 and
-2 (the folder's carry_latency_cycles picks one). Build on one core from clean: 40 s with the stand-in, 56 s with
+2 (the folder's carry_latency_cycles picks one; `LATENCIES=1` builds one only, as the logic bench does).
+`make -C model lib` builds what a program on the model links (tb/logic_bench: the objects but main.o, and the
+archives); `CTRL_VFLAGS=-GRACE_SKEW_T=0` (in a build folder of its own, `B=...`) Verilates mango_ctrl with other
+parameters for a scratch run. mango_ctrl.vlt makes a few flops readable (public_flat_rd): the sequencer's state
+and the FCW and mode that the dsm holds, which `Ctrl::probe()` returns (CtrlProbe; -1 with the stand-in). Build on one core from clean: 40 s with the stand-in, 56 s with
 mango_ctrl (scratch build against the logic branch, commit 2eb1191). Run on one core, stand-in characterisation,
 with mango_ctrl: lock_time 2.2 s (21 channels x 2 seeds), loopgain 0.3 s, spur 0.1 s each, step 0.1 s, run 0.1 s;
 the tests 0.7 s.
@@ -85,7 +89,8 @@ uint32_t status = loop.apb_read(reg::kStatus);
 loop.run_until(20e-6);                                      // seconds of simulated time
 double f = loop.vco_f_hz();  bool ok = loop.pins().locked;  // also lol, band_err, cfg_err, band, icp, hold ...
 ```
-`from_reset(c, fcw, ResetStart{...})` (bench.hpp) does the power-on and the writes. Observers `on_ref_edge`,
+`from_reset(c, fcw, ResetStart{...})` (bench.hpp) does the power-on and the writes. The logic bench
+(tb/logic_bench.cpp, `make -C tb logic-bench`) is built on this harness. Observers `on_ref_edge`,
 `on_fb_edge`, `on_div_edge` see each edge with its time; `attach(loop, edges)` records them, and
 `phase_errors`, `mean_f_hz` read fb − ref and the mean frequency. Link with build/obj/*.o (not main.o) and the
 archives in build/vl/.
