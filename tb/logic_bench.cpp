@@ -87,8 +87,9 @@ std::string after(bool seen, double dt_s) {
 }
 
 // divider count of race cycle j + 1 (j >= 1): Nint + the carry of step j of an accumulator cleared at the release
-long race_count(uint32_t fcw, long j) {
-  const long frac = fcw & 0xFFFF, nint = (fcw >> 16) & 0x1F;
+// (integer mode: Nint, the carry held at 0)
+long race_count(uint32_t fcw, long j, bool int_mode) {
+  const long frac = int_mode ? 0 : fcw & 0xFFFF, nint = (fcw >> 16) & 0x1F;
   return nint + (j * frac >> 16) - ((j - 1) * frac >> 16);
 }
 
@@ -130,6 +131,7 @@ struct DivRun {                        // the divider from one release of mmd_rs
   double t_s;
   int band, hold, state;
   uint32_t fcw;                        // the FCW in force (the bench's: the last accepted write)
+  bool int_mode;                       // CTRL.int_mode in force
   std::vector<double> edge_cyc;        // VCO phase at each divider edge
   double v_sum = 0;                    // vtune summed over the reference edges of the run
   long v_n = 0;
@@ -177,6 +179,7 @@ class Run {
   void write(uint8_t addr, uint32_t data) {
     loop->apb_write(addr, data);
     if (addr == reg::kFcw && fcw_good(data)) { fcw = data; t_fcw_write_s = loop->t_s(); }
+    if (addr == reg::kCtrl) int_mode = data & reg::kIntMode;
   }
   uint32_t read(uint8_t addr) { return loop->apb_read(addr); }
   void write_table() {
@@ -203,7 +206,9 @@ class Run {
   const CtrlPins& pins() const { return loop->pins(); }
   int state() const { return ctrl->probe().state; }
   double f_ref() const { return c_.need("f_ref_hz"); }
-  double freq_err_hz(double t0, double t1) const { return mean_f_hz(edges, t0, t1) - fcw_f_hz(fcw, f_ref()); }
+  // the channel in force: the FCW's (dither's mean included), or Nint f_ref in integer mode
+  double f_target_hz() const { return int_mode ? ((fcw >> 16) & 0x1F) * f_ref() : fcw_f_hz(fcw, f_ref()); }
+  double freq_err_hz(double t0, double t1) const { return mean_f_hz(edges, t0, t1) - f_target_hz(); }
   double mean_vtune(double t0, double t1) const {
     double s = 0;
     long n = 0;
@@ -222,6 +227,7 @@ class Run {
   Edges edges;
   double t_reset_s = 0, t_start_s = 0, t_fcw_write_s = 0;
   uint32_t fcw = 0x180000;             // the FCW in force: the register's reset value until a good write
+  bool int_mode = false;
   std::vector<DivRun> runs;            // every divider run
   std::vector<DivRun> races;           // the races among them, once ended
   std::vector<Acq> acqs;
@@ -272,6 +278,7 @@ class Run {
     r.hold = p.hold;
     r.state = s;
     r.fcw = fcw;
+    r.int_mode = int_mode;
     r.kind = (s == kSearch && p.hold >= 1 && p.hold <= 4) ? DivRun::kRace : s == kAcq ? DivRun::kLoop : DivRun::kCfgRun;
     runs.push_back(r);
     div_running_ = true;
@@ -298,7 +305,7 @@ RaceCheck check_race_counts(const DivRun& r) {
     const long j = static_cast<long>(i);                  // edge i ends cycle i + 1, whose count is race_count(j)
     const long n = std::lround(r.edge_cyc[i] - r.edge_cyc[i - 1]);
     ++rc.cycles;
-    if (n != race_count(r.fcw, j)) {
+    if (n != race_count(r.fcw, j, r.int_mode)) {
       ++rc.wrong;
       if (rc.first_wrong_j < 0) rc.first_wrong_j = j;
     }
@@ -338,7 +345,7 @@ class LogicBench {
           std::string seen, want;
           for (size_t i = 1; i < race.edge_cyc.size() && i < 17; ++i) {
             seen += " " + std::to_string(std::lround(race.edge_cyc[i] - race.edge_cyc[i - 1]));
-            want += " " + std::to_string(race_count(race.fcw, static_cast<long>(i)));
+            want += " " + std::to_string(race_count(race.fcw, static_cast<long>(i), race.int_mode));
           }
           note("  cycles 2-17 counted%s; the FCW gives%s", seen.c_str(), want.c_str());
         }
@@ -381,7 +388,7 @@ class LogicBench {
     ls.ferr_khz = r.freq_err_hz(t0, t1) / 1e3;
     ls.v = r.mean_vtune(t0, t1);
     check(std::fabs(ls.ferr_khz) * 1e3 < kFreqTolHz && r.pins().locked,
-          "%s: %.4f MHz, mean over 1 us within 100 kHz (%+.2f kHz), still locked", what, fcw_mhz(r.fcw, f_ref),
+          "%s: %.4f MHz, mean over 1 us within 100 kHz (%+.2f kHz), still locked", what, r.f_target_hz() / 1e6,
           ls.ferr_khz);
     check(ls.v > 0.25 * vdd && ls.v < 0.75 * vdd, "%s: band %d, lock point vtune %.3f V inside the tuning window "
           "0.25-0.75 VDD", what, ls.band, ls.v);
@@ -509,6 +516,14 @@ void case_dtc_off(LogicBench& b) {
   r->run_until([&] { frozen = frozen && r->pins().e == e0; return false; }, r->t() + 1e-6);
   check(r->ctrl->probe().dsm_mode == 1 && frozen, "2441.7 MHz, DTC off: the dsm in DTC-off mode, E frozen at 0x%02X "
         "(the carry live: the frequency above)", e0);
+  // integer mode alone holds the carry: the FCW of 2441.7 MHz then locks at Nint f_ref = 2400 MHz
+  auto ri = b.run(42);
+  ri->start(w, reg::kEn | reg::kDtcEn | reg::kIntMode | reg::kAutoRelock);
+  const auto li = b.expect_lock(*ri, "FCW of 2441.7 MHz, integer mode", ri->t_start_s);
+  if (!li.locked) return;
+  check(ri->ctrl->probe().dsm_mode == 3, "integer mode: the dsm in integer mode (carry 0): locked at 2400 MHz, not "
+        "2441.7");
+  b.audit_races(*ri, "integer mode");
 }
 
 // second review case 3: a channel 19 MHz above a band's centre locks on the band whose centre is nearer
@@ -730,7 +745,7 @@ int main(int argc, char** argv) {
       {"power-on reset: outputs, register reset values, pump table, pslverr", case_reset},
       {"DR-3: 2391, 2441.7 and 2489 MHz locked from reset", case_dr3},
       {"DR-8: frac 0 and 0xFFFF with dither", case_dr8},
-      {"DR-3: DTC off, the carry live", case_dtc_off},
+      {"DR-3: DTC off (the carry live) and integer mode (the carry held)", case_dtc_off},
       {"second review case 3: 19 MHz above a band's centre, the nearer band", case_nearer},
       {"a channel that no band reaches: band_err, the last good lock kept", case_unreachable},
       {"second review case 2: FCW writes during acquisition and during a search", case_writes},

@@ -14,12 +14,20 @@
 
 namespace {
 
+// A context of one thread: Verilator's default is the machine's parallelism, which starts an idle pool of that many
+// threads with every model; the model's logic is one eval at a time.
+VerilatedContext* one_thread_context() {
+  auto* c = new VerilatedContext;
+  c->threads(1);
+  return c;
+}
+
 enum : uint8_t { kDsmNormal = 0, kDsmDtcOff = 1 };   // mango_dsm_pkg::dsm_mode_e
 
 template <class V>
 class DsmCtrl : public Ctrl {
  public:
-  explicit DsmCtrl(DsmSetup* s) : s_(s), ctx_(new VerilatedContext), v_(new V(ctx_.get())) {
+  explicit DsmCtrl(DsmSetup* s) : s_(s), ctx_(one_thread_context()), v_(new V(ctx_.get())) {
     // Verilator is two-state and starts at 0: a reset low from the start is no falling edge and resets no
     // flop (docs/notes/50, 95). Power-on reset is a pulse: high, then low.
     v_->rst_ni = 1;
@@ -30,7 +38,13 @@ class DsmCtrl : public Ctrl {
     v_->rst_ni = 0;
     v_->eval();
   }
-  ~DsmCtrl() override { v_->final(); }
+  ~DsmCtrl() override {   // as MangoCtrl's (ctrl_mango.cpp; docs/notes/94)
+    Verilated::threadContextp(ctx_.get());
+    v_->final();
+    v_.reset();
+    ctx_.reset();
+    Verilated::threadContextp(Verilated::defaultContextp());
+  }
   std::string name() const override { return "mango_dsm (stand-in: fixed registers)"; }
   void rst_n(bool level) override { v_->rst_ni = level; inputs(); v_->eval(); }
   void clk_ref(bool) override {}

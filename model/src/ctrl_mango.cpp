@@ -17,10 +17,18 @@
 
 namespace {
 
+// A context of one thread: Verilator's default is the machine's parallelism, which starts an idle pool of that many
+// threads with every model; the model's logic is one eval at a time.
+VerilatedContext* one_thread_context() {
+  auto* c = new VerilatedContext;
+  c->threads(1);
+  return c;
+}
+
 template <class V>
 class MangoCtrl : public Ctrl {
  public:
-  MangoCtrl() : ctx_(new VerilatedContext), v_(new V(ctx_.get())) {
+  MangoCtrl() : ctx_(one_thread_context()), v_(new V(ctx_.get())) {
     v_->clk_ref = 0;
     v_->clk_fb = 0;
     v_->ck_vco = 0;
@@ -42,7 +50,18 @@ class MangoCtrl : public Ctrl {
     v_->rst_ni = 0;
     v_->eval();
   }
-  ~MangoCtrl() override { v_->final(); }
+  // Verilator keeps one "current" context a thread (Verilated::threadContextp), set by the last context made and
+  // never cleared when one is deleted; a model's public scopes (mango_ctrl.vlt) erase themselves from that
+  // context, not their own. With two models alive, deleting the newer one's context left it dangling, and the
+  // older one's scopes then locked a freed mutex (docs/notes/94). So: its own context while it goes, and the
+  // default one after.
+  ~MangoCtrl() override {
+    Verilated::threadContextp(ctx_.get());
+    v_->final();
+    v_.reset();
+    ctx_.reset();
+    Verilated::threadContextp(Verilated::defaultContextp());
+  }
   std::string name() const override { return "mango_ctrl"; }
   void rst_n(bool level) override { v_->rst_ni = level; v_->eval(); }
   void clk_ref(bool level) override { v_->clk_ref = level; v_->eval(); }
