@@ -534,6 +534,9 @@ void case_nearer(LogicBench& b) {
   note("band %d centre %.2f MHz; channel %.2f MHz (19 MHz above); band %d %s, nearest centre: band %d (%.2f MHz "
        "from it)", b0, b.plan.centre_hz(b0) / 1e6, f / 1e6, b0, b.plan.passes(b0, f) ? "passes the window test too"
        : "does not pass the window test", want, std::fabs(b.plan.centre_hz(want) - f) / 1e6);
+  note("the nearer-band race's threshold f_%d(tap 4) lies %.1f MHz above the centre; half the step to band %d: "
+       "%.1f MHz", b0, (b.plan.vco.f_band_hz(b0, b.plan.cp.tap_v(4)) - b.plan.centre_hz(b0)) / 1e6, b0 + 1,
+       (b.plan.centre_hz(b0 + 1) - b.plan.centre_hz(b0)) / 2e6);
   auto r = b.run(51);
   r->start(fcw_for(f, b.f_ref));
   b.expect_lock(*r, "19 MHz above a band's centre", r->t_start_s, want);
