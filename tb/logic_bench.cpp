@@ -13,7 +13,8 @@
 // race from the divider run of Cfg) and the FCW and mode that the dsm holds (DR-3, DR-8).
 // What it checks on every race it sees: the divider's count of each cycle after the first is Nint + the carry
 // that the FCW in force gives from a cleared accumulator with no dither (search mode): a race that ran any
-// other FCW, or a mix of two, fails (second review case 2). The first cycle is Nint - RACE_SKEW_T (docs/notes/90).
+// other FCW, or a mix of two, fails (second review case 2). The first cycle (Nint - RACE_SKEW_T, docs/notes/90)
+// is not counted: it starts at the release, which falls between the model's events.
 #include <algorithm>
 #include <cmath>
 #include <cstdarg>
@@ -76,7 +77,6 @@ bool fcw_good(uint32_t w) {            // the register's rule: Nint 16..30, noth
   const uint32_t nint = (w >> 16) & 0x1F;
   return (w >> 21) == 0 && nint >= 16 && nint <= 30;
 }
-double fcw_mhz(uint32_t w, double f_ref) { return fcw_f_hz(w, f_ref) / 1e6; }
 
 // "x.xx us after the write", or that it did not come within the lock-time limit
 std::string after(bool seen, double dt_s) {
@@ -296,8 +296,8 @@ class Run {
   bool div_running_ = false;           // a run is open for the present release of the divider
 };
 
-// A race's counts against the FCW it should have run: cycles 2 .. n (cycle 1 is Nint - RACE_SKEW_T).
-// Returns the number of cycles that differ; first_count gets cycle 1's count when seen.
+// A race's counts against the FCW it should have run: cycles 2 .. n (cycle 1 is Nint - RACE_SKEW_T): how many were
+// counted, how many differ, and the first that differs.
 struct RaceCheck { long cycles = 0, wrong = 0, first_wrong_j = -1; };
 RaceCheck check_race_counts(const DivRun& r) {
   RaceCheck rc;
