@@ -11,6 +11,9 @@ Decks (at most two ngspice runs at once, one thread each):
            lock, for 0.5 and 1.5 ns after the servo has settled; I_up - I_dn = (Q(1.5 ns) - Q(0.5 ns)) / 1 ns
            takes out the edge charges. Lone pulses are not used: a lone pulse leaves dmy with one source
            only and moves it 0.2 V, and its slow return (buffer tail 10 uA, servo) lands in the window (note 45).
+  hold     bias + cp (icp = 5), up and dn idle (the PFD held in reset, as in a race): DC at each hold code
+           1-4 (hold[2:0] = 1, 2, 3, 4: the taps 0.3, 0.5, 0.7 and 0.62 VDD), vctrl open, then with 10 uA
+           into vctrl: the tap's voltage and its source resistance.
   spur     bias + pfd + cp + lf + the varactor capacitance: ref and fb at the same phase, 100 MHz, the filter
            started at 0.5 VDD (.ic); rstb released at 20 ns; 60 periods; V100 is the 100 MHz Fourier amplitude
            of vtune over the last 30 periods after a straight-line detrend (the drift of the net mismatch charge).
@@ -18,7 +21,9 @@ Decks (at most two ngspice runs at once, one thread each):
            reset_dn_ps that of dn.
 Figures: kvco_mhz_v, i_up_lo_ua, i_dn_lo_ua, i_up_hi_ua, i_dn_hi_ua (= I_up - (I_up - I_dn)), cp_mismatch_pct,
 icp_ua, r1_kohm, icp_r1_v, reset_ps, reset_dn_ps, ref_spur_dbc, power_mw (pfd + cp + bias, in the spur run's
-last 30 periods).
+last 30 periods), hold_tap1_v .. hold_tap4_v (the voltage each hold code forces; ratio to VDD and source
+resistance on stderr).
+The deck functions are shared with benches/characterise.py (hold_taps, kvco_band, cvar_deck, spur_deck).
 """
 import concurrent.futures as cf
 import math
@@ -138,6 +143,11 @@ def r1_params(netlist):
     return r.group(1).strip()
 
 
+# The bias block's OTA loop, started near its point: from zero the first Newton step of the op can hit a singular
+# matrix at the OTA's input (ff, after the pump gained the fourth tap's devices: docs/notes/47).
+BIAS_NODESET = ".nodeset v(xb.r)={0.4*vdd} v(xb.vref)={0.4*vdd}\n"
+
+
 def icp_deck(e):
     vdd = e["vdd"]
     return (f"* pfdcp: up current at DC and R1\n" + spicelib.header_lines(e) +
@@ -149,7 +159,7 @@ def icp_deck(e):
             "Xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 icp hold2 hold1 hold0 vctrl vdd 0 cp\n"
             "* R1 as the filter has it, 20 mV across it at 0.5 VDD\n"
             "Vra ra 0 {0.5*vdd+0.01}\nVrb rb 0 {0.5*vdd-0.01}\n"
-            f"XR1m ra rb 0 rppd {r1_params(e['netlist'])}\n"
+            f"XR1m ra rb 0 rppd {r1_params(e['netlist'])}\n" + BIAS_NODESET +
             ".control\nop\nlet r1 = 0.02/(-i(Vra))\necho \"r1 = $&r1\"\n"
             f"dc Vc {0.25 * vdd:.6g} {0.75 * vdd:.6g} {0.25 * vdd:.6g}\n"
             "let iu0 = i(Vc)[0]\nlet iu1 = i(Vc)[1]\nlet iu2 = i(Vc)[2]\n"
@@ -164,9 +174,43 @@ def icp_r1(e):
     return spicelib.need(found, "r1", "iu_lo", "iu_mid", "iu_hi")
 
 
-def spur_deck(e, cvar):
+HOLD_CODES = (1, 2, 3, 4)      # hold[2:0]: 0.3, 0.5, 0.7 and 0.62 VDD (the fourth tap, second review case 3)
+I_TEST = 10e-6                 # into vctrl, for the tap's source resistance
+
+
+def hold_deck(e):
+    """Each hold code's tap at DC: vctrl open, then with I_TEST into it."""
+    s = ("* pfdcp: hold taps at DC, up and dn idle\n" + spicelib.header_lines(e) +
+         "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n"
+         "Xb en icp idtc icml ibuf vdd 0 bias\nXld idtc idtc 0 0 sg13_lv_nmos w=2u l=1u m=4\n" +
+         bits(ICP_CODE, 5, "icp") + "Vh2 hold2 0 0\nVh1 hold1 0 0\nVh0 hold0 0 0\n"
+         "Vup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n"
+         "It 0 vctrl 0\n"
+         "Xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 icp hold2 hold1 hold0 vctrl vdd 0 cp\n" + BIAS_NODESET +
+         ".control\n")
+    for code in HOLD_CODES:
+        for i in range(3):
+            s += f"alter vh{i} dc = {e['vdd'] * ((code >> i) & 1)}\n"
+        for k, cur in enumerate((0, I_TEST)):
+            s += (f"alter it dc = {cur}\nop\nlet vh = v(vctrl)\n"
+                  f"echo \"hold{code}_v{k} = $&vh\"\n")
+    return s + ".endc\n.end\n"
+
+
+def hold_taps(e, folder):
+    """{hold code: (tap voltage V, source resistance Ohm)} at the corner."""
+    os.makedirs(folder, exist_ok=True)
+    found = spicelib.measures(spicelib.run(folder, "hold", hold_deck(e)))
+    out = {}
+    for code in HOLD_CODES:
+        v0, v1 = spicelib.need(found, f"hold{code}_v0", f"hold{code}_v1")
+        out[code] = (v0, (v1 - v0) / I_TEST)
+    return out
+
+
+def spur_deck(e, cvar, periods=PERIODS):
     vdd, tper = e["vdd"], 1 / FREF
-    tend = 20e-9 + PERIODS * tper
+    tend = 20e-9 + periods * tper
     return ("* pfdcp: locked-state ripple, ref and fb at the same phase\n" + spicelib.header_lines(e) +
             f".include {spicelib.STDCELL}\n"
             "Vdd vdd 0 {vdd}\nVdp vdd vdp 0\nVdc vdd vdc 0\nVdb vdd vdb 0\nVen en 0 {vdd}\n"
@@ -182,11 +226,11 @@ def spur_deck(e, cvar):
             ".ic v(vctrl)={0.5*vdd} v(vtune)={0.5*vdd} v(xlf.n1)={0.5*vdd}\n"
             ".options method=trap\n"
             f".tran 5p {tend:.6g} 0 100p\n.control\nrun\n"
-            f"meas tran pw trig v(up) val={vdd / 2} rise={PERIODS - 2} targ v(up) val={vdd / 2} fall={PERIODS - 2}\n"
-            f"meas tran pwd trig v(dn) val={vdd / 2} rise={PERIODS - 2} targ v(dn) val={vdd / 2} fall={PERIODS - 2}\n"
-            f"meas tran ipd avg i(Vdp) from={tend - MEAS * tper:.6g} to={tend:.6g}\n"
-            f"meas tran icpp avg i(Vdc) from={tend - MEAS * tper:.6g} to={tend:.6g}\n"
-            f"meas tran ibs avg i(Vdb) from={tend - MEAS * tper:.6g} to={tend:.6g}\n"
+            f"meas tran pw trig v(up) val={vdd / 2} rise={periods - 2} targ v(up) val={vdd / 2} fall={periods - 2}\n"
+            f"meas tran pwd trig v(dn) val={vdd / 2} rise={periods - 2} targ v(dn) val={vdd / 2} fall={periods - 2}\n"
+            f"meas tran ipd avg i(Vdp) from={tend - min(MEAS, periods // 2) * tper:.6g} to={tend:.6g}\n"
+            f"meas tran icpp avg i(Vdc) from={tend - min(MEAS, periods // 2) * tper:.6g} to={tend:.6g}\n"
+            f"meas tran ibs avg i(Vdb) from={tend - min(MEAS, periods // 2) * tper:.6g} to={tend:.6g}\n"
             "wrdata vtune.dat v(vtune)\n.endc\n.end\n"), tend
 
 
@@ -233,6 +277,7 @@ def main():
             dlo = lo.result()
             sp = pool.submit(spicelib.run, folder, "spur", deck)
             r1, iul, ium, iuh = icp_r1(e)
+            taps = hold_taps(e, os.path.join(e["dir"], "hold"))
             dhi = hi.result()
             found = spicelib.measures(sp.result())
         pw, pwd, ipd, icpp, ibs = spicelib.need(found, "pw", "pwd", "ipd", "icpp", "ibs")
@@ -259,6 +304,9 @@ def main():
     spicelib.figure("reset_dn_ps", pwd * 1e12)
     spicelib.figure("ref_spur_dbc", 20 * math.log10(abs(kvco) * v100 / (2 * FREF)))
     spicelib.figure("power_mw", (ipd + icpp + ibs) * e["vdd"] * 1e3)
+    for code, (v, r) in sorted(taps.items()):
+        print(f"hold {code}: {v / e['vdd']:.4f} VDD, source {r:.0f} Ohm", file=sys.stderr)
+        spicelib.figure(f"hold_tap{code}_v", v)
 
 
 if __name__ == "__main__":

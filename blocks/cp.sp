@@ -6,9 +6,10 @@
 * state the buffer's output current is exactly the up/down mismatch; a copy of the buffer's input-pair current
 * (MC vs MS) integrates it on CE and trims the down sink (MT), so up = down at whatever vctrl the loop sits
 * (DR-10: NMOS output conductance alone gives 10-17 % over the window in this kit; the servo removes it).
-* hold1 hold0: 00 normal, 01/10/11 force vctrl to 0.3/0.5/0.7 VDD through a switched rppd divider (band search).
-* hold2: the fourth tap, about 0.62 VDD, for the race between bands b and b+1 (second review case 3); its
-* divider is not built yet (signoff/pending, R2-3): hold2 is a port with no device behind it.
+* hold[2:0]: 0 normal; 1/2/3 force vctrl to 0.3/0.5/0.7 VDD, 4 to 0.62 VDD (the fourth tap: the race of band b
+* half a band step above centre, 11.5 MHz / Kvco, second review case 3), each through a switched rppd divider.
+* Codes 5-7 are never driven by the logic: the fourth tap's divider then adds to the code's own (5: 0.45,
+* 6: 0.57, 7: 0.65 VDD, 360-500 Ohm, up to 0.8 mA more supply; scratch DC at tt), a divider like any other.
 * Figures: see benches/pfdcp.py and the run named in each comment.
 .subckt cp up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref hold2 hold1 hold0 vctrl vdd vss
 * --- reference and code DAC at 1/4 scale (unit 5 uA, W/L 2): l=1u for ratio matching; Vgs near 0.4 V
@@ -84,6 +85,18 @@ XRD1 vctrl hd1 vss rppd w=2u l=18.46u
 XHDA hda hold0 vss vss sg13_lv_nmos w=10u l=0.13u
 XHDB hdb h1b hda vss sg13_lv_nmos w=10u l=0.13u
 XRD0 vctrl hdb vss rppd w=2u l=5.93u
+* fourth tap, on hold2 alone: up 1290 Ohm, down 2105 Ohm with their switches gives 0.62 VDD through 800 Ohm,
+* the 0.7 tap's source resistance. `signoff sim signoff/mango.toml pfdcp --corner tt|ss|ff`: hold_tap4_v
+* 0.744 / 0.7035 / 0.7862 V = 0.620 / 0.617 / 0.624 VDD, source 800 / 910 / 706 Ohm (taps 1-3: 0.31, 0.49, 0.69 VDD).
+* From tap 2, vtune is within 12 mV (1 MHz) of the tap 0.15 us later and 7.6 mV (0.6 MHz) on average over a
+* 0.64 us race (scratch transient with lf and 0.76 pF of varactors, tt): C1 follows through R1, 0.7 us.
+* The up switch is twice the others' width (20 um, about 120 Ohm at tt): less of its corner spread in the ratio.
+XIH2 h2b hold2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XIN2 h2b hold2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XHU2 hu2 h2b vdd vdd sg13_lv_pmos w=20u l=0.13u
+XRU2 hu2 vctrl vss rppd w=2u l=8.76u
+XHD2 hd2 hold2 vss vss sg13_lv_nmos w=10u l=0.13u
+XRD2 vctrl hd2 vss rppd w=2u l=15.52u
 Ccw_pu pu vss 2f
 Ccw_nd nd vss 2f
 .ends cp
