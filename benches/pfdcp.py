@@ -23,7 +23,7 @@ Figures: kvco_mhz_v, i_up_lo_ua, i_dn_lo_ua, i_up_hi_ua, i_dn_hi_ua (= I_up - (I
 icp_ua, r1_kohm, icp_r1_v, reset_ps, reset_dn_ps, ref_spur_dbc, power_mw (pfd + cp + bias, in the spur run's
 last 30 periods), hold_tap1_v .. hold_tap4_v (the voltage each hold code forces; ratio to VDD and source
 resistance on stderr).
-The deck functions are shared with benches/characterise.py (hold_taps, kvco_band, cvar_deck, spur_deck).
+The deck functions hold_taps, cvar_deck, spur_deck and BIAS_NODESET are shared with benches/characterise.py.
 """
 import concurrent.futures as cf
 import math
@@ -67,13 +67,15 @@ def kvco_deck(e, band):
             ".control\nrun\nwrdata tank.dat v(ta)-v(tb)\n.endc\n.end\n")
 
 
-def cvar_deck(e, band):
-    return ("* pfdcp: varactor capacitance at vtune\n" + spicelib.header_lines(e) +
-            "Vdd vdd 0 {vdd}\nXcoil ta tb vdd coil\nXvco vtune b3 b2 b1 b0 ta tb vdd 0 vco\n" +
-            bits(band, 4, "b") + "Vt vtune 0 dc {0.5*vdd} ac 1\n"
-            ".control\nop\nac lin 1 1e6 1e6\n"
-            "let c0 = imag(-i(Vt))/(2*pi*1e6)\n"
-            "echo \"cvar = $&c0\"\n.endc\n.end\n")
+def cvar_deck(e, band, fracs=(0.5,)):
+    """AC at vtune (1 MHz) at each level of fracs (x VDD): cvar0, cvar1, ... in F."""
+    s = ("* pfdcp: varactor capacitance at vtune\n" + spicelib.header_lines(e) +
+         "Vdd vdd 0 {vdd}\nXcoil ta tb vdd coil\nXvco vtune b3 b2 b1 b0 ta tb vdd 0 vco\n" +
+         bits(band, 4, "b") + "Vt vtune 0 dc {0.5*vdd} ac 1\n.control\n")
+    for i, x in enumerate(fracs):
+        s += (f"alter vt dc = {x * e['vdd']:.6g}\nop\nac lin 1 1e6 1e6\n"
+              f"let c{i} = imag(-i(Vt))/(2*pi*1e6)\necho \"cvar{i} = $&c{i}\"\n")
+    return s + ".endc\n.end\n"
 
 
 def freq(t, v, t1, t2):
@@ -269,7 +271,7 @@ def main():
             cvf = pool.submit(lambda: spicelib.measures(spicelib.run(
                 os.path.join(e["dir"], "cvar"), "cvar", cvar_deck(e, band))))
             lo = pool.submit(cp_mismatch, e, 0.25)
-            cvar = spicelib.need(cvf.result(), "cvar")[0]
+            cvar = spicelib.need(cvf.result(), "cvar0")[0]
             hi = pool.submit(cp_mismatch, e, 0.75)
             folder = os.path.join(e["dir"], "spur")
             os.makedirs(folder, exist_ok=True)
