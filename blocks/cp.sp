@@ -9,7 +9,7 @@
 * hold[2:0]: 0 normal; 1/2/3 force vctrl to 0.3/0.5/0.7 VDD, 4 to 0.62 VDD (the fourth tap: the race of band b
 * half a band step above centre, 11.5 MHz / Kvco, second review case 3), each through a switched rppd divider.
 * Codes 5-7 are never driven by the logic: the fourth tap's divider then adds to the code's own (5: 0.45,
-* 6: 0.57, 7: 0.65 VDD, 360-500 Ohm, up to 0.8 mA more supply; scratch DC at tt), a divider like any other.
+* 6: 0.57, 7: 0.65 VDD, 360-500 Ohm, up to 0.85 mA from the supply; scratch DC at tt), a divider like any other.
 * Figures: see benches/pfdcp.py and the run named in each comment.
 .subckt cp up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref hold2 hold1 hold0 vctrl vdd vss
 * --- reference and code DAC at 1/4 scale (unit 5 uA, W/L 2): l=1u for ratio matching; Vgs near 0.4 V
