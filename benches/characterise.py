@@ -38,8 +38,10 @@ The runs (decks of the block benches where those exist, imported; the rest writt
   mmd      carry latency: benches/mmd.py's switched deck (its chain model and deck), the first long cycle.
   dtc      benches/dtc.py's two decks (even and odd codes) joined on their REF codes as its main joins them;
            dtc.curve(e, folder, f_vco) once the DTC's helper lands it.
+Costs measured at tt on two processes (signoff sim of a temporary bench, 2026-12-20): full 333 s (ss 288 s,
+ff 360 s), for_settle 81 s, for_spur 190 s (ss with a sample's mismatch: 235 s, scratch driver).
 Standalone (a temporary [[bench]] under signoff): python3 benches/characterise.py full|settle|spur
-[--channel MHZ] writes $SIGNOFF_DIR/char and prints a few figures and the elapsed time.
+[--channel MHZ] [--parallel N] writes $SIGNOFF_DIR/char and prints a few figures and the elapsed time.
 """
 import concurrent.futures as cf
 import datetime
@@ -388,7 +390,8 @@ def divider_delays(e, folder, f_vco, amp, nint):
 
 def carry_latency(e, folder):
     """Divider cycles from a carry to the longer cycle: benches/mmd.py's function once it has one, else its
-    switched deck (chain model and deck) with one carry, read as its main reads it."""
+    switched deck (chain model and deck) with one carry, read as its main reads it (p set 2.5 ns after
+    divider edge 3: the index, counted from edge 3, of the first 25-period cycle)."""
     if hasattr(mmd, "carry_latency"):
         return mmd.carry_latency(sub_env(e, folder, "mmd"))
     f = mmd.F_VCO[e["corner"]] if e["corner"] in mmd.F_VCO else mmd.F_VCO["tt"]
@@ -397,7 +400,9 @@ def carry_latency(e, folder):
     rel, step = mmd.grid_release(mmd.HOLD_RST, T)
     edges, changes = mmd.chain_model(8, seq, step, len(seq) + 1, T)
     ee = sub_env(e, folder, "mmd")
-    spicelib.run(ee["dir"], "switched", mmd.deck(ee, "switched", f, [(0.0, 1), (rel, 0)], 8, changes,
+    # main's deck takes (p_pre, changes); the tencycle branch's takes the p source lines (mmd.p_sources)
+    p_args = (mmd.p_sources(8, changes),) if hasattr(mmd, "p_sources") else (8, changes)
+    spicelib.run(ee["dir"], "switched", mmd.deck(ee, "switched", f, [(0.0, 1), (rel, 0)], *p_args,
                                                  edges[-1] + 1e-9))
     cols = spicelib.read_wrdata(os.path.join(ee["dir"], "switched.dat"))
     ed = [x for x in mmd.rising(cols[0], cols[1], e["vdd"] / 2) if x > rel]
@@ -428,8 +433,13 @@ def dtc_jobs(e, folder, f_vco):
     """Callables that together give the DTC curve, and the function that joins their results into
     (256 delays, the VCO period they were measured at). dtc.curve once it exists (one job)."""
     if hasattr(dtc, "curve"):
-        return [lambda: dtc.curve(sub_env(e, folder, "dtc"), os.path.join(folder, "runs", "dtc"), f_vco)], \
-            lambda outs: outs[0]
+        def joined(outs):
+            # (delays, period) or the 256 delays alone (then measured at f_vco), as a list or a {code: delay}
+            out = outs[0]
+            delays, t_s = out if isinstance(out, tuple) and len(out) == 2 else (out, 1 / f_vco)
+            delays = [delays[c] for c in range(256)]
+            return delays, t_s
+        return [lambda: dtc.curve(sub_env(e, folder, "dtc"), os.path.join(folder, "runs", "dtc"), f_vco)], joined
     jobs = []
     for name, codes, deck in dtc_decks(e, folder):
         def job(name=name, codes=codes, deck=deck):
