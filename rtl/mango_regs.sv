@@ -89,7 +89,7 @@ module mango_regs
       cfg_err_q     <= 1'b0;
       ovr_en_q      <= 1'b0;
       ovr_band_q    <= 4'd0;
-      icp_tab_q     <= {16{IcpReset}};
+      icp_tab_q     <= IcpTableReset;   // band b in bits 5b+4:5b, as icp_tab_q[b]
       slope_q       <= ChanSlopeReset;
       n0_q          <= ChanN0Reset;
     end else begin

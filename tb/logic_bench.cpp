@@ -441,18 +441,27 @@ void case_reset(LogicBench& b) {
         "divider is held), e 0x%02X", p.p, p.e);
   check(q.state == kIdle && q.dsm_nint == 24 && q.dsm_frac == 0, "sequencer Idle, dsm holds Nint %d frac %ld "
         "(the FCW's reset value, 24.0)", q.dsm_nint, q.dsm_frac);
+  // the pump table and its channel term are the reset values (mango_ctrl_pkg, from model/icp_table.txt)
   const uint32_t ctrl = r->read(reg::kCtrl), fcw = r->read(reg::kFcw), ovr = r->read(reg::kBandOvr),
                  st = r->read(reg::kStatus), chan = r->read(reg::kChan);
-  bool icp_ok = true;
-  for (int band = 0; band < 16; ++band) icp_ok = icp_ok && r->read(reg::kIcp0 + 4 * band) == 5;
-  check(ctrl == 0x16 && fcw == 0x180000 && ovr == 0 && st == (5u << 16) && chan == 0x18660014 && icp_ok,
-        "register reset values: CTRL 0x%02X, FCW 0x%06X, BAND_OVR 0x%X, STATUS 0x%06X, CHAN 0x%08X, ICP_TABLE %s",
-        ctrl, fcw, ovr, st, chan, icp_ok ? "all 5" : "not all 5");
-  // the pump table and channel term of model/icp_table.txt, read back
+  int icp_wrong = 0;
+  for (int band = 0; band < 16; ++band)
+    icp_wrong += r->read(reg::kIcp0 + 4 * band) != static_cast<uint32_t>(b.table.table[band]);
+  const uint32_t icp0 = static_cast<uint32_t>(b.table.code(0, 0x180000));
+  check(ctrl == 0x16 && fcw == 0x180000 && ovr == 0 && st == (icp0 << 16), "register reset values: CTRL 0x%02X, "
+        "FCW 0x%06X, BAND_OVR 0x%X, STATUS 0x%06X (Idle, icp %u: band 0's code at 24.0)", ctrl, fcw, ovr, st, icp0);
+  check(chan == b.table.chan_reg() && icp_wrong == 0, "ICP_TABLE and CHAN (0x%08X) reset to the pump table's values "
+        "(%d of 16 entries differ; CHAN 0x%08X in the table)", chan, icp_wrong, b.table.chan_reg());
+  // APB writes reach the table: another value in every entry and CHAN, read back, then the table again
+  for (int band = 0; band < 16; ++band) r->write(reg::kIcp0 + 4 * band, static_cast<uint32_t>(31 - b.table.table[band]));
+  r->write(reg::kChan, 0x12345678u & 0x1FFF00FFu);
+  bool back = r->read(reg::kChan) == (0x12345678u & 0x1FFF00FFu);
+  for (int band = 0; band < 16; ++band)
+    back = back && r->read(reg::kIcp0 + 4 * band) == static_cast<uint32_t>(31 - b.table.table[band]);
   r->write_table();
-  bool back = r->read(reg::kChan) == b.table.chan_reg();
+  back = back && r->read(reg::kChan) == b.table.chan_reg();
   for (int band = 0; band < 16; ++band) back = back && r->read(reg::kIcp0 + 4 * band) == static_cast<uint32_t>(b.table.table[band]);
-  check(back, "ICP_TABLE and CHAN (0x%08X) written from the pump table and read back", b.table.chan_reg());
+  check(back, "ICP_TABLE and CHAN written (other values, then the table's) and read back");
   // pslverr: a write to STATUS and an address outside the map; neither changes a register
   r->ctrl->apb_in(true, false, true, reg::kStatus, 0xFFFFFFFF);
   r->loop->run_ref_edges(1);
@@ -465,7 +474,8 @@ void case_reset(LogicBench& b) {
   const bool err2 = r->ctrl->pslverr();
   r->loop->run_ref_edges(1);
   r->ctrl->apb_in(false, false, false, 0, 0);
-  check(err1 && err2 && r->read(reg::kStatus) == (static_cast<uint32_t>(r->pins().icp) << 16) && r->read(reg::kCtrl) == 0x16,
+  check(err1 && err2 && r->read(reg::kStatus) == (static_cast<uint32_t>(r->pins().icp) << 16) &&
+            r->read(reg::kCtrl) == 0x16,
         "pslverr on a write to STATUS and to 0x54; nothing changed");
 }
 
@@ -745,7 +755,7 @@ int main(int argc, char** argv) {
 
   LogicBench b(*c, *table);
   const std::vector<std::pair<const char*, CaseFn>> cases = {
-      {"power-on reset: outputs, register reset values, pump table, pslverr", case_reset},
+      {"power-on reset: outputs, register reset values (the pump table's), APB writes, pslverr", case_reset},
       {"DR-3: 2391, 2441.7 and 2489 MHz locked from reset", case_dr3},
       {"DR-8: frac 0 and 0xFFFF with dither", case_dr8},
       {"DR-3: DTC off (the carry live) and integer mode (the carry held)", case_dtc_off},

@@ -122,15 +122,18 @@ module tb_mango_ctrl_reset;
     table_bad = 0;
     for (int b = 0; b < 16; b++) begin
       apb(1'b0, 8'(AddrIcpFirst + 4 * b), '0, rd, err, rdy);
-      if (unknown({rd, err, rdy}) || rd != 32'(IcpReset) || err || !rdy) begin
+      if (unknown({rd, err, rdy}) || rd != 32'(IcpTableReset[5 * b +: 5]) || err || !rdy) begin
         table_bad++;
         $display("  ICP_TABLE[%0d] reads %h, pslverr %b", b, rd, err);
       end
     end
-    check(table_bad == 0, $sformatf("ICP_TABLE[0..15] at 0x10..0x4c read %0d (%0d wrong)", IcpReset, table_bad));
+    check(table_bad == 0,
+          $sformatf("ICP_TABLE[0..15] at 0x10..0x4c read the pump table's reset values (%0d wrong)",
+                    table_bad));
     apb(1'b0, AddrChan, '0, rd, err, rdy);
     check(!unknown({rd, err, rdy}) && rd == {3'd0, ChanN0Reset, 8'd0, ChanSlopeReset} && !err,
-          $sformatf("CHAN reads %h (slope 1.25 code per unit of N, N0 24.398)", rd));
+          $sformatf("CHAN reads %h (slope %0d/16 code a unit of N, N0 %0d/256)", rd,
+                    $signed(ChanSlopeReset), ChanN0Reset));
     apb(1'b0, 8'h54, '0, rd, err, rdy);
     check(!unknown({rd, err}) && err && rd == 0, "read of 0x54 (outside the map): pslverr, prdata 0");
     apb(1'b0, 8'h06, '0, rd, err, rdy);
