@@ -22,6 +22,8 @@ RACE_SKEW_T = 5 VCO periods fewer (mango_ctrl, first_q), and Acq's release is a 
 change to rtl/. The logic bench now checks every closing of the loop: first fb edge within 1.25 ns (3 VCO periods)
 of its reference edge, vtune inside 0.15-0.85 VDD until lock. Rerun (`make -C tb logic-bench`, stand-in folder):
 first fb edge -0.44 to +0.43 ns from its reference edge, vtune at most 0.776 V, failures = 0; lock_time worst
-10.19 us (2430 MHz). The trim is a fixed count of VCO periods; x moves with D0 over the corners (1.3-2.1 ns
-measured), so the bench repeats the check on tests/cases/tt when it lands, and the model's lock_time at ss and ff
-shows the other corners.
+10.19 us (2430 MHz). Rerun on tests/cases/tt (the tt run of characterise.py, commit 929f590): with the trim, 18
+closings -0.06 to +0.61 ns, vtune at most 0.800 V, failures = 0, lock_time worst 10.25 us (2410 MHz); without
+it (CTRL_VFLAGS=-GRACE_SKEW_T=0) +2.01 to +2.76 ns, vtune to 1.066 V (8 closings past 1.02 V), failures = 26,
+lock_time worst 10.66 us, each channel 0.25-1.68 us later. The trim is a fixed count of VCO periods and x moves
+with D0 over the corners (1.3-2.1 ns measured): the model's lock_time at ss and ff shows the other corners.

@@ -26,4 +26,9 @@ tau = (R1 + r_out) C1 = 0.70-0.73 us. After 0.15 us, a move of 0.36 V between ta
   seven races would add 10 us to a lock now at 10.2 us, against the 20 us row and the plan's 11 us.
 The logic bench holds this: every completed race's mean vtune within 0.1 % of its tap's frequency, and no
 window-test race read outside its tap (both checked on all 90 races, failures = 0). A weaker tap (larger
-r_out) in tests/cases/tt fails the first check and reopens the decision.
+r_out) fails the first check and reopens the decision.
+
+**On tests/cases/tt** (taps 0.374 / 0.590 / 0.828 / 0.744 V through 640 / 1297 / 793 / 800 Ohm; the same
+scratch program at 2441.7 MHz and `make -C tb logic-bench`): at release +19.4 mV (hold 1), -26.5 mV (hold 3),
+-11.5 mV (hold 4); over the race +12.3 and -16.9 mV (+0.044 and -0.049 %); the bench's worst of its 97 races
+-0.058 % (band 15 at hold 3), none read outside its tap. The decision stands.
