@@ -45,10 +45,11 @@ mango_ctrl is Verilated when rtl/mango_ctrl.sv is in the tree, else the stand-in
 `make -C model lib` builds what a program on the model links (tb/logic_bench: the objects but main.o, and the
 archives); `CTRL_VFLAGS=-GRACE_SKEW_T=0` (in a build folder of its own, `B=...`) Verilates mango_ctrl with other
 parameters for a scratch run. mango_ctrl.vlt makes a few flops readable (public_flat_rd): the sequencer's state
-and the FCW and mode that the dsm holds, which `Ctrl::probe()` returns (CtrlProbe; -1 with the stand-in). Build on one core from clean: 40 s with the stand-in, 56 s with
-mango_ctrl (scratch build against the logic branch, commit 2eb1191). Run on one core, stand-in characterisation,
-with mango_ctrl: lock_time 2.2 s (21 channels x 2 seeds), loopgain 0.3 s, spur 0.1 s each, step 0.1 s, run 0.1 s;
-the tests 0.7 s.
+and the FCW and mode that the dsm holds, which `Ctrl::probe()` returns (CtrlProbe; -1 with the stand-in).
+Build on one core from clean: 40 s with the stand-in, 56 s with mango_ctrl (scratch build against the logic
+branch, commit 2eb1191); `make -C model test` from clean with mango_ctrl, both latencies, 71 s (2026-12-20). Run on
+one core with mango_ctrl: lock_time 2.2 s on the stand-in folder, 2.9 s on tests/cases/tt (21 channels x 2
+seeds), loopgain 0.3 s, spur 0.1 s each, step 0.1 s, run 0.1 s; the tests 0.7 s.
 
 ## Command line
 `build/mango_model --char DIR <task> [--channel MHZ] [--dtc on|off] [--band B] [--icp C] [--icp-table PATH]`
@@ -117,5 +118,6 @@ archives in build/vl/.
 The characterisation folder is read whole and checked: every file's first line, the column headers, each row's
 fields and numbers; bands and codes each cover 0.15-0.85 VDD with at least 7 points; hold codes 1-4; DTC codes
 0-255. Optional scalars: mmd_restart_cycles. model/tests/standin/ is a STAND-IN folder made by
-make_standin.py from the README's figures (tt), not a simulation; it serves the tests and the bring-up until
-tests/cases/tt/ (a tt run of benches/characterise.py) is in the tree.
+make_standin.py from the README's figures (tt), not a simulation; it serves the unit tests. tests/cases/tt/ (a
+tt run of benches/characterise.py, named in its files' first lines) is the folder of the pump table and of the
+logic bench.

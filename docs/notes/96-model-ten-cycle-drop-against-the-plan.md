@@ -18,4 +18,6 @@ came from a calculation not in the repository.
 
 **Fix.** None in the model. The plan's figures (14/28/43 ps, about 23 %) are reported to the lead for a recheck;
 the loop bench's step_error_pct compares the model with the transistor deck, not with the plan, so the row is
-not moved by this. To be rerun on the tt characterisation when tests/cases/tt/ is in the tree.
+not moved by this. Rerun on tests/cases/tt (the tt run of characterise.py, commit 929f590; mango_ctrl with its
+pump table from that folder, band 8, code 5): 100.0, 99.2, 96.9, 93.5, 89.1, 84.0, 78.6, 72.8, 67.0, 61.1 ps,
+diff_drop_ps = 38.9: still 1.4 times the plan's 28 ps.
