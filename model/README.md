@@ -48,7 +48,7 @@ parameters for a scratch run. mango_ctrl.vlt makes a few flops readable (public_
 and the FCW and mode that the dsm holds, which `Ctrl::probe()` returns (CtrlProbe; -1 with the stand-in).
 Build on one core from clean: 40 s with the stand-in, 56 s with mango_ctrl (scratch build against the logic
 branch, commit 2eb1191); `make -C model test` from clean with mango_ctrl, both latencies, 71 s (2026-12-20). Run on
-one core with mango_ctrl: lock_time 2.2 s on the stand-in folder, 2.9 s on tests/cases/tt (21 channels x 2
+one core with mango_ctrl: lock_time 1.6 s on the stand-in folder, 1.7 s on tests/cases/tt (21 channels x 2
 seeds), loopgain 0.3 s, spur 0.1 s each, step 0.1 s, run 0.1 s; the tests 0.7 s.
 
 ## Command line
