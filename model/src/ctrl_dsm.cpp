@@ -1,18 +1,33 @@
 // ctrl_dsm.cpp - DsmCtrl: the stand-in logic, the Verilated mango_dsm with fixed register values (ctrl.hpp).
 #include <stdexcept>
 
-#include "Vmango_dsm_l1.h"
-#include "Vmango_dsm_l2.h"
 #include "ctrl.hpp"
+// the latencies built (model/Makefile LATENCIES puts each one's folder on the include path)
+#if __has_include("Vmango_dsm_l1.h")
+#include "Vmango_dsm_l1.h"
+#define MANGO_DSM_L1 1
+#endif
+#if __has_include("Vmango_dsm_l2.h")
+#include "Vmango_dsm_l2.h"
+#define MANGO_DSM_L2 1
+#endif
 
 namespace {
+
+// A context of one thread: Verilator's default is the machine's parallelism, which starts an idle pool of that many
+// threads with every model; the model's logic is one eval at a time.
+VerilatedContext* one_thread_context() {
+  auto* c = new VerilatedContext;
+  c->threads(1);
+  return c;
+}
 
 enum : uint8_t { kDsmNormal = 0, kDsmDtcOff = 1 };   // mango_dsm_pkg::dsm_mode_e
 
 template <class V>
 class DsmCtrl : public Ctrl {
  public:
-  explicit DsmCtrl(DsmSetup* s) : s_(s), ctx_(new VerilatedContext), v_(new V(ctx_.get())) {
+  explicit DsmCtrl(DsmSetup* s) : s_(s), ctx_(one_thread_context()), v_(new V(ctx_.get())) {
     // Verilator is two-state and starts at 0: a reset low from the start is no falling edge and resets no
     // flop (docs/notes/50, 95). Power-on reset is a pulse: high, then low.
     v_->rst_ni = 1;
@@ -23,7 +38,13 @@ class DsmCtrl : public Ctrl {
     v_->rst_ni = 0;
     v_->eval();
   }
-  ~DsmCtrl() override { v_->final(); }
+  ~DsmCtrl() override {   // as MangoCtrl's (ctrl_mango.cpp; docs/notes/94)
+    Verilated::threadContextp(ctx_.get());
+    v_->final();
+    v_.reset();
+    ctx_.reset();
+    Verilated::threadContextp(Verilated::defaultContextp());
+  }
   std::string name() const override { return "mango_dsm (stand-in: fixed registers)"; }
   void rst_n(bool level) override { v_->rst_ni = level; inputs(); v_->eval(); }
   void clk_ref(bool) override {}
@@ -65,8 +86,12 @@ class DsmCtrl : public Ctrl {
 }  // namespace
 
 std::unique_ptr<Ctrl> make_dsm_ctrl(int carry_latency, DsmSetup* setup) {
+#ifdef MANGO_DSM_L1
   if (carry_latency == 1) return std::make_unique<DsmCtrl<Vmango_dsm_l1>>(setup);
+#endif
+#ifdef MANGO_DSM_L2
   if (carry_latency == 2) return std::make_unique<DsmCtrl<Vmango_dsm_l2>>(setup);
+#endif
   throw std::runtime_error("carry_latency_cycles " + std::to_string(carry_latency) +
-                           ": the model is built for 1 and 2 (model/Makefile, LATENCIES)");
+                           ": not built (model/Makefile, LATENCIES)");
 }

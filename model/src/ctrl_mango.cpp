@@ -2,16 +2,33 @@
 // Built when rtl/mango_ctrl.sv is in the tree (model/Makefile), once a carry latency (CARRY_LATENCY).
 #include <stdexcept>
 
-#include "Vmango_ctrl_l1.h"
-#include "Vmango_ctrl_l2.h"
 #include "ctrl.hpp"
+// the latencies built (model/Makefile LATENCIES puts each one's folder on the include path)
+#if __has_include("Vmango_ctrl_l1.h")
+#include "Vmango_ctrl_l1.h"
+#include "Vmango_ctrl_l1___024root.h"
+#define MANGO_CTRL_L1 1
+#endif
+#if __has_include("Vmango_ctrl_l2.h")
+#include "Vmango_ctrl_l2.h"
+#include "Vmango_ctrl_l2___024root.h"
+#define MANGO_CTRL_L2 1
+#endif
 
 namespace {
+
+// A context of one thread: Verilator's default is the machine's parallelism, which starts an idle pool of that many
+// threads with every model; the model's logic is one eval at a time.
+VerilatedContext* one_thread_context() {
+  auto* c = new VerilatedContext;
+  c->threads(1);
+  return c;
+}
 
 template <class V>
 class MangoCtrl : public Ctrl {
  public:
-  MangoCtrl() : ctx_(new VerilatedContext), v_(new V(ctx_.get())) {
+  MangoCtrl() : ctx_(one_thread_context()), v_(new V(ctx_.get())) {
     v_->clk_ref = 0;
     v_->clk_fb = 0;
     v_->ck_vco = 0;
@@ -33,7 +50,18 @@ class MangoCtrl : public Ctrl {
     v_->rst_ni = 0;
     v_->eval();
   }
-  ~MangoCtrl() override { v_->final(); }
+  // Verilator keeps one "current" context a thread (Verilated::threadContextp), set by the last context made and
+  // never cleared when one is deleted; a model's public scopes (mango_ctrl.vlt) erase themselves from that
+  // context, not their own. With two models alive, deleting the newer one's context left it dangling, and the
+  // older one's scopes then locked a freed mutex (docs/notes/94). So: its own context while it goes, and the
+  // default one after.
+  ~MangoCtrl() override {
+    Verilated::threadContextp(ctx_.get());
+    v_->final();
+    v_.reset();
+    ctx_.reset();
+    Verilated::threadContextp(Verilated::defaultContextp());
+  }
   std::string name() const override { return "mango_ctrl"; }
   void rst_n(bool level) override { v_->rst_ni = level; v_->eval(); }
   void clk_ref(bool level) override { v_->clk_ref = level; v_->eval(); }
@@ -68,6 +96,16 @@ class MangoCtrl : public Ctrl {
     p.cfg_err = v_->cfg_err_o;
     return p;
   }
+  // flops made readable by model/mango_ctrl.vlt (public_flat_rd)
+  CtrlProbe probe() const override {
+    const auto* r = v_->rootp;
+    CtrlProbe q;
+    q.state = r->mango_ctrl__DOT__u_seq__DOT__state_q;
+    q.dsm_nint = r->mango_ctrl__DOT__u_dsm__DOT__nint_q;
+    q.dsm_frac = r->mango_ctrl__DOT__u_dsm__DOT__frac_q;
+    q.dsm_mode = r->mango_ctrl__DOT__u_dsm__DOT__mode;
+    return q;
+  }
 
  private:
   std::unique_ptr<VerilatedContext> ctx_;
@@ -79,8 +117,12 @@ class MangoCtrl : public Ctrl {
 bool mango_ctrl_built() { return true; }
 
 std::unique_ptr<Ctrl> make_mango_ctrl(int carry_latency) {
+#ifdef MANGO_CTRL_L1
   if (carry_latency == 1) return std::make_unique<MangoCtrl<Vmango_ctrl_l1>>();
+#endif
+#ifdef MANGO_CTRL_L2
   if (carry_latency == 2) return std::make_unique<MangoCtrl<Vmango_ctrl_l2>>();
+#endif
   throw std::runtime_error("carry_latency_cycles " + std::to_string(carry_latency) +
-                           ": the model is built for 1 and 2 (model/Makefile, LATENCIES)");
+                           ": not built (model/Makefile, LATENCIES)");
 }
