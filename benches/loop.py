@@ -1,4 +1,17 @@
-"""loop bench: the corner's whole transistor synthesizer, started near lock at 2441.7 MHz.
+"""loop and model benches: the loop's sign-off runs, the corner's characterisation and the C++ model.
+
+    python3 benches/loop.py model     bench model: characterise every block at the corner (benches/characterise.py,
+                                      into $SIGNOFF_DIR/char), build the C++ model (model/) into the run folder
+                                      and run it: lock_time_us, bw_min_mhz, bw_max_mhz, pm_min_deg,
+                                      frac_spur_dbc. A sample run (SIGNOFF_SEED set: frac_spur_mismatch at ss)
+                                      measures only what frac_spur needs and prints frac_spur_dbc.
+    python3 benches/loop.py loop      bench loop, the specification's two-run form (DR-12); see loop_bench()
+    LOOP_FORM=transistor ...  loop    the first form: the whole transistor deck run to lock (about 75 minutes
+                                      a corner, outside CI: `make loop-transistor CORNER=tt`); see
+                                      transistor_loop()
+
+The first form, kept as it was built:
+loop bench: the corner's whole transistor synthesizer, started near lock at 2441.7 MHz.
 
 Steps, all at the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
  1. characterise the oscillator: every band at mid-window, then the chosen band at three vtune points, to find
@@ -13,7 +26,7 @@ Steps, all at the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
     frequency), power_mw (all supplies over that microsecond, output buffer loaded with 100 fF a side), the
     step's phase-error response (peak, its time, 10 % settling), vtune and the band used; at tt it writes
     docs/lock-transient.png.
-step_error_pct needs the C++ model (a later issue): it is not printed and stays on the pending list.
+In the two-run form the step response and the lock figure come from the settle run, power from the ten-cycle run.
 """
 import math
 import os
@@ -259,7 +272,7 @@ def phase_errors(t, w, vdd):
     return pe
 
 
-def main():
+def transistor_loop():
     e = spicelib.env()
     d = e["dir"]
     vdd = e["vdd"]
@@ -357,6 +370,89 @@ def main():
     if duty is not None:
         spicelib.figure("lo_duty_pct", 100 * duty)
     plot(e, ts, ws, pe, target)
+
+
+# ------------------------------------------------------------------------------------------------
+# bench model: the corner's characterisation and the C++ model
+# ------------------------------------------------------------------------------------------------
+MODEL_DIR = os.path.join(spicelib.ROOT, "model")
+ICP_TABLE = os.path.join(MODEL_DIR, "icp_table.txt")   # the pump table (DR-6): one for every corner
+
+
+def build_model(e):
+    """Build model/ (the Verilated mango_ctrl and the C++ model) into this run's folder: no run shares it."""
+    out = os.path.join(e["dir"], "model")
+    log = os.path.join(e["dir"], "model_build.log")
+    with open(log, "w") as f:
+        rc = subprocess.call(["make", "-s", "-C", MODEL_DIR, f"B={out}", out + "/mango_model"],
+                             stdout=f, stderr=subprocess.STDOUT)
+    exe = os.path.join(out, "mango_model")
+    if rc != 0 or not os.path.exists(exe):
+        raise spicelib.BenchError(f"the model's build failed (exit {rc}): see {log}")
+    return exe
+
+
+def run_model(e, exe, char_dir, task, *args):
+    """One task of the model on a characterisation folder; its name = value lines as a dict."""
+    cmd = [exe, "--char", char_dir, "--icp-table", ICP_TABLE, task, *args]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    with open(os.path.join(e["dir"], f"model_{task}.log"), "w") as f:
+        f.write(" ".join(cmd) + "\n" + r.stdout + r.stderr)
+    if r.returncode != 0:
+        raise spicelib.BenchError(f"model {task} exited {r.returncode}: {r.stderr.strip()[-300:]}")
+    return spicelib.measures(r.stdout)
+
+
+def model_bench():
+    """Characterise the corner, run the model, print its figures (the rows lock_time, bandwidth_low/high,
+    phase_margin, frac_spur; a sample run: frac_spur_mismatch)."""
+    import characterise
+    e = spicelib.env()
+    char_dir = os.path.join(e["dir"], "char")
+    try:
+        with ThreadPoolExecutor(1) as pool:          # the model builds beside the characterisation's 2 runs
+            exe = pool.submit(build_model, e)
+            if e["seed"]:
+                characterise.for_spur(e, char_dir)
+                figs = run_model(e, exe.result(), char_dir, "spur")
+                spicelib.figure("frac_spur_dbc", spicelib.need(figs, "frac_spur_dbc")[0])
+                return
+            char = characterise.full(e, char_dir)
+            exe = exe.result()
+        lock = run_model(e, exe, char_dir, "lock_time")
+        gain = run_model(e, exe, char_dir, "loopgain")
+        spur = run_model(e, exe, char_dir, "spur")
+        spur_off = run_model(e, exe, char_dir, "spur", "--dtc", "off")
+        figs = dict(lock_time_us=spicelib.need(lock, "lock_time_us")[0],
+                    bw_min_mhz=spicelib.need(gain, "bw_min_mhz")[0],
+                    bw_max_mhz=spicelib.need(gain, "bw_max_mhz")[0],
+                    pm_min_deg=spicelib.need(gain, "pm_min_deg")[0],
+                    frac_spur_dbc=spicelib.need(spur, "frac_spur_dbc")[0],
+                    frac_spur_dtc_off_dbc=spicelib.need(spur_off, "frac_spur_dbc")[0])
+    except spicelib.BenchError as err:
+        spicelib.fail(str(err))
+    for name, v in figs.items():
+        spicelib.figure(name, v)
+    for name in ("kvco_min_mhz_v", "kvco_max_mhz_v", "icp5_ua", "dtc_inl_lsb", "dtc_lsb_ps",
+                 "carry_latency_cycles", "elapsed_s"):
+        spicelib.figure(f"char_{name}", char[name])
+
+
+def loop_bench():
+    """The two-run form (DR-12): settle run, ten-cycle runs, the model's step against both."""
+    spicelib.fail("the two-run form of the loop bench is not built yet (signoff/pending)")
+
+
+def main():
+    what = sys.argv[1] if len(sys.argv) > 1 else ""
+    if what == "model":
+        model_bench()
+    elif what == "loop" and os.environ.get("LOOP_FORM") == "transistor":
+        transistor_loop()
+    elif what == "loop":
+        loop_bench()
+    else:
+        spicelib.fail("usage: python3 benches/loop.py model|loop (LOOP_FORM=transistor for the first form)")
 
 
 def plot(e, t, w, pe, target):
