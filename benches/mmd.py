@@ -1,19 +1,37 @@
 """mmd bench: the divider path as in the loop, tank -> cmlbuf -> mmd (4 x div23) -> retime -> cml2cmos.
 
 Clock: an ideal differential sine of the tank's swing (0.4 V a side, 0.8 V differential peak, common mode
-vdd) at the corner's hardest frequency: 2.49 GHz at ss, 2.39 GHz at ff, 2.44 GHz at tt. p and mmd_rst are
-CMOS PWL sources from {vdd}. p changes 2.5 ns after each div_rt rising edge, as the dsm clocked by the DTC
-output does; the edge times for the PWL come from a zero-delay model of the chain's logic (`chain_model`),
-and the periods are then measured on the transistors. Four decks, at most two ngspice runs at once:
-  restart   mmd_rst asserted at 5 chain states (power-up included), released 0.25 T after a rising zero
+vdd) at the corner's hardest frequency: 2.49 GHz at ss, 2.39 GHz at ff, 2.44 GHz at tt. mmd_rst is a CMOS PWL
+source from {vdd}.
+
+Carry latency L, as rtl/mango_dsm.sv's CARRY_LATENCY counts it: the p that the dsm sets on the fb edge made by
+divider edge k first counts in the period that ends at divider edge k + L; the dsm delays E by L - 1 more
+registers than the carry, so that E meets the edge that the carry moved (docs/notes/23).
+
+p as in the loop: in the runs that measure L, p comes from the dsm itself (rtl/mango_dsm.sv in d_cosim,
+through benches/dsm_cosim.py's bridges, 0.3 ns clock to output), clocked on fb. fb is div_rt delayed by an ideal
+line: the DTC's delay, not the DTC block. Why a line: the latency depends only on when p changes after the
+divider edge; the DTC is being redesigned (D0 from about 1.0 to 2.1 ns), and a line lets every corner run both
+ends of the range instead of the one D0 of today's cut, at a fifth of the DTC's cost. The DTC puts fb at
+D0 + (div_rt to its first ck_vco falling edge, about 0.2 ns) - (E/256) T after div_rt: 0.6 to 2.3 ns over the
+range. The runs take 0.5 ns (FB_EARLY) and 3.0 ns (FB_LATE) to hold that with margin.
+Decks, at most two ngspice runs at once:
+  restart   p = 8; mmd_rst asserted at 5 chain states (power-up included), released 0.25 T after a rising zero
             crossing of the clock (as a reference edge retimed to ck_vco releases it): time to the first
             div_rt edge each (stderr), restart_skew_ps = their spread.                          (DR-5)
-  switched  p = 8, 8, 8, 9 (one cycle: the carry latency step, DR-4), 8, 8, 8, then 7/8/9 at random
-            (fixed seed) for 6 cycles: every period checked against 16 + p(k - latency).
-  low/high  p stepped through 0-7 and 8-15, one cycle each: each modulus's period (stderr), moduli_ok.
-Figures: moduli_ok, switched_ok, carry_latency_cycles, restart_skew_ps, power_mw (divider path: cmlbuf,
-mmd, retime, both cml2cmos; the ideal ib reference excluded). On stderr also: ck_vco's duty and edges,
-and how long after each divider edge cell 4 still reads p3 (the p-capture latches hold p meanwhile).
+  dsm24_early, dsm24_late  the dsm at the loop's FCW (2441.7 MHz: Nint 24, dither on, p 8/9), fb 0.5 / 3.0 ns
+            after div_rt: L found as the one latency at which every period equals 16 + p (DR-4, DR-13).
+  dsm23_early, dsm23_late  the dsm at Nint 23, frac 1/2 (p 7/8: every bit of p toggles), the same.
+  switched  p from a PWL at random 7/8/9 (fixed seed), changed FB_LATE + 0.33 ns after each div_rt edge (the
+            latest the loop changes it): every period checked against 16 + p at L.
+  low/high  p stepped through 0-7 and 8-15 by PWL, one cycle each: each modulus's period (stderr), moduli_ok.
+The PWL edge times come from a zero-delay model of the chain's logic (`chain_model`); periods are measured on
+the transistors in VCO periods.
+Figures: moduli_ok, switched_ok (every period of the dsm runs and the switched run right at L),
+carry_latency_cycles (L), restart_skew_ps, power_mw (divider path: cmlbuf, mmd, retime, both cml2cmos; the ideal
+ib reference excluded). On stderr also: the window after the div_rt edge in which p may change (from each cell's
+modout rises: its p-capture latch closes there, docs/notes/22) and the fb timing it allows, ck_vco's duty and
+edges, and how long after each divider edge cell 4 still reads p3.
 """
 import os
 import random
@@ -22,26 +40,36 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicelib  # noqa: E402
+import dsm_cosim  # noqa: E402
 
 F_VCO = {"tt": 2.44e9, "ss": 2.49e9, "ff": 2.39e9}
 AMP = 0.4           # V a side: tank 0.8 V differential peak, the middle of 0.6-1 V
 D_PATH = 0.15e-9    # s, nominal ck edge -> div_rt edge (retime latch + cml2cmos) for placing p changes
-T_P = 2.5e-9        # s, div_rt edge -> p change (dsm clocked by the DTC output)
+FB_EARLY = 0.5e-9   # s, div_rt -> fb: the DTC's earliest (D0 1.0 ns, code 255) with 0.1 ns margin
+FB_LATE = 3.0e-9    # s, div_rt -> fb: the DTC's latest (D0 2.1 ns + 0.2 ns, code 0) with 0.7 ns margin
+T_DSM = 0.33e-9     # s, fb -> p at vdd/2: the dsm's 0.3 ns and half the bridge's 30 ps edge (dsm_cosim.py)
+T_P = 2.5e-9        # s, div_rt edge -> p change in the moduli runs (the loop's typical, fb ~1.9 ns + T_DSM)
 HOLD_RST = 3e-9     # s, mmd_rst high before each release
+N_DSM = 14          # divider edges in each dsm run
+CARRY_LATENCY = 2   # the build of the dsm for d_cosim; E is not used here, p does not depend on it
 
 
-def chain_model(p_pre, p_seq, rel_step, n_edges, period):
-    """Zero-delay latch model of the chain (div23 logic, retime latch in phase b), in half periods.
-    Step s is phase a (ckp high) for even s. mmd_rst holds Q2 = 1 in every cell until rel_step.
-    p takes p_seq[k] T_P after div_rt edge k. Returns the edge times (s) and the p changes [(t, p)]."""
+def chain_model(p_pre, p_seq, rel_step, n_edges, period, t_p=T_P):
+    """Zero-delay latch model of the chain (div23 logic, p-capture latches, retime latch in phase b), in
+    half periods. Step s is phase a (ckp high) for even s. mmd_rst holds Q2 = 1 in every cell until
+    rel_step. p takes p_seq[k] t_p after div_rt edge k; cell i reads its captured bit pc[i], which follows
+    p while its modout (Q3) is low and holds while it is high (note 22). Returns the edge times (s) and the
+    p changes [(t, p)]."""
     half = period / 2
     st = [[0, 1, 1, 0] for _ in range(4)]  # Q1..Q4 as reset leaves them
     rt = 1                                 # retime output (modout of cell 1 held at 1 in reset)
     p, pend, edges, changes = p_pre, [], [], []
+    pc = [(p_pre >> i) & 1 for i in range(4)]
     s = 0
     while len(edges) < n_edges:
         if pend and pend[0][0] <= (s + 1) * half:
             p = pend.pop(0)[1]
+        pc = [(p >> i) & 1 if not st[i][2] else pc[i] for i in range(4)]
         ck = 1 - s % 2
         for _ in range(60):
             changed, clk = False, ck
@@ -54,7 +82,7 @@ def chain_model(p_pre, p_seq, rel_step, n_edges, period):
                     new[2] = modin & q[1]
                 else:
                     new[1] = q[0]
-                    new[3] = q[2] & ((p >> i) & 1)
+                    new[3] = q[2] & pc[i]
                 if s < rel_step:
                     new[1] = 1
                 if new != q:
@@ -68,8 +96,8 @@ def chain_model(p_pre, p_seq, rel_step, n_edges, period):
                 k = len(edges)
                 edges.append(t_edge)
                 if k < len(p_seq):
-                    pend.append((t_edge + T_P, p_seq[k]))
-                    changes.append((t_edge + T_P, p_seq[k]))
+                    pend.append((t_edge + t_p, p_seq[k]))
+                    changes.append((t_edge + t_p, p_seq[k]))
             rt = st[0][2]
         s += 1
     return edges, changes
@@ -86,12 +114,31 @@ def pwl(points, vdd_expr="{vdd}"):
     return "pwl(" + " ".join(txt) + ")"
 
 
-def deck(e, name, f, rst_pts, p_pre, changes, t_stop):
-    bits = []
+def p_sources(p_pre, changes):
+    lines = []
     for i in range(4):
         pts = [(0.0, (p_pre >> i) & 1)] + [(t, (v >> i) & 1) for t, v in changes]
-        bits.append(pwl(pts))
+        lines.append(f"Vp{i} p{i} 0 {pwl(pts)}")
+    return lines
+
+
+def dsm_lines(e, fcw, fb_delay, model, t_rel):
+    """p from the dsm clocked on fb, fb = div_rt delayed by fb_delay (an ideal matched line)."""
+    vdd = e["vdd"]
+    lines = [f"* fb: the DTC's output, modelled as div_rt delayed {fb_delay * 1e9:.2f} ns by an ideal line",
+             "Efb1 fbs 0 div_rt 0 1", "Rfb1 fbs fbl 50", f"Tfb fbl 0 fbr 0 z0=50 td={fb_delay:.4e}",
+             "Rfb2 fbr 0 50", "Efb2 fb 0 fbr 0 2",
+             "* the dsm's reset: a pulse, released with mmd_rst (as in the loop deck)",
+             f"Vdsmr dsm_rst 0 pwl(0 {vdd} 1e-10 {vdd} 1.3e-10 0 {t_rel:.5e} 0 {t_rel + 30e-12:.5e} {vdd})"]
+    lines += dsm_cosim.deck_lines("fb", "p", "e", vdd, fcw, mode="normal", dither=True,
+                                  carry_latency=CARRY_LATENCY, model=model, rst="dsm_rst")
+    lines += [f"Ce{i} e{i} 0 1f" for i in range(8)]
+    return lines
+
+
+def deck(e, name, f, rst_pts, p_lines, t_stop):
     mmd_sp = os.path.join(spicelib.ROOT, "blocks", "mmd.sp")
+    p_text = "\n".join(p_lines)
     return f"""* mmd bench: {name}
 {spicelib.header_lines(e)}.include {mmd_sp}
 .param fvco={f:.6g} amp={AMP}
@@ -106,10 +153,7 @@ Vtp ta 0 sin({{vdd}} {{amp}} {{fvco}})
 Vtn tb 0 sin({{vdd}} {{-amp}} {{fvco}})
 XB ta tb ib ckp ckn vdd 0 cmlbuf
 Vrst rst 0 {pwl(rst_pts)}
-Vp0 p0 0 {bits[0]}
-Vp1 p1 0 {bits[1]}
-Vp2 p2 0 {bits[2]}
-Vp3 p3 0 {bits[3]}
+{p_text}
 XM ckp ckn p3 p2 p1 p0 rst ib dp dn vdd 0 mmd
 XR dp dn ckp ckn rst ib qp qn vdd 0 retime
 XC1 ckp ckn ib ck_vco vdd 0 cml2cmos
@@ -125,9 +169,15 @@ Cl_ck ck_vco 0 20f
 Cl_div div_rt 0 20f
 .tran 8p {t_stop:.5e} 0 8p
 .control
+* an XSPICE device (the dsm's bridges) lowers trtol for the whole deck; 7 restores it (docs/notes/52)
+set xtrtol=7
 run
 let c4 = v(xm.c4p) - v(xm.c4n)
-wrdata {name}.dat v(div_rt) v(rst) c4
+let mo1 = v(dp) - v(dn)
+let mo2 = v(xm.m2p) - v(xm.m2n)
+let mo3 = v(xm.m3p) - v(xm.m3n)
+let mo4 = v(xm.m4p) - v(xm.m4n)
+wrdata {name}.dat v(div_rt) v(rst) c4 v(p3) v(p2) v(p1) v(p0) mo1 mo2 mo3 mo4
 meas tran iavg avg i(vdd) from=5n to={t_stop:.5e}
 meas tran ckavg avg v(ck_vco) from=20n to=40n
 meas tran ckrise trig v(ck_vco) val={0.2 * e["vdd"]:.4f} rise=60 targ v(ck_vco) val={0.8 * e["vdd"]:.4f} rise=60
@@ -144,13 +194,28 @@ def rising(t, v, level):
 
 def read_window(edges, c4_up):
     """Per divider edge, the time until cell 4's clock returns to phase a: cell 4's L4 (Q3 & p3) closes
-    then, the last read of p in the cycle; the p-capture latches hold p until then (note 22)."""
+    then, the last read of p in the cycle; the p-capture latches hold p meanwhile (note 22)."""
     out = []
     for ed in edges:
         nxt = [t for t in c4_up if t > ed]
         if nxt:
             out.append(nxt[0] - ed)
     return out
+
+
+def p_window(edges, mo_up):
+    """Window after divider edge k in which p may change and count first in the period that ends at edge
+    k + 2: after the last capture (a modout rise, any cell) before edge k, before the first one before
+    edge k + 1. Returns (latest capture before an edge, earliest capture before the next), both measured
+    from the edge, over all edges."""
+    lo, hi = [], []
+    for k in range(len(edges) - 1):
+        before = [t for ups in mo_up for t in ups if edges[k] - 8e-9 < t <= edges[k]]
+        nxt = [t for ups in mo_up for t in ups if edges[k] < t <= edges[k + 1]]
+        if before and nxt:
+            lo.append(max(before) - edges[k])
+            hi.append(min(nxt) - edges[k])
+    return (max(lo), min(hi)) if lo else (None, None)
 
 
 def grid_release(t, period):
@@ -166,6 +231,10 @@ def main():
     vdd = e["vdd"]
     rng = random.Random(20261220)
     decks = {}
+    try:
+        model = dsm_cosim.build(e["dir"], CARRY_LATENCY)
+    except RuntimeError as err:
+        spicelib.fail(str(err))
 
     # Restarts: p = 8 (N = 24); assert at 5 chain states (power-up, then 4 offsets into the cycle).
     offsets = [2.3, 9.7, 15.1, 21.6]
@@ -176,68 +245,95 @@ def main():
         rel, step = grid_release(a + HOLD_RST, T)
         rst_pts += [(a, 1), (rel, 0)]
         releases.append(rel)
-    decks["restart"] = (deck(e, "restart", f, rst_pts, 8, [], rel + 26 * T), None)
+    decks["restart"] = (deck(e, "restart", f, rst_pts, p_sources(8, []), rel + 26 * T), None)
 
-    # Switched: carry latency step, then random 7/8/9.
-    seq = [8, 8, 8, 9, 8, 8, 8] + [rng.choice((7, 8, 9)) for _ in range(6)]
-    for name, p_pre, pseq in (("switched", 8, seq), ("low", 0, list(range(0, 8)) + [7]),
-                              ("high", 8, list(range(8, 16)) + [15])):
+    # p from the dsm on a delayed div_rt: the loop's FCW and one where every bit of p toggles.
+    fcws = {"dsm24": dsm_cosim.fcw_for(2441.7e6), "dsm23": (23, 1 << 15)}
+    rel, step = grid_release(HOLD_RST, T)
+    for name, fcw in fcws.items():
+        for when, dly in (("early", FB_EARLY), ("late", FB_LATE)):
+            t_stop = rel + 25 * T + N_DSM * 24 * T + dly + 1e-9
+            decks[f"{name}_{when}"] = (deck(e, f"{name}_{when}", f, [(0.0, 1), (rel, 0)],
+                                            dsm_lines(e, fcw, dly, model, rel), t_stop), ("dsm", rel, dly))
+
+    # PWL runs: random 7/8/9 at the latest p change of the loop; the moduli at the typical one.
+    seq = [rng.choice((7, 8, 9)) for _ in range(13)]
+    for name, p_pre, pseq, t_p in (("switched", 8, seq, FB_LATE + T_DSM),
+                                   ("low", 0, list(range(0, 8)) + [7], T_P),
+                                   ("high", 8, list(range(8, 16)) + [15], T_P)):
         rel, step = grid_release(HOLD_RST, T)
-        edges, changes = chain_model(p_pre, pseq, step, len(pseq) + 1, T)
-        decks[name] = (deck(e, name, f, [(0.0, 1), (rel, 0)], p_pre, changes, edges[-1] + 1e-9),
-                       (p_pre, pseq, rel))
+        edges, changes = chain_model(p_pre, pseq, step, len(pseq) + 3, T, t_p)
+        decks[name] = (deck(e, name, f, [(0.0, 1), (rel, 0)], p_sources(p_pre, changes), edges[-1] + 1e-9),
+                       ("pwl", rel, p_pre, pseq))
 
     def run(name):
         out = spicelib.run(e["dir"], name, decks[name][0])
         found = spicelib.measures(out)
         cols = spicelib.read_wrdata(os.path.join(e["dir"], name + ".dat"))
-        return name, found, (rising(cols[0], cols[1], vdd / 2), rising(cols[4], cols[5], 0.0))
+        t = cols[0]
+        w = {n: cols[2 * i + 1] for i, n in enumerate(["div", "rst", "c4", "p3", "p2", "p1", "p0",
+                                                        "mo1", "mo2", "mo3", "mo4"])}
+        return name, found, t, w
 
+    order = ["dsm23_late", "dsm24_late", "dsm23_early", "dsm24_early", "switched", "high", "restart", "low"]
     try:
         with ThreadPoolExecutor(max_workers=2) as pool:
-            results = {n: (fd, ed[0], ed[1]) for n, fd, ed in
-                       pool.map(run, ["switched", "high", "restart", "low"])}
+            results = {n: (fd, t, w) for n, fd, t, w in pool.map(run, order)}
     except spicelib.BenchError as err:
         spicelib.fail(str(err))
 
+    def edges_of(name):
+        _, t, w = results[name]
+        return [x for x in rising(t, w["div"], vdd / 2) if x > decks[name][1][1]]
+
     def periods(name):
-        _, ed, _ = results[name]
-        rel = decks[name][1][2]
-        ed = [t for t in ed if t > rel]
+        ed = edges_of(name)
         return [(ed[k + 1] - ed[k]) / T for k in range(len(ed) - 1)]
 
-    def ok(n_meas, n_exp):
-        return abs(n_meas - n_exp) < 0.1
-
-    # Carry latency: the 9 is set after edge 3; the cycle that comes out 25 long, counted from edge 3.
-    per = periods("switched")
-    if len(per) < 8:
-        spicelib.fail(f"switched: only {len(per)} divider periods")
-    long_ = [k for k in range(3, min(len(per), 8)) if ok(per[k], 25)]
-    if not long_:
-        print("switched: no 25-period cycle after the step: " + " ".join(f"{x:.2f}" for x in per),
-              file=sys.stderr)
-        spicelib.fail("carry latency: no longer cycle found")
-    lat = long_[0] - 3
-    print(f"switched periods (VCO periods): {' '.join(f'{x:.2f}' for x in per)}", file=sys.stderr)
+    def p_set(name):
+        """p set after each divider edge k: from the dsm (read 1 ns after fb) or the PWL sequence."""
+        kind = decks[name][1]
+        if kind[0] == "pwl":
+            return kind[3]
+        _, t, w = results[name]
+        dly = kind[2]
+        out = []
+        for ed in edges_of(name):
+            at = ed + dly + 1e-9
+            i = next((j for j in range(len(t)) if t[j] >= at), None)
+            if i is None:
+                break
+            out.append(sum((1 << b) for b in range(4) if w[f"p{b}"][i] > vdd / 2))
+        return out
 
     def check(name, lat):
-        p_pre, pseq, _ = decks[name][1]
-        per = periods(name)
+        """(expected, measured, right) for each period that ends at edge k + lat, k = 0, 1, ..."""
+        per, ps = periods(name), p_set(name)
         res = []
-        for k in range(lat, len(pseq)):
-            if k >= len(per):
-                break
-            exp = 16 + pseq[k - lat]
-            res.append((exp, per[k], ok(per[k], exp)))
+        for k, p in enumerate(ps):
+            m = k + lat - 1
+            if m < len(per):
+                res.append((16 + p, per[m], abs(per[m] - 16 - p) < 0.1))
         return res
 
+    # Carry latency: the one L at which every period of every dsm run is right.
+    dsm_runs = [n for n in decks if decks[n][1] and decks[n][1][0] == "dsm"]
+    fits = []
+    for lat in (1, 2, 3):
+        res = [check(n, lat) for n in dsm_runs]
+        if all(len(r) >= N_DSM - 3 and all(g for _, _, g in r) for r in res):
+            fits.append(lat)
+    for n in dsm_runs + ["switched"]:
+        print(f"{n}: periods {' '.join(f'{x:.2f}' for x in periods(n))}; p set "
+              f"{' '.join(str(p) for p in p_set(n))}", file=sys.stderr)
+    if len(fits) != 1:
+        spicelib.fail(f"carry latency: {'no' if not fits else 'more than one'} latency fits every dsm run {fits}")
+    lat = fits[0]
     sw = check("switched", lat)
-    switched_ok = 1 if len(sw) == len(seq) - lat and all(r[2] for r in sw) else 0
+    switched_ok = 1 if len(sw) >= len(seq) - lat and all(g for _, _, g in sw) else 0
     right = {}
     for name in ("low", "high"):
-        res = check(name, lat)
-        for exp, meas, good in res:
+        for exp, meas, good in check(name, lat):
             right.setdefault(exp, []).append((meas, good))
     moduli_ok = 0
     for n in range(16, 32):
@@ -248,22 +344,35 @@ def main():
               f"{'' if good else '  <- WRONG'}", file=sys.stderr)
 
     # Restarts: time from each release to the first div_rt edge after it.
-    _, ed, _ = results["restart"]
+    _, t, w = results["restart"]
+    ed = rising(t, w["div"], vdd / 2)
     times = []
     for r in releases:
-        nxt = [t for t in ed if t > r]
+        nxt = [x for x in ed if x > r]
         if not nxt:
             spicelib.fail(f"restart at {r * 1e9:.3f} ns: no div_rt edge")
         times.append(nxt[0] - r)
     for i, (r, d) in enumerate(zip(releases, times)):
         print(f"restart {i}: release at {r * 1e9:.3f} ns, first div_rt edge {d * 1e9:.4f} ns "
               f"({d / T:.3f} T) later", file=sys.stderr)
-    for name in ("low", "high", "switched"):
-        _, ed, c4 = results[name]
-        w = read_window([t for t in ed if t > decks[name][1][2]], c4)
-        if w:
-            print(f"{name}: cell 4 reads its captured p3 until {min(w) * 1e9:.2f} to {max(w) * 1e9:.2f} ns "
-                  f"after the div_rt edge; p itself changes {T_P * 1e9:.1f} ns after it", file=sys.stderr)
+    lo_all, hi_all = [], []
+    for name in ("low", "high", "switched", *dsm_runs):
+        _, t, w = results[name]
+        ed = edges_of(name)
+        rd = read_window(ed, rising(t, w["c4"], 0.0))
+        lo, hi = p_window(ed, [rising(t, w[f"mo{i}"], 0.0) for i in (1, 2, 3, 4)])
+        if lo is not None and name not in ("low", "high"):     # the loop's moduli, 23-25
+            lo_all.append(lo)
+            hi_all.append(hi)
+        if rd and name in ("low", "high", "switched"):
+            print(f"{name}: cell 4 reads its captured p3 until {min(rd) * 1e9:.2f} to {max(rd) * 1e9:.2f} ns "
+                  f"after the div_rt edge", file=sys.stderr)
+    if lo_all:
+        lo, hi = max(lo_all), min(hi_all)
+        print(f"p may change from {lo * 1e9:.2f} to {hi * 1e9:.2f} ns after a div_rt edge (last capture before "
+              f"it, first before the next, moduli 23-25 at {f / 1e9:.2f} GHz): fb from {(lo - T_DSM) * 1e9:.2f} to "
+              f"{(hi - T_DSM) * 1e9:.2f} ns after div_rt, less the capture latch's setup; the dsm runs held "
+              f"L = {lat} at {FB_EARLY * 1e9:.1f} and {FB_LATE * 1e9:.1f} ns", file=sys.stderr)
 
     ckavg, ckr, ckf = spicelib.need(results["restart"][0], "ckavg", "ckrise", "ckfall")
     print(f"ck_vco: duty {100 * ckavg / vdd:.1f} % (mean over 20-40 ns), 20-80 % rise {ckr * 1e12:.1f} ps, "

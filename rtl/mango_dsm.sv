@@ -8,17 +8,18 @@
 // D0 - (E/256)*T, so E = ~acc[15:8] (bitwise complement) cancels all but acc[7:0] (< T/256).
 //
 // CARRY_LATENCY = L: a carry computed at the fb edge after divider edge k lengthens the divider
-// cycle that ends at divider edge k + L (the mmd bench's carry_latency_cycles, 1 when the 2/3
-// chain's late read of p still lengthens the running cycle). The E computed with that carry must
-// be latched by the DTC at divider edge k + L, so E passes L - 1 registers after the one that
-// the carry passes: with L = 1, p and E change on the same fb edge.
+// cycle that ends at divider edge k + L (the mmd bench's carry_latency_cycles, counted the same
+// way). The E computed with that carry must be used by the DTC at divider edge k + L, so E passes
+// L - 1 registers after the one that the carry passes. L = 2: each div23 cell captures p as its
+// modout rises, just before divider edge k + 1, for the cycle after that edge (docs/notes/22, 23);
+// with L = 1, E met the edge one cycle before the one its carry moved (DR-13).
 //
-// Timing: p feeds the 2/3 chain, which reads it late in its cycle (>= 7 ns after this edge);
-// E must be stable before the next divider edge, where the DTC's latch closes.
+// Timing: p changes about 2 ns after divider edge k and must stand before cell 4 captures it,
+// about 4 T before edge k + 1; E must be stable from edge k + 1 to the end of the DTC's phase 1.
 module mango_dsm
   import mango_dsm_pkg::*;
 #(
-  parameter int unsigned CARRY_LATENCY = 1,           // divider cycles, from the mmd bench
+  parameter int unsigned CARRY_LATENCY = 2,           // divider edges, the mmd bench's (note 23)
   parameter logic [22:0] LFSR_SEED     = 23'h2A_5A5A, // any non-zero state
   parameter logic [4:0]  NINT_RESET    = 5'd24        // the FCW in force before a good one is seen
 ) (
