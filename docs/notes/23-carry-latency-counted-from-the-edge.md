@@ -17,9 +17,12 @@ saved; dsm built with CARRY_LATENCY 1 and with 2):
   div_rt, plus 0.33 ns);
 - with CARRY_LATENCY 1 the code at edge k + 1 is ~acc of fb edge k, one carry ahead of the count that edge
   k + 1 ends: free-running fb less k x 10 ns: 0, -47, -70, -471, -88, -479 ps (90 ns run, 144 ps rms about a
-  quadratic in time: the two branches, one VCO period apart). With 2 the code meets its count: the ten-cycle
-  plain run (benches/tencycle.py, tt, 2026-12-20) reads dtc_residual_ps = 11.7 with count_errors = 0, and
-  3.4 ps once a term in E is fitted beside the quadratic (the DTC's gain error, -10 % in that fit).
+  quadratic in time: the two branches, one VCO period apart).
+- the ten-cycle runs (benches/tencycle.py, tt, same start, counts held to latency 2): with the dsm built at 1,
+  the plain run's fb - ref reads -14, -404, -8, -386, +3, -2, -394, +5, -376, +19 ps, dtc_residual_ps = 190
+  (the first loop's 195 ps); built at 2 (`signoff sim` with a temporary tencycle bench), 11.7 ps, and 3.4 ps
+  once a term in E is fitted beside the quadratic (the DTC's gain error, -10 % in that fit; note 25).
+  count_errors = 0 in both: the counts follow p, which the parameter does not touch.
 
 **Cause.** Two definitions of one number. rtl/mango_dsm.sv counts CARRY_LATENCY from the divider edge: the
 carry computed after edge k lengthens the period that ends at edge k + L, and E passes L - 1 registers more
@@ -37,7 +40,7 @@ loop's FCW (p 8/9) and at Nint 23, frac 1/2 (p 7/8, every bit toggling). rtl/man
 `signoff sim signoff/mango.toml mmd --corner tt`: carry_latency_cycles = 2 in all four dsm runs,
 switched_ok = 1, moduli_ok = 16, restart_skew_ps = 2.50. The bench's zero-delay chain model, which places
 the PWL p changes of the switched and moduli runs, now has the capture latches too: without them it read
-p3 late, drifted from the transistors by a period and put a 8-to-7 change inside a capture (a period of 16).
+p3 late, drifted from the transistors by a period and put an 8-to-7 change inside a capture (a period of 16).
 
 Margin. The same run's modout rises give the window in which p may change and still count at k + 2: from
 0.14 ns before the div_rt edge to 8.31 ns after it (moduli 23-25 at 2.44 GHz; 23 T less cell 4's 1.1 ns

@@ -1,0 +1,32 @@
+# 25 - First ten-cycle runs at tt: correction 72 % against the plan's 23 %; the pump's gain and offset in the deck
+
+**Seen.** `signoff sim signoff/mango.toml tencycle --corner tt` (a temporary bench in the work tree running
+benches/tencycle.py alone; 2026-12-20; start from the oscillator's characterisation, band 9): count_errors 0,
+correction_pct 72.2, diff_drop_ps 84.7, dtc_residual_ps 11.7, power_mw 29.6. The planted error left at
+edges 1-10: 100.0, 97.9, 92.6, 84.4, 74.6, 63.0, 51.1, 38.7, 26.8, 15.3 ps. The plain run's fb - ref went
+from -14 to -77 ps over the ten edges, and its oscillator ran 1.45 MHz above the FCW's on average although the
+start-up runs had set it on the FCW: vtune rose 30 mV once the pump ran.
+
+**What the loop should read.** A linear model of the sampled loop at the design's values (Icp 300 uA,
+blocks/lf.sp, Kvco 82 MHz/V, the pulse charge Icp (fb - ref) into the filter each cycle; scratch script)
+gives 35 % and 42 ps; 2.0 and 3.0 times its gain give 65 % and 90 %. The runs read like about 2.2 times the
+gain. The plan's 23 % (28 ps) is below this model at the design values too: the model part's step case
+(DR-15) sets the comparison.
+
+**Cause (found in part).** The oscillator is not it: the runs' own vtune and frequency differences give
+85-88 MHz/V. The pump is: by charge on the filter's capacitors between cycles (scratch pair with vctrl, n1,
+up and dn saved), the deck's pfd and cp put +60 fC into the filter each cycle at fb - ref = -10 ps and about
+-1 fC at -105 ps: 0.63 fC per ps of phase (2.1 times Icp) and an offset worth 200 ps of Icp. The same pfd,
+cp and lf alone (scratch decks, ideal 30 ps edges on ref and fb, vctrl held or the real filter) give 0.32 fC/ps
+and +20 fC; 10 fF on upb and dnb, as mango.sp has, moves them to 0.38 fC/ps and +13 fC; a 200 ps rise on fb
+raises the offset (+36 fC at 0 ps) but not the slope. In the deck fb rises slowly near the top (0.51 to
+1.07 V in 150 ps, the comparator's output), and both pulses sit near their 176-201 ps minimum: the plain
+run's up pulse was 236-266 ps with fb 10-20 ps ahead of ref, the late run's dn 224-272 ps and up 176-185 ps,
+so dn - up moved 137 ps for the reference's 100. The pump's charge is a steep function of width near its
+minimum pulse, and of the edges that drive its switches.
+
+**Fix (open; not this part's blocks).** The pfd and cp (their owners) to be measured with the deck's own fb
+edge and loads, and the on-time lengthened until the charge is linear in width there; the DTC's output
+stage (its owner) to give fb a fast edge. The ten-cycle start then needs the lock's phase offset
+(start["phase_offset_s"], from the settle run, which has the same pfd and cp), or the plain run drifts toward
+it as here: a smooth drift, which the quadratic fit mostly takes (3.4 ps left with the DTC's gain term fitted).
