@@ -32,21 +32,24 @@ deck copied the 1 into the dsm, which put E on edge k + 1. The 2/3 chain reads p
 end of a cycle for the cycle after it, so with the capture latches (note 22) the chain's latency from the
 edge is 2 wherever the dsm changes p inside the window.
 
-**Fix.** One definition, the dsm's, everywhere. benches/mmd.py measures L so, from the periods that the
-dsm's own p makes: the dsm in d_cosim clocked on fb, through its bridges, with fb as div_rt delayed by an
-ideal line at both ends of the DTC's range (0.5 and 3.0 ns: D0 1.0-2.1 ns over the corners and the
-redesign, plus the 0.2 ns from div_rt to the DTC's first ck_vco edge, less a period at code 255), at the
-loop's FCW (p 8/9) and at Nint 23, frac 1/2 (p 7/8, every bit toggling). rtl/mango_dsm.sv's default is 2.
-`signoff sim signoff/mango.toml mmd --corner tt`: carry_latency_cycles = 2 in all four dsm runs,
-switched_ok = 1, moduli_ok = 16, restart_skew_ps = 2.50. The bench's zero-delay chain model, which places
-the PWL p changes of the switched and moduli runs, now has the capture latches too: without them it read
-p3 late, drifted from the transistors by a period and put an 8-to-7 change inside a capture (a period of 16).
+**Fix.** One definition, the dsm's, everywhere. benches/mmd.py measures L so, from the periods that the dsm's
+own p makes: the dsm in d_cosim clocked on fb, through its bridges, with fb as div_rt delayed by an ideal line
+at both ends of the DTC's range (0.5 and 3.0 ns: D0 1.0-2.1 ns over the corners and the redesign, plus the 0.2
+ns from div_rt to the DTC's first ck_vco edge, less a period at code 255), at the loop's FCW (p 8/9) and at
+Nint 23, frac 1/2 (p 7/8, every bit toggling). rtl/mango_dsm.sv's default is 2. `signoff sim
+signoff/mango.toml mmd --corner tt` (and ss, ff): carry_latency_cycles = 2 in all four dsm runs, switched_ok =
+1, moduli_ok = 16, restart_skew_ps = 2.50 (3.55, 1.52). The bench's zero-delay chain model, which places the
+PWL p changes of the switched and moduli runs, now has the capture latches too: without them it read p3 late,
+drifted from the transistors by a period and put an 8-to-7 change inside a capture (a period of 16).
 
-Margin. The same run's modout rises give the window in which p may change and still count at k + 2: from
-0.14 ns before the div_rt edge to 8.31 ns after it (moduli 23-25 at 2.44 GHz; 23 T less cell 4's 1.1 ns
-at the top). fb may thus come from div_rt itself to about 7.9 ns after it, less the capture latch's setup;
-E, which changes 0.33 ns after fb, must stand before the next conversion's phase 1 (about 9 ns). The DTC puts
-fb 0.6-2.3 ns after div_rt over the redesign's D0 range: 5.6 ns of margin on the late side.
+Margin. The same runs' modout rises give the window in which p may change and still count at k + 2: from 0.14
+ns before the div_rt edge to 8.31 ns after it at tt (8.48 ns at ff; moduli 23-25; 23 T less cell 4's 1.1 ns at
+the top), so fb may come from div_rt itself to about 7.9 ns after it. Checked at tt with the bench's dsm decks
+and the line set longer (scratch, 2026-12-20): fb 7.5 and 7.9 ns after div_rt held L = 2 at Nint 23 and 24; at
+8.3 ns Nint 23 gave periods of 16 (a 7-to-8 change: p3 read old, p2-p0 new), Nint 24 (only p0 toggles) still
+held. E changes 0.33 ns after fb and must stand before the next conversion's phase 1 (about 9 ns): not the
+binding side. The DTC puts fb 0.6-2.3 ns after div_rt over the redesign's D0 range (1.0-2.1 ns): 5.6 ns of
+margin on the late side, and fb cannot come before div_rt.
 
 Still to follow, in files this part does not own: the row mmd_carry_latency in signoff/mango.toml (1 -> 2,
 its about text), CARRY_LATENCY in benches/loop.py (1 -> 2), rtl/mango_ctrl.sv's default and the interface

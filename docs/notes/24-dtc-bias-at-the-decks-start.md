@@ -16,10 +16,11 @@ vbp's tail.
 
 **Fix (in the ten-cycle deck).** The DTC is enabled from t = 0, as in a chip where the sequencer has waited
 its microsecond of bias settling before the loop runs; an .ic clears its arm latch, as en low would. vbp
-starts at 0.648 V. Same deck, released at 25 ns (scratch, 90 ns): the six conversions after the release,
-the first included, lie within 7 ps of one straight line in E (42 to 255; the DTC's own INL), so benches/tencycle.py lays the first
-reference edge on the third divider edge, 28 ns after a release at 10 ns (benches/loop.py waits 80 ns).
-benches/loop.py (the lead's) keeps dtc_en at 2 ns: the same change would shorten its lock runs.
+starts at 0.648 V. Same deck, released at 25 ns (scratch, 90 ns): the six conversions after the release, the
+first included, lie within 7 ps of one straight line in E (42 to 255; the DTC's own INL), so
+benches/tencycle.py lays the first reference edge on the third divider edge, 28 ns after a release at 10 ns
+(benches/loop.py waits 80 ns). benches/loop.py (the lead's) keeps dtc_en at 2 ns: the same change would
+shorten its lock runs.
 
 **Open.** While mmd_rst holds the divider, div_rt is held high (the retime latch is flushed to modout = 1),
 so the DTC converts again and again, about every 2.45 ns at tt, and fb clocks the dsm and whatever counts

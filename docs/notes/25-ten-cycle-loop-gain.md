@@ -1,4 +1,4 @@
-# 25 - First ten-cycle runs at tt: correction 72 % against the plan's 23 %; the pump's gain and offset in the deck
+# 25 - First ten-cycle runs: correction 72 % against the plan's 23 % (the pump in the deck); the DTC at ss
 
 **Seen.** `signoff sim signoff/mango.toml tencycle --corner tt` (a temporary bench in the work tree running
 benches/tencycle.py alone; 2026-12-20; start from the oscillator's characterisation, band 9): count_errors 0,
@@ -30,3 +30,19 @@ edge and loads, and the on-time lengthened until the charge is linear in width t
 stage (its owner) to give fb a fast edge. The ten-cycle start then needs the lock's phase offset
 (start["phase_offset_s"], from the settle run, which has the same pfd and cp), or the plain run drifts toward
 it as here: a smooth drift, which the quadratic fit mostly takes (3.4 ps left with the DTC's gain term fitted).
+
+**The other corners.** The same temporary bench, same day:
+
+| corner | count_errors | correction_pct | diff_drop_ps | dtc_residual_ps | power_mw | pair wall | bench wall |
+|---|---|---|---|---|---|---|---|
+| tt (band 9) | 0 | 72.2 | 84.7 | 11.7 | 29.6 | 325 s | 8.8 min |
+| ss (band 12) | 0 | 42.0 | 48.0 | 93.8 | 23.3 | 219 s | 5.9 min |
+| ff (band 5) | 0 | 69.7 | 81.2 | 8.8 | 37.2 | 271 s | 6.5 min |
+
+(bench wall: the oscillator's characterisation, the start-up runs and the pair, under the machine's other
+load.) At ss the DTC barely follows its code in the deck: fb - div_rt runs 2017-2087 ps for E from 20 to
+234, about -0.2 ps per LSB against T/256 = 1.6 ps: a term in E fitted beside the quadratic says 84 % of
+the fractional sawtooth is left (7.2 ps rms remains about that fit). Its delay also rose 37 ps between the
+first two conversions, both at code 255, and drifted up for about eight more. The dtc
+bench read -20 % at ss with its own clock and a held div_rt (docs/notes/63); the redesigned DTC is to be
+checked in this deck at ss. The divider counted right at every corner.
