@@ -12,9 +12,10 @@ p as in the loop: in the runs that measure L, p comes from the dsm itself (rtl/m
 through benches/dsm_cosim.py's bridges, 0.3 ns clock to output), clocked on fb. fb is div_rt delayed by an ideal
 line: the DTC's delay, not the DTC block. Why a line: the latency depends only on when p changes after the
 divider edge; the DTC is being redesigned (D0 from about 1.0 to 2.1 ns), and a line lets every corner run both
-ends of the range instead of the one D0 of today's cut, at a fifth of the DTC's cost. The DTC puts fb at
-D0 + (div_rt to its first ck_vco falling edge, about 0.2 ns) - (E/256) T after div_rt: 0.6 to 2.3 ns over the
-range. The runs take 0.5 ns (FB_EARLY) and 3.0 ns (FB_LATE) to hold that with margin.
+ends of the range instead of the one D0 of today's cut, without the DTC's 120 instances in each deck. The DTC
+puts fb at D0 + (div_rt to its first ck_vco falling edge, about 0.2 ns) - (E/256) T after div_rt: 0.6 to
+2.3 ns over the range. The runs take 0.5 ns (FB_EARLY) and 3.0 ns (FB_LATE) to hold that with margin; the
+window printed on stderr says how far it holds (to about 7.9 ns at tt, docs/notes/23).
 Decks, at most two ngspice runs at once:
   restart   p = 8; mmd_rst asserted at 5 chain states (power-up included), released 0.25 T after a rising zero
             crossing of the clock (as a reference edge retimed to ck_vco releases it): time to the first
