@@ -45,7 +45,7 @@ def model_name(carry_latency, backend="verilator"):
     return f"mango_dsm_cosim_l{carry_latency}" + (".so" if backend == "verilator" else ".vvp")
 
 
-def build(folder, carry_latency=1, backend="verilator"):
+def build(folder, carry_latency=2, backend="verilator"):
     """Compile the dsm for d_cosim into FOLDER; return the model's path (what the deck loads).
 
     verilator: ngspice's vlnggen script (Verilator, then g++ into a shared library), about 15 s;
@@ -94,7 +94,7 @@ def _bits(nodes, width, what):
     return list(nodes)
 
 
-def deck_lines(fb, p, e, vdd, fcw, mode="normal", dither=True, carry_latency=1, model=None,
+def deck_lines(fb, p, e, vdd, fcw, mode="normal", dither=True, carry_latency=2, model=None,
                rst=None, t_release=1e-9, restart=None, cfg_err=None, name="dsm",
                t_clk_q=0.3e-9, t_edge=30e-12):
     """Deck lines of the dsm between analog nodes.

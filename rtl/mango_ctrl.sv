@@ -17,7 +17,7 @@ module mango_ctrl
   import mango_ctrl_pkg::*;
   import mango_dsm_pkg::*;
 #(
-  parameter int unsigned CARRY_LATENCY    = 1,     // the mmd bench's carry_latency_cycles
+  parameter int unsigned CARRY_LATENCY    = 2,     // the mmd bench's carry_latency_cycles (note 23)
   // sequencer timings, in reference cycles of 10 ns (architecture.md, Lock time)
   parameter int unsigned BIAS_SETTLE_CYC  = 100,   // 1 us
   parameter int unsigned HOLD_SETTLE_CYC  = 15,    // 0.15 us before each race and before Acq

@@ -23,7 +23,7 @@
 // needs; give the other files the same (Verilator --timescale 1ps/1ps).
 `timescale 1ps / 1ps
 module mango_ctrl_cosim #(
-  parameter int unsigned CARRY_LATENCY    = 1,
+  parameter int unsigned CARRY_LATENCY    = 2,
   parameter int unsigned BIAS_SETTLE_CYC  = 100,
   parameter int unsigned HOLD_SETTLE_CYC  = 15,
   parameter int unsigned RACE_EDGES       = 64,

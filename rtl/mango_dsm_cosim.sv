@@ -4,7 +4,7 @@
 // Simulation only: the timescale below is the one that d_cosim's Icarus run (ivlng) needs.
 `timescale 1ps / 1ps
 module mango_dsm_cosim #(
-  parameter int unsigned CARRY_LATENCY = 1
+  parameter int unsigned CARRY_LATENCY = 2
 ) (
   input  logic [26:0] d_in,   // {clk_fb, rst_ni, restart, dither_en, mode[1:0], fcw[20:0]}
   output logic [12:0] d_out   // {cfg_err, e[7:0], p[3:0]}
