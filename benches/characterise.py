@@ -389,29 +389,9 @@ def divider_delays(e, folder, f_vco, amp, nint):
 # ---------------------------------------------------------------- divider latency and DTC (other benches)
 
 def carry_latency(e, folder):
-    """Divider cycles from a carry to the longer cycle: benches/mmd.py's function once it has one, else its
-    switched deck (chain model and deck) with one carry, read as its main reads it (p set 2.5 ns after
-    divider edge 3: the index, counted from edge 3, of the first 25-period cycle)."""
-    if hasattr(mmd, "carry_latency"):
-        return mmd.carry_latency(sub_env(e, folder, "mmd"))
-    f = mmd.F_VCO[e["corner"]] if e["corner"] in mmd.F_VCO else mmd.F_VCO["tt"]
-    T = 1 / f
-    seq = [8, 8, 8, 9, 8, 8, 8]
-    rel, step = mmd.grid_release(mmd.HOLD_RST, T)
-    edges, changes = mmd.chain_model(8, seq, step, len(seq) + 1, T)
-    ee = sub_env(e, folder, "mmd")
-    # main's deck takes (p_pre, changes); the tencycle branch's takes the p source lines (mmd.p_sources)
-    p_args = (mmd.p_sources(8, changes),) if hasattr(mmd, "p_sources") else (8, changes)
-    spicelib.run(ee["dir"], "switched", mmd.deck(ee, "switched", f, [(0.0, 1), (rel, 0)], *p_args,
-                                                 edges[-1] + 1e-9))
-    cols = spicelib.read_wrdata(os.path.join(ee["dir"], "switched.dat"))
-    ed = [x for x in mmd.rising(cols[0], cols[1], e["vdd"] / 2) if x > rel]
-    per = [(ed[k + 1] - ed[k]) / T for k in range(len(ed) - 1)]
-    long_ = [k for k in range(3, len(per)) if abs(per[k] - 25) < 0.1]
-    if not long_:
-        raise spicelib.BenchError("carry latency: no 25-period cycle after the carry: " +
-                                  " ".join(f"{x:.2f}" for x in per))
-    return long_[0] - 3
+    """The chain's carry latency as the dsm counts it (a carry set on fb after divider edge k lengthens the period
+    ending at edge k + L; docs/notes/23): benches/mmd.py's two dsm runs, fb at the DTC's earliest and latest."""
+    return mmd.carry_latency(sub_env(e, folder, "mmd"))
 
 
 def dtc_decks(e, folder):

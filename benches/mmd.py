@@ -219,6 +219,64 @@ def p_window(edges, mo_up):
     return (max(lo), min(hi)) if lo else (None, None)
 
 
+WAVES = ["div", "rst", "c4", "p3", "p2", "p1", "p0", "mo1", "mo2", "mo3", "mo4"]   # the decks' wrdata columns
+
+
+def read_waves(e, name):
+    """The columns that deck() writes, by name."""
+    cols = spicelib.read_wrdata(os.path.join(e["dir"], name + ".dat"))
+    return cols[0], {n: cols[2 * i + 1] for i, n in enumerate(WAVES)}
+
+
+def dsm_periods(e, name, t, w, t_rel, fb_delay, T):
+    """A dsm run's divider periods (in VCO periods) and the p that the dsm set after each divider edge k
+    (read 1 ns after its fb)."""
+    vdd = e["vdd"]
+    ed = [x for x in rising(t, w["div"], vdd / 2) if x > t_rel]
+    per = [(ed[k + 1] - ed[k]) / T for k in range(len(ed) - 1)]
+    ps = []
+    for x in ed:
+        at = x + fb_delay + 1e-9
+        i = next((j for j in range(len(t)) if t[j] >= at), None)
+        if i is None:
+            break
+        ps.append(sum((1 << b) for b in range(4) if w[f"p{b}"][i] > vdd / 2))
+    return per, ps
+
+
+def latency_check(per, ps, lat):
+    """(expected, measured, right) for each period that ends at edge k + lat (p set after edge k)."""
+    res = []
+    for k, p in enumerate(ps):
+        m = k + lat - 1
+        if m < len(per):
+            res.append((16 + p, per[m], abs(per[m] - 16 - p) < 0.1))
+    return res
+
+
+def carry_latency(e):
+    """The chain's carry latency as the dsm counts it, from the two dsm runs at the loop's FCW (fb at the
+    DTC's earliest and latest), for benches/characterise.py: the one L at which every period is right."""
+    f = F_VCO.get(e["corner"], F_VCO["tt"])
+    T = 1 / f
+    model = dsm_cosim.build(e["dir"], CARRY_LATENCY)
+    rel, _ = grid_release(HOLD_RST, T)
+    fcw = dsm_cosim.fcw_for(2441.7e6)
+    runs = {f"lat_{w}": d for w, d in (("early", FB_EARLY), ("late", FB_LATE))}
+    t_stop = rel + 25 * T + N_DSM * 24 * T + FB_LATE + 1e-9
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        list(pool.map(lambda n: spicelib.run(e["dir"], n, deck(e, n, f, [(0.0, 1), (rel, 0)],
+                                                               dsm_lines(e, fcw, runs[n], model, rel), t_stop)),
+                      runs))
+    got = [dsm_periods(e, n, *read_waves(e, n), rel, runs[n], T) for n in runs]
+    fits = [lat for lat in (1, 2, 3)
+            if all(len(r) >= N_DSM - 3 and all(g for _, _, g in r)
+                   for r in (latency_check(per, ps, lat) for per, ps in got))]
+    if len(fits) != 1:
+        raise spicelib.BenchError(f"carry latency: {'no' if not fits else 'more than one'} latency fits {fits}")
+    return fits[0]
+
+
 def grid_release(t, period):
     """First release time after t: 0.25 T after a rising zero crossing of the clock."""
     m = int(t / period) + 1
@@ -268,13 +326,8 @@ def main():
                        ("pwl", rel, p_pre, pseq))
 
     def run(name):
-        out = spicelib.run(e["dir"], name, decks[name][0])
-        found = spicelib.measures(out)
-        cols = spicelib.read_wrdata(os.path.join(e["dir"], name + ".dat"))
-        t = cols[0]
-        w = {n: cols[2 * i + 1] for i, n in enumerate(["div", "rst", "c4", "p3", "p2", "p1", "p0",
-                                                        "mo1", "mo2", "mo3", "mo4"])}
-        return name, found, t, w
+        found = spicelib.measures(spicelib.run(e["dir"], name, decks[name][0]))
+        return (name, found, *read_waves(e, name))
 
     order = ["dsm23_late", "dsm24_late", "dsm23_early", "dsm24_early", "switched", "high", "restart", "low"]
     try:
@@ -308,14 +361,7 @@ def main():
         return out
 
     def check(name, lat):
-        """(expected, measured, right) for each period that ends at edge k + lat, k = 0, 1, ..."""
-        per, ps = periods(name), p_set(name)
-        res = []
-        for k, p in enumerate(ps):
-            m = k + lat - 1
-            if m < len(per):
-                res.append((16 + p, per[m], abs(per[m] - 16 - p) < 0.1))
-        return res
+        return latency_check(periods(name), p_set(name), lat)
 
     # Carry latency: the one L at which every period of every dsm run is right.
     dsm_runs = [n for n in decks if decks[n][1] and decks[n][1][0] == "dsm"]
