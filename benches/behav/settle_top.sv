@@ -1,0 +1,140 @@
+// settle_top.sv - bench Verilog of the settle run: the accumulator (rtl/mango_dsm.sv, unchanged) and the
+// behavioural divider chain, in one XSPICE d_cosim top (one instance a deck: a second crashed ngspice 45),
+// with one input vector and one output vector (Verilator reorders separate ports).
+//
+// osc is the behavioural oscillator (XSPICE d_osc on the band's fitted tuning curve). Its rising edges
+// stand for ck_vco's falling edges; the deck's buffers and bridges put ck_vco, div_rt and e at the measured
+// delays (benches/settle.py).
+//   divider: counts osc periods; the period that starts at divider edge j is 16 + p, with the p that the
+//            accumulator set after divider edge j - LAT (LAT = the chain's carry_latency_cycles as the
+//            divider path measures it: 1 means the p set after edge k lengthens the period from edge k + 1;
+//            0 means p is read late in the running period). div is high for one osc period, from the
+//            divider edge's osc edge: the retime pulse, one VCO period wide.
+//   ck_vco:  ckx = NOT osc inside a window, held high outside it (the level it has just before a falling
+//            edge, so opening and closing make no edge of their own). The window opens PRE osc periods
+//            before the divider edge, so the DTC's clock gate sees its last ck_vco edges before the
+//            conversion as in the whole deck, and closes at the first ckx rise after the comparator's
+//            decision (fb rising), or 12 periods after the divider edge if none came. Between
+//            conversions nothing in the DTC switches at the VCO rate.
+// Simulation only (a bench model, not product RTL).
+`timescale 1ps / 1ps
+module settle_top #(
+  parameter int unsigned DSM_LATENCY = 0   // 0: mango_dsm's own CARRY_LATENCY default; else this value
+) (
+  // {clk_fb, osc, rst_ni, mmd_rst, lat[1:0], pre[1:0], dither_en, mode[1:0], fcw[20:0]}
+  input  logic [31:0] d_in,
+  // {cfg_err, e[7:0], p[3:0], div, ckx}
+  output logic [14:0] d_out
+);
+
+  localparam logic [4:0] Timeout = 5'd12;  // osc periods after the divider edge: a guard (decision ~5-7)
+
+  logic        clk_fb, osc, rst_ni, mmd_rst, dither_en;
+  logic [1:0]  lat, pre;
+  logic [20:0] fcw;
+  logic [3:0]  p;
+  logic [7:0]  e;
+  logic        cfg_err;
+
+  assign clk_fb    = d_in[31];
+  assign osc       = d_in[30];
+  assign rst_ni    = d_in[29];
+  assign mmd_rst   = d_in[28];
+  assign lat       = d_in[27:26];
+  assign pre       = d_in[25:24];
+  assign dither_en = d_in[23];
+  assign fcw       = d_in[20:0];
+
+  if (DSM_LATENCY == 0) begin : gen_dsm_default
+    mango_dsm u_dsm (
+      .clk_fb   (clk_fb),
+      .rst_ni   (rst_ni),
+      .fcw      (fcw),
+      .mode     (mango_dsm_pkg::dsm_mode_e'(d_in[22:21])),
+      .dither_en(dither_en),
+      .restart  (mmd_rst),
+      .p        (p),
+      .e        (e),
+      .cfg_err  (cfg_err)
+    );
+  end else begin : gen_dsm_latency
+    mango_dsm #(
+      .CARRY_LATENCY(DSM_LATENCY)
+    ) u_dsm (
+      .clk_fb   (clk_fb),
+      .rst_ni   (rst_ni),
+      .fcw      (fcw),
+      .mode     (mango_dsm_pkg::dsm_mode_e'(d_in[22:21])),
+      .dither_en(dither_en),
+      .restart  (mmd_rst),
+      .p        (p),
+      .e        (e),
+      .cfg_err  (cfg_err)
+    );
+  end
+
+  // ---- divider: cnt_q = osc rising edges since the last divider edge --------------------------------
+  logic [4:0] cnt_q, n_q;          // count and this period's modulus (16..31)
+  logic [3:0] p1_q;                // p standing at the last divider edge
+  logic       div_q;
+  logic       open_q;              // toggles at each window opening
+  logic       fb_at_open_q;        // fb's toggle as it stood at the opening
+  logic       fb_q;                // toggles at each fb rise
+  logic       close_q;             // follows open_q when the window closes
+  logic       run;
+
+  assign run = rst_ni & ~mmd_rst;
+
+  always_ff @(posedge clk_fb or negedge rst_ni) begin
+    if (!rst_ni) fb_q <= 1'b0;
+    else         fb_q <= ~fb_q;
+  end
+
+  // modulus of the period that starts at this divider edge (LAT 1 or 2; LAT 0 sets it later)
+  logic [3:0] p_lat;
+  assign p_lat = (lat == 2'd1) ? p : p1_q;
+
+  always_ff @(posedge osc or negedge run) begin
+    if (!run) begin
+      cnt_q        <= '0;
+      n_q          <= 5'd16 + {1'b0, p};
+      p1_q         <= p;
+      div_q        <= 1'b0;
+      open_q       <= 1'b0;
+      fb_at_open_q <= 1'b0;
+    end else begin
+      if (cnt_q == n_q - 5'd1) begin
+        cnt_q <= '0;                          // this osc edge is the divider edge
+        p1_q  <= p;
+        if (lat != 2'd0) n_q <= 5'd16 + {1'b0, p_lat};
+      end else begin
+        cnt_q <= cnt_q + 5'd1;
+        // LAT 0: the running period's modulus from the p set after its own first edge (p changes
+        // ~6 osc periods after the edge; read at 12, before the window opens at n - PRE >= 13)
+        if (lat == 2'd0 && cnt_q == 5'd11) n_q <= 5'd16 + {1'b0, p};
+      end
+      div_q <= (cnt_q == n_q - 5'd1);       // high for one osc period from the divider edge
+      if (cnt_q == n_q - 5'd1 - {3'd0, pre}) begin
+        open_q       <= ~open_q;
+        fb_at_open_q <= fb_q;
+      end
+    end
+  end
+
+  // ---- window: closes at an osc falling edge (ckx rising) once fb has risen since the opening -------
+  logic win;
+  assign win = open_q ^ close_q;
+
+  always_ff @(negedge osc or negedge run) begin
+    if (!run) close_q <= 1'b0;
+    // after the divider edge, cnt_q in [Timeout, opening) only while the window overstays
+    else if (win && (fb_q != fb_at_open_q || (cnt_q >= Timeout && cnt_q < n_q - 5'd1 - {3'd0, pre})))
+      close_q <= open_q;
+  end
+
+  logic ckx;
+  assign ckx = win ? ~osc : 1'b1;
+
+  assign d_out = {cfg_err, e, p, div_q, ckx};
+
+endmodule

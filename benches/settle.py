@@ -1,0 +1,649 @@
+"""settle run: the loop's transistor bias, pfd, cp, lf and dtc around a behavioural oscillator and divider.
+
+The architecture's first run of the loop in sign-off (DR-12, DR-17). At the corner that signoff gives
+($SIGNOFF_HEADER, $SIGNOFF_NETLIST): the transistor blocks bias, pfd, cp, lf and dtc as blocks/mango.sp wires
+them (with its wire loads), the accumulator (rtl/mango_dsm.sv) in d_cosim, and behavioural stand-ins of the
+oscillator and the divider chain fitted to the corner's characterisation folder:
+  oscillator  XSPICE d_osc on vtune, its table the natural cubic spline through the channel's band in vco.csv
+              (so its slope is the band's Kvco at lock), every 5 mV; the varactors' load at vtune as
+              vco_cvar_f (blocks/lf.sp's C3 leaves them out);
+  divider     bench Verilog (benches/behav/settle_top.sv) in the accumulator's d_cosim top: counts 16 + p
+              oscillator periods with the chain's carry latency, div_rt one oscillator period wide at the
+              measured div_delay_s, and ck_vco at ckvco_delay_s (d_buffers and dac_bridges at the measured
+              edges) only in a window from 3 periods before the divider edge to the comparator's decision,
+              so that nothing switches at the VCO rate between conversions (DR-17).
+Start near lock as benches/loop.py does: vtune from the curve; a start-up run with the pump held off finds the
+DTC's fb edges, and the reference's first edge is laid one period after the last of them, the PFD released
+1 ns before it. One run then holds the lock window (the microsecond before the step), steps the reference
+50 ps late at its end and records the response.
+Figures: freq_error_khz (mean oscillator frequency over the window, from its edges, against the FCW's exact
+frequency), step_peak_ps, step_peak_ns, step_settle_ns (10 % settling of the divider's output phase); the
+window's end state (vtune, vctrl, the filter's inner nodes, fb and div_rt against ref) for the ten-cycle runs.
+
+Entry point for benches/loop.py: run(e, char_dir, channel_mhz) -> dict. Alone (a temporary test bench):
+    python3 benches/settle.py [--char DIR] [--check]
+makes its own characterisation folder (benches/behav/settle_char.py) unless given one, checks the behavioural
+divider against the arithmetic with --check, and prints the figures.
+"""
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spicelib  # noqa: E402
+import dsm_cosim  # noqa: E402
+
+ROOT = spicelib.ROOT
+BEHAV = os.path.join(ROOT, "benches", "behav")
+F_REF = 100e6
+STEP_PS = 50.0
+T_REL = 25e-9          # divider released (the DTC enabled at 2 ns, bias settled), as benches/loop.py
+T_STARTUP = 80e-9      # start-up run after the release: the DTC's first conversions settle (docs/notes/05)
+T_ACQUIRE = 0.5e-6     # reference start to the lock window's opening (acquisition; docs/notes/80)
+WINDOW = 1.0e-6        # the lock window: the microsecond before the step (DR-9)
+RESPONSE = 1.0e-6      # after the step: the response to 10 % settling and the proof that it stays there
+PRE = 3                # ck_vco window opens this many oscillator periods before the divider edge
+T_CK_BUF = 20e-12      # ck_vco's buffer delay; div_rt's is set from it to the measured offset
+T_E = 0.3e-9           # the dsm's fb-to-output delay (as benches/dsm_cosim.py)
+TMAX = 200e-12         # step cap: about the oscillator's half period, whose edges are time points anyway;
+                       # the DTC's edges set the steps where it switches (docs/notes/81)
+MODES = dsm_cosim.MODES
+
+
+def fcw(channel_mhz):
+    """The register formula (dsm_cosim.fcw_for) and the FCW's exact frequency, N = Nint + (frac + 1/2)/2^16."""
+    nint, frac = dsm_cosim.fcw_for(channel_mhz * 1e6, F_REF)
+    return nint, frac, F_REF * (nint + (frac + 0.5) / 65536)
+
+
+# ---------------------------------------------------------------------------------------------------------
+# Characterisation folder
+# ---------------------------------------------------------------------------------------------------------
+
+def read_char(folder):
+    """scalars.txt as a dict (numbers as float) and vco.csv as {band: [(vtune_v, f_hz)]}."""
+    sc = {}
+    for line in open(os.path.join(folder, "scalars.txt")):
+        m = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
+        if m and not line.lstrip().startswith("#"):
+            try:
+                sc[m.group(1)] = float(m.group(2))
+            except ValueError:
+                sc[m.group(1)] = m.group(2)
+    curves = {}
+    for line in open(os.path.join(folder, "vco.csv")):
+        f = line.strip().split(",")
+        if len(f) == 3 and not line.startswith("#") and f[0] != "band":
+            curves.setdefault(int(f[0]), []).append((float(f[1]), float(f[2])))
+    for b in curves:
+        curves[b].sort()
+    return sc, curves
+
+
+def spline(pts):
+    """Natural cubic spline through pts [(x, y)]: returns f(x) and f'(x) (linear beyond the ends)."""
+    x = [p[0] for p in pts]
+    y = [p[1] for p in pts]
+    n = len(x)
+    h = [x[i + 1] - x[i] for i in range(n - 1)]
+    # second derivatives m: tridiagonal system, m[0] = m[n-1] = 0
+    a, b, c, d = [0.0] * n, [1.0] * n, [0.0] * n, [0.0] * n
+    for i in range(1, n - 1):
+        a[i], b[i], c[i] = h[i - 1], 2 * (h[i - 1] + h[i]), h[i]
+        d[i] = 6 * ((y[i + 1] - y[i]) / h[i] - (y[i] - y[i - 1]) / h[i - 1])
+    for i in range(1, n):
+        w = a[i] / b[i - 1]
+        b[i] -= w * c[i - 1]
+        d[i] -= w * d[i - 1]
+    m = [0.0] * n
+    m[-1] = d[-1] / b[-1]
+    for i in range(n - 2, -1, -1):
+        m[i] = (d[i] - c[i] * m[i + 1]) / b[i]
+
+    def seg(v):
+        i = min(max(0, next((k for k in range(n - 1) if v < x[k + 1]), n - 2)), n - 2)
+        return i, h[i], (x[i + 1] - v) / h[i], (v - x[i]) / h[i]
+
+    def f(v):
+        if v < x[0] or v > x[-1]:
+            e = 0 if v < x[0] else n - 1
+            return y[e] + df(x[e]) * (v - x[e])
+        i, hi, A, B = seg(v)
+        return A * y[i] + B * y[i + 1] + ((A ** 3 - A) * m[i] + (B ** 3 - B) * m[i + 1]) * hi * hi / 6
+
+    def df(v):
+        v = min(max(v, x[0]), x[-1])
+        i, hi, A, B = seg(v)
+        return ((y[i + 1] - y[i]) / hi - (3 * A * A - 1) / 6 * hi * m[i] + (3 * B * B - 1) / 6 * hi * m[i + 1])
+
+    return f, df
+
+
+def invert(f, target, lo, hi):
+    """v in [lo, hi] with f(v) = target (f rising), by bisection."""
+    if not f(lo) <= target <= f(hi):
+        return None
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if f(mid) < target else (lo, mid)
+    return (lo + hi) / 2
+
+
+class Fit:
+    """The behavioural oscillator and divider path at one corner, from a characterisation folder."""
+
+    def __init__(self, char_dir, channel_mhz, vdd):
+        sc, curves = read_char(char_dir)
+        self.sc = sc
+        self.nint, self.frac, self.target = fcw(channel_mhz)
+        self.band = int(sc["band"]) if "band" in sc else self.pick_band(curves, vdd, self.target)
+        pts = curves[self.band]
+        self.f, self.df = spline(pts)
+        self.v0 = invert(self.f, self.target, pts[0][0], pts[-1][0])
+        if self.v0 is None:
+            raise spicelib.BenchError(f"band {self.band} does not reach {self.target / 1e6:.3f} MHz")
+        self.kvco = self.df(self.v0)
+        i = max(k for k in range(len(pts) - 1) if pts[k][0] <= self.v0)
+        self.kvco_chord = (pts[i + 1][1] - pts[i][1]) / (pts[i + 1][0] - pts[i][0])
+        # d_osc table: the spline every 5 mV over the curve's span
+        n = int(round((pts[-1][0] - pts[0][0]) / 5e-3))
+        self.table = [(pts[0][0] + k * (pts[-1][0] - pts[0][0]) / n,) for k in range(n + 1)]
+        self.table = [(v, self.f(v)) for (v,) in self.table]
+        self.cvar = sc["vco_cvar_f"]
+        self.icp = int(sc.get("icp_code", 5))
+        self.latency = int(sc["carry_latency_cycles"])
+        self.T = 1 / self.target
+        # ck_vco and div_rt edges: a dac_bridge ramps linearly over t_rise, 20-80 % is 0.6 of it
+        self.t_ck_rise = sc.get("ckvco_rise_2080_s", 30e-12 * 0.6) / 0.6
+        self.t_ck_fall = sc.get("ckvco_fall_2080_s", 30e-12 * 0.6) / 0.6
+        self.t_div_rise = sc.get("divrt_rise_2080_s", 30e-12 * 0.6) / 0.6
+        self.t_div_fall = sc.get("divrt_fall_2080_s", 30e-12 * 0.6) / 0.6
+        # div_rt rises b after a ck_vco falling edge (both at vdd/2), 0 <= b < T: from the two delays, which
+        # the folder gives from the same tank crossing
+        self.b = (sc["div_delay_s"] - sc["ckvco_delay_s"]) % self.T
+        self.t_div_buf = T_CK_BUF + self.t_ck_fall / 2 - self.t_div_rise / 2 + self.b
+        if not 0 < self.t_div_buf < self.T:
+            self.t_div_buf += self.T if self.t_div_buf <= 0 else -self.T
+
+    @staticmethod
+    def pick_band(curves, vdd, target):
+        """As benches/loop.py: the band whose mid-window (0.5 VDD) frequency is nearest the channel."""
+        return min(curves, key=lambda b: abs(spline(curves[b])[0](0.5 * vdd) - target))
+
+    def describe(self):
+        return (f"band {self.band}, vtune {self.v0:.4f} V for {self.target / 1e6:.4f} MHz, Kvco "
+                f"{self.kvco / 1e6:.2f} MHz/V (spline; chord of its segment {self.kvco_chord / 1e6:.2f}), "
+                f"Cvar {self.cvar * 1e15:.0f} fF, chain latency {self.latency}, div_rt {self.b * 1e12:.1f} ps after "
+                f"a ck_vco fall, pump code {self.icp}")
+
+
+# ---------------------------------------------------------------------------------------------------------
+# The co-simulated top and the deck
+# ---------------------------------------------------------------------------------------------------------
+
+def build(folder, dsm_latency=0):
+    """Verilate benches/behav/settle_top.sv with rtl/mango_dsm.sv through ngspice's vlnggen (as
+    benches/dsm_cosim.py builds the dsm alone); return the library's path."""
+    name = f"settle_top_l{dsm_latency}"
+    cwd = os.path.join(os.path.abspath(folder), name + "_build")
+    os.makedirs(cwd, exist_ok=True)
+    shutil.copy(os.path.join(BEHAV, "settle_top.sv"), os.path.join(cwd, name + ".v"))
+    out = os.path.join(os.path.abspath(folder), name + ".so")
+    if os.path.exists(out):
+        os.remove(out)
+    cmd = ["ngspice", "vlnggen", "--", "--timescale", "1ps/1ps", "--top-module", "settle_top",
+           f"-GDSM_LATENCY={dsm_latency}", os.path.join(ROOT, "rtl", "mango_dsm_pkg.sv"),
+           os.path.join(cwd, name + ".v"), os.path.join(ROOT, "rtl", "mango_dsm.sv")]
+    run = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True)
+    if os.path.exists(os.path.join(cwd, name + ".so")):
+        os.replace(os.path.join(cwd, name + ".so"), out)
+    if run.returncode != 0 or not os.path.exists(out):    # vlnggen exits 0 when Verilator fails (note 54)
+        with open(os.path.join(folder, name + ".log"), "w") as f:
+            f.write(run.stdout + run.stderr)
+        raise spicelib.BenchError(f"Verilator build of {name} failed: see {folder}/{name}.log")
+    return out
+
+
+def bits(value, width):
+    return [(value >> i) & 1 for i in reversed(range(width))]
+
+
+def behavioural_lines(fit, model, vdd, fb="fb", rst="dsm_rst_a", mmd_rst="mmd_rst", mode="normal",
+                      dither=True, vtune="vtune"):
+    """Oscillator, divider, accumulator and their bridges: ck_vco, div_rt, e7..e0 from vtune and fb."""
+    m = MODES[mode]
+    word = (fit.nint << 16) | fit.frac
+    lvl = lambda b: "s_one" if b else "s_zero"
+    bus_in = ["s_clk", "s_osc", "s_rstn", "s_mrst", *(lvl(b) for b in bits(fit.latency, 2)),
+              *(lvl(b) for b in bits(PRE, 2)), lvl(dither), lvl(m >> 1 & 1), lvl(m & 1),
+              *(lvl(b) for b in bits(word, 21))]
+    dig_e = [f"s_e{i}" for i in range(7, -1, -1)]
+    dig_p = [f"s_p{i}" for i in range(3, -1, -1)]
+    cntl = " ".join(f"{v:.5f}" for v, _ in fit.table)
+    freq = " ".join(f"{f:.1f}" for _, f in fit.table)
+    return [
+        f"* oscillator: d_osc on {vtune}, the band {fit.band} spline every 5 mV (benches/settle.py, Fit)",
+        f"aosc {vtune} s_osc vco_osc",
+        f".model vco_osc d_osc(cntl_array=[{cntl}]",
+        f"+ freq_array=[{freq}]",
+        "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13)",
+        "* fb, the dsm's reset and the divider's restart into the cosim (1 ps: the bridge adds only its sampling)",
+        f"as_in [{fb} {rst} {mmd_rst}] [s_clk s_rstn s_mrst] s_adc",
+        f".model s_adc adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1e-12 fall_delay=1e-12)",
+        "as_one s_one s_pu", ".model s_pu d_pullup(load=0)",
+        "as_zero s_zero s_pd", ".model s_pd d_pulldown(load=0)",
+        "* accumulator and divider (benches/behav/settle_top.sv): outputs 1 ps after their inputs",
+        f"as_top [{' '.join(bus_in)}] [s_cfg {' '.join(dig_e + dig_p)} s_div s_ckx] s_cosim",
+        f".model s_cosim d_cosim(simulation=\"{model}\" delay=1e-12)",
+        f"* e: the dsm's {T_E * 1e9:.1f} ns after fb; ck_vco {T_CK_BUF * 1e12:.0f} ps; div_rt to sit "
+        f"{fit.b * 1e12:.1f} ps after its ck_vco fall",
+        *(f"as_be{i} s_e{i} s_ed{i} s_ebuf" for i in range(8)),
+        f".model s_ebuf d_buffer(rise_delay={T_E - 2e-12:.4g} fall_delay={T_E - 2e-12:.4g})",
+        "as_bck s_ckx s_ckd s_ckbuf",
+        f".model s_ckbuf d_buffer(rise_delay={T_CK_BUF:.4g} fall_delay={T_CK_BUF:.4g})",
+        "as_bdv s_div s_divd s_dvbuf",
+        f".model s_dvbuf d_buffer(rise_delay={fit.t_div_buf:.5g} fall_delay={fit.t_div_buf:.5g})",
+        f"as_de [{' '.join(f's_ed{i}' for i in range(7, -1, -1))}] [e7 e6 e5 e4 e3 e2 e1 e0] s_edac",
+        f".model s_edac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.4g} input_load=1e-15 "
+        "t_rise=30e-12 t_fall=30e-12)",
+        "as_dck [s_ckd] [ck_vco] s_ckdac",
+        f".model s_ckdac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.4g} input_load=1e-15 "
+        f"t_rise={fit.t_ck_rise:.4g} t_fall={fit.t_ck_fall:.4g})",
+        "as_ddv [s_divd] [div_rt] s_dvdac",
+        f".model s_dvdac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.4g} input_load=1e-15 "
+        f"t_rise={fit.t_div_rise:.4g} t_fall={fit.t_div_fall:.4g})",
+    ]
+
+
+def lf_inner_nodes(netlist):
+    """Inner nets of the loop filter's subcircuit in the corner's netlist."""
+    text = open(netlist).read()
+    sub = re.search(r"(?ims)^\.subckt\s+lf\s+(.*?)$(.*?)^\.ends", text)
+    ports = sub.group(1).split()
+    nodes = set()
+    for line in sub.group(2).splitlines():
+        f = line.split()
+        if f and f[0][0].lower() in "xrc":
+            for n in f[1:3]:
+                if n not in ports and not n.startswith("{") and n != "0":
+                    nodes.add(n)
+    return sorted(nodes)
+
+
+def ref_pwl(t_first, t_stop, vdd, t_step=None, step_s=0.0, tr=30e-12):
+    """Reference: 100 MHz CMOS square, edges at t_first + k/F_REF, delayed by step_s from t_step on."""
+    pts = ["0 0"]
+    k = 0
+    while True:
+        t = t_first + k / F_REF
+        if t_step is not None and t >= t_step:
+            t += step_s
+        if t + 6e-9 > t_stop:
+            break
+        pts += [f"{t:.6e} 0", f"{t + tr:.6e} {vdd}", f"{t + 5e-9:.6e} {vdd}", f"{t + 5e-9 + tr:.6e} 0"]
+        k += 1
+    return " ".join(pts)
+
+
+def deck(e, fit, model, tag, t_stop, t_ref0=1.0, t_rstb=None, t_step=None, vtune0=None, tmax=None):
+    """The settle deck. Without t_ref0 the reference never comes and the PFD stays reset (start-up run)."""
+    vdd = e["vdd"]
+    vtune0 = fit.v0 if vtune0 is None else vtune0
+    t_rstb = t_stop + 1e-9 if t_rstb is None else t_rstb
+    inner = lf_inner_nodes(e["netlist"])
+    ics = " ".join(f"v(xlf.{n})={vtune0:.5f}" for n in inner)
+    ic = bits(fit.icp, 5)
+    save = ["v(ref)", "v(fb)", "v(div_rt)", "v(vtune)", "v(vctrl)", *(f"v(xlf.{n})" for n in inner)]
+    lines = [
+        f"* settle run ({tag}): transistor bias, pfd, cp, lf, dtc; behavioural oscillator and divider",
+        spicelib.header_lines(e).rstrip(),
+        f".include {spicelib.STDCELL}",
+        "vdd vdd 0 {vdd}",
+        f"ven en 0 {vdd}",
+        "* the DTC enabled 2 ns after power-up, as the sequencer will (its arm latch starts cleared)",
+        f"vdtcen dtc_en 0 pwl(0 0 2e-9 0 2.03e-9 {vdd})",
+        *(f"vicp{4 - i} icp{4 - i} 0 {ic[i] * vdd}" for i in range(5)),
+        "vhold2 hold2 0 0", "vhold1 hold1 0 0", "vhold0 hold0 0 0",
+        f"vrstb rstb 0 pwl(0 0 {t_rstb:.6e} 0 {t_rstb + 30e-12:.6e} {vdd})",
+        f"vmrst mmd_rst 0 pwl(0 {vdd} {T_REL:.6e} {vdd} {T_REL + 30e-12:.6e} 0)",
+        f"vdsmr dsm_rst_a 0 pwl(0 {vdd} 1e-10 {vdd} 1.3e-10 0 1e-9 0 1.03e-9 {vdd})",
+        f"vref ref 0 pwl({ref_pwl(t_ref0, t_stop, vdd, t_step, STEP_PS * 1e-12)})",
+        "* the transistor blocks, wired as in blocks/mango.sp",
+        "xbias en i_cp i_dtc i_cml i_buf vdd 0 bias",
+        "xpfd ref fb rstb up upb dn dnb vdd 0 pfd",
+        "xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 i_cp hold2 hold1 hold0 vctrl vdd 0 cp",
+        "xlf vctrl vtune 0 lf",
+        "xdtc ck_vco div_rt e7 e6 e5 e4 e3 e2 e1 e0 dtc_en i_dtc fb vdd 0 dtc",
+        f"* the varactors at vtune (vco_cvar_f, the folder's charge per volt over the oscillation)",
+        f"cvar vtune 0 {fit.cvar:.5g}",
+        "* wire loads between blocks, as blocks/mango.sp (10 fF a net)",
+        *(f"cw_{n} {n} 0 10f" for n in ("up", "dn", "upb", "dnb", "vctrl", "vtune", "ck_vco", "div_rt", "fb")),
+        *behavioural_lines(fit, model, vdd),
+        f".ic v(vtune)={vtune0:.5f} v(vctrl)={vtune0:.5f} {ics}",
+        ".options method=trap reltol=1e-3",
+        "* the dtc bench's tolerance; XSPICE lowers trtol to 1 for the whole deck, xtrtol puts back the default",
+        "* 7 that the dtc bench runs with (docs/notes/52); the step cap: docs/notes/81",
+        f".tran 10p {t_stop:.6e} 0 {TMAX if tmax is None else tmax:.3g}",
+        ".control",
+        "set xtrtol=7",
+        f"save {' '.join(save)}",
+        "run",
+        "rusage totiter traniter trantime",
+        f"wrdata {tag}.dat {' '.join(save)}",
+        f"eprvcd s_osc s_div s_ckx s_p3 s_p2 s_p1 s_p0 > {tag}.vcd",
+        ".endc", ".end"]
+    return "\n".join(lines) + "\n", save
+
+
+def read_dat(path, names):
+    cols = spicelib.read_wrdata(path)
+    if len(cols) < 2 * len(names):
+        raise spicelib.BenchError(f"{path}: {len(cols)} columns, {2 * len(names)} expected")
+    return cols[0], {n: cols[2 * i + 1] for i, n in enumerate(names)}
+
+
+def rises(t, y, level):
+    out = []
+    for i in range(1, len(t)):
+        if y[i - 1] < level <= y[i]:
+            out.append(t[i - 1] + (level - y[i - 1]) / (y[i] - y[i - 1]) * (t[i] - t[i - 1]))
+    return out
+
+
+def vcd_edges(changes, name, value="1"):
+    return [t for t, b in changes.get(name, []) if b == value]
+
+
+def nearest_pairs(refs, fbs, span=5e-9):
+    """(ref edge, fb edge - ref edge in ps) for each reference edge with an fb edge within span."""
+    out, j = [], 0
+    for r in refs:
+        while j + 1 < len(fbs) and abs(fbs[j + 1] - r) < abs(fbs[j] - r):
+            j += 1
+        if fbs and abs(fbs[j] - r) < span:
+            out.append((r, 1e12 * (fbs[j] - r)))
+    return out
+
+
+def spice(e, name, text):
+    """One ngspice run; returns (log, wall seconds). d_cosim cannot step back: when ngspice rejects a step
+    after the cosim has run to it, it says "XSPICE time is behind vtime" (harmless: no input is lost); an
+    input event that fell behind the cosim's time ("simulated event is in the past") fails the run."""
+    t0 = time.time()
+    log = spicelib.run(e["dir"], name, text)
+    if "simulated event is in the past" in log:
+        raise spicelib.BenchError(f"ngspice {name}: d_cosim dropped an input event (see {name}.log)")
+    return log, time.time() - t0
+
+
+# ---------------------------------------------------------------------------------------------------------
+# The run
+# ---------------------------------------------------------------------------------------------------------
+
+def run(e, char_dir, channel_mhz=2441.7, dsm_latency=0, log=sys.stderr, t_acquire=None):
+    """The settle run at the corner of e (spicelib.env()) from the characterisation folder char_dir.
+
+    dsm_latency: the accumulator's CARRY_LATENCY (0: rtl/mango_dsm.sv's default).
+    Returns a dict: figures (freq_error_khz, step_peak_ps, step_peak_ns, step_settle_ns, and more), end
+    (the lock window's end state), step (the response record [(ns after the step, ps)]), transient (t_us,
+    vtune_v, and the phase record for a plot), fit, times (wall seconds and the deck's rate).
+    """
+    t_acquire = T_ACQUIRE if t_acquire is None else t_acquire
+    d = e["dir"]
+    vdd = e["vdd"]
+    fit = Fit(char_dir, channel_mhz, vdd)
+    print("settle: " + fit.describe(), file=log)
+    model = build(d, dsm_latency)
+    # 1. start-up run, pump held off: the DTC's fb edges after the divider's release
+    t_su = T_REL + T_STARTUP
+    text, names = deck(e, fit, model, "settle_start", t_su)
+    out, wall_su = spice(e, "settle_start", text)
+    t, w = read_dat(os.path.join(d, "settle_start.dat"), names)
+    fb_edges = [x for x in rises(t, w["v(fb)"], vdd / 2) if x > T_REL]
+    if len(fb_edges) < 4:
+        raise spicelib.BenchError(f"{len(fb_edges)} fb edges within {T_STARTUP * 1e9:.0f} ns of the release")
+    rate_su = t_su * 1e9 / (wall_su / 60)
+    print(f"settle: start-up run {t_su * 1e9:.0f} ns in {wall_su:.0f} s ({rate_su:.0f} ns a minute); fb edges "
+          + " ".join(f"{x * 1e9:.3f}" for x in fb_edges), file=log)
+    # 2. the main run: the reference laid on the next fb edge, the PFD released 1 ns before it
+    t_ref0 = fb_edges[-1] + 1 / F_REF
+    t_open = t_ref0 + t_acquire
+    t_step = t_open + WINDOW
+    t_stop = t_step + RESPONSE
+    text, names = deck(e, fit, model, "settle", t_stop, t_ref0, t_ref0 - 1e-9, t_step)
+    out, wall = spice(e, "settle", text)
+    rate = t_stop * 1e9 / (wall / 60)
+    print(f"settle: main run {t_stop * 1e6:.3f} us in {wall:.0f} s ({rate:.0f} ns a minute)", file=log)
+    t, w = read_dat(os.path.join(d, "settle.dat"), names)
+    vcd = dsm_cosim.read_vcd(os.path.join(d, "settle.vcd"))
+    return measure(e, fit, t, w, vcd, t_ref0, t_open, t_step, t_stop,
+                   dict(startup_s=wall_su, main_s=wall, rate_startup_ns_min=rate_su, rate_ns_min=rate), log)
+
+
+def vco_phase(osc, times, f_hz):
+    """The oscillator's delay against an ideal clock at f_hz, at each of times: (ideal count - count) / f_hz,
+    the count interpolated between the oscillator's edges (its phase is linear between them)."""
+    out, i = [], 0
+    for x in times:
+        while i + 2 < len(osc) and osc[i + 1] <= x:
+            i += 1
+        n = i + (x - osc[i]) / (osc[i + 1] - osc[i])
+        out.append(((x - osc[0]) * f_hz - n) / f_hz)
+    return out
+
+
+def measure(e, fit, t, w, vcd, t_ref0, t_open, t_step, t_stop, times, log):
+    vdd = e["vdd"]
+    osc_all = vcd_edges(vcd, "s_osc")
+    osc = [x for x in osc_all if t_open <= x <= t_step]
+    if len(osc) < 1000:
+        raise spicelib.BenchError(f"only {len(osc)} oscillator periods in the lock window")
+    f_mean = (len(osc) - 1) / (osc[-1] - osc[0])
+    # the same mean from vtune through the fitted curve (what d_osc integrates), as a check of the edge count
+    idx = [i for i, x in enumerate(t) if t_open <= x <= t_step]
+    f_int = sum((t[i + 1] - t[i]) * (fit.f(w["v(vtune)"][i]) + fit.f(w["v(vtune)"][i + 1])) / 2
+                for i in idx[:-1]) / (t[idx[-1]] - t[idx[0]])
+    print(f"settle: freq error {(f_mean - fit.target) / 1e3:.1f} kHz over the window (from vtune through the "
+          f"curve {(f_int - fit.target) / 1e3:.1f} kHz)", file=log)
+    refs = rises(t, w["v(ref)"], vdd / 2)
+    fbs = rises(t, w["v(fb)"], vdd / 2)
+    divs = rises(t, w["v(div_rt)"], vdd / 2)
+    pe = nearest_pairs(refs, fbs)
+    win = [p for r, p in pe if t_open <= r < t_step]
+    if len(win) < 90:
+        raise spicelib.BenchError(f"{len(win)} fb edges near the reference's in the lock window")
+    # Step response: the divider's output phase, read as the oscillator's delay against an ideal clock at the
+    # FCW's frequency at each reference instant (k/F_REF from the first edge, the step not added). The DTC's
+    # residual is in fb but not in the oscillator's phase, so the response does not depend on the DTC's gain.
+    # 0 before the step (mean over its last 100 ns), STEP_PS once settled: the peak, its time, and the last
+    # time outside 10 % of the step.
+    k_step = round((t_step - t_ref0) * F_REF)
+    grid = [t_ref0 + k / F_REF for k in range(int((t_stop - t_ref0) * F_REF))]
+    grid = [x for x in grid if osc_all[0] < x < osc_all[-1]]
+    if len(grid) < k_step + 50:
+        raise spicelib.BenchError("the step-response record is too short")
+    theta = vco_phase(osc_all, grid, fit.target)
+    before = theta[k_step - 10:k_step]
+    base = sum(before) / len(before)
+    resp = [(x - grid[k_step], 1e12 * (th - base)) for x, th in zip(grid[k_step:], theta[k_step:])]
+    peak_t, peak = max(resp, key=lambda x: x[1])
+    settle = None
+    for dt, r in resp:
+        if abs(r - STEP_PS) > 0.1 * STEP_PS:
+            settle = dt
+    print("settle: step response (ns, ps) " + " ".join(f"{dt * 1e9:.0f}:{r:.1f}" for dt, r in resp[::5]), file=log)
+    if settle is None or settle > resp[-1][0] - 100e-9:
+        raise spicelib.BenchError("the step response did not stay within 10 % for the last 100 ns of the run")
+    mean_w = sum(win) / len(win)
+    # end state: means over the last reference period before the step; phases over its last 100 ns
+    last = [i for i, x in enumerate(t) if t_step - 1 / F_REF <= x < t_step]
+    avg = lambda n: sum(w[n][i] for i in last) / len(last)
+    fb_pe = [p for r, p in pe if t_step - 100e-9 <= r < t_step]
+    div_pe = nearest_pairs([r for r in refs if t_step - 100e-9 <= r < t_step], divs, 8e-9)
+    end = {n[2:-1]: avg(n) for n in w if n.startswith("v(") and n not in ("v(ref)", "v(fb)", "v(div_rt)")}
+    end["fb_minus_ref_s"] = sum(fb_pe) / len(fb_pe) * 1e-12
+    end["divrt_minus_ref_s"] = sum(p for _, p in div_pe) / len(div_pe) * 1e-12
+    end["t_s"] = t_step
+    figures = dict(freq_error_khz=(f_mean - fit.target) / 1e3, step_peak_ps=peak, step_peak_ns=peak_t * 1e9,
+                   step_settle_ns=settle * 1e9, freq_error_vtune_khz=(f_int - fit.target) / 1e3,
+                   pfd_error_rms_ps=math.sqrt(sum((p - mean_w) ** 2 for p in win) / len(win)),
+                   phase_offset_ps=end["fb_minus_ref_s"] * 1e12, vtune_v=end["vtune"], band=fit.band,
+                   icp_code=fit.icp, kvco_mhz_v=fit.kvco / 1e6, rate_ns_min=times["rate_ns_min"],
+                   settle_run_min=(times["startup_s"] + times["main_s"]) / 60)
+    step = [(dt * 1e9, r) for dt, r in resp]
+    k = max(1, len(t) // 4000)
+    transient = dict(t_us=[x * 1e6 for x in t[::k]], vtune_v=w["v(vtune)"][::k],
+                     pe=[(r * 1e6, p) for r, p in pe], theta=[(x * 1e6, th * 1e12) for x, th in zip(grid, theta)],
+                     t_open_us=t_open * 1e6, t_step_us=t_step * 1e6, target_mhz=fit.target / 1e6)
+    return dict(figures=figures, end=end, step=step, transient=transient, fit=fit.describe(), times=times,
+                windows=dict(t_ref0=t_ref0, t_open=t_open, t_step=t_step, t_stop=t_stop))
+
+
+def plot(res, path, corner):
+    """The lock transient of a run: vtune, and fb - ref with the window and the step marked (small PNG)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    tr = res["transient"]
+    fig, ax = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
+    ax[0].plot(tr["t_us"], tr["vtune_v"], lw=0.8)
+    ax[0].set_ylabel("vtune (V)")
+    ax[0].set_title(f"mango-synth settle run, corner {corner}, {tr['target_mhz']:.3f} MHz")
+    ax[1].plot([r for r, _ in tr["pe"]], [p for _, p in tr["pe"]], ".", ms=2)
+    ax[1].set_ylabel("fb - ref (ps)")
+    ax[1].set_xlabel("time (us)")
+    for a in ax:
+        a.axvspan(tr["t_open_us"], tr["t_step_us"], color="0.92", lw=0)
+        a.axvline(tr["t_step_us"], color="grey", lw=0.5)
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+
+
+# ---------------------------------------------------------------------------------------------------------
+# The behavioural divider against the arithmetic (--check)
+# ---------------------------------------------------------------------------------------------------------
+
+def check_divider(e, char_dir, channel_mhz=2441.7, t_stop=100e-6, log=sys.stderr):
+    """Fixed control at the curve's vtune for the FCW's exact frequency, no transistors: fb is div_rt
+    delayed 2 ns. Checks: the oscillator's mean frequency against the curve; every divider period is
+    16 + p oscillator periods, p as the accumulator set it (at the chain's latency) and Nint + c with c its
+    carry; the divider's mean output frequency against F_REF; div_rt's offset after ck_vco's fall and
+    ck_vco's edges only in the windows. Returns the number of failures."""
+    d = e["dir"]
+    vdd = e["vdd"]
+    fit = Fit(char_dir, channel_mhz, vdd)
+    model = build(d, 0)
+    lines = [f"* settle: behavioural divider against the arithmetic, {channel_mhz} MHz, fixed vtune",
+             f"vtune vtune 0 {fit.v0:.7f}",
+             f"vmrst mmd_rst 0 pwl(0 {vdd} {T_REL:.6e} {vdd} {T_REL + 30e-12:.6e} 0)",
+             f"vdsmr dsm_rst_a 0 pwl(0 {vdd} 1e-10 {vdd} 1.3e-10 0 1e-9 0 1.03e-9 {vdd})",
+             *behavioural_lines(fit, model, vdd),
+             "* fb: div_rt 2 ns later (an ideal DTC)",
+             "ad_fb s_divd s_fbd s_fbbuf", ".model s_fbbuf d_buffer(rise_delay=2e-9 fall_delay=2e-9)",
+             "ad_fbdac [s_fbd] [fb] s_ckdac",
+             "cl1 ck_vco 0 10f", "cl2 div_rt 0 10f", "cl3 fb 0 10f",
+             *(f"rl{i} e{i} 0 1meg" for i in range(8)),
+             f".tran 10p {t_stop:.6e} 0 {TMAX:.3g}",
+             ".control", "set xtrtol=7", "save v(ck_vco) v(div_rt)", "run",
+             "wrdata check.dat v(ck_vco) v(div_rt)",
+             "eprvcd s_osc s_div s_ckx s_p3 s_p2 s_p1 s_p0 > check.vcd", ".endc", ".end"]
+    _, wall = spice(e, "check", "\n".join(lines) + "\n")
+    vcd = dsm_cosim.read_vcd(os.path.join(d, "check.vcd"))
+    t, w = read_dat(os.path.join(d, "check.dat"), ["ck", "div"])
+    failures = 0
+
+    def check(ok, what):
+        nonlocal failures
+        failures += 0 if ok else 1
+        print(f"{'ok  ' if ok else 'FAIL'} {what}", file=log)
+
+    osc = [x for x in vcd_edges(vcd, "s_osc") if x > T_REL]
+    f_osc = (len(osc) - 1) / (osc[-1] - osc[0])
+    check(abs(f_osc - fit.target) < 1e3, f"oscillator at fixed vtune {fit.v0:.5f} V: {f_osc / 1e6:.6f} MHz, "
+                                         f"curve {fit.target / 1e6:.6f} MHz ({(f_osc - fit.target):+.1f} Hz)")
+    div = [x for x in vcd_edges(vcd, "s_div") if x > T_REL]
+    pnames = ["s_p3", "s_p2", "s_p1", "s_p0"]
+    bad_count, bad_time, n_periods, carries = 0, 0, 0, 0
+    j = 0
+    p_at = [dsm_cosim.value_at(vcd, pnames, x) for x in div]        # p standing at each divider edge
+    for k in range(1, len(div) - 1):
+        while osc[j] < div[k - 1] - 1e-13:
+            j += 1
+        j0 = j
+        while osc[j] < div[k] - 1e-13:
+            j += 1
+        count = j - j0
+        pk = p_at[k - 1] if fit.latency == 1 else p_at[k - 2] if fit.latency == 2 and k >= 2 else None
+        if pk is None:
+            continue
+        n_periods += 1
+        carries += pk == fit.nint - 15
+        bad_count += count != 16 + pk or pk not in (fit.nint - 16, fit.nint - 15)
+        bad_time += abs(div[k] - div[k - 1] - count / f_osc) > 0.5e-12
+    check(n_periods > 1000 and bad_count == 0,
+          f"{n_periods} divider periods: each 16 + p = Nint + c oscillator periods, p standing at the edge "
+          f"{fit.latency} before ({bad_count} wrong)")
+    check(bad_time == 0, f"each period's length = its count x the oscillator period within 0.5 ps ({bad_time} not)")
+    n_mean = fit.nint + carries / n_periods
+    n_fcw = fit.nint + (fit.frac + 0.5) / 65536
+    f_div = (len(div[1:-1]) - 1) / (div[-2] - div[1])
+    k = len(div) - 3
+    check(abs(f_div - F_REF) < 1e3,
+          f"divider output {f_div / 1e6:.7f} MHz over {k} periods: {f_div - F_REF:+.1f} Hz (the accumulator's "
+          f"remainder allows {F_REF / (k * n_fcw):.0f} Hz); mean count {n_mean:.6f}, the FCW's {n_fcw:.6f}")
+    # analog: div_rt's offset after the preceding ck_vco fall; ck_vco falls only in windows
+    ck_dn = rises(t, [-v for v in w["ck"]], -vdd / 2)
+    dv_up = [x for x in rises(t, w["div"], vdd / 2) if x > T_REL]
+    offs = [x - max(c for c in ck_dn if c <= x) for x in dv_up[:200]]
+    check(all(abs(o - fit.b) < 0.5e-12 for o in offs),
+          f"div_rt {min(offs) * 1e12:.2f}-{max(offs) * 1e12:.2f} ps after its ck_vco fall "
+          f"(characterised {fit.b * 1e12:.2f} ps)")
+    per_cycle = [sum(1 for c in ck_dn if a < c <= b) for a, b in zip(dv_up[:200], dv_up[1:201])]
+    check(max(per_cycle) <= PRE + 9,
+          f"ck_vco falls {min(per_cycle)}-{max(per_cycle)} times a divider period (window from {PRE} before "
+          f"the divider edge to the decision 2 ns after it)")
+    print(f"settle check: {t_stop * 1e6:.0f} us in {wall:.0f} s", file=log)
+    return failures
+
+
+# ---------------------------------------------------------------------------------------------------------
+# Alone: a test bench
+# ---------------------------------------------------------------------------------------------------------
+
+def main():
+    e = spicelib.env()
+    args = sys.argv[1:]
+    channel = float(args[args.index("--channel") + 1]) if "--channel" in args else 2441.7
+    try:
+        if "--char" in args:
+            char_dir = os.path.abspath(args[args.index("--char") + 1])
+        else:
+            sys.path.insert(0, BEHAV)
+            import settle_char
+            char_dir = os.path.join(e["dir"], "char")
+            t0 = time.time()
+            settle_char.make(e, char_dir, channel)
+            print(f"settle: own characterisation in {time.time() - t0:.0f} s", file=sys.stderr)
+        if "--check" in args:
+            fails = check_divider(e, char_dir, channel)
+            spicelib.figure("divider_check_failures", fails, "{:d}")
+            if "--check-only" in args:
+                return
+        lat = int(args[args.index("--dsm-latency") + 1]) if "--dsm-latency" in args else 0
+        res = run(e, char_dir, channel, lat)
+    except spicelib.BenchError as err:
+        spicelib.fail(str(err))
+    for k, v in res["figures"].items():
+        spicelib.figure(k, v)
+    for k, v in res["end"].items():
+        print(f"end {k} = {v:.6g}", file=sys.stderr)
+    plot(res, os.path.join(e["dir"], "settle-lock.png"), e["corner"])
+
+
+if __name__ == "__main__":
+    main()
