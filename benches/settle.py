@@ -457,16 +457,17 @@ def measure(e, fit, t, w, vcd, t_ref0, t_open, t_step, t_stop, times, log):
     if len(win) < 90:
         raise spicelib.BenchError(f"{len(win)} fb edges near the reference's in the lock window")
     # Step response: the divider's output phase, read as the oscillator's delay against an ideal clock at the
-    # FCW's frequency at each reference instant (k/F_REF from the first edge, the step not added). The DTC's
-    # residual is in fb but not in the oscillator's phase, so the response does not depend on the DTC's gain.
-    # 0 before the step (mean over its last 100 ns), STEP_PS once settled: the peak, its time, and the last
-    # time outside 10 % of the step.
+    # lock window's mean frequency, at each reference instant (k/F_REF from the first edge, the step not
+    # added). The DTC's residual is in fb but not in the oscillator's phase; the window's own slow drift
+    # (what freq_error_khz measures: today's DTC residual wanders a few ps a microsecond) is taken out by the
+    # clock's frequency (docs/notes/82). 0 before the step (mean over its last 100 ns), STEP_PS once settled:
+    # the peak, its time, and the last time outside 10 % of the step.
     k_step = round((t_step - t_ref0) * F_REF)
     grid = [t_ref0 + k / F_REF for k in range(int((t_stop - t_ref0) * F_REF))]
     grid = [x for x in grid if osc_all[0] < x < osc_all[-1]]
     if len(grid) < k_step + 50:
         raise spicelib.BenchError("the step-response record is too short")
-    theta = vco_phase(osc_all, grid, fit.target)
+    theta = vco_phase(osc_all, grid, f_mean)
     before = theta[k_step - 10:k_step]
     base = sum(before) / len(before)
     resp = [(x - grid[k_step], 1e12 * (th - base)) for x, th in zip(grid[k_step:], theta[k_step:])]
