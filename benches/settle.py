@@ -414,8 +414,11 @@ def run(e, char_dir, channel_mhz=2441.7, dsm_latency=0, log=sys.stderr, t_acquir
     t_open = t_ref0 + t_acquire
     t_step = t_open + WINDOW
     t_stop = t_step + RESPONSE
+    print(f"settle: main run {t_stop * 1e6:.3f} us; at the start-up run's rate {t_stop * 1e9 / rate_su:.1f} minutes "
+          f"(the loop running costs about 1.2x more a nanosecond, docs/notes/81)", file=log)
     text, names = deck(e, fit, model, "settle", t_stop, t_ref0, t_ref0 - 1e-9, t_step)
     out, wall = spice(e, "settle", text)
+    print(f"settle: d_cosim stepped back {out.count('behind vtime')} times (harmless, see spice())", file=log)
     rate = t_stop * 1e9 / (wall / 60)
     print(f"settle: main run {t_stop * 1e6:.3f} us in {wall:.0f} s ({rate:.0f} ns a minute)", file=log)
     t, w = read_dat(os.path.join(d, "settle.dat"), names)
@@ -498,7 +501,8 @@ def measure(e, fit, t, w, vcd, t_ref0, t_open, t_step, t_stop, times, log):
     step = [(dt * 1e9, r) for dt, r in resp]
     k = max(1, len(t) // 4000)
     transient = dict(t_us=[x * 1e6 for x in t[::k]], vtune_v=w["v(vtune)"][::k],
-                     pe=[(r * 1e6, p) for r, p in pe], theta=[(x * 1e6, th * 1e12) for x, th in zip(grid, theta)],
+                     pe=[(r * 1e6, p) for r, p in pe],
+                     theta=[(x * 1e6, (th - base) * 1e12) for x, th in zip(grid, theta) if x >= t_open - 200e-9],
                      t_open_us=t_open * 1e6, t_step_us=t_step * 1e6, target_mhz=fit.target / 1e6)
     return dict(figures=figures, end=end, step=step, transient=transient, fit=fit.describe(), times=times,
                 windows=dict(t_ref0=t_ref0, t_open=t_open, t_step=t_step, t_stop=t_stop))
@@ -510,13 +514,15 @@ def plot(res, path, corner):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     tr = res["transient"]
-    fig, ax = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
+    fig, ax = plt.subplots(3, 1, figsize=(6.4, 5.6), sharex=True)
     ax[0].plot(tr["t_us"], tr["vtune_v"], lw=0.8)
     ax[0].set_ylabel("vtune (V)")
     ax[0].set_title(f"mango-synth settle run, corner {corner}, {tr['target_mhz']:.3f} MHz")
     ax[1].plot([r for r, _ in tr["pe"]], [p for _, p in tr["pe"]], ".", ms=2)
     ax[1].set_ylabel("fb - ref (ps)")
-    ax[1].set_xlabel("time (us)")
+    ax[2].plot([r for r, _ in tr["theta"]], [p for _, p in tr["theta"]], lw=0.8)
+    ax[2].set_ylabel("osc. delay (ps)")
+    ax[2].set_xlabel("time (us)")
     for a in ax:
         a.axvspan(tr["t_open_us"], tr["t_step_us"], color="0.92", lw=0)
         a.axvline(tr["t_step_us"], color="grey", lw=0.5)

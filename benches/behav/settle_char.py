@@ -5,10 +5,11 @@ run reads, from runs of the corner's transistor blocks:
   vco.csv      the channel's band only (not the 16 bands of the full format): the band whose mid-window
                frequency is nearest the channel (a bisection over the bands: the bank is binary and the
                frequency rises with the band code), then its curve at 9 vtune points over 0.15-0.85 VDD,
-               measured as benches/loop.py's characterise_vco measures it (oscillator, coil, two cmlbuf
-               loads, the tank's wire loads; loop.vco_freqs);
+               on benches/loop.py's oscillator deck (oscillator, coil, two cmlbuf loads, the tank's wire
+               loads; loop.vco_freqs), one run a level held 96 ns (a staircase reads low: docs/notes/83);
   scalars.txt  f_ref_hz, icp_code, band, vco_cvar_f (the varactors' charge per volt at vtune, averaged over
-               the oscillation, from a 40 mV vtune step around the channel's vtune), and from one run of the
+               the oscillation, from a 40 mV vtune step around the channel's vtune, less the same run
+               unstepped), and from one run of the
                divider path as in the loop (ideal tank sine at the channel, cmlbuf, mmd, retime, two
                cml2cmos, p stepped at the dsm's timing): div_delay_s, ckvco_delay_s, carry_latency_cycles,
                and ck_vco's and div_rt's edges, ck_vco's duty and div_rt's width.
@@ -27,6 +28,7 @@ import mmd  # noqa: E402    (read only: its zero-delay chain model places the p 
 F_REF = 100e6
 ICP_CODE = 5          # the filter's design code (blocks/lf.sp)
 LEVELS = [0.15, 0.25, 0.35, 0.45, 0.5, 0.55, 0.65, 0.75, 0.85]
+HOLD_LEVELS = 4       # loop.vco_deck's levels at one vtune: 30 ns, then 3 x 22 ns; the last is read
 AMP = 0.4             # tank swing a side in the divider-path run, as the mmd bench
 T_P = 2.4e-9          # div_rt edge -> p change: DTC delay (1.9-2.1 ns) + the dsm's 0.3 ns
 
@@ -57,12 +59,13 @@ def pick_band(e, target_hz):
 
 
 def cvar_deck(e, band, v0, dv):
-    """Oscillator as in loop.vco_deck, vtune from a source: v0 - dv/2 for 30 ns, a 1 ns ramp to v0 + dv/2,
-    then 20 ns; q = charge into the vtune pin. C = (mean q over the last 10 ns - mean q over 18-28 ns) / dv."""
+    """Oscillator as in loop.vco_deck, vtune from a source at v0 - dv/2, stepped by dv over 1 ns at 30 ns
+    (dv = 0: the same deck unstepped). q = charge into the vtune pin, averaged over 18-28 ns (qa) and over
+    110-130 ns (qb, four time constants of varactor group B's gate feed after the step)."""
     vdd = e["vdd"]
     b = loop.bits(band, 4)
     va, vb = v0 - dv / 2, v0 + dv / 2
-    return f"""* settle char: varactor charge per volt at vtune, band {band}, {v0:.4f} V
+    return f"""* settle char: varactor charge per volt at vtune, band {band}, {v0:.4f} V, step {dv * 1e3:.0f} mV
 {spicelib.header_lines(e)}vdd vdd 0 {{vdd}}
 vb3 b3 0 {b[0] * vdd}
 vb2 b2 0 {b[1] * vdd}
@@ -78,12 +81,12 @@ xb2 ta tb icml o3 o4 vdd 0 cmlbuf
 cw_ta ta 0 10f
 cw_tb tb 0 10f
 Ik ta tb PULSE(0 1m 0.1n 50p 50p 100p 1)
-.tran 1p 51n 0 8p
+.tran 1p 130n 0 8p
 .control
 run
 let q = -integ(i(vtune))
 meas tran qa avg q from=18n to=28n
-meas tran qb avg q from=41n to=51n
+meas tran qb avg q from=110n to=130n
 .endc
 .end
 """
@@ -205,7 +208,9 @@ def make(e, folder, channel_mhz, log=sys.stderr):
     band, mids = pick_band(e, target)
     print("settle char: mid-window frequencies " + ", ".join(f"band {b} {mids[b] / 1e6:.2f} MHz"
                                                               for b in sorted(mids)) + f"; band {band}", file=log)
-    freqs = loop.vco_freqs(e, band, LEVELS)
+    # one run a level, the level held 96 ns and read over its last 16 ns: the varactor group B's gate feed
+    # (20.6 kOhm, 1.36 pF, ~28 ns) lags a staircase, which read the band ~1.5 MHz low at tt (docs/notes/83)
+    freqs = [loop.vco_freqs(e, band, [lv] * HOLD_LEVELS)[-1] for lv in LEVELS]
     vdd = e["vdd"]
     v0 = None
     for (l0, f0), (l1, f1) in zip(zip(LEVELS, freqs), zip(LEVELS[1:], freqs[1:])):
@@ -213,9 +218,13 @@ def make(e, folder, channel_mhz, log=sys.stderr):
             v0 = (l0 + (target - f0) / (f1 - f0) * (l1 - l0)) * vdd
     if v0 is None:
         raise spicelib.BenchError(f"band {band} does not reach {target / 1e6:.3f} MHz over 0.15-0.85 VDD")
-    q = spicelib.measures(spicelib.run(e["dir"], "cvar", cvar_deck(e, band, v0, 0.04)))
-    qa, qb = spicelib.need(q, "qa", "qb")
-    cvar = (qb - qa) / 0.04
+    # stepped less unstepped: the oscillation's own settling moves the pin's mean charge too
+    dq = []
+    for name, dv in (("cvar", 0.04), ("cvar0", 0.0)):
+        q = spicelib.measures(spicelib.run(e["dir"], name, cvar_deck(e, band, v0, dv)))
+        qa, qb = spicelib.need(q, "qa", "qb")
+        dq.append(qb - qa)
+    cvar = (dq[0] - dq[1]) / 0.04
     dp, per = divider_path(e, target)
     print("settle char: divider periods " + " ".join(f"{x:.3f}" for x in per), file=log)
     sc = dict(corner=e["corner"], vdd_v=vdd, temp_c=e["temp"], f_ref_hz=F_REF, icp_code=ICP_CODE, band=band,
