@@ -25,6 +25,7 @@ Entry point for benches/loop.py: run(e, char_dir, channel_mhz) -> dict. Alone (a
 makes its own characterisation folder (benches/behav/settle_char.py) unless given one, checks the behavioural
 divider against the arithmetic with --check, and prints the figures.
 """
+import bisect
 import math
 import os
 import re
@@ -48,10 +49,15 @@ WINDOW = 1.0e-6        # the lock window: the microsecond before the step (DR-9)
 RESPONSE = 1.0e-6      # after the step: the response to 10 % settling and the proof that it stays there
 PRE = 3                # ck_vco window opens this many oscillator periods before the divider edge
 T_CK_BUF = 20e-12      # ck_vco's buffer delay; div_rt's is set from it to the measured offset
+T_COSIM = 20e-12       # d_cosim's output delay: 1 ps lost input events that came within it (docs/notes/84)
+T_ADC = 5e-12          # fb, resets -> cosim
 T_E = 0.3e-9           # the dsm's fb-to-output delay (as benches/dsm_cosim.py)
 TMAX = 200e-12         # step cap: about the oscillator's half period, whose edges are time points anyway;
                        # the DTC's edges set the steps where it switches (docs/notes/81)
 MODES = dsm_cosim.MODES
+P_NODES = ["s_p3", "s_p2", "s_p1", "s_p0"]
+E_NODES = [f"s_e{i}" for i in range(7, -1, -1)]
+VCD_NODES = ["s_osc", "s_div", "s_ckx", "s_clk", *P_NODES, *E_NODES]
 
 
 def fcw(channel_mhz):
@@ -195,7 +201,7 @@ def build(folder, dsm_latency=0):
     out = os.path.join(os.path.abspath(folder), name + ".so")
     if os.path.exists(out):
         os.remove(out)
-    cmd = ["ngspice", "vlnggen", "--", "--timescale", "1ps/1ps", "--top-module", "settle_top",
+    cmd = ["ngspice", "vlnggen", "--", "--timescale", "1fs/1fs", "--top-module", "settle_top",
            f"-GDSM_LATENCY={dsm_latency}", os.path.join(ROOT, "rtl", "mango_dsm_pkg.sv"),
            os.path.join(cwd, name + ".v"), os.path.join(ROOT, "rtl", "mango_dsm.sv")]
     run = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True)
@@ -233,16 +239,17 @@ def behavioural_lines(fit, model, vdd, fb="fb", rst="dsm_rst_a", mmd_rst="mmd_rs
         "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13)",
         "* fb, the dsm's reset and the divider's restart into the cosim (1 ps: the bridge adds only its sampling)",
         f"as_in [{fb} {rst} {mmd_rst}] [s_clk s_rstn s_mrst] s_adc",
-        f".model s_adc adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1e-12 fall_delay=1e-12)",
+        f".model s_adc adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay={T_ADC:.4g} "
+        f"fall_delay={T_ADC:.4g})",
         "as_one s_one s_pu", ".model s_pu d_pullup(load=0)",
         "as_zero s_zero s_pd", ".model s_pd d_pulldown(load=0)",
         "* accumulator and divider (benches/behav/settle_top.sv): outputs 1 ps after their inputs",
         f"as_top [{' '.join(bus_in)}] [s_cfg {' '.join(dig_e + dig_p)} s_div s_ckx] s_cosim",
-        f".model s_cosim d_cosim(simulation=\"{model}\" delay=1e-12)",
+        f".model s_cosim d_cosim(simulation=\"{model}\" delay={T_COSIM:.4g} queue_size=4096)",
         f"* e: the dsm's {T_E * 1e9:.1f} ns after fb; ck_vco {T_CK_BUF * 1e12:.0f} ps; div_rt to sit "
         f"{fit.b * 1e12:.1f} ps after its ck_vco fall",
         *(f"as_be{i} s_e{i} s_ed{i} s_ebuf" for i in range(8)),
-        f".model s_ebuf d_buffer(rise_delay={T_E - 2e-12:.4g} fall_delay={T_E - 2e-12:.4g})",
+        f".model s_ebuf d_buffer(rise_delay={T_E - T_ADC - T_COSIM:.4g} fall_delay={T_E - T_ADC - T_COSIM:.4g})",
         "as_bck s_ckx s_ckd s_ckbuf",
         f".model s_ckbuf d_buffer(rise_delay={T_CK_BUF:.4g} fall_delay={T_CK_BUF:.4g})",
         "as_bdv s_div s_divd s_dvbuf",
@@ -334,7 +341,7 @@ def deck(e, fit, model, tag, t_stop, t_ref0=1.0, t_rstb=None, t_step=None, vtune
         "run",
         "rusage totiter traniter trantime",
         f"wrdata {tag}.dat {' '.join(save)}",
-        f"eprvcd s_osc s_div s_ckx s_p3 s_p2 s_p1 s_p0 > {tag}.vcd",
+        f"eprvcd {' '.join(VCD_NODES)} > {tag}.vcd",
         ".endc", ".end"]
     return "\n".join(lines) + "\n", save
 
@@ -439,8 +446,47 @@ def vco_phase(osc, times, f_hz):
     return out
 
 
+def cosim_errors(vcd, t_from, latency, frac):
+    """Edges that the co-simulated top lost or mishandled, read from the deck's digital nodes after t_from:
+    divider periods other than 16 + p oscillator periods (p as the chain's latency picks it), fb edges after
+    which the accumulator's e did not move (from the third after t_from, once the reset code has left the
+    E pipeline; only where frac moves acc[15:8] every edge: at 0.417, by 106-107), and ck_vco falls that are
+    not at an oscillator rising edge."""
+    osc = vcd_edges(vcd, "s_osc")
+    div = [x for x in vcd_edges(vcd, "s_div") if x > t_from]
+    times = {n: [x for x, _ in vcd.get(n, [])] for n in P_NODES + E_NODES + ["s_osc"]}
+
+    def at(names, x):
+        """The bus of names (MSB first) at time x (dsm_cosim.value_at, by bisection)."""
+        v = 0
+        for n in names:
+            i = bisect.bisect_right(times[n], x) - 1
+            v = v << 1 | (int(vcd[n][i][1]) if i >= 0 else 0)
+        return v
+
+    p_at = [at(P_NODES, x + 1e-13) for x in div]      # p standing at each divider edge
+    count = 0
+    for k in range(2, len(div)):
+        a, b = div[k - 1], div[k]
+        n = bisect.bisect_left(osc, b - 1e-13) - bisect.bisect_left(osc, a - 1e-13)
+        p = at(P_NODES, b - 1e-13) if latency == 0 else p_at[k - latency]
+        count += n != 16 + p
+    clk = [x for x in vcd_edges(vcd, "s_clk") if x > t_from][3:] if 256 <= frac <= 65024 else []
+    still = sum(at(E_NODES, c - 1e-13) == at(E_NODES, c + 1e-9) for c in clk)
+    ck = 0
+    for x, b in vcd.get("s_ckx", []):
+        if x > t_from and b == "0":
+            ck += at(["s_osc"], x + 1e-13) != 1
+    return dict(count=count, dsm=still, ck=ck)
+
+
 def measure(e, fit, t, w, vcd, t_ref0, t_open, t_step, t_stop, times, log):
     vdd = e["vdd"]
+    err = cosim_errors(vcd, T_REL, fit.latency, fit.frac)
+    print(f"settle: cosim check: {err['count']} divider periods other than 16 + p, {err['dsm']} fb edges "
+          f"without an accumulator step, {err['ck']} ck_vco falls off an oscillator edge", file=log)
+    if any(err.values()):
+        raise spicelib.BenchError(f"the co-simulated top lost or mishandled edges: {err}")
     osc_all = vcd_edges(vcd, "s_osc")
     osc = [x for x in osc_all if t_open <= x <= t_step]
     if len(osc) < 1000:
@@ -558,7 +604,7 @@ def check_divider(e, char_dir, channel_mhz=2441.7, t_stop=100e-6, log=sys.stderr
              f".tran 10p {t_stop:.6e} 0 {TMAX:.3g}",
              ".control", "set xtrtol=7", "save v(ck_vco) v(div_rt)", "run",
              "wrdata check.dat v(ck_vco) v(div_rt)",
-             "eprvcd s_osc s_div s_ckx s_p3 s_p2 s_p1 s_p0 > check.vcd", ".endc", ".end"]
+             f"eprvcd {' '.join(VCD_NODES)} > check.vcd", ".endc", ".end"]
     _, wall = spice(e, "check", "\n".join(lines) + "\n")
     vcd = dsm_cosim.read_vcd(os.path.join(d, "check.vcd"))
     t, w = read_dat(os.path.join(d, "check.dat"), ["ck", "div"])
@@ -614,6 +660,8 @@ def check_divider(e, char_dir, channel_mhz=2441.7, t_stop=100e-6, log=sys.stderr
     check(max(per_cycle) <= PRE + 9,
           f"ck_vco falls {min(per_cycle)}-{max(per_cycle)} times a divider period (window from {PRE} before "
           f"the divider edge to the decision 2 ns after it)")
+    err = cosim_errors(vcd, T_REL, fit.latency, fit.frac)
+    check(not any(err.values()), f"the co-simulated top's record: {err}")
     print(f"settle check: {t_stop * 1e6:.0f} us in {wall:.0f} s", file=log)
     return failures
 

@@ -17,7 +17,7 @@
 //            decision (fb rising), or 12 periods after the divider edge if none came. Between
 //            conversions nothing in the DTC switches at the VCO rate.
 // Simulation only (a bench model, not product RTL).
-`timescale 1ps / 1ps
+`timescale 1fs / 1fs
 module settle_top #(
   parameter int unsigned DSM_LATENCY = 0   // 0: mango_dsm's own CARRY_LATENCY default; else this value
 ) (
