@@ -10,8 +10,9 @@ oscillator and the divider chain fitted to the corner's characterisation folder:
   divider     bench Verilog (benches/behav/settle_top.sv) in the accumulator's d_cosim top: counts 16 + p
               oscillator periods with the chain's carry latency, div_rt one oscillator period wide at the
               measured div_delay_s, and ck_vco at ckvco_delay_s (d_buffers and dac_bridges at the measured
-              edges) only in a window from 3 periods before the divider edge to the comparator's decision,
-              so that nothing switches at the VCO rate between conversions (DR-17).
+              edges) only in a window from 3 periods before the divider edge to the first ck_vco rise after
+              the comparator's decision (fb, retimed onto the oscillator as the cosim's inputs must be:
+              docs/notes/84), so that nothing switches at the VCO rate between conversions (DR-17).
 Start near lock as benches/loop.py does: vtune from the curve; a start-up run with the pump held off finds the
 DTC's fb edges, and the reference's first edge is laid one period after the last of them, the PFD released
 1 ns before it. One run then holds the lock window (the microsecond before the step), steps the reference
@@ -50,7 +51,9 @@ RESPONSE = 1.0e-6      # after the step: the response to 10 % settling and the p
 PRE = 3                # ck_vco window opens this many oscillator periods before the divider edge
 T_CK_BUF = 20e-12      # ck_vco's buffer delay; div_rt's is set from it to the measured offset
 T_COSIM = 20e-12       # d_cosim's output delay: 1 ps lost input events that came within it (docs/notes/84)
-T_ADC = 5e-12          # fb, resets -> cosim
+T_ADC = 5e-12          # fb, resets -> their retiming flops
+T_RETIME = 100e-12     # retiming flops on the oscillator's rising edges: the cosim's inputs stay 100 ps
+                       # from its oscillator edges; fb reaches the dsm 0.1-0.5 ns late, e 0.4-0.8 ns after fb
 T_E = 0.3e-9           # the dsm's fb-to-output delay (as benches/dsm_cosim.py)
 TMAX = 200e-12         # step cap: about the oscillator's half period, whose edges are time points anyway;
                        # the DTC's edges set the steps where it switches (docs/notes/81)
@@ -237,19 +240,24 @@ def behavioural_lines(fit, model, vdd, fb="fb", rst="dsm_rst_a", mmd_rst="mmd_rs
         f".model vco_osc d_osc(cntl_array=[{cntl}]",
         f"+ freq_array=[{freq}]",
         "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13)",
-        "* fb, the dsm's reset and the divider's restart into the cosim (1 ps: the bridge adds only its sampling)",
-        f"as_in [{fb} {rst} {mmd_rst}] [s_clk s_rstn s_mrst] s_adc",
+        "* fb, the dsm's reset and the divider's restart into the cosim, retimed T_RETIME after an oscillator",
+        "* rising edge: d_cosim lost inputs that came within a few ps of another (docs/notes/84)",
+        f"as_in [{fb} {rst} {mmd_rst}] [s_fba s_rsta s_mrsta] s_adc",
         f".model s_adc adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay={T_ADC:.4g} "
         f"fall_delay={T_ADC:.4g})",
+        "as_rt1 s_fba s_osc NULL NULL s_clk NULL s_rt",
+        "as_rt2 s_rsta s_osc NULL NULL s_rstn NULL s_rt",
+        "as_rt3 s_mrsta s_osc NULL NULL s_mrst NULL s_rt",
+        f".model s_rt d_dff(clk_delay={T_RETIME:.4g} set_delay=1e-12 reset_delay=1e-12)",
         "as_one s_one s_pu", ".model s_pu d_pullup(load=0)",
         "as_zero s_zero s_pd", ".model s_pd d_pulldown(load=0)",
         "* accumulator and divider (benches/behav/settle_top.sv): outputs 1 ps after their inputs",
         f"as_top [{' '.join(bus_in)}] [s_cfg {' '.join(dig_e + dig_p)} s_div s_ckx] s_cosim",
         f".model s_cosim d_cosim(simulation=\"{model}\" delay={T_COSIM:.4g} queue_size=4096)",
-        f"* e: the dsm's {T_E * 1e9:.1f} ns after fb; ck_vco {T_CK_BUF * 1e12:.0f} ps; div_rt to sit "
+        f"* e: the dsm's {T_E * 1e9:.1f} ns after its clock; ck_vco {T_CK_BUF * 1e12:.0f} ps; div_rt to sit "
         f"{fit.b * 1e12:.1f} ps after its ck_vco fall",
         *(f"as_be{i} s_e{i} s_ed{i} s_ebuf" for i in range(8)),
-        f".model s_ebuf d_buffer(rise_delay={T_E - T_ADC - T_COSIM:.4g} fall_delay={T_E - T_ADC - T_COSIM:.4g})",
+        f".model s_ebuf d_buffer(rise_delay={T_E:.4g} fall_delay={T_E:.4g})",
         "as_bck s_ckx s_ckd s_ckbuf",
         f".model s_ckbuf d_buffer(rise_delay={T_CK_BUF:.4g} fall_delay={T_CK_BUF:.4g})",
         "as_bdv s_div s_divd s_dvbuf",
@@ -624,7 +632,7 @@ def check_divider(e, char_dir, channel_mhz=2441.7, t_stop=100e-6, log=sys.stderr
     bad_count, bad_time, n_periods, carries = 0, 0, 0, 0
     j = 0
     p_at = [dsm_cosim.value_at(vcd, pnames, x) for x in div]        # p standing at each divider edge
-    for k in range(1, len(div) - 1):
+    for k in range(2, len(div) - 1):      # from the second full period after the release
         while osc[j] < div[k - 1] - 1e-13:
             j += 1
         j0 = j
@@ -657,9 +665,9 @@ def check_divider(e, char_dir, channel_mhz=2441.7, t_stop=100e-6, log=sys.stderr
           f"div_rt {min(offs) * 1e12:.2f}-{max(offs) * 1e12:.2f} ps after its ck_vco fall "
           f"(characterised {fit.b * 1e12:.2f} ps)")
     per_cycle = [sum(1 for c in ck_dn if a < c <= b) for a, b in zip(dv_up[:200], dv_up[1:201])]
-    check(max(per_cycle) <= PRE + 9,
+    check(max(per_cycle) <= PRE + 11,
           f"ck_vco falls {min(per_cycle)}-{max(per_cycle)} times a divider period (window from {PRE} before "
-          f"the divider edge to the decision 2 ns after it)")
+          f"the divider edge to the first rise after the decision 2 ns after it, as the dsm sees it retimed)")
     err = cosim_errors(vcd, T_REL, fit.latency, fit.frac)
     check(not any(err.values()), f"the co-simulated top's record: {err}")
     print(f"settle check: {t_stop * 1e6:.0f} us in {wall:.0f} s", file=log)

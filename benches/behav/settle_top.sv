@@ -14,8 +14,9 @@
 //            edge, so opening and closing make no edge of their own). The window opens PRE osc periods
 //            before the divider edge, so the DTC's clock gate sees its last ck_vco edges before the
 //            conversion as in the whole deck, and closes at the first ckx rise after the comparator's
-//            decision (fb rising), or 12 periods after the divider edge if none came. Between
-//            conversions nothing in the DTC switches at the VCO rate.
+//            decision (clk_fb: fb retimed 100 ps after an osc rising edge in the deck, so that no input
+//            event comes within a few ps of another), or 12 periods after the divider edge if none came.
+//            Between conversions nothing in the DTC switches at the VCO rate.
 // Simulation only (a bench model, not product RTL).
 `timescale 1fs / 1fs
 module settle_top #(

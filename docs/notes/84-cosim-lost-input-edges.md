@@ -18,8 +18,14 @@ missed a clock (its source, src/xspice/icm/digital/d_cosim/cfunc.mod, read for t
 traced). In the loop the fb edge falls anywhere in the ck_vco window, so about one conversion in a hundred
 can meet it.
 
-**Fix.** d_cosim's output delay is 20 ps and fb reaches it 5 ps after its crossing (the deck's buffers take
-both out of the e, ck_vco and div_rt timing): the ss check then passes (mean count 24.416908, +210 Hz). Each
-settle run now checks its own digital record after the release and fails if any edge was lost or mishandled:
-divider periods other than 16 + p, fb edges without an accumulator step, ck_vco falls off an oscillator edge
-(benches/settle.py, cosim_errors: 5078 accumulator misses in the failed check, 0 in the passing one).
+**Fix.** First a d_cosim output delay of 20 ps and fb into it 5 ps after its crossing: the ss check then
+passed (mean count 24.416908, +210 Hz) and so did the ss settle run, but the next tt run lost 32 fb edges and
+11 oscillator edges, each fb edge 1.5-3.5 ps after an oscillator edge: in lock fb keeps its phase to the
+oscillator for many cycles, so a near miss repeats. So the cosim's asynchronous inputs (fb, the dsm's reset,
+the divider's restart) now pass through XSPICE d_dff flops clocked by the oscillator's rising edges with a
+100 ps clock-to-out: every input event is then 100 ps from the nearest oscillator edge. The accumulator
+sees fb 0.1-0.5 ns late and sets e 0.4-0.8 ns after fb, still ~8 ns before the next divider edge; the ck_vco
+window closes up to a period later. Each settle run also checks its own digital record after the release
+and fails if an edge was lost or mishandled: divider periods other than 16 + p, fb edges without an
+accumulator step, ck_vco falls off an oscillator edge (benches/settle.py, cosim_errors: 5078 accumulator
+misses in the failed ss check, 32 and 11 in the failed tt run, 0 in the passing runs).
