@@ -25,3 +25,9 @@ benches/loop.py builds the dsm with CARRY_LATENCY = 1 explicitly. Reported to th
 the accumulator with rtl/mango_dsm.sv's own default (run(..., dsm_latency=0)) and its behavioural divider with
 the characterised chain latency, so it shows this fault until the default moves, and follows the fix
 without a change.
+
+**Settle runs with the final deck** (2026-12-20, tt, own characterisation, 2.607 us): with the accumulator at
+its default (1) the lock window read -3.6 kHz, but the 50 ps step never stayed within 10 % (65.9 ps peak,
+then 49-57 ps with the two-branch fb record behind it), so the run fails its step measure; built with
+CARRY_LATENCY 2 (`signoff sim signoff/mango.toml settle --corner tt|ss|ff` with the temporary bench's
+--dsm-latency 2): -7.1 / -10.5 / -16.1 kHz, one fb branch, the step settled at 370 / 400 / 370 ns.

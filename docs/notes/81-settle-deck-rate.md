@@ -18,8 +18,10 @@ and pump's edges cut the steps where they switch.
 **Fix.** The step cap is 200 ps (reltol stays at the dtc bench's 1e-3; reltol 2e-3 ran 1.2x faster again but
 moved single fb edges by up to 7 ps). On a 406 ns run from the reference's start: 10,384 points against 13,920
 and 72 s against 105 s of analysis (328 ns a minute against 232); fb - ref moved by 1-3 ps cycle by cycle
-against the 50 ps cap, the DTC's own accuracy level. The run's length is then start-up 105 ns + main
-2.606 us (reference start ~0.106 us, 0.5 us of acquisition, the 1 us window, 1 us of response): measured
-592 s for the main run at 264 ns a minute (load 7 on 8 cores), about 10.5 minutes with the start-up, inside
-the 15 minutes a corner of DR-17. The whole transistor deck runs 17-19 ns a minute (docs/notes/06): the
-settle deck is about 15 times faster.
+against the 50 ps cap, the DTC's own accuracy level. The run's length is then a 105 ns start-up run and a
+2.61 us main run (reference start ~0.1 us, 0.5 us of acquisition, the 1 us window, 1 us of response).
+Measured with the final deck (fb retimed, docs/notes/84), `signoff sim signoff/mango.toml settle` with the
+temporary test bench, 2026-12-20: tt start-up 491 ns a minute, main run 432 s (362 ns a minute), settle run
+7.4 minutes; ff 407 / 355 ns a minute, 7.6 minutes; inside the 15 minutes a corner of DR-17 with about a
+factor 2 for a busier machine (the 50 ps cap's 220 ns a minute would still give 12.6 minutes). The whole
+transistor deck runs 17-19 ns a minute (docs/notes/06): the settle deck is about 20 times faster.
