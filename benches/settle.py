@@ -18,13 +18,16 @@ DTC's fb edges, and the reference's first edge is laid one period after the last
 1 ns before it. One run then holds the lock window (the microsecond before the step), steps the reference
 50 ps late at its end and records the response.
 Figures: freq_error_khz (mean oscillator frequency over the window, from its edges, against the FCW's exact
-frequency), step_peak_ps, step_peak_ns, step_settle_ns (10 % settling of the divider's output phase); the
-window's end state (vtune, vctrl, the filter's inner nodes, fb and div_rt against ref) for the ten-cycle runs.
+frequency), step_peak_ps, step_peak_ns, step_settle_ns (10 % settling of the divider's output phase, read on
+the oscillator's phase against the window's mean frequency: docs/notes/82); the window's end state (vtune,
+vctrl, the filter's inner nodes, fb and div_rt against ref) for the ten-cycle runs. Each run checks its
+digital record for lost edges (docs/notes/84) and fails on one.
 
 Entry point for benches/loop.py: run(e, char_dir, channel_mhz) -> dict. Alone (a temporary test bench):
-    python3 benches/settle.py [--char DIR] [--check]
+    python3 benches/settle.py [--char DIR] [--check [--check-only]] [--dsm-latency N] [--channel MHZ]
 makes its own characterisation folder (benches/behav/settle_char.py) unless given one, checks the behavioural
-divider against the arithmetic with --check, and prints the figures.
+divider against the arithmetic with --check, builds the accumulator with CARRY_LATENCY N if given (else
+rtl/mango_dsm.sv's default; docs/notes/80), and prints the figures and writes settle-lock.png in its folder.
 """
 import bisect
 import math
@@ -45,7 +48,8 @@ F_REF = 100e6
 STEP_PS = 50.0
 T_REL = 25e-9          # divider released (the DTC enabled at 2 ns, bias settled), as benches/loop.py
 T_STARTUP = 80e-9      # start-up run after the release: the DTC's first conversions settle (docs/notes/05)
-T_ACQUIRE = 0.5e-6     # reference start to the lock window's opening (acquisition; docs/notes/80)
+T_ACQUIRE = 0.5e-6     # reference start to the lock window's opening: the start's transient is within
+                       # +-30 kHz in 100 ns bins by then at tt, ss, ff (docs/settle-lock.png)
 WINDOW = 1.0e-6        # the lock window: the microsecond before the step (DR-9)
 RESPONSE = 1.0e-6      # after the step: the response to 10 % settling and the proof that it stays there
 PRE = 3                # ck_vco window opens this many oscillator periods before the divider edge
