@@ -48,8 +48,8 @@ F_REF = 100e6
 STEP_PS = 50.0
 T_REL = 25e-9          # divider released (the DTC enabled at 2 ns, bias settled), as benches/loop.py
 T_STARTUP = 80e-9      # start-up run after the release: the DTC's first conversions settle (docs/notes/05)
-T_ACQUIRE = 0.5e-6     # reference start to the lock window's opening: the start's transient is within
-                       # +-30 kHz in 100 ns bins by then at tt, ss, ff (docs/settle-lock.png)
+T_ACQUIRE = 0.5e-6     # reference start to the lock window's opening: from then on the 100 ns bins of the
+                       # final tt, ss, ff runs stay within +-51 kHz (docs/notes/81; docs/settle-lock.png)
 WINDOW = 1.0e-6        # the lock window: the microsecond before the step (DR-9)
 RESPONSE = 1.0e-6      # after the step: the response to 10 % settling and the proof that it stays there
 PRE = 3                # ck_vco window opens this many oscillator periods before the divider edge

@@ -25,3 +25,6 @@ temporary test bench, 2026-12-20: tt start-up 491 ns a minute, main run 432 s (3
 7.4 minutes; ff 407 / 355 ns a minute, 7.6 minutes; inside the 15 minutes a corner of DR-17 with about a
 factor 2 for a busier machine (the 50 ps cap's 220 ns a minute would still give 12.6 minutes). The whole
 transistor deck runs 17-19 ns a minute (docs/notes/06): the settle deck is about 20 times faster.
+The acquisition before the window (0.5 us from the reference's start) is enough: in those runs the mean
+frequency error over 100 ns bins was +311/-51/+674 kHz at 0.2-0.3 us (tt/ss/ff) and stayed within +-51 kHz
+from the window's opening (~0.6 us) to the step.
