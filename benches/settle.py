@@ -41,6 +41,7 @@ import time
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicelib  # noqa: E402
 import dsm_cosim  # noqa: E402
+from loopdeck import fcw, bits, ref_pwl, rises  # noqa: E402   (deck pieces the loop's benches share)
 
 ROOT = spicelib.ROOT
 BEHAV = os.path.join(ROOT, "benches", "behav")
@@ -65,12 +66,6 @@ MODES = dsm_cosim.MODES
 P_NODES = ["s_p3", "s_p2", "s_p1", "s_p0"]
 E_NODES = [f"s_e{i}" for i in range(7, -1, -1)]
 VCD_NODES = ["s_osc", "s_div", "s_ckx", "s_clk", *P_NODES, *E_NODES]
-
-
-def fcw(channel_mhz):
-    """The register formula (dsm_cosim.fcw_for) and the FCW's exact frequency, N = Nint + (frac + 1/2)/2^16."""
-    nint, frac = dsm_cosim.fcw_for(channel_mhz * 1e6, F_REF)
-    return nint, frac, F_REF * (nint + (frac + 0.5) / 65536)
 
 
 # ---------------------------------------------------------------------------------------------------------
@@ -221,10 +216,6 @@ def build(folder, dsm_latency=0):
     return out
 
 
-def bits(value, width):
-    return [(value >> i) & 1 for i in reversed(range(width))]
-
-
 def behavioural_lines(fit, model, vdd, fb="fb", rst="dsm_rst_a", mmd_rst="mmd_rst", mode="normal",
                       dither=True, vtune="vtune"):
     """Oscillator, divider, accumulator and their bridges: ck_vco, div_rt, e7..e0 from vtune and fb."""
@@ -293,21 +284,6 @@ def lf_inner_nodes(netlist):
     return sorted(nodes)
 
 
-def ref_pwl(t_first, t_stop, vdd, t_step=None, step_s=0.0, tr=30e-12):
-    """Reference: 100 MHz CMOS square, edges at t_first + k/F_REF, delayed by step_s from t_step on."""
-    pts = ["0 0"]
-    k = 0
-    while True:
-        t = t_first + k / F_REF
-        if t_step is not None and t >= t_step:
-            t += step_s
-        if t + 6e-9 > t_stop:
-            break
-        pts += [f"{t:.6e} 0", f"{t + tr:.6e} {vdd}", f"{t + 5e-9:.6e} {vdd}", f"{t + 5e-9 + tr:.6e} 0"]
-        k += 1
-    return " ".join(pts)
-
-
 def deck(e, fit, model, tag, t_stop, t_ref0=1.0, t_rstb=None, t_step=None, vtune0=None, tmax=None):
     """The settle deck. Without t_ref0 the reference never comes and the PFD stays reset (start-up run)."""
     vdd = e["vdd"]
@@ -363,14 +339,6 @@ def read_dat(path, names):
     if len(cols) < 2 * len(names):
         raise spicelib.BenchError(f"{path}: {len(cols)} columns, {2 * len(names)} expected")
     return cols[0], {n: cols[2 * i + 1] for i, n in enumerate(names)}
-
-
-def rises(t, y, level):
-    out = []
-    for i in range(1, len(t)):
-        if y[i - 1] < level <= y[i]:
-            out.append(t[i - 1] + (level - y[i - 1]) / (y[i] - y[i - 1]) * (t[i] - t[i - 1]))
-    return out
 
 
 def vcd_edges(changes, name, value="1"):

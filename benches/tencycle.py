@@ -45,7 +45,7 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicelib  # noqa: E402
 import dsm_cosim  # noqa: E402
-import loopdeck as deck  # noqa: E402   (deck pieces shared by the loop's benches)
+import loopdeck  # noqa: E402   (deck pieces shared by the loop's benches)
 
 F_REF = 100e6
 CHANNEL_MHZ = 2441.7
@@ -76,14 +76,14 @@ def deck(e, start, model, t_stop, t_ref0, late_s, tag, saves, dv=0.0, carry_late
     filter's nodes."""
     vdd = e["vdd"]
     t_dsm = T_REL + T_DSM_REL
-    b = deck.bits(start["band"], 4)
-    ic = deck.bits(start["icp"], 5)
+    b = loopdeck.bits(start["band"], 4)
+    ic = loopdeck.bits(start["icp"], 5)
     src = lambda name, node, v: f"v{name} {node} 0 {v}"
     if t_ref0 is None:
         ref = "0"
         t_rstb = t_stop + 1e-9
     else:
-        ref = f"pwl({deck.ref_pwl(t_ref0, t_stop + 6e-9, vdd, t_ref0, late_s)})"
+        ref = f"pwl({loopdeck.ref_pwl(t_ref0, t_stop + 6e-9, vdd, t_ref0, late_s)})"
         t_rstb = t_ref0 - 1e-9
     dsm = dsm_cosim.deck_lines("fb", "p", "e", vdd, (start["nint"], start["frac"]), mode="normal", dither=True,
                                carry_latency=carry_latency, model=model, rst="dsm_rst_a")
@@ -92,7 +92,7 @@ def deck(e, start, model, t_stop, t_ref0, late_s, tag, saves, dv=0.0, carry_late
     ics = " ".join(f"v({n})={v + dv:.5f}" for n, v in nodes.items())
     lines = [f"* ten-cycle run ({tag}): the whole transistor synthesizer at {target_hz(start) / 1e6:.4f} MHz, "
              f"band {start['band']}, pump code {start['icp']}",
-             deck.cells(e).rstrip(),
+             loopdeck.cells(e).rstrip(),
              f".include {spicelib.STDCELL}",
              f".include {spicelib.ROOT}/blocks/mmd.sp",
              f".include {spicelib.ROOT}/blocks/mango.sp",
@@ -189,9 +189,9 @@ def bus(t, w, prefix, width, at, vdd):
 def divider_record(t, w, vdd, t_from):
     """Per divider edge after t_from: (div_rt time, the fb edge it starts, tank periods to the next div_rt,
     p after that fb edge, e standing at the div_rt edge)."""
-    div = [x for x in deck.rises(t, w["div"], vdd / 2) if x > t_from]
-    fb = deck.rises(t, w["fb"], vdd / 2)
-    tank = deck.rises(t, w["tank"], 0.0)
+    div = [x for x in loopdeck.rises(t, w["div"], vdd / 2) if x > t_from]
+    fb = loopdeck.rises(t, w["fb"], vdd / 2)
+    tank = loopdeck.rises(t, w["tank"], 0.0)
     rec = []
     j = 0
     for k, d in enumerate(div):
@@ -254,9 +254,9 @@ def start_from_characterisation(e):
     quiet deck (benches/loop.py), vctrl and the filter's nodes at that vtune."""
     nint, frac = dsm_cosim.fcw_for(CHANNEL_MHZ * 1e6, F_REF)
     f_t = F_REF * (nint + (frac + 0.5) / 65536)
-    band, vtune, kvco, _ = deck.characterise_vco(e, f_t)
+    band, vtune, kvco, _ = loopdeck.characterise_vco(e, f_t)
     return dict(band=band, icp=ICP_CODE, nint=nint, frac=frac, vtune_v=vtune, vctrl_v=vtune,
-                lf={n: vtune for n in deck.lf_inner_nodes()}, carry_latency=CARRY_LATENCY)
+                lf={n: vtune for n in loopdeck.lf_inner_nodes()}, carry_latency=CARRY_LATENCY)
 
 
 def mean_over(t, y, a, b):
@@ -296,13 +296,13 @@ def run(e, start, plot_path=None):
     found = []
     for tag, dvp in probes:
         t, w = read_run(os.path.join(d, tag + ".dat"))
-        cross = [x for x in deck.rises(t, w["tank"], 0.0) if x >= t_from]
+        cross = [x for x in loopdeck.rises(t, w["tank"], 0.0) if x >= t_from]
         if len(cross) < 40:
             raise spicelib.BenchError(f"{tag}: {len(cross)} tank periods after the dsm's release")
         rec = divider_record(t, w, vdd, T_REL)
         if len([r for r in rec if r["fb"] is not None]) < 2:
             raise spicelib.BenchError(f"{tag}: fewer than two fb edges after the release")
-        stray = [x for x in deck.rises(t, w["fb"], vdd / 2) if t_from < x < rec[0]["div"]]
+        stray = [x for x in loopdeck.rises(t, w["fb"], vdd / 2) if t_from < x < rec[0]["div"]]
         if stray:
             raise spicelib.BenchError(f"{tag}: an fb edge at {stray[0] * 1e9:.3f} ns with no divider edge after "
                                       "the dsm's release")
@@ -344,11 +344,11 @@ def run(e, start, plot_path=None):
         rec = divider_record(t, w, vdd, T_REL)
         b, c = count_errors(rec, start["nint"], lat)
         bad, checked = bad + b, checked + c
-        nfb = len([x for x in deck.rises(t, w["fb"], vdd / 2) if x > t_from])
+        nfb = len([x for x in loopdeck.rises(t, w["fb"], vdd / 2) if x > t_from])
         if nfb != len([r for r in rec if r["fb"] is not None]):
             raise spicelib.BenchError(f"{tag}: {nfb} fb edges after the dsm's release for "
                                       f"{len(rec)} divider edges")
-        pe = [(r, p) for r, p in deck.phase_errors(t, w, vdd) if r >= t_ref0 - 1e-9]
+        pe = [(r, p) for r, p in loopdeck.phase_errors(t, w, vdd) if r >= t_ref0 - 1e-9]
         if len(pe) < CYCLES + 1:
             raise spicelib.BenchError(f"{tag}: fb found near {len(pe)} of {CYCLES + 1} reference edges")
         res[tag] = dict(t=t, w=w, pe=pe[:CYCLES + 1], rec=rec)
@@ -365,7 +365,7 @@ def run(e, start, plot_path=None):
     t, w = plain["t"], plain["w"]
     r_edges = [r for r, _ in plain["pe"]]
     p_w = -mean_over(t, w["idd"], r_edges[CYCLES - 5], r_edges[CYCLES]) * vdd
-    cross = [x for x in deck.rises(t, w["tank"], 0.0) if r_edges[0] <= x <= r_edges[CYCLES]]
+    cross = [x for x in loopdeck.rises(t, w["tank"], 0.0) if r_edges[0] <= x <= r_edges[CYCLES]]
     f_run = (len(cross) - 1) / (cross[-1] - cross[0])
     log(f"plain run: mean oscillator frequency over the ten cycles {f_run / 1e6:.4f} MHz "
         f"({(f_run - f_t) / 1e3:+.0f} kHz from the FCW's); {checked} divider periods checked, {bad} wrong")
