@@ -589,24 +589,25 @@ def for_settle(e, folder, channel_mhz):
                 elapsed_s=time.time() - t0)
 
 
-def for_spur(e, folder):
+def for_spur(e, folder, channel_mhz=CH_SPUR_MHZ):
     """What a seeded frac_spur run reads: dtc.csv (the sample's mismatch), vco.csv of the band at 2400.39 MHz,
-    cp.csv of the pump's code, cp_hold.csv, scalars.txt (filter, PFD, divider path, latency)."""
+    cp.csv of the pump's code, cp_hold.csv, scalars.txt (filter, PFD, divider path, latency). At another channel
+    it is what the loop bench reads for its settle run and the model's step at that channel."""
     t0 = time.time()
     os.makedirs(folder, exist_ok=True)
-    first = run_line(e, "for_spur")
-    f_ch = CH_SPUR_MHZ * 1e6
+    first = run_line(e, f"for_spur at {channel_mhz} MHz")
+    f_ch = channel_mhz * 1e6
     with cf.ThreadPoolExecutor(PARALLEL) as pool:
         djobs, djoin = dtc_jobs(e, folder, f_ch)
         dfut = [pool.submit(j) for j in djobs]
-        vb = pool.submit(channel_band, e, folder, CH_SPUR_MHZ)      # one run at a time inside
+        vb = pool.submit(channel_band, e, folder, channel_mhz)      # one run at a time inside
         lat = pool.submit(carry_latency, e, folder)
         cpf = pool.submit(cp_table, e, folder, [ICP_CODE])
         hold = pool.submit(pfdcp.hold_taps, e, os.path.join(folder, "runs", "hold"))
         lff = pool.submit(lf_values, e, folder)
         band, mids, pts, (vt, kvco) = vb.result()
         cvf = pool.submit(cvar_window, e, folder, band)
-        div = pool.submit(divider_delays, e, folder, f_ch, swing(pts), nint_of(CH_SPUR_MHZ))
+        div = pool.submit(divider_delays, e, folder, f_ch, swing(pts), nint_of(channel_mhz))
         cvar = cvf.result()
         pfd = pool.submit(pfd_reset, e, folder, cvar)
         delays, t_dtc = djoin([f.result() for f in dfut])

@@ -280,9 +280,68 @@ def model_bench():
         spicelib.figure(f"char_{name}", char[name])
 
 
+# ------------------------------------------------------------------------------------------------
+# bench loop: the specification's two-run form (DR-12)
+# ------------------------------------------------------------------------------------------------
+STEP_FIGS = ("step_peak_ps", "step_peak_ns", "step_settle_ns")
+
+
 def loop_bench():
-    """The two-run form (DR-12): settle run, ten-cycle runs, the model's step against both."""
-    spicelib.fail("the two-run form of the loop bench is not built yet (signoff/pending)")
+    """The two-run form, all at the corner that signoff gives, at 2441.7 MHz:
+     1. the channel's characterisation (benches/characterise.py for_spur at the channel: its band and tuning
+        curve, the divider path's delays and latency, the pump at its code, the filter, the PFD, the DTC's
+        256 delays), the model built beside it;
+     2. the settle run (benches/settle.py): transistor bias, pfd, cp, lf, dtc, the dsm in d_cosim, the oscillator
+        and divider behavioural and fitted to (1); freq_error_khz over the microsecond before a 50 ps reference
+        step, and the step's response (peak, its time, 10 % settling);
+     3. the ten-cycle runs (benches/tencycle.py): the whole transistor deck started from the settle run's end
+        state (vtune, vctrl, the filter's nodes, fb - ref), plain and with the reference 100 ps late:
+        count_errors, correction_pct, dtc_residual_ps, power_mw, diff_drop_ps;
+     4. the model's step on (1) (the same band and pump code): step_error_pct, the largest relative error on
+        the settle run's peak, its time and 10 % settling and the ten-cycle difference's drop by cycle 10
+        (DR-15)."""
+    import characterise
+    import settle
+    import tencycle
+    e = spicelib.env()
+    char_dir = os.path.join(e["dir"], "char")
+    nint, frac, _ = fcw(CHANNEL_MHZ)
+    docs = os.path.join(spicelib.ROOT, "docs")
+    here = e["corner"] == "tt" and not e["seed"]
+    try:
+        with ThreadPoolExecutor(1) as pool:
+            exe = pool.submit(build_model, e)
+            ch = characterise.for_spur(e, char_dir, CHANNEL_MHZ)
+            exe = exe.result()
+        st = settle.run(e, char_dir, CHANNEL_MHZ)
+        settle.plot(st, os.path.join(docs if here else e["dir"], "settle-lock.png"), e["corner"])
+        end, sf = st["end"], st["figures"]
+        start = dict(band=int(sf["band"]), icp=int(sf["icp_code"]), nint=nint, frac=frac,
+                     vtune_v=end["vtune"], vctrl_v=end["vctrl"],
+                     lf={n: end[f"xlf.{n}"] for n in lf_inner_nodes()},
+                     phase_offset_s=end["fb_minus_ref_s"], carry_latency=int(ch["carry_latency_cycles"]))
+        tc = tencycle.run(e, start, os.path.join(docs if here else e["dir"], "ten-cycle.png"))
+        mo = run_model(e, exe, char_dir, "step", "--channel", str(CHANNEL_MHZ),
+                       "--band", str(start["band"]), "--icp", str(start["icp"]))
+        model = dict(zip(STEP_FIGS + ("diff_drop_ps",), spicelib.need(mo, *STEP_FIGS, "diff_drop_ps")))
+    except (spicelib.BenchError, KeyError) as err:
+        spicelib.fail(f"{type(err).__name__}: {err}")
+    trans = {**{k: sf[k] for k in STEP_FIGS}, "diff_drop_ps": tc["diff_drop_ps"]}
+    errs = {k: abs(model[k] - trans[k]) / abs(trans[k]) * 100 for k in trans}
+    for k in trans:
+        print(f"step agreement: {k} transistors {trans[k]:.4g}, model {model[k]:.4g}: {errs[k]:.1f} %",
+              file=sys.stderr)
+    spicelib.figure("freq_error_khz", sf["freq_error_khz"])
+    for k in STEP_FIGS:
+        spicelib.figure(k, sf[k])
+    for k in ("count_errors", "correction_pct", "dtc_residual_ps", "power_mw", "diff_drop_ps"):
+        spicelib.figure(k, tc[k])
+    spicelib.figure("step_error_pct", max(errs.values()))
+    for k, v in model.items():
+        spicelib.figure(f"model_{k}", v)
+    for k in ("phase_offset_ps", "pfd_error_rms_ps", "vtune_v", "band", "icp_code", "kvco_mhz_v", "rate_ns_min",
+              "settle_run_min"):
+        spicelib.figure(f"settle_{k}", sf[k])
 
 
 def main():
