@@ -311,15 +311,16 @@ def loop_bench():
     try:
         with ThreadPoolExecutor(1) as pool:
             exe = pool.submit(build_model, e)
-            ch = characterise.for_spur(e, char_dir, CHANNEL_MHZ)
+            characterise.for_spur(e, char_dir, CHANNEL_MHZ)
             exe = exe.result()
+        scalars, _ = settle.read_char(char_dir)
         st = settle.run(e, char_dir, CHANNEL_MHZ)
         settle.plot(st, os.path.join(docs if here else e["dir"], "settle-lock.png"), e["corner"])
         end, sf = st["end"], st["figures"]
         start = dict(band=int(sf["band"]), icp=int(sf["icp_code"]), nint=nint, frac=frac,
                      vtune_v=end["vtune"], vctrl_v=end["vctrl"],
                      lf={n: end[f"xlf.{n}"] for n in lf_inner_nodes()},
-                     phase_offset_s=end["fb_minus_ref_s"], carry_latency=int(ch["carry_latency_cycles"]))
+                     phase_offset_s=end["fb_minus_ref_s"], carry_latency=int(scalars["carry_latency_cycles"]))
         tc = tencycle.run(e, start, os.path.join(docs if here else e["dir"], "ten-cycle.png"))
         mo = run_model(e, exe, char_dir, "step", "--channel", str(CHANNEL_MHZ),
                        "--band", str(start["band"]), "--icp", str(start["icp"]))
