@@ -163,7 +163,13 @@ class Fit:
         self.table = [(v, self.f(v)) for (v,) in self.table]
         self.cvar = sc["vco_cvar_f"]
         self.icp = int(sc.get("icp_code", 5))
-        self.latency = int(sc["carry_latency_cycles"])
+        # carry_latency_cycles counts as the dsm does (a p set on fb after divider edge k first counts in the
+        # period ending at edge k + L; docs/notes/23); the bench top's LAT counts the period that starts at
+        # edge k + LAT (benches/behav/settle_top.sv): LAT = L - 1
+        self.chain_latency = int(sc["carry_latency_cycles"])
+        if not 1 <= self.chain_latency <= 3:
+            raise spicelib.BenchError(f"carry_latency_cycles {self.chain_latency}: 1 to 3 expected")
+        self.latency = self.chain_latency - 1
         self.T = 1 / self.target
         # ck_vco and div_rt edges: a dac_bridge ramps linearly over t_rise, 20-80 % is 0.6 of it
         self.t_ck_rise = sc.get("ckvco_rise_2080_s", 30e-12 * 0.6) / 0.6
@@ -185,7 +191,7 @@ class Fit:
     def describe(self):
         return (f"band {self.band}, vtune {self.v0:.4f} V for {self.target / 1e6:.4f} MHz, Kvco "
                 f"{self.kvco / 1e6:.2f} MHz/V (spline; chord of its segment {self.kvco_chord / 1e6:.2f}), "
-                f"Cvar {self.cvar * 1e15:.0f} fF, chain latency {self.latency}, div_rt {self.b * 1e12:.1f} ps after "
+                f"Cvar {self.cvar * 1e15:.0f} fF, chain latency {self.chain_latency} (the top's LAT {self.latency}), div_rt {self.b * 1e12:.1f} ps after "
                 f"a ck_vco fall, pump code {self.icp}")
 
 

@@ -6,9 +6,9 @@
 // stand for ck_vco's falling edges; the deck's buffers and bridges put ck_vco, div_rt and e at the measured
 // delays (benches/settle.py).
 //   divider: counts osc periods; the period that starts at divider edge j is 16 + p, with the p that the
-//            accumulator set after divider edge j - LAT (LAT = the chain's carry_latency_cycles as the
-//            divider path measures it: 1 means the p set after edge k lengthens the period from edge k + 1;
-//            0 means p is read late in the running period). div is high for one osc period, from the
+//            accumulator set after divider edge j - LAT (LAT = the chain's carry_latency_cycles less one,
+//            benches/settle.py: L = 2, the chain's, means the p set after edge k lengthens the period from
+//            edge k + 1, LAT 1; LAT 0 means p is read late in the running period). div is high for one osc period, from the
 //            divider edge's osc edge: the retime pulse, one VCO period wide.
 //   ck_vco:  ckx = NOT osc inside a window, held high outside it (the level it has just before a falling
 //            edge, so opening and closing make no edge of their own). The window opens PRE osc periods
