@@ -17,9 +17,14 @@ puts fb at D0 + (div_rt to its first ck_vco falling edge, about 0.2 ns) - (E/256
 2.3 ns over the range. The runs take 0.5 ns (FB_EARLY) and 3.0 ns (FB_LATE) to hold that with margin; the
 window printed on stderr says how far it holds (to about 7.9 ns at tt, docs/notes/23).
 Decks, at most two ngspice runs at once:
-  restart   p = 8; mmd_rst asserted at 5 chain states (power-up included), released 0.25 T after a rising zero
-            crossing of the clock (as a reference edge retimed to ck_vco releases it): time to the first
-            div_rt edge each (stderr), restart_skew_ps = their spread.                          (DR-5)
+  restart   mmd_rst asserted at 5 chain states (power-up included), each after a run at another p, p set to 8
+            in the hold, released 0.25 T after a rising zero crossing of the clock (as a reference edge
+            retimed to ck_vco releases it). The release is divider edge 0 (the reset state is a cycle's
+            end with div_rt held low, docs/notes/26): edges 0, 1 and 2 after each release against the
+            counts of the p that stood at the release (24) and of the next run's p (stderr);
+            restart_skew_ps = the largest spread of any of the three over the restarts; reset_div_rt_v =
+            div_rt's highest level while mmd_rst holds the chain (from 1 ns after each assertion: the
+            DTC must not convert then, note 24).                                             (DR-5)
   dsm24_early, dsm24_late  the dsm at the loop's FCW (2441.7 MHz: Nint 24, dither on, p 8/9), fb 0.5 / 3.0 ns
             after div_rt: L found as the one latency at which every period equals 16 + p (DR-4, DR-13).
   dsm23_early, dsm23_late  the dsm at Nint 23, frac 1/2 (p 7/8: every bit of p toggles), the same.
@@ -29,7 +34,7 @@ Decks, at most two ngspice runs at once:
 The PWL edge times come from a zero-delay model of the chain's logic (`chain_model`); periods are measured on
 the transistors in VCO periods.
 Figures: moduli_ok, switched_ok (every period of the dsm runs and the switched run right at L),
-carry_latency_cycles (L), restart_skew_ps, power_mw (divider path: cmlbuf, mmd, retime, both cml2cmos; the ideal
+carry_latency_cycles (L), restart_skew_ps, reset_div_rt_v, power_mw (divider path: cmlbuf, mmd, retime, both cml2cmos; the ideal
 ib reference excluded). On stderr also: the window after the div_rt edge in which p may change (from each cell's
 modout rises: its p-capture latch closes there, docs/notes/22) and the fb timing it allows, ck_vco's duty and
 edges, and how long after each divider edge cell 4 still reads p3.
@@ -51,26 +56,31 @@ FB_LATE = 3.0e-9    # s, div_rt -> fb: the DTC's latest (D0 2.1 ns + 0.2 ns, cod
 T_DSM = 0.33e-9     # s, fb -> p at vdd/2: the dsm's 0.3 ns and half the bridge's 30 ps edge (dsm_cosim.py)
 T_P = 2.5e-9        # s, div_rt edge -> p change in the moduli runs (the loop's typical, fb ~1.9 ns + T_DSM)
 HOLD_RST = 3e-9     # s, mmd_rst high before each release
+P_REL = 8           # p at each release of the restart run (N = 24)
+P_RUN = [9, 15, 0, 7]   # p of the run before each later restart (each differs from P_REL)
+P_AFTER = 8         # p after the last restart
 N_DSM = 14          # divider edges in each dsm run
 CARRY_LATENCY = 2   # the build of the dsm for d_cosim; E is not used here, p does not depend on it
 
 
 def chain_model(p_pre, p_seq, rel_step, n_edges, period, t_p=T_P):
     """Zero-delay latch model of the chain (div23 logic, p-capture latches, retime latch in phase b), in
-    half periods. Step s is phase a (ckp high) for even s. mmd_rst holds Q2 = 1 in every cell until
-    rel_step. p takes p_seq[k] t_p after div_rt edge k; cell i reads its captured bit pc[i], which follows
-    p while its modout (Q3) is low and holds while it is high (note 22). Returns the edge times (s) and the
-    p changes [(t, p)]."""
+    half periods. Step s is phase a (ckp high) for even s. mmd_rst holds Q2 = 1 in every cell, holds the
+    capture latches transparent and the retime latch at 0 until rel_step; the first phase b after it makes
+    divider edge 0 (the reset state is a cycle's end). p takes p_seq[k] t_p after div_rt edge k (edge 0
+    first); cell i reads its captured bit pc[i], which follows p while its modout (Q3) is low or the reset
+    holds, and holds while Q3 is high (note 22). Returns the edge times (s) and the p changes [(t, p)]."""
     half = period / 2
     st = [[0, 1, 1, 0] for _ in range(4)]  # Q1..Q4 as reset leaves them
-    rt = 1                                 # retime output (modout of cell 1 held at 1 in reset)
+    rt = 0                                 # retime output, held at 0 in reset
     p, pend, edges, changes = p_pre, [], [], []
     pc = [(p_pre >> i) & 1 for i in range(4)]
     s = 0
     while len(edges) < n_edges:
         if pend and pend[0][0] <= (s + 1) * half:
             p = pend.pop(0)[1]
-        pc = [(p >> i) & 1 if not st[i][2] else pc[i] for i in range(4)]
+        held = s < rel_step
+        pc = [(p >> i) & 1 if (held or not st[i][2]) else pc[i] for i in range(4)]
         ck = 1 - s % 2
         for _ in range(60):
             changed, clk = False, ck
@@ -84,15 +94,15 @@ def chain_model(p_pre, p_seq, rel_step, n_edges, period, t_p=T_P):
                 else:
                     new[1] = q[0]
                     new[3] = q[2] & pc[i]
-                if s < rel_step:
+                if held:
                     new[1] = 1
                 if new != q:
                     st[i], changed = new, True
                 clk = st[i][1]
             if not changed:
                 break
-        if not ck:  # retime latch transparent in phase b
-            if st[0][2] and not rt and s >= rel_step:
+        if not ck and not held:  # retime latch transparent in phase b, held at 0 in reset
+            if st[0][2] and not rt:
                 t_edge = s * half + D_PATH
                 k = len(edges)
                 edges.append(t_edge)
@@ -295,16 +305,23 @@ def main():
     except RuntimeError as err:
         spicelib.fail(str(err))
 
-    # Restarts: p = 8 (N = 24); assert at 5 chain states (power-up, then 4 offsets into the cycle).
+    # Restarts: assert at 5 chain states (power-up, then 4 offsets into cycle 3), each after a run at
+    # another p (P_RUN); p goes to P_REL (N = 24) T_DSM after each assertion, as the logic's p does, and
+    # to the next run's p T_DSM after edge 0's fb (FB_LATE): cycle 1 must count P_REL, not the run's p.
     offsets = [2.3, 9.7, 15.1, 21.6]
     rel, step = grid_release(HOLD_RST, T)
-    rst_pts, releases = [(0.0, 1), (rel, 0)], [rel]
-    for x in offsets:
-        a = rel + 24 * T + x * T
+    rst_pts, releases, asserts, p_pts = [(0.0, 1), (rel, 0)], [rel], [0.0], [(0.0, P_REL)]
+    for x, p_run in zip(offsets, P_RUN):
+        e0 = rel + 0.25 * T + D_PATH                     # edge 0: the first phase b, 0.25 T after the release
+        p_pts.append((e0 + FB_LATE + T_DSM, p_run))
+        a = e0 + (16 + P_REL + 16 + p_run + x) * T    # x into cycle 3: cycles 1 and 2 are checked
+        p_pts.append((a + T_DSM, P_REL))
         rel, step = grid_release(a + HOLD_RST, T)
         rst_pts += [(a, 1), (rel, 0)]
         releases.append(rel)
-    decks["restart"] = (deck(e, "restart", f, rst_pts, p_sources(8, []), rel + 26 * T), None)
+        asserts.append(a)
+    p_pts.append((rel + 0.25 * T + D_PATH + FB_LATE + T_DSM, P_AFTER))
+    decks["restart"] = (deck(e, "restart", f, rst_pts, p_sources(P_REL, p_pts[1:]), rel + 50 * T), None)
 
     # p from the dsm on a delayed div_rt: the loop's FCW and one where every bit of p toggles.
     fcws = {"dsm24": dsm_cosim.fcw_for(2441.7e6), "dsm23": (23, 1 << 15)}
@@ -390,18 +407,36 @@ def main():
         print(f"N {n}: measured {' '.join(f'{m:.3f}' for m, _ in got) or 'none'} VCO periods"
               f"{'' if good else '  <- WRONG'}", file=sys.stderr)
 
-    # Restarts: time from each release to the first div_rt edge after it.
+    # Restarts: edges 0, 1, 2 after each release against the counts that the p at the release and the next
+    # run's p ask; restart_skew_ps is the largest spread of any of the three over the restarts. div_rt must
+    # stay low while mmd_rst holds the chain (from 1 ns after each assertion to the release).
     _, t, w = results["restart"]
     ed = rising(t, w["div"], vdd / 2)
-    times = []
-    for r in releases:
-        nxt = [x for x in ed if x > r]
-        if not nxt:
-            spicelib.fail(f"restart at {r * 1e9:.3f} ns: no div_rt edge")
-        times.append(nxt[0] - r)
-    for i, (r, d) in enumerate(zip(releases, times)):
-        print(f"restart {i}: release at {r * 1e9:.3f} ns, first div_rt edge {d * 1e9:.4f} ns "
-              f"({d / T:.3f} T) later", file=sys.stderr)
+    nxt_p = P_RUN + [P_AFTER]
+    errs = [[], [], []]
+    for i, r in enumerate(releases):
+        after = [x for x in ed if x > r][:3]
+        if len(after) < 3:
+            spicelib.fail(f"restart at {r * 1e9:.3f} ns: {len(after)} div_rt edges after it, 3 needed")
+        want = [0, 16 + P_REL, 16 + P_REL + 16 + nxt_p[i]]
+        for k in range(3):
+            errs[k].append(after[k] - r - want[k] * T)
+        c1, c2 = (after[1] - after[0]) / T, (after[2] - after[1]) / T
+        print(f"restart {i}: release at {r * 1e9:.3f} ns (p {P_REL}, the run before it p "
+              f"{P_RUN[i - 1] if i else '-'}): edge 0 {(after[0] - r) / T:.3f} T later, edge 1 "
+              f"{(after[1] - r) / T:.3f} T; cycles {c1:.2f} (want {16 + P_REL}) and {c2:.2f} (want "
+              f"{16 + nxt_p[i]})", file=sys.stderr)
+    spreads = [max(x) - min(x) for x in errs]
+    print(f"restart spreads over {len(releases)} restarts: edge 0 {spreads[0] * 1e12:.2f} ps, edge 1 "
+          f"{spreads[1] * 1e12:.2f} ps, edge 2 {spreads[2] * 1e12:.2f} ps", file=sys.stderr)
+    held = []
+    for a, r in zip(asserts, releases):
+        vals = [v for tt, v in zip(t, w["div"]) if a + 1e-9 <= tt <= r]
+        if not vals:
+            spicelib.fail(f"hold from {a * 1e9:.2f} ns to {r * 1e9:.2f} ns: no sample")
+        held.append(max(vals))
+    print(f"div_rt while mmd_rst holds the chain (from 1 ns after each assertion): at most "
+          f"{max(held):.3f} V", file=sys.stderr)
     lo_all, hi_all = [], []
     for name in ("low", "high", "switched", *dsm_runs):
         _, t, w = results[name]
@@ -428,7 +463,8 @@ def main():
     spicelib.figure("moduli_ok", moduli_ok, "{:d}")
     spicelib.figure("switched_ok", switched_ok, "{:d}")
     spicelib.figure("carry_latency_cycles", lat, "{:d}")
-    spicelib.figure("restart_skew_ps", (max(times) - min(times)) * 1e12, "{:.2f}")
+    spicelib.figure("restart_skew_ps", max(spreads) * 1e12, "{:.2f}")
+    spicelib.figure("reset_div_rt_v", max(held), "{:.3f}")
     spicelib.figure("power_mw", -iavg * vdd * 1e3, "{:.2f}")
 
 

@@ -1,6 +1,6 @@
 * div23.sp - CML 2/3 divider cell (Vaucher): one tail and one clock pair shared by its four latches, and a
-* p-capture latch of its own (note 22). 43 instances: 33 MOS and 10 rppd, 9 of them the p capture (budget
-* 28: a CML latch is at least six devices, and the cell has five). Supply: k x 50 uA plus 0.2 mA.
+* p-capture latch of its own (note 22). 47 instances: 37 MOS and 10 rppd, 13 of them the p capture and its
+* reset (budget 28: a CML latch is at least six devices, and the cell has five). Supply: k x 50 uA plus 0.2 mA.
 * Logic (latch Lk output Qk; phase a: ckp high, phase b: ckn high):
 *   L1 (a): Q1 <= ~Q2 & ~Q4   prescaler, AND-latch        L2 (b): Q2 <= Q1   (op/on = Q2, the output)
 *   L3 (a): Q3 <= modin & Q2  end of cycle, AND-latch     L4 (b): Q4 <= Q3 & pc (swallow one input period)
@@ -8,7 +8,11 @@
 *   modout = Q3. Chain of four, modin of the last held at 1: N = 16 + p (8 + 4 + 2 + 1 weights).
 * Reset: rst (CMOS, level-sensitive) pulls on low and holds Q2 = 1 whatever the clock does; the clock of the
 * next cell (op/on) then stands still at phase a, so L1 = 0 and L3 = modin & 1 settle through transparent
-* latches and L4 is masked by Q2 = 1. Every chain state restarts the same way (review case 1; note 20).
+* latches and L4 is masked by Q2 = 1. Every chain state restarts the same way (review case 1; note 20): the
+* held state is a cycle's end (every modout high), so the release is an ordinary divider edge, edge 0
+* (retime.sp holds div_rt low meanwhile). rst also holds the p capture transparent, so that cycle 1 counts
+* the p standing at the release, whole (note 26: with the capture closed by the modout rise at the reset's
+* assertion, a p change 0.3 ns after it was taken by cell 4 old and by cells 1-3 new).
 * Current scales with k (tail = k x 50 uA; each phase's current splits over four latch branches, I/4 each);
 * device widths do not: later cells run at lower current density, so their nodes sit higher and the clock
 * pair still turns off at ss (note 21).
@@ -69,15 +73,26 @@ XPN  q4p  pln  xb  vss sg13_lv_nmos w=16u l=0.13u ng=2
 * its fall (after the read) makes each cell read the p that stood at the edge. Own tail of 4 x 50 uA:
 * it has ns to settle. Sample: NMOS on p (pulls pln) and PMOS on p (on at p = 0, pulls plp): CMOS p needs
 * no reference and no inverter. Loads 2.5 kohm x 0.2 mA = 0.5 V; clock pair 8 um, sample/hold 4 um.
+* In reset (note 26) the latch samples whatever modout does (modout is high there): XLCR, in series with
+* the hold device, cuts the hold side (gate rstb low), and XLCP, beside the sample device, carries the tail
+* with its gate at vdd (XLCS's gate sits at modoutn's low level, 0.64-0.76 V: with the tail's 0.2 mA its
+* source would sit near 0.1 V and starve the tail). Both 8 um as the clock pair: in triode at vdd, XLCR
+* drops ~20 mV in normal use.
 XLT  tl   ib   vss vss sg13_lv_nmos w=2u l=0.5u m=4
 XLCS ls   modoutn tl vss sg13_lv_nmos w=8u l=0.13u
-XLCH lh   modoutp tl vss sg13_lv_nmos w=8u l=0.13u
+XLCP ls   rst  tl  vss sg13_lv_nmos w=8u l=0.13u
+XLCH lr   modoutp tl vss sg13_lv_nmos w=8u l=0.13u
+XLCR lh   rstb lr  vss sg13_lv_nmos w=8u l=0.13u
 XLSP pln  p    ls  vss sg13_lv_nmos w=4u l=0.13u
 XLSN ls   p    plp vdd sg13_lv_pmos w=8u l=0.13u
 XLHP pln  plp  lh  vss sg13_lv_nmos w=4u l=0.13u
 XLHN plp  pln  lh  vss sg13_lv_nmos w=4u l=0.13u
 XLRP vdd  plp  vss rppd w=1u l=8.5u
 XLRN vdd  pln  vss rppd w=1u l=8.5u
+* rstb for XLCR: one small inverter (its load, XLCR's gate, ~10 fF; the release's timing does not rest on
+* it: p stands still for ns either side of the release).
+XIRP rstb rst  vdd vdd sg13_lv_pmos w=1u l=0.13u
+XIRN rstb rst  vss vss sg13_lv_nmos w=0.5u l=0.13u
 Ccw_t  t  vss 2f
 Ccw_xa xa vss 2f
 Ccw_xb xb vss 2f
@@ -89,6 +104,8 @@ Ccw_q1n q1n vss 2f
 Ccw_q4p q4p vss 2f
 Ccw_q4n q4n vss 2f
 Ccw_tl tl vss 2f
+Ccw_lr lr vss 2f
+Ccw_rstb rstb vss 2f
 Ccw_ls ls vss 2f
 Ccw_lh lh vss 2f
 Ccw_plp plp vss 2f

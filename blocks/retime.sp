@@ -4,8 +4,10 @@
 * the phase-b clock edge and its timing does not depend on the divider's delay. A master-slave flop would
 * sample the same data at the same edge with the same setup window (phase a less the L3 delay) and cost
 * six more devices and half a period: one latch is the flop's slave without its master.
-* rst is not used inside: during mmd_rst the divider holds modout = 1 and the clock runs, so the latch
-* is flushed to 1 within one VCO period (mmd bench, restart runs).
+* rst holds q = 0 (XRST pulls qp low): while mmd_rst holds the chain its modout stands at 1 (a cycle's end,
+* div23.sp), which the latch would pass, keeping div_rt high and the DTC converting every 2.45 ns (note 24).
+* Released with the chain, the latch passes that 1 in the first phase b, the one in which cell 1 starts
+* counting: the release is divider edge 0, an ordinary edge (note 26).
 .subckt retime dp dn ckp ckn rst ib qp qn vdd vss
 * Tail: 16 x 50 uA = 0.8 mA nominal; measured 0.79 mW at tt (scratch deck, one supply a block; budget 1).
 XMT  t    ib   vss vss sg13_lv_nmos w=2u l=0.5u m=16
@@ -20,6 +22,10 @@ XMHN qp   qn   xh  vss sg13_lv_nmos w=4u l=0.13u ng=2
 * Loads: 500 ohm x 0.8 mA = 0.4 V swing; rppd w=1u l=1.71u (292 ohm/sq).
 XRP  vdd  qp   vss rppd w=1u l=1.71u
 XRN  vdd  qn   vss rppd w=1u l=1.71u
+* Reset: 4 um in triode (~150 ohm at rst = vdd) holds qp near 0.3 V against the 500 ohm load while the
+* sample side pulls qn to vdd - 0.4 V in phase b: q = -0.5 V, div_rt low; in phase a the hold pair keeps
+* it. Its drain adds ~3 fF to qp (20 fF of cml2cmos and wire).
+XRST qp   rst  vss vss sg13_lv_nmos w=4u l=0.13u
 Ccw_t  t  vss 2f
 Ccw_xs xs vss 2f
 Ccw_xh xh vss 2f

@@ -12,7 +12,8 @@
 //   race decision     -> clk_ref   mango_arbiter in mango_race (arbiter flop, then mango_sync)
 //   divider hold      -> ck_vco    mango_release     (async hold, released on ck_vco)
 // Every output is a flop output, or a decode of APB inputs (prdata, pslverr), or (p_o) the dsm's
-// p less RACE_SKEW_T in the first divider cycle after a restart, both flops of clk_fb.
+// p less RACE_SKEW_T in one divider cycle after a restart, both flops of clk_fb, or (rstb_o) the
+// sequencer's flop and the arming flop of clk_fb (the restart, below).
 module mango_ctrl
   import mango_ctrl_pkg::*;
   import mango_dsm_pkg::*;
@@ -23,9 +24,10 @@ module mango_ctrl
   parameter int unsigned HOLD_SETTLE_CYC  = 15,    // 0.15 us before each race and before Acq
   parameter int unsigned RACE_EDGES       = 64,    // 640 ns races
   parameter int unsigned RACE_TIMEOUT_CYC = 8,     // a race with no divider decision ends slow
-  parameter int unsigned RACE_SKEW_T      = 5,     // VCO periods the first divider cycle after a
-                                                   // restart is shortened by: the race's start
-                                                   // skew, ~1.9-2.7 ns (docs/notes/90)
+  parameter int unsigned RACE_SKEW_T      = 5,     // VCO periods one divider cycle after each
+                                                   // restart is shortened by (cycle CARRY_LATENCY):
+                                                   // the race's start skew, ~1.9-2.7 ns
+                                                   // (docs/notes/90, 26)
   parameter int unsigned LOCK_WINDOW_CYC  = 32,    // lock detector window, 0.32 us
   parameter int unsigned LOCK_WINDOWS     = 4,     // good windows to lock
   parameter int unsigned CFG_TIMEOUT_CYC  = 64,    // the dsm must answer within 0.64 us
@@ -128,6 +130,7 @@ module mango_ctrl
   hold_e       search_hold, hold;
   logic        lockdet_en, lockdet_locked, lockdet_lost;
   logic        mmd_hold, mmd_hold_ref;
+  logic        rstb_seq;          // the sequencer's PFD enable, before the arming at fb(L - 1)
 
   mango_seq #(
     .BIAS_SETTLE_CYC(BIAS_SETTLE_CYC),
@@ -162,7 +165,7 @@ module mango_ctrl
     .lockdet_locked_i (lockdet_locked),
     .lockdet_lost_i   (lockdet_lost),
     .en_o,
-    .rstb_o,
+    .rstb_o           (rstb_seq),
     .dtc_en_o,
     .band_o           (band),
     .hold_o           (hold),
@@ -291,34 +294,60 @@ module mango_ctrl
   );
 
   // ------------------------------------------------------------------------------------------
-  // The first divider cycle after a restart counts RACE_SKEW_T VCO periods fewer (docs/notes/90).
-  // A race's divider side starts late by x = the wait for ck_vco's edge (T/2 on average), the
-  // release flop's clock-to-Q, the chain's first edge (0.43 T after its count, mmd bench) and the
-  // DTC's delay on fb (1.3-2.1 ns): 1.9-2.7 ns, which alone would read a band 0.3-0.4 % fast as
-  // slow. Shortening the first count by round(x / T) leaves about +-T (+-0.06 %). The same makes
-  // the first fb edge of acquisition meet its ref edge. p stays within 0..15 (0 at the least).
-  // first_q is set while the divider is held and falls at its first fb edge, with the dsm's p.
-  // Exact for CARRY_LATENCY = 1 (the mmd bench's value at every corner): the chain counts a p
-  // change on fb in the running cycle. With L >= 2 the short count lasts L cycles.
+  // The restart: edge 0, the skew trim and the PFD's arming (docs/logic.md, docs/notes/26, 120).
+  // The divider leaves mmd_rst with an ordinary edge, edge 0 (blocks/retime.sp, div23.sp): the
+  // chain takes the p standing at the release for cycle 1 and from then on counts as in any
+  // cycle, the p set on the fb edge after divider edge k counting in the cycle that ends at edge
+  // k + CARRY_LATENCY (the mmd bench's carry_latency_cycles). So the p set on fb0, the first fb
+  // edge after a release, counts in exactly one cycle, cycle CARRY_LATENCY, whatever the latency:
+  // that p is RACE_SKEW_T less, and only that one (trim_q, from fb0 to fb1).
+  // The trim cancels the race's start skew x: ref edge k0 to fb0, i.e. the wait for ck_vco's edge
+  // (T/2 on average), the release flop's clock-to-Q, edge 0 (the chain's first phase b plus
+  // 0.25 T) and the DTC's delay on fb (1.3-2.1 ns): 1.9-2.7 ns, which alone reads a band 0.3-0.4 %
+  // fast as slow; RACE_SKEW_T = round(x / T) leaves about +-T (+-0.06 %). p stays within 0..15.
+  // Before the trimmed cycle, fb0 .. fb(L-1) still come x late; from fb(L) on, fb meets its
+  // reference edge. The PFD (rstb_o) is therefore armed at fb(L-1): the loop closes on the first
+  // pair that the trim has aligned (docs/notes/98), whatever L and the DTC's delay.
   // ------------------------------------------------------------------------------------------
-  logic       first_q;
-  logic [4:0] p_short;   // dsm_p - RACE_SKEW_T; bit 4 is the borrow
+  localparam int unsigned RelMax = (CARRY_LATENCY > 1) ? CARRY_LATENCY : 2;
+  localparam int unsigned RelW   = $clog2(RelMax + 1);
+
+  logic [RelW-1:0] rel_cnt_q;   // fb edges since the release, saturating at RelMax
+  logic            trim_q;      // between fb0 and fb1: p less RACE_SKEW_T
+  logic            armed_q;     // from fb(L - 1) on: the PFD may run
+  logic [4:0]      p_short;     // dsm_p - RACE_SKEW_T; bit 4 is the borrow
 
   always_ff @(posedge clk_fb or posedge mmd_rst) begin
-    if (mmd_rst) first_q <= 1'b1;
-    else         first_q <= 1'b0;
+    if (mmd_rst) begin
+      rel_cnt_q <= '0;
+      trim_q    <= 1'b0;
+      armed_q   <= 1'b0;
+    end else begin
+      if (rel_cnt_q != RelW'(RelMax)) rel_cnt_q <= rel_cnt_q + 1'b1;
+      trim_q <= (rel_cnt_q == '0);
+      if (rel_cnt_q == RelW'(CARRY_LATENCY - 1)) armed_q <= 1'b1;   // sticky: passes once
+    end
   end
 
   assign p_short = {1'b0, dsm_p} - 5'(RACE_SKEW_T);
 
   always_comb begin
-    if (!first_q)        p_o = dsm_p;
+    if (!trim_q)         p_o = dsm_p;
     else if (p_short[4]) p_o = 4'd0;
     else                 p_o = p_short[3:0];
   end
 
+  // rstb_o: the sequencer's flop (Acq, Track) and armed_q. Glitch-free: the two never move in
+  // opposite directions at once (rstb rises at the reference edge that releases the divider,
+  // while armed_q is cleared by the hold; armed_q rises fb(L-1) later; when the loop opens rstb
+  // falls and armed_q stays or falls with the next hold).
+  assign rstb_o = rstb_seq & armed_q;
+
   if (RACE_SKEW_T > 15) begin : gen_skew_check
     $error("mango_ctrl: RACE_SKEW_T must be 0..15 (the divider's p range)");
+  end
+  if (CARRY_LATENCY < 1) begin : gen_latency_check
+    $error("mango_ctrl: CARRY_LATENCY must be at least 1");
   end
 
 endmodule

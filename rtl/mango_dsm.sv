@@ -110,17 +110,27 @@ module mango_dsm
   // Accumulator and carry. A divider restart in search mode clears both at once, while the MMD
   // is held and clk_fb is still, so every race starts from acc = 0 with a count of Nint.
   // restart is a flop output of the sequencer (glitch-free); mode is static during a search.
+  // The release is divider edge 0 (blocks/retime.sp): cycle 1 counts the p standing at it, whose
+  // carry (0) is that of the first step from acc = 0, and the p set on fb0, the first fb edge,
+  // counts in cycle CARRY_LATENCY. So that a race's 64 cycles hold 64 steps (floor(64 frac / 2^16)
+  // carries, docs/logic.md), fb0 takes the second step together with the first (acc = 2 frac,
+  // carry < 2 from acc = 0) when L >= 2; L = 1 counts fb0's p in cycle 1 and takes one step. With
+  // L >= 3 cycles 2 .. L - 1 also count the release's p: steps 3 .. L are not counted.
   // --------------------------------------------------------------------------------------------
   logic [15:0] acc_q, acc_d;
   logic        c_q, c_d;
+  logic        first_q;         // no fb edge yet since the accumulator was cleared
   logic [15:0] sum;
   logic        sum_c;
+  logic [16:0] step;            // frac, or 2 frac on fb0 after a search restart (L >= 2)
   logic        clr_ni;
 
   assign restart_clears = restart & (mode == DsmSearch);
   assign clr_ni         = rst_ni & ~restart_clears;
 
-  assign {sum_c, sum} = {1'b0, acc_q} + {1'b0, frac_d} + {16'd0, d};
+  assign step = (first_q && (mode == DsmSearch) && (CARRY_LATENCY > 1)) ? {frac_d, 1'b0}
+                                                                         : {1'b0, frac_d};
+  assign {sum_c, sum} = {1'b0, acc_q} + step + {16'd0, d};
 
   always_comb begin
     acc_d = carry_live ? sum : acc_q;
@@ -129,11 +139,13 @@ module mango_dsm
 
   always_ff @(posedge clk_fb or negedge clr_ni) begin
     if (!clr_ni) begin
-      acc_q <= '0;
-      c_q   <= 1'b0;
+      acc_q   <= '0;
+      c_q     <= 1'b0;
+      first_q <= 1'b1;
     end else begin
-      acc_q <= acc_d;
-      c_q   <= c_d;
+      acc_q   <= acc_d;
+      c_q     <= c_d;
+      first_q <= 1'b0;
     end
   end
 

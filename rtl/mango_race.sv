@@ -6,12 +6,15 @@
 // (mango_release). Here:
 //   reference side: counts reference edges after k0; at edge k0 + RACE_EDGES, ref_done_q rises.
 //   divider side:   counts fb edges after the release (cleared by mmd_rst); the arbiter flop
-//                   samples ref_done_q at the RACE_EDGES-th fb edge.
+//                   samples ref_done_q at fb edge RACE_EDGES, counted from fb0: the divider's
+//                   edge 0 comes with the release (blocks/retime.sp), so fb0 .. fb(RACE_EDGES)
+//                   span RACE_EDGES divider cycles.
 // slow_o = 1 when the reference's edge came first: RACE_EDGES divider cycles took longer than
 // RACE_EDGES reference periods, so the oscillator runs below N * f_ref. The start skew (release
-// after k0 by up to one VCO period and a clock-to-Q, the divider's first edge 0.4 T late, the DTC's
-// delay on fb) delays the divider side by x ~ 1.5-2.5 ns: slow_o reads 1 up to x / 640 ns
-// (0.25-0.4 %) above the target, the same offset in every race (docs/logic.md).
+// after k0 by up to one VCO period and a clock-to-Q, edge 0 about 0.5 T after the release, the
+// DTC's delay on fb) delays the divider side by x ~ 1.9-2.7 ns: untrimmed, slow_o would read 1 up
+// to x / 640 ns (0.3-0.4 %) above the target, the same offset in every race; mango_ctrl shortens
+// one cycle of each run by RACE_SKEW_T VCO periods for it (docs/logic.md, docs/notes/90, 26).
 // Without RACE_EDGES fb edges by reference edge k0 + RACE_EDGES + RACE_TIMEOUT_CYC (the divider
 // 12 % slow, or not running) the race ends slow.
 module mango_race #(
@@ -30,7 +33,7 @@ module mango_race #(
 
   localparam int unsigned RefLast = RACE_EDGES + RACE_TIMEOUT_CYC;
   localparam int unsigned RefW    = $clog2(RefLast + 1);
-  localparam int unsigned FbW     = $clog2(RACE_EDGES + 1);
+  localparam int unsigned FbW     = $clog2(RACE_EDGES + 2);
 
   // ---- reference side ----
   logic [RefW-1:0] ref_cnt_q;
@@ -73,16 +76,16 @@ module mango_race #(
   assign fb_clr_n = rst_ni & ~mmd_rst_i;   // both flop outputs; fb is still while either holds
 
   always_ff @(posedge clk_fb or negedge fb_clr_n) begin
-    if (!fb_clr_n)                          fb_cnt_q <= '0;
-    else if (fb_cnt_q != FbW'(RACE_EDGES)) fb_cnt_q <= fb_cnt_q + 1'b1;
+    if (!fb_clr_n)                              fb_cnt_q <= '0;
+    else if (fb_cnt_q != FbW'(RACE_EDGES + 1)) fb_cnt_q <= fb_cnt_q + 1'b1;
   end
 
-  // The arbiter flop takes ref_done_q at the RACE_EDGES-th fb edge (fb_cnt_q = RACE_EDGES - 1
-  // before it).
+  // The arbiter flop takes ref_done_q at fb edge RACE_EDGES (fb_cnt_q = RACE_EDGES before it: fb0
+  // made it 1).
   mango_arbiter u_arbiter (
     .clk_i    (clk_fb),
     .clr_ni   (fb_clr_n),
-    .capture_i(fb_cnt_q == FbW'(RACE_EDGES - 1)),
+    .capture_i(fb_cnt_q == FbW'(RACE_EDGES)),
     .other_i  (ref_done_q),
     .decided_o(fb_decided),
     .first_o  (fb_first)

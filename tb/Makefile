@@ -6,7 +6,8 @@
 #                     the logic bench (row logic_bench): mango_ctrl Verilated in the C++ loop model; prints its
 #                     cases and failures = N last, exits 0 when it ran (a failed case is a figure, not a crash).
 # Benches: tb_mango_dsm (the accumulator), tb_mango_ctrl_reset (mango_ctrl: no x or z after reset),
-# tb_mango_ctrl_seq (mango_ctrl's sequencing against an ideal oscillator and divider).
+# tb_mango_ctrl_seq (mango_ctrl's sequencing against an ideal oscillator and divider), at CARRY_LATENCY 2
+# (the chain's) and, as tb_mango_ctrl_seq_l1, at 1 (the restart's trim and the PFD's arming follow it).
 BUILD ?= build
 # the last line of a run is the bench's own (failures = N), not make's directory message
 MAKEFLAGS += --no-print-directory
@@ -20,7 +21,7 @@ CTRL_SRC := $(RTL)/mango_sync.sv $(RTL)/mango_rst_sync.sv $(RTL)/mango_cdc_toggl
             $(RTL)/mango_race.sv $(RTL)/mango_search.sv $(RTL)/mango_lockdet.sv \
             $(RTL)/mango_regs.sv $(RTL)/mango_seq.sv $(RTL)/mango_dsm.sv $(RTL)/mango_ctrl.sv
 
-BENCHES := tb_mango_dsm tb_mango_ctrl_reset tb_mango_ctrl_seq
+BENCHES := tb_mango_dsm tb_mango_ctrl_reset tb_mango_ctrl_seq tb_mango_ctrl_seq_l1
 
 .PHONY: all run lint clean logic-bench lb-model
 all: run
@@ -39,6 +40,11 @@ $(BUILD)/tb_mango_ctrl_seq.vvp: $(CTRL_PKG) tb_mango_ctrl_seq.sv $(CTRL_SRC)
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -s tb_mango_ctrl_seq -o $@ $(CTRL_PKG) tb_mango_ctrl_seq.sv $(CTRL_SRC)
 
+$(BUILD)/tb_mango_ctrl_seq_l1.vvp: $(CTRL_PKG) tb_mango_ctrl_seq.sv $(CTRL_SRC)
+	@mkdir -p $(BUILD)
+	iverilog -g2012 -s tb_mango_ctrl_seq -Ptb_mango_ctrl_seq.CARRY_LATENCY=1 -o $@ $(CTRL_PKG) tb_mango_ctrl_seq.sv \
+	  $(CTRL_SRC)
+
 run: $(BENCHES:%=$(BUILD)/%.vvp)
 	@status=0; for b in $(BENCHES); do \
 	  echo "== $$b"; \
@@ -54,6 +60,7 @@ lint:
 	verilator --lint-only -Wall -GCARRY_LATENCY=3 $(PKG) $(DSM) --top-module mango_dsm
 	verilator --lint-only -Wall --timescale 1ps/1ps $(PKG) $(RTL)/mango_dsm_cosim.sv $(DSM) --top-module mango_dsm_cosim
 	verilator --lint-only -Wall $(CTRL_PKG) $(CTRL_SRC) --top-module mango_ctrl
+	verilator --lint-only -Wall -GCARRY_LATENCY=1 $(CTRL_PKG) $(CTRL_SRC) --top-module mango_ctrl
 	verilator --lint-only -Wall -GCARRY_LATENCY=3 -GBIAS_SETTLE_CYC=10 -GHOLD_SETTLE_CYC=2 \
 	  -GRACE_EDGES=16 -GRACE_SKEW_T=0 -GLOCK_WINDOW_CYC=16 -GLOCK_WINDOWS=2 \
 	  $(CTRL_PKG) $(CTRL_SRC) --top-module mango_ctrl

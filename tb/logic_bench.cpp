@@ -11,10 +11,10 @@
 //
 // What the bench reads besides the ports (model/mango_ctrl.vlt, CtrlProbe): the sequencer's state (to tell a
 // race from the divider run of Cfg) and the FCW and mode that the dsm holds (DR-3, DR-8).
-// What it checks on every race it sees: the divider's count of each cycle after the first is Nint + the carry
-// that the FCW in force gives from a cleared accumulator with no dither (search mode): a race that ran any
-// other FCW, or a mix of two, fails (second review case 2). The first cycle (Nint - RACE_SKEW_T, docs/notes/90)
-// is not counted: it starts at the release, which falls between the model's events.
+// What it checks on every race it sees: the divider's count of each cycle from the release (edge 0) on is Nint + the
+// carry that the FCW in force gives from a cleared accumulator with no dither (search mode), one step a cycle, at
+// the folder's carry latency L, and cycle L RACE_SKEW_T fewer (docs/notes/120): a race that ran any other FCW, or a
+// mix of two, fails (second review case 2).
 #include <algorithm>
 #include <cmath>
 #include <cstdarg>
@@ -37,7 +37,8 @@
 namespace {
 
 constexpr double kNaN = std::numeric_limits<double>::quiet_NaN();
-constexpr int kRaceSkewT = 5;            // mango_ctrl's RACE_SKEW_T default: the first race cycle's shortening
+constexpr int kRaceSkewT = 5;            // mango_ctrl's RACE_SKEW_T default: one race cycle's shortening
+int g_latency = 2;                       // the chain's carry latency (the folder's carry_latency_cycles)
 constexpr double kLockLimitS = 20e-6;    // the lock-time row: 20 us (from the write that starts the lock)
 constexpr double kFreqTolHz = 100e3;     // the lock-time row: within 100 kHz, mean over a microsecond
 constexpr double kFbAlignS = 1.25e-9;    // first fb edge of acquisition within 3 VCO periods of its ref edge
@@ -86,11 +87,18 @@ std::string after(bool seen, double dt_s) {
   return buf;
 }
 
-// divider count of race cycle j + 1 (j >= 1): Nint + the carry of step j of an accumulator cleared at the release
-// (integer mode: Nint, the carry held at 0)
-long race_count(uint32_t fcw, long j, bool int_mode) {
+// divider count of race cycle i (i >= 1; cycle i ends at divider edge i, edge 0 being the release) at carry latency
+// L: the p set on the fb edge after divider edge k counts in cycle k + L, and cycles 1 .. L - 1 count the release's
+// p (Nint: the accumulator cleared, no carry). The race's cycles hold one step each of the accumulator cleared at the
+// release, with no dither (search mode; integer mode: the carry held at 0): cycle i counts the carry of step i, the
+// first fb edge taking steps 1 and 2 at once when L >= 2 (rtl/mango_dsm.sv; step 1's carry is 0); cycle L also counts
+// RACE_SKEW_T fewer (mango_ctrl's trim, docs/notes/120; p no lower than 0)
+long race_count(uint32_t fcw, long i, bool int_mode) {
   const long frac = int_mode ? 0 : fcw & 0xFFFF, nint = (fcw >> 16) & 0x1F;
-  return nint + (j * frac >> 16) - ((j - 1) * frac >> 16);
+  if (i < g_latency) return nint;
+  const long j = i - g_latency + std::min(g_latency, 2);   // the step whose carry cycle i counts
+  const long n = nint + (j * frac >> 16) - ((j - 1) * frac >> 16);
+  return i == g_latency ? std::max(16L, n - kRaceSkewT) : n;
 }
 
 // ---- what the folder says about the oscillator ------------------------------------------------------------------
@@ -267,7 +275,7 @@ class Run {
   void on_div() {
     if (!div_running_) open_run(loop->t_s());
     if (!runs.back().open || runs.back().aborted) return;
-    runs.back().edge_cyc.push_back(loop->vco_phase_cyc());
+    runs.back().edge_cyc.push_back(loop->div_edge_cyc());
   }
   void open_run(double t) {
     const CtrlPins& p = loop->pins();
@@ -296,18 +304,17 @@ class Run {
   bool div_running_ = false;           // a run is open for the present release of the divider
 };
 
-// A race's counts against the FCW it should have run: cycles 2 .. n (cycle 1 is Nint - RACE_SKEW_T): how many were
-// counted, how many differ, and the first that differs.
-struct RaceCheck { long cycles = 0, wrong = 0, first_wrong_j = -1; };
+// A race's counts against the FCW it should have run: every cycle from edge 0 (the release) on, the trimmed one
+// included: how many were counted, how many differ, and the first that differs.
+struct RaceCheck { long cycles = 0, wrong = 0, first_wrong = -1; };
 RaceCheck check_race_counts(const DivRun& r) {
   RaceCheck rc;
   for (size_t i = 1; i < r.edge_cyc.size(); ++i) {
-    const long j = static_cast<long>(i);                  // edge i ends cycle i + 1, whose count is race_count(j)
-    const long n = std::lround(r.edge_cyc[i] - r.edge_cyc[i - 1]);
+    const long n = std::lround(r.edge_cyc[i] - r.edge_cyc[i - 1]);   // cycle i: edge i - 1 to edge i
     ++rc.cycles;
-    if (n != race_count(r.fcw, j, r.int_mode)) {
+    if (n != race_count(r.fcw, static_cast<long>(i), r.int_mode)) {
       ++rc.wrong;
-      if (rc.first_wrong_j < 0) rc.first_wrong_j = j;
+      if (rc.first_wrong < 0) rc.first_wrong = static_cast<long>(i);
     }
   }
   return rc;
@@ -340,14 +347,14 @@ class LogicBench {
       if (rc.wrong) {
         ++wrong;
         note("race at %.3f us (band %d, hold %d): %ld of %ld cycles differ from FCW 0x%06X, first at cycle %ld",
-             (race.t_s - r.t_reset_s) * 1e6, race.band, race.hold, rc.wrong, rc.cycles, race.fcw, rc.first_wrong_j + 1);
+             (race.t_s - r.t_reset_s) * 1e6, race.band, race.hold, rc.wrong, rc.cycles, race.fcw, rc.first_wrong);
         if (wrong == 1) {                 // the first wrong race: its counts beside the FCW's
           std::string seen, want;
           for (size_t i = 1; i < race.edge_cyc.size() && i < 17; ++i) {
             seen += " " + std::to_string(std::lround(race.edge_cyc[i] - race.edge_cyc[i - 1]));
             want += " " + std::to_string(race_count(race.fcw, static_cast<long>(i), race.int_mode));
           }
-          note("  cycles 2-17 counted%s; the FCW gives%s", seen.c_str(), want.c_str());
+          note("  cycles 1-16 counted%s; the FCW gives%s", seen.c_str(), want.c_str());
         }
       }
     }
@@ -435,10 +442,10 @@ void case_reset(LogicBench& b) {
   // reset not taken, p would read 0 and the FCW 0; docs/notes/93, 95)
   const CtrlPins p = r->pins();
   const CtrlProbe q = r->ctrl->probe();
-  check(!p.en && !p.rstb && !p.dtc_en && p.mmd_rst && p.hold == 0 && p.p == 8 - kRaceSkewT && p.e == 0xFF && !p.locked &&
+  check(!p.en && !p.rstb && !p.dtc_en && p.mmd_rst && p.hold == 0 && p.p == 8 && p.e == 0xFF && !p.locked &&
             !p.lol && !p.band_err && !p.cfg_err,
-        "outputs after power-on reset: en 0, rstb 0, mmd_rst 1, hold 0, p %d (Nint 24 less RACE_SKEW_T while the "
-        "divider is held), e 0x%02X", p.p, p.e);
+        "outputs after power-on reset: en 0, rstb 0, mmd_rst 1, hold 0, p %d (Nint 24: the trim waits for the first "
+        "fb edge, docs/notes/120), e 0x%02X", p.p, p.e);
   check(q.state == kIdle && q.dsm_nint == 24 && q.dsm_frac == 0, "sequencer Idle, dsm holds Nint %d frac %ld "
         "(the FCW's reset value, 24.0)", q.dsm_nint, q.dsm_frac);
   // the pump table and its channel term are the reset values (mango_ctrl_pkg, from model/icp_table.txt)
@@ -753,6 +760,7 @@ int main(int argc, char** argv) {
                 "in this tree yet\n");
   std::printf("pump table: %s (%s)\n", o.icp_table.c_str(), table->source.substr(0, 60).c_str());
 
+  g_latency = static_cast<int>(c->need("carry_latency_cycles"));
   LogicBench b(*c, *table);
   const std::vector<std::pair<const char*, CaseFn>> cases = {
       {"power-on reset: outputs, register reset values (the pump table's), APB writes, pslverr", case_reset},

@@ -40,7 +40,7 @@ module tb_mango_ctrl_reset;
   logic [82:0] outs, outs_reset;
   assign outs = {prdata, pready, pslverr, en, rstb, dtc_en, band, icp, hold, mmd_rst, p, e,
                  locked, lol, band_err, cfg_err};
-  assign outs_reset = {32'h0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 4'd0, IcpReset, 3'd0, 1'b1, 4'd3,
+  assign outs_reset = {32'h0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 4'd0, IcpReset, 3'd0, 1'b1, 4'd8,
                        8'hFF, 1'b0, 1'b0, 1'b0, 1'b0};
 
   int unsigned failures = 0, unknown_seen = 0, wrong_seen = 0, samples = 0;
@@ -103,7 +103,7 @@ module tb_mango_ctrl_reset;
     end
     check(unknown_seen == 0, $sformatf("no x or z on any output in %0d samples (reset and 2 us after)",
                                        samples));
-    check(wrong_seen == 0, $sformatf("outputs at their reset values in %0d samples: en 0, rstb 0, dtc_en 0, band 0, icp %0d, hold 0, mmd_rst 1, p 3 (8 less RACE_SKEW_T 5 for the first cycle), e ff, status 0",
+    check(wrong_seen == 0, $sformatf("outputs at their reset values in %0d samples: en 0, rstb 0, dtc_en 0, band 0, icp %0d, hold 0, mmd_rst 1, p 8 (Nint 24: the trim waits for fb0), e ff, status 0",
                                      samples, IcpReset));
 
     // ---- registers after reset ----

@@ -6,13 +6,18 @@
 // 0.5 VDD), 90 MHz/V, so a band covers +-21.6 MHz over 0.3-0.7 VDD and the fourth tap (0.62 VDD) is
 // 13 MHz above its centre (second review case 3's numbers: a band step of 23 MHz). vtune follows
 // the pump's hold tap (tau 30 ns) or, with the loop closed, the vtune of the target frequency
-// (tau 0.4 us), within 0.05-0.95 VDD. Divider: counts 16 + p rising ck_vco edges from its release
-// (mmd_rst low on a falling one), p taken at each divider edge, so the first edge comes (16 + p -
-// 1/2) T after the release; fb rises 0.38 ns (0.93 T: the chain's 0.43 T, mmd bench) plus the
-// DTC's 1.7 ns (mid of the measured 1.3-2.1 ns) later: the race's start skew x is 5.1 T on average.
+// (tau 0.4 us), within 0.05-0.95 VDD. Divider, as blocks/mmd.sp and retime.sp restart it: the release
+// (mmd_rst low on a falling ck_vco edge) is divider edge 0; each cycle then counts 16 + p rising
+// ck_vco edges, p taken as the chain takes it at CARRY_LATENCY L: with L = 1 the running cycle's p
+// (read late in the cycle), with L >= 2 the p that stood at the divider edge L - 2 edges before the
+// cycle's start (the release's p for the first L - 1 cycles). fb rises 0.38 ns (0.93 T: the chain's
+// 0.43 T after its count, mmd bench) plus the DTC's 1.7 ns (mid of the measured 1.3-2.1 ns) after each
+// count, edge 0's counted from the release's half period before the next rising edge, so edge 0's fb
+// comes 0.43 T + 1.7 ns after the release: the race's start skew x is 5.1 T on average.
 `timescale 1ns / 1fs
 module tb_mango_ctrl_seq #(
-  parameter int unsigned RACE_SKEW_T = 5   // mango_ctrl's default; 0 shows docs/notes/90
+  parameter int unsigned RACE_SKEW_T   = 5,   // mango_ctrl's default; 0 shows docs/notes/90
+  parameter int unsigned CARRY_LATENCY = 2    // mango_ctrl's default (the chain's); run at 1 too
 );
   import mango_ctrl_pkg::*;
 
@@ -41,7 +46,8 @@ module tb_mango_ctrl_seq #(
   always #5 clk_ref = ~clk_ref;
 
   mango_ctrl #(
-    .RACE_SKEW_T(RACE_SKEW_T)
+    .CARRY_LATENCY(CARRY_LATENCY),
+    .RACE_SKEW_T  (RACE_SKEW_T)
   ) u_dut (
     .clk_ref, .rst_ni,
     .psel_i(psel), .penable_i(penable), .pwrite_i(pwrite), .paddr_i(paddr), .pwdata_i(pwdata),
@@ -96,19 +102,35 @@ module tb_mango_ctrl_seq #(
     vtune = vtune + (v_goal - vtune) * half_ns / tau;
   end
 
-  // Divider: 16 + p VCO periods a cycle, counted on ck_vco rising edges from the release.
+  // Divider: edge 0 at the release, then 16 + p VCO periods a cycle, counted on ck_vco rising edges.
   int unsigned div_cnt = 0;
   int unsigned fb_edges = 0;
+  int unsigned n_cyc = 24;            // L >= 2: the running cycle's count
+  int unsigned p_seen[$];             // L >= 3: p at the last L - 2 divider edges
+
+  task automatic fb_after(real dly_ns);
+    clk_fb <= #(dly_ns) 1'b1;
+    clk_fb <= #(dly_ns + 2.0) 1'b0;
+    fb_edges++;
+  endtask
+
+  always @(negedge mmd_rst) begin     // edge 0: its count "ended" half a period before the next rising edge
+    fb_after(D0_NS - 0.5e9 / f_hz);
+    p_seen.delete();
+    repeat ((CARRY_LATENCY > 2) ? CARRY_LATENCY - 2 : 0) p_seen.push_back(p);
+    n_cyc = 16 + p;
+  end
+
   always @(posedge ck_vco or posedge mmd_rst) begin
     if (mmd_rst) begin
       div_cnt = 0;
     end else begin
       div_cnt++;
-      if (div_cnt >= 16 + p) begin
+      if (div_cnt >= ((CARRY_LATENCY == 1) ? 16 + p : n_cyc)) begin
         div_cnt = 0;
-        clk_fb <= #(D0_NS) 1'b1;
-        clk_fb <= #(D0_NS + 2.0) 1'b0;
-        fb_edges++;
+        fb_after(D0_NS);
+        p_seen.push_back(p);              // the next cycle counts p of L - 2 edges ago
+        n_cyc = 16 + p_seen.pop_front();
       end
     end
   end
@@ -279,8 +301,8 @@ module tb_mango_ctrl_seq #(
       if (!slow && i * 1e-4 < eps_hi) eps_hi = i * 1e-4;  // lowest eps read fast
     end
     check(eps_lo < 0.001 && eps_hi > -0.001,
-          $sformatf("race (RACE_SKEW_T %0d): slow up to %+.2f %%, fast from %+.2f %% of the target (0.01 %% steps; within +-0.1 %%)",
-                    RACE_SKEW_T, eps_lo * 100, eps_hi * 100));
+          $sformatf("race (RACE_SKEW_T %0d, CARRY_LATENCY %0d): slow up to %+.2f %%, fast from %+.2f %% of the target (0.01 %% steps; within +-0.1 %%)",
+                    RACE_SKEW_T, CARRY_LATENCY, eps_lo * 100, eps_hi * 100));
     f0_hz = F0_HZ;
     #3 rst_ni = 1'b0;
     #20 rst_ni = 1'b1;

@@ -2,9 +2,10 @@
 //
 // Three dsm instances, CARRY_LATENCY 1, 2 and 3, see the same inputs. A reference written from
 // architecture.md (acc += frac + d, carry, E = ~acc[15:8] through L registers, the four modes,
-// the Nint range) runs beside them; every fb edge compares p, e, cfg_err and the accumulator of
-// each instance with it, and each case also checks a closed form: the carry count over a fixed
-// count of cycles, exactly.
+// the Nint range; after a search restart the first edge takes two steps at L >= 2, docs/logic.md)
+// runs beside each; every fb edge compares p, e, cfg_err and the accumulator of each instance with
+// it, and each case also checks a closed form: the carry count over a fixed count of cycles,
+// exactly.
 `timescale 1ns / 1ps
 module tb_mango_dsm;
   import mango_dsm_pkg::*;
@@ -39,7 +40,9 @@ module tb_mango_dsm;
   // ------------------------------------------------------------------------------------------
   // Reference, from the plan's equations.
   // ------------------------------------------------------------------------------------------
-  int unsigned acc_r, c_r, lfsr_r, nint_r, frac_r, d_ones;
+  int unsigned acc_r [NumDut], c_r [NumDut], lfsr_r, nint_r, frac_r, d_ones;
+  bit          first_r [NumDut];                 // no edge yet since a search restart cleared acc
+  int unsigned race_carries [NumDut];            // carries the chain counts in a race's 64 cycles
   logic [7:0]  e_r [NumDut][3];                  // e_r[k][j]: register j of the latency-(k+1) chain
   logic        err_r;
   int unsigned carries_r, carries_dut, edges, failures, bad_case;
@@ -51,7 +54,8 @@ module tb_mango_dsm;
   endfunction
 
   task automatic ref_reset();
-    acc_r = 0; c_r = 0; lfsr_r = Seed; nint_r = 24; frac_r = 0; err_r = 0;
+    lfsr_r = Seed; nint_r = 24; frac_r = 0; err_r = 0;
+    for (int k = 0; k < NumDut; k++) begin acc_r[k] = 0; c_r[k] = 0; first_r[k] = 1'b1; end
     for (int k = 0; k < NumDut; k++) for (int j = 0; j < 3; j++) e_r[k][j] = 8'hFF;
   endtask
 
@@ -70,38 +74,43 @@ module tb_mango_dsm;
     end
     d = dither_live ? (lfsr_r >> 22) & 1 : 0;
     lfsr_r = ((lfsr_r << 1) | (((lfsr_r >> 22) ^ (lfsr_r >> 17)) & 1)) & 32'h7F_FFFF;
-    if (carry_live) begin
-      s     = acc_r + frac_r + d;
-      c_r   = s >> 16;
-      acc_r = s & 16'hFFFF;
-    end else begin
-      c_r = 0;
-    end
-    d_ones    += d;
-    carries_r += c_r;
-    e_new = ~acc_r[15:8];
     for (int k = 0; k < NumDut; k++) begin     // latency k + 1: k registers before the output
+      if (carry_live) begin
+        s        = acc_r[k] + frac_r * ((first_r[k] && mode == DsmSearch && k > 0) ? 2 : 1) + d;
+        c_r[k]   = s >> 16;
+        acc_r[k] = s & 16'hFFFF;
+      end else begin
+        c_r[k] = 0;
+      end
+      first_r[k] = 1'b0;
+      e_new = ~acc_r[k][15:8];
       for (int j = k; j >= 0; j--) begin
         if (j < k || e_live) e_r[k][j] = (j == 0) ? e_new : e_r[k][j - 1];
       end
+      // the race's cycles 1 .. 64 count fb edges 0 .. 64 - L (cycle 1 at L >= 2: the release's p)
+      if (edges <= 64 - (k + 1)) race_carries[k] += c_r[k];
     end
+    d_ones    += d;
+    carries_r += c_r[0];
   endtask
 
   // Compare every instance with the reference after each fb edge.
   task automatic compare();
     for (int k = 0; k < NumDut; k++) begin
-      if (p[k] !== 4'(nint_r - 16 + c_r) || e[k] !== e_r[k][k] || err[k] !== err_r) begin
+      if (p[k] !== 4'(nint_r - 16 + c_r[k]) || e[k] !== e_r[k][k] || err[k] !== err_r) begin
         if (bad_case < 5)
           $display("  mismatch L=%0d edge %0d: p %0d (ref %0d), e %02h (ref %02h), cfg_err %b (ref %b)",
-                   k + 1, edges, p[k], nint_r - 16 + c_r, e[k], e_r[k][k], err[k], err_r);
+                   k + 1, edges, p[k], nint_r - 16 + c_r[k], e[k], e_r[k][k], err[k], err_r);
         bad_case++;
       end
     end
     // white box: the accumulator itself, which E does not show while it is frozen
-    if ({u_dsm_l1.acc_q, u_dsm_l2.acc_q, u_dsm_l3.acc_q} !== {3{16'(acc_r)}}) begin
+    if ({u_dsm_l1.acc_q, u_dsm_l2.acc_q, u_dsm_l3.acc_q} !==
+        {16'(acc_r[0]), 16'(acc_r[1]), 16'(acc_r[2])}) begin
       if (bad_case < 5)
-        $display("  mismatch edge %0d: acc %04h %04h %04h (ref %04h)", edges,
-                 u_dsm_l1.acc_q, u_dsm_l2.acc_q, u_dsm_l3.acc_q, 16'(acc_r));
+        $display("  mismatch edge %0d: acc %04h %04h %04h (ref %04h %04h %04h)", edges,
+                 u_dsm_l1.acc_q, u_dsm_l2.acc_q, u_dsm_l3.acc_q, 16'(acc_r[0]), 16'(acc_r[1]),
+                 16'(acc_r[2]));
       bad_case++;
     end
     if (p[0] == 4'(nint_r - 15)) carries_dut++;
@@ -126,6 +135,7 @@ module tb_mango_dsm;
 
   task automatic start_case();
     carries_r = 0; carries_dut = 0; d_ones = 0; edges = 0; bad_case = 0;
+    for (int k = 0; k < NumDut; k++) race_carries[k] = 0;
   endtask
 
   task automatic check(bit ok, string what);
@@ -150,7 +160,7 @@ module tb_mango_dsm;
     real mean_err;
     fcw = {5'(nint), 16'(frac)}; dither_en = dith; mode = DsmNormal;
     start_case();
-    a0 = acc_r;
+    a0 = acc_r[0];
     run(n);
     exact    = exact_carries(a0, frac, n, d_ones);
     mean_err = real'(carries_dut) - real'(n) * (real'(frac) + (dith ? 0.5 : 0.0)) / 65536.0;
@@ -195,7 +205,7 @@ module tb_mango_dsm;
     fcw = {5'd24, 16'd27328}; dither_en = 1'b1; mode = DsmDtcOff;
     for (int k = 0; k < NumDut; k++) e_hold[k] = e[k];
     start_case();
-    acc_before = acc_r;
+    acc_before = acc_r[0];
     run(1000);
     end_case("DTC off");
     begin
@@ -216,10 +226,15 @@ module tb_mango_dsm;
     for (int k = 0; k < NumDut; k++) e_hold[k] = e[k];
     run(37);                                      // leave the accumulator somewhere
     for (int r = 0; r < 3; r++) begin
+      int unsigned fr;
+      fr  = (r == 2) ? 58982 : 27328;             // 2441.7 MHz; 2490 MHz, where 63 steps hold a carry less
+      fcw = {5'd24, 16'(fr)};
       clk_en = 1'b0;                              // the MMD is held: no fb edges
       #3 restart = 1'b1;
       #40;
-      acc_r = 0; c_r = 0;                         // the reference's restart
+      for (int k = 0; k < NumDut; k++) begin      // the reference's restart
+        acc_r[k] = 0; c_r[k] = 0; first_r[k] = 1'b1;
+      end
       start_case();
       compare();
       check(u_dsm_l1.acc_q == 0 && u_dsm_l2.acc_q == 0 && u_dsm_l3.acc_q == 0 && p[0] == 4'd8,
@@ -228,9 +243,15 @@ module tb_mango_dsm;
       #8 clk_en = 1'b1;
       run(64);
       end_case($sformatf("search, restart %0d, 64 edges", r));
-      check(carries_dut == exact_carries(0, 27328, 64, 0) && d_ones == 0,
-            $sformatf("search, restart %0d: %0d carries in the race's 64 edges = floor(64*27328/2^16), no dither",
-                      r, carries_dut));
+      check(carries_dut == exact_carries(0, fr, 64, 0) && d_ones == 0,
+            $sformatf("search, restart %0d, frac %0d: %0d carries at L = 1 in the 64 edges from the release, no dither",
+                      r, fr, carries_dut));
+      check(race_carries[0] == exact_carries(0, fr, 64, 0) &&
+            race_carries[1] == exact_carries(0, fr, 64, 0) &&
+            race_carries[2] == exact_carries(0, fr, 63, 0),
+            $sformatf("search, restart %0d, frac %0d: the race's 64 cycles count %0d, %0d, %0d carries at L = 1, 2, 3 (floor(64 frac / 2^16) = %0d; L = 3 drops a step: %0d)",
+                      r, fr, race_carries[0], race_carries[1], race_carries[2], exact_carries(0, fr, 64, 0),
+                      exact_carries(0, fr, 63, 0)));
       begin
         bit frozen;
       frozen = 1'b1;
@@ -241,7 +262,7 @@ module tb_mango_dsm;
     // a restart outside search leaves the accumulator alone
     mode = DsmNormal;
     run(5);
-    acc_before = acc_r;
+    acc_before = acc_r[0];
     clk_en = 1'b0;
     #3 restart = 1'b1;
     #20 restart = 1'b0;

@@ -1,6 +1,7 @@
 // loop.cpp - the event loop (loop.hpp).
 #include "loop.hpp"
 
+#include <algorithm>
 #include <stdexcept>
 
 Loop::Loop(const Char& c, Ctrl& ctl)
@@ -36,13 +37,22 @@ void Loop::apply_pins() {
     const bool h = cp.holds(n.hold);
     lf.set_hold(h ? cp.r_out_ohm(n.hold) : 0, h ? cp.tap_v(n.hold) : 0);
   }
+  bool released = false;
   if (n.mmd_rst != pins_.mmd_rst) {
-    if (n.mmd_rst) mmd.hold();
-    else mmd.release(vco.phase_cyc, n.p);
+    if (n.mmd_rst) {
+      mmd.hold();
+    } else {
+      mmd.release(vco.phase_cyc, n.p);
+      released = true;
+    }
   } else if (n.p != pins_.p && !mmd.held) {
     mmd.p_changed(n.p);
   }
   pins_ = n;
+  if (released) {   // the release is divider edge 0: its crossing lies just behind (or at) the present phase
+    const double c0 = mmd.start_cyc();
+    divider_edge(c0, t_s_ - (vco.phase_cyc - c0) / vco.f_hz(lf.vtune_v()));
+  }
   update_pump();
 }
 
@@ -80,22 +90,35 @@ void Loop::handle_ref_rise() {
   if (on_ref_edge) on_ref_edge(k, t_s_);
 }
 
+// One divider edge at crossing cross_cyc (time t_cross_s): div_rt div_delay_s later (not before now: edge 0's
+// crossing may lie behind the release); the DTC's phase 1 from the first ck_vco fall (a crossing +
+// ckvco_delay_s) after div_rt to the next, as blocks/dtc.sp's gated clock does.
+void Loop::divider_edge(double cross_cyc, double t_cross_s) {
+  const double f = vco.f_hz(lf.vtune_v());
+  const double t_divrt = std::max(t_s_, t_cross_s + div_delay_s);
+  timed_.push({t_divrt, Kind::kDivRt});
+  if (pins_.en && pins_.dtc_en) {
+    const double m1 = std::floor(cross_cyc + (t_divrt - t_cross_s - ckvco_delay_s) * f) + 1;
+    if (m1 > vco.phase_cyc) {
+      dtc_m1_ = m1;
+    } else {                   // that crossing has passed, its ck_vco fall has not
+      dtc_t1_s_ = t_cross_s + (m1 - cross_cyc) / f + ckvco_delay_s;
+      dtc_m1_ = kNone;
+    }
+    dtc_m2_ = m1 + 1;
+    dtc_e_ = pins_.e;          // replaced at div_rt, where the DTC's latch closes
+  }
+  div_edge_cyc_ = cross_cyc;
+  if (on_div_edge) on_div_edge(t_cross_s);
+}
+
 void Loop::on_crossing() {
   const double ph = vco.phase_cyc;
   const double t = t_s_;
   if (!mmd.held && mmd.next_edge_cyc() <= ph) {
-    // the divider's count is complete: div_rt after div_delay_s; the DTC's phase 1 starts on the first ck_vco
-    // falling edge (a crossing + ckvco_delay_s) after div_rt, i.e. n1 crossings on, n1 T > div - ckvco delay
-    timed_.push({t + div_delay_s, Kind::kDivRt});
+    // the divider's count is complete
     mmd.edge(pins_.p);
-    if (pins_.en && pins_.dtc_en) {
-      const double lead_s = div_delay_s - ckvco_delay_s;
-      const double n1 = lead_s < 0 ? 0.0 : std::floor(lead_s * vco.f_hz(lf.vtune_v())) + 1;
-      dtc_m1_ = ph + n1;
-      dtc_m2_ = dtc_m1_ + 1;
-      dtc_e_ = pins_.e;        // replaced at div_rt, where the DTC's latch closes
-    }
-    if (on_div_edge) on_div_edge(t);
+    divider_edge(ph, t);
   }
   if (dtc_m1_ <= ph) {
     dtc_t1_s_ = t + ckvco_delay_s;

@@ -57,6 +57,7 @@ class Loop {
   double vtune_v() const { return lf.vtune_v(); }
   double vctrl_v() const { return lf.vctrl_v(); }
   double vco_phase_cyc() const { return vco.phase_cyc; }
+  double div_edge_cyc() const { return div_edge_cyc_; }   // VCO phase of the last divider edge's crossing
   const CtrlPins& pins() const { return pins_; }
   void refresh_pins();                        // after a stand-in's fixed values were changed by hand
 
@@ -68,7 +69,8 @@ class Loop {
 
   std::function<void(long k, double t_s)> on_ref_edge;
   std::function<void(double t_s)> on_fb_edge;
-  std::function<void(double t_s)> on_div_edge;   // the VCO crossing that ends a divider count
+  std::function<void(double t_s)> on_div_edge;   // the VCO crossing that ends a divider count (edge 0: the
+                                                 // crossing before the release, reported at the release)
 
   const Char& chr;
   Ctrl& ctrl;
@@ -94,6 +96,7 @@ class Loop {
   void apply_pins();
   void update_pump();
   void on_crossing();                          // a phase target reached at the present phase
+  void divider_edge(double cross_cyc, double t_cross_s);   // div_rt and the DTC's conversion of one edge
   void handle_ref_rise();
   bool step(double t_end_s);                   // one event; false when t_end_s reached
 
@@ -111,4 +114,5 @@ class Loop {
   // ck_vco given to the logic: next half-period crossing and the last one to give
   double ck_next_cyc_ = kNone, ck_until_cyc_ = -kNone;
   bool apb_busy_ = false;
+  double div_edge_cyc_ = 0;
 };

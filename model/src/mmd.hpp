@@ -5,8 +5,12 @@
 //   L = 1: 16 + p as it stands late in that cycle (the chain reads p late: the carry computed on fb just after
 //          edge k lengthens the running cycle);
 //   L >= 2: 16 + p as it stood at divider edge k - (L - 2).
-// mmd_rst holds the chain; on its release the first edge is the (16 + p)-th crossing after it, plus
-// restart_cycles (scalars.txt mmd_restart_cycles, 0 when absent).
+// mmd_rst holds the chain; its release is divider edge 0 (blocks/retime.sp, div23.sp: the reset state is a
+// cycle's end with div_rt held low, so the first phase b after the release makes an ordinary edge): edge 0 is
+// the crossing before the release, plus restart_cycles (scalars.txt mmd_restart_cycles, 0 when absent), and
+// cycle 1 counts 16 + p, p as it stands at the release. The mmd bench (release 0.25 T after a crossing, tt):
+// edge 0's div_rt 0.50 T after the release, edge 1's 24.43 T after it at p = 8, as here with 0.
+// Loop emits edge 0's events (div_rt, the DTC's conversion) at the release.
 #pragma once
 #include <cmath>
 #include <deque>
@@ -37,6 +41,7 @@ class Mmd {
     }
   }
   double next_edge_cyc() const { return start_cyc_ + count_; }
+  double start_cyc() const { return start_cyc_; }     // the running cycle's first crossing (after release: edge 0)
   int count() const { return count_; }
 
   bool held = true;
