@@ -1,5 +1,5 @@
 * div23.sp - CML 2/3 divider cell (Vaucher): one tail and one clock pair shared by its four latches, and a
-* p-capture latch of its own (note 22). 47 instances: 37 MOS and 10 rppd, 13 of them the p capture and its
+* p-capture latch of its own (note 22). 49 instances: 39 MOS and 10 rppd, 15 of them the p capture and its
 * reset (budget 28: a CML latch is at least six devices, and the cell has five). Supply: k x 50 uA plus 0.2 mA.
 * Logic (latch Lk output Qk; phase a: ckp high, phase b: ckn high):
 *   L1 (a): Q1 <= ~Q2 & ~Q4   prescaler, AND-latch        L2 (b): Q2 <= Q1   (op/on = Q2, the output)
@@ -10,9 +10,9 @@
 * next cell (op/on) then stands still at phase a, so L1 = 0 and L3 = modin & 1 settle through transparent
 * latches and L4 is masked by Q2 = 1. Every chain state restarts the same way (review case 1; note 20): the
 * held state is a cycle's end (every modout high), so the release is an ordinary divider edge, edge 0
-* (retime.sp holds div_rt low meanwhile). rst also holds the p capture transparent, so that cycle 1 counts
-* the p standing at the release, whole (note 26: with the capture closed by the modout rise at the reset's
-* assertion, a p change 0.3 ns after it was taken by cell 4 old and by cells 1-3 new).
+* (retime.sp holds div_rt low meanwhile). rst also forces the p capture to p, so that cycle 1 counts the p
+* standing at the release, whole (note 26: with the capture closed by the modout rise at the reset's
+* assertion, a p change 0.3 ns after it was taken by some cells old and by others new).
 * Current scales with k (tail = k x 50 uA; each phase's current splits over four latch branches, I/4 each);
 * device widths do not: later cells run at lower current density, so their nodes sit higher and the clock
 * pair still turns off at ss (note 21).
@@ -71,28 +71,33 @@ XPN  q4p  pln  xb  vss sg13_lv_nmos w=16u l=0.13u ng=2
 * p_i (L4's last sample with Q3 = 1) up to 4.9 ns after the divider edge in cell 4 (p = 7, tt; note 22),
 * while the dsm changes p 2.5 ns after it: holding p from the rise of modout (before the divider edge) to
 * its fall (after the read) makes each cell read the p that stood at the edge. Own tail of 4 x 50 uA:
-* it has ns to settle. Sample: NMOS on p (pulls pln) and PMOS on p (on at p = 0, pulls plp): CMOS p needs
-* no reference and no inverter. Loads 2.5 kohm x 0.2 mA = 0.5 V; clock pair 8 um, sample/hold 4 um.
-* In reset (note 26) the latch samples whatever modout does (modout is high there): XLCR, in series with
-* the hold device, cuts the hold side (gate rstb low), and XLCP, beside the sample device, carries the tail
-* with its gate at vdd (XLCS's gate sits at modoutn's low level, 0.64-0.76 V: with the tail's 0.2 mA its
-* source would sit near 0.1 V and starve the tail). Both 8 um as the clock pair: in triode at vdd, XLCR
-* drops ~20 mV in normal use.
+* it has ns to settle. Sample: an NMOS pair on p (pulls pln) and pb (pulls plp), pb from a small inverter
+* (the reset's too): CMOS p needs no reference. While the latch holds, its sample pair's common node ls
+* floats and a p change connects it to an output; an NMOS whose source sits near gate - Vth takes little
+* charge there. The first cut's PMOS on p (on at p = 0) tied ls to plp with the full supply on its gate, and
+* that charge flipped a held p at ff once ls had 10-20 fF more (scratch runs, note 28): with the pair, 60 fF
+* more holds. Loads 2.5 kohm x 0.2 mA = 0.5 V; clock pair 8 um, sample/hold 4 um.
 XLT  tl   ib   vss vss sg13_lv_nmos w=2u l=0.5u m=4
 XLCS ls   modoutn tl vss sg13_lv_nmos w=8u l=0.13u
-XLCP ls   rst  tl  vss sg13_lv_nmos w=8u l=0.13u
-XLCH lr   modoutp tl vss sg13_lv_nmos w=8u l=0.13u
-XLCR lh   rstb lr  vss sg13_lv_nmos w=8u l=0.13u
+XLCH lh   modoutp tl vss sg13_lv_nmos w=8u l=0.13u
 XLSP pln  p    ls  vss sg13_lv_nmos w=4u l=0.13u
-XLSN ls   p    plp vdd sg13_lv_pmos w=8u l=0.13u
+XLSN plp  pb   ls  vss sg13_lv_nmos w=4u l=0.13u
 XLHP pln  plp  lh  vss sg13_lv_nmos w=4u l=0.13u
 XLHN plp  pln  lh  vss sg13_lv_nmos w=4u l=0.13u
 XLRP vdd  plp  vss rppd w=1u l=8.5u
 XLRN vdd  pln  vss rppd w=1u l=8.5u
-* rstb for XLCR: one small inverter (its load, XLCR's gate, ~10 fF; the release's timing does not rest on
-* it: p stands still for ns either side of the release).
-XIRP rstb rst  vdd vdd sg13_lv_pmos w=1u l=0.13u
-XIRN rstb rst  vss vss sg13_lv_nmos w=0.5u l=0.13u
+* Reset (note 26): while rst is high, a stack of two NMOS pulls the output that p says low, pln for p = 1,
+* plp for p = 0: the latch, holding there (modout is high), is forced to p and follows it, and keeps the
+* last p when rst falls. 2 um each: ~560 ohm in triode against the 2.5 kohm load puts the forced side near
+* 0.2 V, under the hold pair's low level (0.7 V), so the pair flips to it. Nothing is added to the sample or
+* hold paths (a switch in series with the hold device, the first cut, lowered the tail node 20 mV: note 28).
+* pb's inverter: 1/0.5 um, its load a 4 um and a 2 um gate (~6 fF).
+XIPP pb   p    vdd vdd sg13_lv_pmos w=1u l=0.13u
+XIPN pb   p    vss vss sg13_lv_nmos w=0.5u l=0.13u
+XOR1 pln  rst  o1  vss sg13_lv_nmos w=2u l=0.13u
+XOP1 o1   p    vss vss sg13_lv_nmos w=2u l=0.13u
+XOR0 plp  rst  o0  vss sg13_lv_nmos w=2u l=0.13u
+XOP0 o0   pb   vss vss sg13_lv_nmos w=2u l=0.13u
 Ccw_t  t  vss 2f
 Ccw_xa xa vss 2f
 Ccw_xb xb vss 2f
@@ -104,8 +109,9 @@ Ccw_q1n q1n vss 2f
 Ccw_q4p q4p vss 2f
 Ccw_q4n q4n vss 2f
 Ccw_tl tl vss 2f
-Ccw_lr lr vss 2f
-Ccw_rstb rstb vss 2f
+Ccw_pb pb vss 2f
+Ccw_o1 o1 vss 2f
+Ccw_o0 o0 vss 2f
 Ccw_ls ls vss 2f
 Ccw_lh lh vss 2f
 Ccw_plp plp vss 2f

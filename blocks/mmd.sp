@@ -1,6 +1,8 @@
 * mmd.sp - multi-modulus divider, N = 16 + p (16-31): four div23 cells, p3 the MSB. Not a leaf: decks
 * .include it after the cells. Output dp/dn = modout of cell 1 (one pulse a division cycle, its edges
-* timed by L3 of cell 1 in phase a), to the retime latch.
+* timed by L3 of cell 1 in phase a), to the retime latch. rst holds every cell at a cycle's end with its p
+* capture forced to p (div23.sp), and the retime latch at 0 (retime.sp): no div_rt edge while it holds, and the
+* release is divider edge 0, cycle 1 counting the p at the release (docs/notes/26, 27).
 * Cell currents fall with the cell's rate: k x 50 uA = 3.2, 1.8, 1.3, 1.1 mA, plus 0.2 mA a cell for its
 * p-capture latch: 8.2 mA nominal; measured 9.5 mW at tt, p = 8 (scratch deck, one supply a block;
 * budget 10).

@@ -2,7 +2,8 @@
 // Protects: the release of mmd_rst, which the sequencer requests on a reference edge, from landing
 // anywhere in the VCO cycle: the 2/3 chain must leave reset away from the end of its phase b
 // (docs/notes/20; the mmd bench releases 0.25 T after a rising zero crossing of the clock and
-// measures the first divider edge 24.4 T later, within 1.5-3.5 ps). The hold is set
+// measures edge 0, the release's own divider edge, 0.45 T later and edge 1 24.52 T later at p = 8,
+// within 3.2 ps over chain states at tt: docs/notes/26). The hold is set
 // asynchronously by hold_i (a flop of clk_ref, glitch-free); its release waits for the next falling
 // edge of ck_vco, which follows the rising zero crossing of ta - tb by ckvco_delay_s, plus this
 // flop's clock-to-Q. Timing to check in the flow and the mmd bench: that this lands the release in

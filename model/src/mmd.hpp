@@ -8,9 +8,10 @@
 // mmd_rst holds the chain; its release is divider edge 0 (blocks/retime.sp, div23.sp: the reset state is a
 // cycle's end with div_rt held low, so the first phase b after the release makes an ordinary edge): edge 0 is
 // the crossing before the release, plus restart_cycles (scalars.txt mmd_restart_cycles, 0 when absent), and
-// cycle 1 counts 16 + p, p as it stands at the release. The mmd bench (release 0.25 T after a crossing, tt):
-// edge 0's div_rt 0.50 T after the release, edge 1's 24.43 T after it at p = 8, as here with 0.
-// Loop emits edge 0's events (div_rt, the DTC's conversion) at the release.
+// cycle 1 counts 16 + p, p as it stands at the release.
+// Loop emits edge 0's events (div_rt, the DTC's conversion) at the release. The mmd bench measures edge 0's
+// div_rt 0.45 T after a release 0.25 T after a crossing (tt), edge 1's 24.52 T at p = 8: here 0.50 and 24.50 T
+// with tests/cases/tt's div_delay_s (0.745 T after the crossing).
 #pragma once
 #include <cmath>
 #include <deque>

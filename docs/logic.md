@@ -8,7 +8,7 @@ ck_vco clocks only the flop that releases the divider's reset.
 
 | module | what it is |
 |---|---|
-| mango_ctrl | the top: the blocks below, the dsm on clk_fb, the first-cycle trim of p |
+| mango_ctrl | the top: the blocks below, the dsm on clk_fb, the restart's skew trim of p and the PFD's arming |
 | mango_ctrl_pkg | register addresses, bit positions, reset values, hold codes, sequencer states, the pump-code formula |
 | mango_regs | APB3 slave: CTRL, FCW, BAND_OVR, STATUS, ICP_TABLE[16], CHAN; the pump code |
 | mango_seq | start-up sequencer; drives every output to the analog part from flops |
@@ -19,11 +19,12 @@ ck_vco clocks only the flop that releases the divider's reset.
 | mango_sync, mango_rst_sync, mango_cdc_toggle, mango_cdc_gray, mango_arbiter, mango_release | the crossings (below) |
 | mango_ctrl_cosim | d_cosim wrapper: one input bus of 47 bits, one output bus of 66, bit order in its header |
 
-Tests (`make -C tb`, Icarus; `make -C tb lint`, Verilator -Wall): tb_mango_dsm (the accumulator),
-tb_mango_ctrl_reset (no x or z on any output from reset on; every register's reset value; pslverr),
-tb_mango_ctrl_seq (the sequencing against an ideal oscillator and divider: race threshold, lock, the review
-cases). The logic bench (row logic_bench) closes the loop around the C++ model instead (tb/logic_bench.cpp,
-once the model's harness is merged).
+Tests (`make -C tb`, Icarus; `make -C tb lint`, Verilator -Wall, mango_ctrl at CARRY_LATENCY 2, 1 and 3):
+tb_mango_dsm (the accumulator), tb_mango_ctrl_reset (no x or z on any output from reset on; every register's
+reset value; pslverr), tb_mango_ctrl_seq (the sequencing against an ideal oscillator and divider that restarts
+as the chain does: race threshold, lock, the review cases), run at CARRY_LATENCY 2 and, as tb_mango_ctrl_seq_l1,
+at 1. The logic bench (row logic_bench, `make -s -C tb logic-bench`) closes the loop around the C++ model
+instead (tb/logic_bench.cpp) on tests/cases/tt at its carry latency.
 
 ## Registers (APB3, 32 bits, byte addresses)
 
@@ -75,18 +76,20 @@ any state --FCW write or start--> Cfg (Idle: the FCW is only stored; Bias: it wa
 | Cfg | 1 | 1 | 0 | 2 | running: fb clocks the handshake | search | the dsm holds FCW and mode (synced); after CFG_TIMEOUT_CYC = 64 without it: band_err |
 | Search | 1 | 1 | 0 | the step's | the step's | search | done or band_err |
 | Align | 1 | 1 | 0 | 2 | held | search | after HOLD_SETTLE_CYC = 15 (0.15 us) |
-| Acq | 1 | 1 | 1 | 0 | released on a ref edge, running | running mode | locked; ACQ_TIMEOUT_CYC = 1000 (10 us): lol |
+| Acq | 1 | 1 | 1 from fb(L - 1) | 0 | released on a ref edge, running | running mode | locked; ACQ_TIMEOUT_CYC = 1000 (10 us): lol |
 | Track | 1 | 1 | 1 | 0 | running | running mode | lost |
 | Park | 1 | 1 | 0 | 2 | held | search | an FCW write or start |
 
 "search" mode is DsmInteger when int_mode; the running mode is normal, DTC-off (CTRL.dtc_en = 0) or integer.
-Every output to the analog part is a flop; mmd_hold drives only mango_release's asynchronous set, and a twin
-flop with the same input tells the race when the divider runs (a net used both as an asynchronous set and as
-data: docs/notes/92). Align parks vtune at mid-window with the divider held, so the loop closes from 0.5 VDD
-with the first fb edge near its ref edge (the first-cycle trim below).
+Every output to the analog part is a flop, but p_o and rstb_o (the restart, below); mmd_hold drives only
+mango_release's asynchronous set, and a twin flop with the same input tells the race when the divider runs (a
+net used both as an asynchronous set and as data: docs/notes/92). Align parks vtune at mid-window with the
+divider held, so the loop closes from 0.5 VDD; the PFD is armed at fb(L - 1) after the release, so its first
+pair is the first that the restart's trim has aligned (below).
 
 Timings are parameters of mango_ctrl with the architecture's values as defaults (reference cycles of 10 ns):
 BIAS_SETTLE_CYC 100, HOLD_SETTLE_CYC 15, RACE_EDGES 64, RACE_TIMEOUT_CYC 8, RACE_SKEW_T 5 (VCO periods),
+CARRY_LATENCY 2 (the mmd bench's carry_latency_cycles),
 LOCK_WINDOW_CYC 32, LOCK_WINDOWS 4, CFG_TIMEOUT_CYC 64, ACQ_TIMEOUT_CYC 1000 (not in the architecture: twice
 its 5.3 us of acquisition and detection).
 
@@ -103,13 +106,15 @@ Lock-time budget against the architecture's (Lock time; 20 us row):
 | acquisition + detection | ≤ 4 + 1.28 us | the model's; detection 4 × 0.32 us at the least |
 | total | 11 us (+0.79) | 8.5 us + acquisition (12.5 us with the architecture's 4 us) |
 
-On tb_mango_ctrl_seq's ideal loop (a first-order frequency lag of 0.4 us): locked 8.82 us after the start write
-at 2441.7 MHz, 7.7-7.8 us after an FCW write (`make -C tb`, this commit's run).
+On tb_mango_ctrl_seq's ideal loop (a first-order frequency lag of 0.4 us): locked 8.81 us after the start write
+at 2441.7 MHz, 7.75-7.82 us after an FCW write (`make -C tb`, CARRY_LATENCY 2 and 1 alike; commit of
+docs/notes/120). On the C++ model with tests/cases/tt (`mango_model --char tests/cases/tt lock_time`): 10.38 us
+at worst (2425 MHz), every 1 us mean within 100 kHz from then on; locked_o 9.13-9.22 us from reset.
 
 ## Band search (mango_search, mango_race)
 
 Every step: hold the divider (mmd_rst), set band and pump tap, wait HOLD_SETTLE_CYC, release the divider on a
-reference edge k0 (retimed to ck_vco), race 64 reference edges against 64 divider edges, read the arbiter.
+reference edge k0 (retimed to ck_vco), race 64 reference periods against 64 divider cycles, read the arbiter.
 The dsm is in search mode: carry live (DR-3), dither off, E frozen, accumulator cleared by each restart, so
 every race of one channel counts the same carry pattern.
 
@@ -122,35 +127,48 @@ every race of one channel counts the same carry pattern.
    (the target in a gap between bands) or no band beyond raises band_err.
    Seven races in all when the first band passes (six at b = 15).
 
+**The restart.** mmd_rst holds the chain at a cycle's end with div_rt low and its p-capture latches open
+(blocks/div23.sp, retime.sp; docs/notes/26, 27): no DTC conversion and no fb edge while it holds, and the
+release is an ordinary divider edge, edge 0, in the first phase b after it (mmd bench, tt: div_rt 0.45 T after a
+release 0.25 T after a rising crossing; edge 1 24.52 T after it at p = 8). Cycle 1 counts the p standing at the
+release, whole; from edge 0 on the p set on the fb edge after divider edge k counts in the cycle that ends at
+edge k + L (L = CARRY_LATENCY), so cycles 1 .. L - 1 count the release's p. The dsm's first clock is fb0.
+
 **The race.** Reference side (clk_ref): a counter from k0 sets ref_done at edge k0 + 64. Divider side
-(clk_fb): a counter cleared by mmd_rst; at the 64th fb edge the arbiter flop samples ref_done: 1 means the
-reference's 64th edge came first, so 64 divider cycles took longer than 640 ns: the oscillator is slow. The
+(clk_fb): a counter cleared by mmd_rst; at fb edge 64 counted from fb0 (the 65th fb edge: fb0 .. fb64 span 64
+divider cycles) the arbiter flop samples ref_done: 1 means the reference's 64th edge came first, so 64 divider
+cycles took longer than 640 ns: the oscillator is slow. The
 decision waits one more fb edge (its flop's resolution time), then its flag crosses through a two-flop
 synchroniser and the decision bit, stable by then, is read: no count is synchronised or compared. Without a
 decision by k0 + 72 the race ends slow (the divider 12 % slow or not running).
 
 **Race arithmetic.** An oscillator off by d moves the 64th divider edge by 640 ns·d: 0.1 % is 0.64 ns, 1.6 VCO
 periods at 2.44 GHz (T = 0.41 ns); the arbiter's aperture (ps) is nothing beside it. What moves the decision:
-- start skew x: the release waits for ck_vco's falling edge (0 to T), the release flop's clock-to-Q (~0.2 ns),
-  the chain's first edge comes 0.43 T after its count (mmd bench: first div_rt edge 24.43 T after release),
-  and fb is the DTC's output, D0 = 1.3-2.1 ns after the divider edge (architecture, Measured spread):
-  x = 1.9-2.7 ns. Untrimmed, a band up to x/640 ns = 0.3-0.4 % (7-10 MHz) above the target reads slow
-  (architecture: "resolution ≈ restart skew / 640 ns ≈ 0.3 %"). That offset is one-signed: it moves every
+- start skew x, ref edge k0 to fb0: the release waits for ck_vco's falling edge (0 to T), the release flop's
+  clock-to-Q (~0.2 ns), edge 0 comes in the chain's first phase b (mmd bench: div_rt 0.45 T after a release in
+  phase a), and fb is the DTC's output, D0 = 1.3-2.1 ns after the divider edge (architecture, Measured
+  spread): x = 1.9-2.7 ns. Untrimmed, a band up to x/640 ns = 0.3-0.4 % (7-10 MHz) above the target reads
+  slow (architecture: "resolution ≈ restart skew / 640 ns ≈ 0.3 %"). That offset is one-signed: it moves every
   decision the same way, the window test by more than its 0.05 VDD (4.8 MHz) margin to the tuning window and
   the nearer-band choice by a third of a band step (docs/notes/90).
-- the trim: the first divider cycle after each restart counts RACE_SKEW_T = 5 VCO periods fewer (p_o =
-  p - 5 while first_q; mango_ctrl; exact at CARRY_LATENCY 1, the mmd bench's value: with L >= 2 the short
-  count would last L cycles). Left: x - 5T within about ±1 T over the corners and the frozen DTC code
-  (±0.06 %), the ck_vco wait ±T/2 (±0.03 %).
-- carry quantisation: from acc = 0, 64 cycles hold floor(64·frac/2^16) carries, up to one short of the mean:
-  the threshold sits 0-0.064 % below the target (-0.044 % at frac 0.417). Presetting the accumulator to
-  0x8000 at a restart would centre it (±0.032 %): a change to rtl/mango_dsm.sv, not made.
+- the trim: the p set on fb0 counts in exactly one cycle, cycle L, whatever L is; mango_ctrl gives that p
+  RACE_SKEW_T = 5 less (p_o = p - 5 from fb0 to fb1, trim_q), so one cycle of each run counts 5 VCO periods
+  fewer (docs/notes/120; the trim at the release, as before, lasted L cycles). Left: x - 5T within about ±1 T
+  over the corners and the frozen DTC code (±0.06 %), the ck_vco wait ±T/2 (±0.03 %). fb0 .. fb(L-1) come x
+  late; from fb(L) on fb meets its reference edge, so the PFD is armed at fb(L - 1) (rstb_o = the sequencer's
+  rstb and armed_q: glitch-free, the two never move in opposite directions at once).
+- carry quantisation: the race's 64 cycles hold one step each of the accumulator cleared at the release (fb0
+  takes steps 1 and 2 at L = 2; step 1's carry, 0, is the release's p: docs/notes/121), floor(64·frac/2^16)
+  carries, up to one short of the mean: the threshold sits 0-0.064 % below the target (-0.044 % at frac
+  0.417). Presetting the accumulator to 0x8000 at a restart would centre it (±0.032 %): not done.
 - Together the decision threshold lies within about ±0.1 % (±2.4 MHz) of the target. tb_mango_ctrl_seq
-  measures it on its ideal divider (x = 5.1 T, 2441.7 MHz, 0.01 % steps): slow up to -0.04 %, fast from
-  -0.03 %; with RACE_SKEW_T = 0, +0.29 %/+0.28 %.
-The model must carry x (ckvco_delay_s, div_delay_s, dtc.csv and the restart's first-edge delay) for its
-lock_time runs to check RACE_SKEW_T at each corner; a register field in place of the parameter would let
-software set it from the characterisation (an interface change: the lead's).
+  measures it on its ideal divider (x = 5.1 T, 2441.7 MHz, 0.01 % steps): slow up to -0.03 %, fast from
+  -0.04 % at CARRY_LATENCY 2 and 1; with RACE_SKEW_T = 0 (before the edge-0 restart), +0.29 %/+0.28 %.
+The model carries x (ckvco_delay_s, div_delay_s, dtc.csv; edge 0 at the crossing before the release, as the
+mmd bench measures it, mmd_restart_cycles 0) for its lock_time runs to check RACE_SKEW_T at each corner; it
+leaves out the release flop's clock-to-Q (the flow's), which at over 0.27 T moves the chain's start by one VCO
+period. A register field in place of the parameter would let software set it from the characterisation (an
+interface change: the lead's).
 
 ## Lock detector (mango_lockdet)
 
@@ -173,6 +191,7 @@ Every crossing is a named module used the same way each time, with what it prote
 | fb edge count (8 bits) | mango_cdc_gray | clk_fb to clk_ref | a running count: one bit changes an edge, so a sample is the old or the new count |
 | race decision | mango_arbiter (in mango_race), then mango_sync | clk_ref level, clk_fb edge, back to clk_ref | which 64th edge came first: an arbiter flop, one fb period to resolve, a synchronised flag, the decision read once stable |
 | divider release | mango_release | clk_ref to ck_vco | mmd_rst set asynchronously, released on ck_vco's falling edge (the rising zero crossing of ta - tb, plus its clock-to-Q), away from the end of the chain's phase b (docs/notes/20) |
+| restart counters | mango_ctrl (rel_cnt_q, trim_q, armed_q) | mmd_rst to clk_fb | cleared asynchronously while the divider is held (fb is still then: div_rt low, docs/notes/27), counting from fb0 |
 | levels | mango_sync | any | a single level, or a Gray-coded bus |
 
 ## Rules and their review cases
@@ -199,5 +218,5 @@ Every crossing is a named module used the same way each time, with what it prote
    0 and 0xFFFF with dither, with the DTC off at 2441.7 MHz and in integer mode (at 2400 MHz).
 5. **Band search resolution (DR-5).** The divider restarts on mmd_rst released on a reference edge retimed to
    ck_vco; an arbiter flop at the two 64th edges decides; the window test at 0.3 and 0.7 VDD; band_err when no
-   band passes. The start skew is trimmed (RACE_SKEW_T; docs/notes/90).
+   band passes. The start skew is trimmed once, in cycle L (RACE_SKEW_T; docs/notes/90, 120).
 6. **Pump code (DR-6).** Band entry plus channel term, one table for every corner (above).

@@ -21,13 +21,16 @@ schematic's numbers, and prints `name = value` lines of what it computed, nothin
 | Cp | cp.hpp | i = up·i_up(code, vctrl) − dn·i_dn(code, vctrl) from cp.csv (monotone cubic in vctrl), taken at the event; hold h: vctrl pulled to v_tap through r_out (cp_hold.csv) |
 | Lf | lf.hpp/.cpp | C2 ‖ (R1 + C1) at vctrl, R3 to vtune, C3 + vco_cvar_f at vtune; C x' = −G x + e0 u, advanced exactly mode by mode (symmetric eigen-decomposition of C^-½ G C^-½): z(t) = e^(−λt) z(0) + b u (1 − e^(−λt))/λ |
 | Vco | vco.hpp | f_b(vtune) from vco.csv (monotone cubic); phase(t) = phase(0) + ∫ f_b(vtune(τ)) dτ by 4-point Gauss-Legendre on ≤ 2 ns pieces; crossings found by Newton on that integral |
-| Mmd | mmd.hpp | a divider cycle counts 16 + p crossings; with carry latency L = 1 the running cycle takes p late (the carry computed on fb just after edge k lengthens the cycle ending at k + 1), with L ≥ 2 the p seen at edge k − (L − 2); released by mmd_rst, first edge the (16 + p)-th crossing after it (+ mmd_restart_cycles if scalars.txt has it) |
+| Mmd | mmd.hpp | a divider cycle counts 16 + p crossings; with carry latency L = 1 the running cycle takes p late (the carry computed on fb just after edge k lengthens the cycle ending at k + 1), with L ≥ 2 the p seen at edge k − (L − 2); mmd_rst holds it; its release is divider edge 0 (the crossing before the release, + mmd_restart_cycles if scalars.txt has it; div_rt and the DTC's conversion as for any edge, not before the release) and cycle 1 counts 16 + p with the p at the release (blocks/div23.sp, retime.sp; docs/notes/26) |
 | Dtc | dtc.hpp | fb = t2 + (D(0) − T0) − (D(0) − D(E))·(t2 − t1)/T0: phase 1 is the period actually made (t2 − t1), the code's share of it scales with it, ramp and comparator are fixed; D(E) from dtc.csv at T0 = dtc_t_s |
 | Ctrl | ctrl.hpp, ctrl_mango.cpp, ctrl_dsm.cpp | mango_ctrl's ports; MangoCtrl (Verilated rtl/mango_ctrl.sv) or DsmCtrl (Verilated rtl/mango_dsm.sv with fixed registers: the stand-in) |
 | Loop | loop.hpp/.cpp | the events: each reference edge (rise: PFD, clk_ref; fall: clk_ref), each divider crossing and its div_rt, the two ck_vco falls of the DTC's phase 1, each fb edge (PFD, clk_fb), each PFD reset end; between events the pump current is constant |
 | LinearLoop | linear.hpp/.cpp | the sampled loop about a lock point (loopgain) |
 
-Timing choices that are the model's, not measured: the first ck_vco fall after div_rt starts phase 1
+Timing choices that are the model's, not measured: the release of mmd_rst at ck_vco's fall itself (mango_release's
+clock-to-Q left out: the mmd bench releases 0.25 T after a crossing and measures edge 0's div_rt 0.45 T and edge 1's
+24.52 T after it at tt, where the model gives 0.50 T and 24.50 T; a clock-to-Q over 0.27 T would start the silicon's
+chain one VCO period later, which mmd_restart_cycles = 1 would carry); the first ck_vco fall after div_rt starts phase 1
 (n1 crossings after the count, n1 T > div_delay_s − ckvco_delay_s, as blocks/dtc.sp's gated clock does); the
 logic's outputs change at the clock edge (no clock-to-Q; the events are nanoseconds apart); fb (clk_fb) stays
 high 1 ns; ck_vco reaches the logic only while mmd_rst is high, for 8 VCO periods after each reference edge
