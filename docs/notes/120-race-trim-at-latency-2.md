@@ -26,4 +26,7 @@ from -0.04 % at both); the logic bench counts every cycle from edge 0, the trimm
 L; its reset check reads p = 8 (the trim waits for fb0) where it read 8 - 5 (the L = 1 arithmetic).
 Rerun: `make -s -C tb logic-bench` failures = 0 (100 races, 6741 cycles, none wrong; acquisitions' first fb edge
 -0.20 to +0.89 ns from its reference edge; 19 MHz above band 8's centre on band 9), 31 s with its build;
-`mango_model --char tests/cases/tt lock_time` 10.38 us (2425 MHz), lock points 0.50-0.72 V.
+`mango_model --char tests/cases/tt lock_time` 10.38 us (2425 MHz), lock points 0.50-0.72 V. At L = 1 (scratch,
+a copy of tests/cases/tt with carry_latency_cycles = 1, so that mango_ctrl and the model's Mmd both run at 1;
+`make -s -C tb logic-bench LB_CHAR=... BUILD=/tmp/...`): failures = 0, 100 races right; lock_time 10.38 us, each
+channel within 10 ns of L = 2's (the PFD armed one reference cycle earlier).
