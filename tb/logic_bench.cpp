@@ -408,7 +408,8 @@ class LogicBench {
     if (!r.acqs.empty()) {
       const Acq& a = r.acqs.back();
       check(std::fabs(a.fb_offset_s) < kFbAlignS, "%s: the loop closed with its first fb edge %+.2f ns from its "
-            "ref edge (within %.2f ns: the first-cycle trim, docs/notes/98)", what, a.fb_offset_s * 1e9, kFbAlignS * 1e9);
+            "ref edge (within %.2f ns: the restart's trim, docs/notes/98, 120)", what, a.fb_offset_s * 1e9,
+            kFbAlignS * 1e9);
       check(a.v_min > 0.15 * vdd && a.v_max < 0.85 * vdd, "%s: vtune %.3f-%.3f V during acquisition, inside the "
             "characterised 0.15-0.85 VDD", what, a.v_min, a.v_max);
     }
