@@ -15,12 +15,13 @@ oscillator and the divider chain fitted to the corner's characterisation folder:
               docs/notes/84), so that nothing switches at the VCO rate between conversions (DR-17).
 Start near lock as benches/loop.py does: vtune from the curve; a start-up run with the pump held off finds the
 DTC's fb edges, and the reference's first edge is laid one period after the last of them, the PFD released
-1 ns before it. One run then holds the lock window (the microsecond before the step), steps the reference
-50 ps late at its end and records the response.
+1 ns before it. Two runs then go side by side, alike up to the step: both hold the lock window (the microsecond
+before the step); one steps the reference 50 ps late at its end and records the response, the other runs on
+plain, and the response is read on their difference (docs/notes/85).
 Figures: freq_error_khz (mean oscillator frequency over the window, from its edges, against the FCW's exact
 frequency), step_peak_ps, step_peak_ns, step_settle_ns (10 % settling of the divider's output phase, read on
-the oscillator's phase against the window's mean frequency: docs/notes/82); the window's end state (vtune,
-vctrl, the filter's inner nodes, fb and div_rt against ref) for the ten-cycle runs. Each run checks its
+the oscillator's phase against the window's mean frequency, less the plain run's: docs/notes/82, 85); the
+window's end state (vtune, vctrl, the filter's inner nodes, fb and div_rt against ref) for the ten-cycle runs. Each run checks its
 digital record for lost edges (docs/notes/84) and fails on one.
 
 Entry point for benches/loop.py: run(e, char_dir, channel_mhz) -> dict. Alone (a temporary test bench):
@@ -37,6 +38,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicelib  # noqa: E402
@@ -409,15 +411,24 @@ def run(e, char_dir, channel_mhz=2441.7, dsm_latency=0, log=sys.stderr, t_acquir
     t_stop = t_step + RESPONSE
     print(f"settle: main run {t_stop * 1e6:.3f} us; at the start-up run's rate {t_stop * 1e9 / rate_su:.1f} minutes "
           f"(the loop running costs about 1.2x more a nanosecond, docs/notes/81)", file=log)
-    text, names = deck(e, fit, model, "settle", t_stop, t_ref0, t_ref0 - 1e-9, t_step)
-    out, wall = spice(e, "settle", text)
+    # Two runs of the same deck side by side, one thread each, alike up to the step: "settle" steps the
+    # reference, "settle_plain" does not. The step response is read on their difference, which takes out the
+    # slow wander that the DTC's residual gives the oscillator's phase in both alike (docs/notes/85).
+    tags = {"settle": t_step, "settle_plain": None}
+    decks = {tag: deck(e, fit, model, tag, t_stop, t_ref0, t_ref0 - 1e-9, ts) for tag, ts in tags.items()}
+    with ThreadPoolExecutor(2) as pool:
+        done = dict(zip(tags, pool.map(lambda tag: spice(e, tag, decks[tag][0]), tags)))
+    out, wall = done["settle"]
     print(f"settle: d_cosim stepped back {out.count('behind vtime')} times (harmless, see spice())", file=log)
     rate = t_stop * 1e9 / (wall / 60)
-    print(f"settle: main run {t_stop * 1e6:.3f} us in {wall:.0f} s ({rate:.0f} ns a minute)", file=log)
-    t, w = read_dat(os.path.join(d, "settle.dat"), names)
+    print(f"settle: main runs {t_stop * 1e6:.3f} us in {wall:.0f} s ({rate:.0f} ns a minute), the plain one beside it",
+          file=log)
+    t, w = read_dat(os.path.join(d, "settle.dat"), decks["settle"][1])
     vcd = dsm_cosim.read_vcd(os.path.join(d, "settle.vcd"))
+    plain = vcd_edges(dsm_cosim.read_vcd(os.path.join(d, "settle_plain.vcd")), "s_osc")
     return measure(e, fit, t, w, vcd, t_ref0, t_open, t_step, t_stop,
-                   dict(startup_s=wall_su, main_s=wall, rate_startup_ns_min=rate_su, rate_ns_min=rate), log)
+                   dict(startup_s=wall_su, main_s=wall, rate_startup_ns_min=rate_su, rate_ns_min=rate), log,
+                   plain)
 
 
 def vco_phase(osc, times, f_hz):
@@ -466,7 +477,7 @@ def cosim_errors(vcd, t_from, latency, frac):
     return dict(count=count, dsm=still, ck=ck)
 
 
-def measure(e, fit, t, w, vcd, t_ref0, t_open, t_step, t_stop, times, log):
+def measure(e, fit, t, w, vcd, t_ref0, t_open, t_step, t_stop, times, log, plain=None):
     vdd = e["vdd"]
     err = cosim_errors(vcd, T_REL, fit.latency, fit.frac)
     print(f"settle: cosim check: {err['count']} divider periods other than 16 + p, {err['dsm']} fb edges "
@@ -503,6 +514,11 @@ def measure(e, fit, t, w, vcd, t_ref0, t_open, t_step, t_stop, times, log):
     if len(grid) < k_step + 50:
         raise spicelib.BenchError("the step-response record is too short")
     theta = vco_phase(osc_all, grid, f_mean)
+    if plain is not None:
+        # less the plain run's: the response alone (the same ideal clock in both, so only the counts differ)
+        if len(plain) < 1000 or abs(plain[0] - osc_all[0]) > 1e-15:
+            raise spicelib.BenchError("the plain run's oscillator record does not match the stepped run's")
+        theta = [a - b for a, b in zip(theta, vco_phase(plain, grid, f_mean))]
     before = theta[k_step - 10:k_step]
     base = sum(before) / len(before)
     resp = [(x - grid[k_step], 1e12 * (th - base)) for x, th in zip(grid[k_step:], theta[k_step:])]

@@ -326,13 +326,15 @@ int task_step(const Options& o) {
   const double f_ref = c.need("f_ref_hz");
   const double settle_s = 6e-6, window_s = 1e-6, response_s = 1e-6, step_ps = 50, late_ps = 100;
   // 1. the settle run's case (benches/settle.py): a 50 ps reference step at the end of a 1 us window in lock. The
-  //    response is read on the VCO's phase, free of the DTC's residual: its delay against an ideal clock at the
-  //    window's mean frequency, d(t) = ((t - t_open) f_mean - (phase(t) - phase(t_open))) / f_mean, at the
-  //    reference instants t_step + j / f_ref (the step not added); 0 at the mean of the 10 instants before the
-  //    step, 50 ps once settled: its peak, the peak's time and the last time outside 10 % of the step, over 1 us.
+  //    response is read on the VCO's phase, free of the DTC's residual, as the settle run reads it: its delay
+  //    against an ideal clock at the window's mean frequency, d(t) = ((t - t_open) f_mean - (phase(t) -
+  //    phase(t_open))) / f_mean, at the reference instants t_step + j / f_ref (the step not added), in a run with
+  //    the step less the same run without it (the DTC residual's slow wander is in both: docs/notes/85); its peak,
+  //    the peak's time and the last time outside 10 % of the step, over 1 us.
   double peak_ps = -1e99, peak_ns = 0, settle_ns = 0, base_ps = 0;
   int band = -1, icp = -1;
-  {
+  std::array<std::vector<double>, 2> delay;     // ps at t_step + j / f_ref, j = -10 .. response: plain, stepped
+  for (int run = 0; run < 2; ++run) {
     Locked lk = locked_at(c, o, p, true);
     band = lk.band;
     icp = lk.icp;
@@ -343,7 +345,7 @@ int task_step(const Options& o) {
     const double t_open = t_step - window_s;
     l.run_until(t_open);
     const double phi_open = l.vco_phase_cyc();
-    l.ref.step_from(k, step_ps * 1e-12);
+    if (run == 1) l.ref.step_from(k, step_ps * 1e-12);
     std::vector<std::pair<double, double>> phase;            // (t, VCO phase) at each reference instant
     for (long j = -10; j <= static_cast<long>(std::lround(response_s * f_ref)); ++j) {
       const double t = t_step + j / f_ref;
@@ -351,24 +353,24 @@ int task_step(const Options& o) {
       phase.emplace_back(t, l.vco_phase_cyc());
     }
     const double f_mean = (phase[10].second - phi_open) / (t_step - t_open);   // phase[10] is at t_step
-    auto delay_ps = [&](const std::pair<double, double>& x) {
-      return 1e12 * ((x.first - t_open) * f_mean - (x.second - phi_open)) / f_mean;
-    };
-    for (int j = 0; j < 10; ++j) base_ps += delay_ps(phase[j]) / 10;
-    std::fprintf(stderr, "step: response (ns, ps)");
-    for (std::size_t j = 10; j < phase.size(); j += 5)
-      std::fprintf(stderr, " %.0f:%.1f", (phase[j].first - t_step) * 1e9, delay_ps(phase[j]) - base_ps);
-    std::fprintf(stderr, "\n");
-    for (std::size_t j = 10; j < phase.size(); ++j) {
-      const double dt = phase[j].first - t_step, r = delay_ps(phase[j]) - base_ps;
-      if (r > peak_ps) { peak_ps = r; peak_ns = dt * 1e9; }
-      if (std::fabs(r - step_ps) > 0.1 * step_ps) settle_ns = dt * 1e9;
+    for (auto& x : phase) delay[run].push_back(1e12 * ((x.first - t_open) * f_mean - (x.second - phi_open)) / f_mean);
+    if (run == 0) {   // the lock's phase offset, fb - ref over the last 100 ns of the window
+      const auto pe = phase_errors(lk.b->edges, t_step - 100e-9, t_step - 1e-12);
+      if (pe.size() < 9) throw std::runtime_error("step: phase-error record too short");
+      for (auto& [r, e] : pe) base_ps += e / pe.size();
     }
-    // the lock's phase offset, fb - ref over the window (as the settle run's end state reads it)
-    const auto pe = phase_errors(lk.b->edges, t_step - 100e-9, t_step - 1e-12);
-    if (pe.size() < 9) throw std::runtime_error("step: phase-error record too short");
-    base_ps = 0;
-    for (auto& [r, e] : pe) base_ps += e / pe.size();
+  }
+  {
+    double base = 0;
+    for (int j = 0; j < 10; ++j) base += (delay[1][j] - delay[0][j]) / 10;
+    std::fprintf(stderr, "step: response (ns, ps)");
+    for (std::size_t j = 10; j < delay[1].size(); ++j) {
+      const double dt_ns = (j - 10) / f_ref * 1e9, r = delay[1][j] - delay[0][j] - base;
+      if ((j - 10) % 5 == 0) std::fprintf(stderr, " %.0f:%.1f", dt_ns, r);
+      if (r > peak_ps) { peak_ps = r; peak_ns = dt_ns; }
+      if (std::fabs(r - step_ps) > 0.1 * step_ps) settle_ns = dt_ns;
+    }
+    std::fprintf(stderr, "\n");
   }
   // 2. the ten-cycle case: two runs alike up to the first counted edge, the second with the reference 100 ps late
   //    from that edge on; the planted error at cycle k is (fb - ref) plain less (fb - ref) late
