@@ -589,10 +589,12 @@ def for_settle(e, folder, channel_mhz):
                 elapsed_s=time.time() - t0)
 
 
-def for_spur(e, folder, channel_mhz=CH_SPUR_MHZ):
+def for_spur(e, folder, channel_mhz=CH_SPUR_MHZ, icp_for=None):
     """What a seeded frac_spur run reads: dtc.csv (the sample's mismatch), vco.csv of the band at 2400.39 MHz,
     cp.csv of the pump's code, cp_hold.csv, scalars.txt (filter, PFD, divider path, latency). At another channel
-    it is what the loop bench reads for its settle run and the model's step at that channel."""
+    it is what the loop bench reads for its settle run and the model's step at that channel.
+    icp_for(band): the pump code that the logic drives in lock at this band and channel (the model's icp_code
+    task: ICP_TABLE[band] + the channel term); the pump is measured at that code. Without it, ICP_CODE."""
     t0 = time.time()
     os.makedirs(folder, exist_ok=True)
     first = run_line(e, f"for_spur at {channel_mhz} MHz")
@@ -602,10 +604,11 @@ def for_spur(e, folder, channel_mhz=CH_SPUR_MHZ):
         dfut = [pool.submit(j) for j in djobs]
         vb = pool.submit(channel_band, e, folder, channel_mhz)      # one run at a time inside
         lat = pool.submit(carry_latency, e, folder)
-        cpf = pool.submit(cp_table, e, folder, [ICP_CODE])
         hold = pool.submit(pfdcp.hold_taps, e, os.path.join(folder, "runs", "hold"))
         lff = pool.submit(lf_values, e, folder)
         band, mids, pts, (vt, kvco) = vb.result()
+        code = ICP_CODE if icp_for is None else int(icp_for(band))
+        cpf = pool.submit(cp_table, e, folder, [code])
         cvf = pool.submit(cvar_window, e, folder, band)
         div = pool.submit(divider_delays, e, folder, f_ch, swing(pts), nint_of(channel_mhz))
         cvar = cvf.result()
@@ -619,7 +622,7 @@ def for_spur(e, folder, channel_mhz=CH_SPUR_MHZ):
         latency = lat.result()
     write(folder, "vco.csv", first, "band,vtune_v,f_hz", vco_rows({band: pts}))
     write(folder, "cp.csv", first, "code,vctrl_v,i_up_a,i_dn_a",
-          [f"{ICP_CODE},{v:.6g},{iu:.6e},{idn:.6e}" for v, iu, idn in table[ICP_CODE]])
+          [f"{code},{v:.6g},{iu:.6e},{idn:.6e}" for v, iu, idn in table[code]])
     write(folder, "cp_hold.csv", first, "hold,v_tap_v,r_out_ohm",
           [f"{h},{v:.6g},{r:.6g}" for h, (v, r) in sorted(taps.items())])
     write(folder, "dtc.csv", first, "code,delay_s", dtc_rows(delays))
@@ -631,7 +634,7 @@ def for_spur(e, folder, channel_mhz=CH_SPUR_MHZ):
         ("vco_amp_v", swing(pts)),
         (DELAY_NOTE, None)] + list(dp.items()) + [
         ("dtc_t_s", t_dtc), ("dtc_d0_s", d0), ("dtc_lsb_s", lsb), ("dtc_inl_lsb", inl),
-        ("icp_code", ICP_CODE), ("cp_idle_dmy_offset_v", dmy_off), ("elapsed_s", round(time.time() - t0))]
+        ("icp_code", code), ("cp_idle_dmy_offset_v", dmy_off), ("elapsed_s", round(time.time() - t0))]
     write(folder, "scalars.txt", first, "", scalar_rows(items))
     return dict(band=band, vtune_v=vt, kvco_mhz_v=kvco / 1e6, dtc_d0_ns=d0 * 1e9, dtc_lsb_ps=lsb * 1e12,
                 dtc_inl_lsb=inl, elapsed_s=time.time() - t0)

@@ -245,6 +245,20 @@ def run_model(e, exe, char_dir, task, *args):
     return spicelib.measures(r.stdout)
 
 
+def logic_icp(e, exe, channel_mhz, band):
+    """The pump code that the logic drives in lock at this band and channel: ICP_TABLE[band] + the channel term,
+    the model's icp_code task on the pump table that mango_ctrl's reset values come from (DR-6)."""
+    cmd = [exe, "--icp-table", ICP_TABLE, "icp_code", "--channel", str(channel_mhz), "--band", str(band)]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    with open(os.path.join(e["dir"], "model_icp_code.log"), "w") as f:
+        f.write(" ".join(cmd) + "\n" + r.stdout + r.stderr)
+    if r.returncode != 0:
+        raise spicelib.BenchError(f"model icp_code exited {r.returncode}: {r.stderr.strip()[-300:]}")
+    code = int(spicelib.need(spicelib.measures(r.stdout), "icp_code")[0])
+    print(f"pump code {code}: the logic's, for band {band} at {channel_mhz} MHz", file=sys.stderr)
+    return code
+
+
 def model_bench():
     """Characterise the corner, run the model, print its figures (the rows lock_time, bandwidth_low/high,
     phase_margin, frac_spur; a sample run: frac_spur_mismatch)."""
@@ -255,7 +269,8 @@ def model_bench():
         with ThreadPoolExecutor(1) as pool:          # the model builds beside the characterisation's 2 runs
             exe = pool.submit(build_model, e)
             if e["seed"]:
-                characterise.for_spur(e, char_dir)
+                characterise.for_spur(e, char_dir, icp_for=lambda band: logic_icp(
+                    e, exe.result(), characterise.CH_SPUR_MHZ, band))
                 figs = run_model(e, exe.result(), char_dir, "spur")
                 spicelib.figure("frac_spur_dbc", spicelib.need(figs, "frac_spur_dbc")[0])
                 return
@@ -290,7 +305,8 @@ def loop_bench():
     """The two-run form, all at the corner that signoff gives, at 2441.7 MHz:
      1. the channel's characterisation (benches/characterise.py for_spur at the channel: its band and tuning
         curve, the divider path's delays and latency, the pump at its code, the filter, the PFD, the DTC's
-        256 delays), the model built beside it;
+        256 delays), the model built beside it; the pump at the code that the logic drives there
+        (ICP_TABLE[band] + the channel term, the model's icp_code task);
      2. the settle run (benches/settle.py): transistor bias, pfd, cp, lf, dtc, the dsm in d_cosim, the oscillator
         and divider behavioural and fitted to (1); freq_error_khz over the microsecond before a 50 ps reference
         step, and the step's response (peak, its time, 10 % settling);
@@ -311,7 +327,8 @@ def loop_bench():
     try:
         with ThreadPoolExecutor(1) as pool:
             exe = pool.submit(build_model, e)
-            characterise.for_spur(e, char_dir, CHANNEL_MHZ)
+            characterise.for_spur(e, char_dir, CHANNEL_MHZ,
+                                  icp_for=lambda band: logic_icp(e, exe.result(), CHANNEL_MHZ, band))
             exe = exe.result()
         scalars, _ = settle.read_char(char_dir)
         st = settle.run(e, char_dir, CHANNEL_MHZ)

@@ -306,6 +306,8 @@ def deck(e, fit, model, tag, t_stop, t_ref0=1.0, t_rstb=None, t_step=None, vtune
         spicelib.header_lines(e).rstrip(),
         f".include {spicelib.STDCELL}",
         "vdd vdd 0 {vdd}",
+        "* the logic's outputs other than the accumulator's hold still in lock: DC at the values it drives (the",
+        "* pump code ICP_TABLE[band] + the channel term, the model's icp_code task; hold 0); the start's pulses PWL",
         f"ven en 0 {vdd}",
         "* the DTC enabled 2 ns after power-up, as the sequencer will (its arm latch starts cleared)",
         f"vdtcen dtc_en 0 pwl(0 0 2e-9 0 2.03e-9 {vdd})",

@@ -2,7 +2,8 @@
 
 The loop in sign-off (architecture.md, DR-12 to DR-16). The deck is blocks/mango.sp with blocks/mmd.sp, the
 kit's standard cells and the accumulator (rtl/mango_dsm.sv) in d_cosim on fb, as benches/loop.py builds it;
-the register values and the sequencer's pulses are DC and PWL sources until the logic lands in the deck.
+the logic's other outputs are DC and PWL sources: in lock the logic (rtl/mango_ctrl.sv) acts only through its
+accumulator, which is in the deck, and its register outputs hold still (the deck's comment says which values).
 Two runs from one start, one thread each, in parallel:
   plain  the reference's first edge laid on the divider's (fb's), 100 MHz;
   late   the same, every reference edge 100 ps later from the first (a planted phase error).
@@ -97,8 +98,12 @@ def deck(e, start, model, t_stop, t_ref0, late_s, tag, saves, dv=0.0, carry_late
              f".include {spicelib.ROOT}/blocks/mmd.sp",
              f".include {spicelib.ROOT}/blocks/mango.sp",
              "vdd vdd 0 {vdd}",
-             "* Register values and the sequencer's pulses: DC and PWL sources until the logic (rtl/mango_ctrl.sv)",
-             f"* lands in the deck. mmd_rst falls at {T_REL * 1e9:.0f} ns, the dsm's reset {T_DSM_REL * 1e9:.0f} ns "
+             "* The logic's outputs. The run starts in lock, where rtl/mango_ctrl.sv acts only through its accumulator",
+             "* (rtl/mango_dsm.sv, the module it instantiates, in d_cosim below); its other outputs hold still in lock",
+             "* and stand as DC sources at the values it drives: the band the search aims at (the characterisation's),",
+             "* the pump code ICP_TABLE[band] + the channel term (the model's icp_code task), hold 0, en and dtc_en high.",
+             "* The start's pulses are PWL: they lay the start that the sequencer's acquisition leaves (the logic bench",
+             f"* runs that on the model). mmd_rst falls at {T_REL * 1e9:.0f} ns, the dsm's reset {T_DSM_REL * 1e9:.0f} ns "
              "later (the DTC runs free while",
              "* mmd_rst holds div_rt high: its last conversion must not clock the dsm); the PFD (rstb) is released",
              "* 1 ns before the first reference edge.",

@@ -4,6 +4,7 @@
 //   spur --channel 2400.39 [--dtc off]     frac_spur_dbc
 //   step --channel 2441.7 [--band B] [--icp C]   step_peak_ps step_peak_ns step_settle_ns diff_drop_ps
 //   run --channel F [--dtc on|off] [--trace FILE]  one channel (both DTC settings unless --dtc)
+//   icp_code --channel F --band B          icp_code: the logic's pump code in lock (table + channel term)
 //   icp_table                              the pump table (DR-6) from this folder, on stdout (make icp-table)
 // Options: --icp-table PATH (default model/icp_table.txt). Errors go to stderr with a non-zero exit.
 #include <cstdio>
@@ -18,7 +19,7 @@ namespace {
 
 int usage() {
   std::fprintf(stderr,
-               "usage: mango_model --char DIR <lock_time|loopgain|spur|step|run|icp_table> [--channel MHZ] "
+               "usage: mango_model --char DIR <lock_time|loopgain|spur|step|run|icp_table|icp_code> [--channel MHZ] "
                "[--dtc on|off] [--band B] [--icp C] [--icp-table PATH] [--trace FILE]\n");
   return 2;
 }
@@ -51,7 +52,7 @@ int main(int argc, char** argv) {
     std::fprintf(stderr, "mango_model: %s\n", e.what());
     return usage();
   }
-  if (o.char_dir.empty() || o.task.empty()) return usage();
+  if (o.task.empty() || (o.char_dir.empty() && o.task != "icp_code")) return usage();
   try {
     if (o.task == "lock_time") return task_lock_time(o);
     if (o.task == "loopgain") return task_loopgain(o);
@@ -59,6 +60,7 @@ int main(int argc, char** argv) {
     if (o.task == "step") return task_step(o);
     if (o.task == "run") return task_run(o);
     if (o.task == "icp_table") return task_icp_table(o);
+    if (o.task == "icp_code") return task_icp_code(o);
     std::fprintf(stderr, "mango_model: unknown task %s\n", o.task.c_str());
     return usage();
   } catch (const InputError& e) {

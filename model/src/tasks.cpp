@@ -456,6 +456,20 @@ int task_run(const Options& o) {
 }
 
 // ---------------------------------------------------------------------------------------------------------------
+// The pump code that mango_ctrl drives in lock for a band and channel: ICP_TABLE[band] + the channel term, from the
+// table file as mango_ctrl_pkg::icp_code applies it (the logic bench holds the two to agreement). It reads no
+// characterisation: the reference is the specification's 100 MHz. The loop bench's decks take their pump code here.
+int task_icp_code(const Options& o) {
+  if (o.band < 0 || o.band > 15) throw std::runtime_error("icp_code needs --band 0..15");
+  if (!(o.channel_mhz > 0)) throw std::runtime_error("icp_code needs --channel MHZ");
+  const uint32_t fcw = fcw_for(o.channel_mhz * 1e6, 100e6);
+  const int nint = static_cast<int>(fcw >> 16);
+  if (nint < 16 || nint > 30) throw std::runtime_error("channel outside N 16-30.99 (cfg_err)");
+  figure("icp_code", table_of(o).code(o.band, fcw));
+  return 0;
+}
+
+// ---------------------------------------------------------------------------------------------------------------
 int task_icp_table(const Options& o) {
   const Char c = read_char(o.char_dir);
   c.require_all_bands_and_codes();

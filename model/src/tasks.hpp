@@ -19,3 +19,4 @@ int task_spur(const Options& o);
 int task_step(const Options& o);
 int task_run(const Options& o);
 int task_icp_table(const Options& o);
+int task_icp_code(const Options& o);
