@@ -349,10 +349,13 @@ def run(e, start, plot_path=None):
         rec = divider_record(t, w, vdd, T_REL)
         b, c = count_errors(rec, start["nint"], lat)
         bad, checked = bad + b, checked + c
-        nfb = len([x for x in loopdeck.rises(t, w["fb"], vdd / 2) if x > t_from])
-        if nfb != len([r for r in rec if r["fb"] is not None]):
-            raise spicelib.BenchError(f"{tag}: {nfb} fb edges after the dsm's release for "
-                                      f"{len(rec)} divider edges")
+        # every fb edge after the first divider edge past the release belongs to one divider edge (a DTC
+        # conversion started before the release may still end after it, the longer D0 at ss: not counted)
+        nfb = len([x for x in loopdeck.rises(t, w["fb"], vdd / 2) if rec and x > rec[0]["div"]])
+        nrec = len([r for r in rec if r["fb"] is not None])
+        if nfb != nrec:
+            raise spicelib.BenchError(f"{tag}: {nfb} fb edges after the first divider edge past the release, "
+                                      f"{nrec} of {len(rec)} divider edges with their fb edge")
         pe = [(r, p) for r, p in loopdeck.phase_errors(t, w, vdd) if r >= t_ref0 - 1e-9]
         if len(pe) < CYCLES + 1:
             raise spicelib.BenchError(f"{tag}: fb found near {len(pe)} of {CYCLES + 1} reference edges")
