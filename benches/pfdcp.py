@@ -19,8 +19,15 @@ Decks (at most two ngspice runs at once, one thread each):
            of vtune over the last 30 periods after a straight-line detrend (the drift of the net mismatch charge).
            spur = 20 log10(Kvco V100 / (2 fref)) (narrowband FM). reset_ps is the width of up there,
            reset_dn_ps that of dn.
+  gain     bias + pfd + cp, vctrl held at 0.5 VDD by a source, the deck's loads (10 fF on fb, up, upb, dn, dnb,
+           vctrl, as blocks/mango.sp has them); ref with 30 ps edges, fb with 40 ps edges (the DTC's output
+           inverter); fb - ref stepped over -200..+200 ps by 25 ps, three cycles a step: the net charge into
+           vctrl over the third cycle of each step. pump_gain_ratio = the least-squares slope of that charge
+           against fb - ref, divided by icp_ua (the loop gain's pump term against Icp times the phase, which
+           the model uses; 1.0 is ideal); pump_offset_ps = the fb - ref at which the net charge is zero
+           (interpolated between steps). Charge, widths and slope by step on stderr.
 Figures: kvco_mhz_v, i_up_lo_ua, i_dn_lo_ua, i_up_hi_ua, i_dn_hi_ua (= I_up - (I_up - I_dn)), cp_mismatch_pct,
-icp_ua, r1_kohm, icp_r1_v, reset_ps, reset_dn_ps, ref_spur_dbc, power_mw (pfd + cp + bias, in the spur run's
+icp_ua, r1_kohm, icp_r1_v, reset_ps, reset_dn_ps, pump_gain_ratio, pump_offset_ps, ref_spur_dbc, power_mw (pfd + cp + bias, in the spur run's
 last 30 periods), hold_tap1_v .. hold_tap4_v (the voltage each hold code forces; ratio to VDD and source
 resistance on stderr).
 The deck functions hold_taps, cvar_deck, spur_deck and BIAS_NODESET are shared with benches/characterise.py.
@@ -255,6 +262,73 @@ def fourier(t, v, t1, t2, f):
     return 2 / (t2 - t1) * math.hypot(a, b), k
 
 
+GAIN_STEPS = [25e-12 * k for k in range(-8, 9)]   # fb - ref: -200..+200 ps
+GAIN_CYC, GAIN_T0 = 3, 150e-9                        # cycles a step (the last measured); first ref edge
+
+
+def edges_pwl(times, vdd, tr):
+    """A 100 MHz square whose rising edges cross vdd/2 at the given times, edges of tr (0-100 %)."""
+    pts = ["0 0"]
+    for t in times:
+        pts += [f"{t - tr / 2:.6e} 0", f"{t + tr / 2:.6e} {vdd}", f"{t + 5e-9 - tr / 2:.6e} {vdd}",
+                f"{t + 5e-9 + tr / 2:.6e} 0"]
+    return " ".join(pts)
+
+
+def gain_deck(e):
+    """Net charge into vctrl (held at 0.5 VDD) a cycle, for each fb - ref of GAIN_STEPS."""
+    vdd, tper = e["vdd"], 1 / FREF
+    refs, fbs, meas = [], [], ""
+    k = 0
+    for j, phi in enumerate([0.0] + GAIN_STEPS):
+        for m in range(GAIN_CYC):
+            t = GAIN_T0 + k * tper
+            refs.append(t)
+            fbs.append(t + phi)
+            if j and m == GAIN_CYC - 1:
+                meas += (f"meas tran q{j - 1} integ i(Vc) from={t - 1e-9:.6e} to={t + tper - 1e-9:.6e}\n"
+                         f"meas tran wu{j - 1} trig v(up) val={vdd / 2} rise={k + 1} targ v(up) val={vdd / 2} fall={k + 1}\n"
+                         f"meas tran wd{j - 1} trig v(dn) val={vdd / 2} rise={k + 1} targ v(dn) val={vdd / 2} fall={k + 1}\n")
+            k += 1
+    tend = GAIN_T0 + k * tper
+    return ("* pfdcp: pump charge a cycle against fb - ref, vctrl held at 0.5 VDD\n" + spicelib.header_lines(e) +
+            f".include {spicelib.STDCELL}\n"
+            "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n"
+            "Xb en icp idtc icml ibuf vdd 0 bias\nXld idtc idtc 0 0 sg13_lv_nmos w=2u l=1u m=4\n" +
+            bits(ICP_CODE, 5, "icp") + "Vh2 hold2 0 0\nVh1 hold1 0 0\nVh0 hold0 0 0\n"
+            f"Vr ref 0 PWL({edges_pwl(refs, vdd, 30e-12)})\n"
+            f"* fb as the DTC's output inverter gives it: 40 ps edges, 10 fF of wire (mango.sp cw_fb)\n"
+            f"Vf fb 0 PWL({edges_pwl(fbs, vdd, 40e-12)})\ncw_fb fb 0 10f\n"
+            f"Vrs rstb 0 PWL(0 0 {GAIN_T0 - 20e-9:.4g} 0 {GAIN_T0 - 19.9e-9:.4g} {{vdd}})\n"
+            "Xpfd ref fb rstb up upb dn dnb vdd 0 pfd\n"
+            "Xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 icp hold2 hold1 hold0 vctrl vdd 0 cp\n"
+            "cw_up up 0 10f\ncw_upb upb 0 10f\ncw_dn dn 0 10f\ncw_dnb dnb 0 10f\ncw_vctrl vctrl 0 10f\n"
+            "Vc vctrl 0 {0.5*vdd}\n" + BIAS_NODESET +
+            ".options method=trap\n"
+            f".tran 5p {tend:.6e} {GAIN_T0 - 20e-9:.6e} 20p\n.control\nrun\n" + meas + ".endc\n.end\n")
+
+
+def pump_gain(e):
+    """[(fb - ref, net charge into vctrl over a cycle, up width, dn width)] at GAIN_STEPS."""
+    folder = os.path.join(e["dir"], "gain")
+    os.makedirs(folder, exist_ok=True)
+    found = spicelib.measures(spicelib.run(folder, "gain", gain_deck(e)))
+    return [(phi, *spicelib.need(found, f"q{j}", f"wu{j}", f"wd{j}")) for j, phi in enumerate(GAIN_STEPS)]
+
+
+def slope_and_zero(pts):
+    """Least-squares slope of q against phi, and the phi where q crosses zero (nearest 0 if several)."""
+    n = len(pts)
+    mp, mq = sum(p for p, q in pts) / n, sum(q for p, q in pts) / n
+    k = sum((p - mp) * (q - mq) for p, q in pts) / sum((p - mp) ** 2 for p, q in pts)
+    zeros = [p1 - q1 * (p2 - p1) / (q2 - q1) for (p1, q1), (p2, q2) in zip(pts, pts[1:])
+             if (q1 <= 0 < q2) or (q1 >= 0 > q2)]
+    if not zeros:
+        raise spicelib.BenchError(f"the net charge does not cross zero over fb - ref "
+                                  f"{pts[0][0] * 1e12:.0f}..{pts[-1][0] * 1e12:.0f} ps")
+    return k, min(zeros, key=abs)
+
+
 def main():
     e = spicelib.env()
     for cell in ("vco", "coil", "pfd", "cp", "lf", "bias"):
@@ -276,17 +350,26 @@ def main():
             folder = os.path.join(e["dir"], "spur")
             os.makedirs(folder, exist_ok=True)
             deck, tend = spur_deck(e, cvar)
-            dlo = lo.result()
+            # every run goes through the pool of two, so never more than two ngspice at once
             sp = pool.submit(spicelib.run, folder, "spur", deck)
-            r1, iul, ium, iuh = icp_r1(e)
-            taps = hold_taps(e, os.path.join(e["dir"], "hold"))
-            dhi = hi.result()
+            gn = pool.submit(pump_gain, e)
+            ic = pool.submit(icp_r1, e)
+            hd = pool.submit(hold_taps, e, os.path.join(e["dir"], "hold"))
+            dlo, dhi = lo.result(), hi.result()
+            r1, iul, ium, iuh = ic.result()
+            taps = hd.result()
+            gain = gn.result()
             found = spicelib.measures(sp.result())
         pw, pwd, ipd, icpp, ibs = spicelib.need(found, "pw", "pwd", "ipd", "icpp", "ibs")
         t, v = spicelib.read_wrdata(os.path.join(folder, "vtune.dat"))
         v100, slope = fourier(t, v, tend - MEAS / FREF, tend, FREF)
         print(f"cvar {cvar * 1e12:.3f} pF, vtune drift {slope * 1e-3:.3g} mV/us, V100 {v100 * 1e6:.3g} uV",
               file=sys.stderr)
+        for phi, q, wu, wd in gain:
+            print(f"gain: fb - ref {phi * 1e12:6.1f} ps  q {q * 1e15:8.2f} fC  up {wu * 1e12:6.1f} ps"
+                  f"  dn {wd * 1e12:6.1f} ps", file=sys.stderr)
+        kq, phi0 = slope_and_zero([(phi, q) for phi, q, wu, wd in gain])
+        print(f"gain: slope {kq * 1e6:.1f} uA against icp {ium * 1e6:.1f} uA", file=sys.stderr)
     except spicelib.BenchError as err:
         spicelib.fail(str(err))
     if v100 <= 0:
@@ -304,6 +387,8 @@ def main():
     spicelib.figure("icp_r1_v", ium * r1)
     spicelib.figure("reset_ps", pw * 1e12)
     spicelib.figure("reset_dn_ps", pwd * 1e12)
+    spicelib.figure("pump_gain_ratio", kq / ium)
+    spicelib.figure("pump_offset_ps", phi0 * 1e12)
     spicelib.figure("ref_spur_dbc", 20 * math.log10(abs(kvco) * v100 / (2 * FREF)))
     spicelib.figure("power_mw", (ipd + icpp + ibs) * e["vdd"] * 1e3)
     for code, (v, r) in sorted(taps.items()):
