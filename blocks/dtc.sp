@@ -1,278 +1,530 @@
-* dtc.sp - charge-ratio DTC with its control generator (mango-synth, third cut: gated clock, NOR/NAND lines).
-* Delay from the ck_vco falling edge that starts phase 1: D = T + tr + t_comp - (E/256)*T (+ a fixed offset).
-* Phase 1 is one VCO period between two consecutive ck_vco falling edges, through identical TSPC flops F1, F2
-* on one gated clock gck = NOR(ck_vco, NOT div_rt) (DR-7). gck only runs while div_rt is high, so between
-* conversions nothing in the block switches at the VCO rate but the two gate devices on ck_vco.
+* dtc.sp - charge-ratio DTC with per-bit control (mango-synth, fourth cut; docs/notes/64-79).
+* Delay from the ck_vco falling edge that starts phase 1 (t1) to fb rising:
+*   D = T + d_line + tr + t_comp - (E/256)*T,  tr = C*Vth/(256*I0)  (the full-current ramp).
+* Control after the calibration-free DTC paper's DAC controller (its section 3.3), as architecture.md revises
+* it (DR-11, DR-18): every cell dumps while the ramp is reset; bit n's own flop turns its cells to the ramp at
+* t1 when E[n] = 1 and at t2 = t1 + T when E[n] = 0, and all cells stay on until the comparator decides. Each
+* cell makes one off-to-on transition per conversion through the same devices whatever the code, so the code
+* enters only through t2 - t1, which is one period of ck_vco.
 *
-* Cells never switch off (the reference's DAC). Each unit (cs, m-scaled) feeds y; y goes either through
-* mr (gate l2) to the shared cascode node rc, or through mq (gate l1) to u. u is routed by E alone:
-* me (NMOS, gate e_i) to rc when e_i = 1, md (PMOS, gate e_i) to vss when e_i = 0. So:
-*   reset (qb1 high) and phase 2: every unit -> rc -> ramp (the reset switch sinks all 256 units);
-*   phase 1 (l1 low, l2 high): selected units -> rc, unselected units -> dump (vss).
-* Ramp charge at the crossing = 256*I0*(tc - trel) - (256 - E)*I0*W: the code enters only through the
-* window W between the two handovers of the same mr/mq pair, which every unit makes whatever the code.
-* W is set by where l1 and l2 cross, not by either line's vdd/2: a PMOS of the pair conducts only while its
-* gate is below y - |Vtp| (~0.4 V), so the lines are make-before-break (strong pull-downs, pull-ups a third
-* as strong) and both crossings fall low on the swing, one the mirror of the other (docs/notes/60).
-* Why a shared cascode mcc (gate vss) between rc and the ramp: the selected u nodes hang on rc, which is at
-* the same voltage (Vsg of the cascode at 512 uA) at reset release and at the crossing (docs/notes/35).
-* Why the AC-coupled comparator: mcc stays saturated only while r < rc - 0.1 V (about 0.42 V at tt);
-* the inverter c1 is auto-zeroed during reset and kicked down by qb1's falling edge through Ck, so it trips
-* near r = 0.37 V (docs/notes/36, 62).
-* Measured (numbers and runs in docs/notes/60-63): "signoff sim signoff/mango.toml dtc --corner tt".
+* Timing (all edges are ck_vco falling edges, counted from div_rt):
+*   arm    set by div_rt (the retime pulse, one VCO period wide), cleared by fb or en low.
+*   S0     set-latch, transparent while ck is low and armed: fires at the first falling edge (t0).
+*   M1/S1  master (ck high) and slave (ck low): q1 rises after the second falling edge (t1).
+*   bit n  its own master takes q0 (E[n] = 1) or q1 (E[n] = 0) during the high half before t1 or t2; its own
+*          slave then fires on the next falling edge, t1 or t2. The slave's clock edge is the timing edge, the
+*          same device at t1 and at t2, so no selector path mismatch enters the window (the master only has to
+*          settle, half a period ahead). The extra LSB cell has a slave fed by q1 alone: it always turns on at t2.
+*   The slaves' clock ckb = NOR(c, ckenb) is low while idle (the latches' resets then win at once), and stops
+*   once the extra cell has fired (t2): nothing needs ck_vco between conversions (DR-17).
+* Cells: source 4u/4u (m = 2^n), cascode (gate vss), steering pair to ramp or dump; sources never switch.
+* Ramp: cap_cmim; comparator: auto-zeroed inverter, kicked down by q0 through Ck, threshold vdd*Ck/Cc.
+* Measured: benches/dtc.py through "signoff sim signoff/mango.toml dtc --corner C" (figures in the README and
+* docs/notes/64-79).
 .subckt dtc ck_vco div_rt e7 e6 e5 e4 e3 e2 e1 e0 en iref fb vdd vss
 *
-* ---- Arm latch: in the loop div_rt is the retime latch's pulse, one VCO period wide (measured in the
-* whole deck, docs/notes/64); the control generator needs its "armed" level until it has fired. arm is set by
-* div_rt and cleared by fb (through an inverter and a NAND, so fb stays high ~50 ps) or by en low, which also
-* gives the latch a defined state at power-up. Everything below that followed div_rt follows arm.
-* armb = NOR(div_rt, arm): series PMOS 2u (2x the NMOS 0.5u for the stack), set path two gates.
-XMa1 armb div_rt vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMa2 armb arm vss vss sg13_lv_nmos w=0.5u l=0.13u
+* ---- Arm latch: armb = NOR(div_rt, armq), armq = NOR(armb, fb, enb); arm = NOT armb drives the loads ----
+* The core carries only its own gates, so div_rt reaches arm in two stages (~100 ps at ss) inside div_rt's
+* high period; fb or en low clears it (en low gives every latch below its reset state).
+XMa1 armb div_rt vss vss sg13_lv_nmos w=1u l=0.13u
+XMa2 armb armq vss vss sg13_lv_nmos w=1u l=0.13u
 XMa3 na1 div_rt vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMa4 armb arm na1 vdd sg13_lv_pmos w=2u l=0.13u
-* arm = NOR(armb, clr): drives the gate clock and the flops' resets (~10 fF): 1u/4u.
-XMb1 arm armb vss vss sg13_lv_nmos w=1u l=0.13u
-XMb2 arm clr vss vss sg13_lv_nmos w=1u l=0.13u
-XMb3 nb1 armb vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMb4 arm clr nb1 vdd sg13_lv_pmos w=4u l=0.13u
-* clr = NAND(fbn, en) = fb OR NOT en; fbn = NOT fb (minimum inverter, a light load on fb).
-XMc1 fbn fb vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMc2 fbn fb vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMc3 clr fbn nc1 vss sg13_lv_nmos w=1u l=0.13u
-XMc4 nc1 en vss vss sg13_lv_nmos w=1u l=0.13u
-XMc5 clr fbn vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMc6 clr en vdd vdd sg13_lv_pmos w=1u l=0.13u
-Ccw_armb armb vss 2f
-Ccw_arm arm vss 2f
-Ccw_clr clr vss 2f
+XMa4 armb armq na1 vdd sg13_lv_pmos w=2u l=0.13u
+XMb1 armq armb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMb2 armq fb vss vss sg13_lv_nmos w=1u l=0.13u
+XMb3 armq enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMb4 nb1 enb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMb5 nb2 fb nb1 vdd sg13_lv_pmos w=1u l=0.13u
+XMb6 armq armb nb2 vdd sg13_lv_pmos w=1u l=0.13u
+XMenn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMenp enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+* arm drives 13 latch resets, the clock enable and the decision latch (~25 fF): 2u/4u.
+XMarn arm armb vss vss sg13_lv_nmos w=2u l=0.13u
+XMarp arm armb vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMazn azb arm vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMazp azb arm vdd vdd sg13_lv_pmos w=1u l=0.13u
 *
-* ---- Bias: iref (20 uA) in its own diode; x4 mirror into a PMOS diode of 40 unit cells (2 uA each) ----
-* Static node: the cells' kicks are the same every conversion, so vbp only needs a low 1/gm (1.3 kOhm)
-* against the periodic transient; en low opens the mirror leg and pulls vbp to vdd (cells off, fb low).
-
-* iref diode: L = 1u for mirror accuracy (the unit current sets the ramp time tr).
-XMbn iref iref vss vss sg13_lv_nmos w=2u l=1u
-XMbm nb iref vss vss sg13_lv_nmos w=2u l=1u m=4
-* enable switch in the mirror leg: 2u/0.13u, its drop (~10 mV) is inside the mirror ratio.
-XMbe vbp en nb vss sg13_lv_nmos w=2u l=0.13u
-* vbp diode: 40 unit cells at 2 uA, the cs geometry, so the cells copy it without systematic error.
-XMbp vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u m=40
-* pull-up of vbp when en is low (cells off): minimum size, off in operation.
-XMbu vbp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-* 2.4 pF MIM vbp to vdd: with ~7 pF of cs gates, holds vbp within 0.1 mV through the handovers.
-XCbp vdd vbp cap_cmim w=40u l=40u
+* ---- Clocks ----
+* ck_vco sees one small inverter (3 um of gate) whatever the state of the latches; c = ck_vco buffered drives
+* the masters' clock devices (10 x 2u). The masters' clock devices hold their drain at 0 at every falling
+* edge, fired or not, so c's falling edge does not depend on the code.
+XMk1n b1 ck_vco vss vss sg13_lv_nmos w=1u l=0.13u
+XMk1p b1 ck_vco vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMk2n c b1 vss vss sg13_lv_nmos w=4u l=0.13u
+XMk2p c b1 vdd vdd sg13_lv_pmos w=8u l=0.13u
+* cken = arm AND NOT px (px: the extra cell has fired, i.e. t2 is past).
+XMgea ckenb arm gex vss sg13_lv_nmos w=1u l=0.13u
+XMgeb gex pxb vss vss sg13_lv_nmos w=1u l=0.13u
+XMgec ckenb arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMged ckenb pxb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMxbn pxb px vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMxbp pxb px vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+* ckb = NOR(c, ckenb): the timing edge of every slave. One stage after c, so it falls before a master can
+* change its output (no race at the rising edge) and rises one stage after the masters close. Strong
+* (12u series PMOS): each firing slave's clock device draws a code-dependent gate charge, and the edge must
+* not move with the number of slaves that fire (line timing within 0.2 LSB at 12u, 2 LSB at 4u; note 64).
+XMgb1 ckb c vss vss sg13_lv_nmos w=6u l=0.13u
+XMgb2 ckb ckenb vss vss sg13_lv_nmos w=6u l=0.13u
+XMgb3 gbx ckenb vdd vdd sg13_lv_pmos w=12u l=0.13u
+XMgb4 ckb c gbx vdd sg13_lv_pmos w=12u l=0.13u
 *
-* ---- Clock gate: gck = NOR(ck_vco, NOT div_rt) is high in the ck_vco low halves while div_rt is high ----
-* div_rt changes 60 ps after a ck_vco rising edge, while ck_vco is high, so gck never gets a runt: its first
-* rising edge is the first ck_vco falling edge after div_rt rises (t1), the next one is t2. Between
-* conversions gck stays low and nothing behind it switches at the VCO rate (only MPg2, MNg1 see ck_vco).
-* dvb: minimum inverter, it loads no timing path.
-XMv1 dvb arm vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMv2 dvb arm vdd vdd sg13_lv_pmos w=1u l=0.13u
-* series pull-up 6u each for a ~30 ps rise into the two flops' clock gates (~25 fF); ck_vco device at the
-* output so that the timing edge comes from one device; pull-downs 2u (precharge edge, T/2 to finish).
-XMg1 gn dvb vdd vdd sg13_lv_pmos w=6u l=0.13u
-XMg2 gck ck_vco gn vdd sg13_lv_pmos w=6u l=0.13u
-XMg3 gck ck_vco vss vss sg13_lv_nmos w=2u l=0.13u
-XMg4 gck dvb vss vss sg13_lv_nmos w=2u l=0.13u
+* ---- Shared latches: S0 (t0), M1 (high half after t0), S1 (t1) ----
+* Set-latches: node precharged high while arm is low (1u PMOS, it wins at the clear since the clocks are
+* then low), pulled low through data (2u) and clock devices; an inverter gives the active-high output.
+XMs0r z0 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMs0d z0 arm s0x vss sg13_lv_nmos w=2u l=0.13u
+XMs0c s0x ckb vss vss sg13_lv_nmos w=1u l=0.13u
+* q0 drives 8 master branches, M1 and the kick (~20 fF): 2u/4u.
+XMs0on q0 z0 vss vss sg13_lv_nmos w=2u l=0.13u
+XMs0op q0 z0 vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMm1r mb1 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMm1d mb1 q0 m1x vss sg13_lv_nmos w=2u l=0.13u
+XMm1c m1x c vss vss sg13_lv_nmos w=2u l=0.13u
+XMm1on m1 mb1 vss vss sg13_lv_nmos w=1u l=0.13u
+XMm1op m1 mb1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMs1r z1 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMs1d z1 m1 s1x vss sg13_lv_nmos w=2u l=0.13u
+XMs1c s1x ckb vss vss sg13_lv_nmos w=1u l=0.13u
+* q1 drives 9 master branches and the decision latch: 2u/4u.
+XMs1on q1 z1 vss vss sg13_lv_nmos w=2u l=0.13u
+XMs1op q1 z1 vdd vdd sg13_lv_pmos w=4u l=0.13u
 *
-* ---- F1, F2: identical TSPC flops on gck (DR-7), reset while div_rt is low ----
-* F1 (D = div_rt) raises q1 at t1; F2 (D = q1) raises q2 at t2: both phase edges are the same edge of the
-* same circuit on the same clock net. Stage 1 at 1u: div_rt comes only ~150 ps before t1, and a 0.3u
-* stage 1 left f1x half discharged at t1, so F1 fired ~20 ps slower than F2 (docs/notes/60). Stage 2 (4u)
-* beats stage 3 (4u series), so a held s2 dips little at t1 (note 37). Reset: a 1u PMOS (gate div_rt)
-* holds s high between conversions, when gck is low and stage 3 would float.
-XMf11 f1a arm vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMf12 f1x gck f1a vdd sg13_lv_pmos w=1u l=0.13u
-XMf13 f1x arm vss vss sg13_lv_nmos w=1u l=0.13u
-XMf14 f1y gck vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMf15 f1y f1x f1b vss sg13_lv_nmos w=4u l=0.13u
-XMf16 f1b gck vss vss sg13_lv_nmos w=4u l=0.13u
-XMf17 s1 f1y vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMf18 s1 gck f1c vss sg13_lv_nmos w=4u l=0.13u
-XMf19 f1c f1y vss vss sg13_lv_nmos w=4u l=0.13u
-XMf1r s1 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
-* stage 3 drives only a 2u/4u inverter (q, ~35 fF of NAND, F2 and buffer gates), which drives a 6u/6u
-* inverter (qb, ~50 fF): at ss a stage 3 loaded with ~60 fF did not finish inside gck's high half and q1
-* reached F2 late (docs/notes/61).
-XMf1n q1 s1 vss vss sg13_lv_nmos w=2u l=0.13u
-XMf1p q1 s1 vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMf1m qb1 q1 vss vss sg13_lv_nmos w=6u l=0.13u
-XMf1o qb1 q1 vdd vdd sg13_lv_pmos w=6u l=0.13u
-XMf21 f2a q1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMf22 f2x gck f2a vdd sg13_lv_pmos w=1u l=0.13u
-XMf23 f2x q1 vss vss sg13_lv_nmos w=1u l=0.13u
-XMf24 f2y gck vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMf25 f2y f2x f2b vss sg13_lv_nmos w=4u l=0.13u
-XMf26 f2b gck vss vss sg13_lv_nmos w=4u l=0.13u
-XMf27 s2 f2y vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMf28 s2 gck f2c vss sg13_lv_nmos w=4u l=0.13u
-XMf29 f2c f2y vss vss sg13_lv_nmos w=4u l=0.13u
-XMf2r s2 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMf2n q2 s2 vss vss sg13_lv_nmos w=2u l=0.13u
-XMf2p q2 s2 vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMf2m qb2 q2 vss vss sg13_lv_nmos w=6u l=0.13u
-XMf2o qb2 q2 vdd vdd sg13_lv_pmos w=6u l=0.13u
-* qb2 balance: qb1 also drives the ramp reset, the auto-zero switch and Ck (~25 fF) that qb2 does not;
-* this MIM carries the same load on qb2 so that the two phase edges leave their flops alike.
-XCqb qb2 vss cap_cmim w=4.3u l=4.3u
-*
-* ---- Phase lines: l2 = NOR(qb1, q2) is high in phase 1 only, l1 = NAND(q1, qb2) = NOT l2 ----
-* At t1 l2 rises (NOR stack) and l1 falls (NAND stack); at t2 l1 rises (NAND single) and l2 falls (NOR
-* single): at both edges the rising line is a pull-up and the falling line a pull-down, stacks at twice the
-* single width, so the two crossovers mirror each other and W = T. Pull-downs (8u, 2 x 16u) are about three
-* times the pull-ups (6u, 2 x 12u): the falling line overtakes the rising one low on the swing
-* (make-before-break), where the pair hands over; the rise must still reach ~0.6 V within ~150 ps at ss, or
-* the released PMOS keeps conducting (2 x 4u, 2u failed at ss, docs/notes/60). Each line loads 257 unit
-* gates (~200 fF) and 24u of drains.
-XMo1 o1 q2 vdd vdd sg13_lv_pmos w=12u l=0.13u
-XMo2 l2 qb1 o1 vdd sg13_lv_pmos w=12u l=0.13u
-XMo3 l2 qb1 vss vss sg13_lv_nmos w=8u l=0.13u
-XMo4 l2 q2 vss vss sg13_lv_nmos w=8u l=0.13u
-XMa1 l1 qb2 vdd vdd sg13_lv_pmos w=6u l=0.13u
-XMa2 l1 q1 vdd vdd sg13_lv_pmos w=6u l=0.13u
-XMa3 l1 q1 a1 vss sg13_lv_nmos w=16u l=0.13u
-XMa4 a1 qb2 vss vss sg13_lv_nmos w=16u l=0.13u
-*
-* ---- Ramp reset: on while qb1 is high (div_rt low, then up to t1) ----
-* 10u: sinks all 512 uA at r = 30 mV; it lets go as qb1 falls, before the l1/l2 crossover, so the
-* charge between release and crossover is 256 units whatever the code: an offset only.
-XMrs r qb1 vss vss sg13_lv_nmos w=10u l=0.13u
-*
-* ---- DAC: 8 binary bits by m (unit x m = 2^i); every device of a bit is m-scaled, so per unit all bits
-* see the same node voltages and edges (the 2 fF wire loads aside) ----
-* mcs: unit PMOS 2u/2u at 2 uA (Vov ~0.2 V): WL = 4 um2, about 1.1 % unit mismatch (first cut's estimate
-*      0.3 LSB INL at 99.9 %); Vsd 0.4 V at tt, 0.35 V at ss: saturated.
-* mr, mq: the steering pair, 0.15u/0.4u so that with its gate at 0 it is a saturated cascode for the cell
-*      (y ~0.78 V, 12 mV move for 0.5 V on its drain): y stays put in all three states (note 35).
-* me: NMOS 0.3u, gate e_i: passes a selected u to rc (u ~0.55 V, drop ~60 mV at 2 uA).
-* md: PMOS 0.6u, gate e_i, bulk tied to u: dumps an unselected u at ~0.5 V (0.58 V with bulk at vdd,
-*      which pushed mq out of saturation); a small n-well per bit.
+* ---- Per bit: E inverter, master, slave, line drivers, cells ----
+* master: mn falls while c is high and (q0 and E) or (q1 and not E); 2u devices settle mm ~100 ps before the
+*   slave's edge at ss. Its timing does not set the window: the slave below does.
+* slave: sn falls on ckb's rising edge when mm is high; data 2u, clock 1u (the clock device's gate charge is
+*   the code-dependent load on ckb, so it is kept small).
+* lines: p = NOT sn, gr = NOT p (ramp switch gates), gd = NOT gr (dump switch gates): gr falls one stage
+*   before gd rises (make before break: the cascode node never loses its path). Sizes scale with the gates
+*   that each line carries (2^n x 0.3u switches, ~0.6 fF each, plus 2 fF of wire): bits 0-3 minimum, bit 7
+*   6u/12u and 5u/10u for ~40 ps edges at tt.
+* cell: source 4u/4u at 2 uA (gm/Id 7.1/V at ss): sigma(dVt) = 2.2 mV*um/4 um = 0.55 mV -> 0.39 % of the unit
+*   current; mobility 0.08 %, W 0.10 %, L 0.05 % (kit mismatch model; W and L errors do not average over m,
+*   so bit 7 keeps 0.11 %). Designed for sigma(I)/I = 0.42 % a unit and 0.12 % (0.15 LSB) for bit 7, so the
+*   24 seeds at ss keep the INL within 1 LSB (binary weights: sigma(DNL at 127/128) ~0.2 LSB).
+*   cascode 0.6u/1u, gate vss: holds the source's drain near 0.8 V at ss (0.34 V across the source, in
+*   saturation) and shields the source from the switch node y: without it the y nodes' swing with the ramp
+*   kicked the shared gate vbp by ~30 uV and bent the curve by 0.5 LSB (note 66).
+*   steering pair 0.3u/0.13u, bulk at vdd: with the bulk at y an off cell's drain junction passed phase-1
+*   ramp charge to the dump in proportion to (256 - E)*V(E), a bow of 0.7 LSB (note 65); at vdd that
+*   junction is a fixed part of the ramp capacitance.
 * bit 0 (weight 1)
-XMcs0 y0 vbp vdd vdd sg13_lv_pmos w=2u l=2u m=1
-XMr0 y0 l2 rc vdd sg13_lv_pmos w=0.15u l=0.4u m=1
-XMq0 y0 l1 u0 vdd sg13_lv_pmos w=0.15u l=0.4u m=1
-XMe0 u0 e0 rc vss sg13_lv_nmos w=0.3u l=0.13u m=1
-XMd0 u0 e0 vss u0 sg13_lv_pmos w=0.6u l=0.13u m=1
+XMml0r mn0 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMeb0n eb0 e0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMeb0p eb0 e0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMml0a mn0 q0 mu0 vss sg13_lv_nmos w=2u l=0.13u
+XMml0b mu0 e0 ml0x vss sg13_lv_nmos w=2u l=0.13u
+XMml0c mn0 q1 mv0 vss sg13_lv_nmos w=2u l=0.13u
+XMml0d mv0 eb0 ml0x vss sg13_lv_nmos w=2u l=0.13u
+XMml0k ml0x c vss vss sg13_lv_nmos w=2u l=0.13u
+XMmo0n mm0 mn0 vss vss sg13_lv_nmos w=1u l=0.13u
+XMmo0p mm0 mn0 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMsl0r sn0 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMsl0d sn0 mm0 sl0x vss sg13_lv_nmos w=2u l=0.13u
+XMsl0c sl0x ckb vss vss sg13_lv_nmos w=1u l=0.13u
+XMp0n p0 sn0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMp0p p0 sn0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMr0n gr0 p0 vss vss sg13_lv_nmos w=0.4u l=0.13u
+XMr0p gr0 p0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XMd0n gd0 gr0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMd0p gd0 gr0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMcs0 x0 vbp vdd vdd sg13_lv_pmos w=4u l=4u m=1
+XMca0 y0 vss x0 vdd sg13_lv_pmos w=0.6u l=1u m=1
+XMsr0 r gr0 y0 vdd sg13_lv_pmos w=0.3u l=0.13u m=1
+XMsd0 vss gd0 y0 vdd sg13_lv_pmos w=0.3u l=0.13u m=1
 * bit 1 (weight 2)
-XMcs1 y1 vbp vdd vdd sg13_lv_pmos w=2u l=2u m=2
-XMr1 y1 l2 rc vdd sg13_lv_pmos w=0.15u l=0.4u m=2
-XMq1 y1 l1 u1 vdd sg13_lv_pmos w=0.15u l=0.4u m=2
-XMe1 u1 e1 rc vss sg13_lv_nmos w=0.3u l=0.13u m=2
-XMd1 u1 e1 vss u1 sg13_lv_pmos w=0.6u l=0.13u m=2
+XMml1r mn1 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMeb1n eb1 e1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMeb1p eb1 e1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMml1a mn1 q0 mu1 vss sg13_lv_nmos w=2u l=0.13u
+XMml1b mu1 e1 ml1x vss sg13_lv_nmos w=2u l=0.13u
+XMml1c mn1 q1 mv1 vss sg13_lv_nmos w=2u l=0.13u
+XMml1d mv1 eb1 ml1x vss sg13_lv_nmos w=2u l=0.13u
+XMml1k ml1x c vss vss sg13_lv_nmos w=2u l=0.13u
+XMmo1n mm1 mn1 vss vss sg13_lv_nmos w=1u l=0.13u
+XMmo1p mm1 mn1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMsl1r sn1 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMsl1d sn1 mm1 sl1x vss sg13_lv_nmos w=2u l=0.13u
+XMsl1c sl1x ckb vss vss sg13_lv_nmos w=1u l=0.13u
+XMp1n p1 sn1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMp1p p1 sn1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMr1n gr1 p1 vss vss sg13_lv_nmos w=0.4u l=0.13u
+XMr1p gr1 p1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XMd1n gd1 gr1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMd1p gd1 gr1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMcs1 x1 vbp vdd vdd sg13_lv_pmos w=4u l=4u m=2
+XMca1 y1 vss x1 vdd sg13_lv_pmos w=0.6u l=1u m=2
+XMsr1 r gr1 y1 vdd sg13_lv_pmos w=0.3u l=0.13u m=2
+XMsd1 vss gd1 y1 vdd sg13_lv_pmos w=0.3u l=0.13u m=2
 * bit 2 (weight 4)
-XMcs2 y2 vbp vdd vdd sg13_lv_pmos w=2u l=2u m=4
-XMr2 y2 l2 rc vdd sg13_lv_pmos w=0.15u l=0.4u m=4
-XMq2 y2 l1 u2 vdd sg13_lv_pmos w=0.15u l=0.4u m=4
-XMe2 u2 e2 rc vss sg13_lv_nmos w=0.3u l=0.13u m=4
-XMd2 u2 e2 vss u2 sg13_lv_pmos w=0.6u l=0.13u m=4
+XMml2r mn2 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMeb2n eb2 e2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMeb2p eb2 e2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMml2a mn2 q0 mu2 vss sg13_lv_nmos w=2u l=0.13u
+XMml2b mu2 e2 ml2x vss sg13_lv_nmos w=2u l=0.13u
+XMml2c mn2 q1 mv2 vss sg13_lv_nmos w=2u l=0.13u
+XMml2d mv2 eb2 ml2x vss sg13_lv_nmos w=2u l=0.13u
+XMml2k ml2x c vss vss sg13_lv_nmos w=2u l=0.13u
+XMmo2n mm2 mn2 vss vss sg13_lv_nmos w=1u l=0.13u
+XMmo2p mm2 mn2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMsl2r sn2 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMsl2d sn2 mm2 sl2x vss sg13_lv_nmos w=2u l=0.13u
+XMsl2c sl2x ckb vss vss sg13_lv_nmos w=1u l=0.13u
+XMp2n p2 sn2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMp2p p2 sn2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMr2n gr2 p2 vss vss sg13_lv_nmos w=0.4u l=0.13u
+XMr2p gr2 p2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XMd2n gd2 gr2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMd2p gd2 gr2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMcs2 x2 vbp vdd vdd sg13_lv_pmos w=4u l=4u m=4
+XMca2 y2 vss x2 vdd sg13_lv_pmos w=0.6u l=1u m=4
+XMsr2 r gr2 y2 vdd sg13_lv_pmos w=0.3u l=0.13u m=4
+XMsd2 vss gd2 y2 vdd sg13_lv_pmos w=0.3u l=0.13u m=4
 * bit 3 (weight 8)
-XMcs3 y3 vbp vdd vdd sg13_lv_pmos w=2u l=2u m=8
-XMr3 y3 l2 rc vdd sg13_lv_pmos w=0.15u l=0.4u m=8
-XMq3 y3 l1 u3 vdd sg13_lv_pmos w=0.15u l=0.4u m=8
-XMe3 u3 e3 rc vss sg13_lv_nmos w=0.3u l=0.13u m=8
-XMd3 u3 e3 vss u3 sg13_lv_pmos w=0.6u l=0.13u m=8
+XMml3r mn3 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMeb3n eb3 e3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMeb3p eb3 e3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMml3a mn3 q0 mu3 vss sg13_lv_nmos w=2u l=0.13u
+XMml3b mu3 e3 ml3x vss sg13_lv_nmos w=2u l=0.13u
+XMml3c mn3 q1 mv3 vss sg13_lv_nmos w=2u l=0.13u
+XMml3d mv3 eb3 ml3x vss sg13_lv_nmos w=2u l=0.13u
+XMml3k ml3x c vss vss sg13_lv_nmos w=2u l=0.13u
+XMmo3n mm3 mn3 vss vss sg13_lv_nmos w=1u l=0.13u
+XMmo3p mm3 mn3 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMsl3r sn3 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMsl3d sn3 mm3 sl3x vss sg13_lv_nmos w=2u l=0.13u
+XMsl3c sl3x ckb vss vss sg13_lv_nmos w=1u l=0.13u
+XMp3n p3 sn3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMp3p p3 sn3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMr3n gr3 p3 vss vss sg13_lv_nmos w=0.4u l=0.13u
+XMr3p gr3 p3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XMd3n gd3 gr3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMd3p gd3 gr3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMcs3 x3 vbp vdd vdd sg13_lv_pmos w=4u l=4u m=8
+XMca3 y3 vss x3 vdd sg13_lv_pmos w=0.6u l=1u m=8
+XMsr3 r gr3 y3 vdd sg13_lv_pmos w=0.3u l=0.13u m=8
+XMsd3 vss gd3 y3 vdd sg13_lv_pmos w=0.3u l=0.13u m=8
 * bit 4 (weight 16)
-XMcs4 y4 vbp vdd vdd sg13_lv_pmos w=2u l=2u m=16
-XMr4 y4 l2 rc vdd sg13_lv_pmos w=0.15u l=0.4u m=16
-XMq4 y4 l1 u4 vdd sg13_lv_pmos w=0.15u l=0.4u m=16
-XMe4 u4 e4 rc vss sg13_lv_nmos w=0.3u l=0.13u m=16
-XMd4 u4 e4 vss u4 sg13_lv_pmos w=0.6u l=0.13u m=16
+XMml4r mn4 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMeb4n eb4 e4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMeb4p eb4 e4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMml4a mn4 q0 mu4 vss sg13_lv_nmos w=2u l=0.13u
+XMml4b mu4 e4 ml4x vss sg13_lv_nmos w=2u l=0.13u
+XMml4c mn4 q1 mv4 vss sg13_lv_nmos w=2u l=0.13u
+XMml4d mv4 eb4 ml4x vss sg13_lv_nmos w=2u l=0.13u
+XMml4k ml4x c vss vss sg13_lv_nmos w=2u l=0.13u
+XMmo4n mm4 mn4 vss vss sg13_lv_nmos w=1u l=0.13u
+XMmo4p mm4 mn4 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMsl4r sn4 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMsl4d sn4 mm4 sl4x vss sg13_lv_nmos w=2u l=0.13u
+XMsl4c sl4x ckb vss vss sg13_lv_nmos w=1u l=0.13u
+XMp4n p4 sn4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMp4p p4 sn4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMr4n gr4 p4 vss vss sg13_lv_nmos w=0.8u l=0.13u
+XMr4p gr4 p4 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XMd4n gd4 gr4 vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMd4p gd4 gr4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMcs4 x4 vbp vdd vdd sg13_lv_pmos w=4u l=4u m=16
+XMca4 y4 vss x4 vdd sg13_lv_pmos w=0.6u l=1u m=16
+XMsr4 r gr4 y4 vdd sg13_lv_pmos w=0.3u l=0.13u m=16
+XMsd4 vss gd4 y4 vdd sg13_lv_pmos w=0.3u l=0.13u m=16
 * bit 5 (weight 32)
-XMcs5 y5 vbp vdd vdd sg13_lv_pmos w=2u l=2u m=32
-XMr5 y5 l2 rc vdd sg13_lv_pmos w=0.15u l=0.4u m=32
-XMq5 y5 l1 u5 vdd sg13_lv_pmos w=0.15u l=0.4u m=32
-XMe5 u5 e5 rc vss sg13_lv_nmos w=0.3u l=0.13u m=32
-XMd5 u5 e5 vss u5 sg13_lv_pmos w=0.6u l=0.13u m=32
+XMml5r mn5 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMeb5n eb5 e5 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMeb5p eb5 e5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMml5a mn5 q0 mu5 vss sg13_lv_nmos w=2u l=0.13u
+XMml5b mu5 e5 ml5x vss sg13_lv_nmos w=2u l=0.13u
+XMml5c mn5 q1 mv5 vss sg13_lv_nmos w=2u l=0.13u
+XMml5d mv5 eb5 ml5x vss sg13_lv_nmos w=2u l=0.13u
+XMml5k ml5x c vss vss sg13_lv_nmos w=2u l=0.13u
+XMmo5n mm5 mn5 vss vss sg13_lv_nmos w=1u l=0.13u
+XMmo5p mm5 mn5 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMsl5r sn5 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMsl5d sn5 mm5 sl5x vss sg13_lv_nmos w=2u l=0.13u
+XMsl5c sl5x ckb vss vss sg13_lv_nmos w=1u l=0.13u
+XMp5n p5 sn5 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMp5p p5 sn5 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMr5n gr5 p5 vss vss sg13_lv_nmos w=1.5u l=0.13u
+XMr5p gr5 p5 vdd vdd sg13_lv_pmos w=3u l=0.13u
+XMd5n gd5 gr5 vss vss sg13_lv_nmos w=1.2u l=0.13u
+XMd5p gd5 gr5 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XMcs5 x5 vbp vdd vdd sg13_lv_pmos w=4u l=4u m=32
+XMca5 y5 vss x5 vdd sg13_lv_pmos w=0.6u l=1u m=32
+XMsr5 r gr5 y5 vdd sg13_lv_pmos w=0.3u l=0.13u m=32
+XMsd5 vss gd5 y5 vdd sg13_lv_pmos w=0.3u l=0.13u m=32
 * bit 6 (weight 64)
-XMcs6 y6 vbp vdd vdd sg13_lv_pmos w=2u l=2u m=64
-XMr6 y6 l2 rc vdd sg13_lv_pmos w=0.15u l=0.4u m=64
-XMq6 y6 l1 u6 vdd sg13_lv_pmos w=0.15u l=0.4u m=64
-XMe6 u6 e6 rc vss sg13_lv_nmos w=0.3u l=0.13u m=64
-XMd6 u6 e6 vss u6 sg13_lv_pmos w=0.6u l=0.13u m=64
+XMml6r mn6 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMeb6n eb6 e6 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMeb6p eb6 e6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMml6a mn6 q0 mu6 vss sg13_lv_nmos w=2u l=0.13u
+XMml6b mu6 e6 ml6x vss sg13_lv_nmos w=2u l=0.13u
+XMml6c mn6 q1 mv6 vss sg13_lv_nmos w=2u l=0.13u
+XMml6d mv6 eb6 ml6x vss sg13_lv_nmos w=2u l=0.13u
+XMml6k ml6x c vss vss sg13_lv_nmos w=2u l=0.13u
+XMmo6n mm6 mn6 vss vss sg13_lv_nmos w=1u l=0.13u
+XMmo6p mm6 mn6 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMsl6r sn6 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMsl6d sn6 mm6 sl6x vss sg13_lv_nmos w=2u l=0.13u
+XMsl6c sl6x ckb vss vss sg13_lv_nmos w=1u l=0.13u
+XMp6n p6 sn6 vss vss sg13_lv_nmos w=1u l=0.13u
+XMp6p p6 sn6 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMr6n gr6 p6 vss vss sg13_lv_nmos w=3u l=0.13u
+XMr6p gr6 p6 vdd vdd sg13_lv_pmos w=6u l=0.13u
+XMd6n gd6 gr6 vss vss sg13_lv_nmos w=2.5u l=0.13u
+XMd6p gd6 gr6 vdd vdd sg13_lv_pmos w=5u l=0.13u
+XMcs6 x6 vbp vdd vdd sg13_lv_pmos w=4u l=4u m=64
+XMca6 y6 vss x6 vdd sg13_lv_pmos w=0.6u l=1u m=64
+XMsr6 r gr6 y6 vdd sg13_lv_pmos w=0.3u l=0.13u m=64
+XMsd6 vss gd6 y6 vdd sg13_lv_pmos w=0.3u l=0.13u m=64
 * bit 7 (weight 128)
-XMcs7 y7 vbp vdd vdd sg13_lv_pmos w=2u l=2u m=128
-XMr7 y7 l2 rc vdd sg13_lv_pmos w=0.15u l=0.4u m=128
-XMq7 y7 l1 u7 vdd sg13_lv_pmos w=0.15u l=0.4u m=128
-XMe7 u7 e7 rc vss sg13_lv_nmos w=0.3u l=0.13u m=128
-XMd7 u7 e7 vss u7 sg13_lv_pmos w=0.6u l=0.13u m=128
-* extra LSB cell: on the ramp outside phase 1 whatever the code (256 units in phase 2), dumped in phase 1;
-* mq of this cell drains to vss directly (it is never selected), so each phase line still loads 257 units.
-XMcsx yx vbp vdd vdd sg13_lv_pmos w=2u l=2u
-XMrx yx l2 rc vdd sg13_lv_pmos w=0.15u l=0.4u
-XMqx yx l1 vss vdd sg13_lv_pmos w=0.15u l=0.4u
+XMml7r mn7 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMeb7n eb7 e7 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMeb7p eb7 e7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMml7a mn7 q0 mu7 vss sg13_lv_nmos w=2u l=0.13u
+XMml7b mu7 e7 ml7x vss sg13_lv_nmos w=2u l=0.13u
+XMml7c mn7 q1 mv7 vss sg13_lv_nmos w=2u l=0.13u
+XMml7d mv7 eb7 ml7x vss sg13_lv_nmos w=2u l=0.13u
+XMml7k ml7x c vss vss sg13_lv_nmos w=2u l=0.13u
+XMmo7n mm7 mn7 vss vss sg13_lv_nmos w=1u l=0.13u
+XMmo7p mm7 mn7 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMsl7r sn7 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMsl7d sn7 mm7 sl7x vss sg13_lv_nmos w=2u l=0.13u
+XMsl7c sl7x ckb vss vss sg13_lv_nmos w=1u l=0.13u
+XMp7n p7 sn7 vss vss sg13_lv_nmos w=1.5u l=0.13u
+XMp7p p7 sn7 vdd vdd sg13_lv_pmos w=3u l=0.13u
+XMr7n gr7 p7 vss vss sg13_lv_nmos w=6u l=0.13u
+XMr7p gr7 p7 vdd vdd sg13_lv_pmos w=12u l=0.13u
+XMd7n gd7 gr7 vss vss sg13_lv_nmos w=5u l=0.13u
+XMd7p gd7 gr7 vdd vdd sg13_lv_pmos w=10u l=0.13u
+XMcs7 x7 vbp vdd vdd sg13_lv_pmos w=4u l=4u m=128
+XMca7 y7 vss x7 vdd sg13_lv_pmos w=0.6u l=1u m=128
+XMsr7 r gr7 y7 vdd sg13_lv_pmos w=0.3u l=0.13u m=128
+XMsd7 vss gd7 y7 vdd sg13_lv_pmos w=0.3u l=0.13u m=128
+* extra LSB cell: on the ramp from t2 whatever the code (256 units in phase 2); its slave's output px
+* also stops the slaves' clock.
+XMmlxr mnx arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMmlxa mnx q1 mlxx vss sg13_lv_nmos w=2u l=0.13u
+XMmlxk mlxx c vss vss sg13_lv_nmos w=2u l=0.13u
+XMmoxn mmx mnx vss vss sg13_lv_nmos w=1u l=0.13u
+XMmoxp mmx mnx vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMslxr snx arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMslxd snx mmx slxx vss sg13_lv_nmos w=2u l=0.13u
+XMslxc slxx ckb vss vss sg13_lv_nmos w=1u l=0.13u
+XMpxn px snx vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMpxp px snx vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMrxn grx px vss vss sg13_lv_nmos w=0.4u l=0.13u
+XMrxp grx px vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XMdxn gdx grx vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMdxp gdx grx vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMcsx xx vbp vdd vdd sg13_lv_pmos w=4u l=4u m=1
+XMcax yx vss xx vdd sg13_lv_pmos w=0.6u l=1u m=1
+XMsrx r grx yx vdd sg13_lv_pmos w=0.3u l=0.13u m=1
+XMsdx vss gdx yx vdd sg13_lv_pmos w=0.3u l=0.13u m=1
 *
-* ---- Shared cascode, ramp, comparator, clamp ----
-* cascode, gate vss, 100 fingers of 1u (a wide single device is weaker per um in this kit):
-*   rc = 0.52 V at 512 uA (tt); bulk tied to rc (own n-well) to keep its Vsg low.
-XMcc rc vss r rc sg13_lv_pmos w=1u l=0.13u m=100
-* ramp MIM 24u x 24u (0.86 pF; ~0.95 pF with the cascode drain and Cc): code 255 ends phase 1 near 0.22 V at tt,
-* below the threshold (~0.37 V, 150 mV margin); a 20u ramp left 0.35 V at 255 and starved mq (-15 % gain).
-XCr r vss cap_cmim w=24u l=24u
-* coupling Cc (60 fF) and kick Ck (10 fF): the decision comes near r = 0.37 V (0.47 V with 15 fF), inside
-* the cascode range rc - 0.1 V (docs/notes/62).
-XCc r ci cap_cmim w=6.3u l=6.3u
-XCk qb1 ci cap_cmim w=2.6u l=2.6u
-* auto-zero switch: ties c1's input to its output during reset (1u: settles in < 1 ns).
-XMaz ci qb1 c1 vss sg13_lv_nmos w=1u l=0.13u
-* first inverter, self-biased at its trip in reset: full gain at the crossing.
-XMc1n c1 ci vss vss sg13_lv_nmos w=1u l=0.13u
-XMc1p c1 ci vdd vdd sg13_lv_pmos w=2u l=0.13u
-* second inverter drives fb (PFD input, ~5 fF, the clamp gate): NMOS-strong (trip ~0.4 V) so that fb stays
-* low while c1 sits at c1's own trip (~0.55 V) during the auto-zero; 1u PMOS gives a ~40 ps rise.
-XMc2n fb c1 vss vss sg13_lv_nmos w=3u l=0.13u
-XMc2p fb c1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-* clamp: once fb is high, a 4u diode holds r near 0.6 V until the reset, so the cells and vbp do not
-XMk1 r r k vss sg13_lv_nmos w=4u l=0.13u
-* see a code-dependent collapse between the crossing and the reset (its length varies by T with E).
-XMk2 k fb vss vss sg13_lv_nmos w=4u l=0.13u
+* ---- Bias: iref (20 uA in) -> 1:1 NMOS mirror -> PMOS diode of 10 source units (2 uA each) ----
+* The diode has the source geometry, so the units copy it at the same current density; en low opens the
+* mirror leg and pulls vbp to vdd (every source off). vbp sees the 256 source gates (~40 pF): static.
+XMbn iref iref vss vss sg13_lv_nmos w=2u l=1u
+XMbm nb iref vss vss sg13_lv_nmos w=2u l=1u
+XMbe vbp en nb vss sg13_lv_nmos w=2u l=0.13u
+XMbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=4u m=10
+XMbu vbp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+*
+* ---- Ramp ----
+* 28u x 28u cap_cmim (~1.2 pF; ~1.35 pF on r with the 257 switch drains and Cc). It sets tr ~1 ns at tt,
+* 0.75 ns at ff: the high codes cross the threshold that long after t2, after every bit line of t2 has
+* switched and settled; with 24u the last handovers of codes 127-255 fell inside the comparator's
+* sensitive window at ff (note 67). DR-1 margin: the ramp ends phase 1 at T/tr of the threshold.
+XCr r vss cap_cmim w=28u l=28u
+* reset: rst = NOT(arm AND m1 AND dn): on from the clear until m1 rises (half a period before t1), and again
+* from the decision, so the ramp stops at the threshold and the switches never leave saturation.
+* 16u: ~100 ps on 1.35 pF at ss.
+XMn1 rst arm nr1 vss sg13_lv_nmos w=3u l=0.13u
+XMn2 nr1 m1 nr2 vss sg13_lv_nmos w=3u l=0.13u
+XMn3 nr2 dn vss vss sg13_lv_nmos w=3u l=0.13u
+XMn4 rst arm vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMn5 rst m1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMn6 rst dn vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMrs r rst vss vss sg13_lv_nmos w=16u l=0.13u
+*
+* ---- Comparator ----
+* Cc 4.4u (29 fF) from the ramp, Ck 2.2u (7 fF) kicked down by q0 at t0: the auto-zeroed inverter trips when
+* the ramp has risen by vdd*Ck/Cc (~0.29 V at tt), whatever the parasitics on ci. Cc at 40 fF fed the
+* inverter's switching back into the ramp and showed as a 0.7 LSB pattern (note 67); at 29 fF it is ~0.15 LSB.
+XCc r ci cap_cmim w=4.4u l=4.4u
+XCk kb ci cap_cmim w=2.2u l=2.2u
+XMkbn kb q0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMkbp kb q0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+* auto-zero switch while not armed. First inverter skewed (NMOS 3u, PMOS 2u): its trip sits near 0.45 V, so
+* the NMOS switch keeps Vgs ~0.7 V at ss and settles the auto-zero in the idle time.
+XMzn ci azb ca vss sg13_lv_nmos w=2u l=0.13u
+XMc1n ca ci vss vss sg13_lv_nmos w=3u l=0.13u
+XMc1p ca ci vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMc2n co ca vss vss sg13_lv_nmos w=1u l=0.13u
+XMc2p co ca vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMcbn cob co vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMcbp cob co vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMccn coc cob vss vss sg13_lv_nmos w=1u l=0.13u
+XMccp coc cob vdd vdd sg13_lv_pmos w=2u l=0.13u
+* decision latch dn: precharged while not armed, falls when the comparator has fired and q1 is high (after
+* t1: the kick at t0 has settled by then); held until the clear.
+XMd1 dn arm vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMd2 dn coc dx vss sg13_lv_nmos w=2u l=0.13u
+XMd3 dx q1 vss vss sg13_lv_nmos w=2u l=0.13u
+* fb: PFD input and the arm clear (~10 fF).
+XMfon fb dn vss vss sg13_lv_nmos w=2u l=0.13u
+XMfop fb dn vdd vdd sg13_lv_pmos w=4u l=0.13u
 *
 * ---- Wire loads of the undrawn block: 2 fF on each inner net ----
+Ccw_armb armb vss 2f
+Ccw_armq armq vss 2f
+Ccw_na1 na1 vss 2f
+Ccw_nb1 nb1 vss 2f
+Ccw_nb2 nb2 vss 2f
+Ccw_enb enb vss 2f
+Ccw_arm arm vss 2f
+Ccw_azb azb vss 2f
+Ccw_b1 b1 vss 2f
+Ccw_c c vss 2f
+Ccw_ckenb ckenb vss 2f
+Ccw_gex gex vss 2f
+Ccw_pxb pxb vss 2f
+Ccw_ckb ckb vss 2f
+Ccw_gbx gbx vss 2f
+Ccw_z0 z0 vss 2f
+Ccw_s0x s0x vss 2f
+Ccw_q0 q0 vss 2f
+Ccw_mb1 mb1 vss 2f
+Ccw_m1x m1x vss 2f
+Ccw_m1 m1 vss 2f
+Ccw_z1 z1 vss 2f
+Ccw_s1x s1x vss 2f
+Ccw_q1 q1 vss 2f
+Ccw_eb0 eb0 vss 2f
+Ccw_mu0 mu0 vss 2f
+Ccw_mv0 mv0 vss 2f
+Ccw_mn0 mn0 vss 2f
+Ccw_ml0x ml0x vss 2f
+Ccw_mm0 mm0 vss 2f
+Ccw_sn0 sn0 vss 2f
+Ccw_sl0x sl0x vss 2f
+Ccw_p0 p0 vss 2f
+Ccw_gr0 gr0 vss 2f
+Ccw_gd0 gd0 vss 2f
+Ccw_x0 x0 vss 2f
 Ccw_y0 y0 vss 2f
+Ccw_eb1 eb1 vss 2f
+Ccw_mu1 mu1 vss 2f
+Ccw_mv1 mv1 vss 2f
+Ccw_mn1 mn1 vss 2f
+Ccw_ml1x ml1x vss 2f
+Ccw_mm1 mm1 vss 2f
+Ccw_sn1 sn1 vss 2f
+Ccw_sl1x sl1x vss 2f
+Ccw_p1 p1 vss 2f
+Ccw_gr1 gr1 vss 2f
+Ccw_gd1 gd1 vss 2f
+Ccw_x1 x1 vss 2f
 Ccw_y1 y1 vss 2f
+Ccw_eb2 eb2 vss 2f
+Ccw_mu2 mu2 vss 2f
+Ccw_mv2 mv2 vss 2f
+Ccw_mn2 mn2 vss 2f
+Ccw_ml2x ml2x vss 2f
+Ccw_mm2 mm2 vss 2f
+Ccw_sn2 sn2 vss 2f
+Ccw_sl2x sl2x vss 2f
+Ccw_p2 p2 vss 2f
+Ccw_gr2 gr2 vss 2f
+Ccw_gd2 gd2 vss 2f
+Ccw_x2 x2 vss 2f
 Ccw_y2 y2 vss 2f
+Ccw_eb3 eb3 vss 2f
+Ccw_mu3 mu3 vss 2f
+Ccw_mv3 mv3 vss 2f
+Ccw_mn3 mn3 vss 2f
+Ccw_ml3x ml3x vss 2f
+Ccw_mm3 mm3 vss 2f
+Ccw_sn3 sn3 vss 2f
+Ccw_sl3x sl3x vss 2f
+Ccw_p3 p3 vss 2f
+Ccw_gr3 gr3 vss 2f
+Ccw_gd3 gd3 vss 2f
+Ccw_x3 x3 vss 2f
 Ccw_y3 y3 vss 2f
+Ccw_eb4 eb4 vss 2f
+Ccw_mu4 mu4 vss 2f
+Ccw_mv4 mv4 vss 2f
+Ccw_mn4 mn4 vss 2f
+Ccw_ml4x ml4x vss 2f
+Ccw_mm4 mm4 vss 2f
+Ccw_sn4 sn4 vss 2f
+Ccw_sl4x sl4x vss 2f
+Ccw_p4 p4 vss 2f
+Ccw_gr4 gr4 vss 2f
+Ccw_gd4 gd4 vss 2f
+Ccw_x4 x4 vss 2f
 Ccw_y4 y4 vss 2f
+Ccw_eb5 eb5 vss 2f
+Ccw_mu5 mu5 vss 2f
+Ccw_mv5 mv5 vss 2f
+Ccw_mn5 mn5 vss 2f
+Ccw_ml5x ml5x vss 2f
+Ccw_mm5 mm5 vss 2f
+Ccw_sn5 sn5 vss 2f
+Ccw_sl5x sl5x vss 2f
+Ccw_p5 p5 vss 2f
+Ccw_gr5 gr5 vss 2f
+Ccw_gd5 gd5 vss 2f
+Ccw_x5 x5 vss 2f
 Ccw_y5 y5 vss 2f
+Ccw_eb6 eb6 vss 2f
+Ccw_mu6 mu6 vss 2f
+Ccw_mv6 mv6 vss 2f
+Ccw_mn6 mn6 vss 2f
+Ccw_ml6x ml6x vss 2f
+Ccw_mm6 mm6 vss 2f
+Ccw_sn6 sn6 vss 2f
+Ccw_sl6x sl6x vss 2f
+Ccw_p6 p6 vss 2f
+Ccw_gr6 gr6 vss 2f
+Ccw_gd6 gd6 vss 2f
+Ccw_x6 x6 vss 2f
 Ccw_y6 y6 vss 2f
+Ccw_eb7 eb7 vss 2f
+Ccw_mu7 mu7 vss 2f
+Ccw_mv7 mv7 vss 2f
+Ccw_mn7 mn7 vss 2f
+Ccw_ml7x ml7x vss 2f
+Ccw_mm7 mm7 vss 2f
+Ccw_sn7 sn7 vss 2f
+Ccw_sl7x sl7x vss 2f
+Ccw_p7 p7 vss 2f
+Ccw_gr7 gr7 vss 2f
+Ccw_gd7 gd7 vss 2f
+Ccw_x7 x7 vss 2f
 Ccw_y7 y7 vss 2f
-Ccw_u0 u0 vss 2f
-Ccw_u1 u1 vss 2f
-Ccw_u2 u2 vss 2f
-Ccw_u3 u3 vss 2f
-Ccw_u4 u4 vss 2f
-Ccw_u5 u5 vss 2f
-Ccw_u6 u6 vss 2f
-Ccw_u7 u7 vss 2f
+Ccw_mnx mnx vss 2f
+Ccw_mlxx mlxx vss 2f
+Ccw_mmx mmx vss 2f
+Ccw_snx snx vss 2f
+Ccw_slxx slxx vss 2f
+Ccw_px px vss 2f
+Ccw_grx grx vss 2f
+Ccw_gdx gdx vss 2f
+Ccw_xx xx vss 2f
+Ccw_yx yx vss 2f
 Ccw_nb nb vss 2f
 Ccw_vbp vbp vss 2f
-Ccw_f1a f1a vss 2f
-Ccw_f1x f1x vss 2f
-Ccw_f1y f1y vss 2f
-Ccw_f1b f1b vss 2f
-Ccw_f1c f1c vss 2f
-Ccw_q1 q1 vss 2f
-Ccw_qb1 qb1 vss 2f
-Ccw_s1 s1 vss 2f
-Ccw_f2a f2a vss 2f
-Ccw_f2x f2x vss 2f
-Ccw_f2y f2y vss 2f
-Ccw_f2b f2b vss 2f
-Ccw_f2c f2c vss 2f
-Ccw_q2 q2 vss 2f
-Ccw_qb2 qb2 vss 2f
-Ccw_s2 s2 vss 2f
-Ccw_dvb dvb vss 2f
-Ccw_gn gn vss 2f
-Ccw_gck gck vss 2f
-Ccw_a1 a1 vss 2f
-Ccw_o1 o1 vss 2f
-Ccw_l2 l2 vss 2f
-Ccw_l1 l1 vss 2f
-Ccw_yx yx vss 2f
-Ccw_c1 c1 vss 2f
-Ccw_k k vss 2f
+Ccw_rst rst vss 2f
+Ccw_nr1 nr1 vss 2f
+Ccw_nr2 nr2 vss 2f
+Ccw_kb kb vss 2f
 Ccw_ci ci vss 2f
-Ccw_rc rc vss 2f
+Ccw_ca ca vss 2f
+Ccw_co co vss 2f
+Ccw_cob cob vss 2f
+Ccw_coc coc vss 2f
+Ccw_dn dn vss 2f
+Ccw_dx dx vss 2f
 .ends dtc
