@@ -14,9 +14,11 @@ div_rt, its sync latch S0 takes the first falling edge (t0), and phase 1 runs fr
 after div_rt (t1) to the third (t2): with div_rt inside a high half that is td + 1.5 T.
 
 Decks. The 256 codes run in two decks, even and odd codes, each in its own fixed shuffled order, after WARM
-conversions and with the REF codes twice (right after the warm-up and at the end). The REF codes align the odd
-deck to the even one; their drift within a deck and the decks' residual difference are the block's memory.
-Two short decks at 2.39 and 2.49 GHz convert codes 0 and 255 in turn and time each bit's line.
+conversions. Each deck starts with a memory block, every REF code converted right after 255 and right after 0,
+and ends with the REF codes once more. The REF codes align the odd deck to the even one (both passes
+averaged); their change from the first pass to the last is the drift of the block's bias through the deck
+(stderr). Two short decks at 2.39 and 2.49 GHz convert codes 0 and 255 in turn and time each bit's lines.
+At most three ngspice runs at once: the two code decks, and the window decks one after the other.
 
 Figures:
   inl_lsb, dnl_lsb   largest |delay - best line| and |step/LSB - 1| over the 256 codes, in measured LSB
@@ -28,8 +30,9 @@ Figures:
                      phase 1 is where the extra LSB cell's two steering lines cross at t2. Smallest over every
                      conversion of code 255.
   power_mw           mean supply power of the block (its vdd and the 20 uA it draws through iref)
-  memory_lsb         largest of: a REF code's change between the two passes of a deck, and the decks'
-                     disagreement on a REF code after alignment; in LSB of T/256
+  memory_lsb         memory of the previous code: largest |D(c after 255) - D(c after 0)| over the REF codes
+                     and both decks, or the decks' disagreement on a REF code after alignment if larger; in
+                     LSB of T/256
   window_error_239_ps, window_error_249_ps
                      t2 - t1 - T at 2.39 and 2.49 GHz: for each bit, t1 and t2 are the times where its two
                      steering lines (gr falling, gd rising) cross each other, which is where the cell pair hands
@@ -54,7 +57,7 @@ TOFF = 60e-12      # div_rt after its ck_vco rising edge
 TEDGE = 30e-12     # 10-90 % edges of the stimulus
 MARGIN = 0.5e-9    # ck_vco keeps running this long after fb
 E_AFTER = 0.3e-9   # E changes this long after fb
-WARM = 8           # conversions before the first measured one
+WARM = 16          # conversions before the first measured one (the bias settles in ~50 ns)
 REF = [0, 85, 170, 255]
 DECK_TOL = 2.0     # LSB of memory beyond which stderr says so
 TMAX = "10p"       # largest time step: the comparator's slope needs it for 0.1 LSB repeatability
@@ -73,8 +76,13 @@ def codes_order():
 
 
 def sequence(codes):
-    seq = [REF[0]] * WARM + REF + list(codes) + REF
-    roles = ["warm"] * WARM + ["ref0"] * len(REF) + ["code"] * len(codes) + ["ref1"] * len(REF)
+    """Warm-up; the memory block (each REF code after 255 and after 0); the codes; the REF codes again."""
+    mem, mroles = [], []
+    for c in REF:
+        mem += [255, c, 0, c]
+        mroles += ["pre", ("hi", c), "pre", ("lo", c)]
+    seq = [REF[0]] * WARM + mem + list(codes) + REF
+    roles = ["warm"] * WARM + mroles + ["code"] * len(codes) + ["ref1"] * len(REF)
     return seq, roles
 
 
@@ -194,11 +202,15 @@ def finish(folder, job):
 
 
 def read_delays(m, name, seq, roles):
-    out = {"code": {}, "ref0": {}, "ref1": {}, "margin": []}
+    out = {"code": {}, "ref1": {}, "hi": {}, "lo": {}, "margin": []}
     for j in range(WARM, len(seq)):
         if f"tfb{j}" not in m or f"ta{j}" not in m:
             raise spicelib.BenchError(f"{name}: no fb edge for code {seq[j]} (conversion {j})")
-        out[roles[j]][seq[j]] = m[f"tfb{j}"] - m[f"ta{j}"]
+        d = m[f"tfb{j}"] - m[f"ta{j}"]
+        if isinstance(roles[j], tuple):
+            out[roles[j][0]][seq[j]] = d
+        elif roles[j] in ("code", "ref1"):
+            out[roles[j]][seq[j]] = d
         if seq[j] == 255:
             if f"vb{j}" not in m or f"vth{j}" not in m:
                 raise spicelib.BenchError(f"{name}: no DR-1 margin for code 255 (conversion {j})")
@@ -228,14 +240,18 @@ def run_curve(e, folder, f_vco, extra=()):
 
 
 def align(res, T):
-    """Delays of all 256 codes with the odd deck aligned to the even one on the REF codes; memory in LSB."""
-    refd = {c: [(r["ref0"][c] + r["ref1"][c]) / 2 for r in res] for c in REF}
+    """Delays of all 256 codes with the odd deck aligned to the even one on the REF codes.
+    memory (LSB): a REF code after 255 against after 0 (adjacent conversions), and the decks' disagreement on
+    the REF codes after alignment. drift: a REF code's change from the memory block to the end of its deck."""
+    early = [{c: (r["hi"][c] + r["lo"][c]) / 2 for c in REF} for r in res]
+    refd = {c: [(early[g][c] + res[g]["ref1"][c]) / 2 for g in (0, 1)] for c in REF}
     offset = sum(refd[c][1] - refd[c][0] for c in REF) / len(REF)
-    drift = [max(abs(r["ref1"][c] - r["ref0"][c]) for c in REF) for r in res]
     spread = max(abs(refd[c][1] - refd[c][0] - offset) for c in REF)
+    prev = max(abs(r["hi"][c] - r["lo"][c]) for r in res for c in REF)
+    drift = [max(abs(r["ref1"][c] - early[g][c]) for c in REF) for g, r in enumerate(res)]
     delay = dict(res[0]["code"])
     delay.update({c: v - offset for c, v in res[1]["code"].items()})
-    return [delay[c] for c in range(256)], max(drift + [spread]) / (T / 256), offset, drift, spread
+    return [delay[c] for c in range(256)], max(prev, spread) / (T / 256), offset, drift, spread, prev
 
 
 def curve(e, folder, f_vco):
@@ -274,14 +290,14 @@ def main():
         werr = {f: window_error(m, wins[f][1], f) for f, m in zip(wins, ms)}
     except spicelib.BenchError as err:
         spicelib.fail(str(err))
-    d, memory, offset, drift, spread = align(res, T)
+    d, memory, offset, drift, spread, prev = align(res, T)
     with open(os.path.join(folder, "refs.csv"), "w") as f:
-        f.write("code," + ",".join(f"deck{g}_{p}_s" for g in (0, 1) for p in ("ref0", "ref1")) + "\n")
+        f.write("code," + ",".join(f"deck{g}_{p}_s" for g in (0, 1) for p in ("hi", "lo", "ref1")) + "\n")
         for c in REF:
-            f.write(f"{c}," + ",".join(f"{res[g][p][c]:.6e}" for g in (0, 1) for p in ("ref0", "ref1")) + "\n")
-    print(f"deck offset (odd - even) on REF codes: {offset * 1e12:.3f} ps; drift within decks: "
-          + ", ".join(f"{x * 1e12:.3f} ps" for x in drift) + f"; REF spread after alignment {spread * 1e12:.3f} ps",
-          file=sys.stderr)
+            f.write(f"{c}," + ",".join(f"{res[g][p][c]:.6e}" for g in (0, 1) for p in ("hi", "lo", "ref1")) + "\n")
+    print(f"memory: a REF code after 255 against after 0 up to {prev * 1e12:.3f} ps; deck offset (odd - even) "
+          f"{offset * 1e12:.3f} ps, REF spread after alignment {spread * 1e12:.3f} ps; drift through the decks "
+          + ", ".join(f"{x * 1e12:.3f} ps" for x in drift), file=sys.stderr)
     if memory > DECK_TOL:
         print(f"the block has memory: {memory:.2f} LSB beyond {DECK_TOL} LSB; see refs.csv", file=sys.stderr)
     for f, w in werr.items():

@@ -26,10 +26,10 @@
 * ---- Arm latch: armb = NOR(div_rt, armq), armq = NOR(armb, fb, enb); arm = NOT armb drives the loads ----
 * The core carries only its own gates, so div_rt reaches arm in two stages (~100 ps at ss) inside div_rt's
 * high period; fb or en low clears it (en low gives every latch below its reset state).
-XMa1 armb div_rt vss vss sg13_lv_nmos w=1u l=0.13u
+XMa1 armb div_rt vss vss sg13_lv_nmos w=2u l=0.13u
 XMa2 armb armq vss vss sg13_lv_nmos w=1u l=0.13u
-XMa3 na1 div_rt vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMa4 armb armq na1 vdd sg13_lv_pmos w=2u l=0.13u
+XMa3 na1 div_rt vdd vdd sg13_lv_pmos w=3u l=0.13u
+XMa4 armb armq na1 vdd sg13_lv_pmos w=3u l=0.13u
 XMb1 armq armb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMb2 armq fb vss vss sg13_lv_nmos w=1u l=0.13u
 XMb3 armq enb vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -38,27 +38,38 @@ XMb5 nb2 fb nb1 vdd sg13_lv_pmos w=1u l=0.13u
 XMb6 armq armb nb2 vdd sg13_lv_pmos w=1u l=0.13u
 XMenn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMenp enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-* arm drives 13 latch resets, the clock enable and the decision latch (~25 fF): 2u/4u.
-XMarn arm armb vss vss sg13_lv_nmos w=2u l=0.13u
-XMarp arm armb vdd vdd sg13_lv_pmos w=4u l=0.13u
+* arm drives 13 latch resets, S0, the clock enable and the decision latch (~30 fF): 3u/6u, so that arm is
+* up ~120 ps after div_rt at ss, inside the low half that follows (S0 takes it there).
+XMarn arm armb vss vss sg13_lv_nmos w=3u l=0.13u
+XMarp arm armb vdd vdd sg13_lv_pmos w=6u l=0.13u
 XMazn azb arm vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMazp azb arm vdd vdd sg13_lv_pmos w=1u l=0.13u
 *
 * ---- Clocks ----
-* ck_vco sees one small inverter (3 um of gate) whatever the state of the latches; c = ck_vco buffered drives
-* the masters' clock devices (10 x 2u). The masters' clock devices hold their drain at 0 at every falling
-* edge, fired or not, so c's falling edge does not depend on the code.
-XMk1n b1 ck_vco vss vss sg13_lv_nmos w=1u l=0.13u
-XMk1p b1 ck_vco vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMk2n c b1 vss vss sg13_lv_nmos w=4u l=0.13u
-XMk2p c b1 vdd vdd sg13_lv_pmos w=8u l=0.13u
-* cken = arm AND NOT px (px: the extra cell has fired, i.e. t2 is past).
-XMgea ckenb arm gex vss sg13_lv_nmos w=1u l=0.13u
-XMgeb gex pxb vss vss sg13_lv_nmos w=1u l=0.13u
-XMgec ckenb arm vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMged ckenb pxb vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMxbn pxb px vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMxbp pxb px vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+* ck_vco sees one inverter (6 um of gate) whatever the state of the latches; c = NAND(b1, arm) is ck_vco
+* buffered while armed and high while idle. It drives the masters' clock devices (10 x 2u) and the NOR
+* (~50 fF). High while idle, it holds every master's inner nodes at 0 between conversions, so no master starts
+* a conversion with charge left from the last one (the masters' branch nodes floated and carried up to 1.2 ps
+* of the previous code into the next delay at ff; note 72). The masters' clock devices hold their drain at 0
+* at every falling edge, fired or not, so c's falling edge does not depend on the code. The two stages must
+* stay well under T/2 at ss: with 1u/2u and 4u/8u they took ~160 ps and the slaves' windows slid half a
+* period against ck_vco (note 68); 2u/4u and a 6u/6u NAND (fan-out ~3) take ~90 ps.
+XMk1n b1 ck_vco vss vss sg13_lv_nmos w=2u l=0.13u
+XMk1p b1 ck_vco vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMk2a c b1 k2x vss sg13_lv_nmos w=8u l=0.13u
+XMk2b k2x arm vss vss sg13_lv_nmos w=8u l=0.13u
+XMk2c c b1 vdd vdd sg13_lv_pmos w=12u l=0.13u
+XMk2d c arm vdd vdd sg13_lv_pmos w=2u l=0.13u
+* cken = arm AND NOT gdx (gdx: the extra cell's dump line, up once t2 is past). Taken from gdx, three stages
+* after the extra cell's slave: from px, one stage after it, the clock was cut while the slaves of t2 were
+* still discharging, and t2's lines came 0.7 ps late (note 72); any time before the next ck_vco rise will do.
+* 2u: it drives the NOR's 6u + 12u gates; cken has until the t1 window (one period after arm) to rise.
+XMgea ckenb arm gex vss sg13_lv_nmos w=2u l=0.13u
+XMgeb gex pxb vss vss sg13_lv_nmos w=2u l=0.13u
+XMgec ckenb arm vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMged ckenb pxb vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMxbn pxb gdx vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMxbp pxb gdx vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 * ckb = NOR(c, ckenb): the timing edge of every slave. One stage after c, so it falls before a master can
 * change its output (no race at the rising edge) and rises one stage after the masters close. Strong
 * (12u series PMOS): each firing slave's clock device draws a code-dependent gate charge, and the edge must
@@ -69,11 +80,13 @@ XMgb3 gbx ckenb vdd vdd sg13_lv_pmos w=12u l=0.13u
 XMgb4 ckb c gbx vdd sg13_lv_pmos w=12u l=0.13u
 *
 * ---- Shared latches: S0 (t0), M1 (high half after t0), S1 (t1) ----
+* S0 is clocked by b1 = NOT ck_vco, ungated: it fires in the first low half in which arm is up. On the gated
+* ckb it missed t0 at ss, where cken rose only as that window closed and ckb gave a runt (note 68).
 * Set-latches: node precharged high while arm is low (1u PMOS, it wins at the clear since the clocks are
 * then low), pulled low through data (2u) and clock devices; an inverter gives the active-high output.
 XMs0r z0 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMs0d z0 arm s0x vss sg13_lv_nmos w=2u l=0.13u
-XMs0c s0x ckb vss vss sg13_lv_nmos w=1u l=0.13u
+XMs0c s0x b1 vss vss sg13_lv_nmos w=1u l=0.13u
 * q0 drives 8 master branches, M1 and the kick (~20 fF): 2u/4u.
 XMs0on q0 z0 vss vss sg13_lv_nmos w=2u l=0.13u
 XMs0op q0 z0 vdd vdd sg13_lv_pmos w=4u l=0.13u
@@ -85,15 +98,22 @@ XMm1op m1 mb1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMs1r z1 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMs1d z1 m1 s1x vss sg13_lv_nmos w=2u l=0.13u
 XMs1c s1x ckb vss vss sg13_lv_nmos w=1u l=0.13u
+XMs1z s1x azb vss vss sg13_lv_nmos w=0.3u l=0.13u
 * q1 drives 9 master branches and the decision latch: 2u/4u.
 XMs1on q1 z1 vss vss sg13_lv_nmos w=2u l=0.13u
 XMs1op q1 z1 vdd vdd sg13_lv_pmos w=4u l=0.13u
 *
 * ---- Per bit: E inverter, master, slave, line drivers, cells ----
 * master: mn falls while c is high and (q0 and E) or (q1 and not E); 2u devices settle mm ~100 ps before the
-*   slave's edge at ss. Its timing does not set the window: the slave below does.
+*   slave's edge at ss. Its timing does not set the window: the slave below does. The two branch nodes are
+*   held at 0 while idle (0.3u, gate azb): floating, the node between q0 and E devices was pushed to -0.19 V
+*   by E's falling edge at ff (no leakage at -40 C) and carried 1 ps of the previous code into the next
+*   conversion (note 72). A static mux in front of a one-branch master did the same job but its delay missed
+*   the t2 edge at ss, 2.49 GHz.
 * slave: sn falls on ckb's rising edge when mm is high; data 2u, clock 1u (the clock device's gate charge is
-*   the code-dependent load on ckb, so it is kept small).
+*   the code-dependent load on ckb, so it is kept small). The node between them is held at 0 while idle (0.3u,
+*   gate azb): left floating it kept a level set by when the last clear caught the master's output, so the
+*   slave's edge carried the previous conversion into the next (note 72).
 * lines: p = NOT sn, gr = NOT p (ramp switch gates), gd = NOT gr (dump switch gates): gr falls one stage
 *   before gd rises (make before break: the cascode node never loses its path). Sizes scale with the gates
 *   that each line carries (2^n x 0.3u switches, ~0.6 fF each, plus 2 fF of wire): bits 0-3 minimum, bit 7
@@ -116,12 +136,15 @@ XMml0a mn0 q0 mu0 vss sg13_lv_nmos w=2u l=0.13u
 XMml0b mu0 e0 ml0x vss sg13_lv_nmos w=2u l=0.13u
 XMml0c mn0 q1 mv0 vss sg13_lv_nmos w=2u l=0.13u
 XMml0d mv0 eb0 ml0x vss sg13_lv_nmos w=2u l=0.13u
+XMml0u mu0 azb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMml0v mv0 azb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMml0k ml0x c vss vss sg13_lv_nmos w=2u l=0.13u
 XMmo0n mm0 mn0 vss vss sg13_lv_nmos w=1u l=0.13u
 XMmo0p mm0 mn0 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMsl0r sn0 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMsl0d sn0 mm0 sl0x vss sg13_lv_nmos w=2u l=0.13u
 XMsl0c sl0x ckb vss vss sg13_lv_nmos w=1u l=0.13u
+XMsl0z sl0x azb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMp0n p0 sn0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMp0p p0 sn0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMr0n gr0 p0 vss vss sg13_lv_nmos w=0.4u l=0.13u
@@ -140,12 +163,15 @@ XMml1a mn1 q0 mu1 vss sg13_lv_nmos w=2u l=0.13u
 XMml1b mu1 e1 ml1x vss sg13_lv_nmos w=2u l=0.13u
 XMml1c mn1 q1 mv1 vss sg13_lv_nmos w=2u l=0.13u
 XMml1d mv1 eb1 ml1x vss sg13_lv_nmos w=2u l=0.13u
+XMml1u mu1 azb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMml1v mv1 azb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMml1k ml1x c vss vss sg13_lv_nmos w=2u l=0.13u
 XMmo1n mm1 mn1 vss vss sg13_lv_nmos w=1u l=0.13u
 XMmo1p mm1 mn1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMsl1r sn1 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMsl1d sn1 mm1 sl1x vss sg13_lv_nmos w=2u l=0.13u
 XMsl1c sl1x ckb vss vss sg13_lv_nmos w=1u l=0.13u
+XMsl1z sl1x azb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMp1n p1 sn1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMp1p p1 sn1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMr1n gr1 p1 vss vss sg13_lv_nmos w=0.4u l=0.13u
@@ -164,12 +190,15 @@ XMml2a mn2 q0 mu2 vss sg13_lv_nmos w=2u l=0.13u
 XMml2b mu2 e2 ml2x vss sg13_lv_nmos w=2u l=0.13u
 XMml2c mn2 q1 mv2 vss sg13_lv_nmos w=2u l=0.13u
 XMml2d mv2 eb2 ml2x vss sg13_lv_nmos w=2u l=0.13u
+XMml2u mu2 azb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMml2v mv2 azb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMml2k ml2x c vss vss sg13_lv_nmos w=2u l=0.13u
 XMmo2n mm2 mn2 vss vss sg13_lv_nmos w=1u l=0.13u
 XMmo2p mm2 mn2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMsl2r sn2 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMsl2d sn2 mm2 sl2x vss sg13_lv_nmos w=2u l=0.13u
 XMsl2c sl2x ckb vss vss sg13_lv_nmos w=1u l=0.13u
+XMsl2z sl2x azb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMp2n p2 sn2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMp2p p2 sn2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMr2n gr2 p2 vss vss sg13_lv_nmos w=0.4u l=0.13u
@@ -188,12 +217,15 @@ XMml3a mn3 q0 mu3 vss sg13_lv_nmos w=2u l=0.13u
 XMml3b mu3 e3 ml3x vss sg13_lv_nmos w=2u l=0.13u
 XMml3c mn3 q1 mv3 vss sg13_lv_nmos w=2u l=0.13u
 XMml3d mv3 eb3 ml3x vss sg13_lv_nmos w=2u l=0.13u
+XMml3u mu3 azb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMml3v mv3 azb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMml3k ml3x c vss vss sg13_lv_nmos w=2u l=0.13u
 XMmo3n mm3 mn3 vss vss sg13_lv_nmos w=1u l=0.13u
 XMmo3p mm3 mn3 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMsl3r sn3 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMsl3d sn3 mm3 sl3x vss sg13_lv_nmos w=2u l=0.13u
 XMsl3c sl3x ckb vss vss sg13_lv_nmos w=1u l=0.13u
+XMsl3z sl3x azb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMp3n p3 sn3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMp3p p3 sn3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMr3n gr3 p3 vss vss sg13_lv_nmos w=0.4u l=0.13u
@@ -212,12 +244,15 @@ XMml4a mn4 q0 mu4 vss sg13_lv_nmos w=2u l=0.13u
 XMml4b mu4 e4 ml4x vss sg13_lv_nmos w=2u l=0.13u
 XMml4c mn4 q1 mv4 vss sg13_lv_nmos w=2u l=0.13u
 XMml4d mv4 eb4 ml4x vss sg13_lv_nmos w=2u l=0.13u
+XMml4u mu4 azb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMml4v mv4 azb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMml4k ml4x c vss vss sg13_lv_nmos w=2u l=0.13u
 XMmo4n mm4 mn4 vss vss sg13_lv_nmos w=1u l=0.13u
 XMmo4p mm4 mn4 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMsl4r sn4 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMsl4d sn4 mm4 sl4x vss sg13_lv_nmos w=2u l=0.13u
 XMsl4c sl4x ckb vss vss sg13_lv_nmos w=1u l=0.13u
+XMsl4z sl4x azb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMp4n p4 sn4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMp4p p4 sn4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMr4n gr4 p4 vss vss sg13_lv_nmos w=0.8u l=0.13u
@@ -236,12 +271,15 @@ XMml5a mn5 q0 mu5 vss sg13_lv_nmos w=2u l=0.13u
 XMml5b mu5 e5 ml5x vss sg13_lv_nmos w=2u l=0.13u
 XMml5c mn5 q1 mv5 vss sg13_lv_nmos w=2u l=0.13u
 XMml5d mv5 eb5 ml5x vss sg13_lv_nmos w=2u l=0.13u
+XMml5u mu5 azb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMml5v mv5 azb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMml5k ml5x c vss vss sg13_lv_nmos w=2u l=0.13u
 XMmo5n mm5 mn5 vss vss sg13_lv_nmos w=1u l=0.13u
 XMmo5p mm5 mn5 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMsl5r sn5 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMsl5d sn5 mm5 sl5x vss sg13_lv_nmos w=2u l=0.13u
 XMsl5c sl5x ckb vss vss sg13_lv_nmos w=1u l=0.13u
+XMsl5z sl5x azb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMp5n p5 sn5 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMp5p p5 sn5 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMr5n gr5 p5 vss vss sg13_lv_nmos w=1.5u l=0.13u
@@ -260,12 +298,15 @@ XMml6a mn6 q0 mu6 vss sg13_lv_nmos w=2u l=0.13u
 XMml6b mu6 e6 ml6x vss sg13_lv_nmos w=2u l=0.13u
 XMml6c mn6 q1 mv6 vss sg13_lv_nmos w=2u l=0.13u
 XMml6d mv6 eb6 ml6x vss sg13_lv_nmos w=2u l=0.13u
+XMml6u mu6 azb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMml6v mv6 azb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMml6k ml6x c vss vss sg13_lv_nmos w=2u l=0.13u
 XMmo6n mm6 mn6 vss vss sg13_lv_nmos w=1u l=0.13u
 XMmo6p mm6 mn6 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMsl6r sn6 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMsl6d sn6 mm6 sl6x vss sg13_lv_nmos w=2u l=0.13u
 XMsl6c sl6x ckb vss vss sg13_lv_nmos w=1u l=0.13u
+XMsl6z sl6x azb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMp6n p6 sn6 vss vss sg13_lv_nmos w=1u l=0.13u
 XMp6p p6 sn6 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMr6n gr6 p6 vss vss sg13_lv_nmos w=3u l=0.13u
@@ -284,12 +325,15 @@ XMml7a mn7 q0 mu7 vss sg13_lv_nmos w=2u l=0.13u
 XMml7b mu7 e7 ml7x vss sg13_lv_nmos w=2u l=0.13u
 XMml7c mn7 q1 mv7 vss sg13_lv_nmos w=2u l=0.13u
 XMml7d mv7 eb7 ml7x vss sg13_lv_nmos w=2u l=0.13u
+XMml7u mu7 azb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMml7v mv7 azb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMml7k ml7x c vss vss sg13_lv_nmos w=2u l=0.13u
 XMmo7n mm7 mn7 vss vss sg13_lv_nmos w=1u l=0.13u
 XMmo7p mm7 mn7 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMsl7r sn7 arm vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMsl7d sn7 mm7 sl7x vss sg13_lv_nmos w=2u l=0.13u
 XMsl7c sl7x ckb vss vss sg13_lv_nmos w=1u l=0.13u
+XMsl7z sl7x azb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMp7n p7 sn7 vss vss sg13_lv_nmos w=1.5u l=0.13u
 XMp7p p7 sn7 vdd vdd sg13_lv_pmos w=3u l=0.13u
 XMr7n gr7 p7 vss vss sg13_lv_nmos w=6u l=0.13u
@@ -300,8 +344,8 @@ XMcs7 x7 vbp vdd vdd sg13_lv_pmos w=4u l=4u m=128
 XMca7 y7 vss x7 vdd sg13_lv_pmos w=0.6u l=1u m=128
 XMsr7 r gr7 y7 vdd sg13_lv_pmos w=0.3u l=0.13u m=128
 XMsd7 vss gd7 y7 vdd sg13_lv_pmos w=0.3u l=0.13u m=128
-* extra LSB cell: on the ramp from t2 whatever the code (256 units in phase 2); its slave's output px
-* also stops the slaves' clock.
+* extra LSB cell: on the ramp from t2 whatever the code (256 units in phase 2); its dump line gdx also
+* stops the slaves' clock.
 XMmlxr mnx arm vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMmlxa mnx q1 mlxx vss sg13_lv_nmos w=2u l=0.13u
 XMmlxk mlxx c vss vss sg13_lv_nmos w=2u l=0.13u
@@ -310,6 +354,7 @@ XMmoxp mmx mnx vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMslxr snx arm vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMslxd snx mmx slxx vss sg13_lv_nmos w=2u l=0.13u
 XMslxc slxx ckb vss vss sg13_lv_nmos w=1u l=0.13u
+XMslxz slxx azb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMpxn px snx vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMpxp px snx vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMrxn grx px vss vss sg13_lv_nmos w=0.4u l=0.13u
@@ -321,13 +366,16 @@ XMcax yx vss xx vdd sg13_lv_pmos w=0.6u l=1u m=1
 XMsrx r grx yx vdd sg13_lv_pmos w=0.3u l=0.13u m=1
 XMsdx vss gdx yx vdd sg13_lv_pmos w=0.3u l=0.13u m=1
 *
-* ---- Bias: iref (20 uA in) -> 1:1 NMOS mirror -> PMOS diode of 10 source units (2 uA each) ----
+* ---- Bias: iref (20 uA in) -> 1:10 NMOS mirror -> PMOS diode of 100 source units (2 uA each) ----
 * The diode has the source geometry, so the units copy it at the same current density; en low opens the
-* mirror leg and pulls vbp to vdd (every source off). vbp sees the 256 source gates (~40 pF): static.
+* mirror leg and pulls vbp to vdd (every source off). vbp carries the 256 source gates (~40 pF); the sources'
+* drains settle to a slightly different level in operation than at rest, and the gate charge that moves
+* then comes through the diode: with 10 units (20 uA, ~7 kOhm) that took ~300 ns and the delay drifted
+* 0.7 ps through a bench deck at ss (note 71). 100 units at 200 uA (~0.8 kOhm, ~45 ns) cost 0.24 mW.
 XMbn iref iref vss vss sg13_lv_nmos w=2u l=1u
-XMbm nb iref vss vss sg13_lv_nmos w=2u l=1u
-XMbe vbp en nb vss sg13_lv_nmos w=2u l=0.13u
-XMbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=4u m=10
+XMbm nb iref vss vss sg13_lv_nmos w=2u l=1u m=10
+XMbe vbp en nb vss sg13_lv_nmos w=10u l=0.13u
+XMbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=4u m=100
 XMbu vbp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 *
 * ---- Ramp ----
@@ -386,6 +434,7 @@ Ccw_arm arm vss 2f
 Ccw_azb azb vss 2f
 Ccw_b1 b1 vss 2f
 Ccw_c c vss 2f
+Ccw_k2x k2x vss 2f
 Ccw_ckenb ckenb vss 2f
 Ccw_gex gex vss 2f
 Ccw_pxb pxb vss 2f
