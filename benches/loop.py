@@ -1,4 +1,17 @@
-"""loop bench: the corner's whole transistor synthesizer, started near lock at 2441.7 MHz.
+"""loop and model benches: the loop's sign-off runs, the corner's characterisation and the C++ model.
+
+    python3 benches/loop.py model     bench model: characterise every block at the corner (benches/characterise.py,
+                                      into $SIGNOFF_DIR/char), build the C++ model (model/) into the run folder
+                                      and run it: lock_time_us, bw_min_mhz, bw_max_mhz, pm_min_deg,
+                                      frac_spur_dbc. A sample run (SIGNOFF_SEED set: frac_spur_mismatch at ss)
+                                      measures only what frac_spur needs and prints frac_spur_dbc.
+    python3 benches/loop.py loop      bench loop, the specification's two-run form (DR-12); see loop_bench()
+    LOOP_FORM=transistor ...  loop    the first form: the whole transistor deck run to lock (about 75 minutes
+                                      a corner, outside CI: `make loop-transistor CORNER=tt`); see
+                                      transistor_loop()
+
+The first form, kept as it was built:
+loop bench: the corner's whole transistor synthesizer, started near lock at 2441.7 MHz.
 
 Steps, all at the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
  1. characterise the oscillator: every band at mid-window, then the chosen band at three vtune points, to find
@@ -13,7 +26,7 @@ Steps, all at the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
     frequency), power_mw (all supplies over that microsecond, output buffer loaded with 100 fF a side), the
     step's phase-error response (peak, its time, 10 % settling), vtune and the band used; at tt it writes
     docs/lock-transient.png.
-step_error_pct needs the C++ model (a later issue): it is not printed and stays on the pending list.
+In the two-run form the step response and the lock figure come from the settle run, power from the ten-cycle run.
 """
 import math
 import os
@@ -25,6 +38,9 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicelib  # noqa: E402
 import dsm_cosim  # noqa: E402
+import loopdeck  # noqa: E402
+from loopdeck import (fcw, bits, characterise_vco, cells, lf_inner_nodes, ref_pwl, rises, falls,  # noqa: E402
+                      phase_errors)
 
 F_REF = 100e6
 CHANNEL_MHZ = 2441.7
@@ -35,146 +51,12 @@ RESPONSE = 0.6e-6      # step response recorded after the step
 # Two runs of the same deck go in parallel, one thread each: "lock" steps the reference at the end of its
 # lock window (T_SETTLE + WINDOW) and stops; "step" steps it at T_SETTLE and records the response. Up to
 # their steps they are the same simulation.
-PARALLEL = 2           # ngspice processes at once in the characterisation
-CARRY_LATENCY = 1      # divider cycles from a carry to the longer cycle: the mmd bench's carry_latency_cycles
+CARRY_LATENCY = 2      # divider edges from a carry to the edge that ends the longer period: the mmd bench's (note 23)
 ICP_CODE = 5           # pump code of the filter's design (blocks/lf.sp): Icp = 20 uA (5 + 10) = 300 uA; one
                        # table for every corner (DR-6), so no corner's measured Kvco changes it
 ICP_FIXED = None       # bring-up only (--icp CODE)
 MODE = "normal"        # bring-up only (--integer): the dsm in integer mode
 # bring-up only (--window S): a shorter lock window, to see the loop lock sooner; sign-off uses 1 us
-BEHAVIOURAL = set()    # bring-up only (--behavioural NAMES): blocks taken from benches/behav/blocks.sp
-
-
-def fcw(channel_mhz):
-    """The register formula (dsm_cosim.fcw_for) and the FCW's exact frequency, N = Nint + (frac + 1/2)/2^16."""
-    nint, frac = dsm_cosim.fcw_for(channel_mhz * 1e6, F_REF)
-    return nint, frac, F_REF * (nint + (frac + 0.5) / 65536)
-
-
-def bits(value, width):
-    return [(value >> i) & 1 for i in reversed(range(width))]
-
-
-def vco_deck(e, band, levels, name):
-    """Oscillator with its coil and both cmlbuf loads, vtune as a staircase; frequency at each level."""
-    vdd = e["vdd"]
-    # level 0 holds 30 ns (start-up, then 40 cycles), later levels 22 ns (3 ns to settle, then 40 cycles)
-    starts = [0.0]
-    for i in range(1, len(levels) + 1):
-        starts.append(starts[-1] + (30e-9 if i == 1 else 22e-9))
-    pwl = []
-    for i, lv in enumerate(levels):
-        pwl += [f"{starts[i] + (1e-12 if i else 0):.4e} {lv * vdd:.5f}", f"{starts[i + 1]:.4e} {lv * vdd:.5f}"]
-    b = bits(band, 4)
-    meas = []
-    for i in range(len(levels)):
-        t_a = starts[i] + (6e-9 if i == 0 else 3e-9)
-        meas.append(f"meas tran c{i}a when vd=0 rise=1 from={t_a:.4e}")
-        meas.append(f"meas tran c{i}b when vd=0 rise=41 from={t_a:.4e}")
-    return f"""* loop bench: oscillator band {band}
-{cells(e)}
-vdd vdd 0 {{vdd}}
-vb3 b3 0 {b[0] * vdd}
-vb2 b2 0 {b[1] * vdd}
-vb1 b1 0 {b[2] * vdd}
-vb0 b0 0 {b[3] * vdd}
-vtune vtune 0 pwl({' '.join(pwl)})
-iref vdd icml 50u
-xmref icml icml 0 0 sg13_lv_nmos w=2u l=0.5u
-xvco vtune b3 b2 b1 b0 ta tb vdd 0 vco
-xcoil ta tb vdd coil
-xb1 ta tb icml o1 o2 vdd 0 cmlbuf
-xb2 ta tb icml o3 o4 vdd 0 cmlbuf
-* the tank's wire loads as in blocks/mango.sp
-cw_ta ta 0 10f
-cw_tb tb 0 10f
-* start-up kick as in the vco bench: 1 mA for 100 ps across the tank (an .ic of 50 mV stalled at ff)
-Ik ta tb PULSE(0 1m 0.1n 50p 50p 100p 1)
-.tran 1p {starts[-1]:.4e} 0 8p
-.control
-run
-let vd = v(ta) - v(tb)
-{chr(10).join(meas)}
-.endc
-.end
-"""
-
-
-def vco_freqs(e, band, levels):
-    name = f"vco_b{band}_{len(levels)}"
-    out = spicelib.run(e["dir"], name, vco_deck(e, band, levels, name))
-    m = spicelib.measures(out)
-    freqs = []
-    for i in range(len(levels)):
-        ta, tb = spicelib.need(m, f"c{i}a", f"c{i}b")
-        freqs.append(40.0 / (tb - ta))
-    return freqs
-
-
-def characterise_vco(e, target_hz):
-    """Band whose mid-window frequency is nearest the channel, then vtune by interpolation of three points."""
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        mids = list(pool.map(lambda b: vco_freqs(e, b, [0.5])[0], range(16)))
-    band = min(range(16), key=lambda b: abs(mids[b] - target_hz))
-    levels = [0.3, 0.5, 0.7]
-    f3 = vco_freqs(e, band, levels)
-    # piecewise-linear inverse over the three points
-    v = None
-    for (l0, f0), (l1, f1) in zip(zip(levels, f3), zip(levels[1:], f3[1:])):
-        if min(f0, f1) <= target_hz <= max(f0, f1):
-            v = l0 + (target_hz - f0) / (f1 - f0) * (l1 - l0)
-    if v is None:
-        raise spicelib.BenchError(f"band {band} does not reach {target_hz / 1e6:.1f} MHz between 0.3 and 0.7 VDD "
-                                  f"({f3[0] / 1e6:.1f}-{f3[-1] / 1e6:.1f} MHz)")
-    kvco = (f3[2] - f3[0]) / ((levels[2] - levels[0]) * e["vdd"])
-    return band, v * e["vdd"], kvco, mids
-
-
-def cells(e):
-    """The corner's header and cells; under --behavioural the named blocks come from benches/behav/."""
-    if not BEHAVIOURAL:
-        return spicelib.header_lines(e)
-    text = open(e["netlist"]).read()
-    for name in BEHAVIOURAL:
-        text = re.sub(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n", "", text)
-    behav = open(os.path.join(spicelib.ROOT, "benches", "behav", "blocks.sp")).read()
-    for sub in re.finditer(r"(?ims)^\.subckt\s+(\w+)\s.*?^\.ends\b[^\n]*\n", behav):
-        if sub.group(1) in BEHAVIOURAL:
-            text += sub.group(0)
-    path = os.path.join(e["dir"], "cells_behavioural.spice")
-    with open(path, "w") as f:
-        f.write(text)
-    return f".include {e['header']}\n.include {path}\n"
-
-
-def lf_inner_nodes():
-    """Inner nets of the loop filter, set to the start vtune with vctrl and vtune (a start near lock)."""
-    text = open(os.path.join(spicelib.ROOT, "blocks", "lf.sp")).read()
-    sub = re.search(r"(?ims)^\.subckt\s+lf\s+(.*?)$(.*?)^\.ends", text)
-    ports = sub.group(1).split()
-    nodes = set()
-    for line in sub.group(2).splitlines():
-        f = line.split()
-        if f and f[0][0].lower() in "xrc" and not line.startswith("*"):
-            for n in f[1:3]:
-                if n not in ports and not n.startswith("{"):
-                    nodes.add(n)
-    return sorted(nodes)
-
-
-def ref_pwl(t_first, t_stop, vdd, t_step=None, step_s=0.0, tr=30e-12):
-    """Reference: 100 MHz CMOS square, edges at t_first + k/F_REF, delayed by step_s from t_step on."""
-    pts = ["0 0"]
-    k = 0
-    while True:
-        t = t_first + k / F_REF
-        if t_step is not None and t >= t_step:
-            t += step_s
-        if t + 6e-9 > t_stop:
-            break
-        pts += [f"{t:.6e} 0", f"{t + tr:.6e} {vdd}", f"{t + 5e-9:.6e} {vdd}", f"{t + 5e-9 + tr:.6e} 0"]
-        k += 1
-    return " ".join(pts)
 
 
 def loop_deck(e, band, vtune0, icp, nint, frac, model, t_stop, t_ref0, t_rstb, t_rel, tag, t_step=None):
@@ -190,7 +72,7 @@ def loop_deck(e, band, vtune0, icp, nint, frac, model, t_stop, t_ref0, t_rstb, t
     lines = [f"* loop bench: the whole transistor synthesizer at {CHANNEL_MHZ} MHz ({tag})",
              cells(e).rstrip(),
              f".include {spicelib.STDCELL}",
-             *([] if "mmd" in BEHAVIOURAL else [f".include {spicelib.ROOT}/blocks/mmd.sp"]),
+             *([] if "mmd" in loopdeck.BEHAVIOURAL else [f".include {spicelib.ROOT}/blocks/mmd.sp"]),
              f".include {spicelib.ROOT}/blocks/mango.sp",
              "vdd vdd 0 {vdd}",
              src("en", "en", vdd),
@@ -224,19 +106,6 @@ def loop_deck(e, band, vtune0, icp, nint, frac, model, t_stop, t_ref0, t_rstb, t
     return "\n".join(lines) + "\n"
 
 
-def rises(t, y, level):
-    """Times of rising crossings of level, linearly interpolated."""
-    out = []
-    for i in range(1, len(t)):
-        if y[i - 1] < level <= y[i]:
-            out.append(t[i - 1] + (level - y[i - 1]) / (y[i] - y[i - 1]) * (t[i] - t[i - 1]))
-    return out
-
-
-def falls(t, y, level):
-    return rises(t, [-v for v in y], -level)
-
-
 def read_run(path):
     cols = spicelib.read_wrdata(path)
     if len(cols) < 12:
@@ -245,21 +114,7 @@ def read_run(path):
     return t, dict(tank=cols[1], ref=cols[3], fb=cols[5], vtune=cols[7], idd=cols[9], lop=cols[11])
 
 
-def phase_errors(t, w, vdd):
-    """(ref edge time, fb edge minus that ref edge in ps) for each reference cycle with an fb edge near it."""
-    refs = rises(t, w["ref"], vdd / 2)
-    fbs = rises(t, w["fb"], vdd / 2)
-    pe = []
-    j = 0
-    for r in refs:
-        while j + 1 < len(fbs) and abs(fbs[j + 1] - r) < abs(fbs[j] - r):
-            j += 1
-        if fbs and abs(fbs[j] - r) < 5e-9:
-            pe.append((r, 1e12 * (fbs[j] - r)))
-    return pe
-
-
-def main():
+def transistor_loop():
     e = spicelib.env()
     d = e["dir"]
     vdd = e["vdd"]
@@ -359,6 +214,149 @@ def main():
     plot(e, ts, ws, pe, target)
 
 
+# ------------------------------------------------------------------------------------------------
+# bench model: the corner's characterisation and the C++ model
+# ------------------------------------------------------------------------------------------------
+MODEL_DIR = os.path.join(spicelib.ROOT, "model")
+ICP_TABLE = os.path.join(MODEL_DIR, "icp_table.txt")   # the pump table (DR-6): one for every corner
+
+
+def build_model(e):
+    """Build model/ (the Verilated mango_ctrl and the C++ model) into this run's folder: no run shares it."""
+    out = os.path.join(e["dir"], "model")
+    log = os.path.join(e["dir"], "model_build.log")
+    with open(log, "w") as f:
+        rc = subprocess.call(["make", "-s", "-C", MODEL_DIR, f"B={out}", out + "/mango_model"],
+                             stdout=f, stderr=subprocess.STDOUT)
+    exe = os.path.join(out, "mango_model")
+    if rc != 0 or not os.path.exists(exe):
+        raise spicelib.BenchError(f"the model's build failed (exit {rc}): see {log}")
+    return exe
+
+
+def run_model(e, exe, char_dir, task, *args):
+    """One task of the model on a characterisation folder; its name = value lines as a dict."""
+    cmd = [exe, "--char", char_dir, "--icp-table", ICP_TABLE, task, *args]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    with open(os.path.join(e["dir"], f"model_{task}.log"), "w") as f:
+        f.write(" ".join(cmd) + "\n" + r.stdout + r.stderr)
+    if r.returncode != 0:
+        raise spicelib.BenchError(f"model {task} exited {r.returncode}: {r.stderr.strip()[-300:]}")
+    return spicelib.measures(r.stdout)
+
+
+def model_bench():
+    """Characterise the corner, run the model, print its figures (the rows lock_time, bandwidth_low/high,
+    phase_margin, frac_spur; a sample run: frac_spur_mismatch)."""
+    import characterise
+    e = spicelib.env()
+    char_dir = os.path.join(e["dir"], "char")
+    try:
+        with ThreadPoolExecutor(1) as pool:          # the model builds beside the characterisation's 2 runs
+            exe = pool.submit(build_model, e)
+            if e["seed"]:
+                characterise.for_spur(e, char_dir)
+                figs = run_model(e, exe.result(), char_dir, "spur")
+                spicelib.figure("frac_spur_dbc", spicelib.need(figs, "frac_spur_dbc")[0])
+                return
+            char = characterise.full(e, char_dir)
+            exe = exe.result()
+        lock = run_model(e, exe, char_dir, "lock_time")
+        gain = run_model(e, exe, char_dir, "loopgain")
+        spur = run_model(e, exe, char_dir, "spur")
+        spur_off = run_model(e, exe, char_dir, "spur", "--dtc", "off")
+        figs = dict(lock_time_us=spicelib.need(lock, "lock_time_us")[0],
+                    bw_min_mhz=spicelib.need(gain, "bw_min_mhz")[0],
+                    bw_max_mhz=spicelib.need(gain, "bw_max_mhz")[0],
+                    pm_min_deg=spicelib.need(gain, "pm_min_deg")[0],
+                    frac_spur_dbc=spicelib.need(spur, "frac_spur_dbc")[0],
+                    frac_spur_dtc_off_dbc=spicelib.need(spur_off, "frac_spur_dbc")[0])
+    except spicelib.BenchError as err:
+        spicelib.fail(str(err))
+    for name, v in figs.items():
+        spicelib.figure(name, v)
+    for name in ("kvco_min_mhz_v", "kvco_max_mhz_v", "icp5_ua", "dtc_inl_lsb", "dtc_lsb_ps",
+                 "carry_latency_cycles", "elapsed_s"):
+        spicelib.figure(f"char_{name}", char[name])
+
+
+# ------------------------------------------------------------------------------------------------
+# bench loop: the specification's two-run form (DR-12)
+# ------------------------------------------------------------------------------------------------
+STEP_FIGS = ("step_peak_ps", "step_peak_ns", "step_settle_ns")
+
+
+def loop_bench():
+    """The two-run form, all at the corner that signoff gives, at 2441.7 MHz:
+     1. the channel's characterisation (benches/characterise.py for_spur at the channel: its band and tuning
+        curve, the divider path's delays and latency, the pump at its code, the filter, the PFD, the DTC's
+        256 delays), the model built beside it;
+     2. the settle run (benches/settle.py): transistor bias, pfd, cp, lf, dtc, the dsm in d_cosim, the oscillator
+        and divider behavioural and fitted to (1); freq_error_khz over the microsecond before a 50 ps reference
+        step, and the step's response (peak, its time, 10 % settling);
+     3. the ten-cycle runs (benches/tencycle.py): the whole transistor deck started from the settle run's end
+        state (vtune, vctrl, the filter's nodes, fb - ref), plain and with the reference 100 ps late:
+        count_errors, correction_pct, dtc_residual_ps, power_mw, diff_drop_ps;
+     4. the model's step on (1) (the same band and pump code): step_error_pct, the largest relative error on
+        the settle run's peak, its time and 10 % settling and the ten-cycle difference's drop by cycle 10
+        (DR-15)."""
+    import characterise
+    import settle
+    import tencycle
+    e = spicelib.env()
+    char_dir = os.path.join(e["dir"], "char")
+    nint, frac, _ = fcw(CHANNEL_MHZ)
+    docs = os.path.join(spicelib.ROOT, "docs")
+    here = e["corner"] == "tt" and not e["seed"]
+    try:
+        with ThreadPoolExecutor(1) as pool:
+            exe = pool.submit(build_model, e)
+            characterise.for_spur(e, char_dir, CHANNEL_MHZ)
+            exe = exe.result()
+        scalars, _ = settle.read_char(char_dir)
+        st = settle.run(e, char_dir, CHANNEL_MHZ)
+        settle.plot(st, os.path.join(docs if here else e["dir"], "settle-lock.png"), e["corner"])
+        end, sf = st["end"], st["figures"]
+        start = dict(band=int(sf["band"]), icp=int(sf["icp_code"]), nint=nint, frac=frac,
+                     vtune_v=end["vtune"], vctrl_v=end["vctrl"],
+                     lf={n: end[f"xlf.{n}"] for n in lf_inner_nodes()},
+                     phase_offset_s=end["fb_minus_ref_s"], carry_latency=int(scalars["carry_latency_cycles"]))
+        tc = tencycle.run(e, start, os.path.join(docs if here else e["dir"], "ten-cycle.png"))
+        mo = run_model(e, exe, char_dir, "step", "--channel", str(CHANNEL_MHZ),
+                       "--band", str(start["band"]), "--icp", str(start["icp"]))
+        model = dict(zip(STEP_FIGS + ("diff_drop_ps",), spicelib.need(mo, *STEP_FIGS, "diff_drop_ps")))
+    except (spicelib.BenchError, KeyError) as err:
+        spicelib.fail(f"{type(err).__name__}: {err}")
+    trans = {**{k: sf[k] for k in STEP_FIGS}, "diff_drop_ps": tc["diff_drop_ps"]}
+    errs = {k: abs(model[k] - trans[k]) / abs(trans[k]) * 100 for k in trans}
+    for k in trans:
+        print(f"step agreement: {k} transistors {trans[k]:.4g}, model {model[k]:.4g}: {errs[k]:.1f} %",
+              file=sys.stderr)
+    spicelib.figure("freq_error_khz", sf["freq_error_khz"])
+    for k in STEP_FIGS:
+        spicelib.figure(k, sf[k])
+    for k in ("count_errors", "correction_pct", "dtc_residual_ps", "power_mw", "diff_drop_ps"):
+        spicelib.figure(k, tc[k])
+    spicelib.figure("step_error_pct", max(errs.values()))
+    for k, v in model.items():
+        spicelib.figure(f"model_{k}", v)
+    for k in ("phase_offset_ps", "pfd_error_rms_ps", "vtune_v", "band", "icp_code", "kvco_mhz_v", "rate_ns_min",
+              "settle_run_min"):
+        spicelib.figure(f"settle_{k}", sf[k])
+
+
+def main():
+    what = sys.argv[1] if len(sys.argv) > 1 else ""
+    if what == "model":
+        model_bench()
+    elif what == "loop" and os.environ.get("LOOP_FORM") == "transistor":
+        transistor_loop()
+    elif what == "loop":
+        loop_bench()
+    else:
+        spicelib.fail("usage: python3 benches/loop.py model|loop (LOOP_FORM=transistor for the first form)")
+
+
 def plot(e, t, w, pe, target):
     try:
         import matplotlib
@@ -383,7 +381,7 @@ def plot(e, t, w, pe, target):
 
 if __name__ == "__main__":
     if "--behavioural" in sys.argv:
-        BEHAVIOURAL = set(sys.argv[sys.argv.index("--behavioural") + 1].split(","))
+        loopdeck.BEHAVIOURAL |= set(sys.argv[sys.argv.index("--behavioural") + 1].split(","))
     if "--window" in sys.argv:
         WINDOW = float(sys.argv[sys.argv.index("--window") + 1])
     if "--channel" in sys.argv:

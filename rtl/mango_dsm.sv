@@ -8,17 +8,18 @@
 // D0 - (E/256)*T, so E = ~acc[15:8] (bitwise complement) cancels all but acc[7:0] (< T/256).
 //
 // CARRY_LATENCY = L: a carry computed at the fb edge after divider edge k lengthens the divider
-// cycle that ends at divider edge k + L (the mmd bench's carry_latency_cycles, 1 when the 2/3
-// chain's late read of p still lengthens the running cycle). The E computed with that carry must
-// be latched by the DTC at divider edge k + L, so E passes L - 1 registers after the one that
-// the carry passes: with L = 1, p and E change on the same fb edge.
+// cycle that ends at divider edge k + L (the mmd bench's carry_latency_cycles, counted the same
+// way). The E computed with that carry must be used by the DTC at divider edge k + L, so E passes
+// L - 1 registers after the one that the carry passes. L = 2: each div23 cell captures p as its
+// modout rises, just before divider edge k + 1, for the cycle after that edge (docs/notes/22, 23);
+// with L = 1, E met the edge one cycle before the one its carry moved (DR-13).
 //
-// Timing: p feeds the 2/3 chain, which reads it late in its cycle (>= 7 ns after this edge);
-// E must be stable before the next divider edge, where the DTC's latch closes.
+// Timing: p changes about 2 ns after divider edge k and must stand before cell 4 captures it,
+// about 4 T before edge k + 1; E must be stable from edge k + 1 to the end of the DTC's phase 1.
 module mango_dsm
   import mango_dsm_pkg::*;
 #(
-  parameter int unsigned CARRY_LATENCY = 1,           // divider cycles, from the mmd bench
+  parameter int unsigned CARRY_LATENCY = 2,           // divider edges, the mmd bench's (note 23)
   parameter logic [22:0] LFSR_SEED     = 23'h2A_5A5A, // any non-zero state
   parameter logic [4:0]  NINT_RESET    = 5'd24        // the FCW in force before a good one is seen
 ) (
@@ -109,17 +110,27 @@ module mango_dsm
   // Accumulator and carry. A divider restart in search mode clears both at once, while the MMD
   // is held and clk_fb is still, so every race starts from acc = 0 with a count of Nint.
   // restart is a flop output of the sequencer (glitch-free); mode is static during a search.
+  // The release is divider edge 0 (blocks/retime.sp): cycle 1 counts the p standing at it, whose
+  // carry (0) is that of the first step from acc = 0, and the p set on fb0, the first fb edge,
+  // counts in cycle CARRY_LATENCY. So that a race's 64 cycles hold 64 steps (floor(64 frac / 2^16)
+  // carries, docs/logic.md), fb0 takes the second step together with the first (acc = 2 frac,
+  // carry < 2 from acc = 0) when L >= 2; L = 1 counts fb0's p in cycle 1 and takes one step. With
+  // L >= 3 cycles 2 .. L - 1 also count the release's p: steps 3 .. L are not counted.
   // --------------------------------------------------------------------------------------------
   logic [15:0] acc_q, acc_d;
   logic        c_q, c_d;
+  logic        first_q;         // no fb edge yet since the accumulator was cleared
   logic [15:0] sum;
   logic        sum_c;
+  logic [16:0] step;            // frac, or 2 frac on fb0 after a search restart (L >= 2)
   logic        clr_ni;
 
   assign restart_clears = restart & (mode == DsmSearch);
   assign clr_ni         = rst_ni & ~restart_clears;
 
-  assign {sum_c, sum} = {1'b0, acc_q} + {1'b0, frac_d} + {16'd0, d};
+  assign step = (first_q && (mode == DsmSearch) && (CARRY_LATENCY > 1)) ? {frac_d, 1'b0}
+                                                                         : {1'b0, frac_d};
+  assign {sum_c, sum} = {1'b0, acc_q} + step + {16'd0, d};
 
   always_comb begin
     acc_d = carry_live ? sum : acc_q;
@@ -128,11 +139,13 @@ module mango_dsm
 
   always_ff @(posedge clk_fb or negedge clr_ni) begin
     if (!clr_ni) begin
-      acc_q <= '0;
-      c_q   <= 1'b0;
+      acc_q   <= '0;
+      c_q     <= 1'b0;
+      first_q <= 1'b1;
     end else begin
-      acc_q <= acc_d;
-      c_q   <= c_d;
+      acc_q   <= acc_d;
+      c_q     <= c_d;
+      first_q <= 1'b0;
     end
   end
 
