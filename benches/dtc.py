@@ -1,45 +1,59 @@
-"""dtc bench: delay of the DTC for all 256 codes, its linearity, memory, window error and DR-1 margin.
+"""dtc bench: delay of the DTC for all 256 codes, its linearity, memory, window error, DR-1 margin, fb's edge.
 
 Stimulus (CMOS levels from {vdd}; the DTC's iref from the bias block, as in the loop):
   div_rt   one VCO period wide, TOFF after a ck_vco rising edge, every NDIV VCO periods (the retime pulse).
   ck_vco   gated as the settle run's behavioural oscillator gives it (DR-17): edges start with the rising edge
            at the divider edge and stop at the first low half after fb has risen plus MARGIN; between
            conversions ck_vco stays low. A latch of ideal switches does the gating (set before each divider
-           edge, cleared by fb delayed MARGIN); its clock source has edges only in each conversion's window of
-           NDIV - 2 periods, so no free-running source sets the time step between conversions.
+           edge, cleared by fb delayed MARGIN); its clock source has edges only in the first KWIN periods of
+           each conversion (fb + MARGIN comes within 10 at ss), so no idle source edge sets the time step.
   e7..e0   sampled E_AFTER after fb rises (the accumulator is clocked by fb) from the next code, held to the
            next fb: E changes while the block clears and is used only by the next conversion.
+  fb load  what fb drives in blocks/mango.sp: the pfd's fb flop (the kit's sg13g2_dfrbp_1, its clock pin) and
+           10 fF of wire.
 Delay of a conversion = fb rising (vdd/2) minus the ck_vco falling edge that starts phase 1. The block arms on
 div_rt, its sync latch S0 takes the first falling edge (t0), and phase 1 runs from the second falling edge
 after div_rt (t1) to the third (t2): with div_rt inside a high half that is td + 1.5 T.
 
-Decks. The 256 codes run in two decks, even and odd codes, each in its own fixed shuffled order, after WARM
-conversions. Each deck starts with a memory block, every REF code converted right after 255 and right after 0,
-and ends with the REF codes once more. The REF codes align the odd deck to the even one (both passes
-averaged); their change from the first pass to the last is the drift of the block's bias through the deck
-(stderr). Two short decks at 2.39 and 2.49 GHz convert codes 0 and 255 in turn and time each bit's lines.
-At most three ngspice runs at once: the two code decks, and the window decks one after the other.
+Conversion rate. In the loop the DTC converts once a reference period: N = 24.4 VCO periods at 2441.7 MHz
+(16-31 over the channels, 23.9 at the lowest channel). NDIV = 24 is that rate. Memory of the previous code is
+a matter of what has settled by the next conversion, so it is measured at the loop's own rate: at 14 periods
+the ss corner showed 0.46 ps of "memory" that was the cascode nodes still recovering (docs/notes/72), gone at
+24. A shorter NDIV would judge a block the loop never runs.
+
+Decks. The 256 codes run in NDECK decks (codes c with c % NDECK == g), each in its own fixed shuffled order,
+NPAR ngspice runs at once (the two window decks follow the code decks). A deck: WARM conversions of code 0;
+a memory block, its REF code right after 255 and right after 0 (MEMREP times); the REF codes; the deck's
+codes; the REF codes again. The REF codes (both passes averaged) align decks 1.. onto deck 0; their change
+from the first pass to the last is the drift of the block's bias (stderr). Two short decks at 2.39 and
+2.49 GHz convert codes 0 and 255 in turn and time each bit's lines.
+
+A sample run (SIGNOFF_SEED set: the dtc_inl row's mismatch seeds) measures only what dtc_inl needs: the code
+decks with no memory block (WARM_SAMPLE conversions before the first REF pass), no window decks, no margin
+or edge measures, and prints inl_lsb, dnl_lsb, lsb_ps and gain_error_pct (delay.csv holds the 256 delays).
 
 Figures:
   inl_lsb, dnl_lsb   largest |delay - best line| and |step/LSB - 1| over the 256 codes, in measured LSB
   lsb_ps             slope of the best line (sign removed);  t_over_256_ps  T/256 of the clock used
   gain_error_pct     lsb_ps / (T/256) - 1, in %
-  d0_ns              delay at E = 0
+  d0_ns              delay at E = 0 (the output buffer's delay is part of it)
   margin_255_mv      comparator threshold minus the ramp at the end of phase 1 for E = 255. The threshold is
                      the ramp voltage where the first comparator stage (c1 out) falls through vdd/2; the end of
                      phase 1 is where the extra LSB cell's two steering lines cross at t2. Smallest over every
                      conversion of code 255.
-  power_mw           mean supply power of the block (its vdd and the 20 uA it draws through iref)
-  memory_lsb         memory of the previous code: largest |D(c after 255) - D(c after 0)| over the REF codes
-                     and both decks, or the decks' disagreement on a REF code after alignment if larger; in
-                     LSB of T/256
+  power_mw           mean supply power of the block (its vdd and the current it draws through iref)
+  memory_lsb         memory of the previous code: largest |D(c after 255) - D(c after 0)| over the decks (each
+                     its REF code), or the decks' disagreement on a REF code after
+                     alignment if larger; in LSB of T/256
+  fb_rise_ps         fb's 20-80 % rise time with the load above, the largest over the measured conversions
   window_error_239_ps, window_error_249_ps
                      t2 - t1 - T at 2.39 and 2.49 GHz: for each bit, t1 and t2 are the times where its two
                      steering lines (gr falling, gd rising) cross each other, which is where the cell pair hands
                      its current over from the dump to the ramp; t1 from conversions of code 255 (the bit turns
                      on at t1), t2 from conversions of code 0 (at t2), both measured from the conversion's first
                      phase-1 edge. The figure is the bit with the largest |error|, signed; every bit goes to stderr.
-curve(e, folder, f_vco) gives the 256 delays at another VCO frequency with the same decks and definition.
+curve(e, folder, f_vco) gives the 256 delays at another VCO frequency with the sample run's decks (NPAR
+ngspice runs at once).
 """
 import math
 import os
@@ -52,47 +66,58 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicelib
 
 F_VCO = 2441.7e6
-NDIV = 14          # VCO periods between divider edges: D0 + reset settle inside them at ss
+NDIV = 24          # VCO periods between divider edges: the loop's own conversion rate (N = 24.4 at 2441.7 MHz)
 TOFF = 60e-12      # div_rt after its ck_vco rising edge
 TEDGE = 30e-12     # 10-90 % edges of the stimulus
 MARGIN = 0.5e-9    # ck_vco keeps running this long after fb
 E_AFTER = 0.3e-9   # E changes this long after fb
-WARM = 16          # conversions before the first measured one (the bias settles in ~50 ns)
+WARM = 6           # conversions before the memory block (the bias settles with ~45 ns at ss; codes start
+                   # after 14 conversions, 140 ns)
+WARM_SAMPLE = 10   # a sample run has no memory block: the same 10 conversions before the first REF pass
+MEMREP = 1         # pairs (after 255, after 0) of the deck's REF code in its memory block
 REF = [0, 85, 170, 255]
+NDECK = 4          # code decks, codes c with c % NDECK == g in deck g
+NPAR = 4           # ngspice runs at once
 DECK_TOL = 2.0     # LSB of memory beyond which stderr says so
 TMAX = "10p"       # largest time step: the comparator's slope needs it for 0.1 LSB repeatability
+TRTOL = 7          # ngspice's truncation-error factor (its default)
+KWIN = 12          # ck_vco periods of the clock source a conversion: fb + MARGIN falls inside 10 at ss
 WIN_CODES = [0, 255] * 3
 BITS = list(range(8)) + ["x"]
 
 
 def codes_order():
-    """Even and odd codes, each shuffled with a fixed seed."""
+    """NDECK groups of codes (c % NDECK), each shuffled with a fixed seed."""
     decks = []
-    for g in (0, 1):
-        codes = list(range(g, 256, 2))
+    for g in range(NDECK):
+        codes = list(range(g, 256, NDECK))
         random.Random(20261220 + g).shuffle(codes)
         decks.append(codes)
     return decks
 
 
-def sequence(codes):
-    """Warm-up; the memory block (each REF code after 255 and after 0); the codes; the REF codes again."""
+def sequence(codes, g, sample=False):
+    """Warm-up; the memory block (deck g's REF code after 255 and after 0, MEMREP times; none in a sample
+    run); the REF codes; the deck's codes; the REF codes again."""
     mem, mroles = [], []
-    for c in REF:
-        mem += [255, c, 0, c]
-        mroles += ["pre", ("hi", c), "pre", ("lo", c)]
-    seq = [REF[0]] * WARM + mem + list(codes) + REF
-    roles = ["warm"] * WARM + mroles + ["code"] * len(codes) + ["ref1"] * len(REF)
+    if not sample:
+        c = REF[g % len(REF)]
+        for _ in range(MEMREP):
+            mem += [255, c, 0, c]
+            mroles += ["pre", "hi", "pre", "lo"]
+    warm = WARM_SAMPLE if sample else WARM
+    seq = [REF[0]] * warm + mem + REF + list(codes) + REF
+    roles = ["warm"] * warm + mroles + ["ref0"] * len(REF) + ["code"] * len(codes) + ["ref1"] * len(REF)
     return seq, roles
 
 
-def deck(e, seq, name, f_vco, lines=False, margin255=False):
+def deck(e, seq, name, f_vco, lines=False, margin255=False, rise=False):
     """One deck converting the codes of seq in turn at VCO frequency f_vco."""
     T = 1.0 / f_vco
     P = NDIV * T
     t0 = 4 * T
     n = len(seq)
-    K = NDIV - 2
+    K = min(NDIV - 2, KWIN)
     L = [f"* dtc bench deck {name}: {n} conversions at {f_vco / 1e6:.2f} MHz", spicelib.header_lines(e).rstrip()]
     A = L.append
     A("Vdd vdd 0 {vdd}")
@@ -153,18 +178,23 @@ def deck(e, seq, name, f_vco, lines=False, margin255=False):
         A(f"Ee{b} e{b} 0 eh{b} 0 1")
     A("Ven en 0 {vdd}")
     A("Xd ck div e7 e6 e5 e4 e3 e2 e1 e0 en iref fb vdd 0 dtc")
-    A("Cfb fb 0 5f  $ PFD input and wire")
+    A(f".include {spicelib.STDCELL}")
+    A("Cfb fb 0 10f  $ wire to the pfd")
+    A("Xpfdff fbq fbqn fb vdd vdd vdd 0 sg13g2_dfrbp_1  $ the pfd's fb flop (blocks/pfd.sp), its clock pin")
     A(".ic v(cr)=0 v(crd)=0 v(cre)=0 v(g)=0")
     tstart = t0 + WARM * P if not lines else t0
     tstop = t0 + n * P
     A(".control")
-    A("option method=trap reltol=1e-3")
+    A(f"option method=trap reltol=1e-3 trtol={TRTOL}")
     A(f"tran 2p {tstop:.6e} 0 {TMAX}")
     for j in range(n):
         td = t0 + j * P
         a = td + 1.5 * T
         A(f"meas tran tfb{j} when v(fb)='vdd/2' rise=1 from={td:.6e} to={td + P - T:.6e}")
         A(f"echo \"ta{j} = {a:.9e}\"")
+        if rise:
+            A(f"meas tran tr{j} trig v(fb) val={0.2 * e['vdd']:.4f} rise=1 from={td:.6e} to={td + P - T:.6e} "
+              f"targ v(fb) val={0.8 * e['vdd']:.4f} rise=1 from={td:.6e} to={td + P - T:.6e}")
         if lines:
             for b in BITS:
                 A(f"meas tran th{b}_{j} when v(xd.gr{b})=v(xd.gd{b}) cross=1 from={td:.6e} to={td + P - T:.6e}")
@@ -201,64 +231,89 @@ def finish(folder, job):
     return spicelib.measures(text)
 
 
-def read_delays(m, name, seq, roles):
-    out = {"code": {}, "ref1": {}, "hi": {}, "lo": {}, "margin": []}
-    for j in range(WARM, len(seq)):
+def read_delays(m, name, seq, roles, full):
+    """Delays by role; with full, the DR-1 margins of every code-255 conversion and fb's rise times."""
+    out = {"code": {}, "ref0": {}, "ref1": {}, "hi": [], "lo": [], "margin": [], "rise": []}
+    for j, role in enumerate(roles):
+        if role == "warm":
+            continue
         if f"tfb{j}" not in m or f"ta{j}" not in m:
             raise spicelib.BenchError(f"{name}: no fb edge for code {seq[j]} (conversion {j})")
         d = m[f"tfb{j}"] - m[f"ta{j}"]
-        if isinstance(roles[j], tuple):
-            out[roles[j][0]][seq[j]] = d
-        elif roles[j] in ("code", "ref1"):
-            out[roles[j]][seq[j]] = d
-        if seq[j] == 255:
-            if f"vb{j}" not in m or f"vth{j}" not in m:
-                raise spicelib.BenchError(f"{name}: no DR-1 margin for code 255 (conversion {j})")
-            out["margin"].append(m[f"vth{j}"] - m[f"vb{j}"])
+        if role in ("hi", "lo"):
+            out[role].append(d)
+        elif role in ("code", "ref0", "ref1"):
+            out[role][seq[j]] = d
+        if full:
+            if f"tr{j}" not in m:
+                raise spicelib.BenchError(f"{name}: no fb rise time (conversion {j})")
+            out["rise"].append(m[f"tr{j}"])
+            if seq[j] == 255:
+                if f"vb{j}" not in m or f"vth{j}" not in m:
+                    raise spicelib.BenchError(f"{name}: no DR-1 margin for code 255 (conversion {j})")
+                out["margin"].append(m[f"vth{j}"] - m[f"vb{j}"])
     return out
 
 
-def run_curve(e, folder, f_vco, extra=()):
-    """Run the two code decks (and any extra decks, in parallel); return the per-deck results and extras."""
-    groups = codes_order()
-    jobs = []
-    for g, codes in enumerate(groups):
-        seq, roles = sequence(codes)
+def run_decks(folder, decks):
+    """Run (name, text) decks, NPAR at a time, in the order given; return their measures by name."""
+    pending, running, done = list(decks), [], {}
+    while pending or running:
+        while pending and len(running) < NPAR:
+            name, text = pending.pop(0)
+            running.append(start(None, folder, name, text))
+        job = running.pop(0)
+        done[job[0]] = finish(folder, job)
+    return done
+
+
+def code_decks(e, f_vco, sample):
+    """(name, text, seq, roles) of the NDECK code decks at f_vco."""
+    out = []
+    for g, codes in enumerate(codes_order()):
+        seq, roles = sequence(codes, g, sample)
         name = f"dtc_{g}_{f_vco / 1e6:.0f}"
-        jobs.append((start(e, folder, name, deck(e, seq, name, f_vco, margin255=True)), seq, roles))
-    extras = []
-    for name, text in extra:          # one after another in a third slot: three ngspice runs at most
-        extras.append(finish(folder, start(e, folder, name, text)))
+        out.append((name, deck(e, seq, name, f_vco, margin255=not sample, rise=not sample), seq, roles))
+    return out
+
+
+def run_curve(e, folder, f_vco, extra=(), sample=False):
+    """Run the code decks, then any extra decks; return the per-deck results and the extras' measures."""
+    cds = code_decks(e, f_vco, sample)
+    ms = run_decks(folder, [(n, t) for n, t, _, _ in cds] + list(extra))
     res = []
-    for job, seq, roles in jobs:
-        m = finish(folder, job)
-        r = read_delays(m, job[0], seq, roles)
+    for name, _, seq, roles in cds:
+        m = ms[name]
+        r = read_delays(m, name, seq, roles, full=not sample)
         idd, iin = spicelib.need(m, "idd", "iin")
         r["power"] = e["vdd"] * (-idd + iin)
         res.append(r)
-    return res, extras
+    return res, [ms[n] for n, _ in extra]
 
 
 def align(res, T):
-    """Delays of all 256 codes with the odd deck aligned to the even one on the REF codes.
-    memory (LSB): a REF code after 255 against after 0 (adjacent conversions), and the decks' disagreement on
-    the REF codes after alignment. drift: a REF code's change from the memory block to the end of its deck."""
-    early = [{c: (r["hi"][c] + r["lo"][c]) / 2 for c in REF} for r in res]
-    refd = {c: [(early[g][c] + res[g]["ref1"][c]) / 2 for g in (0, 1)] for c in REF}
-    offset = sum(refd[c][1] - refd[c][0] for c in REF) / len(REF)
-    spread = max(abs(refd[c][1] - refd[c][0] - offset) for c in REF)
-    prev = max(abs(r["hi"][c] - r["lo"][c]) for r in res for c in REF)
-    drift = [max(abs(r["ref1"][c] - early[g][c]) for c in REF) for g, r in enumerate(res)]
-    delay = dict(res[0]["code"])
-    delay.update({c: v - offset for c, v in res[1]["code"].items()})
-    return [delay[c] for c in range(256)], max(prev, spread) / (T / 256), offset, drift, spread, prev
+    """Delays of all 256 codes with decks 1.. aligned to deck 0 on the REF codes (both passes averaged).
+    memory (s): a deck's REF code after 255 against after 0 (adjacent conversions, MEMREP pairs averaged),
+    the largest over the decks; spread (s): the decks' disagreement on a REF code after alignment;
+    drift (s): a REF code's change from the first pass to the last, each deck."""
+    refd = [{c: (r["ref0"][c] + r["ref1"][c]) / 2 for c in REF} for r in res]
+    offset = [sum(refd[g][c] - refd[0][c] for c in REF) / len(REF) for g in range(len(res))]
+    spread = max(abs(refd[g][c] - refd[0][c] - offset[g]) for g in range(len(res)) for c in REF)
+    drift = [max(abs(r["ref1"][c] - r["ref0"][c]) for c in REF) for r in res]
+    prev = None
+    if all(r["hi"] for r in res):
+        prev = max(abs(sum(r["hi"]) / len(r["hi"]) - sum(r["lo"]) / len(r["lo"])) for r in res)
+    delay = {}
+    for g, r in enumerate(res):
+        delay.update({c: v - offset[g] for c, v in r["code"].items()})
+    return [delay[c] for c in range(256)], offset, drift, spread, prev
 
 
 def curve(e, folder, f_vco):
     """The 256 delays (s) of the block at VCO frequency f_vco: ck_vco falling edge that starts phase 1 to fb
     rising at vdd/2. e is spicelib.env() of the caller's run; decks go into folder."""
     os.makedirs(folder, exist_ok=True)
-    res, _ = run_curve(e, folder, f_vco)
+    res, _ = run_curve(e, folder, f_vco, sample=True)
     return align(res, 1.0 / f_vco)[0]
 
 
@@ -280,29 +335,8 @@ def window_error(m, seq, f_vco):
     return err
 
 
-def main():
-    e = spicelib.env()
-    folder = e["dir"]
-    T = 1.0 / F_VCO
-    wins = {f: window_deck(e, f) for f in (2.39e9, 2.49e9)}
-    try:
-        res, ms = run_curve(e, folder, F_VCO, extra=[(f"win_{f / 1e6:.0f}", wins[f][0]) for f in wins])
-        werr = {f: window_error(m, wins[f][1], f) for f, m in zip(wins, ms)}
-    except spicelib.BenchError as err:
-        spicelib.fail(str(err))
-    d, memory, offset, drift, spread, prev = align(res, T)
-    with open(os.path.join(folder, "refs.csv"), "w") as f:
-        f.write("code," + ",".join(f"deck{g}_{p}_s" for g in (0, 1) for p in ("hi", "lo", "ref1")) + "\n")
-        for c in REF:
-            f.write(f"{c}," + ",".join(f"{res[g][p][c]:.6e}" for g in (0, 1) for p in ("hi", "lo", "ref1")) + "\n")
-    print(f"memory: a REF code after 255 against after 0 up to {prev * 1e12:.3f} ps; deck offset (odd - even) "
-          f"{offset * 1e12:.3f} ps, REF spread after alignment {spread * 1e12:.3f} ps; drift through the decks "
-          + ", ".join(f"{x * 1e12:.3f} ps" for x in drift), file=sys.stderr)
-    if memory > DECK_TOL:
-        print(f"the block has memory: {memory:.2f} LSB beyond {DECK_TOL} LSB; see refs.csv", file=sys.stderr)
-    for f, w in werr.items():
-        print(f"window error at {f / 1e9:.2f} GHz per bit (ps): "
-              + " ".join(f"{b}:{w[b] * 1e12:+.2f}" for b in w), file=sys.stderr)
+def linearity(d):
+    """Best straight line through the 256 delays: (inl, dnl, lsb) with inl and dnl in measured LSB."""
     n = 256
     xm = (n - 1) / 2
     ym = sum(d) / n
@@ -312,20 +346,58 @@ def main():
         spicelib.fail("delay does not depend on the code")
     inl = max(abs(d[c] - (ym + slope * (c - xm))) for c in range(n)) / lsb
     dnl = max(abs(abs(d[c + 1] - d[c]) / lsb - 1) for c in range(n - 1))
+    return inl, dnl, lsb
+
+
+def main():
+    e = spicelib.env()
+    folder = e["dir"]
+    T = 1.0 / F_VCO
+    sample = bool(e["seed"])
+    wins = {} if sample else {f: window_deck(e, f) for f in (2.39e9, 2.49e9)}
+    try:
+        res, ms = run_curve(e, folder, F_VCO, extra=[(f"win_{f / 1e6:.0f}", wins[f][0]) for f in wins],
+                            sample=sample)
+        werr = {f: window_error(m, wins[f][1], f) for f, m in zip(wins, ms)}
+    except spicelib.BenchError as err:
+        spicelib.fail(str(err))
+    d, offset, drift, spread, prev = align(res, T)
+    with open(os.path.join(folder, "refs.csv"), "w") as f:
+        f.write("code," + ",".join(f"deck{g}_{p}_s" for g in range(len(res)) for p in ("ref0", "ref1")) + "\n")
+        for c in REF:
+            f.write(f"{c}," + ",".join(f"{res[g][p][c]:.6e}" for g in range(len(res)) for p in ("ref0", "ref1"))
+                    + "\n")
+    print("deck offsets to deck 0: " + ", ".join(f"{x * 1e12:.3f}" for x in offset) + " ps; REF spread after "
+          f"alignment {spread * 1e12:.3f} ps; drift through the decks " + ", ".join(f"{x * 1e12:.3f}" for x in drift)
+          + " ps", file=sys.stderr)
+    if prev is not None:
+        print("memory, a REF code after 255 minus after 0 (ps): " + ", ".join(
+            f"{REF[g]}: {(sum(r['hi']) - sum(r['lo'])) / len(r['hi']) * 1e12:+.3f}" for g, r in enumerate(res)),
+            file=sys.stderr)
+    for f, w in werr.items():
+        print(f"window error at {f / 1e9:.2f} GHz per bit (ps): "
+              + " ".join(f"{b}:{w[b] * 1e12:+.2f}" for b in w), file=sys.stderr)
+    inl, dnl, lsb = linearity(d)
     with open(os.path.join(folder, "delay.csv"), "w") as f:
-        f.write("code,delay_s\n" + "".join(f"{c},{d[c]:.6e}\n" for c in range(n)))
-    margins = res[0]["margin"] + res[1]["margin"]
-    if not margins:
-        spicelib.fail("no conversion of code 255 gave a DR-1 margin")
+        f.write("code,delay_s\n" + "".join(f"{c},{d[c]:.6e}\n" for c in range(256)))
     spicelib.figure("inl_lsb", inl)
     spicelib.figure("dnl_lsb", dnl)
     spicelib.figure("lsb_ps", lsb * 1e12)
-    spicelib.figure("t_over_256_ps", T / 256 * 1e12)
     spicelib.figure("gain_error_pct", (lsb / (T / 256) - 1) * 100)
+    if sample:
+        return
+    margins = [x for r in res for x in r["margin"]]
+    if not margins:
+        spicelib.fail("no conversion of code 255 gave a DR-1 margin")
+    memory = max(prev, spread) / (T / 256)
+    if memory > DECK_TOL:
+        print(f"the block has memory: {memory:.2f} LSB beyond {DECK_TOL} LSB; see refs.csv", file=sys.stderr)
+    spicelib.figure("t_over_256_ps", T / 256 * 1e12)
     spicelib.figure("d0_ns", d[0] * 1e9)
     spicelib.figure("margin_255_mv", min(margins) * 1e3)
     spicelib.figure("power_mw", sum(r["power"] for r in res) / len(res) * 1e3)
     spicelib.figure("memory_lsb", memory)
+    spicelib.figure("fb_rise_ps", max(x for r in res for x in r["rise"]) * 1e12)
     for f in (2.39e9, 2.49e9):
         w = werr[f]
         worst = max(w.values(), key=abs)

@@ -415,13 +415,22 @@ XMcbp cob co vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMccn coc cob vss vss sg13_lv_nmos w=1u l=0.13u
 XMccp coc cob vdd vdd sg13_lv_pmos w=2u l=0.13u
 * decision latch dn: precharged while not armed, falls when the comparator has fired and q1 is high (after
-* t1: the kick at t0 has settled by then); held until the clear.
+* t1: the kick at t0 has settled by then); held until the clear. 4u stack: dn carries only the precharge
+* drain and the 1u/3u buffer input, so it falls in ~40 ps at ss.
 XMd1 dn arm vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMd2 dn coc dx vss sg13_lv_nmos w=2u l=0.13u
-XMd3 dx q1 vss vss sg13_lv_nmos w=2u l=0.13u
-* fb: PFD input and the arm clear (~10 fF).
-XMfon fb dn vss vss sg13_lv_nmos w=2u l=0.13u
-XMfop fb dn vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMd2 dn coc dx vss sg13_lv_nmos w=4u l=0.13u
+XMd3 dx q1 vss vss sg13_lv_nmos w=4u l=0.13u
+* fb output buffer: three inverters tapering 1u/3u, 3u/3u, 4u/12u (fan-out ~3 a stage) into the pfd's flop
+* clock pin (~3 fF), ~10 fF of wire and the arm clear (~3 fF). A single 2u/4u inverter on dn gave a 49 ps
+* 20-80 % rise at ss with that load (dn itself fell in ~100 ps); the taper gives 25 ps at ss. Its ~70 ps
+* are common to every code (part of D0). fb also clears arm, so fb stays high until that loop closes
+* (~250 ps at ss), which is the pfd flop's clock pulse.
+XMo1n fbi dn vss vss sg13_lv_nmos w=1u l=0.13u
+XMo1p fbi dn vdd vdd sg13_lv_pmos w=3u l=0.13u
+XMo2n fbx fbi vss vss sg13_lv_nmos w=3u l=0.13u
+XMo2p fbx fbi vdd vdd sg13_lv_pmos w=3u l=0.13u
+XMfon fb fbx vss vss sg13_lv_nmos w=4u l=0.13u
+XMfop fb fbx vdd vdd sg13_lv_pmos w=12u l=0.13u
 *
 * ---- Wire loads of the undrawn block: 2 fF on each inner net ----
 Ccw_armb armb vss 2f
@@ -576,4 +585,6 @@ Ccw_cob cob vss 2f
 Ccw_coc coc vss 2f
 Ccw_dn dn vss 2f
 Ccw_dx dx vss 2f
+Ccw_fbi fbi vss 2f
+Ccw_fbx fbx vss 2f
 .ends dtc
