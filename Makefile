@@ -20,7 +20,7 @@ loop:
 
 # The first form, outside CI: the whole transistor deck run to lock at 2441.7 MHz (about 75 minutes a corner).
 loop-transistor:
-	LOOP_FORM=transistor signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0 --out build/signoff/loop-transistor-$(CORNER)
+	LOOP_FORM=transistor signoff sim signoff/loop-transistor.toml loop --corner $(CORNER) --samples 0 --out build/signoff/loop-transistor-$(CORNER)
 
 # The C++ model at one channel, DTC on and off, on the committed tt characterisation (tests/cases/tt).
 model:

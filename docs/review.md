@@ -1,22 +1,31 @@
 # mango-synth review table
 
-Each finding of the design review of the plan (DR-1 to DR-10) and of the second review of the plan (cases
-R2-1 to R2-3), with the test or run that shows it handled, or the part still to come, and its status. A run is
-named by its command; figures are in the README's table, each with its run. "Shown" means the named run was made
-and printed the figure; "pending" means the part that would show it is not built yet (signoff/pending lists it).
+Each finding of the design review of the plan (DR-1 to DR-10), of its second round after the first transistor
+loop (DR-11 to DR-18) and the second review's cases (R2-1 to R2-3), with the test or run that shows it handled,
+or the part still to come, and its status. A run is named by its command; "CI" is the clean-clone run that the
+README's table names, whose figures the table gives. "Shown" means the named run was made and printed the
+figure; "pending" means it is not met or not built yet (signoff/pending lists it with its reason).
 
 | id | finding (short) | fix carried | test or run that shows it | status |
 |---|---|---|---|---|
-| DR-1 | DTC ramp too short: codes above ~80 trip the comparator inside phase 1 | full-current ramp tr ~600 ps at tt; D0 ~1.05 ns | dtc bench prints margin_255_mv at every corner; own row dtc_threshold_margin (min 0 mV) at tt, ss, ff; dtc_inl | shown: margin_255_mv 337 / 336 / 144 mV at tt / ss / ff (CI run, README); 3 of 24 mismatch seeds at ss read -9 to -10 mV; dtc_inl pending (INL 13-17 LSB at ss) |
-| DR-2 | bandwidth taken as open-loop crossover; PM short | filter designed for closed-loop 2 MHz: crossover 1.25 MHz, zero fc/5, pole 5 fc, R3-C3 at 20 fc with the varactors counted (blocks/lf.sp, benches/lfdesign.py) | model unit tests of BW and PM; bandwidth_low/high, phase_margin; step_agreement | pending: the C++ model comes in a later issue; the loop bench prints the step response (step_peak_ps, step_settle_ns) |
-| DR-3 | search and DTC-off aimed at the integer frequency | dsm modes normal, DTC off, search (carry live, E frozen, cleared at restart), integer (rtl/mango_dsm.sv) | tb/ (make -C tb): each mode's carries and E; logic bench at 2391, 2441.7, 2489 MHz; model DTC-off run | dsm modes shown by make -C tb; logic bench and model pending |
-| DR-4 | carry latency of the 2/3 chain | mmd bench measures it; the dsm delays E by CARRY_LATENCY | mmd bench carry_latency_cycles (own row mmd_carry_latency: 1 = the dsm's parameter) | shown: 1 cycle at tt, ss, ff (CI run); frac_spur in the model pending |
-| DR-5 | band-search resolution: MMD had no reset | mmd_rst on every div23 (level-sensitive, R2-1) and retime; release retimed to ck_vco | mmd bench restart_skew_ps (own row mmd_restart, max 250 ps) | shown: 2.50 / 3.55 / 1.52 ps at tt / ss / ff (CI run); the logic (release flop, arbiter, window test) pending |
-| DR-6 | pump table indexed by band | pump code = band entry + channel term, one table for all corners; bias I = alpha VDD/R with rppd like R1 | model bw and pm over the 5 MHz grid at three corners; pfdcp bench prints icp_r1_v | Icp*R1 shown by the pfdcp bench; table (regs) and model pending |
-| DR-7 | phase-1 window error (20 ps skew = 5 % DTC gain error) | phase 1 starts and stops on consecutive ck_vco edges through identical flops | dtc bench lsb_ps beside t_over_256_ps and gain_error_pct at every corner; frac_spur | printed at every corner (CI run): lsb 1.487 / 1.343 / 1.256 ps against T/256 = 1.600 ps (gain -7 / -16 / -21 %): not met, the cells compress toward code 255 (docs/notes/63); frac_spur pending |
-| DR-8 | dither at the ends of the fraction | d in {0,1} at the LSB, its mean taken out of the FCW; carry 0 or 1 | tb/ cases frac = 0 and frac = 0xFFFF with dither; model frac_jitter_delta_db | dsm shown by make -C tb; model pending |
-| DR-9 | simulation budget; lock window overlapping the step | loop bench: lock window is the microsecond before the step, `minutes = 80`; two runs of the deck in parallel | signoff's per-bench times; CI time in the closing note | lock window ends before the step in the loop bench; loop cost measured at about 75 minutes a corner, over the plan's 55 (docs/notes/06): open |
-| DR-10 | pump compliance at ss | tuning window 0.25-0.75 VDD in the vco bench and the pump's match | pfdcp bench: up and down currents at both ends of the window, cp_mismatch_pct (own row cp_match, max 2 %) | shown: cp_mismatch_pct 0.88 / 0.92 / 0.90 % at tt / ss / ff (CI run) |
-| R2-1 | synchronous reset cannot restart cells 2-4 of the chain | level-sensitive reset in every div23 (one NMOS holding Q2), release retimed to ck_vco | mmd bench restarts from five chain states (restart_skew_ps); docs/notes/20 | fixed (held: first edge 1.4-18.4 T after release on transistors before the fix; 1.5-3.6 ps of spread after) |
-| R2-2 | a channel written before lock or after band_err gets no search | rule: every accepted FCW write restarts the search once the dsm acknowledges it (docs/logic.md) | logic bench cases (write during acquisition, during a search, after band_err) | not built yet: listed on signoff/pending |
-| R2-3 | search keeps a band near its tuning edge | rule: one more race at ~0.62 VDD picks the nearer of b and b+1 (docs/logic.md); needs a fourth pump hold tap | logic bench case 19 MHz above a band's centre; cp tap | not built yet: listed on signoff/pending |
+| DR-1 | DTC ramp too short: codes above ~80 trip the comparator inside phase 1 | full-current ramp past a period at ff; D0 about 2 ns with the per-bit control's two periods | dtc bench margin_255_mv at every corner, own row dtc_threshold_margin (min 0 mV); dtc_inl | @@DR1 |
+| DR-2 | bandwidth taken as open-loop crossover; PM short | filter designed for a closed-loop 2 MHz (blocks/lf.sp, benches/lfdesign.py); the model's BW and PM are those of the sampled loop with its delays | model unit tests (`make -C model test`: crossover, PM and -3 dB of the third-order loop against closed forms); model bench bw_min/max_mhz, pm_min_deg at tt, ss, ff; step_agreement | @@DR2 |
+| DR-3 | search and DTC-off aimed at the integer frequency | dsm modes normal, DTC off, search, integer (rtl/mango_dsm.sv) | make -C tb (each mode's carries and E); logic bench cases 2391, 2441.7, 2489 MHz; `make model CHANNEL=2441.7` DTC off | shown: logic bench failures = 0 (CI); the model's DTC-off run locks at the channel (`make model CHANNEL=2441.7`, README) |
+| DR-4 | carry latency of the 2/3 chain | mmd bench measures it as the dsm counts it; the dsm delays E by CARRY_LATENCY = 2 | mmd bench carry_latency_cycles, own row mmd_carry_latency (= 2) | shown: 2 at tt, ss, ff (CI); see DR-13 |
+| DR-5 | band-search resolution: MMD had no reset | mmd_rst on every div23 (level-sensitive, R2-1) and retime, released on divider edge 0; race trim exact at latency 2 (docs/notes/26-28, 120-121) | mmd bench restart_skew_ps (own row mmd_restart, max 250 ps); logic bench race and window cases; model lock_time | shown: restart skew and lock_time in the README (CI); logic bench failures = 0 |
+| DR-6 | pump table indexed by band | pump code = band entry + channel term, one table for all corners (model/icp_table.txt, generated from the tt characterisation; the logic's reset values); the loop decks take the code from it | model bw_min/max and pm_min over the 5 MHz grid at tt, ss, ff with the one table | @@DR6 |
+| DR-7 | phase-1 window error | t1 and t2 from the block's own flops on consecutive ck_vco edges | dtc bench gain_error_pct and window errors at 2.39 and 2.49 GHz, every corner; own row dtc_gain | @@DR7 |
+| DR-8 | dither at the ends of the fraction | d in {0,1} at the LSB, its mean taken out of the FCW | make -C tb cases frac 0 and 0xFFFF; logic bench cases frac 0 and 0xFFFF with dither; model frac_jitter_delta_db | shown: tb and logic bench (CI); frac_jitter_delta_db comes with the jitter budget (pending) |
+| DR-9 | simulation budget; lock window overlapping the step | lock window ends before the step; superseded by DR-12's two-run form | signoff's per-bench times; CI time in the closing note | @@DR9 |
+| DR-10 | pump compliance at ss | tuning window 0.25-0.75 VDD in the vco bench and the pump's match | pfdcp bench cp_mismatch_pct (own row cp_match, max 2 %) | @@DR10 |
+| DR-11 | DTC gain short: shared l1/l2 handover | per-bit control (calibration-free DTC paper, section 3.3): each bit's own master and slave, every cell dumped during reset, bit n on at t1 or t2 = t1 + T (docs/notes/64-79) | dtc bench gain_error_pct (own row dtc_gain, within 1 %), inl_lsb, memory_lsb at tt, ss, ff; dtc_inl; loop_dtc_residual | @@DR11 |
+| DR-12 | the loop could not be signed off inside CI | the specification's two-run form: settle run (behavioural oscillator and divider fitted at the corner) and two ten-cycle runs on the whole transistor deck; `make loop-transistor` outside CI | loop bench in CI at tt, ss, ff; `make loop-transistor CORNER=tt` recorded in the README | @@DR12 |
+| DR-13 | E meets the wrong divider edge | carry latency counted from the divider edge everywhere (CARRY_LATENCY 2; docs/notes/23); the mmd bench applies p from the dsm on fb as the loop does | loop_count (count_errors), loop_dtc_residual; mmd_carry_latency | @@DR13 |
+| DR-14 | loop_correction read the start's frequency offset | two ten-cycle runs from one start, plain and 100 ps late; the row reads their difference | loop_correction at tt, ss, ff | @@DR14 |
+| DR-15 | step_agreement compared the model with itself | step_error_pct also holds the model to the ten-cycle difference's drop by cycle 10 (whole transistor deck) | step_agreement at tt, ss, ff | @@DR15 |
+| DR-16 | loop_dtc_residual at 20 ps passed broken DTC paths | residual about a quadratic fit in time, limit 3 ps | loop_dtc_residual at tt, ss, ff | @@DR16 |
+| DR-17 | the settle run could not fit its budget | ck_vco edges only from 3 periods before the divider edge to the comparator's decision; rate measured first (docs/notes/81) | the settle run's rate and time (loop bench figures settle_rate_ns_min, settle_settle_run_min) | @@DR17 |
+| DR-18 | t1-to-t2 timing and load in the per-bit control | the block's own flops timed for 402 ps at ss; q1 and q2 loaded alike | dtc bench window errors t2 - t1 - T at 2.39 and 2.49 GHz, every corner | @@DR18 |
+| R2-1 | synchronous reset cannot restart cells 2-4 of the chain | level-sensitive reset in every div23, release on divider edge 0 | mmd bench restarts from several chain states (restart_skew_ps); docs/notes/20, 26-28 | shown: restart skew in the README (CI) |
+| R2-2 | a channel written before lock or after band_err gets no search | every accepted FCW write restarts the search (rtl/mango_seq.sv, docs/logic.md) | logic bench cases: write during acquisition, during a search, after band_err | shown: logic bench failures = 0 (CI) |
+| R2-3 | search keeps a band near its tuning edge | a race at the fourth hold tap (about 0.62 VDD, blocks/cp.sp hold code 4) picks the nearer of b and b+1 (rtl/mango_search.sv) | logic bench case 19 MHz above a band's centre; pfdcp's hold_tap4_v | shown: logic bench failures = 0 (CI); tap voltage in the README |
