@@ -1,0 +1,170 @@
+# Corner crossings: the blocks' shortest benches where device, supply, temperature and passive corners cross
+
+Runs of 2026-12-20 on branch xcorner at main's 2278265, outside CI, on the schematics (no block is drawn
+yet). The specification's corners pair slow devices with slow passives at the hot end and fast with fast at
+the cold end (tt 1.2 V 27 C; ss 1.14 V 125 C, res/cap/hbt wcs; ff 1.26 V -40 C, bcs). Its envelope
+(1.2 V +-5 %, -40 to 125 C) also allows the crossings asked for here:
+
+| | devices | supply | temperature | passives (res, cap, hbt) |
+|---|---|---|---|---|
+| (a) | ss | 1.14 V | -40 C | wcs (the ss corner's) |
+| (b) | ff | 1.14 V | 125 C | bcs (the ff corner's) |
+| (c) | ff | 1.26 V | -40 C | **wcs** |
+| (d) | ss | 1.14 V | 125 C | **bcs** |
+| (e) | ss | 1.14 V | -40 C | bcs: (a) and (d) together, added where (d) left the vco 0.7 MHz |
+| (f) | ff | 1.26 V | 125 C | wcs: (c) at the hot end, added where (c) left the vco 1.4 MHz |
+
+Benches: vco (vco, coil, cmlbuf), mmd (cmlbuf, div23, retime, cml2cmos; bias in its cell list, its ib an ideal
+50 uA), pfdcp (pfd, cp, lf, bias, vco, coil). **pfdcp ran on main's current pfd.sp and cp.sp, which branch pump is
+redesigning.** The dtc bench was not run (the lead runs it later). No model, loop or dtc row was run at a
+crossing.
+
+## How each crossing is run
+
+(a) and (b) are the project's corners with `--at`, which sets vdd, temp and .params:
+
+    signoff sim signoff/mango.toml BENCH --corner ss --at temp=-40 --samples 0 --out build/signoff/x-BENCH-ss-m40
+    signoff sim signoff/mango.toml BENCH --corner ff --at temp=125 --at vdd=1.14 --samples 0 --out build/signoff/x-BENCH-ff-125-1v14
+
+(c) and (d) cannot be said with `--at`: `--at res=wcs` (cap, hbt alike) becomes a `.param res=wcs` line in
+the header while the model sections stay the corner's own (`signoff sim signoff/mango.toml pfdcp --corner ff
+--at res=wcs --at cap=wcs --at hbt=wcs` wrote `.lib cornerRES.lib res_bcs` and `.param res=wcs`, and ngspice
+stopped: "Formula() error"). A row's `at = {...}` is the same mechanism (every combination at each corner), so it
+cannot either. **tool: signoff has no way to cross a corner's passives with another's devices short of a
+[[corner]] of its own.** What stands in: a scratch configuration (not committed; signoff/* is not edited)
+that includes the project's and adds two corners:
+
+    # /tmp/xcorner/mango-x.toml
+    include = "signoff/mango.toml"
+    [[corner]]
+    name = "ff_pwcs"
+    process = "ff"
+    vdd = 1.26
+    temp = -40
+    res = "wcs"
+    cap = "wcs"
+    hbt = "wcs"
+    [[corner]]
+    name = "ss_pbcs"
+    process = "ss"
+    vdd = 1.14
+    temp = 125
+    res = "bcs"
+    cap = "bcs"
+    hbt = "bcs"
+
+    signoff sim /tmp/xcorner/mango-x.toml BENCH --corner ff_pwcs --samples 0 --out build/signoff/x-BENCH-ff-pwcs
+    signoff sim /tmp/xcorner/mango-x.toml BENCH --corner ss_pbcs --samples 0 --out build/signoff/x-BENCH-ss-pbcs
+
+benches/mmd.py picks its clock by the corner's name (`F_VCO[corner]`, tt/ss/ff only) and stops on any other
+(`KeyError: 'ff_pwcs'`). For it, a second scratch configuration, /tmp/xcorner/mango-xp.toml, declares the same
+two crossings under the device corner's names ("ss" = ss devices with bcs passives at 1.14 V 125 C, "ff" = ff
+devices with wcs passives at 1.26 V -40 C), with [library] and the three [[bench]] entries copied from
+signoff/mango.toml and no row:
+
+    signoff sim -j 1 /tmp/xcorner/mango-xp.toml mmd --corner ff --samples 0 --out build/signoff/x-mmd-ff-pwcs
+    signoff sim -j 1 /tmp/xcorner/mango-xp.toml mmd --corner ss --samples 0 --out build/signoff/x-mmd-ss-pbcs
+
+(e) and (f) are swept on the scratch corners:
+
+    signoff sim -j 1 /tmp/xcorner/mango-x.toml vco --corner ss_pbcs --at temp=-40 --at vdd=1.14,1.26 --samples 0 --out build/signoff/x-vco-ss-pbcs-m40
+    signoff sim -j 1 /tmp/xcorner/mango-x.toml vco --corner ff_pwcs --at temp=125 --at vdd=1.14,1.26 --samples 0 --out build/signoff/x-vco-ff-pwcs-125
+
+"Scratch" below means a copy of a bench script in /tmp/xcorner/root/benches with the change named, run by hand
+with the SIGNOFF_* variables pointing at the header and cells that signoff wrote for that crossing.
+
+## vco (rows band_bottom at most 2.39 GHz, band_top at least 2.49 GHz, band_overlap at least 1 MHz)
+
+| crossing | f_bottom GHz | f_top GHz | overlap MHz | Kvco MHz/V | start-up gm ratio | core mW | rows |
+|---|---|---|---|---|---|---|---|
+| spec ss / ff (README, CI) | 2.229 / 2.344 | 2.536 / 2.637 | 25.98 / 31.81 | 78.5-93.1 / 74.4-88.9 | 3.20 / 5.41 | 6.51 / 9.56 | met |
+| (a) ss -40 C | 2.2359 | 2.5443 | 25.56 | 75.2-88.6 | 3.75 | 6.38 | met |
+| (b) ff 125 C 1.14 V | 2.3484 | 2.6399 | 30.62 | 83.2-100.0 | 4.23 | 7.75 | met |
+| (c) ff, wcs | 2.1917 | **2.4914** | 29.03 | 75.8-89.0 | 4.29 | 8.56 | met by 1.4 MHz |
+| (d) ss, bcs | **2.3893** | 2.6894 | 28.62 | 79.5-95.0 | 4.04 | 7.31 | met by 0.7 MHz |
+| (e) ss, bcs, -40 C, 1.14 V | **2.3963** | 2.6972 | 27.88 | 75.4-89.7 | 4.74 | 7.20 | **band_bottom missed by 6.3 MHz** |
+| (e) at 1.26 V | 2.3844 | 2.6847 | 28.92 | 69.6-83.5 | 5.32 | 9.08 | met |
+| (f) ff, wcs, 125 C, 1.14 V | 2.1947 | 2.4919 | 26.73 | 80.5-97.4 | 3.35 | 6.90 | met by 1.9 MHz |
+| (f) at 1.26 V | 2.1877 | **2.4837** | 26.64 | 72.7-88.9 | 3.66 | 8.63 | **band_top missed by 6.3 MHz** |
+
+Commands: (a)-(d) as above with BENCH = vco; (e), (f) the sweeps above. The oscillator starts and every band
+oscillates at every crossing; what breaks is the range. The 16 bands span about 300 MHz at any one corner,
+while the spread of the whole tuning curve between ss-devices-bcs-cold and ff-devices-wcs-hot is about 210 MHz
+(MIM +-10 % alone moves it about +-5 %), and the range must be 100 MHz: the centring of note 11 left 45.6 MHz
+each side at the spec's corners, which the crossings use up. Cause and mend: note 110.
+
+## mmd (rows mmd_moduli 16, mmd_switched 1, mmd_carry_latency 2, mmd_restart at most 250 ps)
+
+| crossing | clock | moduli_ok | switched_ok | carry_latency | restart_skew ps | reset div_rt V | path mW | ck_vco duty | rows |
+|---|---|---|---|---|---|---|---|---|---|
+| spec ff (branch restart's `signoff sim signoff/mango.toml mmd --corner ff`, merged in 98b568a) | 2.39 GHz | 16 | 1 | 2 | 2.47 | 0.000 | 16.37 | 49.7 % | met |
+| (a) ss -40 C | 2.49 GHz | 16 | 1 | 2 | 4.72 | 0.000 | 12.67 | 51.4 % | met |
+| (b) ff 125 C 1.14 V | 2.39 GHz | signoff: none; scratch: **5** | scratch: **0** | not measured | scratch: none (a restart counted 16.05 for 24) | - | - | - | **the chain miscounts** (note 112) |
+| (c) ff, wcs | 2.39 GHz | signoff: none; scratch (ib from bias): **13** | scratch: 1 (first period 16.07 for 25 unchecked) | not measured | scratch: **15862** | 0.000 | 15.83 | 49.3 % | **the chain miscounts** (note 112) |
+| (d) ss, bcs | 2.49 GHz | 16 | 1 | 2 | 4.75 | 0.001 | 12.96 | 52.9 % | met |
+
+Commands: (a), (b) as above with BENCH = mmd; (c), (d) with /tmp/xcorner/mango-xp.toml. At (b) and (c) signoff's
+run gave no figure: the transient's operating point failed ("Transient op failed, timestep too small", every node
+NaN from ib on) in the four dsm decks, which run first; the divider path's own `op` (scratch, the dsm and its
+bridges left out, p from sources) converges at (b). "Scratch" at (b): benches/mmd.py with the dsm decks left out
+(the PWL decks switched, low, high and restart as the bench writes them; periods checked at L = 2), on the
+header and cells of the (b) run; the same script at the ff corner (1.26 V, -40 C, bcs) gave moduli 16,
+switched 1, restart 2.47 ps, so the script is sound. At (b) the periods were 16.05 17.01 19.01 19.00 17.01
+23.00 72.00 ... for p 9 7 9 7 8 8 9 ...: bits 3 and 2 are lost or counted in the wrong cycle. A copy with ib
+from the bias block in place of the ideal 50 uA (as in the loop) stopped on the same operating-point failure,
+in its low deck. The switched run checks p changed at the latest time the loop changes it; the dsm runs' L was
+not measured at (b) or (c).
+At (c) the PWL decks with the ideal 50 uA failed their operating point too (switched; low with the nodeset);
+the copy with ib from the bias block ran: N 29-31 count 21-23, and the first cycle after a release counts 16.07
+or 23.00 for 24. Cross-checks (scratch, the nodeset copy): ff devices at 27 C 1.14 V bcs counted right (moduli
+16, switched 1, restart 2.80 ps), so at 1.14 V it is the heat that breaks the chain at ff; ff at 125 C 1.26 V
+gave no figure (operating point). A probe of cell 4 at (b): the captured p3 is right after the release, and
+still that cycle is not lengthened: cell 4's swallow fails; its cause is not traced (note 112).
+
+## pfdcp (rows ref_spur at most -45 dBc, cp_match at most 2 %; hold taps 0.3 / 0.5 / 0.7 / 0.62 VDD)
+
+| crossing | cp_mismatch % | ref_spur dBc | Kvco MHz/V | Icp uA (code 5) | Icp*R1 V | reset up / dn ps | hold taps, x VDD | rows |
+|---|---|---|---|---|---|---|---|---|
+| spec tt / ff (runs named below) | 0.88 / 0.90 | -67.7 / -69.3 | 82.3 / 78.9 | 296 / 356 | 2.351 / 2.521 | 219 / 238; 158 / 170 | 0.31 0.49 0.69 0.62 | met |
+| (a) ss -40 C | **47.85** | -69.81 | 79.37 | 239.1 | 2.067 | 287.6 / 306.9 | 0.308 0.490 0.688 0.618 | **cp_match missed** |
+| (b) ff 125 C 1.14 V | **4.95** | -69.68 | 87.91 | 320.3 | 2.335 | 198.6 / 215.1 | 0.324 0.497 0.694 0.623 | **cp_match missed** |
+| (c) ff, wcs | bench stopped (note 113); scratch: **2.53** | scratch: -74.37 | 79.96 | 293.6 | 2.539 | 171.6 / 181.5 | 0.314 0.497 0.695 0.627 | **not measured by signoff; cp_match missed in scratch** |
+| (d) ss, bcs | 1.31 | -63.80 | 84.48 | 301.9 | 2.201 | 279.5 / 307.6 | 0.314 0.489 0.686 0.612 | met |
+
+Commands: (a)-(d) as above with BENCH = pfdcp; (c) scratch: benches/pfdcp.py with `BIAS_NODESET` added to
+cp_deck, on the header and cells of the (c) signoff run. Spec-corner figures: tt from `signoff sim
+signoff/mango.toml pfdcp --corner tt` in /work/main/build/signoff/mango.sim.pfdcp, ff from the same bench in
+branch char's tree (build/signoff/mango.sim.pfdcp), reset pulses from README's table. ref_spur keeps 18.8 dB or more
+everywhere, and the hold taps stay within 0.025 VDD of their targets (tap 1 at (b), 0.324 VDD, the furthest). The match breaks at three crossings: at ss -40 C the dummy buffer's NMOS pair cannot work at
+vctrl = 0.25 VDD and the servo falls to its off state; at ff 125 C 1.14 V the servo reaches its rail short of the
+trim; at ff with wcs passives 2.5 % remains with the servo mid-range. Cause and proposed mends: note 111. The
+reset pulse on dn passes 300 ps at (a) and (d), as it does at ss (README; no row). The loop gain's product
+Kvco * Icp * R1, against tt's 193 MHz: (a) 164 (-15 %), (b) 205 (+6 %), (d) 186 (-4 %), (c) 203 (+5 %): at (a) a
+bandwidth near 2.0 MHz would fall towards 1.7 MHz, close to bandwidth_low's 1.6 (an estimate; the model was not
+run at any crossing).
+
+## What stops working, and the proposed mends (blocks/ not edited: the owners and the lead decide)
+
+| what | where | seen | cause (short) | proposed mend | note |
+|---|---|---|---|---|---|
+| vco range, band_bottom | (e) ss, bcs, -40 C, 1.14 V | 2.3963 GHz (limit 2.39) | the spec's corners pair device and MIM corners so that they partly cancel; crossed, they add | bank MIM 10.4 % larger, fixed MIM re-centred (28.31 -> 28.03 um); scratch: bottom 2.3811 at (e), top 2.4986 at (f), about 9 MHz inside each; least overlap about 24 MHz | 110 |
+| vco range, band_top | (f) ff, wcs, 125 C, 1.26 V | 2.4837 GHz (limit 2.49) | the same | the same | 110 |
+| pump match, cp_match | (a) ss -40 C | 47.85 % | dummy buffer's NMOS pair dead at vctrl 0.25 VDD; servo falls to off | PMOS (complementary) input for the lower half | 111 |
+| pump match, cp_match | (b) ff 125 C 1.14 V | 4.95 % | servo at its rail: N1 in weak inversion, MT too narrow | N1/ND smaller W/L, MT wider | 111 |
+| pump match, cp_match | (c) ff, wcs | 2.53 % (scratch) | buffer tail at its floor, dmy 12 mV off; not traced further | to be traced (XMTL wider a guess) | 111 |
+| divider counts | (b) ff 125 C 1.14 V; (c) ff, wcs | moduli 5 / 13 of 16, switched 0 / 1, restart none / 15.9 ns (scratch) | cell 4 does not swallow on a p3 captured right; not traced further | trace first (probe at 27 vs 125 C); a guess: cell 4's tail k 22 -> 26 as in note 21 | 112 |
+| mmd bench: no figure | (b), (c) | transient op fails in the dsm decks | operating point from zero, ngspice's gmin and source stepping both fail | a `.nodeset` is not enough in .tran (scratch); start from `.ic` of the reset state, or ngspice's gminsteps/srcsteps options per deck | 112 |
+| mmd bench: no figure | any corner not named tt/ss/ff | KeyError | the clock is keyed by the corner's name | key it by SIGNOFF_PROCESS, and run ff at 2.49 GHz as well when hot | 112 |
+| pfdcp bench: no figure | (c) | singular matrix in cp_75 | note 47's nodeset not in cp_deck | `BIAS_NODESET` in cp_deck | 113 |
+
+None of blocks/ or benches/ is edited on this branch: the blocks' owners (pump: pfd, cp, pfdcp.py; the lead: vco,
+div23, mmd.py) and the lead decide. If the crossings are kept as rows, signoff needs them as [[corner]] entries
+(tool row above); the rows then hold at those corners like any other. Seen besides: the pfdcp bench runs three
+ngspice at once (icp and hold in its main thread while its pool of two runs cp_25, cp_75 and spur), one more than
+its docstring says.
+
+## Not run, not shown
+- The dtc bench (the lead runs it), the model and loop benches: no model row (bandwidth, phase margin, lock
+  time, fractional spur) is known at a crossing.
+- The mmd bench at 2.49 GHz with ff devices at 125 C: the bench picks 2.39 GHz for any corner named ff.
+- tt devices at the passive corners; ss at 1.26 V other than (e); mismatch samples at a crossing.
