@@ -118,8 +118,9 @@ At (c) the PWL decks with the ideal 50 uA failed their operating point too (swit
 the copy with ib from the bias block ran: N 29-31 count 21-23, and the first cycle after a release counts 16.07
 or 23.00 for 24. Cross-checks (scratch, the nodeset copy): ff devices at 27 C 1.14 V bcs counted right (moduli
 16, switched 1, restart 2.80 ps), so at 1.14 V it is the heat that breaks the chain at ff; ff at 125 C 1.26 V
-gave no figure (operating point). A probe of cell 4 at (b): the captured p3 is right after the release, and
-still that cycle is not lengthened: cell 4's swallow fails; its cause is not traced (note 112).
+gave no figure (operating point). A probe of cell 4 at (b) against the same deck at 27 C: the captured p3 is right after the release, but
+cell 4's L3 loses its held 1 during phase b at 125 C, so L4 samples 0 and the cycle is not lengthened; the likely
+cause is L3's clock device, meant to be off, conducting at ff 125 C (note 112). The (c) failure was not probed.
 
 ## pfdcp (rows ref_spur at most -45 dBc, cp_match at most 2 %; hold taps 0.3 / 0.5 / 0.7 / 0.62 VDD)
 
@@ -152,7 +153,7 @@ run at any crossing).
 | pump match, cp_match | (a) ss -40 C | 47.85 % | dummy buffer's NMOS pair dead at vctrl 0.25 VDD; servo falls to off | PMOS (complementary) input for the lower half | 111 |
 | pump match, cp_match | (b) ff 125 C 1.14 V | 4.95 % | servo at its rail: N1 in weak inversion, MT too narrow | N1/ND smaller W/L, MT wider | 111 |
 | pump match, cp_match | (c) ff, wcs | 2.53 % (scratch) | buffer tail at its floor, dmy 12 mV off; not traced further | to be traced (XMTL wider a guess) | 111 |
-| divider counts | (b) ff 125 C 1.14 V; (c) ff, wcs | moduli 5 / 13 of 16, switched 0 / 1, restart none / 15.9 ns (scratch) | cell 4 does not swallow on a p3 captured right; not traced further | trace first (probe at 27 vs 125 C); a guess: cell 4's tail k 22 -> 26 as in note 21 | 112 |
+| divider counts | (b) ff 125 C 1.14 V; (c) ff, wcs | moduli 5 / 13 of 16, switched 0 / 1, restart none / 15.9 ns (scratch) | cell 4's L3 loses its held 1 in phase b at 125 C (probe), likely its 'off' clock device conducting (Vgs 0.29 V) | larger clock swing into cell 4 or a wider clock pair there; not simulated | 112 |
 | mmd bench: no figure | (b), (c) | transient op fails in the dsm decks | operating point from zero, ngspice's gmin and source stepping both fail | a `.nodeset` is not enough in .tran (scratch); start from `.ic` of the reset state, or ngspice's gminsteps/srcsteps options per deck | 112 |
 | mmd bench: no figure | any corner not named tt/ss/ff | KeyError | the clock is keyed by the corner's name | key it by SIGNOFF_PROCESS, and run ff at 2.49 GHz as well when hot | 112 |
 | pfdcp bench: no figure | (c) | singular matrix in cp_75 | note 47's nodeset not in cp_deck | `BIAS_NODESET` in cp_deck | 113 |

@@ -30,8 +30,14 @@
   failure, not a circuit's: it says nothing of the chain.
 - The chain: where the decks do run, the moduli that need p3 (and at (b) some others) come out wrong, and the
   first cycle after a release does not count the p that the reset forced into the capture latches (note 26).
-  At (b) cell 4's captured p3 is right in that cycle and its 8 periods are still not swallowed. Why, at ff
-  125 C and not at ff 27 C, was not traced in the time of this run (the probe's view is above).
+  At (b) cell 4's captured p3 is right in that cycle and its 8 periods are still not swallowed. The probe at
+  27 C against 125 C (the same (b) deck, /tmp/xcorner/probe/x27.sp, x125.sp) shows where: in the first phase b
+  after the release, cell 4's L3 must hold modout = 1 while L4 samples it; at 27 C it holds (+0.23 to +0.27 V
+  through 4.3-5.5 ns), at 125 C it decays and flips (+0.17, +0.08, -0.10, -0.36 V), so L4 samples 0 and the
+  cycle is not lengthened. In that phase L3's sample input (modin & Q2) is 0, and the side that samples it hangs
+  on xa, whose clock device XMCA should be off: its gate sits at the clock's low level, 0.74 V, its source (the
+  tail) at 0.44-0.46 V, Vgs 0.28-0.30 V at both temperatures. That it conducts at ff 125 C (lowest Vth) and not
+  at 27 C is the likely cause, note 21's failure from the other side; its current was not probed.
 
 **Fix (proposed to the lead, who owns div23.sp, mmd.sp and benches/mmd.py; not edited here).**
 - Bench: a reset state for the operating point that does not depend on Newton from zero: `.ic` of the chain's
@@ -39,9 +45,9 @@
   taken from it, or `.options` that ngspice's manual gives for hard operating points (gminsteps, srcsteps)
   tried per deck; and F_VCO keyed by SIGNOFF_PROCESS (the device corner), not the corner's name, with 2.49 GHz
   also run on ff devices when hot (at 125 C the fast devices are not the fastest).
-- Chain: first the cause: the probe deck at ff 27 C against 125 C (cell 4's L4, its clock pair's tail node),
-  and a temperature sweep at ff 1.14 V for where it starts. A guess to try, in the manner of note 21: cell 4's
-  tail from k = 22 to 26 (its latches' gain and speed at the chain's lowest current density), then the
-  crossings.
+- Chain: cell 4's clock device must be off by a margin at ff 125 C: a larger clock swing into cell 4 (X3's
+  sw, now 0.5 V, towards 0.6 V, if cell 3's own stacks keep their headroom at ss) or a higher tail node in cell 4
+  (a wider clock pair there, which note 21 found helps at ss too). Not simulated here; first confirm with the
+  clock device's current in the probe deck.
 - Either way the chain then needs the mmd bench at (b), (c) and the spec's corners, and the crossings kept as
   rows (docs/corners.md).
