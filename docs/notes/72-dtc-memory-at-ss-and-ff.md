@@ -37,3 +37,10 @@ Scratch memory (a code 0 after 255 against after 0, 14 periods): ff 0.001 ps, tt
 ss the rest is settling time: with 24 periods a conversion (as in the loop, N = 24) it was 0.003 ps before
 these fixes, against 0.46 ps at 14. The cascode nodes (the sources' drains) recover in ~2 ns at ss; after a 255 the last decision came T
 earlier, so the next conversion starts from a node that has rested T longer.
+
+**Attempt 3, whole bench** (commit e3455ee: attempt 3 with the fb buffer of note 74's run, bench at NDIV = 24,
+memory as a REF code after 255 against after 0 in adjacent conversions; `signoff sim signoff/mango.toml dtc
+--corner C --samples 0 --out build/signoff/dtc-C-b4`, 2026-12-20): memory_lsb 0.023 at ss (987 s wall), 0.023
+at tt (788 s), 0.047 at ff (711 s): the memory target (0.2) is met at every corner. The first attempt-3 run at
+ss (build/signoff/dtc-ss-a3, two decks of 164 conversions at NDIV = 24) gave no figures: signoff stopped it
+at its 20 minutes (note 73).
