@@ -79,7 +79,8 @@ REF = [0, 85, 170, 255]
 NDECK = 4          # code decks, codes c with c % NDECK == g in deck g
 NPAR = 4           # ngspice runs at once
 DECK_TOL = 2.0     # LSB of memory beyond which stderr says so
-TMAX = "10p"       # largest time step: the comparator's slope needs it for 0.1 LSB repeatability
+TMAX = "10p"       # largest time step: repeats of a code agree within 0.1 LSB, but a code's own truncation
+                   # error reaches ~0.5 LSB at ff (gone at 5 ps, which costs 1.5x: docs/notes/75)
 TRTOL = 7          # ngspice's truncation-error factor (its default)
 KWIN = 12          # ck_vco periods of the clock source a conversion: fb + MARGIN falls inside 10 at ss
 WIN_CODES = [0, 255] * 3

@@ -30,3 +30,11 @@ the memory figure must resolve.
 **Fix.** The 10 ps limit stays. The clock source has edges in 12 periods a conversion (KWIN), the codes run
 in four decks at once (NDECK = NPAR = 4), 82 conversions a deck: 6 warm-up, the memory block (the deck's
 REF code after 255 and after 0), the REF codes, 64 codes, the REF codes; the window decks follow. The cost is in the bench's figures' runs (README, docs/notes/74 onward).
+
+**Cost after the fix** (commit e3455ee, 2026-12-20, the machine at a load of ~9-12 on 8 cores from other
+runs): `signoff sim signoff/mango.toml dtc --corner C --samples 0` 987 s at ss, 788 s at tt, 711 s at ff;
+one mismatch sample, `signoff sim signoff/mango.toml dtc --corner ss --samples 2 -j 1` (sample 2, the first
+run; the run was stopped after it), 725 s wall on four ngspice runs, about 46 minutes of one core. The
+budget asked for a sample is 4-5 core-minutes: at 1214 points a conversion and ~7 ms a point, 256 codes at
+the loop's rate cost ~35 core-minutes before any warm-up or alignment, so a sample of all 256 codes at this
+step cannot meet it. Open.
