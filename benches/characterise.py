@@ -36,8 +36,8 @@ The runs (decks of the block benches where those exist, imported; the rest writt
            taken from the falling crossing before the edge and written from the rising crossing half a
            period before that one (the sheet's reference), so div_delay_s = T/2 + d.
   mmd      carry latency: benches/mmd.py's switched deck (its chain model and deck), the first long cycle.
-  dtc      benches/dtc.py's two decks (even and odd codes) joined on their REF codes as its main joins them;
-           dtc.curve(e, folder, f_vco) once the DTC's helper lands it.
+  dtc      benches/dtc.py's curve(e, folder, f_vco): the fitted curve (bit weights and the ramp's bow fitted to
+           20 codes at a 5 ps step, one run; the dtc bench compares it with all 256 codes at every corner).
 Costs measured at tt on two processes (signoff sim of a temporary bench, 2026-12-20): full 333 s (ss 288 s,
 ff 360 s), for_settle 81 s, for_spur 190 s (ss with a sample's mismatch: 235 s, scratch driver).
 Standalone (a temporary [[bench]] under signoff): python3 benches/characterise.py full|settle|spur
