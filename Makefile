@@ -6,7 +6,7 @@ CHANNEL ?= 2441.7
 CONFIG  := signoff/mango.toml
 CHAR    ?= tests/cases/tt
 
-.PHONY: bench loop loop-transistor model model-test logic dsm test clean
+.PHONY: bench loop loop-transistor dtc-whole model model-test logic dsm test clean
 
 # One bench at one corner, nominal devices: make bench BLOCK=dtc CORNER=ss (BLOCK is a bench of signoff/mango.toml:
 # vco mmd dtc pfdcp loop model logic). Add SAMPLES=24 for the mismatch samples of the rows that have them.
@@ -20,7 +20,11 @@ loop:
 
 # The first form, outside CI: the whole transistor deck run to lock at 2441.7 MHz (about 75 minutes a corner).
 loop-transistor:
-	LOOP_FORM=transistor signoff sim signoff/loop-transistor.toml loop --corner $(CORNER) --samples 0 --out build/signoff/loop-transistor-$(CORNER)
+	LOOP_FORM=transistor signoff sim signoff/outside-ci.toml loop --corner $(CORNER) --samples 0 --out build/signoff/loop-transistor-$(CORNER)
+
+# Outside CI: the DTC's 256 codes measured one by one (with the fitted curve beside them: docs/notes/76).
+dtc-whole:
+	DTC_WHOLE=1 signoff sim signoff/outside-ci.toml dtc --corner $(CORNER) --samples 0 --out build/signoff/dtc-whole-$(CORNER)
 
 # The C++ model at one channel, DTC on and off, on the committed tt characterisation (tests/cases/tt).
 model:

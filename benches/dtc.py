@@ -33,8 +33,11 @@ bit's weight plus a smooth bow, D(c) = D0 + sum_n w_n b_n(c) + a2 x(1 - x) + a3 
 fitted by least squares to FIT_CODES (0, every single bit, 255 and codes of many bits that carry the bow).
 The block is a charge-ratio DAC: mismatch moves the bit weights, which superpose; what does not superpose is
 the ramp's bow, smooth in the code. A whole 256-code run costs about 46 core-minutes at ss (docs/notes/73),
-the fit about 5; the nominal run makes both and prints their INL side by side (inl_lsb, inl_fit_lsb), with
-the fit's rms residual, so every run of the bench checks the fit against the whole curve.
+the fit about 5; a DTC_WHOLE run makes both and prints their INL side by side (inl_lsb, inl_fit_lsb), with the
+fit's rms residual.
+
+The 256-code decks run only with DTC_WHOLE=1 (make dtc-whole CORNER=ss, outside CI); a CI run measures the fitted
+curve with its memory block, the window decks, the DR-1 margin and fb's edge.
 
 A sample run (SIGNOFF_SEED set: the dtc_inl row's 24 mismatch seeds) measures the fitted curve alone and
 prints inl_lsb, dnl_lsb, lsb_ps and gain_error_pct of it (and fit_rms_lsb); delay.csv holds its 256 delays.
@@ -420,9 +423,10 @@ def main():
     folder = e["dir"]
     T = 1.0 / F_VCO
     sample = bool(e["seed"])
-    # all 256 codes at slow-process corners only (the dtc_inl row's corner), where the fitted curve is checked
-    # against them on every run; elsewhere the fit at its finer step is the better measure (docs/notes/75, 76)
-    whole = not sample and os.environ.get("SIGNOFF_PROCESS", e["corner"]) == "ss"
+    # all 256 codes only with DTC_WHOLE=1 (make dtc-whole, outside CI: about 16 minutes on four runs at once at
+    # ss, past the bench's CI budget), the fitted curve checked against them; in CI the fit at its finer step
+    # (docs/notes/75, 76)
+    whole = not sample and os.environ.get("DTC_WHOLE") == "1"
     fname, ftext, fseq, froles = fit_deck(e, F_VCO, full=not sample)
     if sample:
         try:

@@ -16,12 +16,13 @@ differ by 0.4-1.6 ps (note 73).
 not superpose is the ramp's bow, smooth in the code. benches/dtc.py fits D(c) = D0 + sum_n w_n b_n(c) +
 a2 x(1 - x) + a3 x(1 - x)(x - 1/2), x = c/255, to 20 codes (0, the eight single bits, 255 and codes of many bits)
 converted in one deck at a 5 ps step (where a code's own truncation error is within ~0.1 LSB, note 75), about
-26 conversions, one run. A sample run and the loop's characterisation (dtc.curve) read this fitted curve; the
-nominal run at slow-process corners also converts all 256 codes and prints both INLs (inl_lsb, inl_fit_lsb)
-and the fit's residual, so every CI run checks the fit against the whole curve where dtc_inl is held. At tt
-and ff the nominal run measures the fit alone (with a memory block, the DR-1 margin and fb's edge in the same
-deck): the 256 codes at 10 ps over-read INL there by up to 0.5 LSB of step error (note 75), and at 5 ps they
-would cost 1.5 times as much.
+26 conversions, one run. A sample run, the nominal runs in CI and the loop's characterisation (dtc.curve) read this fitted curve; the
+nominal run adds a memory block, the DR-1 margin and fb's edge to the same deck, and the window decks. All 256
+codes one by one are `make dtc-whole CORNER=ss`, outside CI, which prints both INLs (inl_lsb, inl_fit_lsb) and
+the fit's residual: a first try of the 256-code decks inside the CI bench at ss (`signoff sim
+signoff/mango.toml dtc --corner ss`, commit 38b78cc, machine load about 12) was stopped by its 30-minute
+time-out. At tt and ff the 256 codes at 10 ps also over-read INL by up to 0.5 LSB of step error (note 75), and
+at 5 ps they would cost 1.5 times as much.
 
 **Check.** Scratch runs of the fit deck (benches/dtc.py curve(), 2026-12-20, on the headers and netlists of
 the branch-dtc runs dtc-ss-b4 and dtc-ss-s2 of commit e3455ee): nominal ss, fit INL 0.436 LSB against 0.413
