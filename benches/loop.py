@@ -362,16 +362,49 @@ def loop_bench():
         spicelib.figure(f"settle_{k}", sf[k])
 
 
+def lfpm_bench():
+    """The filter as drawn, in the model at tt: blocks/lf.sp's elements measured at the corner (characterise's lf
+    run, one DC and one AC point), put into a copy of the committed tt characterisation (tests/cases/tt, which
+    names its run) in place of its filter, and the model's loopgain task on it: pm_min_deg, bw_min_mhz,
+    bw_max_mhz. A short bench for a circuit fault in the filter; the model bench's rows judge the whole loop."""
+    import shutil
+    import characterise
+    e = spicelib.env()
+    char_dir = os.path.join(e["dir"], "char")
+    try:
+        with ThreadPoolExecutor(1) as pool:
+            exe = pool.submit(build_model, e)
+            shutil.copytree(os.path.join(spicelib.ROOT, "tests", "cases", "tt"), char_dir, dirs_exist_ok=True)
+            lf = characterise.lf_values(e, char_dir)
+            exe = exe.result()
+        path = os.path.join(char_dir, "scalars.txt")
+        lines = open(path).read().splitlines()
+        keys = set(lf)
+        lines = [ln for ln in lines if ln.split(" = ")[0].strip() not in keys]
+        lines += [f"{k} = {v:.6g}" for k, v in sorted(lf.items())]
+        with open(path, "w") as f:
+            f.write("\n".join(lines) + "\n")
+        print("filter as drawn at " + e["corner"] + ": " + ", ".join(f"{k} {v:.4g}" for k, v in sorted(lf.items())),
+              file=sys.stderr)
+        gain = run_model(e, exe, char_dir, "loopgain")
+    except (spicelib.BenchError, KeyError, OSError) as err:
+        spicelib.fail(f"{type(err).__name__}: {err}")
+    for name in ("pm_min_deg", "bw_min_mhz", "bw_max_mhz"):
+        spicelib.figure(name, spicelib.need(gain, name)[0])
+
+
 def main():
     what = sys.argv[1] if len(sys.argv) > 1 else ""
-    if what == "model":
+    if what == "lfpm":
+        lfpm_bench()
+    elif what == "model":
         model_bench()
     elif what == "loop" and os.environ.get("LOOP_FORM") == "transistor":
         transistor_loop()
     elif what == "loop":
         loop_bench()
     else:
-        spicelib.fail("usage: python3 benches/loop.py model|loop (LOOP_FORM=transistor for the first form)")
+        spicelib.fail("usage: python3 benches/loop.py model|loop|lfpm (LOOP_FORM=transistor for the first form)")
 
 
 def plot(e, t, w, pe, target):
