@@ -169,3 +169,20 @@ its docstring says.
   time, fractional spur) is known at a crossing.
 - The mmd bench at 2.49 GHz with ff devices at 125 C: the bench picks 2.39 GHz for any corner named ff.
 - tt devices at the passive corners; ss at 1.26 V other than (e); mismatch samples at a crossing.
+
+## Mends on branches, not in main yet (lead, 2026-12-20)
+The crossings are corners of their own in signoff/crossings.toml (`signoff sim signoff/crossings.toml BENCH
+--corner ss_cold|ff_hot_lv|ff_pwcs|ss_pbcs`), so signoff can run every crossing: the 'tool:' remark above is
+withdrawn. Two mends were made and measured on their branches, and are not merged into main in this landing:
+their blocks were not yet run in the loop and model benches, whose characterisation they change.
+- **branch cpx** (blocks/cp.sp, benches/pfdcp.py; notes 103-107): a rail-to-rail dummy buffer (a PMOS pair beside
+  the NMOS pair), the servo on half-size copies of the buffer's output devices, MT 8 um, no start-up clamp on
+  e. cp_mismatch_pct 0.455 / 0.263 / 0.635 % at tt / ss / ff and 0.252 / 0.215 / 0.757 / 0.092 % at (a) / (b) /
+  (c) / (d); pump_gain_ratio 1.006-1.065; hold taps unchanged (`signoff sim signoff/mango.toml pfdcp --corner C`
+  and the crossings' configuration, branch cpx, 2026-12-20).
+- **branch divx** (blocks/div23.sp, blocks/mmd.sp, benches/mmd.py; notes 114-116): each latch of a 2/3 cell with
+  its own tail and clock pair (cell 4's L3 lost its held 1 at (b) on the shared tail); an 8 um PMOS holds op high
+  in reset; mmd.py's clock by SIGNOFF_PROCESS and the decks powered up from 0 V. moduli 16, switched 1, carry
+  latency 2 and restart skew 4.3-17.2 ps at ss, (a), (b) (at 2.39 and 2.49 GHz), (c), (d); the path's power
+  within 1.1 % (`signoff sim ... mmd`, branch divx, 2026-12-20). Its tt and ff runs were stopped before they
+  ended: not measured.
