@@ -46,3 +46,11 @@ the fractional sawtooth is left (7.2 ps rms remains about that fit). Its delay a
 first two conversions, both at code 255, and drifted up for about eight more. The dtc
 bench read -20 % at ss with its own clock and a held div_rt (docs/notes/63); the redesigned DTC is to be
 checked in this deck at ss. The divider counted right at every corner.
+
+**Fixed (the pfd's second cut, docs/notes/100-101).** The excess was the pfd's: its later pulse was cut short by
+slow edges near the reset, and the pulse that started first ended later, so up - dn moved 1.36 ps for each ps
+of phase near balance. With buffered inputs, a symmetric reset and one end signal the pump's charge slope is
+1.04 / 0.98 / 1.06 of Icp at tt / ss / ff (pfdcp's pump_gain_ratio). The loop bench at tt on that pfd and the
+third-cut DTC (`signoff sim signoff/mango.toml loop --corner tt`, commit 3bf429e, 2026-12-20): correction_pct
+30.85, diff_drop_ps 37.5 against the model's 38.9, settle-run step peak 59.3 ps at 430 ns against 58.4 at
+450 ns, step_error_pct 5.3.
