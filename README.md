@@ -3,86 +3,134 @@
 mango-synth is a fractional-N frequency synthesizer IP for the 2.4 GHz front end of a Wi-Fi transceiver, on IHP
 SG13G2 1.2 V CMOS (lv MOS, rsil, rppd, cap_cmim). It locks a switched-bank LC oscillator at 2.39-2.49 GHz to a
 100 MHz reference. Between the multi-modulus divider and the phase-frequency detector, a charge-ratio
-digital-to-time converter (DTC) takes out the divider's fractional phase error: for one oscillator period after
-the divider edge a binary current DAC set by the accumulator's residue charges a capacitor, then the full current
-completes the ramp to a comparator, so the delay shortens by E/256 of the period whatever the capacitance and
-the unit current. Every analog block is hand-written SPICE on the kit's transistors; the accumulator is
-synthesisable SystemVerilog, co-simulated inside the transistor loop.
+digital-to-time converter (DTC) takes out the divider's fractional phase error: each bit's cells are dumped
+until the divider edge, turn onto the ramp capacitor at t1 (E[n] = 1) or one oscillator period later at t2
+(E[n] = 0), and all stay on until the comparator fires, so the delay shortens by E/256 of the period whatever
+the capacitance and the unit current (per-bit control after the calibration-free DTC paper, section 3.3).
+Every analog block is hand-written SPICE on the kit's transistors; the logic (registers, sequencer, band
+search, lock detector and the accumulator) is synthesisable SystemVerilog, co-simulated inside the transistor
+loop and Verilated inside the C++ loop model.
 
 ```
  ref 100 MHz ─► pfd ─up/dn─► cp ─vctrl─► lf ─vtune─► vco (coil pi model, 4-bit MIM bank, MOS varactors)
-                 ▲ fb                                   │ ta/tb
-                dtc ◄── e[7:0] ── mango_dsm (clk = fb)  ├─► cmlbuf ─► outbuf ─► lo_p, lo_n (100 fF each)
-                 ▲ div_rt   ▲ ck_vco (cml2cmos)         └─► cmlbuf ─► mmd: 4 x div23 (16-31) ─► retime ─► cml2cmos
-                 └──────────┴──────────── p[3:0] ◄── mango_dsm;  mmd_rst (restart)
+                 ▲ fb            ▲ icp[4:0], hold[2:0]     │ ta/tb
+                dtc ◄── e[7:0] ──┤                          ├─► cmlbuf ─► outbuf ─► lo_p, lo_n (100 fF each)
+                 ▲ div_rt   ▲ ck_vco (cml2cmos)             └─► cmlbuf ─► mmd: 4 x div23 (16-31) ─► retime ─► cml2cmos
+                 └──────────┴── p[3:0], mmd_rst ◄── mango_ctrl (APB: regs, seq, search, lockdet, dsm; clk_ref, clk_fb)
  bias: I = alpha·VDD/R (rppd like R1) ──► cp, dtc (20 uA), CML tails and buffers (50 uA reference)
 ```
 
 ## Results
 
-"CI" below is `.ci/run` on a clean clone of commit bec24e6 on 2026-12-20 (`make test`, that is `signoff run
-signoff/mango.toml`): the accumulator's bench and the vco, mmd, dtc and pfdcp benches finished at every corner
-and sample; its loop runs were stopped past 45 minutes, on their way to the time-out then set (docs/notes/06).
-The loop's figures come from the runs named in their rows. Corners are the specification's: tt (1.2 V, 27 C),
-ss (1.14 V, 125 C, wcs), ff (1.26 V, -40 C, bcs). Rows marked pending are unmet or not built yet and are listed,
-with their reasons, in [signoff/pending](signoff/pending); `.ci/run` prints that list.
+"CI" below is `.ci/run` on a clean clone of commit 637bd20 on 2026-12-20 (its `make test` runs `signoff run
+signoff/mango.toml`; it ended SIGNOFF OPEN). Corners are the specification's: tt (1.2 V, 27 C), ss (1.14 V,
+125 C, wcs), ff (1.26 V, -40 C, bcs). Every figure is from the schematics (nothing is drawn yet). Rows not met or
+not built are listed, with their reasons, in [signoff/pending](signoff/pending), which `.ci/run` prints.
 
-| row (limit) | figure | tt | ss | ff | run | status |
-|---|---|---|---|---|---|---|
-| band_bottom (at most 2.39 GHz) | vco.f_bottom_ghz | 2.286 | 2.229 | 2.344 | CI | met |
-| band_top (at least 2.49 GHz) | vco.f_top_ghz | 2.588 | 2.536 | 2.637 | CI | met |
-| band_overlap (at least 1 MHz; design 25) | vco.overlap_min_mhz | 28.75 | 25.98 | 31.81 | CI | met |
-| (Kvco over the 16 bands, MHz/V) | vco.kvco_min/max_mhz_v | 77.0-91.4 | 78.5-93.1 | 74.4-88.9 | CI | - |
-| (oscillator core power, band 8, mW) | vco.power_mw | 7.95 | 6.51 | 9.56 | CI | - |
-| (start-up gm over tank loss, at least 3) | vco.startup_gm_ratio | 4.22 | 3.20 | 5.41 | CI | - |
-| ref_spur (at most -45 dBc) | pfdcp.ref_spur_dbc | -67.7 | -68.8 | -69.2 | CI | met |
-| cp_match, DR-10 (at most 2 %) | pfdcp.cp_mismatch_pct | 0.88 | 0.92 | 0.90 | CI | met |
-| (pump current, code 5, uA; Icp*R1, V) | pfdcp.icp_ua, icp_r1_v | 296 / 2.35 | 250 / 2.22 | 356 / 2.52 | CI | - |
-| (PFD reset pulse, up / down, ps) | pfdcp.reset_ps, reset_dn_ps | 219 / 238 | 297 / 321 | 158 / 170 | CI | dn over 300 ps at ss |
-| mmd_moduli (16 of 16) | mmd.moduli_ok | 16 | 16 | 16 | CI | met |
-| mmd_switched (p 7/8/9 at the accumulator's timing) | mmd.switched_ok | 1 | 1 | 1 | CI | met |
-| mmd_carry_latency, DR-4 (1 cycle, the dsm's parameter) | mmd.carry_latency_cycles | 1 | 1 | 1 | CI | met |
-| mmd_restart, DR-5 and R2-1 (at most 250 ps) | mmd.restart_skew_ps | 2.50 | 3.55 | 1.52 | CI | met |
-| (divider path power: cmlbuf, mmd, retime, two cml2cmos; mW) | mmd.power_mw | 14.6 | 12.7 | 16.4 | CI | - |
-| dtc_threshold_margin, DR-1 (at least 0 mV) | dtc.margin_255_mv | 337 | 336 | 144 | CI | met (nominal) |
-| dtc_inl (at most 1 LSB; ss, 24 mismatch seeds) | dtc.inl_lsb | 8.87 | 14.61 (seeds: 13.1-17.1) | 6.55 | CI | pending |
-| (DTC gain, DR-7: lsb_ps against T/256 = 1.600 ps) | dtc.lsb_ps, gain_error_pct | 1.487, -7.0 % | 1.343, -16.0 % | 1.256, -21.5 % | CI | not met: compression toward code 255 |
-| (DTC: D0, ns; memory, LSB; power, mW) | dtc.d0_ns, memory_lsb, power_mw | 1.87, 2.85, 1.07 | 2.09, 0.47, 0.95 | 1.28, 1.53, 1.51 | CI | - |
-| lock_typical, lock (at most 100 kHz over the 1 us window) | loop.freq_error_khz | - | - | - | no finished run yet | pending |
-| (loop, dev run: lock window 0.25-0.65 us only) | mean frequency error, kHz | 773 | 215 | - | `benches/loop.py --window 0.4e-6` at tt, ss (docs/notes/07) | not locked within 100 kHz |
-| power (at most 90 mW) | loop.power_mw | 29.6 | 23.3 | - | the same dev runs | 29.6 mW at tt |
-| (PFD error left by the DTC, rms) | loop.pfd_error_rms_ps | 195 | 110 | - | the same dev runs | - |
-| lock_time, bandwidth, phase_margin, jitter, frac_spur, step_agreement | model.* | - | - | - | - | pending: the C++ model |
-| logic_bench, flow_* | logic.*, flow.* | - | - | - | - | pending: the logic and its flow |
-| accumulator bench | tb/ failures | 0 | | | CI (make -C tb) | BENCH PASS |
+| row (limit) | figure | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| band_bottom (at most 2.39 GHz) | vco.f_bottom_ghz | 2.286 | 2.229 | 2.344 | met |
+| band_top (at least 2.49 GHz) | vco.f_top_ghz | 2.588 | 2.536 | 2.637 | met |
+| band_overlap (at least 1 MHz) | vco.overlap_min_mhz | 28.75 | 25.98 | 31.81 | met |
+| (oscillator core power, mW) | vco.power_mw | 7.949 | 6.508 | 9.563 | - |
+| ref_spur (at most -45 dBc) | pfdcp.ref_spur_dbc | -94.56 | -96.72 | -88.88 | met |
+| cp_match, DR-10 (at most 2 %) | pfdcp.cp_mismatch_pct | 0.8759 | 0.9159 | 0.9002 | met |
+| (pump charge slope over Icp, +-200 ps; static phase offset, ps) | pfdcp.pump_gain_ratio, pump_offset_ps | 1.036, 6.428 | 0.9817, 12.49 | 1.057, -1.672 | - |
+| (pump current at code 5, uA; PFD reset pulse, ps) | pfdcp.icp_ua, reset_ps | 296.2, 264 | 249.9, 360.4 | 356, 185.1 | - |
+| (fourth hold tap, R2-3, V) | pfdcp.hold_tap4_v | 0.744 | 0.7035 | 0.7862 | - |
+| mmd_moduli (16 of 16) | mmd.moduli_ok | 16 | 16 | 16 | met |
+| mmd_switched | mmd.switched_ok | 1 | 1 | 1 | met |
+| mmd_carry_latency, DR-4 and DR-13 (= 2) | mmd.carry_latency_cycles | 2 | 2 | 2 | met |
+| mmd_restart, DR-5 (at most 250 ps) | mmd.restart_skew_ps | 3.22 | 6.32 | 2.47 | met |
+| dtc_gain, DR-7/11/18 (within 1 %) | dtc.gain_error_pct | 0.08578 | -0.1649 | 0.02759 | met |
+| dtc_threshold_margin, DR-1 (at least 0 mV) | dtc.margin_255_mv | 292.6 | 304.9 | 267.9 | met |
+| (DTC INL, fitted curve, LSB; target 0.4) | dtc.inl_lsb | 0.2965 | 0.4388 | 0.1358 | see below |
+| dtc_inl (at most 1 LSB; ss, 24 mismatch seeds, fitted curve) | dtc.inl_lsb | | 0.318 to 0.973 (24 of 24 seeds) | | met |
+| (DTC memory, LSB; target 0.2) | dtc.memory_lsb | 0.02169 | 0.02169 | 0.04082 | - |
+| (DTC window error t2 - t1 - T at 2.39 / 2.49 GHz, ps, DR-18) | dtc.window_error_239/249_ps | 0.8043 / 0.7578 | -0.319 / -0.6622 | 0.4243 / 0.4345 | - |
+| (DTC D0, ns; fb 20-80 % rise, ps; power, mW) | dtc.d0_ns, fb_rise_ps, power_mw | 2.18, 18.09, 1.379 | 2.693, 25.27, 1.14 | 1.777, 13.82, 1.712 | - |
+| lock_typical, lock (at most 100 kHz; settle run) | loop.freq_error_khz | not finished when this was written | not finished when this was written | not finished when this was written | not finished when this was written |
+| loop_count (0; ten-cycle runs) | loop.count_errors | not finished when this was written | not finished when this was written | not finished when this was written | not finished when this was written |
+| loop_correction (at least 10 %; ten-cycle difference) | loop.correction_pct | not finished when this was written | not finished when this was written | not finished when this was written | not finished when this was written |
+| loop_dtc_residual (at most 3 ps; plain ten-cycle run) | loop.dtc_residual_ps | not finished when this was written | not finished when this was written | not finished when this was written | not finished when this was written |
+| step_agreement (at most 20 %; model against settle and ten-cycle runs) | loop.step_error_pct | not finished when this was written | not finished when this was written | not finished when this was written | not finished when this was written |
+| (settle run's step: peak ps at ns, 10 % settling ns; model) | loop.step_*, model_step_* | not finished when this was written | not finished when this was written | not finished when this was written | - |
+| power (at most 90 mW at tt; plain ten-cycle run) | loop.power_mw | not finished when this was written | not finished when this was written | not finished when this was written | not finished when this was written |
+| (settle run: band, pump code, rate ns a minute, minutes) | loop.settle_* | not finished when this was written | not finished when this was written | not finished when this was written | - |
+| lock_time (at most 20 us, from reset, search included) | model.lock_time_us | 10.42 | 10.83 | 9.808 | met |
+| bandwidth_low, bandwidth_high (1.6-2.4 MHz) | model.bw_min_mhz, bw_max_mhz | 1.833-2.157 | 1.866-2.236 | 1.722-2.134 | met |
+| phase_margin (at least 55 deg) | model.pm_min_deg | 59.7 | 58.02 | 60.08 | met |
+| frac_spur (at most -40 dBc at 2400.39 MHz, DTC on) | model.frac_spur_dbc | -57.03 | -50.61 | -52.73 | met |
+| frac_spur_mismatch (at most -40 dBc; ss, 10 seeds); stretch -50 | model.frac_spur_dbc | | -49.4 to -43.4 (10 of 10 seeds) | | met |
+| (the same with the DTC off) | model.frac_spur_dtc_off_dbc | 19.44 | 21.3 | 16.98 | - |
+| jitter (at most 1.5 ps at ss) | model.jitter_ps | | - | | pending: the jitter budget (later issue) |
+| logic_bench (0 failures) | logic.failures | 0 | | | met |
+| flow_setup, flow_hold, flow_drc, flow_lvs | flow.* | | | | pending: the flow (later issue) |
 
+How the loop rows are made (the specification's two-run form, DR-12): the *settle run* has the corner's
+transistor bias, pfd, cp, lf and dtc, the accumulator in d_cosim, and the oscillator and divider behavioural,
+fitted to the bench's own characterisation of that corner; it gives freq_error_khz over the microsecond before a
+50 ps reference step and the step's response. The *ten-cycle runs* are the whole transistor deck
+(blocks/mango.sp) started in lock from the settle run, plain and with the reference 100 ps late: count_errors,
+correction_pct, dtc_residual_ps and power_mw. step_error_pct holds the C++ model to both. The decks' pump code
+is the one the logic drives in lock (ICP_TABLE[band] + the channel term).
+
+**The DTC's INL** in CI is that of its fitted curve: the bit weights and the ramp's bow fitted to 20 codes
+converted at a 5 ps step (docs/notes/76); all 256 codes one by one cost about 46 core-minutes a run at ss and
+run outside CI (`make dtc-whole CORNER=ss`). On the same netlist at ss (fourth cut, commit e3455ee, the block
+unchanged since): 0.413 LSB on the 256 codes against 0.436 on the fit; seed 2, 0.471 against 0.460 (notes 74-76).
+The issue's target of 0.4 LSB at every corner is met at tt (0.2965 LSB) and ff (0.1358) and missed at ss (0.4388 on the fit, 0.413 on the
+256 codes): signoff/pending dtc-inl-target, attempts in notes 72 and 74 (the MSB's weight and a mid-code bow).
+
+**The whole transistor loop to lock** (`make loop-transistor CORNER=tt`, the first form, outside CI): run once after the repairs, on commit d9ae05c
+(the fourth-cut DTC, the pfd's second cut), 2026-12-20 21:53 to 00:03 UTC (130 minutes on one core beside other
+runs): mean frequency error 87.6 kHz over the microsecond lock window (within 100 kHz: lock_typical's limit
+met in the first form), power 30.2 mW, band 9, pump code 5, PFD edge error 31 ps rms in the window, the 50 ps
+step's response read as fb - ref (the first form's reading, the DTC's residual in it): peak 129.8 ps at 287 ns,
+10 % settling 587 ns. signoff's verdict on that run lists the ten-cycle rows as not measured (the first form
+does not make them), so the make target exits 1; its figures are in
+build/signoff/loop-transistor-tt/ of that run (not committed).
+
+**Corner crossings** (docs/corners.md; ss at -40 C, ff at 125 C and 1.14 V, the passives crossed): the oscillator's
+range, the divider and the pump's match were run there once. The divider miscounted at ff 125 C 1.14 V and at ff
+with wcs passives, and cp_match read 47.9 / 4.95 / 2.53 % at ss -40 C / ff 125 C 1.14 V / ff with wcs passives;
+the mends are measured on branches divx and cpx (docs/corners.md) and are not in main yet (signoff/pending,
+crossings).
 
 The loop filter (blocks/lf.sp) was designed by benches/lfdesign.py from the measured Kvco (80 MHz/V at the
-first vco bench run, tt; 77-91 MHz/V over the 16 bands) and the pump current of code 5 (300 uA nominal,
-296 uA measured by `signoff sim signoff/mango.toml pfdcp --corner tt`): R1 7.99 kOhm, C1 79.7 pF, C2 3.32 pF,
-R3 5.75 kOhm, C3 0.36 pF plus 0.75 pF of varactors; closed-loop bandwidth 2 MHz by design (open-loop crossover
-1.25 MHz, zero at fc/5, pole at 5 fc, R3-C3 at 20 fc). The sampled loop's bandwidth and phase margin come with
-the C++ model (later issue).
+first vco bench run, tt; 77-93 MHz/V over the 16 bands) and the pump current of code 5 (300 uA nominal, 296 uA
+measured by the pfdcp bench at tt): R1 7.99 kOhm, C1 79.7 pF, C2 3.32 pF, R3 5.75 kOhm, C3 0.36 pF plus the
+varactors; closed-loop bandwidth 2 MHz by design (open-loop crossover 1.25 MHz, zero at fc/5, pole at 5 fc,
+R3-C3 at 20 fc). The pump table (model/icp_table.txt, generated from tests/cases/tt, the tt characterisation of
+commit c6860e7) sets each band's code from its measured Kvco, with a channel term Icp ~ 1/N^2 (DR-6).
 
 ## Commands
 
-    make loop CORNER=tt     # the whole transistor loop at one corner, started near lock at 2441.7 MHz
-    make test               # the accumulator's bench, then sign-off of every row at every corner
+    make loop CORNER=tt     # the loop bench at one corner: settle run, ten-cycle runs, the model's step
+    make test               # the Icarus benches, the model's unit tests, then sign-off of every row at every corner
 
-Also `make bench BLOCK=vco CORNER=ss` (benches: vco, mmd, dtc, pfdcp, loop) and `make dsm`.
+Also: `make bench BLOCK=dtc CORNER=ss` (benches vco, mmd, dtc, pfdcp, loop, model, lfpm, logic; SAMPLES=24 for
+the mismatch rows), `make loop-transistor CORNER=tt` and `make dtc-whole CORNER=ss` (outside CI, with
+signoff/outside-ci.toml), `make model CHANNEL=2441.7` (the C++ model on tests/cases/tt, DTC on and off),
+`make model-test`, `make logic`, `make dsm`. The corner crossings: `signoff sim signoff/crossings.toml BENCH
+--corner ss_cold` (ff_hot_lv, ff_pwcs, ss_pbcs).
 
 ## Tools it needs
 
 - **signoff**, the project's sign-off command (`signoff help`). `make test` runs `signoff run
   signoff/mango.toml`; its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every
   miss is on signoff/pending (CI passes then, and the IP is not signed off); `SIGNOFF FAIL` fails CI.
-- ngspice 45 with the kit's OSDI models and XSPICE d_cosim; Verilator (through ngspice's vlnggen) and Icarus
-  Verilog; Python 3 with matplotlib (installed by .ci/run); the IHP SG13G2 kit under $PDK_ROOT.
+- ngspice 45 with the kit's OSDI models and XSPICE d_cosim; Verilator (through ngspice's vlnggen, and for the
+  C++ model) and Icarus Verilog; g++; Python 3 with matplotlib (installed by .ci/run); the IHP SG13G2 kit under
+  $PDK_ROOT.
 
 ## Where things are
 
 blocks/ one subcircuit a file (mango.sp is the whole synthesizer, mmd.sp the divider chain: parents, not
-cells) · benches/ the bench scripts (spicelib.py is their plumbing; behav/ holds the behavioural stand-ins the loop
-was first closed with) · rtl/ the accumulator · tb/ its bench · signoff/ the configuration, the locked limits'
-copy and the pending list · docs/ review table (review.md), design notes (notes/), the logic's rules
-(logic.md), plots.
+cells) · benches/ the bench scripts (spicelib.py their plumbing; characterise.py the corner's characterisation;
+settle.py and tencycle.py the loop's two runs; behav/ the settle run's behavioural oscillator and divider) ·
+rtl/ the logic (mango_ctrl and its parts, the accumulator) · tb/ its Icarus benches and the logic bench · model/
+the C++ loop model · tests/ the committed tt characterisation and the faults · signoff/ the configurations, the
+locked limits' copy and the pending list · docs/ the review table (review.md), corner crossings (corners.md),
+the logic's rules (logic.md), design notes (notes/), plots.
+
