@@ -51,10 +51,10 @@ not built are listed, with their reasons, in [signoff/pending](signoff/pending),
 | (DTC window error t2 - t1 - T at 2.39 / 2.49 GHz, ps, DR-18) | dtc.window_error_239/249_ps | 0.8043 / 0.7578 | -0.319 / -0.6622 | 0.4243 / 0.4345 | - |
 | (DTC D0, ns; fb 20-80 % rise, ps; power, mW) | dtc.d0_ns, fb_rise_ps, power_mw | 2.18, 18.09, 1.379 | 2.693, 25.27, 1.14 | 1.777, 13.82, 1.712 | - |
 | lock_typical, lock (at most 100 kHz; settle run) | loop.freq_error_khz | 65.5 | 261.9 | -26015 (lost lock; the bench stopped) | tt met; ss and ff pending |
-| loop_count (0; ten-cycle runs) | loop.count_errors | not ended when written | not ended when written | not ended when written | tt, ss: not ended when written; ff: pending (no ten-cycle runs) |
-| loop_correction (at least 10 %; ten-cycle difference) | loop.correction_pct | not ended when written | not ended when written | not ended when written | tt, ss: not ended when written; ff: pending (no ten-cycle runs) |
-| loop_dtc_residual (at most 3 ps; plain ten-cycle run) | loop.dtc_residual_ps | not ended when written | not ended when written | not ended when written | tt, ss: not ended when written; ff: pending (no ten-cycle runs) |
-| step_agreement (at most 20 %; model against settle and ten-cycle runs) | loop.step_error_pct | not ended when written | not ended when written | not ended when written | tt, ss: not ended when written; ff: pending (no ten-cycle runs) |
+| loop_count (0; ten-cycle runs) | loop.count_errors | not ended when written | 0 | not ended when written | tt, ss: not ended when written; ff: pending (no ten-cycle runs) |
+| loop_correction (at least 10 %; ten-cycle difference) | loop.correction_pct | not ended when written | 26.92 | not ended when written | tt, ss: not ended when written; ff: pending (no ten-cycle runs) |
+| loop_dtc_residual (at most 3 ps; plain ten-cycle run) | loop.dtc_residual_ps | not ended when written | 0.4365 | not ended when written | tt, ss: not ended when written; ff: pending (no ten-cycle runs) |
+| step_agreement (at most 20 %; model against settle and ten-cycle runs) | loop.step_error_pct | not ended when written | 26.55 (not met) | not ended when written | tt, ss: not ended when written; ff: pending (no ten-cycle runs) |
 | (settle run's step: peak ps at ns, 10 % settling ns; model) | loop.step_*, model_step_* | - | - | - | - |
 | power (at most 90 mW at tt; plain ten-cycle run) | loop.power_mw | not ended when written | - | - | pending (29.6 mW at tt in the loop bench of commit 3bf429e) |
 | (settle run: band, pump code, rate ns a minute, minutes) | loop.settle_* | - | - | - | - |
