@@ -23,7 +23,7 @@ loop and Verilated inside the C++ loop model.
 ## Results
 
 "CI" below is `.ci/run` on a clean clone of commit 637bd20 on 2026-12-20 (its `make test` runs `signoff run
-signoff/mango.toml`; its loop bench was still in its ten-cycle runs at tt and ss when this table was written, and the figures are read from
+signoff/mango.toml`; its spec check ended ERROR on the loop bench at ff, whose rows the pending list now holds; the figures are read from
 that run's folders). Corners are the specification's: tt (1.2 V, 27 C), ss (1.14 V,
 125 C, wcs), ff (1.26 V, -40 C, bcs). Every figure is from the schematics (nothing is drawn yet). Rows not met or
 not built are listed, with their reasons, in [signoff/pending](signoff/pending), which `.ci/run` prints.
@@ -51,12 +51,12 @@ not built are listed, with their reasons, in [signoff/pending](signoff/pending),
 | (DTC window error t2 - t1 - T at 2.39 / 2.49 GHz, ps, DR-18) | dtc.window_error_239/249_ps | 0.8043 / 0.7578 | -0.319 / -0.6622 | 0.4243 / 0.4345 | - |
 | (DTC D0, ns; fb 20-80 % rise, ps; power, mW) | dtc.d0_ns, fb_rise_ps, power_mw | 2.18, 18.09, 1.379 | 2.693, 25.27, 1.14 | 1.777, 13.82, 1.712 | - |
 | lock_typical, lock (at most 100 kHz; settle run) | loop.freq_error_khz | 65.5 | 261.9 | -26015 (lost lock; the bench stopped) | tt met; ss and ff pending |
-| loop_count (0; ten-cycle runs) | loop.count_errors | not ended when written | 0 | not ended when written | tt, ss: not ended when written; ff: pending (no ten-cycle runs) |
-| loop_correction (at least 10 %; ten-cycle difference) | loop.correction_pct | not ended when written | 26.92 | not ended when written | tt, ss: not ended when written; ff: pending (no ten-cycle runs) |
-| loop_dtc_residual (at most 3 ps; plain ten-cycle run) | loop.dtc_residual_ps | not ended when written | 0.4365 | not ended when written | tt, ss: not ended when written; ff: pending (no ten-cycle runs) |
-| step_agreement (at most 20 %; model against settle and ten-cycle runs) | loop.step_error_pct | not ended when written | 26.55 (not met) | not ended when written | tt, ss: not ended when written; ff: pending (no ten-cycle runs) |
+| loop_count (0; ten-cycle runs) | loop.count_errors | 0 | 0 | not ended when written | tt and ss measured; ff pending (no ten-cycle runs) |
+| loop_correction (at least 10 %; ten-cycle difference) | loop.correction_pct | 30.78 | 26.92 | not ended when written | tt and ss measured; ff pending (no ten-cycle runs) |
+| loop_dtc_residual (at most 3 ps; plain ten-cycle run) | loop.dtc_residual_ps | 0.7066 | 0.4365 | not ended when written | tt and ss measured; ff pending (no ten-cycle runs) |
+| step_agreement (at most 20 %; model against settle and ten-cycle runs) | loop.step_error_pct | 31.67 (not met) | 26.55 (not met) | not ended when written | tt and ss measured; ff pending (no ten-cycle runs) |
 | (settle run's step: peak ps at ns, 10 % settling ns; model) | loop.step_*, model_step_* | - | - | - | - |
-| power (at most 90 mW at tt; plain ten-cycle run) | loop.power_mw | not ended when written | - | - | pending (29.6 mW at tt in the loop bench of commit 3bf429e) |
+| power (at most 90 mW at tt; plain ten-cycle run) | loop.power_mw | 30.16 | - | - | met |
 | (settle run: band, pump code, rate ns a minute, minutes) | loop.settle_* | - | - | - | - |
 | lock_time (at most 20 us, from reset, search included) | model.lock_time_us | 10.42 | 10.83 | 9.808 | met |
 | bandwidth_low, bandwidth_high (1.6-2.4 MHz) | model.bw_min_mhz, bw_max_mhz | 1.833-2.157 | 1.866-2.236 | 1.722-2.134 | met |
