@@ -51,10 +51,10 @@ not built are listed, with their reasons, in [signoff/pending](signoff/pending),
 | (DTC window error t2 - t1 - T at 2.39 / 2.49 GHz, ps, DR-18) | dtc.window_error_239/249_ps | 0.8043 / 0.7578 | -0.319 / -0.6622 | 0.4243 / 0.4345 | - |
 | (DTC D0, ns; fb 20-80 % rise, ps; power, mW) | dtc.d0_ns, fb_rise_ps, power_mw | 2.18, 18.09, 1.379 | 2.693, 25.27, 1.14 | 1.777, 13.82, 1.712 | - |
 | lock_typical, lock (at most 100 kHz; settle run) | loop.freq_error_khz | 65.5 | 261.9 | -26015 (lost lock; the bench stopped) | tt met; ss and ff pending |
-| loop_count (0; ten-cycle runs) | loop.count_errors | 0 | 0 | not ended when written | tt and ss measured; ff pending (no ten-cycle runs) |
-| loop_correction (at least 10 %; ten-cycle difference) | loop.correction_pct | 30.78 | 26.92 | not ended when written | tt and ss measured; ff pending (no ten-cycle runs) |
-| loop_dtc_residual (at most 3 ps; plain ten-cycle run) | loop.dtc_residual_ps | 0.7066 | 0.4365 | not ended when written | tt and ss measured; ff pending (no ten-cycle runs) |
-| step_agreement (at most 20 %; model against settle and ten-cycle runs) | loop.step_error_pct | 31.67 (not met) | 26.55 (not met) | not ended when written | tt and ss measured; ff pending (no ten-cycle runs) |
+| loop_count (0; ten-cycle runs) | loop.count_errors | 0 | 0 | none: the bench stopped | tt and ss met; ff pending |
+| loop_correction (at least 10 %; ten-cycle difference) | loop.correction_pct | 30.78 | 26.92 | none: the bench stopped | tt and ss met; ff pending |
+| loop_dtc_residual (at most 3 ps; plain ten-cycle run) | loop.dtc_residual_ps | 0.7066 | 0.4365 | none: the bench stopped | tt and ss met; ff pending |
+| step_agreement (at most 20 %; model against settle and ten-cycle runs) | loop.step_error_pct | 31.67 (not met) | 26.55 (not met) | none: the bench stopped | pending (tt, ss not met; ff none) |
 | (settle run's step: peak ps at ns, 10 % settling ns; model) | loop.step_*, model_step_* | - | - | - | - |
 | power (at most 90 mW at tt; plain ten-cycle run) | loop.power_mw | 30.16 | - | - | met |
 | (settle run: band, pump code, rate ns a minute, minutes) | loop.settle_* | - | - | - | - |
