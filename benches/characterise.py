@@ -48,6 +48,7 @@ import datetime
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -589,18 +590,20 @@ def for_settle(e, folder, channel_mhz):
                 elapsed_s=time.time() - t0)
 
 
-def for_spur(e, folder, channel_mhz=CH_SPUR_MHZ, icp_for=None):
+def for_spur(e, folder, channel_mhz=CH_SPUR_MHZ, icp_for=None, dtc_curve=True):
     """What a seeded frac_spur run reads: dtc.csv (the sample's mismatch), vco.csv of the band at 2400.39 MHz,
     cp.csv of the pump's code, cp_hold.csv, scalars.txt (filter, PFD, divider path, latency). At another channel
     it is what the loop bench reads for its settle run and the model's step at that channel.
     icp_for(band): the pump code that the logic drives in lock at this band and channel (the model's icp_code
-    task: ICP_TABLE[band] + the channel term); the pump is measured at that code. Without it, ICP_CODE."""
+    task: ICP_TABLE[band] + the channel term); the pump is measured at that code. Without it, ICP_CODE.
+    dtc_curve False: no DTC curve (no dtc.csv, no dtc_* scalars); dtc_into() adds them later (the loop bench
+    measures it beside its settle run, which does not read it)."""
     t0 = time.time()
     os.makedirs(folder, exist_ok=True)
     first = run_line(e, f"for_spur at {channel_mhz} MHz")
     f_ch = channel_mhz * 1e6
     with cf.ThreadPoolExecutor(PARALLEL) as pool:
-        djobs, djoin = dtc_jobs(e, folder, f_ch)
+        djobs, djoin = dtc_jobs(e, folder, f_ch) if dtc_curve else ([], None)
         dfut = [pool.submit(j) for j in djobs]
         vb = pool.submit(channel_band, e, folder, channel_mhz)      # one run at a time inside
         lat = pool.submit(carry_latency, e, folder)
@@ -613,7 +616,8 @@ def for_spur(e, folder, channel_mhz=CH_SPUR_MHZ, icp_for=None):
         div = pool.submit(divider_delays, e, folder, f_ch, swing(pts), nint_of(channel_mhz))
         cvar = cvf.result()
         pfd = pool.submit(pfd_reset, e, folder, cvar)
-        delays, t_dtc = djoin([f.result() for f in dfut])
+        if dtc_curve:
+            delays, t_dtc = djoin([f.result() for f in dfut])
         table, dmy_off = cpf.result()
         taps = hold.result()
         lfv = lff.result()
@@ -625,19 +629,95 @@ def for_spur(e, folder, channel_mhz=CH_SPUR_MHZ, icp_for=None):
           [f"{code},{v:.6g},{iu:.6e},{idn:.6e}" for v, iu, idn in table[code]])
     write(folder, "cp_hold.csv", first, "hold,v_tap_v,r_out_ohm",
           [f"{h},{v:.6g},{r:.6g}" for h, (v, r) in sorted(taps.items())])
-    write(folder, "dtc.csv", first, "code,delay_s", dtc_rows(delays))
-    d0, lsb, inl = dtc_figures(delays)
+    dtc_items, figs = [], {}
+    if dtc_curve:
+        write(folder, "dtc.csv", first, "code,delay_s", dtc_rows(delays))
+        d0, lsb, inl = dtc_figures(delays)
+        dtc_items = [("dtc_t_s", t_dtc), ("dtc_d0_s", d0), ("dtc_lsb_s", lsb), ("dtc_inl_lsb", inl)]
+        figs = dict(dtc_d0_ns=d0 * 1e9, dtc_lsb_ps=lsb * 1e12, dtc_inl_lsb=inl)
     items = common_scalars(e) + [
         ("pfd_reset_up_s", pw), ("pfd_reset_dn_s", pwd), ("carry_latency_cycles", int(latency))] + \
         sorted(lfv.items()) + [
         ("vco_cvar_f", cvar), ("channel_hz", f_ch), ("band", band), ("vtune_v", vt), ("kvco_hz_v", kvco),
         ("vco_amp_v", swing(pts)),
-        (DELAY_NOTE, None)] + list(dp.items()) + [
-        ("dtc_t_s", t_dtc), ("dtc_d0_s", d0), ("dtc_lsb_s", lsb), ("dtc_inl_lsb", inl),
+        (DELAY_NOTE, None)] + list(dp.items()) + dtc_items + [
         ("icp_code", code), ("cp_idle_dmy_offset_v", dmy_off), ("elapsed_s", round(time.time() - t0))]
     write(folder, "scalars.txt", first, "", scalar_rows(items))
-    return dict(band=band, vtune_v=vt, kvco_mhz_v=kvco / 1e6, dtc_d0_ns=d0 * 1e9, dtc_lsb_ps=lsb * 1e12,
-                dtc_inl_lsb=inl, elapsed_s=time.time() - t0)
+    return dict(band=band, vtune_v=vt, kvco_mhz_v=kvco / 1e6, **figs, elapsed_s=time.time() - t0)
+
+
+def dtc_into(e, folder, channel_mhz):
+    """The DTC's 256 delays at the channel into a for_spur(dtc_curve=False) folder: dtc.csv, and the dtc_*
+    scalars appended to scalars.txt. One ngspice run at a time."""
+    t0 = time.time()
+    djobs, djoin = dtc_jobs(e, folder, channel_mhz * 1e6)
+    delays, t_dtc = djoin([j() for j in djobs])
+    write(folder, "dtc.csv", run_line(e, f"dtc_into at {channel_mhz} MHz"), "code,delay_s", dtc_rows(delays))
+    d0, lsb, inl = dtc_figures(delays)
+    with open(os.path.join(folder, "scalars.txt"), "a") as f:
+        f.write("\n".join(scalar_rows([("dtc_t_s", t_dtc), ("dtc_d0_s", d0), ("dtc_lsb_s", lsb),
+                                        ("dtc_inl_lsb", inl), ("dtc_elapsed_s", round(time.time() - t0))])) + "\n")
+    return dict(dtc_d0_ns=d0 * 1e9, dtc_lsb_ps=lsb * 1e12, dtc_inl_lsb=inl, elapsed_s=time.time() - t0)
+
+
+def spur_band(curves, f_hz):
+    """The band whose mid-window frequency (mean of its 0.45 and 0.55 VDD points) is nearest f_hz, as full()
+    picks the channel's band."""
+    i = len(VT_LEVELS) // 2
+    return min(curves, key=lambda b: abs(curves[b][i - 1][1] + curves[b][i][1] - 2 * f_hz))
+
+
+def for_spur_sample(e, folder, base, channel_mhz=CH_SPUR_MHZ, icp_for=None):
+    """A seeded frac_spur run (the row frac_spur_mismatch): the corner's committed nominal characterisation
+    (base: tests/cases/CORNER, whose files name the run that made them) with the two blocks re-measured whose
+    mismatch moves the fractional spur: the DTC's 256 delays at the channel (its INL) and the pump at the code
+    that the logic drives there (its up/down mismatch). The oscillator, divider path, filter, PFD and hold taps
+    stay as the nominal run measured them. Returns (band, pump code) of the re-measured pump."""
+    t0 = time.time()
+    if not os.path.isfile(os.path.join(base, "scalars.txt")):
+        raise spicelib.BenchError(f"no committed characterisation of corner {e['corner']} in {base}: a seeded "
+                                  f"model run reads one (a seeded run is held at ss)")
+    os.makedirs(folder, exist_ok=True)
+    for name in ("scalars.txt", "vco.csv", "cp.csv", "cp_hold.csv", "dtc.csv"):
+        shutil.copy(os.path.join(base, name), os.path.join(folder, name))
+    text = open(os.path.join(folder, "scalars.txt")).read().splitlines()
+    base_first = text[0]
+    corner = next((ln.split("=")[1].strip() for ln in text if ln.split("=")[0].strip() == "corner"), None)
+    if corner != e["corner"]:
+        raise spicelib.BenchError(f"{base} is corner {corner}, the run is {e['corner']}")
+    curves = {}
+    for ln in open(os.path.join(folder, "vco.csv")):
+        f = ln.strip().split(",")
+        if len(f) == 3 and not ln.startswith("#") and f[0] != "band":
+            curves.setdefault(int(f[0]), []).append((float(f[1]), float(f[2]), 0.0))
+    if sorted(curves) != list(range(16)) or any(len(curves[b]) != len(VT_LEVELS) for b in curves):
+        raise spicelib.BenchError(f"{base}/vco.csv is not a full characterisation (16 bands x {len(VT_LEVELS)})")
+    for b in curves:
+        curves[b].sort()
+    f_ch = channel_mhz * 1e6
+    band = spur_band(curves, f_ch)
+    first = run_line(e, f"for_spur_sample at {channel_mhz} MHz")
+    with cf.ThreadPoolExecutor(PARALLEL) as pool:
+        djobs, djoin = dtc_jobs(e, folder, f_ch)
+        dfut = [pool.submit(j) for j in djobs]
+        code = ICP_CODE if icp_for is None else int(icp_for(band))     # (the model's build, beside the DTC)
+        cpf = pool.submit(cp_table, e, folder, [code])
+        delays, t_dtc = djoin([f.result() for f in dfut])
+        table, dmy_off = cpf.result()
+    note = f"# the DTC and the pump's code {code} re-measured with this sample's mismatch; the rest from: {base_first[2:]}"
+    write(folder, "dtc.csv", first, "code,delay_s", dtc_rows(delays))
+    rows = [ln for ln in open(os.path.join(base, "cp.csv")).read().splitlines()[2:]
+            if ln and not ln.startswith("#") and not ln.startswith(f"{code},")]
+    write(folder, "cp.csv", first, "code,vctrl_v,i_up_a,i_dn_a",
+          [note] + sorted(rows + [f"{code},{v:.6g},{iu:.6e},{idn:.6e}" for v, iu, idn in table[code]],
+                          key=lambda r: (int(r.split(",")[0]), float(r.split(",")[1]))))
+    d0, lsb, inl = dtc_figures(delays)
+    new = dict(dtc_t_s=t_dtc, dtc_d0_s=d0, dtc_lsb_s=lsb, dtc_inl_lsb=inl, cp_idle_dmy_offset_v=dmy_off,
+               elapsed_s=round(time.time() - t0))
+    kept = [ln for ln in text[1:] if ln.split("=")[0].strip() not in new]
+    with open(os.path.join(folder, "scalars.txt"), "w") as f:
+        f.write(first + note + "\n" + "\n".join(kept) + "\n" + "\n".join(scalar_rows(list(new.items()))) + "\n")
+    return band, code
 
 
 def main():

@@ -269,9 +269,19 @@ def model_bench():
         with ThreadPoolExecutor(1) as pool:          # the model builds beside the characterisation's 2 runs
             exe = pool.submit(build_model, e)
             if e["seed"]:
-                characterise.for_spur(e, char_dir, icp_for=lambda band: logic_icp(
-                    e, exe.result(), characterise.CH_SPUR_MHZ, band))
+                # the corner's committed nominal characterisation, the DTC and the pump re-measured with the
+                # sample's mismatch (characterise.for_spur_sample; DR-9: a seeded run measures only what
+                # frac_spur needs)
+                band, code = characterise.for_spur_sample(
+                    e, char_dir, os.path.join(spicelib.ROOT, "tests", "cases", e["corner"]),
+                    icp_for=lambda band: logic_icp(e, exe.result(), characterise.CH_SPUR_MHZ, band))
                 figs = run_model(e, exe.result(), char_dir, "spur")
+                used = re.search(r"band (\d+), pump code (\d+)",
+                                 open(os.path.join(e["dir"], "model_spur.log")).read())
+                if not used or (int(used.group(1)), int(used.group(2))) != (band, code):
+                    raise spicelib.BenchError(
+                        f"the model locked at {used.group(0) if used else 'an unread band and code'}; the sample's "
+                        f"pump was re-measured at band {band}, code {code}")
                 spicelib.figure("frac_spur_dbc", spicelib.need(figs, "frac_spur_dbc")[0])
                 return
             char = characterise.full(e, char_dir)
@@ -304,9 +314,10 @@ STEP_FIGS = ("step_peak_ps", "step_peak_ns", "step_settle_ns")
 def loop_bench():
     """The two-run form, all at the corner that signoff gives, at 2441.7 MHz:
      1. the channel's characterisation (benches/characterise.py for_spur at the channel: its band and tuning
-        curve, the divider path's delays and latency, the pump at its code, the filter, the PFD, the DTC's
-        256 delays), the model built beside it; the pump at the code that the logic drives there
-        (ICP_TABLE[band] + the channel term, the model's icp_code task);
+        curve, the divider path's delays and latency, the pump at its code, the filter, the PFD), the model built
+        beside it; the pump at the code that the logic drives there (ICP_TABLE[band] + the channel term, the
+        model's icp_code task). The DTC's 256 delays, which only the model's step reads, are measured beside
+        the settle run (characterise.dtc_into);
      2. the settle run (benches/settle.py): transistor bias, pfd, cp, lf, dtc, the dsm in d_cosim, the oscillator
         and divider behavioural and fitted to (1); freq_error_khz over the microsecond before a 50 ps reference
         step, and the step's response (peak, its time, 10 % settling);
@@ -327,10 +338,14 @@ def loop_bench():
     try:
         with ThreadPoolExecutor(1) as pool:
             exe = pool.submit(build_model, e)
-            characterise.for_spur(e, char_dir, CHANNEL_MHZ,
+            characterise.for_spur(e, char_dir, CHANNEL_MHZ, dtc_curve=False,
                                   icp_for=lambda band: logic_icp(e, exe.result(), CHANNEL_MHZ, band))
             exe = exe.result()
         scalars, _ = settle.read_char(char_dir)
+        # the DTC's curve (one ngspice run, about 10 minutes) is read only by the model's step: it runs beside
+        # the settle run, off the bench's critical path
+        dtc_pool = ThreadPoolExecutor(1)
+        dtc_fut = dtc_pool.submit(characterise.dtc_into, e, char_dir, CHANNEL_MHZ)
         st = settle.run(e, char_dir, CHANNEL_MHZ)
         settle.plot(st, os.path.join(docs if here else e["dir"], "settle-lock.png"), e["corner"])
         end, sf = st["end"], st["figures"]
@@ -339,6 +354,11 @@ def loop_bench():
                      lf={n: end[f"xlf.{n}"] for n in lf_inner_nodes()},
                      phase_offset_s=end["fb_minus_ref_s"], carry_latency=int(scalars["carry_latency_cycles"]))
         tc = tencycle.run(e, start, os.path.join(docs if here else e["dir"], "ten-cycle.png"))
+        dtc = dtc_fut.result()
+        dtc_pool.shutdown()
+        print(f"dtc curve at {CHANNEL_MHZ} MHz beside the settle run: D0 {dtc['dtc_d0_ns']:.4f} ns, LSB "
+              f"{dtc['dtc_lsb_ps']:.4f} ps, INL {dtc['dtc_inl_lsb']:.3f} LSB, {dtc['elapsed_s'] / 60:.1f} minutes",
+              file=sys.stderr)
         mo = run_model(e, exe, char_dir, "step", "--channel", str(CHANNEL_MHZ),
                        "--band", str(start["band"]), "--icp", str(start["icp"]))
         model = dict(zip(STEP_FIGS + ("diff_drop_ps",), spicelib.need(mo, *STEP_FIGS, "diff_drop_ps")))

@@ -50,9 +50,13 @@ BEHAV = os.path.join(ROOT, "benches", "behav")
 F_REF = 100e6
 STEP_PS = 50.0
 T_REL = 25e-9          # divider released (the DTC enabled at 2 ns, bias settled), as benches/loop.py
-T_STARTUP = 80e-9      # start-up run after the release: the DTC's first conversions settle (docs/notes/05)
-T_ACQUIRE = 0.5e-6     # reference start to the lock window's opening: from then on the 100 ns bins of the
-                       # final tt, ss, ff runs stay within +-51 kHz (docs/notes/81; docs/settle-lock.png)
+T_STARTUP = 200e-9     # start-up run after the release: the DTC's delay settles (D0 falls ~370 ps at ss over the
+                       # first ~200 ns after it is enabled, time constant ~30 ns; within ~6 ps by 200 ns at ss:
+                       # docs/notes/123), so the loop starts without a phase ramp to take up
+T_ACQUIRE = 0.3e-6     # reference start to the lock window's opening: with the DTC settled before the
+                       # reference starts (T_STARTUP), the 100 ns bins of the tt, ss, ff runs stay within
+                       # -62..+53 kHz from 0.3 us on, and a window opening there reads 7.6, 1.1, 3.6 kHz
+                       # (docs/notes/123; 0.5 us before it, docs/notes/81)
 WINDOW = 1.0e-6        # the lock window: the microsecond before the step (DR-9)
 RESPONSE = 1.0e-6      # after the step: the response to 10 % settling and the proof that it stays there
 PRE = 3                # ck_vco window opens this many oscillator periods before the divider edge
@@ -60,7 +64,10 @@ T_CK_BUF = 20e-12      # ck_vco's buffer delay; div_rt's is set from it to the m
 T_COSIM = 20e-12       # d_cosim's output delay: 1 ps lost input events that came within it (docs/notes/84)
 T_ADC = 5e-12          # fb, resets -> their retiming flops
 T_RETIME = 100e-12     # retiming flops on the oscillator's rising edges: the cosim's inputs stay 100 ps
-                       # from its oscillator edges; fb reaches the dsm 0.1-0.5 ns late, e 0.4-0.8 ns after fb
+                       # from its oscillator edges. The flops' rise and fall delays are left at XSPICE's 1 ns
+                       # default, so each input moves 1.1 ns after its oscillator edge (read in a check run's
+                       # record, 2026-12-21): fb reaches the dsm 1.1-1.5 ns late, e 1.4-1.8 ns after fb, still
+                       # ~6 ns before the next divider edge
 T_E = 0.3e-9           # the dsm's fb-to-output delay (as benches/dsm_cosim.py)
 TMAX = 200e-12         # step cap: about the oscillator's half period, whose edges are time points anyway;
                        # the DTC's edges set the steps where it switches (docs/notes/81)
@@ -248,7 +255,11 @@ def behavioural_lines(fit, model, vdd, fb="fb", rst="dsm_rst_a", mmd_rst="mmd_rs
         f"as_in [{fb} {rst} {mmd_rst}] [s_fba s_rsta s_mrsta] s_adc",
         f".model s_adc adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay={T_ADC:.4g} "
         f"fall_delay={T_ADC:.4g})",
-        "as_rt1 s_fba s_osc NULL NULL s_clk NULL s_rt",
+        "* fb is caught on its rising edge first (s_fbq, cleared once s_clk is up): at ff its pulse (~0.37 ns) is",
+        "* shorter than the oscillator's period and a plain sample of fb missed about one edge in ten (docs/notes/122)",
+        "as_fbc s_one s_fba NULL s_clk s_fbq NULL s_cap",
+        ".model s_cap d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)",
+        "as_rt1 s_fbq s_osc NULL NULL s_clk NULL s_rt",
         "as_rt2 s_rsta s_osc NULL NULL s_rstn NULL s_rt",
         "as_rt3 s_mrsta s_osc NULL NULL s_mrst NULL s_rt",
         f".model s_rt d_dff(clk_delay={T_RETIME:.4g} set_delay=1e-12 reset_delay=1e-12)",
@@ -403,6 +414,11 @@ def run(e, char_dir, channel_mhz=2441.7, dsm_latency=0, log=sys.stderr, t_acquir
     fb_edges = [x for x in rises(t, w["v(fb)"], vdd / 2) if x > T_REL]
     if len(fb_edges) < 4:
         raise spicelib.BenchError(f"{len(fb_edges)} fb edges within {T_STARTUP * 1e9:.0f} ns of the release")
+    if len(fb_edges) >= 5:
+        # fb periods less the reference's over the last conversions: ~0 once the DTC has settled (docs/notes/123)
+        dp = [1e12 * (b - a - 1 / F_REF) for a, b in zip(fb_edges[-4:-1], fb_edges[-3:])]
+        print("settle: start-up fb periods less 10 ns, last three (ps): " + " ".join(f"{x:.1f}" for x in dp),
+              file=log)
     rate_su = t_su * 1e9 / (wall_su / 60)
     print(f"settle: start-up run {t_su * 1e9:.0f} ns in {wall_su:.0f} s ({rate_su:.0f} ns a minute); fb edges "
           + " ".join(f"{x * 1e9:.3f}" for x in fb_edges), file=log)
@@ -427,10 +443,12 @@ def run(e, char_dir, channel_mhz=2441.7, dsm_latency=0, log=sys.stderr, t_acquir
           file=log)
     t, w = read_dat(os.path.join(d, "settle.dat"), decks["settle"][1])
     vcd = dsm_cosim.read_vcd(os.path.join(d, "settle.vcd"))
-    plain = vcd_edges(dsm_cosim.read_vcd(os.path.join(d, "settle_plain.vcd")), "s_osc")
+    pvcd = dsm_cosim.read_vcd(os.path.join(d, "settle_plain.vcd"))
+    pt, pw = read_dat(os.path.join(d, "settle_plain.dat"), decks["settle_plain"][1])
+    plain = vcd_edges(pvcd, "s_osc")
     return measure(e, fit, t, w, vcd, t_ref0, t_open, t_step, t_stop,
                    dict(startup_s=wall_su, main_s=wall, rate_startup_ns_min=rate_su, rate_ns_min=rate), log,
-                   plain)
+                   plain, (pt, pw, pvcd))
 
 
 def vco_phase(osc, times, f_hz):
@@ -443,6 +461,18 @@ def vco_phase(osc, times, f_hz):
         n = i + (x - osc[i]) / (osc[i + 1] - osc[i])
         out.append(((x - osc[0]) * f_hz - n) / f_hz)
     return out
+
+
+def lost_fb(vcd, fb_edges, t_from):
+    """fb edges (the analog crossings) after t_from that the retimed clock s_clk did not follow within half a
+    reference period: an fb edge the accumulator never saw (docs/notes/122). s_clk comes 1.1-1.5 ns after fb."""
+    clk = vcd_edges(vcd, "s_clk")
+    lost = 0
+    for x in fb_edges:
+        if x > t_from:
+            i = bisect.bisect_left(clk, x)
+            lost += not (i < len(clk) and clk[i] - x < 0.5 / F_REF)
+    return lost
 
 
 def cosim_errors(vcd, t_from, latency, frac):
@@ -479,11 +509,18 @@ def cosim_errors(vcd, t_from, latency, frac):
     return dict(count=count, dsm=still, ck=ck)
 
 
-def measure(e, fit, t, w, vcd, t_ref0, t_open, t_step, t_stop, times, log, plain=None):
+def measure(e, fit, t, w, vcd, t_ref0, t_open, t_step, t_stop, times, log, plain=None, plain_run=None):
     vdd = e["vdd"]
     err = cosim_errors(vcd, T_REL, fit.latency, fit.frac)
-    print(f"settle: cosim check: {err['count']} divider periods other than 16 + p, {err['dsm']} fb edges "
-          f"without an accumulator step, {err['ck']} ck_vco falls off an oscillator edge", file=log)
+    err["fb"] = lost_fb(vcd, rises(t, w["v(fb)"], vdd / 2), T_REL)
+    if plain_run is not None:
+        pt, pw, pvcd = plain_run
+        perr = cosim_errors(pvcd, T_REL, fit.latency, fit.frac)
+        perr["fb"] = lost_fb(pvcd, rises(pt, pw["v(fb)"], vdd / 2), T_REL)
+        err = {k: v + perr[k] for k, v in err.items()}
+    print(f"settle: cosim check (both runs): {err['count']} divider periods other than 16 + p, {err['dsm']} fb "
+          f"edges without an accumulator step, {err['fb']} fb edges that never reached it, {err['ck']} ck_vco "
+          f"falls off an oscillator edge", file=log)
     if any(err.values()):
         raise spicelib.BenchError(f"the co-simulated top lost or mishandled edges: {err}")
     osc_all = vcd_edges(vcd, "s_osc")
