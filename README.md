@@ -22,9 +22,8 @@ loop and Verilated inside the C++ loop model.
 
 ## Results
 
-"CI" below is `.ci/run` on a clean clone of commit 637bd20 on 2026-12-20 (its `make test` runs `signoff run
-signoff/mango.toml`; its spec check ended ERROR on the loop bench at ff, whose rows the pending list now holds; the figures are read from
-that run's folders). Corners are the specification's: tt (1.2 V, 27 C), ss (1.14 V,
+"CI" below is `.ci/run` on a clean clone of commit f45ffa4 on 2026-12-21 (its `make test` runs `signoff run
+signoff/mango.toml`; it ended SIGNOFF OPEN after about 108 minutes, past the issue's 60: signoff/pending ci-time). Corners are the specification's: tt (1.2 V, 27 C), ss (1.14 V,
 125 C, wcs), ff (1.26 V, -40 C, bcs). Every figure is from the schematics (nothing is drawn yet). Rows not met or
 not built are listed, with their reasons, in [signoff/pending](signoff/pending), which `.ci/run` prints.
 
@@ -50,19 +49,19 @@ not built are listed, with their reasons, in [signoff/pending](signoff/pending),
 | (DTC memory, LSB; target 0.2) | dtc.memory_lsb | 0.02169 | 0.02169 | 0.04082 | - |
 | (DTC window error t2 - t1 - T at 2.39 / 2.49 GHz, ps, DR-18) | dtc.window_error_239/249_ps | 0.8043 / 0.7578 | -0.319 / -0.6622 | 0.4243 / 0.4345 | - |
 | (DTC D0, ns; fb 20-80 % rise, ps; power, mW) | dtc.d0_ns, fb_rise_ps, power_mw | 2.18, 18.09, 1.379 | 2.693, 25.27, 1.14 | 1.777, 13.82, 1.712 | - |
-| lock_typical, lock (at most 100 kHz; settle run) | loop.freq_error_khz | 65.5 | 261.9 | -26015 (lost lock; the bench stopped) | tt met; ss and ff pending |
-| loop_count (0; ten-cycle runs) | loop.count_errors | 0 | 0 | none: the bench stopped | tt and ss met; ff pending |
-| loop_correction (at least 10 %; ten-cycle difference) | loop.correction_pct | 30.78 | 26.92 | none: the bench stopped | tt and ss met; ff pending |
-| loop_dtc_residual (at most 3 ps; plain ten-cycle run) | loop.dtc_residual_ps | 0.7066 | 0.4365 | none: the bench stopped | tt and ss met; ff pending |
-| step_agreement (at most 20 %; model against settle and ten-cycle runs) | loop.step_error_pct | 31.67 (not met) | 26.55 (not met) | none: the bench stopped | pending (tt, ss not met; ff none) |
-| (settle run's step: peak ps at ns, 10 % settling ns; model) | loop.step_*, model_step_* | - | - | - | - |
-| power (at most 90 mW at tt; plain ten-cycle run) | loop.power_mw | 30.16 | - | - | met |
-| (settle run: band, pump code, rate ns a minute, minutes) | loop.settle_* | - | - | - | - |
+| lock_typical, lock (at most 100 kHz; settle run) | loop.freq_error_khz | 7.646 | 1.055 | 3.644 | met |
+| loop_count (0; ten-cycle runs) | loop.count_errors | 0 | 0 | 0 | met |
+| loop_correction (at least 10 %; ten-cycle difference) | loop.correction_pct | 30.8 | 26.9 | 37.44 | met |
+| loop_dtc_residual (at most 3 ps; plain ten-cycle run) | loop.dtc_residual_ps | 0.6984 | 0.4574 | 0.6827 | met |
+| step_agreement (at most 20 %; model against settle and ten-cycle runs) | loop.step_error_pct | 9.756 | 26.63 | 26.67 | pending |
+| (settle run's step: peak ps at ns, 10 % settling ns; model) | loop.step_*, model_step_* | 59.48 at 410, 730; model 58.42 at 450, 790 | 60.03 at 430, 780; model 58.06 at 350, 580 | 60.47 at 300, 690; model 58.82 at 380, 690 | - |
+| power (at most 90 mW at tt; plain ten-cycle run) | loop.power_mw | 30.16 | 23.86 | 37.9 | met |
+| (settle run: band, pump code, rate ns a minute, minutes) | loop.settle_* | 8, 5, 67.13, 42.1 | 12, 6, 66.54, 42.73 | 5, 6, 66.3, 43.74 | - |
 | lock_time (at most 20 us, from reset, search included) | model.lock_time_us | 10.42 | 10.83 | 9.808 | met |
 | bandwidth_low, bandwidth_high (1.6-2.4 MHz) | model.bw_min_mhz, bw_max_mhz | 1.833-2.157 | 1.866-2.236 | 1.722-2.134 | met |
 | phase_margin (at least 55 deg) | model.pm_min_deg | 59.7 | 58.02 | 60.08 | met |
 | frac_spur (at most -40 dBc at 2400.39 MHz, DTC on) | model.frac_spur_dbc | -57.03 | -50.61 | -52.73 | met |
-| frac_spur_mismatch (at most -40 dBc; ss, 10 seeds); stretch -50 | model.frac_spur_dbc | | -49.4 to -43.4 (10 of 10 seeds) | | met |
+| frac_spur_mismatch (at most -40 dBc; ss, 10 seeds); stretch -50 | model.frac_spur_dbc | | -50.6 to -44 (10 of 10 seeds) | | met |
 | (the same with the DTC off) | model.frac_spur_dtc_off_dbc | 19.44 | 21.3 | 16.98 | - |
 | jitter (at most 1.5 ps at ss) | model.jitter_ps | | - | | pending: the jitter budget (later issue) |
 | logic_bench (0 failures) | logic.failures | 0 | | | met |
@@ -70,11 +69,22 @@ not built are listed, with their reasons, in [signoff/pending](signoff/pending),
 
 How the loop rows are made (the specification's two-run form, DR-12): the *settle run* has the corner's
 transistor bias, pfd, cp, lf and dtc, the accumulator in d_cosim, and the oscillator and divider behavioural,
-fitted to the bench's own characterisation of that corner; it gives freq_error_khz over the microsecond before a
-50 ps reference step and the step's response. The *ten-cycle runs* are the whole transistor deck
+fitted to the bench's own characterisation of that corner. A start-up run with the pump held off lets the DTC's
+delay settle (200 ns after the divider's release: docs/notes/123) and lays the reference's first edge one
+period after its last fb edge; the main runs open the lock window 0.3 us later and give freq_error_khz over the
+microsecond before a 50 ps reference step and the step's response. fb reaches the co-simulated accumulator
+through a flop that catches its edge (at ff its pulse is shorter than the oscillator's period: docs/notes/122). The *ten-cycle runs* are the whole transistor deck
 (blocks/mango.sp) started in lock from the settle run, plain and with the reference 100 ps late: count_errors,
 correction_pct, dtc_residual_ps and power_mw. step_error_pct holds the C++ model to both. The decks' pump code
-is the one the logic drives in lock (ICP_TABLE[band] + the channel term).
+is the one the logic drives in lock (ICP_TABLE[band] + the channel term). The DTC's curve that the model's step
+reads is measured beside the settle run.
+
+**The seeded model runs** (frac_spur_mismatch, 10 seeds at ss) re-measure, with each sample's mismatch, the two
+blocks whose mismatch moves the fractional spur, the DTC's 256 delays at 2400.39 MHz and the pump at the code
+the logic drives there; the oscillator, divider path, filter, PFD and hold taps come from the ss corner's
+committed nominal characterisation (tests/cases/ss, the model bench's ss run in CI of commit 637bd20, whose
+blocks are those of this commit). Seed 2 reads -44.04 dBc in CI this way, against -43.44 dBc in CI of 637bd20,
+where each sample re-measured every block (17 minutes a sample under load).
 
 **The DTC's INL** in CI is that of its fitted curve: the bit weights and the ramp's bow fitted to 20 codes
 converted at a 5 ps step (docs/notes/76); all 256 codes one by one cost about 46 core-minutes a run at ss and
@@ -131,7 +141,7 @@ blocks/ one subcircuit a file (mango.sp is the whole synthesizer, mmd.sp the div
 cells) · benches/ the bench scripts (spicelib.py their plumbing; characterise.py the corner's characterisation;
 settle.py and tencycle.py the loop's two runs; behav/ the settle run's behavioural oscillator and divider) ·
 rtl/ the logic (mango_ctrl and its parts, the accumulator) · tb/ its Icarus benches and the logic bench · model/
-the C++ loop model · tests/ the committed tt characterisation and the faults · signoff/ the configurations, the
+the C++ loop model · tests/ the committed tt and ss characterisations (tests/cases/README.md) and the faults · signoff/ the configurations, the
 locked limits' copy and the pending list · docs/ the review table (review.md), corner crossings (corners.md),
 the logic's rules (logic.md), design notes (notes/), plots.
 

@@ -9,7 +9,7 @@ figure; "pending" means it is not met or not built yet (signoff/pending lists it
 | id | finding (short) | fix carried | test or run that shows it | status |
 |---|---|---|---|---|
 | DR-1 | DTC ramp too short: codes above ~80 trip the comparator inside phase 1 | full-current ramp past a period at ff; D0 about 2 ns with the per-bit control's two periods | dtc bench margin_255_mv at every corner, own row dtc_threshold_margin (min 0 mV); dtc_inl | shown: margin_255_mv 292.6 / 304.9 / 267.9 mV at tt / ss / ff (CI); dtc_inl met, 0.318 to 0.973 (24 of 24 seeds) LSB at ss (CI, fitted curve) |
-| DR-2 | bandwidth taken as open-loop crossover; PM short | filter designed for a closed-loop 2 MHz (blocks/lf.sp, benches/lfdesign.py); the model's BW and PM are those of the sampled loop with its delays | model unit tests (`make -C model test`: crossover, PM and -3 dB of the third-order loop against closed forms); model bench bw_min/max_mhz, pm_min_deg at tt, ss, ff; step_agreement | shown: model bw 1.833-2.157 / 1.866-2.236 / 1.722-2.134 MHz, PM 59.7 / 58.02 / 60.08 deg at tt / ss / ff (CI); the model's unit tests pass; step_agreement not finished when this was written / not finished when this was written / not finished when this was written % |
+| DR-2 | bandwidth taken as open-loop crossover; PM short | filter designed for a closed-loop 2 MHz (blocks/lf.sp, benches/lfdesign.py); the model's BW and PM are those of the sampled loop with its delays | model unit tests (`make -C model test`: crossover, PM and -3 dB of the third-order loop against closed forms); model bench bw_min/max_mhz, pm_min_deg at tt, ss, ff; step_agreement | shown: model bw 1.833-2.157 / 1.866-2.236 / 1.722-2.134 MHz, PM 59.7 / 58.02 / 60.08 deg at tt / ss / ff (CI); the model's unit tests pass; step_agreement 9.756 / 26.63 / 26.67 % |
 | DR-3 | search and DTC-off aimed at the integer frequency | dsm modes normal, DTC off, search, integer (rtl/mango_dsm.sv) | make -C tb (each mode's carries and E); logic bench cases 2391, 2441.7, 2489 MHz; `make model CHANNEL=2441.7` DTC off | shown: logic bench failures = 0 (CI); the model's DTC-off run locks at the channel (`make model CHANNEL=2441.7`, README) |
 | DR-4 | carry latency of the 2/3 chain | mmd bench measures it as the dsm counts it; the dsm delays E by CARRY_LATENCY = 2 | mmd bench carry_latency_cycles, own row mmd_carry_latency (= 2) | shown: 2 at tt, ss, ff (CI); see DR-13 |
 | DR-5 | band-search resolution: MMD had no reset | mmd_rst on every div23 (level-sensitive, R2-1) and retime, released on divider edge 0; race trim exact at latency 2 (docs/notes/26-28, 120-121) | mmd bench restart_skew_ps (own row mmd_restart, max 250 ps); logic bench race and window cases; model lock_time | shown: restart_skew_ps 3.22 / 6.32 / 2.47, lock_time 10.42 / 10.83 / 9.808 us (CI); logic bench failures = 0 |
@@ -18,13 +18,13 @@ figure; "pending" means it is not met or not built yet (signoff/pending lists it
 | DR-8 | dither at the ends of the fraction | d in {0,1} at the LSB, its mean taken out of the FCW | make -C tb cases frac 0 and 0xFFFF; logic bench cases frac 0 and 0xFFFF with dither; model frac_jitter_delta_db | shown: tb and logic bench (CI); frac_jitter_delta_db comes with the jitter budget (pending) |
 | DR-9 | simulation budget; lock window overlapping the step | lock window ends before the step; superseded by DR-12's two-run form | signoff's per-bench times; CI time in the closing note | superseded by DR-12: the lock window ends before the step in the settle run; CI time in the closing note (past the issue's 60 minutes: signoff/pending ci-time) |
 | DR-10 | pump compliance at ss | tuning window 0.25-0.75 VDD in the vco bench and the pump's match | pfdcp bench cp_mismatch_pct (own row cp_match, max 2 %) | shown: cp_mismatch_pct 0.8759 / 0.9159 / 0.9002 % (CI); at the corner crossings ss -40 C, ff 125 C 1.14 V and ff with wcs passives it read 47.9 / 4.95 / 2.53 % (docs/corners.md): mended on branch cpx, not merged (pending: crossings) |
-| DR-11 | DTC gain short: shared l1/l2 handover | per-bit control (calibration-free DTC paper, section 3.3): each bit's own master and slave, every cell dumped during reset, bit n on at t1 or t2 = t1 + T (docs/notes/64-79) | dtc bench gain_error_pct (own row dtc_gain, within 1 %), inl_lsb, memory_lsb at tt, ss, ff; dtc_inl; loop_dtc_residual | shown: gain 0.08578 / -0.1649 / 0.02759 %, INL 0.2965 / 0.4388 / 0.1358 LSB (fitted curve; the target 0.4 missed at ss: pending dtc-inl-target), memory 0.02169 / 0.02169 / 0.04082 LSB (CI); dtc_inl 0.318 to 0.973 (24 of 24 seeds) LSB; loop_dtc_residual not finished when this was written / not finished when this was written / not finished when this was written ps |
-| DR-12 | the loop could not be signed off inside CI | the specification's two-run form: settle run (behavioural oscillator and divider fitted at the corner) and two ten-cycle runs on the whole transistor deck; `make loop-transistor` outside CI | loop bench in CI at tt, ss, ff; `make loop-transistor CORNER=tt` recorded in the README | shown: the loop bench in CI at tt, ss, ff (band, pump code, settle deck's rate in ns a minute, settle run's minutes: not finished when this was written / not finished when this was written / not finished when this was written); `make loop-transistor CORNER=tt` recorded in the README (87.6 kHz); the loop bench's time is past the 45 minutes planned (pending: loop-budget) |
-| DR-13 | E meets the wrong divider edge | carry latency counted from the divider edge everywhere (CARRY_LATENCY 2; docs/notes/23); the mmd bench applies p from the dsm on fb as the loop does | loop_count (count_errors), loop_dtc_residual; mmd_carry_latency | shown: count_errors not finished when this was written / not finished when this was written / not finished when this was written, dtc_residual_ps not finished when this was written / not finished when this was written / not finished when this was written (CI); mmd carry latency 2 at every corner |
-| DR-14 | loop_correction read the start's frequency offset | two ten-cycle runs from one start, plain and 100 ps late; the row reads their difference | loop_correction at tt, ss, ff | shown: correction_pct not finished when this was written / not finished when this was written / not finished when this was written % at tt / ss / ff (CI) |
-| DR-15 | step_agreement compared the model with itself | step_error_pct also holds the model to the ten-cycle difference's drop by cycle 10 (whole transistor deck) | step_agreement at tt, ss, ff | shown: step_error_pct not finished when this was written / not finished when this was written / not finished when this was written % (CI); the pfd's second cut brought the transistor loop's gain to the model's (notes 25, 100-101) |
-| DR-16 | loop_dtc_residual at 20 ps passed broken DTC paths | residual about a quadratic fit in time, limit 3 ps | loop_dtc_residual at tt, ss, ff | shown: dtc_residual_ps not finished when this was written / not finished when this was written / not finished when this was written at tt / ss / ff (CI) |
-| DR-17 | the settle run could not fit its budget | ck_vco edges only from 3 periods before the divider edge to the comparator's decision; rate measured first (docs/notes/81) | the settle run's rate and time (loop bench figures settle_rate_ns_min, settle_settle_run_min) | shown in part: the settle deck's rate not finished when this was written / not finished when this was written / not finished when this was written ns a minute, the settle run not finished when this was written / not finished when this was written / not finished when this was written minutes (CI, under CI's load); past the 15 planned where it reads over 15 (pending: loop-budget) |
+| DR-11 | DTC gain short: shared l1/l2 handover | per-bit control (calibration-free DTC paper, section 3.3): each bit's own master and slave, every cell dumped during reset, bit n on at t1 or t2 = t1 + T (docs/notes/64-79) | dtc bench gain_error_pct (own row dtc_gain, within 1 %), inl_lsb, memory_lsb at tt, ss, ff; dtc_inl; loop_dtc_residual | shown: gain 0.08578 / -0.1649 / 0.02759 %, INL 0.2965 / 0.4388 / 0.1358 LSB (fitted curve; the target 0.4 missed at ss: pending dtc-inl-target), memory 0.02169 / 0.02169 / 0.04082 LSB (CI); dtc_inl 0.318 to 0.973 (24 of 24 seeds) LSB; loop_dtc_residual 0.6984 / 0.4574 / 0.6827 ps |
+| DR-12 | the loop could not be signed off inside CI | the specification's two-run form: settle run (behavioural oscillator and divider fitted at the corner) and two ten-cycle runs on the whole transistor deck; `make loop-transistor` outside CI | loop bench in CI at tt, ss, ff; `make loop-transistor CORNER=tt` recorded in the README | shown: the loop bench in CI at tt, ss, ff (band, pump code, settle deck's rate in ns a minute, settle run's minutes: 8, 5, 67.13, 42.1 / 12, 6, 66.54, 42.73 / 5, 6, 66.3, 43.74); `make loop-transistor CORNER=tt` recorded in the README (87.6 kHz); the loop bench's time is past the 45 minutes planned (pending: loop-budget); lock at ss and ff came with two mends of the settle run (fb's edge lost at ff, the DTC's start-up at ss: docs/notes/122, 123), lock 7.646 / 1.055 / 3.644 kHz (CI) |
+| DR-13 | E meets the wrong divider edge | carry latency counted from the divider edge everywhere (CARRY_LATENCY 2; docs/notes/23); the mmd bench applies p from the dsm on fb as the loop does | loop_count (count_errors), loop_dtc_residual; mmd_carry_latency | shown: count_errors 0 / 0 / 0, dtc_residual_ps 0.6984 / 0.4574 / 0.6827 (CI); mmd carry latency 2 at every corner |
+| DR-14 | loop_correction read the start's frequency offset | two ten-cycle runs from one start, plain and 100 ps late; the row reads their difference | loop_correction at tt, ss, ff | shown: correction_pct 30.8 / 26.9 / 37.44 % at tt / ss / ff (CI) |
+| DR-15 | step_agreement compared the model with itself | step_error_pct also holds the model to the ten-cycle difference's drop by cycle 10 (whole transistor deck) | step_agreement at tt, ss, ff | shown in part: step_error_pct 9.756 / 26.63 / 26.67 % (CI; limit 20: ss and ff pending; at ss the whole loop's gain reads about 20 % under the model's, at ff the miss is the time of a flat peak: docs/notes/124); the pfd's second cut brought the transistor loop's gain to the model's at tt (notes 25, 100-101) |
+| DR-16 | loop_dtc_residual at 20 ps passed broken DTC paths | residual about a quadratic fit in time, limit 3 ps | loop_dtc_residual at tt, ss, ff | shown: dtc_residual_ps 0.6984 / 0.4574 / 0.6827 at tt / ss / ff (CI) |
+| DR-17 | the settle run could not fit its budget | ck_vco edges only from 3 periods before the divider edge to the comparator's decision; rate measured first (docs/notes/81) | the settle run's rate and time (loop bench figures settle_rate_ns_min, settle_settle_run_min) | shown in part: the settle deck's rate 67.13 / 66.54 / 66.3 ns a minute, the settle run 42.1 / 42.73 / 43.74 minutes (CI, under CI's load); past the 15 planned where it reads over 15 (pending: loop-budget) |
 | DR-18 | t1-to-t2 timing and load in the per-bit control | the block's own flops timed for 402 ps at ss; q1 and q2 loaded alike | dtc bench window errors t2 - t1 - T at 2.39 and 2.49 GHz, every corner | shown: window errors at 2.39 / 2.49 GHz 0.8043 / 0.7578 ps (tt), -0.319 / -0.6622 (ss), 0.4243 / 0.4345 (ff) (CI) |
 | R2-1 | synchronous reset cannot restart cells 2-4 of the chain | level-sensitive reset in every div23, release on divider edge 0 | mmd bench restarts from several chain states (restart_skew_ps); docs/notes/20, 26-28 | shown: restart skew in the README (CI) |
 | R2-2 | a channel written before lock or after band_err gets no search | every accepted FCW write restarts the search (rtl/mango_seq.sv, docs/logic.md) | logic bench cases: write during acquisition, during a search, after band_err | shown: logic bench failures = 0 (CI) |
