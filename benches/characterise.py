@@ -434,6 +434,12 @@ def dtc_rows(delays):
     return [f"{c},{d:.6e}" for c, d in enumerate(delays)]
 
 
+def dtc_scalars(delays, t_dtc):
+    """The dtc_* scalars of a 256-delay curve measured at VCO period t_dtc."""
+    d0, lsb, inl = dtc_figures(delays)
+    return [("dtc_t_s", t_dtc), ("dtc_d0_s", d0), ("dtc_lsb_s", lsb), ("dtc_inl_lsb", inl)]
+
+
 def dtc_figures(delays):
     """d0 (s), mean step (s) and INL (LSB of the mean step) about the best line."""
     n = len(delays)
@@ -632,8 +638,8 @@ def for_spur(e, folder, channel_mhz=CH_SPUR_MHZ, icp_for=None, dtc_curve=True):
     dtc_items, figs = [], {}
     if dtc_curve:
         write(folder, "dtc.csv", first, "code,delay_s", dtc_rows(delays))
-        d0, lsb, inl = dtc_figures(delays)
-        dtc_items = [("dtc_t_s", t_dtc), ("dtc_d0_s", d0), ("dtc_lsb_s", lsb), ("dtc_inl_lsb", inl)]
+        dtc_items = dtc_scalars(delays, t_dtc)
+        d0, lsb, inl = (v for _, v in dtc_items[1:])
         figs = dict(dtc_d0_ns=d0 * 1e9, dtc_lsb_ps=lsb * 1e12, dtc_inl_lsb=inl)
     items = common_scalars(e) + [
         ("pfd_reset_up_s", pw), ("pfd_reset_dn_s", pwd), ("carry_latency_cycles", int(latency))] + \
@@ -653,10 +659,10 @@ def dtc_into(e, folder, channel_mhz):
     djobs, djoin = dtc_jobs(e, folder, channel_mhz * 1e6)
     delays, t_dtc = djoin([j() for j in djobs])
     write(folder, "dtc.csv", run_line(e, f"dtc_into at {channel_mhz} MHz"), "code,delay_s", dtc_rows(delays))
-    d0, lsb, inl = dtc_figures(delays)
+    items = dtc_scalars(delays, t_dtc)
     with open(os.path.join(folder, "scalars.txt"), "a") as f:
-        f.write("\n".join(scalar_rows([("dtc_t_s", t_dtc), ("dtc_d0_s", d0), ("dtc_lsb_s", lsb),
-                                        ("dtc_inl_lsb", inl), ("dtc_elapsed_s", round(time.time() - t0))])) + "\n")
+        f.write("\n".join(scalar_rows(items + [("dtc_elapsed_s", round(time.time() - t0))])) + "\n")
+    d0, lsb, inl = (v for _, v in items[1:])
     return dict(dtc_d0_ns=d0 * 1e9, dtc_lsb_ps=lsb * 1e12, dtc_inl_lsb=inl, elapsed_s=time.time() - t0)
 
 
@@ -677,23 +683,17 @@ def for_spur_sample(e, folder, base, channel_mhz=CH_SPUR_MHZ, icp_for=None):
     if not os.path.isfile(os.path.join(base, "scalars.txt")):
         raise spicelib.BenchError(f"no committed characterisation of corner {e['corner']} in {base}: a seeded "
                                   f"model run reads one (a seeded run is held at ss)")
+    import settle                        # its read_char reads a characterisation folder
     os.makedirs(folder, exist_ok=True)
     for name in ("scalars.txt", "vco.csv", "cp.csv", "cp_hold.csv", "dtc.csv"):
         shutil.copy(os.path.join(base, name), os.path.join(folder, name))
     text = open(os.path.join(folder, "scalars.txt")).read().splitlines()
     base_first = text[0]
-    corner = next((ln.split("=")[1].strip() for ln in text if ln.split("=")[0].strip() == "corner"), None)
-    if corner != e["corner"]:
-        raise spicelib.BenchError(f"{base} is corner {corner}, the run is {e['corner']}")
-    curves = {}
-    for ln in open(os.path.join(folder, "vco.csv")):
-        f = ln.strip().split(",")
-        if len(f) == 3 and not ln.startswith("#") and f[0] != "band":
-            curves.setdefault(int(f[0]), []).append((float(f[1]), float(f[2]), 0.0))
+    sc, curves = settle.read_char(folder)
+    if sc.get("corner") != e["corner"]:
+        raise spicelib.BenchError(f"{base} is corner {sc.get('corner')}, the run is {e['corner']}")
     if sorted(curves) != list(range(16)) or any(len(curves[b]) != len(VT_LEVELS) for b in curves):
         raise spicelib.BenchError(f"{base}/vco.csv is not a full characterisation (16 bands x {len(VT_LEVELS)})")
-    for b in curves:
-        curves[b].sort()
     f_ch = channel_mhz * 1e6
     band = spur_band(curves, f_ch)
     first = run_line(e, f"for_spur_sample at {channel_mhz} MHz")
@@ -711,9 +711,7 @@ def for_spur_sample(e, folder, base, channel_mhz=CH_SPUR_MHZ, icp_for=None):
     write(folder, "cp.csv", first, "code,vctrl_v,i_up_a,i_dn_a",
           [note] + sorted(rows + [f"{code},{v:.6g},{iu:.6e},{idn:.6e}" for v, iu, idn in table[code]],
                           key=lambda r: (int(r.split(",")[0]), float(r.split(",")[1]))))
-    d0, lsb, inl = dtc_figures(delays)
-    new = dict(dtc_t_s=t_dtc, dtc_d0_s=d0, dtc_lsb_s=lsb, dtc_inl_lsb=inl, cp_idle_dmy_offset_v=dmy_off,
-               elapsed_s=round(time.time() - t0))
+    new = dict(dtc_scalars(delays, t_dtc), cp_idle_dmy_offset_v=dmy_off, elapsed_s=round(time.time() - t0))
     kept = [ln for ln in text[1:] if ln.split("=")[0].strip() not in new]
     with open(os.path.join(folder, "scalars.txt"), "w") as f:
         f.write(first + note + "\n" + "\n".join(kept) + "\n" + "\n".join(scalar_rows(list(new.items()))) + "\n")
