@@ -6,7 +6,22 @@ CHANNEL ?= 2441.7
 CONFIG  := signoff/mango.toml
 CHAR    ?= tests/cases/tt
 
-.PHONY: bench loop loop-transistor dtc-whole model model-test logic dsm test clean
+.PHONY: setup ci-cost bench loop loop-transistor dtc-whole model model-test logic dsm lint test clean
+
+# What the project uses, installed where missing (.ci/run calls this): Debian's make, git, python3, g++ (the
+# model and the accumulator's Verilator builds); Python's matplotlib and numpy (plots, the step's fit). The
+# machine's EDA tools (ngspice, iverilog, verilator, signoff) and the kit under $(PDK_ROOT) are checked, not
+# installed: a missing one fails here, plainly.
+PDK_ROOT ?= /opt/pdk
+setup:
+	@need=""; for p in make:make git:git python3:python3 g++:g++; do \
+	  command -v $${p%%:*} >/dev/null 2>&1 || need="$$need $${p##*:}"; done; \
+	if [ -n "$$need" ]; then apt-get update -q && apt-get install -y -q $$need; fi
+	@python3 -c 'import matplotlib, numpy' 2>/dev/null || python3 -m pip install --quiet matplotlib numpy
+	@for t in ngspice iverilog vvp verilator signoff; do \
+	  command -v $$t >/dev/null 2>&1 || { echo "setup: $$t is not on PATH"; exit 1; }; done
+	@[ -d "$(PDK_ROOT)/ihp-sg13g2" ] || { echo "setup: no ihp-sg13g2 under $(PDK_ROOT)"; exit 1; }
+	@echo "setup: the tools and the kit are here"
 
 # One bench at one corner, nominal devices: make bench BLOCK=dtc CORNER=ss (BLOCK is a bench of signoff/mango.toml:
 # vco mmd dtc pfdcp loop model logic). Add SAMPLES=24 for the mismatch samples of the rows that have them.
@@ -44,14 +59,24 @@ logic:
 dsm:
 	$(MAKE) -C tb
 
+# Verilator's lint (-Wall) of the logic: the dsm and mango_ctrl at several parameter sets and their cosim wrappers
+# (tb/Makefile lint; the waivers, each argued, in rtl/lint.vlt). Any warning fails it.
+lint:
+	$(MAKE) -s -C tb lint
+
 # The project's test: the Icarus benches and the model's unit tests, then sign-off. Only SIGNOFF PASS is signed
 # off; SIGNOFF OPEN (every miss on signoff/pending) lets CI pass, SIGNOFF FAIL or ERROR fails it.
-test: dsm model-test
+test: lint dsm model-test
 	mkdir -p build
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@last=$$(tail -n 1 build/signoff.log); case "$$last" in \
 	  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) echo "make test: $$last" ;; \
 	  *) echo "make test: sign-off did not pass or stay open: $$last"; exit 1 ;; esac
+
+# docs/ci-cost.md from a sign-off run's folder (the CI run that the README names): make ci-cost RUN=DIR NAME="..."
+RUN ?= build/signoff/mango
+ci-cost:
+	python3 docs/ci_cost.py $(RUN) "$(NAME)" > docs/ci-cost.md
 
 clean:
 	rm -rf build model/build tb/build

@@ -45,6 +45,7 @@ Standalone (a temporary [[bench]] under signoff): python3 benches/characterise.p
 """
 import concurrent.futures as cf
 import datetime
+import hashlib
 import math
 import os
 import re
@@ -93,6 +94,42 @@ def run_line(e, what):
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     return (f"# mango-synth characterisation, corner {e['corner']}, python3 {' '.join(sys.argv)} "
             f"(characterise.{what}), commit {rev}{local}, {when}{seed}\n")
+
+
+# The block files a characterisation is measured on: every folder names their content (BLOCKS_FILE), and a run
+# that reads a committed folder (tests/cases/) on other blocks fails (check_blocks).
+CHAR_BLOCKS = ("bias", "pfd", "cp", "lf", "vco", "coil", "cmlbuf", "div23", "retime", "cml2cmos", "mmd", "dtc")
+BLOCKS_FILE = "blocks.sha256"
+
+
+def block_hashes():
+    return {b: hashlib.sha256(open(os.path.join(spicelib.ROOT, "blocks", f"{b}.sp"), "rb").read()).hexdigest()
+            for b in CHAR_BLOCKS}
+
+
+def write_blocks(folder, first):
+    """BLOCKS_FILE: the sha256 of each block file the folder was measured on (sha256sum's form)."""
+    with open(os.path.join(folder, BLOCKS_FILE), "w") as f:
+        f.write(first + "".join(f"{h}  blocks/{b}.sp\n" for b, h in block_hashes().items()))
+
+
+def check_blocks(folder, remeasured=()):
+    """Fail where the folder was measured on block files other than blocks/ holds now (the blocks a run
+    re-measures itself excepted)."""
+    path = os.path.join(folder, BLOCKS_FILE)
+    if not os.path.isfile(path):
+        raise spicelib.BenchError(f"{path} is missing: the characterisation does not name the blocks it was "
+                                  "measured on")
+    had = {}
+    for line in open(path):
+        m = re.match(r"([0-9a-f]{64})  blocks/(\w+)\.sp$", line.strip())
+        if m:
+            had[m.group(2)] = m.group(1)
+    now = block_hashes()
+    stale = [b for b in CHAR_BLOCKS if b not in remeasured and had.get(b) != now[b]]
+    if stale:
+        raise spicelib.BenchError(f"{folder} was measured on other block files than blocks/ holds now ("
+                                  + ", ".join(f"{b}.sp" for b in stale) + "): regenerate it (tests/cases/README.md)")
 
 
 def write(folder, name, first, header, rows):
@@ -551,6 +588,7 @@ def full(e, folder):
         ("dtc_t_s", t_dtc), ("dtc_d0_s", d0), ("dtc_lsb_s", lsb), ("dtc_inl_lsb", inl),
         ("icp_code", ICP_CODE), ("cp_idle_dmy_offset_v", dmy_off), ("elapsed_s", round(time.time() - t0))]
     write(folder, "scalars.txt", first, "", scalar_rows(items))
+    write_blocks(folder, first)
     i5 = [iu for v, iu, _ in table[ICP_CODE] if abs(v / vdd - 0.5) < 1e-6][0]
     return dict(kvco_min_mhz_v=min(kv) / 1e6, kvco_max_mhz_v=max(kv) / 1e6, icp5_ua=i5 * 1e6,
                 cvar_pf=cvar * 1e12, hold_tap4_v=taps[4][0], dtc_d0_ns=d0 * 1e9, dtc_lsb_ps=lsb * 1e12,
@@ -591,6 +629,7 @@ def for_settle(e, folder, channel_mhz):
         ("icp_code", ICP_CODE)] + [(f"f_mid_b{b}_hz", f) for b, f in sorted(mids.items())] + [
         ("elapsed_s", round(time.time() - t0))]
     write(folder, "scalars.txt", first, "", scalar_rows(items))
+    write_blocks(folder, first)
     return dict(band=band, vtune_v=vt, kvco_mhz_v=kvco / 1e6, div_delay_ps=dp["div_delay_s"] * 1e12,
                 ckvco_delay_ps=dp["ckvco_delay_s"] * 1e12, carry_latency_cycles=latency,
                 elapsed_s=time.time() - t0)
@@ -649,6 +688,7 @@ def for_spur(e, folder, channel_mhz=CH_SPUR_MHZ, icp_for=None, dtc_curve=True):
         (DELAY_NOTE, None)] + list(dp.items()) + dtc_items + [
         ("icp_code", code), ("cp_idle_dmy_offset_v", dmy_off), ("elapsed_s", round(time.time() - t0))]
     write(folder, "scalars.txt", first, "", scalar_rows(items))
+    write_blocks(folder, first)
     return dict(band=band, vtune_v=vt, kvco_mhz_v=kvco / 1e6, **figs, elapsed_s=time.time() - t0)
 
 
@@ -684,6 +724,7 @@ def for_spur_sample(e, folder, base, channel_mhz=CH_SPUR_MHZ, icp_for=None):
         raise spicelib.BenchError(f"no committed characterisation of corner {e['corner']} in {base}: a seeded "
                                   f"model run reads one (a seeded run is held at ss)")
     import settle                        # its read_char reads a characterisation folder
+    check_blocks(base, remeasured=("dtc",))
     os.makedirs(folder, exist_ok=True)
     for name in ("scalars.txt", "vco.csv", "cp.csv", "cp_hold.csv", "dtc.csv"):
         shutil.copy(os.path.join(base, name), os.path.join(folder, name))
@@ -715,11 +756,21 @@ def for_spur_sample(e, folder, base, channel_mhz=CH_SPUR_MHZ, icp_for=None):
     kept = [ln for ln in text[1:] if ln.split("=")[0].strip() not in new]
     with open(os.path.join(folder, "scalars.txt"), "w") as f:
         f.write(first + note + "\n" + "\n".join(kept) + "\n" + "\n".join(scalar_rows(list(new.items()))) + "\n")
+    shutil.copy(os.path.join(base, BLOCKS_FILE), os.path.join(folder, BLOCKS_FILE))
     return band, code
 
 
 def main():
     what = sys.argv[1] if len(sys.argv) > 1 else ""
+    if what == "check":
+        # python3 benches/characterise.py check DIR: a committed characterisation against blocks/ (make model,
+        # the logic bench)
+        try:
+            check_blocks(sys.argv[2])
+        except (spicelib.BenchError, IndexError) as err:
+            print(f"characterisation check: {err}", file=sys.stderr)
+            sys.exit(1)
+        return
     if what not in ("full", "settle", "spur"):
         spicelib.fail("usage: python3 benches/characterise.py full|settle|spur [--channel MHZ] [--parallel N]")
     global PARALLEL

@@ -308,7 +308,7 @@ def model_bench():
 # ------------------------------------------------------------------------------------------------
 # bench loop: the specification's two-run form (DR-12)
 # ------------------------------------------------------------------------------------------------
-STEP_FIGS = ("step_peak_ps", "step_peak_ns", "step_settle_ns")
+STEP_FIGS = ("step_overshoot_ps", "step_rise_ns", "step_settle_ns")   # read on the fit (benches/stepfit.py)
 
 
 def loop_bench():
@@ -316,25 +316,36 @@ def loop_bench():
      1. the channel's characterisation (benches/characterise.py for_spur at the channel: its band and tuning
         curve, the divider path's delays and latency, the pump at its code, the filter, the PFD), the model built
         beside it; the pump at the code that the logic drives there (ICP_TABLE[band] + the channel term, the
-        model's icp_code task). The DTC's 256 delays, which only the model's step reads, are measured beside
-        the settle run (characterise.dtc_into);
-     2. the settle run (benches/settle.py): transistor bias, pfd, cp, lf, dtc, the dsm in d_cosim, the oscillator
-        and divider behavioural and fitted to (1); freq_error_khz over the microsecond before a 50 ps reference
-        step, and the step's response (peak, its time, 10 % settling);
-     3. the ten-cycle runs (benches/tencycle.py): the whole transistor deck started from the settle run's end
-        state (vtune, vctrl, the filter's nodes, fb - ref), plain and with the reference 100 ps late:
-        count_errors, correction_pct, dtc_residual_ps, power_mw, diff_drop_ps;
-     4. the model's step on (1) (the same band and pump code): step_error_pct, the largest relative error on
-        the settle run's peak, its time and 10 % settling and the ten-cycle difference's drop by cycle 10
-        (DR-15)."""
+        model's icp_code task);
+     2. three runs side by side, one thread each (DR-25):
+        - the settle run (benches/settle.py): transistor bias, pfd, cp, lf, dtc, the dsm in d_cosim, the
+          oscillator and divider behavioural and fitted to (1), started 200 kHz above the channel (DR-24);
+          freq_error_khz over the microsecond before a settle.STEP_PS reference step (printed as soon as it is
+          read), and the step's response read on a least-squares fit (DR-19): overshoot, first time at the
+          step, 10 % settling;
+        - the ten-cycle runs (benches/tencycle.py): the whole transistor deck started from (1) (the channel's
+          vtune on the fitted curve; its own start-up runs find the deck's frequency, and the pair's difference
+          cancels what is left), plain and with the reference 100 ps late: count_errors, correction_pct,
+          dtc_residual_ps, power_mw, diff_drop_ps;
+        - the DTC's 256 delays (characterise.dtc_into), which only the model's step reads;
+     3. the model's step on (1) (the same band, pump code and step), its response fitted alike: step_error_pct,
+        the largest of max(a/b, b/a) - 1 over the overshoot, the first time at the step, the 10 % settling and
+        the ten-cycle difference's drop by cycle 10 (DR-15, DR-19)."""
     import characterise
     import settle
+    import stepfit
     import tencycle
     e = spicelib.env()
     char_dir = os.path.join(e["dir"], "char")
     nint, frac, _ = fcw(CHANNEL_MHZ)
     docs = os.path.join(spicelib.ROOT, "docs")
     here = e["corner"] == "tt" and not e["seed"]
+    printed = {}
+
+    def early(name, value):
+        printed[name] = value
+        spicelib.figure(name, value)
+
     try:
         with ThreadPoolExecutor(1) as pool:
             exe = pool.submit(build_model, e)
@@ -342,44 +353,52 @@ def loop_bench():
                                   icp_for=lambda band: logic_icp(e, exe.result(), CHANNEL_MHZ, band))
             exe = exe.result()
         scalars, _ = settle.read_char(char_dir)
-        # the DTC's curve (one ngspice run, about 10 minutes) is read only by the model's step: it runs beside
-        # the settle run, off the bench's critical path
-        dtc_pool = ThreadPoolExecutor(1)
-        dtc_fut = dtc_pool.submit(characterise.dtc_into, e, char_dir, CHANNEL_MHZ)
-        st = settle.run(e, char_dir, CHANNEL_MHZ)
+        fit = settle.Fit(char_dir, CHANNEL_MHZ, e["vdd"])
+        start = dict(band=fit.band, icp=fit.icp, nint=nint, frac=frac, vtune_v=fit.v0, vctrl_v=fit.v0,
+                     lf={n: fit.v0 for n in lf_inner_nodes()}, carry_latency=int(scalars["carry_latency_cycles"]))
+        with ThreadPoolExecutor(3) as pool:
+            st_fut = pool.submit(settle.run, e, char_dir, CHANNEL_MHZ,
+                                 on_lock=lambda khz: early("freq_error_khz", khz))
+            tc_fut = pool.submit(tencycle.run, e, start, os.path.join(docs if here else e["dir"], "ten-cycle.png"))
+            dtc_fut = pool.submit(characterise.dtc_into, e, char_dir, CHANNEL_MHZ)
+            tc = tc_fut.result()
+            for k in ("count_errors", "correction_pct", "dtc_residual_ps", "power_mw", "diff_drop_ps"):
+                early(k, tc[k])
+            st = st_fut.result()
+            dtc = dtc_fut.result()
         settle.plot(st, os.path.join(docs if here else e["dir"], "settle-lock.png"), e["corner"])
-        end, sf = st["end"], st["figures"]
-        start = dict(band=int(sf["band"]), icp=int(sf["icp_code"]), nint=nint, frac=frac,
-                     vtune_v=end["vtune"], vctrl_v=end["vctrl"],
-                     lf={n: end[f"xlf.{n}"] for n in lf_inner_nodes()},
-                     phase_offset_s=end["fb_minus_ref_s"], carry_latency=int(scalars["carry_latency_cycles"]))
-        tc = tencycle.run(e, start, os.path.join(docs if here else e["dir"], "ten-cycle.png"))
-        dtc = dtc_fut.result()
-        dtc_pool.shutdown()
+        sf = st["figures"]
         print(f"dtc curve at {CHANNEL_MHZ} MHz beside the settle run: D0 {dtc['dtc_d0_ns']:.4f} ns, LSB "
               f"{dtc['dtc_lsb_ps']:.4f} ps, INL {dtc['dtc_inl_lsb']:.3f} LSB, {dtc['elapsed_s'] / 60:.1f} minutes",
               file=sys.stderr)
-        mo = run_model(e, exe, char_dir, "step", "--channel", str(CHANNEL_MHZ),
-                       "--band", str(start["band"]), "--icp", str(start["icp"]))
-        model = dict(zip(STEP_FIGS + ("diff_drop_ps",), spicelib.need(mo, *STEP_FIGS, "diff_drop_ps")))
+        trace = os.path.join(e["dir"], "model_step.csv")
+        mo = run_model(e, exe, char_dir, "step", "--channel", str(CHANNEL_MHZ), "--band", str(fit.band),
+                       "--icp", str(fit.icp), "--step-ps", str(settle.STEP_PS), "--trace", trace)
+        try:
+            mfit = stepfit.fit(*stepfit.read_trace(trace), settle.STEP_PS)
+        except ValueError as err:
+            raise spicelib.BenchError(f"the model's step response's fit: {err}")
+        model = dict(step_overshoot_ps=mfit["overshoot_ps"], step_rise_ns=mfit["rise_ns"],
+                     step_settle_ns=mfit["settle_ns"], diff_drop_ps=spicelib.need(mo, "diff_drop_ps")[0])
     except (spicelib.BenchError, KeyError) as err:
         spicelib.fail(f"{type(err).__name__}: {err}")
     trans = {**{k: sf[k] for k in STEP_FIGS}, "diff_drop_ps": tc["diff_drop_ps"]}
-    errs = {k: abs(model[k] - trans[k]) / abs(trans[k]) * 100 for k in trans}
+    errs = {k: 100 * stepfit.error(trans[k], model[k]) for k in trans}
     for k in trans:
         print(f"step agreement: {k} transistors {trans[k]:.4g}, model {model[k]:.4g}: {errs[k]:.1f} %",
               file=sys.stderr)
-    spicelib.figure("freq_error_khz", sf["freq_error_khz"])
-    for k in STEP_FIGS:
+    for k in STEP_FIGS + ("step_fit_rms_ps", "step_wander_ps", "step_wander_pct", "step_ps", "step_peak_ps",
+                          "step_peak_ns"):
         spicelib.figure(k, sf[k])
-    for k in ("count_errors", "correction_pct", "dtc_residual_ps", "power_mw", "diff_drop_ps"):
-        spicelib.figure(k, tc[k])
     spicelib.figure("step_error_pct", max(errs.values()))
     for k, v in model.items():
         spicelib.figure(f"model_{k}", v)
+    spicelib.figure("model_step_fit_rms_ps", mfit["fit_rms_ps"])
     for k in ("phase_offset_ps", "pfd_error_rms_ps", "vtune_v", "band", "icp_code", "kvco_mhz_v", "rate_ns_min",
               "settle_run_min"):
         spicelib.figure(f"settle_{k}", sf[k])
+    for k in ("start_error_ps", "ten_cycle_freq_error_khz", "sim_rate_ns_min", "wall_s"):
+        spicelib.figure(f"tencycle_{k}", tc[k])
 
 
 def lfpm_bench():
@@ -394,7 +413,9 @@ def lfpm_bench():
     try:
         with ThreadPoolExecutor(1) as pool:
             exe = pool.submit(build_model, e)
-            shutil.copytree(os.path.join(spicelib.ROOT, "tests", "cases", "tt"), char_dir, dirs_exist_ok=True)
+            base = os.path.join(spicelib.ROOT, "tests", "cases", "tt")
+            characterise.check_blocks(base, remeasured=("lf",))     # the filter is measured here
+            shutil.copytree(base, char_dir, dirs_exist_ok=True)
             lf = characterise.lf_values(e, char_dir)
             exe = exe.result()
         path = os.path.join(char_dir, "scalars.txt")

@@ -43,12 +43,18 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicelib  # noqa: E402
 import dsm_cosim  # noqa: E402
+import stepfit  # noqa: E402
 from loopdeck import fcw, bits, ref_pwl, rises  # noqa: E402   (deck pieces the loop's benches share)
 
 ROOT = spicelib.ROOT
 BEHAV = os.path.join(ROOT, "benches", "behav")
 F_REF = 100e6
-STEP_PS = 50.0
+STEP_PS = 200.0        # the reference step: one run with a step large enough that the DTC's residual wander of the
+                       # oscillator's phase stays under 2 % of the overshoot (WANDER_MAX), and within the +-200 ps
+                       # over which pfdcp holds the pump's charge slope linear (DR-19, DR-25; docs/notes/85, 140)
+START_OFFSET_HZ = 200e3  # the oscillator starts this far above the channel (vtune from the fitted curve), so that
+                       # a loop that does not pull in reads about +200 kHz in the window (DR-24)
+WANDER_MAX = 0.02      # the window's wander against the step's overshoot, above which the single run can't serve
 T_REL = 25e-9          # divider released (the DTC enabled at 2 ns, bias settled), as benches/loop.py
 T_STARTUP = 200e-9     # start-up run after the release: the DTC's delay settles (D0 falls ~370 ps at ss over the
                        # first ~200 ns after it is enabled, time constant ~30 ns; within ~6 ps by 200 ns at ss:
@@ -392,11 +398,14 @@ def spice(e, name, text):
 # The run
 # ---------------------------------------------------------------------------------------------------------
 
-def run(e, char_dir, channel_mhz=2441.7, dsm_latency=0, log=sys.stderr, t_acquire=None):
+def run(e, char_dir, channel_mhz=2441.7, dsm_latency=0, log=sys.stderr, t_acquire=None, on_lock=None, twin=False):
     """The settle run at the corner of e (spicelib.env()) from the characterisation folder char_dir.
 
     dsm_latency: the accumulator's CARRY_LATENCY (0: rtl/mango_dsm.sv's default).
-    Returns a dict: figures (freq_error_khz, step_peak_ps, step_peak_ns, step_settle_ns, and more), end
+    on_lock: called with the freq_error_khz figure as soon as it is read, before any check of the step (DR-24).
+    twin: run a plain twin beside the stepped run and read the response on their difference (docs/notes/85);
+    without it the run is single and its wander is held against WANDER_MAX of the overshoot.
+    Returns a dict: figures (freq_error_khz, step_overshoot_ps, step_rise_ns, step_settle_ns, and more), end
     (the lock window's end state), step (the response record [(ns after the step, ps)]), transient (t_us,
     vtune_v, and the phase record for a plot), fit, times (wall seconds and the deck's rate).
     """
@@ -405,10 +414,16 @@ def run(e, char_dir, channel_mhz=2441.7, dsm_latency=0, log=sys.stderr, t_acquir
     vdd = e["vdd"]
     fit = Fit(char_dir, channel_mhz, vdd)
     print("settle: " + fit.describe(), file=log)
+    pts = read_char(char_dir)[1][fit.band]
+    v_start = invert(fit.f, fit.target + START_OFFSET_HZ, pts[0][0], pts[-1][0])
+    if v_start is None:
+        raise spicelib.BenchError(f"band {fit.band} does not reach {(fit.target + START_OFFSET_HZ) / 1e6:.3f} MHz")
+    print(f"settle: started {START_OFFSET_HZ / 1e3:.0f} kHz above the channel: vtune {v_start:.5f} V "
+          f"(the channel's {fit.v0:.5f} V)", file=log)
     model = build(d, dsm_latency)
     # 1. start-up run, pump held off: the DTC's fb edges after the divider's release
     t_su = T_REL + T_STARTUP
-    text, names = deck(e, fit, model, "settle_start", t_su)
+    text, names = deck(e, fit, model, "settle_start", t_su, vtune0=v_start)
     out, wall_su = spice(e, "settle_start", text)
     t, w = read_dat(os.path.join(d, "settle_start.dat"), names)
     fb_edges = [x for x in rises(t, w["v(fb)"], vdd / 2) if x > T_REL]
@@ -429,26 +444,26 @@ def run(e, char_dir, channel_mhz=2441.7, dsm_latency=0, log=sys.stderr, t_acquir
     t_stop = t_step + RESPONSE
     print(f"settle: main run {t_stop * 1e6:.3f} us; at the start-up run's rate {t_stop * 1e9 / rate_su:.1f} minutes "
           f"(the loop running costs about 1.2x more a nanosecond, docs/notes/81)", file=log)
-    # Two runs of the same deck side by side, one thread each, alike up to the step: "settle" steps the
-    # reference, "settle_plain" does not. The step response is read on their difference, which takes out the
-    # slow wander that the DTC's residual gives the oscillator's phase in both alike (docs/notes/85).
-    tags = {"settle": t_step, "settle_plain": None}
-    decks = {tag: deck(e, fit, model, tag, t_stop, t_ref0, t_ref0 - 1e-9, ts) for tag, ts in tags.items()}
-    with ThreadPoolExecutor(2) as pool:
+    tags = {"settle": t_step, **({"settle_plain": None} if twin else {})}
+    decks = {tag: deck(e, fit, model, tag, t_stop, t_ref0, t_ref0 - 1e-9, ts, vtune0=v_start)
+             for tag, ts in tags.items()}
+    with ThreadPoolExecutor(len(tags)) as pool:
         done = dict(zip(tags, pool.map(lambda tag: spice(e, tag, decks[tag][0]), tags)))
     out, wall = done["settle"]
     print(f"settle: d_cosim stepped back {out.count('behind vtime')} times (harmless, see spice())", file=log)
     rate = t_stop * 1e9 / (wall / 60)
-    print(f"settle: main runs {t_stop * 1e6:.3f} us in {wall:.0f} s ({rate:.0f} ns a minute), the plain one beside it",
-          file=log)
+    print(f"settle: main run {t_stop * 1e6:.3f} us in {wall:.0f} s ({rate:.0f} ns a minute)"
+          + (", the plain twin beside it" if twin else ", single"), file=log)
     t, w = read_dat(os.path.join(d, "settle.dat"), decks["settle"][1])
     vcd = dsm_cosim.read_vcd(os.path.join(d, "settle.vcd"))
-    pvcd = dsm_cosim.read_vcd(os.path.join(d, "settle_plain.vcd"))
-    pt, pw = read_dat(os.path.join(d, "settle_plain.dat"), decks["settle_plain"][1])
-    plain = vcd_edges(pvcd, "s_osc")
+    plain = plain_run = None
+    if twin:
+        pvcd = dsm_cosim.read_vcd(os.path.join(d, "settle_plain.vcd"))
+        pt, pw = read_dat(os.path.join(d, "settle_plain.dat"), decks["settle_plain"][1])
+        plain, plain_run = vcd_edges(pvcd, "s_osc"), (pt, pw, pvcd)
     return measure(e, fit, t, w, vcd, t_ref0, t_open, t_step, t_stop,
                    dict(startup_s=wall_su, main_s=wall, rate_startup_ns_min=rate_su, rate_ns_min=rate), log,
-                   plain, (pt, pw, pvcd))
+                   plain, plain_run, on_lock)
 
 
 def vco_phase(osc, times, f_hz):
@@ -509,7 +524,8 @@ def cosim_errors(vcd, t_from, latency, frac):
     return dict(count=count, dsm=still, ck=ck)
 
 
-def measure(e, fit, t, w, vcd, t_ref0, t_open, t_step, t_stop, times, log, plain=None, plain_run=None):
+def measure(e, fit, t, w, vcd, t_ref0, t_open, t_step, t_stop, times, log, plain=None, plain_run=None,
+            on_lock=None):
     vdd = e["vdd"]
     err = cosim_errors(vcd, T_REL, fit.latency, fit.frac)
     err["fb"] = lost_fb(vcd, rises(t, w["v(fb)"], vdd / 2), T_REL)
@@ -534,6 +550,8 @@ def measure(e, fit, t, w, vcd, t_ref0, t_open, t_step, t_stop, times, log, plain
                 for i in idx[:-1]) / (t[idx[-1]] - t[idx[0]])
     print(f"settle: freq error {(f_mean - fit.target) / 1e3:.1f} kHz over the window (from vtune through the "
           f"curve {(f_int - fit.target) / 1e3:.1f} kHz)", file=log)
+    if on_lock is not None:
+        on_lock((f_mean - fit.target) / 1e3)        # printed before any check of the step (DR-24)
     refs = rises(t, w["v(ref)"], vdd / 2)
     fbs = rises(t, w["v(fb)"], vdd / 2)
     divs = rises(t, w["v(div_rt)"], vdd / 2)
@@ -546,13 +564,19 @@ def measure(e, fit, t, w, vcd, t_ref0, t_open, t_step, t_stop, times, log, plain
     # added). The DTC's residual is in fb but not in the oscillator's phase; the window's own slow drift
     # (what freq_error_khz measures: today's DTC residual wanders a few ps a microsecond) is taken out by the
     # clock's frequency (docs/notes/82). 0 before the step (mean over its last 100 ns), STEP_PS once settled:
-    # the peak, its time, and the last time outside 10 % of the step.
+    # the figures on the least-squares fit of benches/stepfit.py (DR-19).
     k_step = round((t_step - t_ref0) * F_REF)
     grid = [t_ref0 + k / F_REF for k in range(int((t_stop - t_ref0) * F_REF))]
     grid = [x for x in grid if osc_all[0] < x < osc_all[-1]]
     if len(grid) < k_step + 50:
         raise spicelib.BenchError("the step-response record is too short")
-    theta = vco_phase(osc_all, grid, f_mean)
+    # the ideal clock runs at the oscillator's mean frequency over the last 300 ns before the step, so that the
+    # pull-in's tail (the start 200 kHz above the channel: its mean over the window is the lock figure) leaves
+    # the least slope at the step (docs/notes/140)
+    last = [x for x in osc_all if t_step - 300e-9 <= x <= t_step]
+    f_clk = (len(last) - 1) / (last[-1] - last[0])
+    theta = vco_phase(osc_all, grid, f_clk)
+    own = theta
     if plain is not None:
         # less the plain run's: the response alone (the same ideal clock in both, so only the counts differ)
         if len(plain) < 1000 or abs(plain[0] - osc_all[0]) > 1e-15:
@@ -561,14 +585,34 @@ def measure(e, fit, t, w, vcd, t_ref0, t_open, t_step, t_stop, times, log, plain
     before = theta[k_step - 10:k_step]
     base = sum(before) / len(before)
     resp = [(x - grid[k_step], 1e12 * (th - base)) for x, th in zip(grid[k_step:], theta[k_step:])]
-    peak_t, peak = max(resp, key=lambda x: x[1])
-    settle = None
+    settle_raw = None
     for dt, r in resp:
         if abs(r - STEP_PS) > 0.1 * STEP_PS:
-            settle = dt
+            settle_raw = dt
     print("settle: step response (ns, ps) " + " ".join(f"{dt * 1e9:.0f}:{r:.1f}" for dt, r in resp[::5]), file=log)
-    if settle is None or settle > resp[-1][0] - 100e-9:
+    if settle_raw is None or settle_raw > resp[-1][0] - 100e-9:
         raise spicelib.BenchError("the step response did not stay within 10 % for the last 100 ns of the run")
+    try:
+        sf = stepfit.fit([dt * 1e9 for dt, _ in resp], [r for _, r in resp], STEP_PS)
+    except ValueError as err:
+        raise spicelib.BenchError(f"the step response's fit: {err}")
+    # The wander: the oscillator's delay at the reference instants of the window's last microsecond, less its
+    # least-squares line, peak to peak; in a single run it is in the response too and must stay under
+    # WANDER_MAX of the overshoot (DR-25).
+    wx = [(x, th) for x, th in zip(grid, own) if t_open <= x < t_step]
+    mx, my = sum(x for x, _ in wx) / len(wx), sum(y for _, y in wx) / len(wx)
+    slope = sum((x - mx) * (y - my) for x, y in wx) / sum((x - mx) ** 2 for x, _ in wx)
+    dev = [1e12 * (y - my - slope * (x - mx)) for x, y in wx]
+    wander = max(dev) - min(dev)
+    wander_pct = 100 * wander / sf["overshoot_ps"] if sf["overshoot_ps"] > 0 else math.inf
+    print(f"settle: step {STEP_PS:.0f} ps ({'less the plain twin' if plain is not None else 'single run'}): fit "
+          f"overshoot {sf['overshoot_ps']:.2f} ps, first at the step {sf['rise_ns']:.1f} ns, 10 % settling "
+          f"{sf['settle_ns']:.1f} ns, fit residual {sf['fit_rms_ps']:.2f} ps rms; the window's wander "
+          f"{wander:.2f} ps peak to peak, {wander_pct:.2f} % of the overshoot (at most {100 * WANDER_MAX:.0f} % "
+          f"where the run is single)", file=log)
+    if plain is None and wander_pct > 100 * WANDER_MAX:
+        print(f"settle: the window's wander is {wander_pct:.2f} % of the overshoot, over {100 * WANDER_MAX:.0f} %: "
+              "the single run can't serve", file=log)
     mean_w = sum(win) / len(win)
     # end state: means over the last reference period before the step; phases over its last 100 ns
     last = [i for i, x in enumerate(t) if t_step - 1 / F_REF <= x < t_step]
@@ -579,8 +623,11 @@ def measure(e, fit, t, w, vcd, t_ref0, t_open, t_step, t_stop, times, log, plain
     end["fb_minus_ref_s"] = sum(fb_pe) / len(fb_pe) * 1e-12
     end["divrt_minus_ref_s"] = sum(p for _, p in div_pe) / len(div_pe) * 1e-12
     end["t_s"] = t_step
-    figures = dict(freq_error_khz=(f_mean - fit.target) / 1e3, step_peak_ps=peak, step_peak_ns=peak_t * 1e9,
-                   step_settle_ns=settle * 1e9, freq_error_vtune_khz=(f_int - fit.target) / 1e3,
+    peak_t, peak = max(resp, key=lambda x: x[1])
+    figures = dict(freq_error_khz=(f_mean - fit.target) / 1e3, step_overshoot_ps=sf["overshoot_ps"],
+                   step_rise_ns=sf["rise_ns"], step_settle_ns=sf["settle_ns"], step_fit_rms_ps=sf["fit_rms_ps"],
+                   step_wander_ps=wander, step_wander_pct=wander_pct, step_ps=STEP_PS,
+                   step_peak_ps=peak, step_peak_ns=peak_t * 1e9, freq_error_vtune_khz=(f_int - fit.target) / 1e3,
                    pfd_error_rms_ps=math.sqrt(sum((p - mean_w) ** 2 for p in win) / len(win)),
                    phase_offset_ps=end["fb_minus_ref_s"] * 1e12, vtune_v=end["vtune"], band=fit.band,
                    icp_code=fit.icp, kvco_mhz_v=fit.kvco / 1e6, rate_ns_min=times["rate_ns_min"],

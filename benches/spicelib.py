@@ -4,9 +4,11 @@ A bench script runs under `signoff sim` or `signoff run` as a command bench. sig
 SIGNOFF_HEADER (models, temperature, .param vdd), SIGNOFF_NETLIST (the listed cells) and
 SIGNOFF_DIR (this run's own folder). Decks are written there and run one thread each.
 """
+import atexit
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -18,6 +20,21 @@ STDCELL = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.s
 
 class BenchError(Exception):
     pass
+
+
+def cpu_minutes():
+    """This bench's CPU time so far: its own and its waited children's (every ngspice, the model, the builds)
+    user and system time, in minutes."""
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60
+
+
+def _print_cpu():
+    print(f"cpu_min = {cpu_minutes():.4g}", flush=True)
+
+
+# Every bench prints its CPU time as its last figure, on a failure too (DR-25; docs/ci-cost.md reads it).
+atexit.register(_print_cpu)
 
 
 def env():

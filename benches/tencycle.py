@@ -13,7 +13,8 @@ the release, on the third divider edge. The DTC is enabled from the start (note 
 
 Entry: run(e, start) -> dict of figures (benches/loop.py calls it); e is spicelib.env(). start holds
   band, icp (pump code), nint, frac (the FCW), vtune_v, vctrl_v, lf ({inner node of blocks/lf.sp: V});
-  optional: phase_offset_s (fb - ref in lock, from the settle run; 0 if absent), carry_latency (the mmd
+  optional: phase_offset_s (fb - ref in lock; 0 if absent: the loop bench starts the pair from the
+  characterisation, beside the settle run, and the pair's difference cancels the offset), carry_latency (the mmd
   bench's carry_latency_cycles; CARRY_LATENCY if absent).
 Two start-up runs in parallel (the same deck, pump off, to where the first reference edge will be; at the
 start's vtune and 30 mV below) give the deck's own frequency and Kvco after the divider's release: vtune,
@@ -21,8 +22,10 @@ vctrl and the filter's nodes move to the FCW's frequency (the same tank runs MHz
 deck, docs/notes/04 and 07), and the first reference edge is laid on the last fb edge, moved as that changes it.
 Figures (architecture.md, "The loop in sign-off"):
   count_errors     divider periods (div_rt to div_rt, counted in tank periods) other than 16 + p, p set by the
-                   dsm on the fb edge of divider edge k and due in the period that ends at edge k + latency,
-                   over both runs from the release (0 when right);
+                   dsm on the fb edge of divider edge k and due in the period that ends at edge k + latency;
+                   a p whose carry (16 + p - Nint, Nint the FCW's) is not 0 or 1; a divider edge after the first
+                   without its fb edge, or an fb edge without its divider edge: over both runs from the release
+                   (0 when right; DR-24);
   correction_pct   100 (1 - mean P[8..10] / mean P[1..3]), P[k] the planted error left at reference edge k:
                    plain minus late of fb - ref, so that the start's frequency offset cancels (DR-14);
   diff_drop_ps     P[1] - P[10], for the model's comparison (DR-15);
@@ -31,7 +34,7 @@ Figures (architecture.md, "The loop in sign-off"):
                    with 100 fF a side (the dsm in d_cosim, outside the transistors, is not in it).
 Also start_error_ps (fb - ref at edge 1, plain), ten_cycle_freq_error_khz (plain run's mean oscillator
 frequency over the ten cycles against the FCW's), sim_rate_ns_min (each run of the pair) and wall_s.
-Until the settle run (benches/settle.py) gives the start, start_from_characterisation(e) makes one as
+Alone (no characterisation folder), start_from_characterisation(e) makes a start as
 benches/loop.py does: band and vtune from the oscillator's characterisation in a quiet deck.
 
     signoff sim signoff/mango.toml tencycle --corner tt     (with a temporary [[bench]] in a work tree)
@@ -215,17 +218,23 @@ def divider_record(t, w, vdd, t_from):
     return rec
 
 
-def count_errors(rec, nint, latency):
-    """Periods that differ from Nint + c, c computed at the fb edge after divider edge k and due in the
-    period that ends at divider edge k + latency. Returns (errors, periods checked)."""
+def count_errors(rec, nint, latency, t_end, d_max=4e-9):
+    """Errors of the divider path (DR-24): a period that differs from Nint + c, c computed at the fb edge after
+    divider edge k and due in the period that ends at divider edge k + latency; a p whose carry Nint + c - 16 is
+    not 0 or 1 for the FCW's Nint (a wrong Nint reads as an error); and a divider edge after the first without
+    its fb edge (except one within d_max of the run's end, whose conversion the run did not reach).
+    Returns (errors, periods checked, edges without fb)."""
     bad = checked = 0
     for k, r in enumerate(rec):
         m = k + latency - 1          # the period from edge m to edge m + 1
+        if "p" in r:
+            bad += r["p"] + 16 - nint not in (0, 1)
         if "p" not in r or m >= len(rec) or rec[m]["n"] is None:
             continue
         checked += 1
         bad += rec[m]["n"] != r["p"] + 16
-    return bad, checked
+    lost = sum(1 for r in rec[1:] if r["fb"] is None and r["div"] < t_end - d_max)
+    return bad + lost, checked, lost
 
 
 def quad_residual(x, y):
@@ -347,15 +356,16 @@ def run(e, start, plot_path=None):
     for tag, _ in runs:
         t, w = read_run(os.path.join(d, tag + ".dat"))
         rec = divider_record(t, w, vdd, T_REL)
-        b, c = count_errors(rec, start["nint"], lat)
-        bad, checked = bad + b, checked + c
+        b, c, lost = count_errors(rec, start["nint"], lat, t[-1])
         # every fb edge after the first divider edge past the release belongs to one divider edge (a DTC
-        # conversion started before the release may still end after it, the longer D0 at ss: not counted)
+        # conversion started before the release may still end after it, the longer D0 at ss: not counted);
+        # one more is an error as well
         nfb = len([x for x in loopdeck.rises(t, w["fb"], vdd / 2) if rec and x > rec[0]["div"]])
         nrec = len([r for r in rec if r["fb"] is not None])
-        if nfb != nrec:
-            raise spicelib.BenchError(f"{tag}: {nfb} fb edges after the first divider edge past the release, "
-                                      f"{nrec} of {len(rec)} divider edges with their fb edge")
+        extra = max(0, nfb - nrec)
+        bad, checked = bad + b + extra, checked + c
+        log(f"{tag}: {len(rec)} divider edges, {c} periods checked against Nint {start['nint']} + c, {b - lost} "
+            f"wrong, {lost} divider edges without their fb edge, {extra} fb edges without a divider edge")
         pe = [(r, p) for r, p in loopdeck.phase_errors(t, w, vdd) if r >= t_ref0 - 1e-9]
         if len(pe) < CYCLES + 1:
             raise spicelib.BenchError(f"{tag}: fb found near {len(pe)} of {CYCLES + 1} reference edges")

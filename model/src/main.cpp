@@ -2,7 +2,9 @@
 //   lock_time                              lock_time_us: worst channel of 2390-2490 MHz (5 MHz grid) from reset
 //   loopgain                               bw_min_mhz bw_max_mhz pm_min_deg: every band at its lock points
 //   spur --channel 2400.39 [--dtc off]     frac_spur_dbc
-//   step --channel 2441.7 [--band B] [--icp C]   step_peak_ps step_peak_ns step_settle_ns diff_drop_ps
+//   step --channel 2441.7 [--band B] [--icp C] [--step-ps S] [--trace FILE]
+//                                          step_peak_ps step_peak_ns step_settle_ns diff_drop_ps; FILE: the
+//                                          response at the reference instants (ns, ps), which the loop bench fits
 //   run --channel F [--dtc on|off] [--trace FILE]  one channel (both DTC settings unless --dtc)
 //   icp_code --channel F --band B          icp_code: the logic's pump code in lock (table + channel term)
 //   icp_table                              the pump table (DR-6) from this folder, on stdout (make icp-table)
@@ -20,7 +22,7 @@ namespace {
 int usage() {
   std::fprintf(stderr,
                "usage: mango_model --char DIR <lock_time|loopgain|spur|step|run|icp_table|icp_code> [--channel MHZ] "
-               "[--dtc on|off] [--band B] [--icp C] [--icp-table PATH] [--trace FILE]\n");
+               "[--dtc on|off] [--band B] [--icp C] [--icp-table PATH] [--trace FILE] [--step-ps S]\n");
   return 2;
 }
 
@@ -41,6 +43,7 @@ int main(int argc, char** argv) {
       else if (a == "--icp") o.icp = std::stoi(next());
       else if (a == "--icp-table") o.icp_table = next();
       else if (a == "--trace") o.trace = next();
+      else if (a == "--step-ps") o.step_ps = std::stod(next());
       else if (a == "--dtc") {
         const std::string v = next();
         if (v != "on" && v != "off") throw std::invalid_argument("--dtc on|off");
