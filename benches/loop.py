@@ -283,6 +283,7 @@ def model_bench():
                         f"the model locked at {used.group(0) if used else 'an unread band and code'}; the sample's "
                         f"pump was re-measured at band {band}, code {code}")
                 spicelib.figure("frac_spur_dbc", spicelib.need(figs, "frac_spur_dbc")[0])
+                spicelib.figure("frac_spur_khz", spicelib.need(figs, "frac_spur_khz")[0])
                 return
             char = characterise.full(e, char_dir)
             exe = exe.result()
@@ -295,7 +296,10 @@ def model_bench():
                     bw_max_mhz=spicelib.need(gain, "bw_max_mhz")[0],
                     pm_min_deg=spicelib.need(gain, "pm_min_deg")[0],
                     frac_spur_dbc=spicelib.need(spur, "frac_spur_dbc")[0],
-                    frac_spur_dtc_off_dbc=spicelib.need(spur_off, "frac_spur_dbc")[0])
+                    frac_spur_khz=spicelib.need(spur, "frac_spur_khz")[0],
+                    # DTC off: the largest line against the total power, not the carrier (DR-21)
+                    frac_spur_dtc_off_db_total=spicelib.need(spur_off, "frac_spur_dbc")[0],
+                    frac_spur_dtc_off_khz=spicelib.need(spur_off, "frac_spur_khz")[0])
     except spicelib.BenchError as err:
         spicelib.fail(str(err))
     for name, v in figs.items():

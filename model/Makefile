@@ -50,7 +50,7 @@ $(B)/model_test: $(B)/obj/model_test.o $(OBJ) $(VLIBS)
 	$(CXX) -o $@ $^ -pthread
 
 test: $(B)/model_test $(B)/mango_model
-	$(B)/model_test
+	$(B)/model_test $(B)
 
 # the pump table from a tt characterisation (one table for every corner; the model loads no other)
 icp-table: $(B)/mango_model

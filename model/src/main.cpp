@@ -1,7 +1,8 @@
 // main.cpp - mango_model --char DIR <task> [options]: prints name = value lines, and nothing it did not compute.
 //   lock_time                              lock_time_us: worst channel of 2390-2490 MHz (5 MHz grid) from reset
 //   loopgain                               bw_min_mhz bw_max_mhz pm_min_deg: every band at its lock points
-//   spur --channel 2400.39 [--dtc off]     frac_spur_dbc
+//   spur --channel 2400.39 [--dtc off]     frac_spur_dbc frac_spur_khz: the largest line of a 2^17-cycle record,
+//                                          the band folded (DTC off: against the total power)
 //   step --channel 2441.7 [--band B] [--icp C] [--step-ps S] [--trace FILE]
 //                                          step_peak_ps step_peak_ns step_settle_ns diff_drop_ps; FILE: the
 //                                          response at the reference instants (ns, ps), which the loop bench fits

@@ -4,6 +4,7 @@
 #include "tasks.hpp"
 
 #include <algorithm>
+#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -297,25 +298,61 @@ int task_loopgain(const Options& o) {
 
 // ---------------------------------------------------------------------------------------------------------------
 int task_spur(const Options& o) {
+  // DR-21: the largest line of the output, from the VCO phase at 2^17 reference edges (1.31 ms) taken 10 us after
+  // the lock detector raised locked, the whole band folded (the reference samples the output: every line, at any
+  // offset, lands in 0 .. f_ref/2), the carrier's +-2 bins left out (spectrum.hpp). The record is lengthened
+  // (powers of two, to 2^20) until the fractional offset's fundamental, min(frac, 1 - frac) f_ref, is 4 bins out.
+  const auto t_begin = std::chrono::steady_clock::now();
   const Char c = read_char(o.char_dir);
   const Plan p = plan_of(c, o, 2400.39);
   const double f_ref = c.need("f_ref_hz");
   const bool dtc_on = o.dtc != 0;
-  const double f_frac = ((p.fcw & 0xFFFF) + 0.5) / 65536.0 * f_ref;   // the dither's mean included
-  const long n_rec = std::max(4096L, static_cast<long>(std::ceil(16 * f_ref / f_frac)));
-  if (n_rec > 400000) throw std::runtime_error("fractional offset too small for a record of 16 periods");
+  const double frac = ((p.fcw & 0xFFFF) + 0.5) / 65536.0;   // the dither's mean included
+  const double f_off = std::min(frac, 1 - frac) * f_ref;
+  constexpr long kRecMin = 1L << 17, kRecMax = 1L << 20;
+  constexpr double kSettleS = 10e-6;
+  long n_rec = kRecMin;
+  while (n_rec < 4 * f_ref / f_off && n_rec < kRecMax) n_rec *= 2;
+  if (n_rec < 4 * f_ref / f_off)
+    throw std::runtime_error("the fractional offset " + std::to_string(f_off / 1e3) + " kHz needs a record over 2^20 "
+                             "reference cycles to stand 4 bins from the carrier");
   Locked lk = locked_at(c, o, p, dtc_on);
   Loop& l = *lk.b->loop;
-  l.run_until(lk.b->t_start_s + 10e-6);          // settle
+  l.run_until(lk.b->t_start_s + kSettleS);
   lk.b->edges.clear();
   l.run_ref_edges(n_rec);
-  const SpurResult s = frac_spur(lk.b->edges, f_frac, f_ref);
-  std::fprintf(stderr, "spur: %.5f MHz, band %d, pump code %d, DTC %s, %ld reference cycles from 10 us after lock (%s)\n",
-               p.f_hz / 1e6, lk.band, lk.icp, dtc_on ? "on" : "off", n_rec, logic_name());
+  const std::vector<double>& phase = lk.b->edges.ref_cyc;
+  if (static_cast<long>(phase.size()) != n_rec)
+    throw std::runtime_error("the record holds " + std::to_string(phase.size()) + " reference edges, not " + std::to_string(n_rec));
+  if (mango_ctrl_built() && (!l.pins().locked || l.pins().lol))
+    throw std::runtime_error("the lock detector let go during the record (locked " + std::to_string(l.pins().locked) +
+                             ", lol " + std::to_string(l.pins().lol) + "): no spur is read from an unlocked loop");
+  const PhaseSpectrum s = phase_spectrum(phase, f_ref);
+  const bool vs_total = !dtc_on;
+  const std::vector<Line> lines = largest_lines(s, vs_total, 6);
+  const double secs = std::chrono::duration<double>(std::chrono::steady_clock::now() - t_begin).count();
+  std::fprintf(stderr, "spur: %.5f MHz (frac %.6f, fundamental folded to %.3f kHz), band %d, pump code %d, DTC %s (%s)\n",
+               p.f_hz / 1e6, frac, f_off / 1e3, lk.band, lk.icp, dtc_on ? "on" : "off", logic_name());
+  std::fprintf(stderr, "spur: %ld reference cycles (%.3f ms, bins of %.1f Hz) from %.0f us after %s; a line is "
+               "its peak bin +-2, the carrier's bins +-2 left out\n", n_rec, n_rec / f_ref * 1e3, s.bin_hz(), kSettleS * 1e6,
+               mango_ctrl_built() ? "locked_o rose" : "the near-lock start");
+  std::fprintf(stderr, "spur: levels in dB against %s; the carrier's five bins hold %.2f dB of the total power\n",
+               vs_total ? "the TOTAL power (DTC off: the carrier is pulled down, so it is no reference)"
+                        : "the carrier's five bins (dBc)",
+               10 * std::log10(s.carrier / s.total));
+  std::fprintf(stderr, "spur: largest lines (dB, kHz folded, sideband):");
+  for (const Line& ln : lines) std::fprintf(stderr, "  %.2f @ %.3f %s", ln.db, ln.f_hz / 1e3, ln.signed_hz >= 0 ? "+" : "-");
+  std::fprintf(stderr, "\n");
+  if (std::labs(lines[0].bin) <= 10)
+    std::fprintf(stderr, "spur: the largest line lies next to the carrier's bins, where the dither's random walk (1/f^2, "
+                 "docs/notes/131) reads about -58 dBc in five bins of 2^17 cycles (3 dB more for each doubling): a reading "
+                 "near that is the walk, not a fractional line\n");
+  std::fprintf(stderr, "spur: %.2f s\n", secs);
   if (l.vco.substituted)
     std::fprintf(stderr, "spur: the logic selected uncharacterised bands %ld times (run on the nearest one)\n", l.vco.substituted);
-  figure("frac_spur_dbc", s.dbc);
-  figure("frac_spur_offset_khz", s.offset_hz / 1e3);
+  figure("frac_spur_dbc", lines[0].db);
+  figure("frac_spur_khz", lines[0].f_hz / 1e3);
+  figure("frac_spur_carrier_db", 10 * std::log10(s.carrier / s.total));
   return 0;
 }
 
@@ -324,8 +361,9 @@ int task_step(const Options& o) {
   const Char c = read_char(o.char_dir);
   const Plan p = plan_of(c, o, 2441.7);
   const double f_ref = c.need("f_ref_hz");
-  const double settle_s = 6e-6, window_s = 1e-6, response_s = 1e-6, step_ps = 50, late_ps = 100;
-  // 1. the settle run's case (benches/settle.py): a 50 ps reference step at the end of a 1 us window in lock. The
+  const double settle_s = 6e-6, window_s = 1e-6, response_s = 1e-6, step_ps = o.step_ps, late_ps = 100;
+  if (!(step_ps > 0 && step_ps <= 400)) throw InputError("step: --step-ps must be in (0, 400] ps");
+  // 1. the settle run's case (benches/settle.py): a reference step of step_ps at the end of a 1 us window in lock. The
   //    response is read on the VCO's phase, free of the DTC's residual, as the settle run reads it: its delay
   //    against an ideal clock at the window's mean frequency, d(t) = ((t - t_open) f_mean - (phase(t) -
   //    phase(t_open))) / f_mean, at the reference instants t_step + j / f_ref (the step not added), in a run with
@@ -363,14 +401,19 @@ int task_step(const Options& o) {
   {
     double base = 0;
     for (int j = 0; j < 10; ++j) base += (delay[1][j] - delay[0][j]) / 10;
+    std::FILE* tr = o.trace.empty() ? nullptr : std::fopen(o.trace.c_str(), "w");
+    if (!o.trace.empty() && !tr) throw std::runtime_error("step: cannot write " + o.trace);
+    if (tr) std::fprintf(tr, "# step response of the model, %.1f ps reference step: ns after the step, ps\n", step_ps);
     std::fprintf(stderr, "step: response (ns, ps)");
     for (std::size_t j = 10; j < delay[1].size(); ++j) {
       const double dt_ns = (j - 10) / f_ref * 1e9, r = delay[1][j] - delay[0][j] - base;
+      if (tr) std::fprintf(tr, "%.3f,%.5f\n", dt_ns, r);
       if ((j - 10) % 5 == 0) std::fprintf(stderr, " %.0f:%.1f", dt_ns, r);
       if (r > peak_ps) { peak_ps = r; peak_ns = dt_ns; }
       if (std::fabs(r - step_ps) > 0.1 * step_ps) settle_ns = dt_ns;
     }
     std::fprintf(stderr, "\n");
+    if (tr) std::fclose(tr);
   }
   // 2. the ten-cycle case: two runs alike up to the first counted edge, the second with the reference 100 ps late
   //    from that edge on; the planted error at cycle k is (fb - ref) plain less (fb - ref) late
@@ -431,7 +474,14 @@ int task_run(const Options& o) {
     long nv = 0;
     for (size_t k = 0; k < b.edges.ref_s.size(); ++k)
       if (b.edges.ref_s[k] >= t0) { vt += b.edges.ref_vtune_v[k]; ++nv; }
-    if (std::isfinite(lk.lock_detect_s)) figure("lock_detect_us" + sfx, lk.lock_detect_s * 1e6);
+    // two times from the reset's release (the stand-in: from its near-lock start): the lock detector's, when
+    // locked_o rose (mango_lockdet's verdict), and the 100 kHz settling time of lock_time (the end of the first
+    // 1 us window from which every 1 us mean frequency is within 100 kHz of the channel, held to the run's end)
+    if (std::isfinite(lk.lock_detect_s)) figure("lock_detector_us" + sfx, lk.lock_detect_s * 1e6);
+    const double settled_s = settled_at(b.edges, b.f_hz, t1) - lk.t_origin_s;
+    if (std::isfinite(settled_s)) figure("settle_100khz_us" + sfx, settled_s * 1e6);
+    else std::fprintf(stderr, "run: DTC %s: the 1 us mean frequency is not within 100 kHz for the last 5 us: no settling time\n",
+                      dtc_on ? "on" : "off");
     figure("freq_error_khz" + sfx, (f - p.f_hz) / 1e3);
     figure("pfd_error_rms_ps" + sfx, std::sqrt(rms));
     figure("phase_offset_ps" + sfx, mean);
@@ -448,8 +498,10 @@ int task_run(const Options& o) {
       }
     }
   }
-  std::fprintf(stderr, "run: %.5f MHz with %s; figures over the microsecond ending 20 us after %s\n", p.f_hz / 1e6,
-               logic_name(), mango_ctrl_built() ? "lock detect" : "the near-lock start");
+  std::fprintf(stderr, "run: %.5f MHz with %s; figures over the microsecond ending 20 us after %s; lock_detector_us: "
+               "locked_o's rise, settle_100khz_us: lock_time's 100 kHz settling, both from %s\n", p.f_hz / 1e6,
+               logic_name(), mango_ctrl_built() ? "locked_o rose" : "the near-lock start",
+               mango_ctrl_built() ? "the reset's release" : "the near-lock start");
   figure("band", band);
   figure("icp_code", icp);
   return 0;

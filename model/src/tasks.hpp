@@ -10,7 +10,8 @@ struct Options {
   int band = -1, icp = -1;
   int dtc = -1;                 // -1 not given, 0 off, 1 on
   std::string icp_table;        // path; default model/icp_table.txt
-  std::string trace;            // run: CSV of the transient
+  std::string trace;            // run: CSV of the transient; step: CSV of the response (ns, ps)
+  double step_ps = 50;          // step: the reference phase step of the settle run's case (benches/settle.py)
 };
 
 int task_lock_time(const Options& o);

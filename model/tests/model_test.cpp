@@ -18,6 +18,8 @@
 #include "lf.hpp"
 #include "plan.hpp"
 #include "spectrum.hpp"
+#include "dtc.hpp"
+#include "cp.hpp"
 #include "vco.hpp"
 
 namespace fs = std::filesystem;
@@ -27,6 +29,7 @@ namespace {
 constexpr double kPi = 3.14159265358979323846;
 int failures = 0;
 std::string standin_dir() { return "tests/standin"; }
+std::string build_dir = "build";   // the Makefile's B (argv[1]): mango_model and the scratch inputs
 
 void check(bool ok, const std::string& what) {
   std::printf("%s %s\n", ok ? "ok  " : "FAIL", what.c_str());
@@ -182,55 +185,224 @@ void test_loop_closed_forms() {
         fmt("sampled loop (100 MHz, 1.5 ns): PM %.2f deg against the continuous loop's %.2f deg with the same delay", pm_s, cont.pm_deg()));
 }
 
-// 4. The spur measure itself: a sinusoidal phase modulation of beta rad gives J1(beta)/J0(beta).
+// 4. The spur measure itself (spectrum.hpp) on made records of 2^14 points, the phase in cycles:
+//    a sinusoidal PM of beta rad gives J1(beta)/J0(beta) dBc at its frequency (a line between bins read whole);
+//    one at 0.7 f_s is folded to 0.3 f_s; a PM of 2 rad stated against the total power reads J1(2)^2 (the carrier
+//    J0(2)^2 is 13 dB down); a record with nothing but its carrier, or a NaN, evaluates no line and throws.
 void test_spectrum() {
-  const double fs = 100e6, fm = 390e3, beta = 0.3;
-  std::vector<double> x(8192);
-  for (size_t k = 0; k < x.size(); ++k) x[k] = 24.0039 * k + beta / (2 * kPi) * std::sin(2 * kPi * fm * k / fs + 0.4);
-  const double got = spur_dbc(x, fm, fs);
-  const double want = 20 * std::log10(std::cyl_bessel_j(1, beta) / std::cyl_bessel_j(0, beta));
-  check(std::fabs(got - want) < 0.05, fmt("spur of a 0.3-rad sinusoidal PM: %.3f dBc against J1/J0 %.3f dBc", got, want));
+  const double fs = 100e6;
+  const long n = 1L << 14;
+  auto pm = [&](double beta, double f) {
+    std::vector<double> x(n);
+    for (long k = 0; k < n; ++k) x[k] = 24.0039 * k + 0.37 + beta / (2 * kPi) * std::sin(2 * kPi * f * k / fs + 0.4);
+    return x;
+  };
+  auto j1j0 = [](double beta) { return 20 * std::log10(std::cyl_bessel_j(1, beta) / std::cyl_bessel_j(0, beta)); };
+  {
+    const double f = 390.123e3;   // 63.9 bins: between bins
+    const PhaseSpectrum s = phase_spectrum(pm(0.3, f), fs);
+    const Line l = largest_lines(s, false)[0];
+    check(std::fabs(l.db - j1j0(0.3)) < 0.02 && std::fabs(l.f_hz - f) < 0.1 * s.bin_hz(),
+          fmt("0.3-rad PM at 390.123 kHz, between bins: %.3f dBc against J1/J0 %.3f dBc", l.db, j1j0(0.3)) +
+              fmt(", at %.3f kHz (%.1f Hz off)", l.f_hz / 1e3, l.f_hz - f));
+  }
+  {
+    const double f = 0.7 * fs + 1234.5;
+    const PhaseSpectrum s = phase_spectrum(pm(0.05, f), fs);
+    const Line l = largest_lines(s, false)[0];
+    const double want_f = fs - f;
+    check(std::fabs(l.db - j1j0(0.05)) < 0.02 && std::fabs(l.f_hz - want_f) < 0.1 * s.bin_hz(),
+          fmt("PM at 0.7 f_s: folded to %.4f MHz (want %.4f MHz)", l.f_hz / 1e6, want_f / 1e6) +
+              fmt(", %.3f dBc against %.3f dBc", l.db, j1j0(0.05)));
+  }
+  {
+    const PhaseSpectrum s = phase_spectrum(pm(2.0, 390.123e3), fs);
+    const Line l = largest_lines(s, true)[0];
+    const double want = 20 * std::log10(std::cyl_bessel_j(1, 2.0)), carrier = 10 * std::log10(s.carrier / s.total);
+    check(std::fabs(l.db - want) < 0.02 && std::fabs(carrier - 20 * std::log10(std::fabs(std::cyl_bessel_j(0, 2.0)))) < 0.02,
+          fmt("2-rad PM against the total power: %.3f dB against J1(2)^2 %.3f dB", l.db, want) +
+              fmt("; the carrier %.2f dB of the total (J0(2)^2 %.2f dB)", carrier, 20 * std::log10(std::cyl_bessel_j(0, 2.0))));
+  }
+  {
+    std::vector<double> x(n);
+    for (long k = 0; k < n; ++k) x[k] = 24.0039 * k + 0.37;
+    std::string msg = "(no error)";
+    try {
+      largest_lines(phase_spectrum(x, fs), false);
+    } catch (const std::exception& e) {
+      msg = e.what();
+    }
+    check(msg.find("no line") != std::string::npos, "a carrier alone evaluates no line: \"" + msg.substr(0, 60) + "...\"");
+    x[77] = std::nan("");
+    msg = "(no error)";
+    try {
+      phase_spectrum(x, fs);
+    } catch (const std::exception& e) {
+      msg = e.what();
+    }
+    check(msg.find("not finite") != std::string::npos, "a NaN in the record fails: \"" + msg + "\"");
+  }
 }
 
-// 5. A known periodic DTC error gives a known spur: the stand-in folder with an exact DTC (gain T/256 at the
-//    channel's period) plus (a) a sinusoid of 10 ps over the 256 codes, (b) a 2 % gain error (a sawtooth of 2 % of
-//    T). In band (100 kHz against a 2 MHz loop) the VCO follows the fb error: beta = 2 pi f_vco A |H(f)| for (a),
-//    line 20 log(J1/J0); (b) a sawtooth of peak-to-peak g T has a fundamental of g T / pi: 20 log(g |H|) dBc.
-void test_dtc_spur() {
-  Char c = read_char(standin_dir());
-  const double f_ref = c.need("f_ref_hz");
-  const uint32_t fcw = fcw_for(2400.1e6, f_ref);
-  const double f_hz = fcw_f_hz(fcw, f_ref), t0 = 1 / f_hz;
-  const double f_frac = ((fcw & 0xFFFF) + 0.5) / 65536 * f_ref;
-  c.scalar["dtc_t_s"] = t0;
-  Vco vco(c);
-  Cp cp(c);
-  const int band = band_by_rule(vco, cp, f_hz);
-  const double v = lock_vtune(vco, band, f_hz, c.vdd_v());
-  const Lf lf(c.need("lf_r1_ohm"), c.need("lf_c1_f"), c.need("lf_c2_f"), c.need("lf_r3_ohm"), c.need("lf_c3_f") + c.need("vco_cvar_f"));
-  const double tau = c.need("ckvco_delay_s") + 1.1e-9;
-  const double h = std::abs(LinearLoop(lf, cp.icp_a(5, v), vco.kvco_hz_v(band, v), f_hz / f_ref, f_ref, tau).closed(f_frac));
-  const long n_rec = static_cast<long>(std::ceil(16 * f_ref / f_frac));
-  auto run = [&](const std::function<double(int)>& err_s) {
-    Char d = c;
-    for (int e = 0; e < 256; ++e) d.dtc_delay_s[e] = 1.5e-9 - e / 256.0 * t0 + err_s(e);
-    auto b = near_lock(d, fcw, band, 5, true);
+// A channel of the stand-in folder with an exact DTC (delays 1.5 ns - E T0/256, T0 the channel's period) and the
+// sampled loop about its lock point: L with the delay from the VCO crossing to the charge (loopgain's), and L' with
+// the delay from the reference edge, where the model reads the VCO phase, to the charge (half the PFD pulse).
+// A time error e on fb reaches the VCO phase read at the reference edges as -L'/(1 + L) e (in seconds of the
+// VCO): |H_s| = |L'/(1 + L)|, 1 in band, the sampled loop's answer beyond it.
+struct Channel {
+  Char c;
+  uint32_t fcw = 0;
+  double f_ref = 0, f_hz = 0, t0 = 0, v = 0;
+  int band = -1;
+  static constexpr int kIcp = 5;
+  explicit Channel(double mhz) : c(read_char(standin_dir())) {
+    f_ref = c.need("f_ref_hz");
+    fcw = fcw_for(mhz * 1e6, f_ref);
+    f_hz = fcw_f_hz(fcw, f_ref);
+    t0 = 1 / f_hz;
+    c.scalar["dtc_t_s"] = t0;
+    for (int e = 0; e < 256; ++e) c.dtc_delay_s[e] = 1.5e-9 - e / 256.0 * t0;
+    Vco vco(c);
+    Cp cp(c);
+    band = band_by_rule(vco, cp, f_hz);
+    v = lock_vtune(vco, band, f_hz, c.vdd_v());
+  }
+  double frac() const { return ((fcw & 0xFFFF) + 0.5) / 65536; }
+  LinearLoop loop(double delay_s) const {
+    Vco vco(c);
+    Cp cp(c);
+    const Lf lf(c.need("lf_r1_ohm"), c.need("lf_c1_f"), c.need("lf_c2_f"), c.need("lf_r3_ohm"), c.need("lf_c3_f") + c.need("vco_cvar_f"));
+    return LinearLoop(lf, cp.icp_a(kIcp, v), vco.kvco_hz_v(band, v), f_hz / f_ref, f_ref, delay_s);
+  }
+  double h_s(double f) const {
+    const double half_pulse = 0.25 * (c.need("pfd_reset_up_s") + c.need("pfd_reset_dn_s"));
+    const double tau = c.need("ckvco_delay_s") + (Dtc(c).delay_s(128, t0) - t0) + half_pulse;
+    return std::abs(loop(half_pulse).open_sampled(f) / (1.0 + loop(tau).open_sampled(f)));
+  }
+  // the VCO phase at n reference edges, 10 us after a near-lock start, on folder d
+  std::vector<double> record(const Char& d, bool dtc_on, long n) const {
+    auto b = near_lock(d, fcw, band, kIcp, dtc_on);
     b->loop->run_until(b->t_start_s + 10e-6);
     b->edges.clear();
-    b->loop->run_ref_edges(n_rec);
-    return spur_dbc(b->edges.ref_cyc, f_frac, f_ref);
+    b->loop->run_ref_edges(n);
+    return b->edges.ref_cyc;
+  }
+};
+
+// 5. A known DTC error gives a known spur (2400.1 MHz, in band; 2^14 reference cycles): a 10 ps sinusoid over the
+//    256 codes against 20 log(J1(beta)/J0(beta)), beta = 2 pi f_vco A |H(f_frac)|; a 2 % gain error against
+//    20 log(g |H|) (a sawtooth of g T p-p has a fundamental of g T / pi); an exact DTC far below.
+void test_dtc_spur() {
+  const Channel ch(2400.1);
+  const double f_frac = ch.frac() * ch.f_ref;
+  const double h = ch.h_s(f_frac);
+  auto run = [&](const std::function<double(int)>& err_s) {
+    Char d = ch.c;
+    for (int e = 0; e < 256; ++e) d.dtc_delay_s[e] += err_s(e);
+    return line_near(phase_spectrum(ch.record(d, true, 1L << 14), ch.f_ref), f_frac, false).db;
   };
   const double a = 10e-12;
-  const double beta = 2 * kPi * f_hz * a * h;
+  const double beta = 2 * kPi * ch.f_hz * a * h;
   const double want_sin = 20 * std::log10(std::cyl_bessel_j(1, beta) / std::cyl_bessel_j(0, beta));
   const double got_sin = run([&](int e) { return a * std::sin(2 * kPi * e / 256); });
   check(std::fabs(got_sin - want_sin) < 0.5, fmt("DTC sinusoid of 10 ps over the codes: %.2f dBc against %.2f dBc", got_sin, want_sin));
   const double g = 0.02;
-  const double got_saw = run([&](int e) { return g * e / 256.0 * t0; });
+  const double got_saw = run([&](int e) { return g * e / 256.0 * ch.t0; });
   const double want_saw = 20 * std::log10(g * h);
   check(std::fabs(got_saw - want_saw) < 0.5, fmt("DTC gain error of 2 %%: %.2f dBc against %.2f dBc", got_saw, want_saw));
   const double got_none = run([](int) { return 0.0; });
   check(got_none < want_saw - 15, fmt("exact DTC: %.1f dBc, far below the 2 %% case's %.1f dBc", got_none, want_saw));
+}
+
+// 5b. The spur task's reading on records of 2^17 reference cycles (DR-21), each against its closed form:
+//  a. a fraction of 0.7 (2470 MHz): a DTC error A sin(2 pi E/256), A = 50 ps, sweeps its period once per
+//     accumulator turn, a line at frac f_ref = 70.0005 MHz that the reference folds to 29.9995 MHz, beyond the
+//     loop: beta = 2 pi f_vco A (T/T0) sinc(1/256) |H_s(f)|, level 20 log(J1/J0) dBc (about -54.6: above the
+//     dither's random walk, which reads about -57.8 dBc in the five bins next to the carrier's, docs/notes/131);
+//  b. an aliased line (2437 MHz, DTC off: fb carries the accumulator's sawtooth, acc/2^16 of a VCO period; its
+//     harmonic h has T/(pi h) of amplitude): h = 27 falls at |27 frac - 10| f_ref = 992.6 kHz, in band,
+//     beta = 2 |H_s| / 27, level against the total power 20 log(J1/J0) + the carrier's share of the total;
+//  c. the truncation of acc[7:0] (2400.39 MHz, frac[7:0] = 255, exact DTC): fb carries -u T/2^16, u = acc[7:0],
+//     which steps by -1 + d (the dither d in {0, 1}, mean 1/2): a random walk on 256 states, mean drift 1/2 a
+//     cycle, so a sawtooth of T/256 p-p at f_ref/512 = 195.3 kHz whose period wanders. Its first harmonic,
+//     u's Fourier term c_1 z, c_1 = 1/(exp(-j 2 pi/256) - 1) (|c_1| = 1/(2 sin(pi/256)) = 40.75), has
+//     E[z_{k+1} | z_k] = phi z_k, phi = (1 + exp(-j 2 pi/256))/2: a line at -f_ref/512 with its power
+//     (2 pi |c_1| |H_s| / 2^16)^2 (-48.16 dBc at |H_s| = 1) spread to a Lorentzian of half-width
+//     -ln|phi| f_ref / 2 pi = 1.20 kHz (1.6 bins). Under the window its expected bins are
+//        E|Y_n|^2 = s^2 (2 Re sum_k w_k A_k - sum_k w_k^2),  A_k = w_k + phi exp(-j 2 pi n/N) A_{k-1},
+//     s = 2 pi |c_1| |H_s| / 2^16, against the carrier's N sum w_k^2. The task's five bins read part of it (about
+//     -50 dBc): the largest line must lie within 2 bins of 195.3 kHz and read within 3 dB of the five bins'
+//     expectation (one record: the bins scatter); the power of 65 bins about it within 1 dB of theirs.
+void test_long_record() {
+  const long n = 1L << 17;
+  auto j1j0 = [](double beta) { return 20 * std::log10(std::cyl_bessel_j(1, beta) / std::cyl_bessel_j(0, beta)); };
+  {  // a. frac 0.7
+    const Channel ch(2470.0);
+    const double f_line = ch.f_ref * (1 - ch.frac());   // the fold of frac f_ref
+    const double a = 50e-12;
+    Char d = ch.c;
+    for (int e = 0; e < 256; ++e) d.dtc_delay_s[e] += a * std::sin(2 * kPi * e / 256);
+    const PhaseSpectrum s = phase_spectrum(ch.record(d, true, n), ch.f_ref);
+    const Line l = largest_lines(s, false)[0];
+    const double beta = 2 * kPi * ch.f_hz * a * (ch.t0 / ch.c.need("dtc_t_s")) * std::sin(kPi / 256) / (kPi / 256) * ch.h_s(f_line);
+    check(std::fabs(l.f_hz - f_line) < s.bin_hz() && std::fabs(l.db - j1j0(beta)) < 0.5,
+          fmt("frac 0.70001 (2470 MHz), a 50 ps DTC sinusoid: the largest line %.2f dBc against %.2f dBc", l.db, j1j0(beta)) +
+              fmt(" (|H_s| %.4f), at %.4f MHz", ch.h_s(f_line), l.f_hz / 1e6) + fmt(" (folded %.4f MHz)", f_line / 1e6, 0));
+  }
+  {  // b. the aliased line of the DTC off
+    const Channel ch(2437.0);
+    const double x = 27 * ch.frac();
+    const double f_line = std::fabs(x - std::nearbyint(x)) * ch.f_ref;
+    const PhaseSpectrum s = phase_spectrum(ch.record(ch.c, false, n), ch.f_ref);
+    const double carrier = 10 * std::log10(s.carrier / s.total);
+    const Line l = line_near(s, -f_line, true), u = line_near(s, f_line, true);
+    const Line& got = l.db > u.db ? l : u;
+    const double beta = 2 * ch.h_s(f_line) / 27;
+    const double want = j1j0(beta) + carrier;
+    check(std::fabs(got.db - want) < 0.5 && std::fabs(got.f_hz - f_line) < s.bin_hz(),
+          fmt("2437 MHz DTC off, the 27th harmonic folded: %.2f dB against the total, the closed form %.2f dB", got.db, want) +
+              fmt(" (carrier %.2f dB of the total), at %.2f kHz", carrier, got.f_hz / 1e3) + fmt(" (want %.2f kHz)", f_line / 1e3, 0));
+  }
+  {  // c. the truncation line
+    const Channel ch(2400.39);
+    const double f_t = ch.f_ref / 512;
+    const double c1 = 1 / (2 * std::sin(kPi / 256)), hs = ch.h_s(f_t);
+    const double s_amp = 2 * kPi * c1 * hs / 65536;
+    const std::complex<double> phi = 0.5 * (1.0 + std::polar(1.0, -2 * kPi / 256));
+    std::vector<double> w(n);
+    double sw2 = 0;
+    for (long k = 0; k < n; ++k) {
+      const double u = 2 * kPi * k / n;
+      w[k] = 0.42 - 0.5 * std::cos(u) + 0.08 * std::cos(2 * u);
+      sw2 += w[k] * w[k];
+    }
+    auto expected_bin = [&](long bin) {   // E|Y_bin|^2 of the line at -f_t over the carrier's power N sum w^2
+      const std::complex<double> rho = phi * std::polar(1.0, -2 * kPi * bin / n);
+      std::complex<double> acc = 0, sum = 0;
+      for (long k = 0; k < n; ++k) {
+        acc = w[k] + rho * acc;
+        sum += w[k] * acc;
+      }
+      return s_amp * s_amp * (2 * sum.real() - sw2) / (n * sw2);
+    };
+    const long b0 = -std::lround(f_t / (ch.f_ref / n));   // -256
+    double five = 0, wide = 0;
+    for (long b = b0 - 32; b <= b0 + 32; ++b) {
+      const double e = expected_bin(b);
+      wide += e;
+      if (std::labs(b - b0) <= 2) five += e;
+    }
+    const PhaseSpectrum s = phase_spectrum(ch.record(ch.c, true, n), ch.f_ref);
+    const Line l = largest_lines(s, false)[0];
+    double got_wide = 0;
+    for (long b = b0 - 32; b <= b0 + 32; ++b) got_wide += s.at(b);
+    got_wide /= s.carrier;
+    check(std::fabs(l.f_hz - f_t) < 2 * s.bin_hz() && std::fabs(l.db - 10 * std::log10(five)) < 3,
+          fmt("2400.39 MHz, exact DTC: the largest line, acc[7:0]'s truncation, %.2f dBc against the five bins' %.2f dBc", l.db, 10 * std::log10(five)) +
+              fmt(" (whole line %.2f dBc), at %.3f kHz", 20 * std::log10(s_amp), l.f_hz / 1e3) + fmt(" (want %.3f kHz)", f_t / 1e3, 0));
+    check(std::fabs(10 * std::log10(got_wide / wide)) < 1,
+          fmt("the truncation line's 65 bins (+-24.8 kHz, lower sideband): %.2f dBc against %.2f dBc", 10 * std::log10(got_wide), 10 * std::log10(wide)));
+  }
 }
 
 // 6. The loop: the exact DTC takes the fractional error out (fb - ref within about a DTC LSB of its mean, against
@@ -314,7 +486,7 @@ void test_wrong_latency() {
 
 // 7. A missing or garbled input fails, naming the file and the line.
 void test_bad_inputs() {
-  const fs::path base = fs::path("build") / "test_inputs";
+  const fs::path base = fs::path(build_dir) / "test_inputs";
   fs::remove_all(base);
   auto copy = [&](const std::string& name) {
     const fs::path d = base / name;
@@ -381,7 +553,7 @@ void test_bad_inputs() {
   {   // the command line: non-zero exit, the file named, no figure on stdout
     const fs::path d = copy("cli");
     edit_line(d / "cp_hold.csv", 4, "2,0.6,-5");
-    const std::string cmd = "build/mango_model --char " + d.string() + " loopgain > " + (base / "out.txt").string() +
+    const std::string cmd = build_dir + "/mango_model --char " + d.string() + " loopgain > " + (base / "out.txt").string() +
                             " 2> " + (base / "err.txt").string();
     const int rc = std::system(cmd.c_str());
     std::ifstream o(base / "out.txt"), e(base / "err.txt");
@@ -407,13 +579,15 @@ void test_bad_inputs() {
 
 }  // namespace
 
-int main() {
+int main(int argc, char** argv) {
+  if (argc > 1) build_dir = argv[1];
   const std::vector<std::pair<const char*, void (*)()>> tests = {
       {"Lf exact step", test_lf_step},
       {"Vco phase integral", test_vco_ramp},
       {"loop closed forms", test_loop_closed_forms},
       {"spur measure", test_spectrum},
       {"DTC error spur", test_dtc_spur},
+      {"long-record lines (DR-21)", test_long_record},
       {"loop cancels the fractional error", test_loop_cancels},
       {"E on the wrong divider edge", test_wrong_latency},
       {"bad inputs", test_bad_inputs},

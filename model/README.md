@@ -52,7 +52,9 @@ and the FCW and mode that the dsm holds, which `Ctrl::probe()` returns (CtrlProb
 Build on one core from clean: 40 s with the stand-in, 56 s with mango_ctrl (scratch build against the logic
 branch, commit 2eb1191); `make -C model test` from clean with mango_ctrl, both latencies, 71 s (2026-12-20). Run on
 one core with mango_ctrl: lock_time 1.6 s on the stand-in folder, 1.7 s on tests/cases/tt (21 channels x 2
-seeds), loopgain 0.3 s, spur 0.1 s each, step 0.1 s, run 0.1 s; the tests 0.7 s.
+seeds), loopgain 0.3 s, step 0.1 s, run 0.1 s; spur (2^17 reference cycles, DR-21) 2.4-3.2 s of CPU each on
+tests/cases/ss (2400.39 and 2441.7 MHz, DTC on and off, two runs of each, 2026-12-21; 13 s at 2400.0 MHz, where
+the record grows to 2^19); the tests 16 s (three records of 2^17 cycles).
 
 ## Command line
 `build/mango_model --char DIR <task> [--channel MHZ] [--dtc on|off] [--band B] [--icp C] [--icp-table PATH]`
@@ -61,9 +63,9 @@ seeds), loopgain 0.3 s, spur 0.1 s each, step 0.1 s, run 0.1 s; the tests 0.7 s.
 |---|---|---|
 | lock_time | lock_time_us, lock_time_channel_mhz | every channel of 2390-2490 MHz (5 MHz grid), 2 seeds each (the VCO's and the reference's phase at power-up, fixed seeds), from power-on reset: reset released at 50 ns, 4 clk_ref cycles, the APB writes (ICP_TABLE, 0x50, FCW, CTRL = en, dtc_en, dither_en, auto_relock, start), read back; the filter starts discharged. Lock time: from the reset's release to the end of the first 1 µs window from which every 1 µs mean frequency is within 100 kHz of the channel (held ≥ 5 µs; a run is 40 µs). Worst over all runs; a run that does not lock fails the task. Needs mango_ctrl |
 | loopgain | bw_min_mhz, bw_max_mhz, pm_min_deg | each band at each lock point the search gives it on the grid (mango_ctrl's search from reset; with the stand-in the rule of plan.hpp on the tuning table), a band with none at 0.5 VDD; the sampled loop at the pump code of the table, Icp = (i_up + i_dn)/2 and Kvco = df_b/dv at the lock vtune, N, delays counted |
-| spur | frac_spur_dbc, frac_spur_offset_khz | default 2400.39 MHz, DTC on (`--dtc off`: E frozen); 10 µs after lock, 16 periods of the fractional offset f_frac = (frac + ½)/2^16 f_ref (at least 4096 reference cycles) of the VCO phase at the reference edges; the largest line at ±h f_frac below f_ref/2 |
+| spur | frac_spur_dbc, frac_spur_khz, frac_spur_carrier_db | default 2400.39 MHz, DTC on (`--dtc off`: E frozen). The VCO phase at 2^17 reference edges (1.31 ms; longer, to 2^20, when the fractional offset min(frac, 1 − frac) f_ref would lie within 4 bins of the carrier) from 10 µs after locked_o rose; its phasor under a periodic 3-term Blackman window, one FFT (spectrum.hpp). The reference samples the output, so every line at any offset is in the record, folded into 0..f_ref/2. A line is its peak bin ±2 (a tone between bins puts 99.99 % there); the carrier is bins −2..2 (all of a pure carrier under this window) and is left out. frac_spur_dbc: the largest line, against the carrier's five bins with the DTC on, against the TOTAL power with the DTC off (the sawtooth pulls the carrier down by up to 22 dB: frac_spur_carrier_db says by how much; stderr says which); frac_spur_khz: its frequency (the five bins' centroid). The six largest lines go to stderr. Next to the carrier's bins the dither's random walk, a 1/f² continuum, reads about −58 dBc in five bins of 2^17 cycles (3 dB more for each doubling; docs/notes/131): a channel without a larger fractional line reports it there. A record with no line (nothing above −200 dBc outside the carrier's bins), a NaN, or a loop whose lock detector let go fails with a non-zero exit |
 | step | step_peak_ps, step_peak_ns, step_settle_ns, phase_offset_ps, diff_drop_ps | default 2441.7 MHz, DTC on, `--band`, `--icp` as the settle run's. 6 µs after lock a 50 ps reference step; r = 50 + (fb − ref) − mean(fb − ref over the 100 ns before): peak, its time, the last time \|r − 50\| > 5 ps within 0.6 µs (benches/loop.py's figures). Ten-cycle case: two runs alike to the first counted edge, the second with the reference 100 ps late from it on; planted error d_k = (fb − ref)_plain − (fb − ref)_late, diff_drop_ps = d_1 − d_10 |
-| run | lock_detect_us_*, freq_error_khz_*, pfd_error_rms_ps_*, phase_offset_ps_*, vtune_v_* (suffix _dtc_on, _dtc_off), band, icp_code | one channel, DTC on and off (or `--dtc`); figures over the microsecond ending 20 µs after lock detect; `--trace FILE` writes the transient (plot_lock.py draws it) |
+| run | lock_detector_us_*, settle_100khz_us_*, freq_error_khz_*, pfd_error_rms_ps_*, phase_offset_ps_*, vtune_v_* (suffix _dtc_on, _dtc_off), band, icp_code | one channel, DTC on and off (or `--dtc`). lock_detector_us: when the lock detector raised locked_o; settle_100khz_us: lock_time's settling (the end of the first 1 µs window from which every 1 µs mean frequency is within 100 kHz, held to the run's end; not printed when it is not); both from the reset's release (the stand-in: from its near-lock start, and no lock detector). The other figures over the microsecond ending 20 µs after locked_o rose; `--trace FILE` writes the transient (plot_lock.py draws it) |
 | icp_table | the pump table | see below |
 
 With the stand-in logic (no sequencer), spur, step and run start near lock: the band of the search rule, the
@@ -108,9 +110,20 @@ archives in build/vl/.
 3. The type-II third-order loop (third pole far out, fast sampler, no delay): crossover, phase margin and
    closed-loop −3 dB against their closed forms (the two cubics in ω², Cardano); the sampled loop gain with delay
    against the Poisson sum of the continuous one; the sampled PM against the continuous one with the same delay.
-4. The spur measure: a 0.3 rad sinusoidal PM against J1/J0.
-5. A known DTC error gives a known spur (2400.1 MHz, in band): a 10 ps sinusoid over the 256 codes against
-   20 log(J1(β)/J0(β)), β = 2π f_vco A |H(f_frac)|; a 2 % gain error against 20 log(g |H|); an exact DTC far below.
+4. The spur measure on made records: a 0.3 rad sinusoidal PM between bins against J1/J0 (and its frequency);
+   one at 0.7 f_s folded to 0.3 f_s; 2 rad against the total power as J1(2)² (the carrier J0(2)²); a carrier
+   alone and a NaN fail.
+5. A known DTC error gives a known spur (2400.1 MHz, in band, 2^14 cycles): a 10 ps sinusoid over the 256 codes
+   against 20 log(J1(β)/J0(β)), β = 2π f_vco A |H_s(f_frac)|; a 2 % gain error against 20 log(g |H_s|); an exact
+   DTC far below. H_s = L′/(1 + L): L the sampled loop with loopgain's delay, L′ with the delay from the
+   reference edge, where the VCO phase is read, to the charge (half the PFD pulse).
+5b. Records of 2^17 cycles (DR-21), each against its closed form: a fraction of 0.7 (2470 MHz) with a 50 ps DTC
+   sinusoid, the line at 70 MHz folded to 29.9995 MHz (|H_s| = 0.0048: −54.5 against −54.6 dBc); 2437 MHz DTC off,
+   the accumulator sawtooth's 27th harmonic folded to 992.6 kHz (β = 2|H_s|/27, against the total power: −27.8
+   against −28.0 dB); the truncation of acc[7:0] at 2400.39 MHz, a random walk of u = acc[7:0] (step −1 + d) whose
+   first harmonic is a line of (2π|c₁||H_s|/2^16)², |c₁| = 1/(2 sin(π/256)), −48.2 dBc at |H_s| = 1, spread to a
+   Lorentzian of 1.2 kHz half-width: the largest line within 2 bins of 195.3 kHz and within 3 dB of its five
+   bins' expectation (−48.6 against −49.5 dBc), its 65 bins within 1 dB (−47.64 against −47.59 dBc).
 6. The loop: an exact DTC leaves fb − ref within a DTC LSB rms at 2441.7 MHz, DTC off gives T/√12, the mean
    frequency meets the channel; an E of reversed weight is caught; E one divider edge late (dsm latency 2 on a
    chain of latency 1, DR-13's signature) is caught.
