@@ -30,8 +30,12 @@ bench:
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) --samples $(SAMPLES)
 
 # The loop at one corner in the specification's two-run form (settle run, ten-cycle runs, the model's step).
+# It prints every 30 s each running deck's simulated time against its total (benches/progress.py). About
+# 40-50 minutes a corner on 8 cores (docs/ci-cost.md).
 loop:
-	signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0
+	@python3 benches/progress.py build/signoff/loop-$(CORNER) & pid=$$!; \
+	signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0 --out build/signoff/loop-$(CORNER); rc=$$?; \
+	kill $$pid 2>/dev/null; exit $$rc
 
 # The first form, outside CI: the whole transistor deck run to lock at 2441.7 MHz (about 75 minutes a corner).
 loop-transistor:
@@ -60,7 +64,8 @@ dsm:
 	$(MAKE) -C tb
 
 # Verilator's lint (-Wall) of the logic: the dsm and mango_ctrl at several parameter sets and their cosim wrappers
-# (tb/Makefile lint; the waivers, each argued, in rtl/lint.vlt). Any warning fails it.
+# (tb/Makefile lint: no waivers, -Wall passes clean), and docs/logic.md's register map against the package. Any
+# warning fails it.
 lint:
 	$(MAKE) -s -C tb lint
 

@@ -298,12 +298,13 @@ def run(e, start, plot_path=None):
     f_t = target_hz(start)
     model = dsm_cosim.build(d, lat_dsm)
     t0 = time.time()
-    # 1. Two start-up runs in parallel, the same deck with the pump held off, to the third fb edge after the
-    #    release: at the start's vtune and DV_PROBE from it, for the deck's own frequency and Kvco.
+    # 1. Start-up runs, the same deck with the pump held off, to the third fb edge after the release: at the
+    #    start's vtune for the deck's own frequency; where the start gives no Kvco (the characterisation's
+    #    fitted curve at the channel), a second at DV_PROBE from it, in parallel, for the deck's Kvco.
     t_su = T_REL + T_START
     t_from = T_REL + T_DSM_REL
-    probes = [("tc_start_a", 0.0), ("tc_start_b", DV_PROBE)]
-    with ThreadPoolExecutor(2) as pool:
+    probes = [("tc_start_a", 0.0)] + ([] if "kvco_hz_v" in start else [("tc_start_b", DV_PROBE)])
+    with ThreadPoolExecutor(len(probes)) as pool:
         list(pool.map(lambda r: spicelib.run(d, r[0], deck(e, start, model, t_su, None, 0.0, r[0], SAVES,
                                                             dv=r[1], carry_latency=lat_dsm)), probes))
     wall_start = time.time() - t0
@@ -324,8 +325,14 @@ def run(e, start, plot_path=None):
     # 2. vtune and the filter's nodes move by dv, to the FCW's frequency on the line through the two runs;
     #    the fb edge of the run nearer it moves by its time times -df/f (the tank starts at t = 0 in both),
     #    and the first reference edge is laid there, less the start's phase offset (fb - ref in lock).
-    a, b = found
-    kvco = (b["f"] - a["f"]) / (b["dv"] - a["dv"])
+    a, b = found[0], found[-1]
+    if len(found) == 1:
+        # the quiet characterisation's Kvco at the channel: the busy deck's read 3.6 % above it at ss and 1.7 %
+        # at ff (two-probe runs of 2026-12-21), a few tens of kHz left after the move, which the pair's
+        # difference cancels and dtc_residual's quadratic takes out
+        kvco = start["kvco_hz_v"]
+    else:
+        kvco = (b["f"] - a["f"]) / (b["dv"] - a["dv"])
     if not 20e6 < abs(kvco) < 300e6:
         raise spicelib.BenchError(f"start-up runs: Kvco {kvco / 1e6:.1f} MHz/V from {a['f'] / 1e6:.3f} and "
                                   f"{b['f'] / 1e6:.3f} MHz")
@@ -337,7 +344,8 @@ def run(e, start, plot_path=None):
     t_ref0 = anchor["fb"] - anchor["div"] * (f_new - f_near) / f_near - start.get("phase_offset_s", 0.0)
     fbs = [r["fb"] for r in near["rec"] if r["fb"] is not None]
     log(f"start-up runs ({t_su * 1e9:.0f} ns, {wall_start:.0f} s): {a['f'] / 1e6:.3f} MHz at vtune "
-        f"{start['vtune_v']:.4f} V, {b['f'] / 1e6:.3f} MHz {1e3 * DV_PROBE:+.0f} mV from it (Kvco "
+        f"{start['vtune_v']:.4f} V" + (f", {b['f'] / 1e6:.3f} MHz {1e3 * DV_PROBE:+.0f} mV from it" if len(found) > 1
+                                        else " (Kvco from the characterisation)") + f" (Kvco "
         f"{kvco / 1e6:.1f} MHz/V), FCW {f_t / 1e6:.4f} MHz: vtune and the filter moved {1e3 * dv:+.1f} mV; "
         f"fb edges (ns) {' '.join(f'{x * 1e9:.3f}' for x in fbs)}; first reference edge at {t_ref0 * 1e9:.3f} ns")
     # 3. The pair: edges 1..CYCLES + 1, so that the last five periods end on edge CYCLES + 1.

@@ -10,6 +10,8 @@
 //   FCW, mode, dither -> clk_fb    mango_cdc_toggle  (a whole word, acknowledged)
 //   fb edge count     -> clk_ref   mango_cdc_gray    (Gray count, two-flop synchroniser)
 //   race decision     -> clk_ref   mango_arbiter in mango_race (arbiter flop, then mango_sync)
+//   pfd_wide_i        -> clk_ref   mango_sync        (the width discriminator's verdict, a level of the
+//                                                     PFD's timing: DR-26)
 //   divider hold      -> ck_vco    mango_release     (async hold, released on ck_vco)
 // Every output is a flop output, or a decode of APB inputs (prdata, pslverr), or (p_o) the dsm's
 // p less RACE_SKEW_T in one divider cycle after a restart, both flops of clk_fb, or (rstb_o) the
@@ -30,6 +32,9 @@ module mango_ctrl
                                                    // (docs/notes/90, 26)
   parameter int unsigned LOCK_WINDOW_CYC  = 32,    // lock detector window, 0.32 us
   parameter int unsigned LOCK_WINDOWS     = 4,     // good windows to lock
+  parameter int unsigned WIDE_RUN_CYC     = 32,    // reference cycles in a row read wide: lost (DR-26)
+  parameter int unsigned ACQ_SETTLE_CYC   = 400,   // 4 us, the acquisition's budget: before lock a wide
+                                                   // run counts only after it
   parameter int unsigned CFG_TIMEOUT_CYC  = 64,    // the dsm must answer within 0.64 us
   parameter int unsigned ACQ_TIMEOUT_CYC  = 1000   // no lock within 10 us: lol
 ) (
@@ -47,6 +52,8 @@ module mango_ctrl
   // from the analog part
   input  logic        clk_fb,       // DTC output: one rising edge per divider cycle
   input  logic        ck_vco,       // VCO clock (cml2cmos): only the flop that releases mmd_rst uses it
+  input  logic        pfd_wide_i,   // blocks/lockdisc.sp: the last PFD cycle's up XOR dn was wider than
+                                    // about 0.4 ns (a level of the PFD's timing, synchronised here)
   // to the analog part (names as the ports of blocks/mango.sp)
   output logic        en_o,         // bias enable
   output logic        rstb_o,       // PFD enabled (low holds up and dn off)
@@ -220,7 +227,7 @@ module mango_ctrl
   );
 
   // ------------------------------------------------------------------------------------------
-  // Lock detector on the fb edge count
+  // Lock detector on the fb edge count, qualified by the phase error
   // ------------------------------------------------------------------------------------------
   logic [CntWidth-1:0] fb_count;
 
@@ -234,15 +241,31 @@ module mango_ctrl
     .count_o   (fb_count)
   );
 
+  // The phase error's verdict (DR-26): set and held by the cell's flop at the PFD's second edge, so it
+  // changes once a reference cycle, near clk_ref's rising edge; two flops give it a cycle to resolve.
+  logic pfd_wide;
+
+  mango_sync #(
+    .WIDTH(1)
+  ) u_wide_sync (
+    .clk_i (clk_ref),
+    .rst_ni(rst_n),
+    .d_i   (pfd_wide_i),
+    .q_o   (pfd_wide)
+  );
+
   mango_lockdet #(
     .LOCK_WINDOW_CYC(LOCK_WINDOW_CYC),
     .LOCK_WINDOWS   (LOCK_WINDOWS),
-    .CNT_WIDTH      (CntWidth)
+    .CNT_WIDTH      (CntWidth),
+    .WIDE_RUN_CYC   (WIDE_RUN_CYC),
+    .ACQ_SETTLE_CYC (ACQ_SETTLE_CYC)
   ) u_lockdet (
     .clk_ref,
     .rst_ni    (rst_n),
     .en_i      (lockdet_en),
     .fb_count_i(fb_count),
+    .wide_i    (pfd_wide),
     .locked_o  (lockdet_locked),
     .lost_o    (lockdet_lost)
   );

@@ -1,5 +1,6 @@
 // mango_ctrl_pkg.sv - register map, pump hold codes and sequencer states of mango_ctrl.
-// The bit map is written out in docs/logic.md; this package is its source.
+// The register map of docs/logic.md is generated from this package by rtl/regmap.py (addresses, bit
+// positions and reset values read from the localparams below; `make lint` checks that the two agree).
 package mango_ctrl_pkg;
 
   // ------------------------------------------------------------------------------------------
@@ -21,6 +22,25 @@ package mango_ctrl_pkg;
   localparam int unsigned CtrlIntMode    = 3;
   localparam int unsigned CtrlAutoRelock = 4;
   localparam int unsigned CtrlStart      = 5;
+  localparam logic [5:0]  CtrlReset      = 6'b01_0110;   // dtc_en, dither_en, auto_relock set
+
+  // FCW fields: Nint [20:16], frac [15:0]
+  localparam int unsigned FcwNintLsb     = 16;
+
+  // BAND_OVR fields: band [3:0], enable [4]
+  localparam int unsigned BandOvrEn      = 4;
+
+  // STATUS bit positions (read only)
+  localparam int unsigned StatusLocked   = 0;
+  localparam int unsigned StatusLol      = 1;
+  localparam int unsigned StatusBandErr  = 2;
+  localparam int unsigned StatusCfgErr   = 3;
+  localparam int unsigned StatusBandLsb  = 4;    // band [7:4]
+  localparam int unsigned StatusStateLsb = 8;    // sequencer state [11:8]
+  localparam int unsigned StatusIcpLsb   = 16;   // icp [20:16]
+
+  // CHAN fields: slope [7:0], N0 [28:16]
+  localparam int unsigned ChanN0Lsb      = 16;
 
   // Reset values: the FCW of 2400 MHz; the pump table and its channel term (DR-6) of
   // model/icp_table.txt, which `make -C model icp-table CHAR=../tests/cases/tt` generates from the
@@ -38,8 +58,9 @@ package mango_ctrl_pkg;
   localparam logic [7:0]       ChanSlopeReset = 8'sh15;            // +1.3125 code a unit of N0 - N
                                                                    // (Q3.4)
   localparam logic [12:0]      ChanN0Reset    = {5'd24, 8'd102};   // 24.398 (Q5.8)
-  // icp_o from reset: icp_code(IcpTableReset[4:0], ChanSlopeReset, ChanN0Reset, FcwReset[20:8]),
-  // the code mango_regs computes for band 0 at the reset FCW: icp_o holds still after reset.
+  // icp_o from reset: band 0's entry plus the channel term at the reset FCW, round(1.3125 * 0.398) = 1,
+  // the code mango_regs computes: icp_o holds still after reset (the logic bench checks it against the
+  // model's table).
   localparam logic [4:0]       IcpReset       = 5'd4;
 
   // FCW range: the divider counts 16 + p, p in 0..15 with the carry, so Nint is 16..30.
@@ -72,18 +93,19 @@ package mango_ctrl_pkg;
   } seq_state_e;
 
   // Pump code from the band's table entry and the channel term (docs/logic.md, DR-6):
-  //   icp = clamp(table[band] + round(slope * (N0 - N)), 0, 31)
-  // slope signed Q3.4 codes per unit of N, N0 and N in Q5.8 (N's frac truncated to 8 bits).
-  function automatic logic [4:0] icp_code(logic [4:0] entry, logic [7:0] slope, logic [12:0] n0,
-                                          logic [12:0] n);
-    logic signed [13:0] dn;      // N0 - N, Q5.8
-    logic signed [21:0] prod;    // slope * dn, 12 fractional bits
-    logic signed [21:0] term;    // rounded to whole codes
-    logic signed [21:0] sum;
-    dn   = $signed({1'b0, n0}) - $signed({1'b0, n});
-    prod = $signed(slope) * dn;
-    term = (prod + 22'sd2048) >>> 12;
-    sum  = term + $signed({17'd0, entry});
+  //   icp = clamp(table[band] + term, 0, 31),   term = round(slope * (N0 - N))
+  // slope signed Q3.4 codes per unit of N, N0 and N in Q5.8 (N's frac truncated to 8 bits). mango_regs
+  // computes the product serially, once CHAN is written or N changes (DR-27); term_clamp rounds it (12
+  // fractional bits) into -32..32: beyond it icp clamps to the same code.
+  function automatic logic signed [6:0] term_clamp(logic signed [21:0] term);
+    if (term < -22'sd32)     return -7'sd32;
+    else if (term > 22'sd32) return 7'sd32;
+    else                     return term[6:0];
+  endfunction
+
+  function automatic logic [4:0] icp_sum(logic [4:0] entry, logic signed [6:0] term);
+    logic signed [7:0] sum;
+    sum = $signed({3'b000, entry}) + 8'(term);
     if (sum < 0)        return 5'd0;
     else if (sum > 31)  return 5'd31;
     else                return sum[4:0];

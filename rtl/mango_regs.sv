@@ -62,7 +62,7 @@ module mango_regs
   // FCW check: Nint = bits 20:16 within 16..30, nothing above.
   logic fcw_good;
   assign fcw_good = (pwdata_i[31:21] == '0) &&
-                    (pwdata_i[20:16] >= NintMin) && (pwdata_i[20:16] <= NintMax);
+                    (pwdata_i[FcwNintLsb +: 5] >= NintMin) && (pwdata_i[FcwNintLsb +: 5] <= NintMax);
 
   // ------------------------------------------------------------------------------------------
   // Registers
@@ -78,12 +78,12 @@ module mango_regs
 
   always_ff @(posedge clk_ref or negedge rst_ni) begin
     if (!rst_ni) begin
-      en_q          <= 1'b0;
-      dtc_en_q      <= 1'b1;
-      dither_en_q   <= 1'b1;
-      int_mode_q    <= 1'b0;
-      auto_relock_q <= 1'b1;
-      start_q       <= 1'b0;
+      en_q          <= CtrlReset[CtrlEn];
+      dtc_en_q      <= CtrlReset[CtrlDtcEn];
+      dither_en_q   <= CtrlReset[CtrlDitherEn];
+      int_mode_q    <= CtrlReset[CtrlIntMode];
+      auto_relock_q <= CtrlReset[CtrlAutoRelock];
+      start_q       <= CtrlReset[CtrlStart];
       fcw_q         <= FcwReset;
       fcw_wr_q      <= 1'b0;
       cfg_err_q     <= 1'b0;
@@ -114,11 +114,11 @@ module mango_regs
           end
           AddrBandOvr: begin
             ovr_band_q <= pwdata_i[3:0];
-            ovr_en_q   <= pwdata_i[4];
+            ovr_en_q   <= pwdata_i[BandOvrEn];
           end
           AddrChan: begin
             slope_q <= pwdata_i[7:0];
-            n0_q    <= pwdata_i[28:16];
+            n0_q    <= pwdata_i[ChanN0Lsb +: 13];
           end
           default: begin
             if (is_icp) icp_tab_q[icp_idx] <= pwdata_i[4:0];
@@ -129,13 +129,54 @@ module mango_regs
   end
 
   // ------------------------------------------------------------------------------------------
-  // Pump code: table entry of the band in force plus the channel term (mango_ctrl_pkg::icp_code).
+  // Pump code: table entry of the band in force plus the channel term (mango_ctrl_pkg::icp_sum).
+  // The term, round(slope * (N0 - N)), is computed serially once CHAN is written or N in force changes
+  // (an FCW write, the fallback), not every cycle (DR-27: the 8 x 14 multiply recomputed each cycle was
+  // about 6,600 um2 of mango_regs' 19,700 in Yosys with the kit's cells). Shift-add, one bit of the
+  // signed slope a cycle, bit 7 subtracted: prod_q = {A[14:0], Q[7:0]}, A the partial sum, Q the slope
+  // bits still to go, which the product's low bits replace. icp_q holds while the product runs (8
+  // cycles, 80 ns: every change of N starts a bias settle or a search first) and after reset until the
+  // first product, which runs at once (n_seen_q resets to 0): icp_o holds IcpReset throughout.
   // ------------------------------------------------------------------------------------------
+  logic               chan_wr_q;     // CHAN written last cycle: its new slope and N0 are in the flops
+  logic [12:0]        n_seen_q;      // the N that prod_q (or the product under way) is for
+  logic [3:0]         step_q;        // 0 idle; 1..8 bit step_q - 1 of the slope this cycle
+  logic [22:0]        prod_q;        // {A, Q}; when idle, slope * (N0 - N) with 12 fractional bits
+  logic               term_start;
+  logic signed [14:0] dn;            // N0 - N, Q5.8, sign-extended to A's width
+  logic signed [14:0] a_sum;
+
+  assign term_start = chan_wr_q || (n_act_i != n_seen_q);
+  assign dn         = 15'($signed({1'b0, n0_q}) - $signed({1'b0, n_act_i}));
+  assign a_sum      = !prod_q[0]           ? $signed(prod_q[22:8]) :
+                      (step_q == 4'd8)      ? $signed(prod_q[22:8]) - dn :   // bit 7 weighs -128
+                                              $signed(prod_q[22:8]) + dn;
+
+  always_ff @(posedge clk_ref or negedge rst_ni) begin
+    if (!rst_ni) begin
+      chan_wr_q <= 1'b0;
+      n_seen_q  <= '0;
+      step_q    <= 4'd0;
+      prod_q    <= '0;
+    end else begin
+      chan_wr_q <= wr && (paddr_i == AddrChan);
+      if (term_start) begin          // (again) from the first bit, on the flops' present values
+        n_seen_q <= n_act_i;
+        step_q   <= 4'd1;
+        prod_q   <= {15'd0, slope_q};
+      end else if (step_q != 4'd0) begin
+        prod_q <= {a_sum[14], a_sum, prod_q[7:1]};   // arithmetic shift right of {A + bit * dn, Q}
+        step_q <= (step_q == 4'd8) ? 4'd0 : step_q + 4'd1;
+      end
+    end
+  end
+
   logic [4:0] icp_q;
 
   always_ff @(posedge clk_ref or negedge rst_ni) begin
-    if (!rst_ni) icp_q <= IcpReset;
-    else         icp_q <= icp_code(icp_tab_q[band_i], slope_q, n0_q, n_act_i);
+    if (!rst_ni)                             icp_q <= IcpReset;
+    else if (step_q == 4'd0 && !term_start)  icp_q <= icp_sum(icp_tab_q[band_i],
+                                                         term_clamp(($signed(prod_q[21:0]) + 22'sd2048) >>> 12));
   end
 
   // ------------------------------------------------------------------------------------------
@@ -154,19 +195,22 @@ module mango_regs
         rdata[CtrlAutoRelock] = auto_relock_q;     // start reads 0
       end
       AddrFcw:     rdata[20:0] = fcw_q;
-      AddrBandOvr: rdata[4:0]  = {ovr_en_q, ovr_band_q};
+      AddrBandOvr: begin
+        rdata[3:0]       = ovr_band_q;
+        rdata[BandOvrEn] = ovr_en_q;
+      end
       AddrStatus: begin
-        rdata[0]     = locked_i;
-        rdata[1]     = lol_i;
-        rdata[2]     = band_err_i;
-        rdata[3]     = cfg_err_q;
-        rdata[7:4]   = band_i;
-        rdata[11:8]  = state_i;
-        rdata[20:16] = icp_q;
+        rdata[StatusLocked]         = locked_i;
+        rdata[StatusLol]            = lol_i;
+        rdata[StatusBandErr]        = band_err_i;
+        rdata[StatusCfgErr]         = cfg_err_q;
+        rdata[StatusBandLsb +: 4]   = band_i;
+        rdata[StatusStateLsb +: 4]  = state_i;
+        rdata[StatusIcpLsb +: 5]    = icp_q;
       end
       AddrChan: begin
-        rdata[7:0]   = slope_q;
-        rdata[28:16] = n0_q;
+        rdata[7:0]              = slope_q;
+        rdata[ChanN0Lsb +: 13]  = n0_q;
       end
       default: begin
         if (is_icp && paddr_i[1:0] == 2'b00) rdata[4:0] = icp_tab_q[icp_idx];

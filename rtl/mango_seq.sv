@@ -157,8 +157,9 @@ module mango_seq
           last_fcw_d   = fcw_act_q;
           last_band_d  = band_q;
           last_valid_d = 1'b1;
-        end else if (cnt_q == CntW'(ACQ_TIMEOUT_CYC - 1)) begin
-          lol_d = 1'b1;
+        end else if (lockdet_lost_i || cnt_q == CntW'(ACQ_TIMEOUT_CYC - 1)) begin
+          lol_d = 1'b1;     // the lock detector's wide run once the acquisition's budget is spent (DR-26:
+                            // mango_lockdet), or the time-out: no lock
           if (auto_relock_i) begin
             state_d  = SeqCfg;
             cnt_d    = '0;
@@ -280,7 +281,15 @@ module mango_seq
   logic       en_d, rstb_d, dtc_en_d, mmd_hold_d;
   logic [3:0] band_out_d;
   hold_e      hold_d;
-  logic       en_q, rstb_q, dtc_en_q, mmd_hold_q, mmd_hold_ref_q;
+  logic       en_q, rstb_q, dtc_en_q;
+  // The twin flops take the same input and must stay two (docs/notes/92): mmd_hold_q sets mmd_rst
+  // asynchronously and drives nothing else, mmd_hold_ref_q is the clk_ref logic's copy. Synthesis merges
+  // flops that compute the same value (DR-27). Each has its own always_ff with keep: read_slang puts a
+  // process's attribute on the flop it makes, and Yosys's opt_merge leaves a cell with keep alone (keep on
+  // the variable alone holds the net, not the flop: both nets then hung on one merged flop). keep on the
+  // variables holds their names for the flow's netlist check.
+  (* keep = 1 *) logic mmd_hold_q;
+  (* keep = 1 *) logic mmd_hold_ref_q;
   logic [3:0] band_out_q;
   hold_e      hold_q;
 
@@ -322,17 +331,25 @@ module mango_seq
       dtc_en_q       <= 1'b0;
       band_out_q     <= 4'd0;
       hold_q         <= HoldNone;
-      mmd_hold_q     <= 1'b1;
-      mmd_hold_ref_q <= 1'b1;
     end else begin
       en_q           <= en_d;
       rstb_q         <= rstb_d;
       dtc_en_q       <= dtc_en_d;
       band_out_q     <= band_out_d;
       hold_q         <= hold_d;
-      mmd_hold_q     <= mmd_hold_d;
-      mmd_hold_ref_q <= mmd_hold_d;
     end
+  end
+
+  (* keep = 1 *)
+  always_ff @(posedge clk_ref or negedge rst_ni) begin
+    if (!rst_ni) mmd_hold_q <= 1'b1;
+    else         mmd_hold_q <= mmd_hold_d;
+  end
+
+  (* keep = 1 *)
+  always_ff @(posedge clk_ref or negedge rst_ni) begin
+    if (!rst_ni) mmd_hold_ref_q <= 1'b1;
+    else         mmd_hold_ref_q <= mmd_hold_d;
   end
 
   assign en_o       = en_q;

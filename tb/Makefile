@@ -1,10 +1,13 @@
 # tb/Makefile - the logic's Icarus benches and Verilator lint.
 #   make -C tb        runs every Icarus bench: each prints its cases, failures = N and BENCH PASS or
 #                     BENCH FAIL; the target fails if any bench does not end in BENCH PASS.
-#   make -C tb lint   Verilator's lint (-Wall) of the dsm and of mango_ctrl.
+#   make -C tb lint   Verilator's lint (-Wall, no waivers) of the dsm and of mango_ctrl, and docs/logic.md's
+#                     register map against rtl/mango_ctrl_pkg.sv (rtl/regmap.py --check).
 #   make -C tb logic-bench [BUILD=dir] [LB_CHAR=folder]
 #                     the logic bench (row logic_bench): mango_ctrl Verilated in the C++ loop model; prints its
 #                     cases and failures = N last, exits 0 when it ran (a failed case is a figure, not a crash).
+#   make -C tb nearer-both [LB_CHAR=folder]
+#                     the logic bench's R2-3 cases where the window test does not decide, alone (not in the row).
 # Benches: tb_mango_dsm (the accumulator), tb_mango_ctrl_reset (mango_ctrl: no x or z after reset),
 # tb_mango_ctrl_seq (mango_ctrl's sequencing against an ideal oscillator and divider), at CARRY_LATENCY 2
 # (the chain's) and, as tb_mango_ctrl_seq_l1, at 1 (the restart's trim and the PFD's arming follow it).
@@ -23,7 +26,7 @@ CTRL_SRC := $(RTL)/mango_sync.sv $(RTL)/mango_rst_sync.sv $(RTL)/mango_cdc_toggl
 
 BENCHES := tb_mango_dsm tb_mango_ctrl_reset tb_mango_ctrl_seq tb_mango_ctrl_seq_l1
 
-.PHONY: all run lint clean logic-bench lb-model
+.PHONY: all run lint clean logic-bench lb-model nearer-both
 all: run
 
 # The packages first (the benches import them), then the bench, whose timescale the RTL inherits.
@@ -66,6 +69,7 @@ lint:
 	  $(CTRL_PKG) $(CTRL_SRC) --top-module mango_ctrl
 	verilator --lint-only -Wall --timescale 1ps/1ps $(CTRL_PKG) $(CTRL_SRC) $(RTL)/mango_ctrl_cosim.sv \
 	  --top-module mango_ctrl_cosim
+	python3 $(RTL)/regmap.py --check
 
 # ---- The logic bench ----
 # Its characterisation: tests/cases/tt (a tt run of benches/characterise.py) when it is in the tree, else the
@@ -81,6 +85,10 @@ CXX     ?= g++
 # The build's output goes to $(LB)/build.log (shown if it fails), so that the bench's lines alone reach stdout.
 logic-bench: $(LB)/logic_bench
 	@$(LB)/logic_bench --char $(LB_CHAR) --icp-table ../model/icp_table.txt
+
+# R2-3 where the window test does not decide (not in the row): make -C tb nearer-both [LB_CHAR=../tests/cases/ss]
+nearer-both: $(LB)/logic_bench
+	@$(LB)/logic_bench --char $(LB_CHAR) --icp-table ../model/icp_table.txt --nearer-both
 
 lb-model:
 	@test -n "$(LB_LAT)" || { echo "$(LB_CHAR)/scalars.txt: no carry_latency_cycles"; exit 2; }

@@ -154,7 +154,10 @@ struct Acq {                           // one closing of the loop (rstb rising)
   bool open = true;
 };
 
-struct Options { std::string char_dir, icp_table; };
+struct Options {
+  std::string char_dir, icp_table;
+  bool nearer_both = false;    // the R2-3 cases where the window test does not decide, alone
+};
 
 class Run {
  public:
@@ -404,6 +407,10 @@ class LogicBench {
     check((st & 1) && ((st >> 8) & 0xF) == kTrack && ((st >> 4) & 0xF) == static_cast<uint32_t>(ls.band) &&
               ((st >> 16) & 0x1F) == static_cast<uint32_t>(r.pins().icp),
           "%s: STATUS 0x%06X: locked, Track, band %d, icp %d as the outputs", what, st, ls.band, r.pins().icp);
+    // the pump code: the band's entry plus the channel term, which mango_regs computes serially (DR-27), against the
+    // model's formula on the same table (integer mode: N is Nint.frac all the same, the register's)
+    check(r.pins().icp == table.code(ls.band, r.fcw), "%s: icp %d = the pump table's code for band %d at FCW 0x%06X "
+          "(%d)", what, r.pins().icp, ls.band, r.fcw, table.code(ls.band, r.fcw));
     // the acquisition that led to this lock
     if (!r.acqs.empty()) {
       const Acq& a = r.acqs.back();
@@ -725,6 +732,154 @@ void case_override(LogicBench& b) {
   check(r->races.empty(), "band override: no race (%zu)", r->races.size());
 }
 
+
+// DR-26: an oscillator off the channel with its tuning railed reads unlocked. The oscillator's tuning is held at the
+// end of its characterised window (0.15 VDD when it runs above the channel, 0.85 VDD below: Loop::clamp_tuning, as if
+// vtune had reached a rail there) on the band nearest 2441.7 MHz, forced by BAND_OVR (no search), the channel placed
+// 0.5, 5 or 20 MHz beyond the band's frequency there; auto_relock off, so that the loop stays closed after lol. The
+// phase error then ramps (0.5 MHz: 2 ps a cycle) and the width discriminator (pfd_wide_i) reads it, here at its
+// widest threshold over the corners.
+constexpr double kRailedLimitS = 10e-6;    // lol within 10 us of the start write
+constexpr double kRailedRunS = 20e-6;      // locked_o read over 20 us
+// The discriminator's threshold at its extremes over the corners (lockdisc bench, 2026-12-21: threshold_ps 285 at ff,
+// threshold_max_ps 545 at ss): the railed cases run at the widest, the lock-held cases at the narrowest.
+constexpr double kWideThresholdMaxS = 545e-12;
+constexpr double kWideThresholdMinS = 285e-12;
+
+void railed_case(LogicBench& b, double off_hz, bool above, uint64_t seed) {
+  const int band = b.plan.nearest(2441.7e6);
+  const double v_rail = (above ? 0.15 : 0.85) * b.vdd;
+  const double f_rail = b.plan.vco.f_band_hz(band, v_rail);
+  const double f_ch = above ? f_rail - off_hz : f_rail + off_hz;
+  char what[96];
+  std::snprintf(what, sizeof what, "oscillator %.1f MHz %s the channel", off_hz / 1e6, above ? "above" : "below");
+  auto r = b.run(seed);
+  r->loop->pfd.wide_threshold_s = kWideThresholdMaxS;
+  r->loop->clamp_tuning(above ? v_rail : -1e9, above ? 1e9 : v_rail);
+  r->write(reg::kBandOvr, 0x10u | static_cast<uint32_t>(band));
+  r->start(fcw_for(f_ch, b.f_ref), reg::kEn | reg::kDtcEn | reg::kDitherEn);
+  double t_lol = kNaN, t_locked = 0, t_prev = r->t(), t_first_wide = kNaN;
+  bool locked_after_lol = false;
+  r->run_until([&] {
+    const double t = r->t();
+    if (r->pins().locked) t_locked += t - t_prev;
+    t_prev = t;
+    if (std::isnan(t_first_wide) && r->loop->pfd.wide) t_first_wide = t;
+    if (std::isnan(t_lol) && r->pins().lol) t_lol = t;
+    if (!std::isnan(t_lol) && r->pins().locked) locked_after_lol = true;
+    return false;
+  }, r->t_start_s + kRailedRunS);
+  const double fe = r->freq_err_hz(r->t() - 1e-6, r->t()) / 1e6;
+  note("%s: band %d at %.3f V (%.2f MHz), channel %.2f MHz; mean frequency error over the last us %+.2f MHz, "
+       "vtune %.3f V", what, band, v_rail, f_rail / 1e6, f_ch / 1e6, fe, r->loop->vtune_v());
+  check(!std::isnan(t_lol) && t_lol - r->t_start_s <= kRailedLimitS, "%s: lol %s (within %.0f us)", what,
+        std::isnan(t_lol) ? "never raised" : (std::to_string((t_lol - r->t_start_s) * 1e6).substr(0, 5) +
+                                                " us after the start write").c_str(), kRailedLimitS * 1e6);
+  check(!locked_after_lol && !r->pins().locked, "%s: locked_o low from lol on (locked %.2f of %.0f us in all; the "
+        "first wide cycle %.2f us after the write)", what, t_locked * 1e6, kRailedRunS * 1e6,
+        (t_first_wide - r->t_start_s) * 1e6);
+}
+
+// The same from lock (the review's case: locked read high 37.2 of 40 us): 2441.7 MHz locked with auto_relock off,
+// then the oscillator's tuning held where it runs 0.5, 5 or 20 MHz above (or below) the channel, as if its tuning
+// had railed there; the count of fb edges sees no slip for tens of us at 0.5 MHz, the phase error's run does.
+void railed_from_lock(LogicBench& b, double off_hz, bool above, uint64_t seed) {
+  char what[96];
+  std::snprintf(what, sizeof what, "from lock, oscillator held %.1f MHz %s", off_hz / 1e6, above ? "above" : "below");
+  auto r = b.run(seed);
+  r->loop->pfd.wide_threshold_s = kWideThresholdMaxS;
+  r->start(fcw_for(2441.7e6, b.f_ref), reg::kEn | reg::kDtcEn | reg::kDitherEn);
+  const auto ls = b.expect_lock(*r, what, r->t_start_s);
+  if (!ls.locked) return;
+  const double v = lock_vtune(b.plan.vco, ls.band, 2441.7e6 + (above ? off_hz : -off_hz), b.vdd);
+  if (!check(!std::isnan(v), "%s: band %d reaches it", what, ls.band)) return;
+  r->loop->clamp_tuning(above ? v : -1e9, above ? 1e9 : v);
+  const double t_c = r->t();
+  double t_lol = kNaN, t_locked = 0, t_prev = t_c;
+  bool locked_after_lol = false;
+  r->run_until([&] {
+    const double t = r->t();
+    if (r->pins().locked) t_locked += t - t_prev;
+    t_prev = t;
+    if (std::isnan(t_lol) && r->pins().lol) t_lol = t;
+    if (!std::isnan(t_lol) && r->pins().locked) locked_after_lol = true;
+    return false;
+  }, t_c + kRailedRunS);
+  check(!std::isnan(t_lol) && t_lol - t_c <= kRailedLimitS, "%s: lol %s (within %.0f us), tuning held at %.3f V",
+        what, std::isnan(t_lol) ? "never raised" : (std::to_string((t_lol - t_c) * 1e6).substr(0, 5) +
+                                                    " us after the oscillator was moved").c_str(),
+        kRailedLimitS * 1e6, v);
+  check(!locked_after_lol && !r->pins().locked, "%s: locked_o low from lol on (locked %.2f of the %.0f us after the "
+        "move)", what, t_locked * 1e6, kRailedRunS * 1e6);
+}
+
+void case_railed(LogicBench& b) {
+  uint64_t seed = 111;
+  for (double off : {0.5e6, 5e6, 20e6})
+    for (bool above : {true, false}) railed_case(b, off, above, seed++);
+  for (double off : {0.5e6, 5e6, 20e6})
+    for (bool above : {true, false}) railed_from_lock(b, off, above, seed++);
+}
+
+// DR-26: lock held with the discriminator in: 100 us locked at 2441.7 MHz with the DTC on and off (its residual:
+// about 15 ps and +-205 ps), at the PFD's shortest and longest reset widths over the corners (185 and 360 ps; the
+// reset's overlap is not in up XOR dn), with the discriminator at its narrowest threshold over the corners
+void case_lock_held(LogicBench& b) {
+  uint64_t seed = 121;
+  for (bool dtc : {true, false})
+    for (double reset_s : {185e-12, 360e-12}) {
+      char what[96];
+      std::snprintf(what, sizeof what, "2441.7 MHz, DTC %s, reset %.0f ps", dtc ? "on" : "off", reset_s * 1e12);
+      auto r = b.run(seed++);
+      r->loop->pfd.reset_up_s = r->loop->pfd.reset_dn_s = reset_s;
+      r->loop->pfd.wide_threshold_s = kWideThresholdMinS;
+      r->start(fcw_for(2441.7e6, b.f_ref), reg::kEn | reg::kDitherEn | reg::kAutoRelock | (dtc ? reg::kDtcEn : 0u));
+      const auto ls = b.expect_lock(*r, what, r->t_start_s);
+      if (!ls.locked) continue;
+      const double t0 = r->t();
+      bool held = true;
+      long cycles = 0, wide = 0;
+      double w_max = 0;
+      r->run_until([&] {
+        held = held && r->pins().locked && !r->pins().lol;
+        ++cycles;
+        wide += r->loop->pfd.wide;
+        w_max = std::max(w_max, r->loop->pfd.last_width_s);
+        return false;
+      }, t0 + 100e-6);
+      check(held, "%s: locked_o held and lol low for 100 us (%ld cycles: %ld read wide, widest up XOR dn %.0f ps "
+            "against the threshold %.0f ps)", what, cycles, wide, w_max * 1e12, r->loop->pfd.wide_threshold_s * 1e12);
+    }
+}
+
+// R2-3 where the window test does not decide (make -C tb nearer-both [LB_CHAR=../tests/cases/ss]; not in the bench's
+// row): channels 35, 45, 55 and 65 % of the way from a band's centre to the next, where both bands pass the window
+// test, so that only the nearer-band race at the fourth tap picks the band. The race's threshold is f_b(tap 4), which
+// the logic cannot move; where it lies past the half-way point, channels between the two lock on the farther band.
+void case_nearer_both(LogicBench& b) {
+  uint64_t seed = 151;
+  for (double f0 : {2410e6, 2430e6, 2460e6}) {
+    const int lo = b.plan.nearest(f0);
+    if (lo >= 15) continue;
+    const double c0 = b.plan.centre_hz(lo), c1 = b.plan.centre_hz(lo + 1);
+    const double th = b.plan.vco.f_band_hz(lo, b.plan.cp.tap_v(4));
+    note("bands %d and %d: centres %.2f and %.2f MHz; the race's threshold f_%d(tap 4) %.2f MHz, %.0f %% of the way "
+         "(half-way %.2f MHz)", lo, lo + 1, c0 / 1e6, c1 / 1e6, lo, th / 1e6, 100 * (th - c0) / (c1 - c0),
+         0.5 * (c0 + c1) / 1e6);
+    for (double frac : {0.35, 0.45, 0.55, 0.65}) {
+      const double f = c0 + frac * (c1 - c0);
+      char what[96];
+      std::snprintf(what, sizeof what, "%.2f MHz (%.0f %% from band %d to %d)", f / 1e6, 100 * frac, lo, lo + 1);
+      if (!(b.plan.passes(lo, f) && b.plan.passes(lo + 1, f))) {
+        note("%s: not both in the window test's range, skipped", what);
+        continue;
+      }
+      auto r = b.run(seed++);
+      r->start(fcw_for(f, b.f_ref));
+      b.expect_lock(*r, what, r->t_start_s, frac < 0.5 ? lo : lo + 1);
+    }
+  }
+}
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -733,8 +888,9 @@ int main(int argc, char** argv) {
     const std::string a = argv[i];
     if (a == "--char" && i + 1 < argc) o.char_dir = argv[++i];
     else if (a == "--icp-table" && i + 1 < argc) o.icp_table = argv[++i];
+    else if (a == "--nearer-both") o.nearer_both = true;
     else {
-      std::fprintf(stderr, "usage: logic_bench --char DIR --icp-table FILE\n");
+      std::fprintf(stderr, "usage: logic_bench --char DIR --icp-table FILE [--nearer-both]\n");
       return 2;
     }
   }
@@ -763,7 +919,7 @@ int main(int argc, char** argv) {
 
   g_latency = static_cast<int>(c->need("carry_latency_cycles"));
   LogicBench b(*c, *table);
-  const std::vector<std::pair<const char*, CaseFn>> cases = {
+  const std::vector<std::pair<const char*, CaseFn>> all_cases = {
       {"power-on reset: outputs, register reset values (the pump table's), APB writes, pslverr", case_reset},
       {"DR-3: 2391, 2441.7 and 2489 MHz locked from reset", case_dr3},
       {"DR-8: frac 0 and 0xFFFF with dither", case_dr8},
@@ -774,7 +930,14 @@ int main(int argc, char** argv) {
       {"an FCW outside N 16-30.99: cfg_err, nothing lost", case_cfg_err},
       {"loss of lock and relock", case_lol},
       {"band override", case_override},
+      {"DR-26: an oscillator 0.5, 5 and 20 MHz above and below the channel, tuning railed: lol, locked low",
+       case_railed},
+      {"DR-26: lock held 100 us, DTC on and off, PFD reset 185 and 360 ps", case_lock_held},
   };
+  const std::vector<std::pair<const char*, CaseFn>> nearer_cases = {
+      {"R2-3 where the window test does not decide: 35-65 % between two bands' centres", case_nearer_both},
+  };
+  const auto& cases = o.nearer_both ? nearer_cases : all_cases;
   for (const auto& [name, fn] : cases) {
     std::printf("--- %s\n", name);
     g_case_failures = 0;

@@ -53,6 +53,7 @@ module tb_mango_ctrl_seq #(
     .psel_i(psel), .penable_i(penable), .pwrite_i(pwrite), .paddr_i(paddr), .pwdata_i(pwdata),
     .prdata_o(prdata), .pready_o(pready), .pslverr_o(pslverr),
     .clk_fb, .ck_vco,
+    .pfd_wide_i(1'b0),   // the ideal loop's phase error stays narrow (the logic bench drives it from the model)
     .en_o(en), .rstb_o(rstb), .dtc_en_o(dtc_en), .band_o(band), .icp_o(icp), .hold_o(hold),
     .mmd_rst_o(mmd_rst), .p_o(p), .e_o(e),
     .locked_o(locked), .lol_o(lol), .band_err_o(band_err), .cfg_err_o(cfg_err)

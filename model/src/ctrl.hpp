@@ -35,6 +35,9 @@ class Ctrl {
   virtual void clk_ref(bool level) = 0;
   virtual void clk_fb(bool level) = 0;
   virtual void ck_vco(bool level) = 0;
+  // blocks/lockdisc.sp's verdict (mango_ctrl's pfd_wide_i): the last PFD cycle's up XOR dn was wider than the
+  // discriminator's threshold; the stand-in has no lock detector and ignores it
+  virtual void pfd_wide(bool) {}
   virtual bool has_apb() const = 0;
   // APB3 inputs (sampled by the next clk_ref rising edge); outputs after the inputs are evaluated
   virtual void apb_in(bool psel, bool penable, bool pwrite, uint8_t paddr, uint32_t pwdata) = 0;

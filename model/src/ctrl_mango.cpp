@@ -32,6 +32,7 @@ class MangoCtrl : public Ctrl {
     v_->clk_ref = 0;
     v_->clk_fb = 0;
     v_->ck_vco = 0;
+    v_->pfd_wide_i = 0;
     v_->psel_i = v_->penable_i = v_->pwrite_i = 0;
     v_->paddr_i = 0;
     v_->pwdata_i = 0;
@@ -67,6 +68,7 @@ class MangoCtrl : public Ctrl {
   void clk_ref(bool level) override { v_->clk_ref = level; v_->eval(); }
   void clk_fb(bool level) override { v_->clk_fb = level; v_->eval(); }
   void ck_vco(bool level) override { v_->ck_vco = level; v_->eval(); }
+  void pfd_wide(bool level) override { v_->pfd_wide_i = level; v_->eval(); }
   bool has_apb() const override { return true; }
   void apb_in(bool psel, bool penable, bool pwrite, uint8_t paddr, uint32_t pwdata) override {
     v_->psel_i = psel;

@@ -8,7 +8,8 @@ Loop::Loop(const Char& c, Ctrl& ctl)
     : chr(c),
       ctrl(ctl),
       ref(c.need("f_ref_hz")),
-      pfd(c.need("pfd_reset_up_s"), c.need("pfd_reset_dn_s")),
+      pfd(c.need("pfd_reset_up_s"), c.need("pfd_reset_dn_s"),
+          c.get("lockdisc_threshold_s", kLockdiscThresholdDesignS)),   // the lockdisc bench's, else designed
       cp(c),
       lf(c.need("lf_r1_ohm"), c.need("lf_c1_f"), c.need("lf_c2_f"), c.need("lf_r3_ohm"),
          c.need("lf_c3_f") + c.need("vco_cvar_f")),          // C3 plus the varactors at vtune
@@ -23,6 +24,14 @@ Loop::Loop(const Char& c, Ctrl& ctl)
   lf.set_hold(cp.holds(pins_.hold) ? cp.r_out_ohm(pins_.hold) : 0, cp.holds(pins_.hold) ? cp.tap_v(pins_.hold) : 0);
   if (!pins_.mmd_rst) mmd.release(vco.phase_cyc, pins_.p);
   update_pump();
+}
+
+// the discriminator's verdict to the logic when it changes (after the clock edge of the event that made it: the
+// cell's flop answers after the PFD's second edge)
+void Loop::update_wide() {
+  if (pfd.wide == wide_in_) return;
+  wide_in_ = pfd.wide;
+  ctrl.pfd_wide(wide_in_);
 }
 
 void Loop::update_pump() {
@@ -51,9 +60,10 @@ void Loop::apply_pins() {
   pins_ = n;
   if (released) {   // the release is divider edge 0: its crossing lies just behind (or at) the present phase
     const double c0 = mmd.start_cyc();
-    divider_edge(c0, t_s_ - (vco.phase_cyc - c0) / vco.f_hz(lf.vtune_v()));
+    divider_edge(c0, t_s_ - (vco.phase_cyc - c0) / vco_f_hz());
   }
   update_pump();
+  update_wide();
 }
 
 void Loop::refresh_pins() { apply_pins(); }
@@ -94,7 +104,7 @@ void Loop::handle_ref_rise() {
 // crossing may lie behind the release); the DTC's phase 1 from the first ck_vco fall (a crossing +
 // ckvco_delay_s) after div_rt to the next, as blocks/dtc.sp's gated clock does.
 void Loop::divider_edge(double cross_cyc, double t_cross_s) {
-  const double f = vco.f_hz(lf.vtune_v());
+  const double f = vco_f_hz();
   const double t_divrt = std::max(t_s_, t_cross_s + div_delay_s);
   timed_.push({t_divrt, Kind::kDivRt});
   if (pins_.en && pins_.dtc_en) {
@@ -143,7 +153,7 @@ bool Loop::step(double t_end_s) {
   if (!timed_.empty()) t_ev = std::min(t_ev, timed_.top().t_s);
   // earliest VCO crossing waited for
   double target = std::min({mmd.held ? kNone : mmd.next_edge_cyc(), dtc_m1_, dtc_m2_, ck_next_cyc_});
-  auto vtune_at = [this](double tau) { return lf.vtune_after_v(tau, i_pump_a_); };
+  auto vtune_at = [this](double tau) { return tuning_v(lf.vtune_after_v(tau, i_pump_a_)); };
   const double dt = t_ev - t_s_;
   const double dphi = vco.cycles(dt, vtune_at);
   if (target < kNone && vco.phase_cyc + dphi >= target) {
@@ -196,6 +206,7 @@ bool Loop::step(double t_end_s) {
     }
   }
   update_pump();
+  update_wide();
   return true;
 }
 

@@ -1,6 +1,6 @@
 // loop.hpp - the event-driven synthesizer loop, and the harness that a logic bench can drive.
 //
-// Blocks (one class each, named as in blocks/): Ref, Pfd, Cp, Lf, Vco, Mmd, Dtc; the logic behind Ctrl
+// Blocks (one class each, named as in blocks/): Ref, Pfd (and lockdisc), Cp, Lf, Vco, Mmd, Dtc; the logic behind Ctrl
 // (ctrl.hpp). Events: each reference edge (rising: PFD and clk_ref; falling: clk_ref), each divider edge (the
 // VCO crossing that ends the count, then div_rt div_delay_s later, where the DTC latches E), the two ck_vco
 // falling edges that bound the DTC's phase 1, each fb edge (PFD and clk_fb, rising then falling fb_high_s
@@ -22,6 +22,7 @@
 //   loop.vco_f_hz(); loop.pins().locked; loop.pins().band_err; ...   // the VCO now, mango_ctrl's outputs
 // Observers (on_ref_edge, on_fb_edge, on_div_edge) see every edge with its time.
 #pragma once
+#include <algorithm>
 #include <cmath>
 #include <functional>
 #include <limits>
@@ -53,7 +54,7 @@ class Loop {
   void apb_write(uint8_t addr, uint32_t data);
   uint32_t apb_read(uint8_t addr);
   double t_s() const { return t_s_; }
-  double vco_f_hz() const { return vco.f_hz(lf.vtune_v()); }
+  double vco_f_hz() const { return vco.f_hz(tuning_v(lf.vtune_v())); }
   double vtune_v() const { return lf.vtune_v(); }
   double vctrl_v() const { return lf.vctrl_v(); }
   double vco_phase_cyc() const { return vco.phase_cyc; }
@@ -63,6 +64,10 @@ class Loop {
 
   // --- starts ---
   void set_filter_v(double v) { lf.set_all_v(v); update_pump(); }
+  // A railed oscillator for a bench (DR-26): the tuning that the oscillator sees held within [lo_v, hi_v], as
+  // if vtune had reached a rail there; the filter itself runs on. Default: no limit.
+  void clamp_tuning(double lo_v, double hi_v) { tune_lo_v_ = lo_v; tune_hi_v_ = hi_v; }
+  double tuning_v(double vtune_v) const { return std::min(tune_hi_v_, std::max(tune_lo_v_, vtune_v)); }
   void restart_ref(double t_first_s);         // reference rising edges from t_first_s on (k counts from 0)
   long ref_edges_seen() const { return ref_edges_; }
   long next_ref_index() const { return k_ref_; }   // index k of the next reference rising edge
@@ -95,6 +100,7 @@ class Loop {
   void advance(double dt_s, double dphi_cyc);
   void apply_pins();
   void update_pump();
+  void update_wide();
   void on_crossing();                          // a phase target reached at the present phase
   void divider_edge(double cross_cyc, double t_cross_s);   // div_rt and the DTC's conversion of one edge
   void handle_ref_rise();
@@ -115,4 +121,6 @@ class Loop {
   double ck_next_cyc_ = kNone, ck_until_cyc_ = -kNone;
   bool apb_busy_ = false;
   double div_edge_cyc_ = 0;
+  bool wide_in_ = false;                       // the verdict the logic has (pfd_wide_i)
+  double tune_lo_v_ = -kNone, tune_hi_v_ = kNone;
 };
