@@ -86,7 +86,7 @@ def loop_deck(e, band, vtune0, icp, nint, frac, model, t_stop, t_ref0, t_rstb, t
              f"vdsmr dsm_rst_a 0 pwl(0 {vdd} 1e-10 {vdd} 1.3e-10 0 {t_rel:.6e} 0 {t_rel + 30e-12:.6e} {vdd})",
              f"vref ref 0 pwl({ref})",
              "xm ref rstb en dtc_en b3 b2 b1 b0 icp4 icp3 icp2 icp1 icp0 hold2 hold1 hold0 p3 p2 p1 p0 mmd_rst",
-             "+ e7 e6 e5 e4 e3 e2 e1 e0 fb lo_p lo_n vdd 0 mango",
+             "+ e7 e6 e5 e4 e3 e2 e1 e0 fb pfd_wide lo_p lo_n vdd 0 mango",
              "* the output buffer's specified load",
              "clop lo_p 0 100f", "clon lo_n 0 100f",
              *dsm,
@@ -359,7 +359,8 @@ def loop_bench():
         scalars, _ = settle.read_char(char_dir)
         fit = settle.Fit(char_dir, CHANNEL_MHZ, e["vdd"])
         start = dict(band=fit.band, icp=fit.icp, nint=nint, frac=frac, vtune_v=fit.v0, vctrl_v=fit.v0,
-                     lf={n: fit.v0 for n in lf_inner_nodes()}, carry_latency=int(scalars["carry_latency_cycles"]))
+                     lf={n: fit.v0 for n in lf_inner_nodes()}, carry_latency=int(scalars["carry_latency_cycles"]),
+                     kvco_hz_v=fit.kvco)
         with ThreadPoolExecutor(3) as pool:
             st_fut = pool.submit(settle.run, e, char_dir, CHANNEL_MHZ,
                                  on_lock=lambda khz: early("freq_error_khz", khz))

@@ -120,7 +120,7 @@ def deck(e, start, model, t_stop, t_ref0, late_s, tag, saves, dv=0.0, carry_late
              f"vdsmr dsm_rst_a 0 pwl(0 {vdd} 1e-10 {vdd} 1.3e-10 0 {t_dsm:.6e} 0 {t_dsm + 30e-12:.6e} {vdd})",
              f"vref ref 0 {ref}",
              "xm ref rstb en dtc_en b3 b2 b1 b0 icp4 icp3 icp2 icp1 icp0 hold2 hold1 hold0 p3 p2 p1 p0 mmd_rst",
-             "+ e7 e6 e5 e4 e3 e2 e1 e0 fb lo_p lo_n vdd 0 mango",
+             "+ e7 e6 e5 e4 e3 e2 e1 e0 fb pfd_wide lo_p lo_n vdd 0 mango",
              "* the output buffer's specified load",
              "clop lo_p 0 100f", "clon lo_n 0 100f",
              *dsm,

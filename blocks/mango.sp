@@ -3,9 +3,12 @@
 * outside, in the deck, as a d_cosim of rtl/mango_dsm.sv: it is clocked by fb and drives p[3:0] and e[7:0].
 * Between blocks the wire loads of the undrawn layout: cw_* capacitors, 10 fF a net.
 .subckt mango ref rstb en dtc_en b3 b2 b1 b0 icp4 icp3 icp2 icp1 icp0 hold2 hold1 hold0 p3 p2 p1 p0 mmd_rst
-+ e7 e6 e5 e4 e3 e2 e1 e0 fb lo_p lo_n vdd vss
++ e7 e6 e5 e4 e3 e2 e1 e0 fb pfd_wide lo_p lo_n vdd vss
 xbias en i_cp i_dtc i_cml i_buf vdd vss bias
 xpfd ref fb rstb up upb dn dnb vdd vss pfd
+* the lock detector's phase-error flag (DR-26): up XOR dn wider than about 0.4 ns in a cycle, to mango_ctrl's
+* pfd_wide_i; on the PFD's own up, dn and rstb (one 1u/0.5u gate on each of up and dn, about 1.5 fF)
+xld up dn rstb pfd_wide vdd vss lockdisc
 xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 i_cp hold2 hold1 hold0 vctrl vdd vss cp
 xlf vctrl vtune vss lf
 xvco vtune b3 b2 b1 b0 ta tb vdd vss vco
@@ -37,6 +40,7 @@ cw_mdn mdn vss 10f
 cw_qp qp vss 10f
 cw_qn qn vss 10f
 cw_ckvco ck_vco vss 10f
+cw_pfd_wide pfd_wide vss 10f
 cw_divrt div_rt vss 10f
 cw_fb fb vss 10f
 .ends mango
