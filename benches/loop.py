@@ -344,11 +344,7 @@ def loop_bench():
     nint, frac, _ = fcw(CHANNEL_MHZ)
     docs = os.path.join(spicelib.ROOT, "docs")
     here = e["corner"] == "tt" and not e["seed"]
-    printed = {}
-
-    def early(name, value):
-        printed[name] = value
-        spicelib.figure(name, value)
+    early = spicelib.figure      # figures printed as soon as their run is read (the lock figure before any step)
 
     try:
         with ThreadPoolExecutor(1) as pool:
@@ -376,6 +372,19 @@ def loop_bench():
         print(f"dtc curve at {CHANNEL_MHZ} MHz beside the settle run: D0 {dtc['dtc_d0_ns']:.4f} ns, LSB "
               f"{dtc['dtc_lsb_ps']:.4f} ps, INL {dtc['dtc_inl_lsb']:.3f} LSB, {dtc['elapsed_s'] / 60:.1f} minutes",
               file=sys.stderr)
+    except (spicelib.BenchError, KeyError) as err:
+        spicelib.fail(f"{type(err).__name__}: {err}")
+    for k in ("phase_offset_ps", "pfd_error_rms_ps", "vtune_v", "band", "icp_code", "kvco_mhz_v", "rate_ns_min",
+              "settle_run_min"):
+        spicelib.figure(f"settle_{k}", sf[k])
+    for k in ("start_error_ps", "ten_cycle_freq_error_khz", "sim_rate_ns_min", "wall_s"):
+        spicelib.figure(f"tencycle_{k}", tc[k])
+    # The comparison (step_agreement): where the settle run's step or the model's could not be read, the reason is
+    # printed and step_error_pct is left out, so that its row fails for a missing figure and the rows read above
+    # stand on their own runs.
+    try:
+        if "step_read_error" in sf:
+            raise spicelib.BenchError(f"the settle run's step: {sf['step_read_error']}")
         trace = os.path.join(e["dir"], "model_step.csv")
         mo = run_model(e, exe, char_dir, "step", "--channel", str(CHANNEL_MHZ), "--band", str(fit.band),
                        "--icp", str(fit.icp), "--step-ps", str(settle.STEP_PS), "--trace", trace)
@@ -385,10 +394,13 @@ def loop_bench():
             raise spicelib.BenchError(f"the model's step response's fit: {err}")
         model = dict(step_overshoot_ps=mfit["overshoot_ps"], step_rise_ns=mfit["rise_ns"],
                      step_settle_ns=mfit["settle_ns"], diff_drop_ps=spicelib.need(mo, "diff_drop_ps")[0])
-    except (spicelib.BenchError, KeyError) as err:
-        spicelib.fail(f"{type(err).__name__}: {err}")
-    trans = {**{k: sf[k] for k in STEP_FIGS}, "diff_drop_ps": tc["diff_drop_ps"]}
-    errs = {k: 100 * stepfit.error(trans[k], model[k]) for k in trans}
+        trans = {**{k: sf[k] for k in STEP_FIGS}, "diff_drop_ps": tc["diff_drop_ps"]}
+        errs = {k: 100 * stepfit.error(trans[k], model[k]) for k in trans}
+        if not all(math.isfinite(v) for v in errs.values()):
+            raise spicelib.BenchError(f"a reading of one sign and the other's: transistors {trans}, model {model}")
+    except (spicelib.BenchError, KeyError, OSError) as err:
+        print(f"step agreement not read: {type(err).__name__}: {err}", file=sys.stderr)
+        return
     for k in trans:
         print(f"step agreement: {k} transistors {trans[k]:.4g}, model {model[k]:.4g}: {errs[k]:.1f} %",
               file=sys.stderr)
@@ -399,11 +411,6 @@ def loop_bench():
     for k, v in model.items():
         spicelib.figure(f"model_{k}", v)
     spicelib.figure("model_step_fit_rms_ps", mfit["fit_rms_ps"])
-    for k in ("phase_offset_ps", "pfd_error_rms_ps", "vtune_v", "band", "icp_code", "kvco_mhz_v", "rate_ns_min",
-              "settle_run_min"):
-        spicelib.figure(f"settle_{k}", sf[k])
-    for k in ("start_error_ps", "ten_cycle_freq_error_khz", "sim_rate_ns_min", "wall_s"):
-        spicelib.figure(f"tencycle_{k}", tc[k])
 
 
 def lfpm_bench():

@@ -26,8 +26,15 @@ Decks (at most two ngspice runs at once, one thread each):
            against fb - ref, divided by icp_ua (the loop gain's pump term against Icp times the phase, which
            the model uses; 1.0 is ideal); pump_offset_ps = the fb - ref at which the net charge is zero
            (interpolated between steps). Charge, widths and slope by step on stderr.
+  slope_25/50/75  (bench cpslope: python3 benches/pfdcp.py slope) each side's charge slope in pulses (DR-20): the gain deck's circuit and loads with vctrl held at
+           0.25, 0.5 and 0.75 VDD, fb - ref stepped by 25 ps in the order 0, +25, -25, ..., +150, -150 (the error's
+           mean near zero as in lock, so neither dmy nor the servo drifts one way; note 125), two cycles a step,
+           the net charge into vctrl over the second, chgtol 0.1 fC. The up side is the least-squares slope of
+           that charge over 0..+150 ps (ref leads), the down side over -150..0 ps (fb leads); each divided by
+           icp_ua (the DC up current at 0.5 VDD, code 5: the current the filter is designed for).
 Figures: kvco_mhz_v, i_up_lo_ua, i_dn_lo_ua, i_up_hi_ua, i_dn_hi_ua (= I_up - (I_up - I_dn)), cp_mismatch_pct,
-icp_ua, r1_kohm, icp_r1_v, reset_ps, reset_dn_ps, pump_gain_ratio, pump_offset_ps, ref_spur_dbc, power_mw (pfd + cp + bias, in the spur run's
+icp_ua, r1_kohm, icp_r1_v, reset_ps, reset_dn_ps, pump_gain_ratio, pump_offset_ps, pump_slope_up_25 .. pump_slope_dn_75
+(each side's slope over icp_ua), pump_slope_error_pct (the largest |slope / icp_ua - 1| of the six, in %), ref_spur_dbc, power_mw (pfd + cp + bias, in the spur run's
 last 30 periods), hold_tap1_v .. hold_tap4_v (the voltage each hold code forces; ratio to VDD and source
 resistance on stderr).
 The deck functions hold_taps, cvar_deck, spur_deck and BIAS_NODESET are shared with benches/characterise.py.
@@ -264,6 +271,16 @@ def fourier(t, v, t1, t2, f):
 
 GAIN_STEPS = [25e-12 * k for k in range(-8, 9)]   # fb - ref: -200..+200 ps
 GAIN_CYC, GAIN_T0 = 3, 150e-9                        # cycles a step (the last measured); first ref edge
+# Each side's charge slope in pulses (DR-20): vctrl held at each of SLOPE_FRACS x VDD, fb - ref over 0..+150 ps
+# (ref leads: the up side) and -150..0 ps (fb leads: the down side) by 25 ps, taken in the order 0, +25, -25,
+# +50, -50, ... so that the error's mean stays near zero as in lock and the servo (CE) sees no net drift (a
+# monotonic sweep drifts the sink through the servo: note 125); two cycles a step, the second measured.
+SLOPE_FRACS = (0.25, 0.5, 0.75)
+SLOPE_STEPS = [0.0] + [s * 25e-12 * k for k in range(1, 7) for s in (1, -1)]
+SLOPE_CYC, SLOPE_T0 = 2, 40e-9
+# the charge a cycle to a fraction of a fC: the default chgtol (10 fC) let the step control scatter it by
+# 1.4 fC rms, 4 % of a side's slope over 150 ps (note 125); 0.1 fC holds it to 0.3 fC
+SLOPE_OPTS = " chgtol=1e-16"
 
 
 def edges_pwl(times, vdd, tr):
@@ -275,23 +292,27 @@ def edges_pwl(times, vdd, tr):
     return " ".join(pts)
 
 
-def gain_deck(e):
-    """Net charge into vctrl (held at 0.5 VDD) a cycle, for each fb - ref of GAIN_STEPS."""
+def phase_deck(e, frac, steps, cyc, t0, opts=""):
+    """bias + pfd + cp, vctrl held at frac x VDD, the deck's loads: ref and fb stepped through fb - ref = each of
+    steps (after a first step at 0), cyc cycles a step; q<j> the net charge into vctrl over the last cycle of step
+    j, wu<j> and wd<j> the up and dn widths there; opts added to the deck's .options."""
     vdd, tper = e["vdd"], 1 / FREF
     refs, fbs, meas = [], [], ""
     k = 0
-    for j, phi in enumerate([0.0] + GAIN_STEPS):
-        for m in range(GAIN_CYC):
-            t = GAIN_T0 + k * tper
+    for j, phi in enumerate([0.0] + steps):
+        for m in range(cyc):
+            t = t0 + k * tper
             refs.append(t)
             fbs.append(t + phi)
-            if j and m == GAIN_CYC - 1:
+            if j and m == cyc - 1:
                 meas += (f"meas tran q{j - 1} integ i(Vc) from={t - 1e-9:.6e} to={t + tper - 1e-9:.6e}\n"
                          f"meas tran wu{j - 1} trig v(up) val={vdd / 2} rise={k + 1} targ v(up) val={vdd / 2} fall={k + 1}\n"
                          f"meas tran wd{j - 1} trig v(dn) val={vdd / 2} rise={k + 1} targ v(dn) val={vdd / 2} fall={k + 1}\n")
             k += 1
-    tend = GAIN_T0 + k * tper
-    return ("* pfdcp: pump charge a cycle against fb - ref, vctrl held at 0.5 VDD\n" + spicelib.header_lines(e) +
+    tend = t0 + k * tper
+    title = ("pump charge a cycle against fb - ref, vctrl held at 0.5 VDD" if frac == 0.5 and not opts else
+             f"each side's charge slope in pulses, vctrl held at {frac} VDD")
+    return (f"* pfdcp: {title}\n" + spicelib.header_lines(e) +
             f".include {spicelib.STDCELL}\n"
             "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n"
             "Xb en icp idtc icml ibuf vdd 0 bias\nXld idtc idtc 0 0 sg13_lv_nmos w=2u l=1u m=4\n" +
@@ -299,21 +320,49 @@ def gain_deck(e):
             f"Vr ref 0 PWL({edges_pwl(refs, vdd, 30e-12)})\n"
             f"* fb as the DTC's output inverter gives it: 40 ps edges, 10 fF of wire (mango.sp cw_fb)\n"
             f"Vf fb 0 PWL({edges_pwl(fbs, vdd, 40e-12)})\ncw_fb fb 0 10f\n"
-            f"Vrs rstb 0 PWL(0 0 {GAIN_T0 - 20e-9:.4g} 0 {GAIN_T0 - 19.9e-9:.4g} {{vdd}})\n"
+            f"Vrs rstb 0 PWL(0 0 {t0 - 20e-9:.4g} 0 {t0 - 19.9e-9:.4g} {{vdd}})\n"
             "Xpfd ref fb rstb up upb dn dnb vdd 0 pfd\n"
             "Xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 icp hold2 hold1 hold0 vctrl vdd 0 cp\n"
             "cw_up up 0 10f\ncw_upb upb 0 10f\ncw_dn dn 0 10f\ncw_dnb dnb 0 10f\ncw_vctrl vctrl 0 10f\n"
-            "Vc vctrl 0 {0.5*vdd}\n" + BIAS_NODESET +
-            ".options method=trap\n"
-            f".tran 5p {tend:.6e} {GAIN_T0 - 20e-9:.6e} 20p\n.control\nrun\n" + meas + ".endc\n.end\n")
+            f"Vc vctrl 0 {{{frac}*vdd}}\n" + BIAS_NODESET +
+            f".options method=trap{opts}\n"
+            f".tran 5p {tend:.6e} {t0 - 20e-9:.6e} 20p\n.control\nrun\n" + meas + ".endc\n.end\n")
+
+
+def gain_deck(e):
+    """Net charge into vctrl (held at 0.5 VDD) a cycle, for each fb - ref of GAIN_STEPS."""
+    return phase_deck(e, 0.5, GAIN_STEPS, GAIN_CYC, GAIN_T0)
+
+
+def phase_charges(e, name, deck, steps):
+    """[(fb - ref, net charge into vctrl over a cycle, up width, dn width)] at steps, from deck run as name."""
+    folder = os.path.join(e["dir"], name)
+    os.makedirs(folder, exist_ok=True)
+    found = spicelib.measures(spicelib.run(folder, name, deck))
+    return [(phi, *spicelib.need(found, f"q{j}", f"wu{j}", f"wd{j}")) for j, phi in enumerate(steps)]
 
 
 def pump_gain(e):
     """[(fb - ref, net charge into vctrl over a cycle, up width, dn width)] at GAIN_STEPS."""
-    folder = os.path.join(e["dir"], "gain")
-    os.makedirs(folder, exist_ok=True)
-    found = spicelib.measures(spicelib.run(folder, "gain", gain_deck(e)))
-    return [(phi, *spicelib.need(found, f"q{j}", f"wu{j}", f"wd{j}")) for j, phi in enumerate(GAIN_STEPS)]
+    return phase_charges(e, "gain", gain_deck(e), GAIN_STEPS)
+
+
+def pump_slopes(e, frac):
+    """(up slope, down slope) in A: least-squares slope of the charge a cycle against fb - ref over 0..+150 ps
+    and over -150..0 ps, vctrl held at frac x VDD; and the points, sorted by phase."""
+    name = f"slope_{int(frac * 100)}"
+    pts = sorted(phase_charges(e, name, phase_deck(e, frac, SLOPE_STEPS, SLOPE_CYC, SLOPE_T0, SLOPE_OPTS),
+                               SLOPE_STEPS))
+    up = [(phi, q) for phi, q, wu, wd in pts if phi >= -1e-15]
+    dn = [(phi, q) for phi, q, wu, wd in pts if phi <= 1e-15]
+    return ls_slope(up), ls_slope(dn), pts
+
+
+def ls_slope(pts):
+    """Least-squares slope of q against phi."""
+    n = len(pts)
+    mp, mq = sum(p for p, q in pts) / n, sum(q for p, q in pts) / n
+    return sum((p - mp) * (q - mq) for p, q in pts) / sum((p - mp) ** 2 for p, q in pts)
 
 
 def slope_and_zero(pts):
@@ -396,5 +445,35 @@ def main():
         spicelib.figure(f"hold_tap{code}_v", v)
 
 
+def slope_main():
+    """bench cpslope (python3 benches/pfdcp.py slope): each side's charge slope in pulses at SLOPE_FRACS, against
+    icp_ua (the icp deck), two runs at once: the pfdcp bench's slope decks alone, a short bench for the row
+    cp_pulse_slope and its planted fault."""
+    e = spicelib.env()
+    try:
+        with cf.ThreadPoolExecutor(max_workers=2) as pool:
+            ic = pool.submit(icp_r1, e)
+            sl = {frac: pool.submit(pump_slopes, e, frac) for frac in SLOPE_FRACS}
+            r1, iul, ium, iuh = ic.result()
+            slopes = {frac: f.result() for frac, f in sl.items()}
+        for frac, (ku, kd, pts) in slopes.items():
+            for phi, q, wu, wd in pts:
+                print(f"slope {frac:.2f} VDD: fb - ref {phi * 1e12:6.1f} ps  q {q * 1e15:8.2f} fC  up {wu * 1e12:6.1f} ps"
+                      f"  dn {wd * 1e12:6.1f} ps", file=sys.stderr)
+            print(f"slope {frac:.2f} VDD: up {ku * 1e6:.1f} uA, dn {kd * 1e6:.1f} uA", file=sys.stderr)
+    except spicelib.BenchError as err:
+        spicelib.fail(str(err))
+    spicelib.figure("icp_ua", ium * 1e6)
+    worst = 0.0
+    for frac, (ku, kd, pts) in slopes.items():
+        for side, k in (("up", ku), ("dn", kd)):
+            spicelib.figure(f"pump_slope_{side}_{int(frac * 100)}", k / ium)
+            worst = max(worst, abs(k / ium - 1))
+    spicelib.figure("pump_slope_error_pct", 100 * worst)
+
+
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:2] == ["slope"]:
+        slope_main()
+    else:
+        main()

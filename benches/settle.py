@@ -581,38 +581,18 @@ def measure(e, fit, t, w, vcd, t_ref0, t_open, t_step, t_stop, times, log, plain
         # less the plain run's: the response alone (the same ideal clock in both, so only the counts differ)
         if len(plain) < 1000 or abs(plain[0] - osc_all[0]) > 1e-15:
             raise spicelib.BenchError("the plain run's oscillator record does not match the stepped run's")
-        theta = [a - b for a, b in zip(theta, vco_phase(plain, grid, f_mean))]
+        theta = [a - b for a, b in zip(theta, vco_phase(plain, grid, f_clk))]
     before = theta[k_step - 10:k_step]
     base = sum(before) / len(before)
     resp = [(x - grid[k_step], 1e12 * (th - base)) for x, th in zip(grid[k_step:], theta[k_step:])]
-    settle_raw = None
-    for dt, r in resp:
-        if abs(r - STEP_PS) > 0.1 * STEP_PS:
-            settle_raw = dt
     print("settle: step response (ns, ps) " + " ".join(f"{dt * 1e9:.0f}:{r:.1f}" for dt, r in resp[::5]), file=log)
-    if settle_raw is None or settle_raw > resp[-1][0] - 100e-9:
-        raise spicelib.BenchError("the step response did not stay within 10 % for the last 100 ns of the run")
     try:
-        sf = stepfit.fit([dt * 1e9 for dt, _ in resp], [r for _, r in resp], STEP_PS)
-    except ValueError as err:
-        raise spicelib.BenchError(f"the step response's fit: {err}")
-    # The wander: the oscillator's delay at the reference instants of the window's last microsecond, less its
-    # least-squares line, peak to peak; in a single run it is in the response too and must stay under
-    # WANDER_MAX of the overshoot (DR-25).
-    wx = [(x, th) for x, th in zip(grid, own) if t_open <= x < t_step]
-    mx, my = sum(x for x, _ in wx) / len(wx), sum(y for _, y in wx) / len(wx)
-    slope = sum((x - mx) * (y - my) for x, y in wx) / sum((x - mx) ** 2 for x, _ in wx)
-    dev = [1e12 * (y - my - slope * (x - mx)) for x, y in wx]
-    wander = max(dev) - min(dev)
-    wander_pct = 100 * wander / sf["overshoot_ps"] if sf["overshoot_ps"] > 0 else math.inf
-    print(f"settle: step {STEP_PS:.0f} ps ({'less the plain twin' if plain is not None else 'single run'}): fit "
-          f"overshoot {sf['overshoot_ps']:.2f} ps, first at the step {sf['rise_ns']:.1f} ns, 10 % settling "
-          f"{sf['settle_ns']:.1f} ns, fit residual {sf['fit_rms_ps']:.2f} ps rms; the window's wander "
-          f"{wander:.2f} ps peak to peak, {wander_pct:.2f} % of the overshoot (at most {100 * WANDER_MAX:.0f} % "
-          f"where the run is single)", file=log)
-    if plain is None and wander_pct > 100 * WANDER_MAX:
-        print(f"settle: the window's wander is {wander_pct:.2f} % of the overshoot, over {100 * WANDER_MAX:.0f} %: "
-              "the single run can't serve", file=log)
+        step_figs = read_step(resp, grid, own, t_open, t_step, plain is None, log)
+    except spicelib.BenchError as err:
+        # the lock figure and the end state stand; the step's figures are left out (the row that reads them
+        # fails for a missing figure) and the reason is printed
+        print(f"settle: the step's response could not be read: {err}", file=log)
+        step_figs = dict(step_read_error=str(err))
     mean_w = sum(win) / len(win)
     # end state: means over the last reference period before the step; phases over its last 100 ns
     last = [i for i, x in enumerate(t) if t_step - 1 / F_REF <= x < t_step]
@@ -623,11 +603,8 @@ def measure(e, fit, t, w, vcd, t_ref0, t_open, t_step, t_stop, times, log, plain
     end["fb_minus_ref_s"] = sum(fb_pe) / len(fb_pe) * 1e-12
     end["divrt_minus_ref_s"] = sum(p for _, p in div_pe) / len(div_pe) * 1e-12
     end["t_s"] = t_step
-    peak_t, peak = max(resp, key=lambda x: x[1])
-    figures = dict(freq_error_khz=(f_mean - fit.target) / 1e3, step_overshoot_ps=sf["overshoot_ps"],
-                   step_rise_ns=sf["rise_ns"], step_settle_ns=sf["settle_ns"], step_fit_rms_ps=sf["fit_rms_ps"],
-                   step_wander_ps=wander, step_wander_pct=wander_pct, step_ps=STEP_PS,
-                   step_peak_ps=peak, step_peak_ns=peak_t * 1e9, freq_error_vtune_khz=(f_int - fit.target) / 1e3,
+    figures = dict(freq_error_khz=(f_mean - fit.target) / 1e3, **step_figs, step_ps=STEP_PS,
+                   freq_error_vtune_khz=(f_int - fit.target) / 1e3,
                    pfd_error_rms_ps=math.sqrt(sum((p - mean_w) ** 2 for p in win) / len(win)),
                    phase_offset_ps=end["fb_minus_ref_s"] * 1e12, vtune_v=end["vtune"], band=fit.band,
                    icp_code=fit.icp, kvco_mhz_v=fit.kvco / 1e6, rate_ns_min=times["rate_ns_min"],
@@ -640,6 +617,45 @@ def measure(e, fit, t, w, vcd, t_ref0, t_open, t_step, t_stop, times, log, plain
                      t_open_us=t_open * 1e6, t_step_us=t_step * 1e6, target_mhz=fit.target / 1e6)
     return dict(figures=figures, end=end, step=step, transient=transient, fit=fit.describe(), times=times,
                 windows=dict(t_ref0=t_ref0, t_open=t_open, t_step=t_step, t_stop=t_stop))
+
+
+def read_step(resp, grid, own, t_open, t_step, single, log):
+    """The step's figures from its response resp [(s after the step, ps)]: the least-squares fit's overshoot,
+    first time at the step and 10 % settling (benches/stepfit.py, DR-19), the raw peak, and the window's wander
+    (own: the stepped run's oscillator delay at grid) against the overshoot (DR-25)."""
+    settle_raw = None
+    for dt, r in resp:
+        if abs(r - STEP_PS) > 0.1 * STEP_PS:
+            settle_raw = dt
+    if settle_raw is None or settle_raw > resp[-1][0] - 100e-9:
+        raise spicelib.BenchError("the step response did not stay within 10 % for the last 100 ns of the run")
+    try:
+        sf = stepfit.fit([dt * 1e9 for dt, _ in resp], [r for _, r in resp], STEP_PS)
+    except ValueError as err:
+        raise spicelib.BenchError(f"the step response's fit: {err}")
+    if not sf["overshoot_ps"] > 0:
+        raise spicelib.BenchError(f"the fitted response has no overshoot ({sf['overshoot_ps']:.3g} ps)")
+    # The wander: the oscillator's delay at the reference instants of the window's microsecond, less its
+    # least-squares line, peak to peak; in a single run it is in the response too and must stay under
+    # WANDER_MAX of the overshoot (DR-25).
+    wx = [(x, th) for x, th in zip(grid, own) if t_open <= x < t_step]
+    mx, my = sum(x for x, _ in wx) / len(wx), sum(y for _, y in wx) / len(wx)
+    slope = sum((x - mx) * (y - my) for x, y in wx) / sum((x - mx) ** 2 for x, _ in wx)
+    dev = [1e12 * (y - my - slope * (x - mx)) for x, y in wx]
+    wander = max(dev) - min(dev)
+    wander_pct = 100 * wander / sf["overshoot_ps"]
+    print(f"settle: step {STEP_PS:.0f} ps ({'single run' if single else 'less the plain twin'}): fit "
+          f"overshoot {sf['overshoot_ps']:.2f} ps, first at the step {sf['rise_ns']:.1f} ns, 10 % settling "
+          f"{sf['settle_ns']:.1f} ns, fit residual {sf['fit_rms_ps']:.2f} ps rms; the window's wander "
+          f"{wander:.2f} ps peak to peak, {wander_pct:.2f} % of the overshoot (at most {100 * WANDER_MAX:.0f} % "
+          f"where the run is single)", file=log)
+    if single and wander_pct > 100 * WANDER_MAX:
+        print(f"settle: the window's wander is {wander_pct:.2f} % of the overshoot, over {100 * WANDER_MAX:.0f} %: "
+              "the single run can't serve", file=log)
+    peak_t, peak = max(resp, key=lambda x: x[1])
+    return dict(step_overshoot_ps=sf["overshoot_ps"], step_rise_ns=sf["rise_ns"], step_settle_ns=sf["settle_ns"],
+                step_fit_rms_ps=sf["fit_rms_ps"], step_wander_ps=wander, step_wander_pct=wander_pct,
+                step_peak_ps=peak, step_peak_ns=peak_t * 1e9)
 
 
 def plot(res, path, corner):
