@@ -1,8 +1,9 @@
 """mmd bench: the divider path as in the loop, tank -> cmlbuf -> mmd (4 x div23) -> retime -> cml2cmos.
 
 Clock: an ideal differential sine of the tank's swing (0.4 V a side, 0.8 V differential peak, common mode
-vdd) at the corner's hardest frequency: 2.49 GHz at ss, 2.39 GHz at ff, 2.44 GHz at tt. mmd_rst is a CMOS PWL
-source from {vdd}.
+vdd) at the corner's hardest frequency: 2.49 GHz at ss, 2.39 GHz at ff, 2.44 GHz at tt, chosen by the devices'
+corner (SIGNOFF_PROCESS), so a crossing runs too. mmd_rst is a CMOS PWL source from {vdd}, high from t = 0; every
+deck starts from .ic of the reset state that it holds (reset_ic, docs/notes/143).
 
 Carry latency L, as rtl/mango_dsm.sv's CARRY_LATENCY counts it: the p that the dsm sets on the fb edge made by
 divider edge k first counts in the period that ends at divider edge k + L; the dsm delays E by L - 1 more
@@ -147,6 +148,25 @@ def dsm_lines(e, fcw, fb_delay, model, t_rel):
     return lines
 
 
+def reset_ic(vdd):
+    """.ic of the chain's reset state, which mmd_rst (high from t = 0 in every deck) holds: in each cell Q2 = 1,
+    Q3 = modout = 1, Q1 = Q4 = 0 (div23.sp), and the retime latch at 0; high = vdd, low = vdd - 0.5 V (the
+    cells' swing). ngspice holds these nodes while it finds the transient's operating point and lets them go at
+    t = 0. Newton from zero, with the clock pairs balanced (the tank's sine starts at its common mode), has
+    every latch half sampling and half holding: at ff 125 C 1.14 V its gmin, source and transient stepping
+    all failed (docs/notes/112, 143). The capture latches are left free: the reset forces them to p."""
+    hi, lo = f"{vdd:.4f}", f"{vdd - 0.5:.4f}"
+    cells = [("xm.c2p", "xm.c2n", "dp", "dn"), ("xm.c3p", "xm.c3n", "xm.m2p", "xm.m2n"),
+             ("xm.c4p", "xm.c4n", "xm.m3p", "xm.m3n"), ("xm.o4p", "xm.o4n", "xm.m4p", "xm.m4n")]
+    ic = []
+    for k, (q2p, q2n, q3p, q3n) in enumerate(cells, 1):
+        x = f"xm.x{k}"
+        ic += [f"v({q2p})={hi} v({q2n})={lo} v({q3p})={hi} v({q3n})={lo}",
+               f"v({x}.q1p)={lo} v({x}.q1n)={hi} v({x}.q4p)={lo} v({x}.q4n)={hi}"]
+    ic.append(f"v(qp)={lo} v(qn)={hi}")
+    return "\n".join(".ic " + x for x in ic)
+
+
 def deck(e, name, f, rst_pts, p_lines, t_stop):
     mmd_sp = os.path.join(spicelib.ROOT, "blocks", "mmd.sp")
     p_text = "\n".join(p_lines)
@@ -178,6 +198,8 @@ Ccw_qp qp 0 10f
 Ccw_qn qn 0 10f
 Cl_ck ck_vco 0 20f
 Cl_div div_rt 0 20f
+* the transient's operating point from the reset state, not from zero (reset_ic)
+{reset_ic(e["vdd"])}
 .tran 8p {t_stop:.5e} 0 8p
 .control
 * an XSPICE device (the dsm's bridges) lowers trtol for the whole deck; 7 restores it (docs/notes/52)
@@ -267,7 +289,7 @@ def latency_check(per, ps, lat):
 def carry_latency(e):
     """The chain's carry latency as the dsm counts it, from the two dsm runs at the loop's FCW (fb at the
     DTC's earliest and latest), for benches/characterise.py: the one L at which every period is right."""
-    f = F_VCO.get(e["corner"], F_VCO["tt"])
+    f = F_VCO.get(os.environ.get("SIGNOFF_PROCESS", e["corner"]), F_VCO["tt"])
     T = 1 / f
     model = dsm_cosim.build(e["dir"], CARRY_LATENCY)
     rel, _ = grid_release(HOLD_RST, T)
@@ -295,7 +317,7 @@ def grid_release(t, period):
 
 def main():
     e = spicelib.env()
-    f = F_VCO[e["corner"]]
+    f = F_VCO[os.environ.get("SIGNOFF_PROCESS", e["corner"])]   # by the devices' corner: crossings too
     T = 1 / f
     vdd = e["vdd"]
     rng = random.Random(20261220)

@@ -1,6 +1,7 @@
-* div23.sp - CML 2/3 divider cell (Vaucher): one tail and one clock pair shared by its four latches, and a
-* p-capture latch of its own (note 22). 49 instances: 39 MOS and 10 rppd, 15 of them the p capture and its
-* reset (budget 28: a CML latch is at least six devices, and the cell has five). Supply: k x 50 uA plus 0.2 mA.
+* div23.sp - CML 2/3 divider cell (Vaucher): one tail shared by its four latches, three clock pairs (L1 with
+* L2, L3 alone, L4 alone: note 146), and a p-capture latch of its own (note 22). 53 instances: 43 MOS and
+* 10 rppd, 15 of them the p capture and its reset (budget 28: a CML latch is at least six devices, and the cell
+* has five). Supply: k x 50 uA plus 0.2 mA.
 * Logic (latch Lk output Qk; phase a: ckp high, phase b: ckn high):
 *   L1 (a): Q1 <= ~Q2 & ~Q4   prescaler, AND-latch        L2 (b): Q2 <= Q1   (op/on = Q2, the output)
 *   L3 (a): Q3 <= modin & Q2  end of cycle, AND-latch     L4 (b): Q4 <= Q3 & pc (swallow one input period)
@@ -16,16 +17,31 @@
 * Current scales with k (tail = k x 50 uA; each phase's current splits over four latch branches, I/4 each);
 * device widths do not: later cells run at lower current density, so their nodes sit higher and the clock
 * pair still turns off at ss (note 21).
+* Clock nodes: a latch's branches on the phase that is off are not dead. Their node floats, and every branch
+* device whose gate is high joins it to that branch's drain: with one node xa for all four latches, L3's sample
+* device (gate on) and L2's hold device (gate on) tied L3's held modoutp to L2's low output op through xa in
+* each phase b with Q2 = 0, a path with no clock device in it. At ff 125 C 1.14 V (lowest Vth) it carried
+* 35-110 uA in cell 4 over a 1.7 ns phase and L3 lost its held 1 (note 112's miscount; probe in note 144).
+* L3 and L4 now have a clock pair each, so their branches meet no other latch's; L1 and L2 keep one (note
+* 145: on a node of its own, L2's hold pulled by the reset dragged the tail to 0.05 V and the hold lost
+* cells 3-4's states).
 * Swing sw = 0.5 V single-ended: R = sw / (k x 12.5 uA); rppd w=1u, l = R / 292 ohm (292 ohm/sq with heads,
 * scratch run of rppd w=1u l=2u at tt).
 .subckt div23 ckp ckn p modinp modinn rst ib op on modoutp modoutn vdd vss k=64 sw=0.5
 * Tail: k x the 50 uA reference (l=0.5u as the reference, so the ratio holds); 3.2 mA in cell 1.
 XMT  t    ib   vss vss sg13_lv_nmos w=2u l=0.5u m={k}
-* Clock pair: carries the whole tail; gate at vdd in its phase, so it is a switch in triode. 48 um: drops
-* ~0.05 V, so the tail node sits ~0.3 V and the off device (gate at the clock's low level, ~0.7 V) is cut off;
-* at half this width cell 4 failed at ss (note 21).
-XMCA xa   ckp  t   vss sg13_lv_nmos w=48u l=0.13u ng=4
-XMCB xb   ckn  t   vss sg13_lv_nmos w=48u l=0.13u ng=4
+* Clock pairs: together they carry the whole tail; gate at vdd in its phase, so each is a switch in triode.
+* The first cut's one pair was 48 um (drops ~0.05 V, so the tail node sits ~0.3 V and the off device, gate at
+* the clock's low level ~0.7 V, is cut off; at half that width cell 4 failed at ss, note 21). Split by the
+* current each carries: L1 + L2 two of the four branches of a phase, 24 um; L3 and L4 one each, 12 um. The
+* same current density and drop, so the tail node stays where note 21 put it, and the same 48 um of gate on
+* the previous cell's outputs (the clock's load and edges unchanged).
+XMCA xa   ckp  t   vss sg13_lv_nmos w=24u l=0.13u ng=2
+XMCB xb   ckn  t   vss sg13_lv_nmos w=24u l=0.13u ng=2
+XMCA3 xa3 ckp  t   vss sg13_lv_nmos w=12u l=0.13u ng=2
+XMCB3 xb3 ckn  t   vss sg13_lv_nmos w=12u l=0.13u ng=2
+XMCA4 xa4 ckp  t   vss sg13_lv_nmos w=12u l=0.13u ng=2
+XMCB4 xb4 ckn  t   vss sg13_lv_nmos w=12u l=0.13u ng=2
 * L1: loads; hold pair (phase b); AND sample (phase a): lower pair on Q2 (switch, twice as wide, so the
 * stacked path carries the same share as a single device), upper pair on Q4 under the Q2 = 0 side.
 XR1P vdd  q1p  vss rppd w=1u l={sw/(k*12.5e-6)/292*1e-6}
@@ -49,24 +65,24 @@ XRST on   rst  vss vss sg13_lv_nmos w=4u l=0.13u
 * L3: end of cycle; AND sample (phase a): lower pair on Q2, upper pair on modin; hold (phase b).
 XR3P vdd  modoutp  vss rppd w=1u l={sw/(k*12.5e-6)/292*1e-6}
 XR3N vdd  modoutn  vss rppd w=1u l={sw/(k*12.5e-6)/292*1e-6}
-XH3P modoutn  modoutp  xb  vss sg13_lv_nmos w=16u l=0.13u ng=2
-XH3N modoutp  modoutn  xb  vss sg13_lv_nmos w=16u l=0.13u ng=2
-XA3L y3   op   xa  vss sg13_lv_nmos w=32u l=0.13u ng=2
-XA3H modoutp  on   xa  vss sg13_lv_nmos w=16u l=0.13u ng=2
+XH3P modoutn  modoutp  xb3 vss sg13_lv_nmos w=16u l=0.13u ng=2
+XH3N modoutp  modoutn  xb3 vss sg13_lv_nmos w=16u l=0.13u ng=2
+XA3L y3   op   xa3 vss sg13_lv_nmos w=32u l=0.13u ng=2
+XA3H modoutp  on   xa3 vss sg13_lv_nmos w=16u l=0.13u ng=2
 XB3L modoutn  modinp y3 vss sg13_lv_nmos w=16u l=0.13u ng=2
 XB3H modoutp  modinn y3 vss sg13_lv_nmos w=16u l=0.13u ng=2
 * L4: swallow latch; sample (phase b) on Q3 through the p switch; hold (phase a). p enters as the
 * captured copy plp/pln (below): an NMOS switch on plp in the Q3 = 1 path (32 um, twice a branch, drops
-* < 0.1 V) and an NMOS on pln (a branch's 16 um, so its share of xb is a branch's) that takes the branch to
+* < 0.1 V) and an NMOS on pln (a branch's 16 um, so its share of xb4 is a branch's) that takes the branch to
 * the Q4 = 0 side when p = 0, so the sample branch always conducts.
 XR4P vdd  q4p  vss rppd w=1u l={sw/(k*12.5e-6)/292*1e-6}
 XR4N vdd  q4n  vss rppd w=1u l={sw/(k*12.5e-6)/292*1e-6}
-XH4P q4n  q4p  xa  vss sg13_lv_nmos w=16u l=0.13u ng=2
-XH4N q4p  q4n  xa  vss sg13_lv_nmos w=16u l=0.13u ng=2
-XPS  z4   plp  xb  vss sg13_lv_nmos w=32u l=0.13u ng=2
+XH4P q4n  q4p  xa4 vss sg13_lv_nmos w=16u l=0.13u ng=2
+XH4N q4p  q4n  xa4 vss sg13_lv_nmos w=16u l=0.13u ng=2
+XPS  z4   plp  xb4 vss sg13_lv_nmos w=32u l=0.13u ng=2
 XS4P q4n  modoutp  z4  vss sg13_lv_nmos w=16u l=0.13u ng=2
 XS4N q4p  modoutn  z4  vss sg13_lv_nmos w=16u l=0.13u ng=2
-XPN  q4p  pln  xb  vss sg13_lv_nmos w=16u l=0.13u ng=2
+XPN  q4p  pln  xb4 vss sg13_lv_nmos w=16u l=0.13u ng=2
 * p capture: a CML latch of p, transparent while modout is low, holding while it is high. The chain reads
 * p_i (L4's last sample with Q3 = 1) up to 4.9 ns after the divider edge in cell 4 (p = 7, tt; note 22),
 * while the dsm changes p 2.5 ns after it: holding p from the rise of modout (before the divider edge) to
@@ -101,6 +117,10 @@ XOP0 o0   pb   vss vss sg13_lv_nmos w=2u l=0.13u
 Ccw_t  t  vss 2f
 Ccw_xa xa vss 2f
 Ccw_xb xb vss 2f
+Ccw_xa3 xa3 vss 1f
+Ccw_xb3 xb3 vss 1f
+Ccw_xa4 xa4 vss 1f
+Ccw_xb4 xb4 vss 1f
 Ccw_y1 y1 vss 2f
 Ccw_y3 y3 vss 2f
 Ccw_z4 z4 vss 2f

@@ -100,6 +100,7 @@ each side at the spec's corners, which the crossings use up. Cause and mend: not
 | spec ff (branch restart's `signoff sim signoff/mango.toml mmd --corner ff`, merged in 98b568a) | 2.39 GHz | 16 | 1 | 2 | 2.47 | 0.000 | 16.37 | 49.7 % | met |
 | (a) ss -40 C | 2.49 GHz | 16 | 1 | 2 | 4.72 | 0.000 | 12.67 | 51.4 % | met |
 | (b) ff 125 C 1.14 V | 2.39 GHz | signoff: none; scratch: **5** | scratch: **0** | not measured | scratch: none (a restart counted 16.05 for 24) | - | - | - | **the chain miscounts** (note 112) |
+| (b) mended (2026-12-21: three clock pairs a cell, the bench's `.ic`; notes 143-146) | 2.39 GHz | 16 | 1 | 2 | 1.23 | 0.000 | 14.11 | 51.2 % | met; own row mmd_moduli_ff_hot |
 | (c) ff, wcs | 2.39 GHz | signoff: none; scratch (ib from bias): **13** | scratch: 1 (first period 16.07 for 25 unchecked) | not measured | scratch: **15862** | 0.000 | 15.83 | 49.3 % | **the chain miscounts** (note 112) |
 | (d) ss, bcs | 2.49 GHz | 16 | 1 | 2 | 4.75 | 0.001 | 12.96 | 52.9 % | met |
 
@@ -153,9 +154,9 @@ run at any crossing).
 | pump match, cp_match | (a) ss -40 C | 47.85 % | dummy buffer's NMOS pair dead at vctrl 0.25 VDD; servo falls to off | PMOS (complementary) input for the lower half | 111 |
 | pump match, cp_match | (b) ff 125 C 1.14 V | 4.95 % | servo at its rail: N1 in weak inversion, MT too narrow | N1/ND smaller W/L, MT wider | 111 |
 | pump match, cp_match | (c) ff, wcs | 2.53 % (scratch) | buffer tail at its floor, dmy 12 mV off; not traced further | to be traced (XMTL wider a guess) | 111 |
-| divider counts | (b) ff 125 C 1.14 V; (c) ff, wcs | moduli 5 / 13 of 16, switched 0 / 1, restart none / 15.9 ns (scratch) | cell 4's L3 loses its held 1 in phase b at 125 C (probe), likely its 'off' clock device conducting (Vgs 0.29 V) | larger clock swing into cell 4 or a wider clock pair there; not simulated | 112 |
-| mmd bench: no figure | (b), (c) | transient op fails in the dsm decks | operating point from zero, ngspice's gmin and source stepping both fail | a `.nodeset` is not enough in .tran (scratch); start from `.ic` of the reset state, or ngspice's gminsteps/srcsteps options per deck | 112 |
-| mmd bench: no figure | any corner not named tt/ss/ff | KeyError | the clock is keyed by the corner's name | key it by SIGNOFF_PROCESS, and run ff at 2.49 GHz as well when hot | 112 |
+| divider counts | (b) ff 125 C 1.14 V; (c) ff, wcs | moduli 5 / 13 of 16, switched 0 / 1, restart none / 15.9 ns (scratch) | cell 4's L3 loses its held 1 in phase b at 125 C: a path through the clock node that all four latches shared (L3's sample device to L2's low output), 35-108 uA (probe, note 144); the clock device's own leak is smaller | **mended in main, 2026-12-21**: three clock pairs a cell (L1 with L2, L3, L4); (b) moduli 16, switched 1, latency 2, restart 1.23 ps; (c) not rerun | 112, 144-146 |
+| mmd bench: no figure | (b), (c) | transient op fails in the dsm decks | operating point from zero with the clock balanced; ngspice's gmin and source stepping both fail | **mended in main, 2026-12-21**: every deck has `.ic` of the reset state (benches/mmd.py, reset_ic) | 112, 143 |
+| mmd bench: no figure | any corner not named tt/ss/ff | KeyError | the clock is keyed by the corner's name | **mended in main, 2026-12-21**: keyed by SIGNOFF_PROCESS; 2.49 GHz on hot ff devices not run | 112, 143 |
 | pfdcp bench: no figure | (c) | singular matrix in cp_75 | note 47's nodeset not in cp_deck | `BIAS_NODESET` in cp_deck | 113 |
 
 None of blocks/ or benches/ is edited on this branch: the blocks' owners (pump: pfd, cp, pfdcp.py; the lead: vco,
@@ -186,3 +187,21 @@ their blocks were not yet run in the loop and model benches, whose characterisat
   latency 2 and restart skew 4.3-17.2 ps at ss, (a), (b) (at 2.39 and 2.49 GHz), (c), (d); the path's power
   within 1.1 % (`signoff sim ... mmd`, branch divx, 2026-12-20). Its tt and ff runs were stopped before they
   ended: not measured.
+
+## Divider at crossing (b), mended in main (2026-12-21)
+blocks/div23.sp with three clock pairs a cell (L1 with L2, L3, L4), benches/mmd.py with `.ic` of the reset state
+and its clock keyed by SIGNOFF_PROCESS (notes 143-146). Runs of 2026-12-21 on main's working tree at 422758d,
+`signoff sim signoff/mango.toml mmd --corner C --samples 0 --out build/signoff/divider-mmd-C` (the crossing with
+`--corner ff --at temp=125 --at vdd=1.14`), with the machine shared by five workers:
+
+| corner | moduli_ok | switched_ok | carry_latency_cycles | restart_skew_ps | reset_div_rt_v | power_mw | wall |
+|---|---|---|---|---|---|---|---|
+| (b) ff 125 C 1.14 V, before (`.ic` only, divider-mmd-ffhot-ic0) | bench stopped: no latency fits (periods 16 and 47 for p 7/8) | - | - | - | - | - | 12.0 min |
+| (b) ff 125 C 1.14 V, mended (divider-mmd-ffhot) | 16 | 1 | 2 | 1.23 | 0.000 | 14.11 | 13.7 min |
+| tt (was 16 / 1 / 2 / 3.22 / 0.000 / 14.65) | 16 | 1 | 2 | 1.15 | 0.000 | 14.58 | 13.4 min |
+| ss (was 16 / 1 / 2 / 6.32 / 0.000 / 12.73) | 16 | 1 | 2 | 1.88 | 0.000 | 12.64 | 15.1 min |
+| ff (was 16 / 1 / 2 / 2.47 / 0.000 / 16.37; run with `--at temp=-40 --at vdd=1.26`, the corner's own values, so that the new row's crossing does not run beside it) | 16 | 1 | 2 | 0.88 | 0.000 | 16.30 | 12.9 min |
+
+The crossing is an own row, mmd_moduli_ff_hot (signoff/mango.toml, `at = { temp = 125, vdd = 1.14 }` on ff).
+Not rerun: (c) ff with wcs passives (signoff/crossings.toml ff_pwcs, whose first-cut failure was not probed),
+(a) and (d) on the new cell, and the clock at 2.49 GHz on hot ff devices.
