@@ -47,6 +47,7 @@ dtc-whole:
 
 # The C++ model at one channel, DTC on and off, on the committed tt characterisation (tests/cases/tt).
 model:
+	@python3 benches/characterise.py check $(CHAR) >/dev/null
 	$(MAKE) -s -C model
 	model/build/mango_model --char $(CHAR) --icp-table model/icp_table.txt run --channel $(CHANNEL)
 

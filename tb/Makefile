@@ -84,6 +84,7 @@ CXX     ?= g++
 
 # The build's output goes to $(LB)/build.log (shown if it fails), so that the bench's lines alone reach stdout.
 logic-bench: $(LB)/logic_bench
+	@case "$(LB_CHAR)" in *tests/cases/*) python3 ../benches/characterise.py check $(LB_CHAR) >/dev/null || exit 1;; esac
 	@$(LB)/logic_bench --char $(LB_CHAR) --icp-table ../model/icp_table.txt
 
 # R2-3 where the window test does not decide (not in the row): make -C tb nearer-both [LB_CHAR=../tests/cases/ss]
