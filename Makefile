@@ -79,10 +79,11 @@ test: lint dsm model-test
 	  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) echo "make test: $$last" ;; \
 	  *) echo "make test: sign-off did not pass or stay open: $$last"; exit 1 ;; esac
 
-# docs/ci-cost.md from a sign-off run's folder (the CI run that the README names): make ci-cost RUN=DIR NAME="..."
+# docs/ci-cost.md from sign-off run folders, the CI run's first (the one the README names), then runs of single
+# benches for what it did not finish: make ci-cost NAME="..." RUN="build/signoff/mango build/signoff/..."
 RUN ?= build/signoff/mango
 ci-cost:
-	python3 docs/ci_cost.py $(RUN) "$(NAME)" > docs/ci-cost.md
+	python3 docs/ci_cost.py "$(NAME)" $(RUN) > docs/ci-cost.md
 
 clean:
 	rm -rf build model/build tb/build

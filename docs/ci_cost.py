@@ -1,12 +1,14 @@
-"""Write docs/ci-cost.md from a sign-off run's folder (make ci-cost RUN=<folder> NAME="<the run, as the README names it>").
+"""Write docs/ci-cost.md from sign-off run folders (make ci-cost NAME="<the run>" RUN="<folder> [<folder> ...]").
 
-Each bench run under `signoff run` leaves spec/<bench>/<corner>[/<sample>]/command.log, whose last figure is
-cpu_min (benches/spicelib.py, benches/cpu.py: the run's own and its children's user and system time). Its wall
-time is read from the folder's files: header.spice (written when the run starts) to command.log (written to its
-end). The table gives, a bench: its runs, CPU minutes (sum and largest run), wall minutes of its longest run,
-the ngspice it starts at once (PROCESSES, from the bench scripts), and its share of the CI's CPU time. The sum
-over 8 cores is set beside the run's own time, read from the same files (first start to last end).
-The file it writes says that it is generated, by this script, from which run.
+Each bench run under signoff leaves spec/<bench>/<where>/command.log, whose last figure is cpu_min
+(benches/spicelib.py, benches/cpu.py: the run's own and its children's user and system time). The first folder
+is the CI run's; a bench or a corner that run did not finish is taken from the later folders (runs of
+`signoff sim ... --out FOLDER`), and the table says which. For every row's bench the runs CI makes are counted
+(RUNS: corners, samples, crossings and the faults' reruns), a run missing everywhere is estimated from the
+bench's other runs and marked so. Its wall time is read from the folder's files: header.spice (written when
+the run starts) to command.log (written to its end). The table gives, a bench: runs, CPU minutes, the largest
+run, processes at once, share; the sum over 8 cores is set beside the CI run's own span.
+The file it writes says that it is generated, by this script, from which runs.
 """
 import glob
 import os
@@ -15,59 +17,95 @@ import sys
 
 # ngspice (or model) processes each bench starts at once, from the bench scripts (one slot each in signoff)
 PROCESSES = {
-    "loop": "4 (settle run, ten-cycle pair, DTC curve)",
+    "loop": "4 (settle run, ten-cycle pair, DTC curve; one probe first)",
     "model": "2 (characterisation); 1 a sample",
     "dtc": "3-4; 1 a sample",
-    "vco": "2", "mmd": "2", "pfdcp": "2", "lfpm": "1", "logic": "1 (no ngspice)", "lockdisc": "1",
+    "vco": "2", "mmd": "2", "pfdcp": "2", "cpslope": "2", "lfpm": "1", "logic": "1 (no ngspice)", "lockdisc": "2",
+}
+# the runs that `signoff run signoff/mango.toml` makes of each bench (rows' corners, samples, crossings, faults)
+RUNS = {
+    "vco": ["tt", "ss", "ff"],
+    "model": ["tt", "ss", "ff"] + [f"ss_sample_{k}" for k in range(1, 11)],
+    "pfdcp": ["tt", "ss", "ff"],
+    "dtc": ["tt", "ss", "ff"] + [f"ss_sample_{k}" for k in range(1, 25)],
+    "loop": ["tt", "ss", "ff"],
+    "logic": ["tt", "fault logic_band_err_on_fallback"],
+    "mmd": ["tt", "ss", "ff", "ff_temp_125.0_vdd_1.14"],
+    "lfpm": ["tt", "fault lf_c1_quarter"],
+    "lockdisc": ["tt", "ss", "ff"],
+    "cpslope": ["tt", "ss", "ff"],
 }
 CORES = 8
 
 
-def runs(spec_dir):
-    out = []
-    for log in glob.glob(os.path.join(spec_dir, "*", "**", "command.log"), recursive=True):
-        rel = os.path.relpath(os.path.dirname(log), spec_dir).split(os.sep)
-        text = open(log, errors="replace").read()
-        m = re.findall(r"^cpu_min = (\S+)$", text, re.M)
-        cpu = float(m[-1]) if m else None
-        start = min(os.path.getmtime(p) for p in glob.glob(os.path.join(os.path.dirname(log), "*"))
-                    + [log])
-        hdr = os.path.join(os.path.dirname(log), "header.spice")
-        if os.path.exists(hdr):
-            start = os.path.getmtime(hdr)
-        out.append(dict(bench=rel[0], where="/".join(rel[1:]), cpu=cpu, start=start, end=os.path.getmtime(log)))
+def read(folder):
+    out = {}
+    for log in glob.glob(os.path.join(folder, "spec", "*", "**", "command.log"), recursive=True):
+        d = os.path.dirname(log)
+        rel = os.path.relpath(d, os.path.join(folder, "spec")).split(os.sep)
+        m = re.findall(r"^cpu_min = (\S+)$", open(log, errors="replace").read(), re.M)
+        if not m:
+            continue
+        hdr = os.path.join(d, "header.spice")
+        start = os.path.getmtime(hdr) if os.path.exists(hdr) else os.path.getmtime(log)
+        out[(rel[0], "/".join(rel[1:]))] = dict(cpu=float(m[-1]), start=start, end=os.path.getmtime(log),
+                                                src=folder)
     return out
 
 
 def main():
-    folder, name = sys.argv[1], sys.argv[2]
-    rs = runs(os.path.join(folder, "spec"))
-    if not rs:
-        sys.exit(f"ci_cost: no command.log under {folder}/spec")
-    missing = [f"{r['bench']}/{r['where']}" for r in rs if r["cpu"] is None]
-    t0, t1 = min(r["start"] for r in rs), max(r["end"] for r in rs)
-    total = sum(r["cpu"] or 0 for r in rs)
-    if total <= 0:
-        sys.exit(f"ci_cost: no run under {folder}/spec printed cpu_min")
+    name, folders = sys.argv[1], sys.argv[2:]
+    ci = read(folders[0])
+    rest = {}
+    for f in folders[1:]:
+        for k, v in read(f).items():
+            rest.setdefault(k, v)
+    if not ci:
+        sys.exit(f"ci_cost: no run in {folders[0]} printed cpu_min")
+    t0, t1 = min(r["start"] for r in ci.values()), max(r["end"] for r in ci.values())
+    rows, total, estimated = [], 0.0, []
+    for bench, wheres in RUNS.items():
+        got, sources, est = [], set(), 0
+        for w in wheres:
+            base = w.split(" ")[0] if not w.startswith("fault") else "tt"
+            # a corner run with its own values given as --at (ff at -40 C, 1.26 V) is that corner's run
+            own = {"ff": "ff_temp_-40.0_vdd_1.26", "ss": "ss_temp_125.0_vdd_1.14", "tt": "tt_temp_27.0_vdd_1.2"}
+            r = (ci.get((bench, w)) or rest.get((bench, w)) or rest.get((bench, own.get(w, "")))
+                 or (rest.get((bench, base)) if w.startswith("fault") else None))
+            if r:
+                got.append(r["cpu"])
+                sources.add("CI" if r["src"] == folders[0] else os.path.basename(r["src"].rstrip("/")))
+            else:
+                est += 1
+        if not got:
+            rows.append((bench, len(wheres), None, None, "not run"))
+            continue
+        mean = sum(got) / len(got)
+        cpu = sum(got) + est * mean
+        if est:
+            estimated.append(f"{bench} ({est} of {len(wheres)} runs at the mean of the others)")
+        total += cpu
+        rows.append((bench, len(wheres), cpu, max(got), ", ".join(sorted(sources)) + (f"; {est} estimated" if est else "")))
     lines = ["# CI's cost by bench",
              "",
-             f"Generated by `make ci-cost` (docs/ci_cost.py) from the sign-off folder of {name}; do not edit.",
+             f"Generated by `make ci-cost` (docs/ci_cost.py) from {name}; do not edit.",
              "",
-             "| bench | runs | CPU minutes (sum) | largest run | longest run, wall minutes | processes at once | share |",
+             "| bench | runs in CI | CPU minutes | largest run | processes at once | share | from |",
              "|---|---|---|---|---|---|---|"]
-    for bench in sorted({r["bench"] for r in rs}, key=lambda b: -sum(r["cpu"] or 0 for r in rs if r["bench"] == b)):
-        b = [r for r in rs if r["bench"] == bench]
-        cpu = sum(r["cpu"] or 0 for r in b)
-        lines.append(f"| {bench} | {len(b)} | {cpu:.1f} | {max(r['cpu'] or 0 for r in b):.1f} | "
-                     f"{max(r['end'] - r['start'] for r in b) / 60:.1f} | {PROCESSES.get(bench, '?')} | "
-                     f"{100 * cpu / total:.1f} % |")
+    for bench, n, cpu, big, src in sorted(rows, key=lambda r: -(r[2] or 0)):
+        if cpu is None:
+            lines.append(f"| {bench} | {n} | - | - | {PROCESSES.get(bench, '?')} | - | {src} |")
+        else:
+            lines.append(f"| {bench} | {n} | {cpu:.0f} | {big:.1f} | {PROCESSES.get(bench, '?')} | "
+                         f"{100 * cpu / total:.1f} % | {src} |")
+    done = sum(r["cpu"] for r in ci.values())
     lines += ["",
-              f"Sum: {total:.0f} CPU minutes; over {CORES} cores {total / CORES:.1f} minutes, against the spec "
-              f"runs' own span of {(t1 - t0) / 60:.1f} minutes (first start to last end)"
-              f" ({100 * (total / CORES) / ((t1 - t0) / 60):.0f} %).",
+              f"Sum: {total:.0f} CPU minutes, over {CORES} cores {total / CORES:.0f} minutes of the machine's time. "
+              f"The CI run's own part: {done:.0f} CPU minutes in {len(ci)} finished runs over its first "
+              f"{(t1 - t0) / 60:.1f} minutes ({done / ((t1 - t0) / 60):.1f} CPU minutes a minute on {CORES} cores).",
               ""]
-    if missing:
-        lines += ["Runs without a cpu_min line (not counted): " + ", ".join(missing), ""]
+    if estimated:
+        lines += ["Estimated (no finished run): " + "; ".join(estimated) + ".", ""]
     sys.stdout.write("\n".join(lines))
 
 

@@ -88,9 +88,10 @@ drop. The decks' pump code is the one the logic drives in lock (ICP_TABLE[band] 
 **The seeded model runs** (frac_spur_mismatch, 10 seeds at ss) re-measure, with each sample's mismatch, the two
 blocks whose mismatch moves the fractional spur, the DTC's 256 delays at 2400.39 MHz and the pump at the code
 the logic drives there; the oscillator, divider path, filter, PFD and hold taps come from the ss corner's
-committed nominal characterisation (tests/cases/ss, the model bench's ss run in CI of commit 637bd20, whose
-blocks are those of this commit). Seed 2 reads -44.04 dBc in CI this way, against -43.44 dBc in CI of 637bd20,
-where each sample re-measured every block (17 minutes a sample under load).
+committed nominal characterisation (tests/cases/ss, the model bench's ss run of commit 34bd024, whose blocks are
+those of this commit; a run on other block files fails: tests/cases/README.md). The spur is the largest line of
+a 2^17-cycle record, the whole band folded (DR-21, docs/notes/130-132): at 2400.39 MHz the truncation of
+acc[7:0] alone gives a line at 195 kHz near -48 dBc, which the seeds' DTC mismatch joins at 390 and 780 kHz.
 
 **The DTC's INL** in CI is that of its fitted curve: the bit weights and the ramp's bow fitted to 20 codes
 converted at a 5 ps step (docs/notes/76); all 256 codes one by one cost about 46 core-minutes a run at ss and
@@ -108,11 +109,10 @@ step's response read as fb - ref (the first form's reading, the DTC's residual i
 does not make them), so the make target exits 1; its figures are in
 build/signoff/loop-transistor-tt/ of that run (not committed).
 
-**Corner crossings** (docs/corners.md; ss at -40 C, ff at 125 C and 1.14 V, the passives crossed): the oscillator's
-range, the divider and the pump's match were run there once. The divider miscounted at ff 125 C 1.14 V and at ff
-with wcs passives, and cp_match read 47.9 / 4.95 / 2.53 % at ss -40 C / ff 125 C 1.14 V / ff with wcs passives;
-the mends are measured on branches divx and cpx (docs/corners.md) and are not in main yet (signoff/pending,
-crossings).
+**Corner crossings** (docs/corners.md; ss at -40 C, ff at 125 C and 1.14 V, the passives crossed): the divider,
+which miscounted at ff 125 C 1.14 V, is mended (div23's L3 and L4 on their own clock pairs: docs/notes/143-146)
+and holds an own row there (mmd_moduli_ff_hot); the other crossings are not rerun on the new cell, and the pump's
+match at ss -40 C (47.9 % on the first cut) is not mended yet (signoff/pending, crossings).
 
 The loop filter (blocks/lf.sp) was designed by benches/lfdesign.py from the measured Kvco (80 MHz/V at the
 first vco bench run, tt; 77-93 MHz/V over the 16 bands) and the pump current of code 5 (300 uA nominal, 296 uA
@@ -123,8 +123,9 @@ commit c6860e7) sets each band's code from its measured Kvco, with a channel ter
 
 ## Commands
 
-    make loop CORNER=tt     # the loop bench at one corner: settle run, ten-cycle runs, the model's step
-    make test               # the Icarus benches, the model's unit tests, then sign-off of every row at every corner
+    make setup              # installs what the project uses where missing (.ci/run calls it); checks the EDA tools and the kit
+    make loop CORNER=tt     # the loop bench at one corner: settle run, ten-cycle runs, the model's step (progress every 30 s)
+    make test               # lint, the Icarus benches, the model's unit tests, then sign-off of every row at every corner
 
 Also: `make bench BLOCK=dtc CORNER=ss` (benches vco, mmd, dtc, pfdcp, loop, model, lfpm, logic; SAMPLES=24 for
 the mismatch rows), `make loop-transistor CORNER=tt` and `make dtc-whole CORNER=ss` (outside CI, with

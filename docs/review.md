@@ -1,7 +1,7 @@
 # mango-synth review table
 
 Each finding of the design review of the plan (DR-1 to DR-10), of its second round after the first transistor
-loop (DR-11 to DR-18) and the second review's cases (R2-1 to R2-3), with the test or run that shows it handled,
+loop (DR-11 to DR-18), the second review's cases (R2-1 to R2-3) and the third review (DR-19 to DR-27), with the test or run that shows it handled,
 or the part still to come, and its status. A run is named by its command; "CI" is the clean-clone run that the
 README's table names, whose figures the table gives. "Shown" means the named run was made and printed the
 figure; "pending" means it is not met or not built yet (signoff/pending lists it with its reason).
@@ -29,4 +29,12 @@ figure; "pending" means it is not met or not built yet (signoff/pending lists it
 | R2-1 | synchronous reset cannot restart cells 2-4 of the chain | level-sensitive reset in every div23, release on divider edge 0 | mmd bench restarts from several chain states (restart_skew_ps); docs/notes/20, 26-28 | shown: restart skew in the README (CI) |
 | R2-2 | a channel written before lock or after band_err gets no search | every accepted FCW write restarts the search (rtl/mango_seq.sv, docs/logic.md) | logic bench cases: write during acquisition, during a search, after band_err | shown: logic bench failures = 0 (CI) |
 | R2-3 | search keeps a band near its tuning edge | a race at the fourth hold tap (about 0.62 VDD, blocks/cp.sp hold code 4) picks the nearer of b and b+1 (rtl/mango_search.sv) | logic bench case 19 MHz above a band's centre; pfdcp's hold_tap4_v | shown: logic bench failures = 0 (CI); hold_tap4_v 0.744 / 0.7035 / 0.7862 V (CI) |
-
+| DR-19 | the step comparison was lenient and ill-conditioned | the overshoot above the step, the first time at the step and the 10 % settling, each on a least-squares fit to the reference instants of the microsecond after the step (benches/stepfit.py), and the ten-cycle drop; error max(a/b, b/a) - 1; one settle run with a 200 ps step (docs/notes/140) | step_agreement at tt, ss, ff (loop bench); the model against one transistor record at 0.7, 0.9, 1.0, 1.4 times its loop gain; two tt runs with the step 0.2 us apart | @DR19 |
+| DR-20 | the pump's charge in pulses is not its DC current | pfdcp's slope decks as the short bench cpslope: each side's charge slope at 0.25, 0.5, 0.75 VDD, own row cp_pulse_slope (within 5 % of Icp) | cpslope at tt, ss, ff; docs/notes/125-128 | @DR20 |
+| DR-21 | the model's fractional spur is one short record | the largest line of a 2^17-cycle record, the band folded, the carrier's bins out, with its frequency; a run with no line fails; DTC-off lines against the total power (model/src/spectrum.hpp, tasks.cpp) | model unit tests (`make -C model test`: a DTC error at fraction 0.7, an aliased line, the truncation line of acc[7:0]); frac_spur, frac_spur_mismatch | @DR21 |
+| DR-22 | the DTC's INL stood on a fit that misses codes | the next issue's (the DTC's repairs with its layout) | - | pending: signoff/pending dtc-repairs |
+| DR-23 | clock-locked errors in the DTC | the next issue's | - | pending: signoff/pending dtc-repairs |
+| DR-24 | loop checks that could not fail | the settle run starts 200 kHz above the channel and prints freq_error_khz first, within +-100 kHz (the limits' new lower bound); count_errors checks Nint and counts a divider edge without fb (docs/notes/140, 141) | lock at tt, ss, ff; scratch settle runs with the pump's current off and its up source off (note 140) | @DR24 |
+| DR-25 | CI past its hour | the settle pair cut to one run, the ten-cycle pair from the characterisation beside it (one start-up probe), the pump's slope decks in a short bench of their own; every bench prints cpu_min; docs/ci-cost.md (make ci-cost); the start-up run's merge not made (docs/notes/142) | docs/ci-cost.md from the README's CI run; CI's time | @DR25 |
+| DR-26 | the lock detector says locked off frequency | a width discriminator at the PFD (blocks/lockdisc.sp, wired in blocks/mango.sp) flags up XOR dn wider than its threshold; synchronised into clk_ref; 32 such cycles raise lol; the counting test stays for slips (docs/notes/135) | lockdisc bench, own row lockdisc_threshold (260-600 ps); logic bench cases 0.5, 5, 20 MHz above and below, lock held 100 us with the DTC on and off at 185 and 360 ps reset widths; the model's DTC-off runs | @DR26 |
+| DR-27 | the logic is not ready for its flow | keep on the twin flops' own always_ff blocks (docs/notes/136); the channel term once a write (note 137); docs/logic.md's register map generated (rtl/regmap.py); Verilator lint in make test | Yosys read_slang (scratch): both flops kept before and after mapping; make lint; the logic bench | shown in part: both flops kept, mango_regs 17,968 um2 (was 19,680), make lint clean under -Wall (2026-12-21 runs of the logic's changes); the flow's netlist check comes with the flow (pending: flow) |
