@@ -321,12 +321,12 @@ def loop_bench():
         curve, the divider path's delays and latency, the pump at its code, the filter, the PFD), the model built
         beside it; the pump at the code that the logic drives there (ICP_TABLE[band] + the channel term, the
         model's icp_code task);
-     2. three runs side by side, one thread each (DR-25):
+     2. the runs side by side, one thread each (DR-25):
         - the settle run (benches/settle.py): transistor bias, pfd, cp, lf, dtc, the dsm in d_cosim, the
           oscillator and divider behavioural and fitted to (1), started 200 kHz above the channel (DR-24);
           freq_error_khz over the microsecond before a settle.STEP_PS reference step (printed as soon as it is
-          read), and the step's response read on a least-squares fit (DR-19): overshoot, first time at the
-          step, 10 % settling;
+          read), and the step's response, less its plain twin's, read on a least-squares fit (DR-19):
+          overshoot, first time at the step, 10 % settling;
         - the ten-cycle runs (benches/tencycle.py): the whole transistor deck started from (1) (the channel's
           vtune on the fitted curve; its own start-up runs find the deck's frequency, and the pair's difference
           cancels what is left), plain and with the reference 100 ps late: count_errors, correction_pct,
@@ -358,7 +358,11 @@ def loop_bench():
                      lf={n: fit.v0 for n in lf_inner_nodes()}, carry_latency=int(scalars["carry_latency_cycles"]),
                      kvco_hz_v=fit.kvco)
         with ThreadPoolExecutor(3) as pool:
-            st_fut = pool.submit(settle.run, e, char_dir, CHANNEL_MHZ,
+            # the plain twin beside the stepped run: the single run's premise (the DTC's wander under 2 % of the
+            # overshoot) fails with the start 200 kHz above the channel, whose pull-in tail curves the window
+            # (ss: 17.7 ps peak to peak, 35 % of the overshoot; docs/notes/140), so the response is read on the
+            # difference, as the architecture says where the single run can't serve
+            st_fut = pool.submit(settle.run, e, char_dir, CHANNEL_MHZ, twin=True,
                                  on_lock=lambda khz: early("freq_error_khz", khz))
             tc_fut = pool.submit(tencycle.run, e, start, os.path.join(docs if here else e["dir"], "ten-cycle.png"))
             dtc_fut = pool.submit(characterise.dtc_into, e, char_dir, CHANNEL_MHZ)

@@ -16,8 +16,8 @@ Entry: run(e, start) -> dict of figures (benches/loop.py calls it); e is spiceli
   optional: phase_offset_s (fb - ref in lock; 0 if absent: the loop bench starts the pair from the
   characterisation, beside the settle run, and the pair's difference cancels the offset), carry_latency (the mmd
   bench's carry_latency_cycles; CARRY_LATENCY if absent).
-Two start-up runs in parallel (the same deck, pump off, to where the first reference edge will be; at the
-start's vtune and 30 mV below) give the deck's own frequency and Kvco after the divider's release: vtune,
+Start-up runs (the same deck, pump off, to where the first reference edge will be: at the start's vtune, and
+30 mV below where the start gives no Kvco) give the deck's own frequency (and Kvco) after the release: vtune,
 vctrl and the filter's nodes move to the FCW's frequency (the same tank runs MHz apart in a quiet and a busy
 deck, docs/notes/04 and 07), and the first reference edge is laid on the last fb edge, moved as that changes it.
 Figures (architecture.md, "The loop in sign-off"):

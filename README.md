@@ -22,50 +22,56 @@ loop and Verilated inside the C++ loop model.
 
 ## Results
 
-"CI" below is `.ci/run` on a clean clone of commit f45ffa4 on 2026-12-21 (its `make test` runs `signoff run
-signoff/mango.toml`; it ended SIGNOFF OPEN after about 108 minutes, past the issue's 60: signoff/pending ci-time). Corners are the specification's: tt (1.2 V, 27 C), ss (1.14 V,
-125 C, wcs), ff (1.26 V, -40 C, bcs). Every figure is from the schematics (nothing is drawn yet). Rows not met or
-not built are listed, with their reasons, in [signoff/pending](signoff/pending), which `.ci/run` prints.
+No clean-clone CI run finished in this issue's session: `.ci/run` on a clean clone of 9d89180 (2026-12-21,
+empty HOME) was stopped after 60 minutes, when its finished runs showed that the whole would take about 150
+minutes on this machine, past CI's 120 (docs/ci-cost.md, signoff/pending ci-time). Each figure below names its
+run: **CI** is that run's finished part (vco, pfdcp, model and its 10 seeds, 8 of the dtc bench's 24 seeds);
+**sim** is `signoff sim signoff/mango.toml BENCH --corner C --samples 0` on the blocks of 9d89180, 2026-12-21
+(mmd, lockdisc and logic on the same blocks in the workers' runs of that day; loop at tt and ss, lfpm and
+cpslope at tt on 9d89180 itself: the loop's ff run was stopped to free the machine); **f45ffa4** is CI of that commit (the dtc bench's nominal runs: the DTC, its bench and its
+bias have not changed since). Corners are the specification's: tt (1.2 V, 27 C), ss (1.14 V, 125 C, wcs), ff
+(1.26 V, -40 C, bcs). Every figure is from the schematics (nothing is drawn yet). Rows not met or not built are
+listed, with their reasons, in [signoff/pending](signoff/pending), which `.ci/run` prints.
 
-| row (limit) | figure | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| band_bottom (at most 2.39 GHz) | vco.f_bottom_ghz | 2.286 | 2.229 | 2.344 | met |
-| band_top (at least 2.49 GHz) | vco.f_top_ghz | 2.588 | 2.536 | 2.637 | met |
-| band_overlap (at least 1 MHz) | vco.overlap_min_mhz | 28.75 | 25.98 | 31.81 | met |
-| (oscillator core power, mW) | vco.power_mw | 7.949 | 6.508 | 9.563 | - |
-| ref_spur (at most -45 dBc) | pfdcp.ref_spur_dbc | -94.56 | -96.72 | -88.88 | met |
-| cp_match, DR-10 (at most 2 %) | pfdcp.cp_mismatch_pct | 0.8759 | 0.9159 | 0.9002 | met |
-| (pump charge slope over Icp, +-200 ps; static phase offset, ps) | pfdcp.pump_gain_ratio, pump_offset_ps | 1.036, 6.428 | 0.9817, 12.49 | 1.057, -1.672 | - |
-| (pump current at code 5, uA; PFD reset pulse, ps) | pfdcp.icp_ua, reset_ps | 296.2, 264 | 249.9, 360.4 | 356, 185.1 | - |
-| (fourth hold tap, R2-3, V) | pfdcp.hold_tap4_v | 0.744 | 0.7035 | 0.7862 | - |
-| mmd_moduli (16 of 16) | mmd.moduli_ok | 16 | 16 | 16 | met |
-| mmd_switched | mmd.switched_ok | 1 | 1 | 1 | met |
-| mmd_carry_latency, DR-4 and DR-13 (= 2) | mmd.carry_latency_cycles | 2 | 2 | 2 | met |
-| mmd_restart, DR-5 (at most 250 ps) | mmd.restart_skew_ps | 3.22 | 6.32 | 2.47 | met |
-| dtc_gain, DR-7/11/18 (within 1 %) | dtc.gain_error_pct | 0.08578 | -0.1649 | 0.02759 | met |
-| dtc_threshold_margin, DR-1 (at least 0 mV) | dtc.margin_255_mv | 292.6 | 304.9 | 267.9 | met |
-| (DTC INL, fitted curve, LSB; target 0.4) | dtc.inl_lsb | 0.2965 | 0.4388 | 0.1358 | see below |
-| dtc_inl (at most 1 LSB; ss, 24 mismatch seeds, fitted curve) | dtc.inl_lsb | | 0.318 to 0.973 (24 of 24 seeds) | | met |
-| (DTC memory, LSB; target 0.2) | dtc.memory_lsb | 0.02169 | 0.02169 | 0.04082 | - |
-| (DTC window error t2 - t1 - T at 2.39 / 2.49 GHz, ps, DR-18) | dtc.window_error_239/249_ps | 0.8043 / 0.7578 | -0.319 / -0.6622 | 0.4243 / 0.4345 | - |
-| (DTC D0, ns; fb 20-80 % rise, ps; power, mW) | dtc.d0_ns, fb_rise_ps, power_mw | 2.18, 18.09, 1.379 | 2.693, 25.27, 1.14 | 1.777, 13.82, 1.712 | - |
-| lock_typical, lock (at most 100 kHz; settle run) | loop.freq_error_khz | 7.646 | 1.055 | 3.644 | met |
-| loop_count (0; ten-cycle runs) | loop.count_errors | 0 | 0 | 0 | met |
-| loop_correction (at least 10 %; ten-cycle difference) | loop.correction_pct | 30.8 | 26.9 | 37.44 | met |
-| loop_dtc_residual (at most 3 ps; plain ten-cycle run) | loop.dtc_residual_ps | 0.6984 | 0.4574 | 0.6827 | met |
-| step_agreement (at most 20 %; model against settle and ten-cycle runs) | loop.step_error_pct | 9.756 | 26.63 | 26.67 | pending |
-| (settle run's step: peak ps at ns, 10 % settling ns; model) | loop.step_*, model_step_* | 59.48 at 410, 730; model 58.42 at 450, 790 | 60.03 at 430, 780; model 58.06 at 350, 580 | 60.47 at 300, 690; model 58.82 at 380, 690 | - |
-| power (at most 90 mW at tt; plain ten-cycle run) | loop.power_mw | 30.16 | 23.86 | 37.9 | met |
-| (settle run: band, pump code, rate ns a minute, minutes) | loop.settle_* | 8, 5, 67.13, 42.1 | 12, 6, 66.54, 42.73 | 5, 6, 66.3, 43.74 | - |
-| lock_time (at most 20 us, from reset, search included) | model.lock_time_us | 10.42 | 10.83 | 9.808 | met |
-| bandwidth_low, bandwidth_high (1.6-2.4 MHz) | model.bw_min_mhz, bw_max_mhz | 1.833-2.157 | 1.866-2.236 | 1.722-2.134 | met |
-| phase_margin (at least 55 deg) | model.pm_min_deg | 59.7 | 58.02 | 60.08 | met |
-| frac_spur (at most -40 dBc at 2400.39 MHz, DTC on) | model.frac_spur_dbc | -57.03 | -50.61 | -52.73 | met |
-| frac_spur_mismatch (at most -40 dBc; ss, 10 seeds); stretch -50 | model.frac_spur_dbc | | -50.6 to -44 (10 of 10 seeds) | | met |
-| (the same with the DTC off) | model.frac_spur_dtc_off_dbc | 19.44 | 21.3 | 16.98 | - |
-| jitter (at most 1.5 ps at ss) | model.jitter_ps | | - | | pending: the jitter budget (later issue) |
-| logic_bench (0 failures) | logic.failures | 0 | | | met |
-| flow_setup, flow_hold, flow_drc, flow_lvs | flow.* | | | | pending: the flow (later issue) |
+| row (limit) | figure | tt | ss | ff | run | status |
+|---|---|---|---|---|---|---|
+| band_bottom (at most 2.39 GHz) | vco.f_bottom_ghz | 2.286 | 2.229 | 2.344 | CI | met |
+| band_top (at least 2.49 GHz) | vco.f_top_ghz | 2.588 | 2.536 | 2.637 | CI | met |
+| band_overlap (at least 1 MHz) | vco.overlap_min_mhz | 28.75 | 25.98 | 31.81 | CI | met |
+| (oscillator core power, mW) | vco.power_mw | 7.949 | 6.508 | 9.563 | CI | - |
+| ref_spur (at most -45 dBc) | pfdcp.ref_spur_dbc | -94.56 | -96.72 | -88.88 | CI | met |
+| cp_match, DR-10 (at most 2 %) | pfdcp.cp_mismatch_pct | 0.8759 | 0.9159 | 0.9002 | CI | met |
+| (pump charge slope over Icp, monotonic +-200 ps sweep; static phase offset, ps) | pfdcp.pump_gain_ratio, pump_offset_ps | 1.036, 6.428 | 0.9817, 12.49 | 1.057, -1.672 | CI | - |
+| (pump current at code 5, uA; PFD reset pulse, ps; fourth hold tap, V) | pfdcp.icp_ua, reset_ps, hold_tap4_v | 296.2, 264, 0.744 | 249.9, 360.4, 0.7035 | 356, 185.1, 0.7862 | CI | - |
+| cp_pulse_slope, DR-20 (each side within 5 % of Icp) | cpslope.pump_slope_error_pct | 6.507 | 6.653 | 11.52 | sim (tt); the pump worker's pfdcp runs with the same decks (ss, ff) | pending |
+| (each side's slope over Icp, up / dn at 0.25, 0.5, 0.75 VDD) | cpslope.pump_slope_* | 0.981 / 1.028, 1.019 / 1.019, 0.966 / 0.935 | 0.996 / 1.067, 1.063 / 1.062, 0.998 / 0.987 | 0.966 / 0.991, 1.005 / 0.992, 0.935 / 0.885 | as above | - |
+| mmd_moduli (16 of 16); mmd_switched; mmd_carry_latency (= 2) | mmd.moduli_ok, switched_ok, carry_latency_cycles | 16, 1, 2 | 16, 1, 2 | 16, 1, 2 | sim | met |
+| mmd_restart, DR-5 (at most 250 ps) | mmd.restart_skew_ps | 1.15 | 1.88 | 0.88 | sim | met |
+| mmd_moduli_ff_hot (16 of 16 at ff devices, 125 C, 1.14 V) | mmd.moduli_ok | | | 16 (switched 1, latency 2, skew 1.23 ps) | sim | met |
+| dtc_gain, DR-7/11/18 (within 1 %) | dtc.gain_error_pct | 0.08578 | -0.1649 | 0.02759 | f45ffa4 | met |
+| dtc_threshold_margin, DR-1 (at least 0 mV) | dtc.margin_255_mv | 292.6 | 304.9 | 267.9 | f45ffa4 | met |
+| (DTC INL, fitted curve, LSB; target 0.4; memory, LSB) | dtc.inl_lsb, memory_lsb | 0.2965, 0.0217 | 0.4388, 0.0217 | 0.1358, 0.0408 | f45ffa4 | see below |
+| dtc_inl (at most 1 LSB; ss, 24 mismatch seeds, fitted curve) | dtc.inl_lsb | | 0.339 to 0.617 (8 of 24 seeds; f45ffa4: 0.318 to 0.973, 24 of 24) | | CI (part) | met on the 8 |
+| lockdisc_threshold, DR-26 (260-600 ps) | lockdisc.threshold_ps | 375 | 505 | 285 | sim | met |
+| lock_typical, lock (within +-100 kHz; settle run started 200 kHz above the channel) | loop.freq_error_khz | -15.36 | 22.95 | not run | sim (loop) | met at tt, ss |
+| loop_count (0; ten-cycle runs, Nint checked, divider edges without fb counted) | loop.count_errors | 0 | 0 | not run | sim (loop) | met at tt, ss |
+| loop_correction (at least 10 %; ten-cycle difference) | loop.correction_pct | 30.9 | 27.0 | not run | sim (loop) | met at tt, ss |
+| loop_dtc_residual (at most 3 ps; plain ten-cycle run) | loop.dtc_residual_ps | 0.5113 | 0.5363 | not run | sim (loop) | met at tt, ss |
+| step_agreement (at most 20 %; model against the settle run's fitted step and the ten-cycle drop) | loop.step_error_pct | 19.11 | 55.44 | not run | sim (loop) | pending: the single run's window wander 13.6 / 34.9 % of the overshoot, over 2 % (docs/notes/140) |
+| (step on the fit, single run, 200 ps: overshoot ps, first at the step ns, 10 % settling ns; model) | loop.step_*, model_step_* | 39.53, 225.8, 687.8; model 33.19, 234.1, 799.1 | 50.58, 254.3, 724.4; model 32.54, 204.6, 586.7 | | sim (loop) | - |
+| (ten-cycle drop, ps; model) | loop.diff_drop_ps, model_diff_drop_ps | 37.55; 38.79 | 32.95; 41.56 | | sim (loop) | - |
+| power (at most 90 mW at tt; plain ten-cycle run) | loop.power_mw | 30.15 | 23.83 | not run | sim (loop) | met |
+| (loop bench: settle run ns a minute, CPU minutes of the bench) | loop.settle_rate_ns_min, cpu_min | 55, 109.3 | 60, 100.9 | | sim (loop) | - |
+| lock_time (at most 20 us, from reset, search included) | model.lock_time_us | 10.31 | 10.78 | 9.808 | CI | met |
+| bandwidth_low, bandwidth_high (1.6-2.4 MHz) | model.bw_min_mhz, bw_max_mhz | 1.793-2.157 | 1.866-2.236 | 1.722-2.135 | CI | met |
+| phase_margin (at least 55 deg) | model.pm_min_deg | 59.7 | 58.02 | 60.08 | CI | met |
+| lf_phase_margin (at least 55 deg, the filter as drawn at tt) | lfpm.pm_min_deg | 59.7 | | | sim | met |
+| frac_spur (at most -40 dBc at 2400.39 MHz, DTC on; largest line of a 2^17-cycle record) | model.frac_spur_dbc, frac_spur_khz | -48.64 at 195.1 kHz | -48.18 at 390 kHz | -48.66 at 195.1 kHz | CI | met |
+| frac_spur_mismatch (at most -40 dBc; ss, 10 seeds); stretch -50 | model.frac_spur_dbc | | -48.57 to -44.43 (10 of 10 seeds; 195, 390 and 780 kHz lines) | | CI | met; stretch missed |
+| (DTC off: the largest line against the total power, dB) | model.frac_spur_dtc_off_db_total | -1.075 | -1.05 | -1.275 | CI | - |
+| jitter (at most 1.5 ps at ss) | model.jitter_ps | | - | | | pending: the jitter budget (later issue) |
+| logic_bench (0 failures) | logic.failures | 0 | | | sim | met |
+| flow_setup, flow_hold, flow_drc, flow_lvs | flow.* | | | | | pending: the flow (later issue) |
 
 How the loop rows are made (the specification's two-run form, DR-12), three runs side by side a corner after the
 channel's characterisation: the *settle run* has the corner's transistor bias, pfd, cp, lf and dtc, the

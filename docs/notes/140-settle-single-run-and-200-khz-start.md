@@ -34,6 +34,24 @@ cancel the DTC's wander under a 50 ps step (note 85), and the raw peak of a 10 n
 - Where the step can't be read (no fit, a response outside 10 % late in the run), the loop bench prints why
   and leaves step_error_pct out: its row fails for a missing figure, and the lock and ten-cycle rows stand.
 
-The figures of the loop rows at tt, ss and ff are the README's CI run's. The settle run at ss of the first
-form of this change was stopped by an outside kill at 1.65 of 2.53 us, so the README's CI run is the first
-full record of the single run.
+**Seen again (the single run can't serve).** `signoff sim signoff/mango.toml loop --corner C --samples 0 --out
+build/signoff/final-loop-C` on 9d89180 (2026-12-21), single settle run, 200 ps step:
+- tt: lock -15.36 kHz; the window's wander 5.37 ps peak to peak, 13.6 % of the 39.5 ps overshoot; fit residual
+  0.34 ps rms; step_error_pct 19.11 (overshoot 39.53 against the model's 33.19, first at the step 225.8 against
+  234.1 ns, settling 687.8 against 799.1 ns, drop 37.55 against 38.79 ps).
+- ss: lock 22.95 kHz; the wander 17.67 ps, 34.9 % of the 50.6 ps overshoot; fit residual 3.73 ps rms;
+  step_error_pct 55.44 (overshoot 50.58 against 32.54 ps).
+The lock rows are met at both, each inside +-100 kHz with the sign the pull-in leaves. The wander is not the
+DTC's: it is the pull-in's own tail from the 200 kHz start, still curving the oscillator's phase through the
+window and on past the step (at ss it reads as 18 ps of extra overshoot). The 2 % premise of the single run
+(architecture, the loop in sign-off) fails at both corners.
+
+**Fix (second).** The plain twin stays beside the stepped run (benches/loop.py: settle.run(..., twin=True)):
+the two are the same simulation up to the step, so the pull-in's tail cancels in their difference, as the
+DTC's wander did (note 85); the 200 ps step and the fit stay. This costs the settle run's CPU again (about 45
+CPU minutes a corner on this machine: docs/ci-cost.md), which the DR-25 cut had saved; the twin form has not
+been run to its end in this session. A cheaper way that keeps one run is a longer acquisition before the
+window (the tail's time constant is about 0.5 us), not tried.
+
+The ff loop run of 9d89180 was stopped to free the machine, and the settle run at ss of the first form of this
+change (422758d) was ended from outside at 1.65 of 2.53 us; neither gave figures.
