@@ -108,12 +108,3 @@ std::unique_ptr<Bench> from_reset(const Char& c, uint32_t fcw, const ResetStart&
   }
   return b;
 }
-
-SpurResult frac_spur(const Edges& e, double f_frac_hz, double f_ref_hz) {
-  SpurResult r{-1e99, 0};
-  for (int h = 1; h <= 256 && h * f_frac_hz < 0.5 * f_ref_hz; ++h) {
-    const double d = spur_dbc(e.ref_cyc, h * f_frac_hz, f_ref_hz);
-    if (d > r.dbc) r = {d, h * f_frac_hz};
-  }
-  return r;
-}

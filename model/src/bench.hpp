@@ -55,6 +55,3 @@ constexpr uint32_t kEn = 1u << 0, kDtcEn = 1u << 1, kDitherEn = 1u << 2, kIntMod
                    kStart = 1u << 5;
 }  // namespace reg
 
-// the largest fractional line over the harmonics h f_frac < f_ref/2 of the phase at the reference edges
-struct SpurResult { double dbc, offset_hz; };
-SpurResult frac_spur(const Edges& e, double f_frac_hz, double f_ref_hz);

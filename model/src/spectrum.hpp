@@ -15,7 +15,6 @@
 // A line's frequency is the power centroid of its five bins, folded into 0 .. f_ref/2 (|offset|); the larger of
 // the +f and -f sidebands is the line. A line at a fraction of a bin spread by a random walk (the truncation of
 // acc[7:0] under the dither) reads the part of its power within its five bins.
-// spur_dbc (one frequency, one short record) stays for bench.cpp's frac_spur, which no task reads.
 #pragma once
 #include <algorithm>
 #include <cmath>
@@ -36,25 +35,6 @@ inline std::vector<double> detrend(const std::vector<double>& x) {
   std::vector<double> r(n);
   for (size_t k = 0; k < n; ++k) r[k] = x[k] - xm - b * (k - km);
   return r;
-}
-
-// dBc of the larger of the two lines at +-f_hz (Blackman-Harris, one frequency; bench.cpp's frac_spur)
-inline double spur_dbc(const std::vector<double>& excess_cyc, double f_hz, double fs_hz) {
-  constexpr double kPi = 3.14159265358979323846;
-  const size_t n = excess_cyc.size();
-  if (n < 4 * fs_hz / f_hz) throw std::runtime_error("spur_dbc: record too short for the line");
-  const std::vector<double> x = detrend(excess_cyc);
-  std::complex<double> y0 = 0, yp = 0, ym = 0;
-  for (size_t k = 0; k < n; ++k) {
-    const double u = 2 * kPi * k / (n - 1);
-    const double w = 0.35875 - 0.48829 * std::cos(u) + 0.14128 * std::cos(2 * u) - 0.01168 * std::cos(3 * u);
-    const std::complex<double> y = std::polar(w, 2 * kPi * x[k]);
-    const double a = 2 * kPi * f_hz * k / fs_hz;
-    y0 += y;
-    yp += y * std::polar(1.0, -a);
-    ym += y * std::polar(1.0, a);
-  }
-  return 10 * std::log10(std::max(std::norm(yp), std::norm(ym)) / std::norm(y0));
 }
 
 // in-place radix-2 FFT, X_n = sum_k x_k exp(-j 2 pi k n / N); N a power of two
