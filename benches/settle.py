@@ -650,8 +650,9 @@ def read_step(resp, grid, own, t_open, t_step, single, log):
           f"{wander:.2f} ps peak to peak, {wander_pct:.2f} % of the overshoot (at most {100 * WANDER_MAX:.0f} % "
           f"where the run is single)", file=log)
     if single and wander_pct > 100 * WANDER_MAX:
-        print(f"settle: the window's wander is {wander_pct:.2f} % of the overshoot, over {100 * WANDER_MAX:.0f} %: "
-              "the single run can't serve", file=log)
+        # the response of a single run carries that wander too: its figures are not the loop's (DR-25)
+        raise spicelib.BenchError(f"the window's wander is {wander_pct:.2f} % of the overshoot, over "
+                                  f"{100 * WANDER_MAX:.0f} %: the single run can't serve")
     peak_t, peak = max(resp, key=lambda x: x[1])
     return dict(step_overshoot_ps=sf["overshoot_ps"], step_rise_ns=sf["rise_ns"], step_settle_ns=sf["settle_ns"],
                 step_fit_rms_ps=sf["fit_rms_ps"], step_wander_ps=wander, step_wander_pct=wander_pct,
