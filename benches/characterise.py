@@ -706,6 +706,36 @@ def dtc_into(e, folder, channel_mhz):
     return dict(dtc_d0_ns=d0 * 1e9, dtc_lsb_ps=lsb * 1e12, dtc_inl_lsb=inl, elapsed_s=time.time() - t0)
 
 
+def dtc_from_case(e, folder, channel_mhz, base):
+    """The DTC's 256 delays for a for_spur(dtc_curve=False) folder from the corner's committed characterisation
+    (base: tests/cases/CORNER, measured by characterise.full on the same deck, dtc.curve at 2441.7 MHz) where its
+    block files are the ones blocks/ holds now: dtc.csv, and the dtc_* scalars appended to scalars.txt, as
+    dtc_into writes them. Only the model's step reads them (the loop bench; DR-25: the same nominal deck at the
+    same corner ran in the model bench's characterisation, and its rerun cost 11-12 CPU minutes a corner)."""
+    if abs(channel_mhz - CH_FULL_MHZ) > 1e-6:
+        raise spicelib.BenchError(f"{base}: the committed curve is at {CH_FULL_MHZ} MHz, not {channel_mhz}")
+    if not os.path.isfile(os.path.join(base, "dtc.csv")):
+        raise spicelib.BenchError(f"no committed characterisation of corner {e['corner']} in {base}")
+    check_blocks(base)
+    import settle
+    sc, _ = settle.read_char(base)
+    if sc.get("corner") != e["corner"]:
+        raise spicelib.BenchError(f"{base} is corner {sc.get('corner')}, the run is {e['corner']}")
+    rows = [ln.split(",") for ln in open(os.path.join(base, "dtc.csv")).read().splitlines()[2:]]
+    delays = [float(d) for _, d in rows]
+    if [int(c) for c, _ in rows] != list(range(256)):
+        raise spicelib.BenchError(f"{base}/dtc.csv: codes 0-255 expected")
+    first = open(os.path.join(base, "dtc.csv")).readline().strip()
+    where = os.path.relpath(base, spicelib.ROOT)
+    write(folder, "dtc.csv", run_line(e, f"dtc_from_case, the curve of {where}: {first[2:]}"), "code,delay_s",
+          dtc_rows(delays))
+    items = dtc_scalars(delays, float(sc["dtc_t_s"]))
+    with open(os.path.join(folder, "scalars.txt"), "a") as f:
+        f.write("\n".join(scalar_rows(items)) + "\n")
+    d0, lsb, inl = (v for _, v in items[1:])
+    return dict(dtc_d0_ns=d0 * 1e9, dtc_lsb_ps=lsb * 1e12, dtc_inl_lsb=inl, elapsed_s=0.0)
+
+
 def spur_band(curves, f_hz):
     """The band whose mid-window frequency (mean of its 0.45 and 0.55 VDD points) is nearest f_hz, as full()
     picks the channel's band."""

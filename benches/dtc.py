@@ -89,7 +89,9 @@ WARM_SAMPLE = 10   # a sample run has no memory block: the same 10 conversions b
 MEMREP = 1         # pairs (after 255, after 0) of the deck's REF code in its memory block
 REF = [0, 85, 170, 255]
 NDECK = 4          # code decks, codes c with c % NDECK == g in deck g
-NPAR = 4           # ngspice runs at once
+NPAR = 4           # ngspice runs at once (make dtc-whole, outside CI)
+NPAR_CI = 1        # a CI run's three decks one after the other (about 20 minutes at ss): signoff counts a run as one
+                   # core, and three at once slowed every run beside it while the loop runs (DR-25)
 DECK_TOL = 2.0     # LSB of memory beyond which stderr says so
 TMAX = "10p"       # largest time step: repeats of a code agree within 0.1 LSB, but a code's own truncation
                    # error reaches ~0.5 LSB at ff (gone at 5 ps, which costs 1.5x: docs/notes/75)
@@ -271,11 +273,11 @@ def read_delays(m, name, seq, roles, full):
     return out
 
 
-def run_decks(folder, decks):
-    """Run (name, text) decks, NPAR at a time, in the order given; return their measures by name."""
+def run_decks(folder, decks, npar=NPAR):
+    """Run (name, text) decks, npar at a time, in the order given; return their measures by name."""
     pending, running, done = list(decks), [], {}
     while pending or running:
-        while pending and len(running) < NPAR:
+        while pending and len(running) < npar:
             name, text = pending.pop(0)
             running.append(start(None, folder, name, text))
         job = running.pop(0)
@@ -448,7 +450,7 @@ def main():
         if whole:
             res, ms = run_curve(e, folder, F_VCO, extra=extra, sample=False)
         else:
-            out = run_decks(folder, extra)
+            out = run_decks(folder, extra, NPAR_CI)
             res, ms = [], [out[n] for n, _ in extra]
         werr = {f: window_error(m, wins[f][1], f) for f, m in zip(wins, ms)}
         dfit, rms = fit_curve(ms[-1], fname, fseq, froles)

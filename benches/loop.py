@@ -329,9 +329,10 @@ def loop_bench():
           overshoot, first time at the step, 10 % settling;
         - the ten-cycle runs (benches/tencycle.py): the whole transistor deck started from (1) (the channel's
           vtune on the fitted curve; its own start-up runs find the deck's frequency, and the pair's difference
-          cancels what is left), plain and with the reference 100 ps late: count_errors, correction_pct,
-          dtc_residual_ps, power_mw, diff_drop_ps;
-        - the DTC's 256 delays (characterise.dtc_into), which only the model's step reads;
+          cancels what is left), plain and with the reference 100 ps late, one after the other (both end before
+          the settle run): count_errors, correction_pct, dtc_residual_ps, power_mw, diff_drop_ps;
+        - the DTC's 256 delays, which only the model's step reads, from the corner's committed characterisation
+          (tests/cases/CORNER, characterise.dtc_from_case: the same deck, its block files checked);
      3. the model's step on (1) (the same band, pump code and step), its response fitted alike: step_error_pct,
         the largest of max(a/b, b/a) - 1 over the overshoot, the first time at the step, the 10 % settling and
         the ten-cycle difference's drop by cycle 10 (DR-15, DR-19)."""
@@ -357,24 +358,29 @@ def loop_bench():
         start = dict(band=fit.band, icp=fit.icp, nint=nint, frac=frac, vtune_v=fit.v0, vctrl_v=fit.v0,
                      lf={n: fit.v0 for n in lf_inner_nodes()}, carry_latency=int(scalars["carry_latency_cycles"]),
                      kvco_hz_v=fit.kvco)
-        with ThreadPoolExecutor(3) as pool:
-            # the plain twin beside the stepped run: the single run's premise (the DTC's wander under 2 % of the
-            # overshoot) fails with the start 200 kHz above the channel, whose pull-in tail curves the window
-            # (ss: 17.7 ps peak to peak, 35 % of the overshoot; docs/notes/140), so the response is read on the
-            # difference, as the architecture says where the single run can't serve
+        # the DTC's curve for the model's step: the corner's committed characterisation (the same deck, run by the
+        # model bench's characterisation) where its blocks are these; no ngspice run (DR-25). Written into the
+        # folder before the runs below read it
+        dtc = characterise.dtc_from_case(e, char_dir, CHANNEL_MHZ,
+                                         os.path.join(spicelib.ROOT, "tests", "cases", e["corner"]))
+        with ThreadPoolExecutor(2) as pool:
+            # the plain twin with the stepped run, forked from it 1 ns before the step: the single run's premise
+            # (the DTC's wander under 2 % of the overshoot) fails with the start 200 kHz above the channel, whose
+            # pull-in tail curves the window (ss: 17.7 ps peak to peak, 35 % of the overshoot; docs/notes/140),
+            # so the response is read on the difference, as the architecture says where the single run can't
+            # serve; the fork runs the part before the step once (docs/notes/147)
             st_fut = pool.submit(settle.run, e, char_dir, CHANNEL_MHZ, twin=True,
                                  on_lock=lambda khz: early("freq_error_khz", khz))
-            tc_fut = pool.submit(tencycle.run, e, start, os.path.join(docs if here else e["dir"], "ten-cycle.png"))
-            dtc_fut = pool.submit(characterise.dtc_into, e, char_dir, CHANNEL_MHZ)
+            tc_fut = pool.submit(tencycle.run, e, start, os.path.join(docs if here else e["dir"], "ten-cycle.png"),
+                                 at_once=1)
             tc = tc_fut.result()
             for k in ("count_errors", "correction_pct", "dtc_residual_ps", "power_mw", "diff_drop_ps"):
                 early(k, tc[k])
             st = st_fut.result()
-            dtc = dtc_fut.result()
         settle.plot(st, os.path.join(docs if here else e["dir"], "settle-lock.png"), e["corner"])
         sf = st["figures"]
-        print(f"dtc curve at {CHANNEL_MHZ} MHz beside the settle run: D0 {dtc['dtc_d0_ns']:.4f} ns, LSB "
-              f"{dtc['dtc_lsb_ps']:.4f} ps, INL {dtc['dtc_inl_lsb']:.3f} LSB, {dtc['elapsed_s'] / 60:.1f} minutes",
+        print(f"dtc curve at {CHANNEL_MHZ} MHz for the model's step, from tests/cases/{e['corner']}: D0 "
+              f"{dtc['dtc_d0_ns']:.4f} ns, LSB {dtc['dtc_lsb_ps']:.4f} ps, INL {dtc['dtc_inl_lsb']:.3f} LSB",
               file=sys.stderr)
     except (spicelib.BenchError, KeyError) as err:
         spicelib.fail(f"{type(err).__name__}: {err}")

@@ -34,6 +34,8 @@ Decks, at most two ngspice runs at once:
   low/high  p stepped through 0-7 and 8-15 by PWL, one cycle each: each modulus's period (stderr), moduli_ok.
 The PWL edge times come from a zero-delay model of the chain's logic (`chain_model`); periods are measured on
 the transistors in VCO periods.
+At a corner crossing (another temperature and supply on a corner's devices) only low and high run, held to the
+design's L = 2, and only moduli_ok is printed: the one row there is mmd_moduli_ff_hot.
 Figures: moduli_ok, switched_ok (every period of the dsm runs and the switched run right at L),
 carry_latency_cycles (L), restart_skew_ps, reset_div_rt_v, power_mw (divider path: cmlbuf, mmd, retime, both cml2cmos; the ideal
 ib reference excluded). On stderr also: the window after the div_rt edge in which p may change (from each cell's
@@ -50,6 +52,8 @@ import spicelib  # noqa: E402
 import dsm_cosim  # noqa: E402
 
 F_VCO = {"tt": 2.44e9, "ss": 2.49e9, "ff": 2.39e9}
+CORNER_TV = {"tt": (27, 1.2), "ss": (125, 1.14), "ff": (-40, 1.26)}   # the specification's corners (C, V): a
+                                                                      # run at another point is a crossing
 AMP = 0.4           # V a side: tank 0.8 V differential peak, the middle of 0.6-1 V
 D_PATH = 0.15e-9    # s, nominal ck edge -> div_rt edge (retime latch + cml2cmos) for placing p changes
 FB_EARLY = 0.5e-9   # s, div_rt -> fb: the DTC's earliest (D0 1.0 ns, code 255) with 0.1 ns margin
@@ -322,8 +326,13 @@ def main():
     vdd = e["vdd"]
     rng = random.Random(20261220)
     decks = {}
+    # A corner crossing (signoff's `at`: the devices' corner at another temperature and supply) holds one row,
+    # mmd_moduli_ff_hot: only the moduli decks run there, their periods held to the design's carry latency (the
+    # chain's own is measured at tt, ss and ff: mmd_carry_latency), so a chain slower by a cycle reads wrong.
+    nominal = CORNER_TV.get(e["corner"])
+    crossing = nominal is not None and (abs(e["temp"] - nominal[0]) > 0.01 or abs(e["vdd"] - nominal[1]) > 1e-4)
     try:
-        model = dsm_cosim.build(e["dir"], CARRY_LATENCY)
+        model = None if crossing else dsm_cosim.build(e["dir"], CARRY_LATENCY)
     except RuntimeError as err:
         spicelib.fail(str(err))
 
@@ -348,7 +357,7 @@ def main():
     # p from the dsm on a delayed div_rt: the loop's FCW and one where every bit of p toggles.
     fcws = {"dsm24": dsm_cosim.fcw_for(2441.7e6), "dsm23": (23, 1 << 15)}
     rel, step = grid_release(HOLD_RST, T)
-    for name, fcw in fcws.items():
+    for name, fcw in ({} if crossing else fcws).items():
         for when, dly in (("early", FB_EARLY), ("late", FB_LATE)):
             t_stop = rel + 25 * T + N_DSM * 24 * T + dly + 1e-9
             decks[f"{name}_{when}"] = (deck(e, f"{name}_{when}", f, [(0.0, 1), (rel, 0)],
@@ -369,6 +378,9 @@ def main():
         return (name, found, *read_waves(e, name))
 
     order = ["dsm23_late", "dsm24_late", "dsm23_early", "dsm24_early", "switched", "high", "restart", "low"]
+    if crossing:
+        order = ["high", "low"]
+        decks = {n: decks[n] for n in order}
     try:
         with ThreadPoolExecutor(max_workers=2) as pool:
             results = {n: (fd, t, w) for n, fd, t, w in pool.map(run, order)}
@@ -402,6 +414,29 @@ def main():
     def check(name, lat):
         return latency_check(periods(name), p_set(name), lat)
 
+    def moduli(lat):
+        """Moduli 16-31 each counted right in the low and high decks at carry latency lat (their count)."""
+        right = {}
+        for name in ("low", "high"):
+            for exp, meas, good in check(name, lat):
+                right.setdefault(exp, []).append((meas, good))
+        count = 0
+        for n in range(16, 32):
+            got = right.get(n, [])
+            good = bool(got) and all(g for _, g in got)
+            count += good
+            print(f"N {n}: measured {' '.join(f'{m:.3f}' for m, _ in got) or 'none'} VCO periods"
+                  f"{'' if good else '  <- WRONG'}", file=sys.stderr)
+        return count
+
+    if crossing:
+        moduli_ok = moduli(CARRY_LATENCY)
+        print(f"corner crossing ({e['corner']} devices at {e['temp']:g} C, {e['vdd']:g} V): the moduli decks "
+              f"alone, counted at the design's carry latency L = {CARRY_LATENCY}; the switched, carry-latency and "
+              f"restart decks are not run here (no row reads them at a crossing)", file=sys.stderr)
+        spicelib.figure("moduli_ok", moduli_ok, "{:d}")
+        return
+
     # Carry latency: the one L at which every period of every dsm run is right.
     dsm_runs = [n for n in decks if decks[n][1] and decks[n][1][0] == "dsm"]
     fits = []
@@ -417,17 +452,7 @@ def main():
     lat = fits[0]
     sw = check("switched", lat)
     switched_ok = 1 if len(sw) >= len(seq) - lat and all(g for _, _, g in sw) else 0
-    right = {}
-    for name in ("low", "high"):
-        for exp, meas, good in check(name, lat):
-            right.setdefault(exp, []).append((meas, good))
-    moduli_ok = 0
-    for n in range(16, 32):
-        got = right.get(n, [])
-        good = bool(got) and all(g for _, g in got)
-        moduli_ok += good
-        print(f"N {n}: measured {' '.join(f'{m:.3f}' for m, _ in got) or 'none'} VCO periods"
-              f"{'' if good else '  <- WRONG'}", file=sys.stderr)
+    moduli_ok = moduli(lat)
 
     # Restarts: edges 0, 1, 2 after each release against the counts that the p at the release and the next
     # run's p ask; restart_skew_ps is the largest spread of any of the three over the restarts. div_rt must

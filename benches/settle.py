@@ -309,8 +309,11 @@ def lf_inner_nodes(netlist):
     return sorted(nodes)
 
 
-def deck(e, fit, model, tag, t_stop, t_ref0=1.0, t_rstb=None, t_step=None, vtune0=None, tmax=None):
-    """The settle deck. Without t_ref0 the reference never comes and the PFD stays reset (start-up run)."""
+def deck(e, fit, model, tag, t_stop, t_ref0=1.0, t_rstb=None, t_step=None, vtune0=None, tmax=None, pair=None):
+    """The settle deck. Without t_ref0 the reference never comes and the PFD stays reset (start-up run).
+    pair: (plain tag, stepped tag): the deck of the forked pair (benches/forkrun.py) with t_step: both references,
+    chosen by the external source sel (0 plain, 1 stepped; the two are one edge list up to t_step), and no
+    .control section; returns (text, saved vectors, commands before the run, {tag: commands after it})."""
     vdd = e["vdd"]
     vtune0 = fit.v0 if vtune0 is None else vtune0
     t_rstb = t_stop + 1e-9 if t_rstb is None else t_rstb
@@ -333,7 +336,13 @@ def deck(e, fit, model, tag, t_stop, t_ref0=1.0, t_rstb=None, t_step=None, vtune
         f"vrstb rstb 0 pwl(0 0 {t_rstb:.6e} 0 {t_rstb + 30e-12:.6e} {vdd})",
         f"vmrst mmd_rst 0 pwl(0 {vdd} {T_REL:.6e} {vdd} {T_REL + 30e-12:.6e} 0)",
         f"vdsmr dsm_rst_a 0 pwl(0 {vdd} 1e-10 {vdd} 1.3e-10 0 1e-9 0 1.03e-9 {vdd})",
-        f"vref ref 0 pwl({ref_pwl(t_ref0, t_stop, vdd, t_step, STEP_PS * 1e-12)})",
+        *([f"vref ref 0 pwl({ref_pwl(t_ref0, t_stop, vdd, t_step, STEP_PS * 1e-12)})"] if pair is None else [
+            "* the forked pair: the plain reference and the stepped one, the same edges up to the step; sel (set",
+            "* by benches/forkrun.py: 0 in the plain branch, 1 in the stepped one) picks one",
+            f"vref_a ref_a 0 pwl({ref_pwl(t_ref0, t_stop, vdd, None, STEP_PS * 1e-12)})",
+            f"vref_b ref_b 0 pwl({ref_pwl(t_ref0, t_stop, vdd, t_step, STEP_PS * 1e-12)})",
+            "vsel sel 0 dc 0 external",
+            "bref ref 0 v = v(sel) > 0.5 ? v(ref_b) : v(ref_a)"]),
         "* the transistor blocks, wired as in blocks/mango.sp",
         "xbias en i_cp i_dtc i_cml i_buf vdd 0 bias",
         "xpfd ref fb rstb up upb dn dnb vdd 0 pfd",
@@ -349,15 +358,15 @@ def deck(e, fit, model, tag, t_stop, t_ref0=1.0, t_rstb=None, t_step=None, vtune
         ".options method=trap reltol=1e-3",
         "* the dtc bench's tolerance; XSPICE lowers trtol to 1 for the whole deck, xtrtol puts back the default",
         "* 7 that the dtc bench runs with (docs/notes/52); the step cap: docs/notes/81",
-        f".tran 10p {t_stop:.6e} 0 {TMAX if tmax is None else tmax:.3g}",
-        ".control",
-        "set xtrtol=7",
-        f"save {' '.join(save)}",
-        "run",
-        "rusage totiter traniter trantime",
-        f"wrdata {tag}.dat {' '.join(save)}",
-        f"eprvcd {' '.join(VCD_NODES)} > {tag}.vcd",
-        ".endc", ".end"]
+        f".tran 10p {t_stop:.6e} 0 {TMAX if tmax is None else tmax:.3g}"]
+    before = ["set xtrtol=7", f"save {' '.join(save)}"]
+
+    def after(name):
+        return ["rusage totiter traniter trantime", f"wrdata {name}.dat {' '.join(save)}",
+                f"eprvcd {' '.join(VCD_NODES)} > {name}.vcd"]
+    if pair is not None:
+        return "\n".join(lines + [".end"]) + "\n", save, before, {name: after(name) for name in pair}
+    lines += [".control", *before, "run", *after(tag), ".endc", ".end"]
     return "\n".join(lines) + "\n", save
 
 
@@ -394,6 +403,41 @@ def spice(e, name, text):
     return log, time.time() - t0
 
 
+def spice_pair(e, name, text, fork_at, before, after):
+    """The forked pair (benches/forkrun.py): NAME.sp run once to fork_at, then as two branches, the first with
+    sel = 0 and the second with sel = 1 (after: {tag: commands}, in that order), each writing TAG.log, .dat and
+    .vcd. Returns ({tag: log}, wall seconds); any error fails the bench, as spicelib.run."""
+    import json
+    t0 = time.time()
+    d = e["dir"]
+    spicelib.spiceinit(d)
+    with open(os.path.join(d, name + ".sp"), "w") as f:
+        f.write(text)
+    tags = list(after)
+    spec = dict(deck=name + ".sp", fork_at=fork_at, before=before,
+                branches=[dict(log=tag + ".log", after=after[tag]) for tag in tags])
+    with open(os.path.join(d, name + ".json"), "w") as f:
+        json.dump(spec, f, indent=1)
+    envv = dict(os.environ, PDK_ROOT=spicelib.PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    with open(os.path.join(d, name + ".log"), "w") as out:
+        rc = subprocess.call([sys.executable, os.path.join(spicelib.ROOT, "benches", "forkrun.py"), name + ".json"],
+                             cwd=d, stdout=out, stderr=subprocess.STDOUT, env=envv)
+    logs = {}
+    for tag in tags:
+        path = os.path.join(d, tag + ".log")
+        if not os.path.isfile(path):
+            raise spicelib.BenchError(f"forked run {name}: no {tag}.log (exit {rc}; see {name}.log)")
+        logs[tag] = open(path, errors="replace").read()
+        bad = re.search(r"(?im)^.*(error|fatal|aborted|timestep too small|singular matrix).*$", logs[tag])
+        if bad:
+            raise spicelib.BenchError(f"ngspice {tag} (forked run {name}): {bad.group(0).strip()}")
+        if "simulated event is in the past" in logs[tag]:
+            raise spicelib.BenchError(f"ngspice {tag}: d_cosim dropped an input event (see {tag}.log)")
+    if rc != 0:
+        raise spicelib.BenchError(f"forked run {name}: exit {rc} (see {name}.log and the branches' logs)")
+    return (logs[tags[-1]], logs[tags[0]]), time.time() - t0
+
+
 # ---------------------------------------------------------------------------------------------------------
 # The run
 # ---------------------------------------------------------------------------------------------------------
@@ -403,7 +447,8 @@ def run(e, char_dir, channel_mhz=2441.7, dsm_latency=0, log=sys.stderr, t_acquir
 
     dsm_latency: the accumulator's CARRY_LATENCY (0: rtl/mango_dsm.sv's default).
     on_lock: called with the freq_error_khz figure as soon as it is read, before any check of the step (DR-24).
-    twin: run a plain twin beside the stepped run and read the response on their difference (docs/notes/85);
+    twin: run a plain twin with the stepped run (one run forked 1 ns before the step, benches/forkrun.py) and read
+    the response on their difference (docs/notes/85);
     without it the run is single and its wander is held against WANDER_MAX of the overshoot.
     Returns a dict: figures (freq_error_khz, step_overshoot_ps, step_rise_ns, step_settle_ns, and more), end
     (the lock window's end state), step (the response record [(ns after the step, ps)]), transient (t_us,
@@ -444,16 +489,19 @@ def run(e, char_dir, channel_mhz=2441.7, dsm_latency=0, log=sys.stderr, t_acquir
     t_stop = t_step + RESPONSE
     print(f"settle: main run {t_stop * 1e6:.3f} us; at the start-up run's rate {t_stop * 1e9 / rate_su:.1f} minutes "
           f"(the loop running costs about 1.2x more a nanosecond, docs/notes/81)", file=log)
-    tags = {"settle": t_step, **({"settle_plain": None} if twin else {})}
-    decks = {tag: deck(e, fit, model, tag, t_stop, t_ref0, t_ref0 - 1e-9, ts, vtune0=v_start)
-             for tag, ts in tags.items()}
-    with ThreadPoolExecutor(len(tags)) as pool:
-        done = dict(zip(tags, pool.map(lambda tag: spice(e, tag, decks[tag][0]), tags)))
-    out, wall = done["settle"]
+    if twin:
+        # the stepped run and its plain twin as one run forked 1 ns before the step (benches/forkrun.py)
+        text, names, before, after = deck(e, fit, model, "settle_pair", t_stop, t_ref0, t_ref0 - 1e-9, t_step,
+                                          vtune0=v_start, pair=("settle_plain", "settle"))
+        decks = {tag: (None, names) for tag in ("settle", "settle_plain")}
+        (out, _), wall = spice_pair(e, "settle_pair", text, t_step - 1e-9, before, after)
+    else:
+        decks = {"settle": deck(e, fit, model, "settle", t_stop, t_ref0, t_ref0 - 1e-9, t_step, vtune0=v_start)}
+        out, wall = spice(e, "settle", decks["settle"][0])
     print(f"settle: d_cosim stepped back {out.count('behind vtime')} times (harmless, see spice())", file=log)
     rate = t_stop * 1e9 / (wall / 60)
     print(f"settle: main run {t_stop * 1e6:.3f} us in {wall:.0f} s ({rate:.0f} ns a minute)"
-          + (", the plain twin beside it" if twin else ", single"), file=log)
+          + (", its plain twin forked from it 1 ns before the step" if twin else ", single"), file=log)
     t, w = read_dat(os.path.join(d, "settle.dat"), decks["settle"][1])
     vcd = dsm_cosim.read_vcd(os.path.join(d, "settle.vcd"))
     plain = plain_run = None

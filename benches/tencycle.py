@@ -289,9 +289,11 @@ def log(msg):
     print(msg, file=sys.stderr, flush=True)
 
 
-def run(e, start, plot_path=None):
+def run(e, start, plot_path=None, at_once=2):
     """The two ten-cycle runs from START at the corner of E; returns the figures (see the module's text).
-    plot_path: where to write a PNG of fb - ref in both runs and the planted error left (None: none)."""
+    plot_path: where to write a PNG of fb - ref in both runs and the planted error left (None: none).
+    at_once: ngspice runs of the pair at once (the loop bench: 1, the pair one after the other beside the settle
+    run, which is longer than both; the same decks and figures)."""
     d, vdd = e["dir"], e["vdd"]
     lat = int(start.get("carry_latency", CARRY_LATENCY))          # the measured latency: counts are held to it
     lat_dsm = int(start.get("dsm_carry_latency", lat))             # the dsm's (a bring-up run may set another)
@@ -352,11 +354,11 @@ def run(e, start, plot_path=None):
     t_stop = t_ref0 + CYCLES / F_REF + 3e-9
     runs = [("tc_plain", 0.0), ("tc_late", LATE_PS * 1e-12)]
     t1 = time.time()
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(at_once) as pool:
         list(pool.map(lambda r: spicelib.run(d, r[0], deck(e, start, model, t_stop, t_ref0, r[1], r[0], SAVES,
                                                             dv=dv, carry_latency=lat_dsm)), runs))
     wall_pair = time.time() - t1
-    rate = t_stop * 1e9 / (wall_pair / 60)
+    rate = t_stop * 1e9 / (wall_pair / 60 / math.ceil(len(runs) / at_once))
     log(f"ten-cycle pair: {t_stop * 1e9:.1f} ns each, {wall_pair:.0f} s wall ({rate:.1f} ns a minute a run); "
         f"with the start-up run {time.time() - t0:.0f} s")
     res = {}

@@ -1,0 +1,97 @@
+"""forkrun: one ngspice transient that splits into two at a given time (the settle run and its plain twin).
+
+    python3 benches/forkrun.py SPEC.json        (run in the decks' folder; SPEC: see below)
+
+The two runs of a pair are the same simulation up to the time where they differ (the settle run's reference
+step): this runs the deck once to that time in libngspice, then forks the process, and each copy goes on with
+its own value of the deck's external source `sel` (0 in the first branch, 1 in the second; the deck selects its
+stimulus with it) and writes its own output. Before the fork the two are one computation, so the pair costs the
+first part once (DR-25); after it each branch is an ordinary continuation of the same transient (the same
+integration history, time step and breakpoints), as the run that `ngspice -b` makes of the whole deck would be.
+
+SPEC (JSON): {"deck": "pair.sp" (the circuit with its .tran line and no .control),
+              "fork_at": seconds, "before": [commands before the run],
+              "branches": [{"log": "a.log", "after": [commands]}, {"log": "b.log", "after": [commands]}]}
+Each branch's log holds all that ngspice printed before the fork and then its own part, as `ngspice -b` writes a
+log. The exit code is non-zero where a branch could not run to its end (ngspice's own error text is in its log).
+One thread a run: libngspice runs the transient in this process's own thread (no background thread).
+"""
+import ctypes
+import json
+import os
+import sys
+
+LIB = "libngspice.so"
+
+
+def main():
+    spec = json.load(open(sys.argv[1]))
+    lib = ctypes.CDLL(LIB)
+    text = []                       # what ngspice printed; the fork splits it
+    sel = [0.0]
+    quit = []
+
+    printer = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+    status = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+    leave = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+    bgrun = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+    vsrc = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.POINTER(ctypes.c_double), ctypes.c_double, ctypes.c_char_p,
+                            ctypes.c_int, ctypes.c_void_p)
+
+    def on_print(s, ident, user):
+        line = s.decode(errors="replace")
+        for prefix in ("stdout ", "stderr "):        # libngspice marks the stream; a log has none
+            if line.startswith(prefix):
+                line = line[len(prefix):]
+                break
+        text.append(line + "\n")
+        return 0
+
+    def on_exit(code, unload, quit_, ident, user):
+        quit.append(code)
+        return 0
+
+    def on_vsrc(value, t, node, ident, user):
+        value[0] = sel[0]
+        return 0
+
+    callbacks = [printer(on_print), status(lambda s, i, u: 0), leave(on_exit), bgrun(lambda r, i, u: 0),
+                 vsrc(on_vsrc)]
+    lib.ngSpice_Init(callbacks[0], callbacks[1], callbacks[2], None, None, callbacks[3], None)
+    ident = ctypes.c_int(0)
+    lib.ngSpice_Init_Sync(callbacks[4], None, None, ctypes.byref(ident), None)
+
+    def command(c):
+        if quit:
+            return
+        if lib.ngSpice_Command(c.encode()) != 0:
+            text.append(f"forkrun: error: the command '{c}' failed\n")
+            quit.append(1)
+
+    command(f"source {spec['deck']}")
+    for c in spec.get("before", []):
+        command(c)
+    command(f"stop when time > {spec['fork_at']:.9e}")
+    command("run")
+    command("delete all")              # the stop is met from here on: without this the resume stops at once
+    shared = "".join(text)
+    text.clear()
+    text.append(f"forkrun: the two branches share the run to {spec['fork_at']:.6e} s\n")
+    branch = 0
+    pid = os.fork()
+    if pid == 0:
+        branch, sel[0] = 1, 1.0
+    command("resume")
+    for c in spec["branches"][branch].get("after", []):
+        command(c)
+    with open(spec["branches"][branch]["log"], "w") as f:
+        f.write(shared + "".join(text))
+    failed = bool(quit) or any("error" in ln.lower() for ln in text if ln.startswith("forkrun:"))
+    if pid == 0:
+        os._exit(1 if failed else 0)
+    _, st = os.waitpid(pid, 0)
+    sys.exit(1 if failed or os.waitstatus_to_exitcode(st) != 0 else 0)
+
+
+if __name__ == "__main__":
+    main()

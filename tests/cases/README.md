@@ -8,12 +8,17 @@ run that wrote it; the generator is benches/characterise.py.
 
 - `tt/` and `ss/`: the tt and ss runs of the model bench (`signoff sim signoff/mango.toml model --corner C
   --samples 0`, characterise.full) on commit 34bd024 (2026-12-21, the divider's mended cell), copied from those
-  runs' char/ folders. `tt/` is read by the logic bench (tb/), `make model` and the lfpm bench (the filter
+  runs' char/ folders. `tt/` is read by the logic bench (tb/), `make model`, the lfpm bench and the loop bench (the filter
   replaced by its measured elements); `ss/` by the model bench's seeded runs (the row frac_spur_mismatch at ss),
   which re-measure the DTC's curve at 2400.39 MHz and the pump at the logic's code with the sample's mismatch
   and take the rest from here (benches/characterise.py, for_spur_sample). Against the folders of commits
   c6860e7 (tt) and 637bd20 (ss) only the divider path's scalars moved (div_delay_s -12.9 / -32.1 ps, the
   retime pulse +13.4 / +40.4 ps at tt / ss).
+- `ff/`: the ff run of the model bench in the clean-clone CI run of 9d89180 (2026-12-21, characterise.full, its
+  char/ folder copied; its blocks.sha256 matches blocks/ of this commit). With `tt/` and `ss/` it gives the loop
+  bench the DTC's curve at 2441.7 MHz for the model's step (characterise.dtc_from_case), which the loop bench
+  re-measured until this commit (about 11 CPU minutes a corner, DR-25): the same deck at the same corner as the
+  model bench's characterisation.
 - The pump table model/icp_table.txt stays the one generated from the tt folder of commit c6860e7: on the new
   folder the generator (`mango_model --char tests/cases/tt icp_table`) moves bands 6-8 by one code and the
   channel slope from 21 to 22, because the search's lock points at the bands' edges moved with the divider's
