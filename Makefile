@@ -10,7 +10,7 @@ CHAR    ?= tests/cases/tt
 
 # What the project uses, installed where missing (.ci/run calls this): Debian's make, git, python3, g++ (the
 # model and the accumulator's Verilator builds); Python's matplotlib and numpy (plots, the step's fit). The
-# machine's EDA tools (ngspice, iverilog, verilator, signoff) and the kit under $(PDK_ROOT) are checked, not
+# machine's EDA tools (ngspice and its shared library, iverilog, verilator, signoff) and the kit under $(PDK_ROOT) are checked, not
 # installed: a missing one fails here, plainly.
 PDK_ROOT ?= /opt/pdk
 setup:
@@ -20,6 +20,8 @@ setup:
 	@python3 -c 'import matplotlib, numpy' 2>/dev/null || python3 -m pip install --quiet matplotlib numpy
 	@for t in ngspice iverilog vvp verilator signoff; do \
 	  command -v $$t >/dev/null 2>&1 || { echo "setup: $$t is not on PATH"; exit 1; }; done
+	@python3 -c 'import ctypes; ctypes.CDLL("libngspice.so")' 2>/dev/null || \
+	  { echo "setup: libngspice.so (ngspice's shared library, benches/forkrun.py) is not found"; exit 1; }
 	@[ -d "$(PDK_ROOT)/ihp-sg13g2" ] || { echo "setup: no ihp-sg13g2 under $(PDK_ROOT)"; exit 1; }
 	@echo "setup: the tools and the kit are here"
 
