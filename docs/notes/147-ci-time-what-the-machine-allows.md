@@ -32,9 +32,11 @@ and code deviations against the same deck at a 2.5 ps step, LSB of 1.6 ps).**
 - Machine: the same 20 ns deck took 31-46 s alone over the afternoon; 12 at once, 52 s each of CPU and 91 s of
   wall (5.8 decks' worth of work a minute on 8 cores); 8 at once, 50 s and 50 s (6.9). More ngspice than cores
   costs about 16 % of the machine's work, and the host's own load moves a run's time by a third.
-- The settle deck: 400 ns of the tt settle run took 16,542 time points (2,963 rejected), 60,459 iterations,
-  342 s: 3.7 iterations a point, a third above the DTC deck's. The behavioural oscillator's every edge reaches
-  the analog solver through d_osc and d_cosim, in the 14 idle periods of each reference period too.
+- The settle deck: 400 ns of the tt settle run (the deck of build/signoff/final-loop-tt cut to 400 ns) took
+  16,542 time points (2,963 rejected), 60,459 iterations, 342 s: 3.7 iterations a point, half again the DTC
+  deck's 2.5. Of the 12,975 accepted points, 5,692 fall outside the conversions (div_rt less 0.6 ns to fb plus
+  0.6 ns: 124 of the 400 ns): 20.6 a nanosecond, about 8 a period of the behavioural oscillator, whose every
+  edge reaches the analog solver through d_osc and d_cosim while the DTC idles; 58.7 a nanosecond inside.
 
 **Cause.** CI's work is bound twice. (1) Its sum: the DTC's 307 transistors at the 5 ps step are 40 % of it
 (24 dtc_inl samples and 10 frac_spur samples at 11.6-14.8 CPU minutes, each a fit deck of 26 conversions,
