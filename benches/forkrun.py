@@ -12,8 +12,8 @@ integration history, time step and breakpoints), as the run that `ngspice -b` ma
 SPEC (JSON): {"deck": "pair.sp" (the circuit with its .tran line and no .control),
               "fork_at": seconds, "before": [commands before the run],
               "branches": [{"log": "a.log", "after": [commands]}, {"log": "b.log", "after": [commands]}]}
-Each branch's log holds all that ngspice printed before the fork and then its own part, as `ngspice -b` writes a
-log. The exit code is non-zero where a branch could not run to its end (ngspice's own error text is in its log).
+Each branch's log holds all that ngspice printed before the fork and then its own part as it comes, as `ngspice -b`
+writes a log; before the fork it goes to this script's output. The exit code is non-zero where a branch could not run to its end (ngspice's own error text is in its log).
 One thread a run: libngspice runs the transient in this process's own thread (no background thread).
 """
 import ctypes
@@ -27,9 +27,11 @@ LIB = "libngspice.so"
 def main():
     spec = json.load(open(sys.argv[1]))
     lib = ctypes.CDLL(LIB)
-    text = []                       # what ngspice printed; the fork splits it
+    text = []                       # what ngspice printed before the fork (each branch's log starts with it)
+    sink = [sys.stdout]             # where it goes as it comes: this process's output, then the branch's log
     sel = [0.0]
     quit = []
+    forked = []
 
     printer = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
     status = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
@@ -44,7 +46,10 @@ def main():
             if line.startswith(prefix):
                 line = line[len(prefix):]
                 break
-        text.append(line + "\n")
+        if not forked:
+            text.append(line + "\n")
+        sink[0].write(line + "\n")
+        sink[0].flush()             # the log grows as the run goes (benches/progress.py reads it)
         return 0
 
     def on_exit(code, unload, quit_, ident, user):
@@ -65,7 +70,7 @@ def main():
         if quit:
             return
         if lib.ngSpice_Command(c.encode()) != 0:
-            text.append(f"forkrun: error: the command '{c}' failed\n")
+            sink[0].write(f"forkrun: error: the command '{c}' failed\n")
             quit.append(1)
 
     command(f"source {spec['deck']}")
@@ -74,19 +79,21 @@ def main():
     command(f"stop when time > {spec['fork_at']:.9e}")
     command("run")
     command("delete all")              # the stop is met from here on: without this the resume stops at once
-    shared = "".join(text)
-    text.clear()
-    text.append(f"forkrun: the two branches share the run to {spec['fork_at']:.6e} s\n")
+    sys.stdout.flush()
     branch = 0
     pid = os.fork()
     if pid == 0:
         branch, sel[0] = 1, 1.0
+    forked.append(branch)
+    log = open(spec["branches"][branch]["log"], "w")
+    log.write("".join(text) + f"forkrun: the two branches share the run to {spec['fork_at']:.6e} s; this is branch "
+              f"{branch} (sel = {sel[0]:g})\n")
+    sink[0] = log
     command("resume")
     for c in spec["branches"][branch].get("after", []):
         command(c)
-    with open(spec["branches"][branch]["log"], "w") as f:
-        f.write(shared + "".join(text))
-    failed = bool(quit) or any("error" in ln.lower() for ln in text if ln.startswith("forkrun:"))
+    log.close()
+    failed = bool(quit)
     if pid == 0:
         os._exit(1 if failed else 0)
     _, st = os.waitpid(pid, 0)

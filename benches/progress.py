@@ -9,7 +9,8 @@ import re
 import sys
 import time
 
-WATCH = ("settle", "settle_start", "tc_plain", "tc_late", "tc_start_a", "tc_start_b")
+WATCH = ("settle", "settle_start", "settle_pair", "settle_plain", "tc_plain", "tc_late", "tc_start_a", "tc_start_b")
+PAIR = {"settle": "settle_pair", "settle_plain": "settle_pair"}   # the forked pair's branches: their deck
 
 
 def tran_stop(deck):
@@ -31,8 +32,14 @@ def main():
         time.sleep(30)
         parts = []
         for name in WATCH:
-            for deck in glob.glob(os.path.join(out, "**", f"{name}.sp"), recursive=True):
+            decks = glob.glob(os.path.join(out, "**", f"{name}.sp"), recursive=True)
+            if not decks and name in PAIR:       # a branch of the forked pair (benches/forkrun.py)
+                decks = [os.path.join(os.path.dirname(d), f"{name}.sp") for d in
+                         glob.glob(os.path.join(out, "**", f"{PAIR[name]}.sp"), recursive=True)]
+            for deck in decks:
                 log = deck[:-3] + ".log"
+                if not os.path.exists(deck):
+                    deck = os.path.join(os.path.dirname(deck), f"{PAIR[name]}.sp")
                 stop = tran_stop(deck)
                 t = now(log) if os.path.exists(log) else None
                 if stop and t is not None:
