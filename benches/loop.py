@@ -340,7 +340,7 @@ def loop_bench():
     import settle
     import stepfit
     import tencycle
-    e = spicelib.env()
+    e = spicelib.env(critical=True)
     char_dir = os.path.join(e["dir"], "char")
     nint, frac, _ = fcw(CHANNEL_MHZ)
     docs = os.path.join(spicelib.ROOT, "docs")

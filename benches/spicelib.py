@@ -37,8 +37,20 @@ def _print_cpu():
 atexit.register(_print_cpu)
 
 
-def env():
-    """The corner that signoff gives this run. Benches run only under signoff."""
+# CI's critical path is the loop bench's settle run: signoff starts it behind the 46 runs of the rows before it and
+# counts every run as one core, so while the loops run, more ngspice than cores share the machine (docs/notes/147).
+# Every other bench runs its processes (its children inherit it) this much nicer, so that the loop's get the
+# cores first and the rest take what is left; the work done is the same.
+NICE_BESIDE_LOOP = 5
+_niced = []
+
+
+def env(critical=False):
+    """The corner that signoff gives this run. Benches run only under signoff. critical: the loop bench, which keeps
+    the default priority; any other bench lowers its own by NICE_BESIDE_LOOP (once a process)."""
+    if not critical and not _niced:
+        os.nice(NICE_BESIDE_LOOP)
+        _niced.append(NICE_BESIDE_LOOP)
     try:
         e = dict(corner=os.environ["SIGNOFF_CORNER"], vdd=float(os.environ["SIGNOFF_VDD"]),
                  temp=float(os.environ["SIGNOFF_TEMP"]), header=os.environ["SIGNOFF_HEADER"],

@@ -73,21 +73,24 @@ listed, with their reasons, in [signoff/pending](signoff/pending), which `.ci/ru
 | logic_bench (0 failures) | logic.failures | 0 | | | sim | met |
 | flow_setup, flow_hold, flow_drc, flow_lvs | flow.* | | | | | pending: the flow (later issue) |
 
-How the loop rows are made (the specification's two-run form, DR-12), three runs side by side a corner after the
-channel's characterisation: the *settle run* has the corner's transistor bias, pfd, cp, lf and dtc, the
+How the loop rows are made (the specification's two-run form, DR-12), the settle pair and the ten-cycle runs side
+by side a corner after the channel's characterisation: the *settle run* has the corner's transistor bias, pfd, cp, lf and dtc, the
 accumulator in d_cosim, and the oscillator and divider behavioural, fitted to the bench's own characterisation
 of that corner. It starts with the oscillator 200 kHz above the channel (DR-24), so a loop that does not pull in
 reads about +200 kHz; a start-up run with the pump held off lets the DTC's delay settle (200 ns: docs/notes/123)
 and lays the reference's first edge one period after its last fb edge; the main run opens the lock window 0.3 us
 later, prints freq_error_khz over that microsecond (either sign, within +-100 kHz) before anything else, then
 steps the reference 200 ps and reads the response on a least-squares fit (benches/stepfit.py, DR-19: the
-overshoot, the first time at the step, the 10 % settling; docs/notes/140). fb reaches the co-simulated
+overshoot, the first time at the step, the 10 % settling; docs/notes/140), less its plain twin's, which cancels the
+pull-in's tail from the 200 kHz start: the two are one run forked 1 ns before the step (benches/forkrun.py, in
+libngspice; docs/notes/147). fb reaches the co-simulated
 accumulator through a flop that catches its edge (docs/notes/122). The *ten-cycle runs* are the whole
 transistor deck (blocks/mango.sp) started from the characterisation's vtune for the channel (one start-up probe
 finds the busy deck's frequency; the pair's difference cancels what is left), plain and with the reference
-100 ps late: count_errors (periods against Nint + c, the carry held to the FCW's Nint, a divider edge without
-its fb edge an error: DR-24, docs/notes/141), correction_pct, dtc_residual_ps and power_mw. The DTC's curve
-that the model's step reads is measured beside them. step_error_pct holds the C++ model, run with the same step
+100 ps late, one after the other: count_errors (periods against Nint + c, the carry held to the FCW's Nint, a
+divider edge without its fb edge an error: DR-24, docs/notes/141), correction_pct, dtc_residual_ps and power_mw.
+The DTC's curve that the model's step reads is the corner's committed one (tests/cases/CORNER, the model bench's
+characterisation of the same blocks). step_error_pct holds the C++ model, run with the same step
 and read on the same fit, to both: the largest of max(a/b, b/a) - 1 over the three step figures and the ten-cycle
 drop. The decks' pump code is the one the logic drives in lock (ICP_TABLE[band] + the channel term).
 

@@ -60,6 +60,10 @@ every cut below. Neither bound moves without a faster DTC deck or a faster settl
   (its one row): 3.9 CPU minutes against 14-24 (build/signoff/cut-mmd-ffhot, moduli 16).
 - The dtc bench's nominal run converts its three decks one after the other: one ngspice where it started three
   beside the loops.
+- Every bench but the loop's runs at nice 5 (benches/spicelib.py, env): in the CI run of dd80df6 the three loops
+  started 64 minutes in and shared the machine with up to 14 ngspice, their settle runs at 42 ns a minute against
+  56 alone (a 2.53 us run: 60 minutes against 45); the settle runs are the critical path, and the runs beside
+  them end long before. Not yet measured in a CI run.
 Together about 150 CPU minutes of the 1,220, and fewer ngspice than cores beside the loops. CI stays past 120
 minutes on this machine (the critical path above): signoff/pending ci-time, with this note's figures.
 
