@@ -526,13 +526,15 @@ def vco_phase(osc, times, f_hz):
     return out
 
 
-def lost_fb(vcd, fb_edges, t_from):
+def lost_fb(vcd, fb_edges, t_from, t_end):
     """fb edges (the analog crossings) after t_from that the retimed clock s_clk did not follow within half a
-    reference period: an fb edge the accumulator never saw (docs/notes/122). s_clk comes 1.1-1.5 ns after fb."""
+    reference period: an fb edge the accumulator never saw (docs/notes/122). s_clk comes 1.1-1.5 ns after fb.
+    An edge within half a reference period of the record's end t_end is not judged: its s_clk may come after the
+    run has stopped (the CI run of dd80df6 at ss: the plain twin's last fb edge 9 ps before the end, read as lost)."""
     clk = vcd_edges(vcd, "s_clk")
     lost = 0
     for x in fb_edges:
-        if x > t_from:
+        if t_from < x <= t_end - 0.5 / F_REF:
             i = bisect.bisect_left(clk, x)
             lost += not (i < len(clk) and clk[i] - x < 0.5 / F_REF)
     return lost
@@ -576,11 +578,11 @@ def measure(e, fit, t, w, vcd, t_ref0, t_open, t_step, t_stop, times, log, plain
             on_lock=None):
     vdd = e["vdd"]
     err = cosim_errors(vcd, T_REL, fit.latency, fit.frac)
-    err["fb"] = lost_fb(vcd, rises(t, w["v(fb)"], vdd / 2), T_REL)
+    err["fb"] = lost_fb(vcd, rises(t, w["v(fb)"], vdd / 2), T_REL, t[-1])
     if plain_run is not None:
         pt, pw, pvcd = plain_run
         perr = cosim_errors(pvcd, T_REL, fit.latency, fit.frac)
-        perr["fb"] = lost_fb(pvcd, rises(pt, pw["v(fb)"], vdd / 2), T_REL)
+        perr["fb"] = lost_fb(pvcd, rises(pt, pw["v(fb)"], vdd / 2), T_REL, pt[-1])
         err = {k: v + perr[k] for k, v in err.items()}
     print(f"settle: cosim check (both runs): {err['count']} divider periods other than 16 + p, {err['dsm']} fb "
           f"edges without an accumulator step, {err['fb']} fb edges that never reached it, {err['ck']} ck_vco "
