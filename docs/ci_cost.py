@@ -30,7 +30,7 @@ RUNS = {
     "dtc": ["tt", "ss", "ff"] + [f"ss_sample_{k}" for k in range(1, 25)],
     "loop": ["tt", "ss", "ff"],
     "logic": ["tt", "fault logic_band_err_on_fallback"],
-    "mmd": ["tt", "ss", "ff", "ff_temp_125.0_vdd_1.14"],
+    "mmd": ["tt", "ss", "ff", "ff_temp_125_vdd_1.14"],
     "lfpm": ["tt", "fault lf_c1_quarter"],
     "lockdisc": ["tt", "ss", "ff"],
     "cpslope": ["tt", "ss", "ff"],
@@ -50,6 +50,13 @@ def read(folder):
         start = os.path.getmtime(hdr) if os.path.exists(hdr) else os.path.getmtime(log)
         out[(rel[0], "/".join(rel[1:]))] = dict(cpu=float(m[-1]), start=start, end=os.path.getmtime(log),
                                                 src=folder)
+    # the faults' reruns: faults/NAME/run/spec/BENCH/CORNER/command.log, counted as "fault NAME"
+    for log in glob.glob(os.path.join(folder, "faults", "*", "run", "spec", "*", "*", "command.log")):
+        parts = os.path.relpath(log, os.path.join(folder, "faults")).split(os.sep)
+        m = re.findall(r"^cpu_min = (\S+)$", open(log, errors="replace").read(), re.M)
+        if m:
+            out[(parts[3], f"fault {parts[0]}")] = dict(cpu=float(m[-1]), start=os.path.getmtime(log),
+                                                       end=os.path.getmtime(log), src=folder)
     return out
 
 

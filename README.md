@@ -22,16 +22,17 @@ loop and Verilated inside the C++ loop model.
 
 ## Results
 
-No clean-clone CI run finished in this issue's session: `.ci/run` on a clean clone of 9d89180 (2026-12-21,
-empty HOME) was stopped after 60 minutes, when its finished runs showed that the whole would take about 150
-minutes on this machine, past CI's 120 (docs/ci-cost.md, signoff/pending ci-time). Each figure below names its
-run: **CI** is that run's finished part (vco, pfdcp, model and its 10 seeds, 8 of the dtc bench's 24 seeds);
-**sim** is `signoff sim signoff/mango.toml BENCH --corner C --samples 0` on the blocks of 9d89180, 2026-12-21
-(mmd, lockdisc and logic on the same blocks in the workers' runs of that day; loop at tt and ss, lfpm and
-cpslope at tt on 9d89180 itself: the loop's ff run was stopped to free the machine); **f45ffa4** is CI of that commit (the dtc bench's nominal runs: the DTC, its bench and its
-bias have not changed since). Corners are the specification's: tt (1.2 V, 27 C), ss (1.14 V, 125 C, wcs), ff
-(1.26 V, -40 C, bcs). Every figure is from the schematics (nothing is drawn yet). Rows not met or not built are
-listed, with their reasons, in [signoff/pending](signoff/pending), which `.ci/run` prints.
+The last clean-clone CI run is that of **dd80df6** (2026-12-21, empty HOME, `.ci/run`): it ran to its end in 135
+minutes, past CI's 120 on this machine (docs/ci-cost.md, docs/notes/147, signoff/pending ci-time), and ended
+SIGNOFF FAIL on one bench error: the ss loop's lost-edge check read the plain twin's last fb edge, 9 ps before the
+record's end, as an edge the accumulator never saw. The check was mended in the next commit (an edge within half a
+reference period of the end is not judged), and the ss loop's records of that run were re-read with it (no
+simulation; the rows marked **CI, ss re-read**). Each figure below names its run: **CI** is that run; **sim** is
+`signoff sim signoff/mango.toml BENCH --corner C --samples 0` (loop at tt and ss on 9d89180, the single settle
+run before the twin came back). The blocks are those of 9d89180 in every run named here. Corners are the
+specification's: tt (1.2 V, 27 C), ss (1.14 V, 125 C, wcs), ff (1.26 V, -40 C, bcs). Every figure is from the
+schematics (nothing is drawn yet). Rows not met or not built are listed, with their reasons, in
+[signoff/pending](signoff/pending), which `.ci/run` prints.
 
 | row (limit) | figure | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
@@ -43,34 +44,34 @@ listed, with their reasons, in [signoff/pending](signoff/pending), which `.ci/ru
 | cp_match, DR-10 (at most 2 %) | pfdcp.cp_mismatch_pct | 0.8759 | 0.9159 | 0.9002 | CI | met |
 | (pump charge slope over Icp, monotonic +-200 ps sweep; static phase offset, ps) | pfdcp.pump_gain_ratio, pump_offset_ps | 1.036, 6.428 | 0.9817, 12.49 | 1.057, -1.672 | CI | - |
 | (pump current at code 5, uA; PFD reset pulse, ps; fourth hold tap, V) | pfdcp.icp_ua, reset_ps, hold_tap4_v | 296.2, 264, 0.744 | 249.9, 360.4, 0.7035 | 356, 185.1, 0.7862 | CI | - |
-| cp_pulse_slope, DR-20 (each side within 5 % of Icp) | cpslope.pump_slope_error_pct | 6.507 | 6.653 | 11.52 | sim (tt); the pump worker's pfdcp runs with the same decks (ss, ff) | pending |
-| (each side's slope over Icp, up / dn at 0.25, 0.5, 0.75 VDD) | cpslope.pump_slope_* | 0.981 / 1.028, 1.019 / 1.019, 0.966 / 0.935 | 0.996 / 1.067, 1.063 / 1.062, 0.998 / 0.987 | 0.966 / 0.991, 1.005 / 0.992, 0.935 / 0.885 | as above | - |
-| mmd_moduli (16 of 16); mmd_switched; mmd_carry_latency (= 2) | mmd.moduli_ok, switched_ok, carry_latency_cycles | 16, 1, 2 | 16, 1, 2 | 16, 1, 2 | sim | met |
-| mmd_restart, DR-5 (at most 250 ps) | mmd.restart_skew_ps | 1.15 | 1.88 | 0.88 | sim | met |
-| mmd_moduli_ff_hot (16 of 16 at ff devices, 125 C, 1.14 V) | mmd.moduli_ok | | | 16 (switched 1, latency 2, skew 1.23 ps) | sim | met |
-| dtc_gain, DR-7/11/18 (within 1 %) | dtc.gain_error_pct | 0.08578 | -0.1649 | 0.02759 | f45ffa4 | met |
-| dtc_threshold_margin, DR-1 (at least 0 mV) | dtc.margin_255_mv | 292.6 | 304.9 | 267.9 | f45ffa4 | met |
-| (DTC INL, fitted curve, LSB; target 0.4; memory, LSB) | dtc.inl_lsb, memory_lsb | 0.2965, 0.0217 | 0.4388, 0.0217 | 0.1358, 0.0408 | f45ffa4 | see below |
-| dtc_inl (at most 1 LSB; ss, 24 mismatch seeds, fitted curve) | dtc.inl_lsb | | 0.339 to 0.617 (8 of 24 seeds; f45ffa4: 0.318 to 0.973, 24 of 24) | | CI (part) | met on the 8 |
-| lockdisc_threshold, DR-26 (260-600 ps) | lockdisc.threshold_ps | 375 | 505 | 285 | sim | met |
-| lock_typical, lock (within +-100 kHz; settle run started 200 kHz above the channel) | loop.freq_error_khz | -15.36 | 22.95 | not run | sim (loop) | met at tt, ss |
-| loop_count (0; ten-cycle runs, Nint checked, divider edges without fb counted) | loop.count_errors | 0 | 0 | not run | sim (loop) | met at tt, ss |
-| loop_correction (at least 10 %; ten-cycle difference) | loop.correction_pct | 30.9 | 27.0 | not run | sim (loop) | met at tt, ss |
-| loop_dtc_residual (at most 3 ps; plain ten-cycle run) | loop.dtc_residual_ps | 0.5113 | 0.5363 | not run | sim (loop) | met at tt, ss |
-| step_agreement (at most 20 %; model against the settle run's fitted step and the ten-cycle drop) | loop.step_error_pct | 19.11 | 55.44 | not run | sim (loop) | pending: the single run's window wander 13.6 / 34.9 % of the overshoot, over 2 % (docs/notes/140) |
-| (step on the fit, single run, 200 ps: overshoot ps, first at the step ns, 10 % settling ns; model) | loop.step_*, model_step_* | 39.53, 225.8, 687.8; model 33.19, 234.1, 799.1 | 50.58, 254.3, 724.4; model 32.54, 204.6, 586.7 | | sim (loop) | - |
-| (ten-cycle drop, ps; model) | loop.diff_drop_ps, model_diff_drop_ps | 37.55; 38.79 | 32.95; 41.56 | | sim (loop) | - |
-| power (at most 90 mW at tt; plain ten-cycle run) | loop.power_mw | 30.15 | 23.83 | not run | sim (loop) | met |
-| (loop bench: settle run ns a minute, CPU minutes of the bench) | loop.settle_rate_ns_min, cpu_min | 55, 109.3 | 60, 100.9 | | sim (loop) | - |
+| cp_pulse_slope, DR-20 (each side within 5 % of Icp) | cpslope.pump_slope_error_pct | 6.507 | 6.653 | 11.52 | CI | pending |
+| (each side's slope over Icp, up / dn at 0.25, 0.5, 0.75 VDD) | cpslope.pump_slope_* | 0.981 / 1.028, 1.019 / 1.019, 0.966 / 0.935 | 0.996 / 1.067, 1.063 / 1.062, 0.998 / 0.987 | 0.966 / 0.991, 1.005 / 0.992, 0.935 / 0.885 | CI | - |
+| mmd_moduli (16 of 16); mmd_switched; mmd_carry_latency (= 2) | mmd.moduli_ok, switched_ok, carry_latency_cycles | 16, 1, 2 | 16, 1, 2 | 16, 1, 2 | CI | met |
+| mmd_restart, DR-5 (at most 250 ps) | mmd.restart_skew_ps | 1.15 | 1.88 | 0.88 | CI | met |
+| mmd_moduli_ff_hot (16 of 16 at ff devices, 125 C, 1.14 V) | mmd.moduli_ok | | | 16 (the moduli decks alone at the design's latency 2; 3.9 CPU minutes) | CI | met |
+| dtc_gain, DR-7/11/18 (within 1 %) | dtc.gain_error_pct | 0.08578 | -0.1649 | 0.02759 | CI | met |
+| dtc_threshold_margin, DR-1 (at least 0 mV) | dtc.margin_255_mv | 292.6 | 304.9 | 267.9 | CI | met |
+| (DTC INL, fitted curve, LSB; target 0.4; memory, LSB) | dtc.inl_lsb, memory_lsb | 0.2965, 0.0217 | 0.4388, 0.0217 | 0.1358, 0.0408 | CI | see below |
+| dtc_inl (at most 1 LSB; ss, 24 mismatch seeds, fitted curve) | dtc.inl_lsb | | 0.318 to 0.973 (24 of 24 seeds; worst seed 9) | | CI | met |
+| lockdisc_threshold, DR-26 (260-600 ps) | lockdisc.threshold_ps | 375 | 505 | 285 | CI | met |
+| lock_typical, lock (within +-100 kHz; settle run started 200 kHz above the channel) | loop.freq_error_khz | -14.29 | 15.56 | -9.486 | CI; ss re-read | met |
+| loop_count (0; ten-cycle runs, Nint checked, divider edges without fb counted) | loop.count_errors | 0 | 0 | 0 | CI | met |
+| loop_correction (at least 10 %; ten-cycle difference) | loop.correction_pct | 30.9 | 27 | 37.38 | CI | met |
+| loop_dtc_residual (at most 3 ps; plain ten-cycle run) | loop.dtc_residual_ps | 0.5113 | 0.5363 | 0.6515 | CI | met |
+| step_agreement (at most 20 %; model against the settle pair's fitted step and the ten-cycle drop) | loop.step_error_pct | 26.49 | not read | 14.67 | CI; ss re-read | met at ff; pending at tt (the overshoot 41.98 against 33.19 ps) and ss (the difference of the pair stays outside 10 % of the step late in the run: 233.9 ps at 950 ns) |
+| (step on the fit, the pair's difference, 200 ps: overshoot ps, first at the step ns, 10 % settling ns; model) | loop.step_*, model_step_* | 41.98, 220.8, 687.5; model 33.19, 234.1, 799.1 | peak 252.7 ps at 400 ns, not read; model 32.54, 204.6, 586.7 (sim) | 40.76, 193.9, 613; model 35.54, 199.5, 675.2 | CI; ss re-read | - |
+| (ten-cycle drop, ps; model) | loop.diff_drop_ps, model_diff_drop_ps | 37.55; 38.79 | 32.95; 41.56 (sim) | 45.25; 47.95 | CI | - |
+| power (at most 90 mW at tt; plain ten-cycle run) | loop.power_mw | 30.15 | 23.83 | 37.89 | CI | met |
+| (loop bench: settle run ns a minute, CPU minutes of the bench) | loop.settle_rate_ns_min, cpu_min | 46.14, 109.2 | 47, 101.8 | 45.81, 116.8 | CI | - |
 | lock_time (at most 20 us, from reset, search included) | model.lock_time_us | 10.31 | 10.78 | 9.808 | CI | met |
 | bandwidth_low, bandwidth_high (1.6-2.4 MHz) | model.bw_min_mhz, bw_max_mhz | 1.793-2.157 | 1.866-2.236 | 1.722-2.135 | CI | met |
 | phase_margin (at least 55 deg) | model.pm_min_deg | 59.7 | 58.02 | 60.08 | CI | met |
-| lf_phase_margin (at least 55 deg, the filter as drawn at tt) | lfpm.pm_min_deg | 59.7 | | | sim | met |
+| lf_phase_margin (at least 55 deg, the filter as drawn at tt) | lfpm.pm_min_deg | 59.7 | | | CI | met |
 | frac_spur (at most -40 dBc at 2400.39 MHz, DTC on; largest line of a 2^17-cycle record) | model.frac_spur_dbc, frac_spur_khz | -48.64 at 195.1 kHz | -48.18 at 390 kHz | -48.66 at 195.1 kHz | CI | met |
 | frac_spur_mismatch (at most -40 dBc; ss, 10 seeds); stretch -50 | model.frac_spur_dbc | | -48.57 to -44.43 (10 of 10 seeds; 195, 390 and 780 kHz lines) | | CI | met; stretch missed |
 | (DTC off: the largest line against the total power, dB) | model.frac_spur_dtc_off_db_total | -1.075 | -1.05 | -1.275 | CI | - |
 | jitter (at most 1.5 ps at ss) | model.jitter_ps | | - | | | pending: the jitter budget (later issue) |
-| logic_bench (0 failures) | logic.failures | 0 | | | sim | met |
+| logic_bench (0 failures) | logic.failures | 0 | | | CI | met |
 | flow_setup, flow_hold, flow_drc, flow_lvs | flow.* | | | | | pending: the flow (later issue) |
 
 How the loop rows are made (the specification's two-run form, DR-12), the settle pair and the ten-cycle runs side

@@ -67,6 +67,17 @@ every cut below. Neither bound moves without a faster DTC deck or a faster settl
 Together about 150 CPU minutes of the 1,220, and fewer ngspice than cores beside the loops. CI stays past 120
 minutes on this machine (the critical path above): signoff/pending ci-time, with this note's figures.
 
+**Measured in CI.** The clean-clone CI run of dd80df6 (2026-12-21, empty HOME) ran 135 minutes: 992 CPU minutes
+(docs/ci-cost.md; 124 minutes of 8 cores, 7.5 CPU minutes a minute). The loops started 64 minutes in (their
+characterisations 7 minutes, the start-up probes 5-6), their settle pairs ran 54-55 minutes at 46-47 ns a minute
+beside up to 14 ngspice (56 alone), forked 36 minutes in; the loop bench 102-117 CPU minutes a corner (109 at tt
+before this session, with the twin's whole run to come). The dtc samples took 9.5-10.7 CPU minutes (11.6-12.7 in
+the stopped CI of 9d89180, under more ngspice at once), the model's 12.0-13.8, the mmd crossing 3.9. The run
+ended SIGNOFF FAIL on the ss loop: the lost-edge check counted the plain branch's last fb edge, 9 ps before the
+record's end, whose retimed clock could not come (benches/settle.py lost_fb, mended: an edge within half a
+reference period of the end is not judged); the ss records re-read with the mend (scratch /tmp/exp/reread.py, no
+simulation): 0 lost edges, lock 15.6 kHz, the step's difference not read (252.7 ps peak, 233.9 ps at 950 ns).
+
 **Next.** (a) The settle deck without the oscillator's idle edges: the divider and ck_vco's window from the
 oscillator's phase integrated in the analog solver, edges only around the conversion (the DTC's clock gate
 is closed outside it); the 14 idle periods of every reference period then cost a few steps. (b) The DTC's
