@@ -29,12 +29,12 @@ figure; "pending" means it is not met or not built yet (signoff/pending lists it
 | R2-1 | synchronous reset cannot restart cells 2-4 of the chain | level-sensitive reset in every div23, release on divider edge 0 | mmd bench restarts from several chain states (restart_skew_ps); docs/notes/20, 26-28 | shown: restart skew in the README (CI) |
 | R2-2 | a channel written before lock or after band_err gets no search | every accepted FCW write restarts the search (rtl/mango_seq.sv, docs/logic.md) | logic bench cases: write during acquisition, during a search, after band_err | shown: logic bench failures = 0 (CI) |
 | R2-3 | search keeps a band near its tuning edge | a race at the fourth hold tap (about 0.62 VDD, blocks/cp.sp hold code 4) picks the nearer of b and b+1 (rtl/mango_search.sv) | logic bench case 19 MHz above a band's centre; pfdcp's hold_tap4_v | shown: logic bench failures = 0 (CI); hold_tap4_v 0.744 / 0.7035 / 0.7862 V (CI) |
-| DR-19 | the step comparison was lenient and ill-conditioned | the overshoot above the step, the first time at the step and the 10 % settling, each on a least-squares fit to the reference instants of the microsecond after the step (benches/stepfit.py), and the ten-cycle drop; error max(a/b, b/a) - 1; one settle run with a 200 ps step (docs/notes/140) | step_agreement at tt, ss, ff (loop bench); the model against one transistor record at 0.7, 0.9, 1.0, 1.4 times its loop gain; two tt runs with the step 0.2 us apart | pending: step_error_pct 19.11 (tt) / 55.44 % (ss) on the single settle run, whose window wander (13.6 / 34.9 % of the overshoot) voids it; the plain twin is back, not yet run to its end; the two scratch checks not made (sim loop of 9d89180; docs/notes/140; signoff/pending step_agreement, loop-ff) |
+| DR-19 | the step comparison was lenient and ill-conditioned | the overshoot above the step, the first time at the step and the 10 % settling, each on a least-squares fit to the reference instants of the microsecond after the step (benches/stepfit.py), and the ten-cycle drop; error max(a/b, b/a) - 1; one settle run with a 200 ps step (docs/notes/140) | step_agreement at tt, ss, ff (loop bench); the model against one transistor record at 0.7, 0.9, 1.0, 1.4 times its loop gain; two tt runs with the step 0.2 us apart | pending: step_error_pct 26.49 % at tt (the overshoot 41.98 against 33.19 ps), 14.67 % at ff (met), not read at ss (the pair's difference 233.9 ps at 950 ns, outside 10 %): the forked settle pair of the CI run of dd80df6 (ss re-read with the mended lost-edge check, docs/notes/147); the gain-scan and 0.2 us checks not made (signoff/pending dr19-scratch) |
 | DR-20 | the pump's charge in pulses is not its DC current | pfdcp's slope decks as the short bench cpslope: each side's charge slope at 0.25, 0.5, 0.75 VDD, own row cp_pulse_slope (within 5 % of Icp) | cpslope at tt, ss, ff; docs/notes/125-128 | pending: cp_pulse_slope 6.507 / 6.653 / 11.52 % at tt / ss / ff (cpslope at tt, the pfdcp slope decks at ss, ff, 2026-12-21); the pump not mended yet, the model's use of the slope not built (signoff/pending cp_pulse_slope, model-pulse, cp-fault) |
 | DR-21 | the model's fractional spur is one short record | the largest line of a 2^17-cycle record, the band folded, the carrier's bins out, with its frequency; a run with no line fails; DTC-off lines against the total power (model/src/spectrum.hpp, tasks.cpp) | model unit tests (`make -C model test`: a DTC error at fraction 0.7, an aliased line, the truncation line of acc[7:0]); frac_spur, frac_spur_mismatch | shown: the model's unit tests pass (`make -C model test`); frac_spur -48.64 / -48.18 / -48.66 dBc at 195 / 390 / 195 kHz (tt / ss / ff), frac_spur_mismatch -48.57 to -44.43 dBc over the 10 seeds (CI of 9d89180, part); the stretch row's -50 missed (docs/notes/132) |
 | DR-22 | the DTC's INL stood on a fit that misses codes | the next issue's (the DTC's repairs with its layout) | - | pending: signoff/pending dtc-repairs |
 | DR-23 | clock-locked errors in the DTC | the next issue's | - | pending: signoff/pending dtc-repairs |
-| DR-24 | loop checks that could not fail | the settle run starts 200 kHz above the channel and prints freq_error_khz first, within +-100 kHz (the limits' new lower bound); count_errors checks Nint and counts a divider edge without fb (docs/notes/140, 141) | lock at tt, ss, ff; scratch settle runs with the pump's current off and its up source off (note 140) | shown: lock -15.36 / 22.95 kHz at tt / ss (sim loop of 9d89180; ff not run); the scratch runs read -4823 kHz (pump current off) and -23031 kHz (up source off), both failing the row (docs/notes/140); count_errors 0 at tt and ss with 24 periods checked against Nint and 0 divider edges without fb (note 141) |
+| DR-24 | loop checks that could not fail | the settle run starts 200 kHz above the channel and prints freq_error_khz first, within +-100 kHz (the limits' new lower bound); count_errors checks Nint and counts a divider edge without fb (docs/notes/140, 141) | lock at tt, ss, ff; scratch settle runs with the pump's current off and its up source off (note 140) | shown: lock -14.29 / 15.56 / -9.486 kHz at tt / ss / ff (CI of dd80df6; ss re-read with the mended lost-edge check); the scratch runs read -4823 kHz (pump current off) and -23031 kHz (up source off), both failing the row (docs/notes/140); count_errors 0 at tt, ss and ff |
 | DR-25 | CI past its hour | the ten-cycle pair from the characterisation beside the settle run (one start-up probe; its two runs one after the other); the settle run and its plain twin one run forked 1 ns before the step (benches/forkrun.py); the loop's DTC curve for the model's step from tests/cases; the pump's slope decks in a short bench of their own; the mmd crossing's run only its moduli decks; the dtc bench's nominal decks one at a time; every bench prints cpu_min; docs/ci-cost.md (make ci-cost); the start-up run's merge not made (docs/notes/142); the solver attempts on the DTC's fit deck (docs/notes/147) | docs/ci-cost.md from the README's CI run; CI's time | pending: CI stays past 120 minutes on this machine, bound by its sum and by the loop's start behind 46 runs (docs/notes/147, signoff/pending ci-time) |
 | DR-26 | the lock detector says locked off frequency | a width discriminator at the PFD (blocks/lockdisc.sp, wired in blocks/mango.sp) flags up XOR dn wider than its threshold; synchronised into clk_ref; 32 such cycles raise lol; the counting test stays for slips (docs/notes/135) | lockdisc bench, own row lockdisc_threshold (260-600 ps); logic bench cases 0.5, 5, 20 MHz above and below, lock held 100 us with the DTC on and off at 185 and 360 ps reset widths; the model's DTC-off runs | shown: lockdisc threshold 375 / 505 / 285 ps at tt / ss / ff; logic bench failures = 0 with the new cases (lol 5.3-5.9 us from start 0.5-20 MHz off, 0.4-3.1 us from lock; lock held 100 us DTC on and off at 185 and 360 ps); the model's DTC-off run locks (`make model CHANNEL=2441.7`); workers' runs of 2026-12-21 |
 | DR-27 | the logic is not ready for its flow | keep on the twin flops' own always_ff blocks (docs/notes/136); the channel term once a write (note 137); docs/logic.md's register map generated (rtl/regmap.py); Verilator lint in make test | Yosys read_slang (scratch): both flops kept before and after mapping; make lint; the logic bench | shown in part: both flops kept, mango_regs 17,968 um2 (was 19,680), make lint clean under -Wall (2026-12-21 runs of the logic's changes); the flow's netlist check comes with the flow (pending: flow) |
