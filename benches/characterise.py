@@ -641,8 +641,8 @@ def for_spur(e, folder, channel_mhz=CH_SPUR_MHZ, icp_for=None, dtc_curve=True):
     it is what the loop bench reads for its settle run and the model's step at that channel.
     icp_for(band): the pump code that the logic drives in lock at this band and channel (the model's icp_code
     task: ICP_TABLE[band] + the channel term); the pump is measured at that code. Without it, ICP_CODE.
-    dtc_curve False: no DTC curve (no dtc.csv, no dtc_* scalars); dtc_into() adds them later (the loop bench
-    measures it beside its settle run, which does not read it)."""
+    dtc_curve False: no DTC curve (no dtc.csv, no dtc_* scalars); dtc_from_case() adds the committed curve (the
+    loop bench: only the model's step reads it; the settle run does not)."""
     t0 = time.time()
     os.makedirs(folder, exist_ok=True)
     first = run_line(e, f"for_spur at {channel_mhz} MHz")
@@ -692,25 +692,10 @@ def for_spur(e, folder, channel_mhz=CH_SPUR_MHZ, icp_for=None, dtc_curve=True):
     return dict(band=band, vtune_v=vt, kvco_mhz_v=kvco / 1e6, **figs, elapsed_s=time.time() - t0)
 
 
-def dtc_into(e, folder, channel_mhz):
-    """The DTC's 256 delays at the channel into a for_spur(dtc_curve=False) folder: dtc.csv, and the dtc_*
-    scalars appended to scalars.txt. One ngspice run at a time."""
-    t0 = time.time()
-    djobs, djoin = dtc_jobs(e, folder, channel_mhz * 1e6)
-    delays, t_dtc = djoin([j() for j in djobs])
-    write(folder, "dtc.csv", run_line(e, f"dtc_into at {channel_mhz} MHz"), "code,delay_s", dtc_rows(delays))
-    items = dtc_scalars(delays, t_dtc)
-    with open(os.path.join(folder, "scalars.txt"), "a") as f:
-        f.write("\n".join(scalar_rows(items + [("dtc_elapsed_s", round(time.time() - t0))])) + "\n")
-    d0, lsb, inl = (v for _, v in items[1:])
-    return dict(dtc_d0_ns=d0 * 1e9, dtc_lsb_ps=lsb * 1e12, dtc_inl_lsb=inl, elapsed_s=time.time() - t0)
-
-
 def dtc_from_case(e, folder, channel_mhz, base):
     """The DTC's 256 delays for a for_spur(dtc_curve=False) folder from the corner's committed characterisation
     (base: tests/cases/CORNER, measured by characterise.full on the same deck, dtc.curve at 2441.7 MHz) where its
-    block files are the ones blocks/ holds now: dtc.csv, and the dtc_* scalars appended to scalars.txt, as
-    dtc_into writes them. Only the model's step reads them (the loop bench; DR-25: the same nominal deck at the
+    block files are the ones blocks/ holds now: dtc.csv, and the dtc_* scalars appended to scalars.txt. Only the model's step reads them (the loop bench; DR-25: the same nominal deck at the
     same corner ran in the model bench's characterisation, and its rerun cost 11-12 CPU minutes a corner)."""
     if abs(channel_mhz - CH_FULL_MHZ) > 1e-6:
         raise spicelib.BenchError(f"{base}: the committed curve is at {CH_FULL_MHZ} MHz, not {channel_mhz}")

@@ -398,9 +398,13 @@ def spice(e, name, text):
     input event that fell behind the cosim's time ("simulated event is in the past") fails the run."""
     t0 = time.time()
     log = spicelib.run(e["dir"], name, text)
+    cosim_dropped(name, log)
+    return log, time.time() - t0
+
+
+def cosim_dropped(name, log):
     if "simulated event is in the past" in log:
         raise spicelib.BenchError(f"ngspice {name}: d_cosim dropped an input event (see {name}.log)")
-    return log, time.time() - t0
 
 
 def spice_pair(e, name, text, fork_at, before, after):
@@ -418,7 +422,7 @@ def spice_pair(e, name, text, fork_at, before, after):
                 branches=[dict(log=tag + ".log", after=after[tag]) for tag in tags])
     with open(os.path.join(d, name + ".json"), "w") as f:
         json.dump(spec, f, indent=1)
-    envv = dict(os.environ, PDK_ROOT=spicelib.PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    envv = dict(os.environ, PDK_ROOT=spicelib.PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")   # as spicelib.run
     with open(os.path.join(d, name + ".log"), "w") as out:
         rc = subprocess.call([sys.executable, os.path.join(spicelib.ROOT, "benches", "forkrun.py"), name + ".json"],
                              cwd=d, stdout=out, stderr=subprocess.STDOUT, env=envv)
@@ -428,11 +432,8 @@ def spice_pair(e, name, text, fork_at, before, after):
         if not os.path.isfile(path):
             raise spicelib.BenchError(f"forked run {name}: no {tag}.log (exit {rc}; see {name}.log)")
         logs[tag] = open(path, errors="replace").read()
-        bad = re.search(r"(?im)^.*(error|fatal|aborted|timestep too small|singular matrix).*$", logs[tag])
-        if bad:
-            raise spicelib.BenchError(f"ngspice {tag} (forked run {name}): {bad.group(0).strip()}")
-        if "simulated event is in the past" in logs[tag]:
-            raise spicelib.BenchError(f"ngspice {tag}: d_cosim dropped an input event (see {tag}.log)")
+        spicelib.check_log(f"{tag} (forked run {name})", logs[tag], 0, path)
+        cosim_dropped(tag, logs[tag])
     if rc != 0:
         raise spicelib.BenchError(f"forked run {name}: exit {rc} (see {name}.log and the branches' logs)")
     return (logs[tags[-1]], logs[tags[0]]), time.time() - t0

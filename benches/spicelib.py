@@ -97,10 +97,15 @@ def run(folder, name, deck):
         rc = subprocess.call(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=out,
                              stderr=subprocess.STDOUT, env=envv)
     text = open(log, errors="replace").read()
+    check_log(name, text, rc, log)
+    return text
+
+
+def check_log(name, text, rc, where):
+    """An ngspice run's log: an error line or a non-zero exit fails the bench."""
     bad = re.search(r"(?im)^.*(error|fatal|aborted|timestep too small|singular matrix).*$", text)
     if rc != 0 or bad:
-        raise BenchError(f"ngspice {name}: exit {rc}; {bad.group(0).strip() if bad else 'see ' + log}")
-    return text
+        raise BenchError(f"ngspice {name}: exit {rc}; {bad.group(0).strip() if bad else 'see ' + where}")
 
 
 def measures(text):
