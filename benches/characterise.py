@@ -428,8 +428,12 @@ def divider_delays(e, folder, f_vco, amp, nint):
 
 def carry_latency(e, folder):
     """The chain's carry latency as the dsm counts it (a carry set on fb after divider edge k lengthens the period
-    ending at edge k + L; docs/notes/23): benches/mmd.py's two dsm runs, fb at the DTC's earliest and latest."""
-    return mmd.carry_latency(sub_env(e, folder, "mmd"))
+    ending at edge k + L; docs/notes/23): the design's, rtl/mango_dsm.sv's CARRY_LATENCY (benches/mmd.py's). The
+    mmd bench measures the chain's own at tt, ss and ff with its four dsm runs, and its row mmd_carry_latency
+    holds it to exactly that value, so a chain that counts otherwise fails sign-off there; the characterisations
+    no longer measure it again with two more dsm runs (about 4 CPU minutes a corner in the model bench and as
+    many in the loop bench's, there on the loop's critical path: docs/notes/148)."""
+    return mmd.CARRY_LATENCY
 
 
 def dtc_decks(e, folder):

@@ -101,6 +101,10 @@ WIN_CODES = [0, 255] * 3
 FIT_CODES = [0, 1, 2, 4, 8, 16, 32, 64, 128, 255, 127, 63, 191, 85, 170, 31, 223, 96, 160, 0]
 WARM_FIT = 6       # conversions of code 0 before FIT_CODES (the bias settles in ~45 ns at ss)
 TMAX_FIT = "5p"    # the fit deck's largest step: a code's own truncation error within ~0.1 LSB (docs/notes/75)
+TMAX_IDLE = "100p" # largest step outside the conversions that a deck measures (benches/pacedrun.py): from one
+                   # ck_vco period before a conversion's clock burst to its end the deck's own step holds; between
+                   # them the DTC idles and the solver's error control sets the step (the fit deck's codes within
+                   # 0.006 LSB of the 5 ps step's throughout, at 0.58 of its CPU time: docs/notes/148)
 BITS = list(range(8)) + ["x"]
 
 
@@ -202,13 +206,27 @@ def deck(e, seq, name, f_vco, lines=False, margin255=False, rise=False, tmax=TMA
     A(".ic v(cr)=0 v(crd)=0 v(cre)=0 v(g)=0")
     tstart = t0 + warm * P if not lines else t0
     tstop = t0 + n * P
+    # the deck's step (tmax) while the clock bursts of the conversions it measures run, from one period before;
+    # TMAX_IDLE between them and through all but the last warm-up conversion (benches/pacedrun.py reads these
+    # lines; `ngspice -b` runs the deck at tmax throughout: its codes within 0.006 LSB of these, docs/notes/148)
+    L.insert(1, f"* pacedrun fine {spicelib.seconds(tmax):.3e}")
+    for j in range(n):
+        if lines or j >= warm - 1:
+            td = t0 + j * P
+            A(f"* pacedrun window {td - T:.6e} {td + K * T:.6e}")
     A(".control")
     A(f"option method=trap reltol=1e-3 trtol={TRTOL}")
+    A("if $?paced")
+    A(f"tran 2p {tstop:.6e} 0 {TMAX_IDLE}")
+    A("else")
     A(f"tran 2p {tstop:.6e} 0 {tmax}")
+    A("end")
     for j in range(n):
         td = t0 + j * P
         a = td + 1.5 * T
+        # each time measure printed again at 11 digits: meas prints 7, 0.1 ps (0.06 LSB) at 100 ns
         A(f"meas tran tfb{j} when v(fb)='vdd/2' rise=1 from={td:.6e} to={td + P - T:.6e}")
+        A(f"print tfb{j}")
         A(f"echo \"ta{j} = {a:.9e}\"")
         if rise:
             A(f"meas tran tr{j} trig v(fb) val={0.2 * e['vdd']:.4f} rise=1 from={td:.6e} to={td + P - T:.6e} "
@@ -216,6 +234,7 @@ def deck(e, seq, name, f_vco, lines=False, margin255=False, rise=False, tmax=TMA
         if lines:
             for b in BITS:
                 A(f"meas tran th{b}_{j} when v(xd.gr{b})=v(xd.gd{b}) cross=1 from={td:.6e} to={td + P - T:.6e}")
+                A(f"print th{b}_{j}")
         if margin255 and seq[j] == 255:
             A(f"meas tran te{j} when v(xd.grx)=v(xd.gdx) cross=1 from={a + T / 2:.6e} to={a + 2 * T:.6e}")
             A(f"meas tran vb{j} find v(xd.r) at=te{j}")
@@ -234,7 +253,8 @@ def start(e, folder, name, text):
         f.write(text)
     log = open(os.path.join(folder, name + ".log"), "w")
     envv = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    p = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=envv)
+    p = subprocess.Popen(spicelib.argv(name + ".sp", text), cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                         env=envv)
     return name, log, p
 
 

@@ -11,7 +11,9 @@ integration history, time step and breakpoints), as the run that `ngspice -b` ma
 
 SPEC (JSON): {"deck": "pair.sp" (the circuit with its .tran line and no .control),
               "fork_at": seconds, "before": [commands before the run],
-              "branches": [{"log": "a.log", "after": [commands]}, {"log": "b.log", "after": [commands]}]}
+              "branches": [{"log": "a.log", "after": [commands]}, {"log": "b.log", "after": [commands]}],
+              "one_at_a_time": false (true: the first branch waits until the second has run to its end, so that
+              one ngspice runs at a time; the same two continuations)}
 Each branch's log holds all that ngspice printed before the fork and then its own part as it comes, as `ngspice -b`
 writes a log; before the fork it goes to this script's output. The exit code is non-zero where a branch could not run to its end (ngspice's own error text is in its log).
 One thread a run: libngspice runs the transient in this process's own thread (no background thread).
@@ -89,6 +91,9 @@ def main():
     log.write("".join(text) + f"forkrun: the two branches share the run to {spec['fork_at']:.6e} s; this is branch "
               f"{branch} (sel = {sel[0]:g})\n")
     sink[0] = log
+    child_rc = None                 # the second branch's exit code, once the first has waited for it
+    if pid != 0 and spec.get("one_at_a_time"):
+        child_rc = os.waitstatus_to_exitcode(os.waitpid(pid, 0)[1])
     command("resume")
     for c in spec["branches"][branch].get("after", []):
         command(c)
@@ -96,8 +101,9 @@ def main():
     failed = bool(quit)
     if pid == 0:
         os._exit(1 if failed else 0)
-    _, st = os.waitpid(pid, 0)
-    sys.exit(1 if failed or os.waitstatus_to_exitcode(st) != 0 else 0)
+    if child_rc is None:
+        child_rc = os.waitstatus_to_exitcode(os.waitpid(pid, 0)[1])
+    sys.exit(1 if failed or child_rc != 0 else 0)
 
 
 if __name__ == "__main__":

@@ -290,29 +290,6 @@ def latency_check(per, ps, lat):
     return res
 
 
-def carry_latency(e):
-    """The chain's carry latency as the dsm counts it, from the two dsm runs at the loop's FCW (fb at the
-    DTC's earliest and latest), for benches/characterise.py: the one L at which every period is right."""
-    f = F_VCO.get(os.environ.get("SIGNOFF_PROCESS", e["corner"]), F_VCO["tt"])
-    T = 1 / f
-    model = dsm_cosim.build(e["dir"], CARRY_LATENCY)
-    rel, _ = grid_release(HOLD_RST, T)
-    fcw = dsm_cosim.fcw_for(2441.7e6)
-    runs = {f"lat_{w}": d for w, d in (("early", FB_EARLY), ("late", FB_LATE))}
-    t_stop = rel + 25 * T + N_DSM * 24 * T + FB_LATE + 1e-9
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        list(pool.map(lambda n: spicelib.run(e["dir"], n, deck(e, n, f, [(0.0, 1), (rel, 0)],
-                                                               dsm_lines(e, fcw, runs[n], model, rel), t_stop)),
-                      runs))
-    got = [dsm_periods(e, n, *read_waves(e, n), rel, runs[n], T) for n in runs]
-    fits = [lat for lat in (1, 2, 3)
-            if all(len(r) >= N_DSM - 3 and all(g for _, _, g in r)
-                   for r in (latency_check(per, ps, lat) for per, ps in got))]
-    if len(fits) != 1:
-        raise spicelib.BenchError(f"carry latency: {'no' if not fits else 'more than one'} latency fits {fits}")
-    return fits[0]
-
-
 def grid_release(t, period):
     """First release time after t: 0.25 T after a rising zero crossing of the clock."""
     m = int(t / period) + 1

@@ -408,35 +408,15 @@ def cosim_dropped(name, log):
 
 
 def spice_pair(e, name, text, fork_at, before, after):
-    """The forked pair (benches/forkrun.py): NAME.sp run once to fork_at, then as two branches, the first with
-    sel = 0 and the second with sel = 1 (after: {tag: commands}, in that order), each writing TAG.log, .dat and
-    .vcd. Returns ({tag: log}, wall seconds); any error fails the bench, as spicelib.run."""
-    import json
-    t0 = time.time()
-    d = e["dir"]
-    spicelib.spiceinit(d)
-    with open(os.path.join(d, name + ".sp"), "w") as f:
-        f.write(text)
+    """The forked pair (spicelib.run_pair, benches/forkrun.py): NAME.sp run once to fork_at, then as two branches,
+    the first with sel = 0 and the second with sel = 1 (after: {tag: commands}, in that order), each writing
+    TAG.log, .dat and .vcd, both at once. Returns ((the second's log, the first's), wall seconds); any error or a
+    dropped d_cosim event fails the bench."""
+    logs, wall = spicelib.run_pair(e["dir"], name, text, fork_at, before, after)
     tags = list(after)
-    spec = dict(deck=name + ".sp", fork_at=fork_at, before=before,
-                branches=[dict(log=tag + ".log", after=after[tag]) for tag in tags])
-    with open(os.path.join(d, name + ".json"), "w") as f:
-        json.dump(spec, f, indent=1)
-    envv = dict(os.environ, PDK_ROOT=spicelib.PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")   # as spicelib.run
-    with open(os.path.join(d, name + ".log"), "w") as out:
-        rc = subprocess.call([sys.executable, os.path.join(spicelib.ROOT, "benches", "forkrun.py"), name + ".json"],
-                             cwd=d, stdout=out, stderr=subprocess.STDOUT, env=envv)
-    logs = {}
     for tag in tags:
-        path = os.path.join(d, tag + ".log")
-        if not os.path.isfile(path):
-            raise spicelib.BenchError(f"forked run {name}: no {tag}.log (exit {rc}; see {name}.log)")
-        logs[tag] = open(path, errors="replace").read()
-        spicelib.check_log(f"{tag} (forked run {name})", logs[tag], 0, path)
         cosim_dropped(tag, logs[tag])
-    if rc != 0:
-        raise spicelib.BenchError(f"forked run {name}: exit {rc} (see {name}.log and the branches' logs)")
-    return (logs[tags[-1]], logs[tags[0]]), time.time() - t0
+    return (logs[tags[-1]], logs[tags[0]]), wall
 
 
 # ---------------------------------------------------------------------------------------------------------

@@ -5,6 +5,7 @@ SIGNOFF_HEADER (models, temperature, .param vdd), SIGNOFF_NETLIST (the listed ce
 SIGNOFF_DIR (this run's own folder). Decks are written there and run one thread each.
 """
 import atexit
+import json
 import math
 import os
 import re
@@ -12,6 +13,7 @@ import resource
 import subprocess
 import sys
 import threading
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -85,6 +87,17 @@ def spiceinit(folder):
     os.replace(tmp, path)
 
 
+PACEDRUN = os.path.join(ROOT, "benches", "pacedrun.py")
+
+
+def argv(deck_file, text):
+    """The command that runs a deck: `ngspice -b`, or benches/pacedrun.py for a deck that names windows of a finer
+    largest step ('* pacedrun' lines: the DTC's decks, docs/notes/148)."""
+    if re.search(r"(?m)^\*\s*pacedrun fine", text):
+        return [sys.executable, PACEDRUN, deck_file]
+    return ["ngspice", "-b", deck_file]
+
+
 def run(folder, name, deck):
     """Write NAME.sp into FOLDER and run it in batch mode; return its output. Any error fails the bench."""
     spiceinit(folder)
@@ -94,11 +107,42 @@ def run(folder, name, deck):
     log = os.path.join(folder, name + ".log")
     envv = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     with open(log, "w") as out:
-        rc = subprocess.call(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=out,
+        rc = subprocess.call(argv(name + ".sp", deck), cwd=folder, stdout=out,
                              stderr=subprocess.STDOUT, env=envv)
     text = open(log, errors="replace").read()
     check_log(name, text, rc, log)
     return text
+
+
+def run_pair(folder, name, text, fork_at, before, after, one_at_a_time=False):
+    """The forked pair (benches/forkrun.py): NAME.sp (no .control) run once to fork_at with the commands before,
+    then as two branches, the first with the deck's external source sel = 0 and the second with sel = 1 (after:
+    {tag: commands}, in that order), each writing TAG.log and what its commands write. one_at_a_time: the second
+    branch runs to its end before the first goes on (one ngspice at a time). Returns ({tag: log}, wall seconds);
+    any error fails the bench, as run()."""
+    t0 = time.time()
+    spiceinit(folder)
+    with open(os.path.join(folder, name + ".sp"), "w") as f:
+        f.write(text)
+    tags = list(after)
+    spec = dict(deck=name + ".sp", fork_at=fork_at, before=before, one_at_a_time=one_at_a_time,
+                branches=[dict(log=tag + ".log", after=after[tag]) for tag in tags])
+    with open(os.path.join(folder, name + ".json"), "w") as f:
+        json.dump(spec, f, indent=1)
+    envv = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")   # as run()
+    with open(os.path.join(folder, name + ".log"), "w") as out:
+        rc = subprocess.call([sys.executable, os.path.join(ROOT, "benches", "forkrun.py"), name + ".json"],
+                             cwd=folder, stdout=out, stderr=subprocess.STDOUT, env=envv)
+    logs = {}
+    for tag in tags:
+        path = os.path.join(folder, tag + ".log")
+        if not os.path.isfile(path):
+            raise BenchError(f"forked run {name}: no {tag}.log (exit {rc}; see {name}.log)")
+        logs[tag] = open(path, errors="replace").read()
+        check_log(f"{tag} (forked run {name})", logs[tag], 0, path)
+    if rc != 0:
+        raise BenchError(f"forked run {name}: exit {rc} (see {name}.log and the branches' logs)")
+    return logs, time.time() - t0
 
 
 def check_log(name, text, rc, where):
@@ -134,6 +178,16 @@ def figure(name, value, fmt="{:.4g}"):
     if value is None or not math.isfinite(value):
         fail(f"figure {name} is not finite ({value})")
     print(f"{name} = " + fmt.format(value), flush=True)
+
+
+def seconds(value):
+    """A SPICE time ('5p', '10n', 2e-12) in seconds."""
+    if isinstance(value, (int, float)):
+        return float(value)
+    m = re.fullmatch(r"\s*([-+0-9.eE]+)\s*([fpnum]?)s?\s*", str(value))
+    if not m:
+        raise ValueError(f"not a time: {value!r}")
+    return float(m.group(1)) * {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}[m.group(2)]
 
 
 def read_wrdata(path):

@@ -1,15 +1,16 @@
-"""ten-cycle runs: the whole transistor synthesizer, started in lock, ten reference cycles, twice in parallel.
+"""ten-cycle runs: the whole transistor synthesizer, started in lock, ten reference cycles, twice from one start.
 
 The loop in sign-off (architecture.md, DR-12 to DR-16). The deck is blocks/mango.sp with blocks/mmd.sp, the
 kit's standard cells and the accumulator (rtl/mango_dsm.sv) in d_cosim on fb, as benches/loop.py builds it;
 the logic's other outputs are DC and PWL sources: in lock the logic (rtl/mango_ctrl.sv) acts only through its
 accumulator, which is in the deck, and its register outputs hold still (the deck's comment says which values).
-Two runs from one start, one thread each, in parallel:
+Two runs from one start, one thread each:
   plain  the reference's first edge laid on the divider's (fb's), 100 MHz;
   late   the same, every reference edge 100 ps later from the first (a planted phase error).
 Before the first reference edge the two are the same simulation: the oscillator starts (about 3 ns), the
 divider is released at 10 ns, the pump is held off (rstb low) until 1 ns before that edge, about 28 ns after
-the release, on the third divider edge. The DTC is enabled from the start (note 24).
+the release, on the third divider edge. The DTC is enabled from the start (note 24). So they are one run
+forked 2 ns before that edge (benches/forkrun.py; the deck holds both references, picked by its source sel).
 
 Entry: run(e, start) -> dict of figures (benches/loop.py calls it); e is spicelib.env(). start holds
   band, icp (pump code), nint, frac (the FCW), vtune_v, vctrl_v, lf ({inner node of blocks/lf.sp: V});
@@ -33,7 +34,8 @@ Figures (architecture.md, "The loop in sign-off"):
   power_mw         the deck's supply over the last five reference cycles of the plain run, output buffer loaded
                    with 100 fF a side (the dsm in d_cosim, outside the transistors, is not in it).
 Also start_error_ps (fb - ref at edge 1, plain), ten_cycle_freq_error_khz (plain run's mean oscillator
-frequency over the ten cycles against the FCW's), sim_rate_ns_min (each run of the pair) and wall_s.
+frequency over the ten cycles against the FCW's), sim_rate_ns_min (the pair's simulated nanoseconds, the
+shared part once, a wall minute) and wall_s.
 Alone (no characterisation folder), start_from_characterisation(e) makes a start as
 benches/loop.py does: band and vtune from the oscillator's characterisation in a quiet deck.
 
@@ -58,6 +60,7 @@ LATE_PS = 100.0        # the late run's reference delay
 CARRY_LATENCY = 2      # divider edges from a carry (fb after edge k) to the edge that ends the longer period
                        # (k + 2): the mmd bench's carry_latency_cycles, rtl/mango_dsm.sv's default (note 23)
 ICP_CODE = 5           # the filter's design code (blocks/lf.sp), as benches/loop.py
+FORK_BEFORE = 2e-9     # the pair forks this long before the first reference edge (the PFD's release is 1 ns before)
 T_DTC_EN = 0.0         # the DTC enabled from the start (bias settled, arm latch cleared): note 24
 T_REL = 10e-9          # divider released (mmd_rst falls): the tank is at full swing after ~3 ns
 T_DSM_REL = 5e-9       # the dsm's reset released this long after the divider's: after the DTC's last
@@ -74,10 +77,12 @@ def target_hz(start):
     return F_REF * (start["nint"] + (start["frac"] + 0.5) / 65536)
 
 
-def deck(e, start, model, t_stop, t_ref0, late_s, tag, saves, dv=0.0, carry_latency=CARRY_LATENCY):
+def deck(e, start, model, t_stop, t_ref0, late_s, tag, saves, dv=0.0, carry_latency=CARRY_LATENCY, pair=None):
     """The whole deck. t_ref0: the first reference edge (None: no reference, pump held off); late_s: the
     delay of every reference edge from the first on; dv: the start-up run's correction of vtune and the
-    filter's nodes."""
+    filter's nodes. pair: (plain tag, late tag): the deck of the forked pair (benches/forkrun.py), both
+    references in it, the plain one where the external source sel is 0 and the late one where it is 1; then
+    returns (text, commands before the run, {tag: commands after it}) and the deck has no .control."""
     vdd = e["vdd"]
     t_dsm = T_REL + T_DSM_REL
     b = loopdeck.bits(start["band"], 4)
@@ -118,7 +123,13 @@ def deck(e, start, model, t_stop, t_ref0, late_s, tag, saves, dv=0.0, carry_late
              f"vrstb rstb 0 pwl(0 0 {t_rstb:.6e} 0 {t_rstb + 30e-12:.6e} {vdd})",
              f"vmrst mmd_rst 0 pwl(0 {vdd} {T_REL:.6e} {vdd} {T_REL + 30e-12:.6e} 0)",
              f"vdsmr dsm_rst_a 0 pwl(0 {vdd} 1e-10 {vdd} 1.3e-10 0 {t_dsm:.6e} 0 {t_dsm + 30e-12:.6e} {vdd})",
-             f"vref ref 0 {ref}",
+             *([f"vref ref 0 {ref}"] if pair is None else [
+                 "* the forked pair: the plain reference and the late one, the same (none) up to the fork; sel (set",
+                 "* by benches/forkrun.py: 0 in the plain branch, 1 in the late one) picks one",
+                 f"vref_a ref_a 0 pwl({loopdeck.ref_pwl(t_ref0, t_stop + 6e-9, vdd, t_ref0, 0.0)})",
+                 f"vref_b ref_b 0 pwl({loopdeck.ref_pwl(t_ref0, t_stop + 6e-9, vdd, t_ref0, late_s)})",
+                 "vsel sel 0 dc 0 external",
+                 "bref ref 0 v = v(sel) > 0.5 ? v(ref_b) : v(ref_a)"]),
              "xm ref rstb en dtc_en b3 b2 b1 b0 icp4 icp3 icp2 icp1 icp0 hold2 hold1 hold0 p3 p2 p1 p0 mmd_rst",
              "+ e7 e6 e5 e4 e3 e2 e1 e0 fb pfd_wide lo_p lo_n vdd 0 mango",
              "* the output buffer's specified load",
@@ -128,13 +139,11 @@ def deck(e, start, model, t_stop, t_ref0, late_s, tag, saves, dv=0.0, carry_late
              + (" v(xm.xdtc.arm)=0" if T_DTC_EN == 0 else ""),
              "* as benches/loop.py: trap, reltol 4e-3, 8 ps cap (50 steps a VCO period), xtrtol 7 (docs/notes/03)",
              ".options method=trap reltol=4e-3",
-             f".tran 1p {t_stop:.6e} 0 8p",
-             ".control",
-             "set xtrtol=7",
-             "save " + " ".join(save_nodes(saves)),
-             "run",
-             f"wrdata {tag}.dat " + " ".join(saves),
-             ".endc", ".end"]
+             f".tran 1p {t_stop:.6e} 0 8p"]
+    before = ["set xtrtol=7", "save " + " ".join(save_nodes(saves))]
+    if pair is not None:
+        return "\n".join(lines + [".end"]) + "\n", before, {t: [f"wrdata {t}.dat " + " ".join(saves)] for t in pair}
+    lines += [".control", *before, "run", f"wrdata {tag}.dat " + " ".join(saves), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -352,14 +361,17 @@ def run(e, start, plot_path=None, at_once=2):
         f"fb edges (ns) {' '.join(f'{x * 1e9:.3f}' for x in fbs)}; first reference edge at {t_ref0 * 1e9:.3f} ns")
     # 3. The pair: edges 1..CYCLES + 1, so that the last five periods end on edge CYCLES + 1.
     t_stop = t_ref0 + CYCLES / F_REF + 3e-9
+    #    One run forked FORK_BEFORE before the first reference edge (benches/forkrun.py): up to there the two are
+    #    the same simulation (no reference yet, the pump held off), about a third of each run (DR-25).
     runs = [("tc_plain", 0.0), ("tc_late", LATE_PS * 1e-12)]
     t1 = time.time()
-    with ThreadPoolExecutor(at_once) as pool:
-        list(pool.map(lambda r: spicelib.run(d, r[0], deck(e, start, model, t_stop, t_ref0, r[1], r[0], SAVES,
-                                                            dv=dv, carry_latency=lat_dsm)), runs))
+    text, before, after = deck(e, start, model, t_stop, t_ref0, LATE_PS * 1e-12, "tc_pair", SAVES, dv=dv,
+                               carry_latency=lat_dsm, pair=[r[0] for r in runs])
+    spicelib.run_pair(d, "tc_pair", text, t_ref0 - FORK_BEFORE, before, after, one_at_a_time=at_once == 1)
     wall_pair = time.time() - t1
-    rate = t_stop * 1e9 / (wall_pair / 60 / math.ceil(len(runs) / at_once))
-    log(f"ten-cycle pair: {t_stop * 1e9:.1f} ns each, {wall_pair:.0f} s wall ({rate:.1f} ns a minute a run); "
+    rate = (2 * t_stop - (t_ref0 - FORK_BEFORE)) * 1e9 / (wall_pair / 60)    # the pair's simulated ns a minute
+    log(f"ten-cycle pair: {t_stop * 1e9:.1f} ns each, one run forked at {(t_ref0 - FORK_BEFORE) * 1e9:.1f} ns "
+        f"({'one branch after the other' if at_once == 1 else 'both branches at once'}), {wall_pair:.0f} s wall; "
         f"with the start-up run {time.time() - t0:.0f} s")
     res = {}
     bad = checked = 0

@@ -17,9 +17,10 @@ import sys
 
 # ngspice (or model) processes each bench starts at once, from the bench scripts (one slot each in signoff)
 PROCESSES = {
-    "loop": "3 (settle run, forked in two 1 ns before the step; the ten-cycle runs one at a time; a probe first)",
-    "model": "2 (characterisation); 1 a sample",
-    "dtc": "1",
+    "loop": "3 (settle run, forked in two 1 ns before the step; the ten-cycle pair forked, one branch at a time; "
+            "a probe first)",
+    "model": "2 (characterisation); 1 a sample (its DTC deck paced)",
+    "dtc": "1 (paced)",
     "vco": "2", "mmd": "2", "pfdcp": "2", "cpslope": "2", "lfpm": "1", "logic": "1 (no ngspice)", "lockdisc": "2",
 }
 # the runs that `signoff run signoff/mango.toml` makes of each bench (rows' corners, samples, crossings, faults)

@@ -77,7 +77,7 @@ schematics (nothing is drawn yet). Rows not met or not built are listed, with th
 How the loop rows are made (the specification's two-run form, DR-12), the settle pair and the ten-cycle runs side
 by side a corner after the channel's characterisation: the *settle run* has the corner's transistor bias, pfd, cp, lf and dtc, the
 accumulator in d_cosim, and the oscillator and divider behavioural, fitted to the bench's own characterisation
-of that corner. It starts with the oscillator 200 kHz above the channel (DR-24), so a loop that does not pull in
+of that corner (the divider's carry latency the design's 2, which the mmd bench measures and its row holds). It starts with the oscillator 200 kHz above the channel (DR-24), so a loop that does not pull in
 reads about +200 kHz; a start-up run with the pump held off lets the DTC's delay settle (200 ns: docs/notes/123)
 and lays the reference's first edge one period after its last fb edge; the main run opens the lock window 0.3 us
 later, prints freq_error_khz over that microsecond (either sign, within +-100 kHz) before anything else, then
@@ -88,7 +88,7 @@ libngspice; docs/notes/147). fb reaches the co-simulated
 accumulator through a flop that catches its edge (docs/notes/122). The *ten-cycle runs* are the whole
 transistor deck (blocks/mango.sp) started from the characterisation's vtune for the channel (one start-up probe
 finds the busy deck's frequency; the pair's difference cancels what is left), plain and with the reference
-100 ps late, one after the other: count_errors (periods against Nint + c, the carry held to the FCW's Nint, a
+100 ps late, one run forked 2 ns before the first reference edge, one branch after the other (docs/notes/148): count_errors (periods against Nint + c, the carry held to the FCW's Nint, a
 divider edge without its fb edge an error: DR-24, docs/notes/141), correction_pct, dtc_residual_ps and power_mw.
 The DTC's curve that the model's step reads is the corner's committed one (tests/cases/CORNER, the model bench's
 characterisation of the same blocks). step_error_pct holds the C++ model, run with the same step
@@ -104,7 +104,9 @@ a 2^17-cycle record, the whole band folded (DR-21, docs/notes/130-132): at 2400.
 acc[7:0] alone gives a line at 195 kHz near -48 dBc, which the seeds' DTC mismatch joins at 390 and 780 kHz.
 
 **The DTC's INL** in CI is that of its fitted curve: the bit weights and the ramp's bow fitted to 20 codes
-converted at a 5 ps step (docs/notes/76); all 256 codes one by one cost about 46 core-minutes a run at ss and
+converted at a 5 ps step (docs/notes/76), held only while a conversion's clock runs (benches/pacedrun.py, 100 ps
+between them: the codes within 0.006 LSB of the 5 ps deck's, at about 0.6 of its CPU time; each delay read at 11
+digits: docs/notes/148); all 256 codes one by one cost about 46 core-minutes a run at ss and
 run outside CI (`make dtc-whole CORNER=ss`). On the same netlist at ss (fourth cut, commit e3455ee, the block
 unchanged since): 0.413 LSB on the 256 codes against 0.436 on the fit; seed 2, 0.471 against 0.460 (notes 74-76).
 The issue's target of 0.4 LSB at every corner is met at tt (0.2965 LSB) and ff (0.1358) and missed at ss (0.4388 on the fit, 0.413 on the
