@@ -23,31 +23,21 @@ import json
 import os
 import sys
 
-LIB = "libngspice.so"
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ngshared  # noqa: E402
 
 
 def main():
     spec = json.load(open(sys.argv[1]))
-    lib = ctypes.CDLL(LIB)
+    lib = ctypes.CDLL(ngshared.LIB)
     text = []                       # what ngspice printed before the fork (each branch's log starts with it)
     sink = [sys.stdout]             # where it goes as it comes: this process's output, then the branch's log
     sel = [0.0]
     quit = []
     forked = []
 
-    printer = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
-    status = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
-    leave = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
-    bgrun = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
-    vsrc = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.POINTER(ctypes.c_double), ctypes.c_double, ctypes.c_char_p,
-                            ctypes.c_int, ctypes.c_void_p)
-
     def on_print(s, ident, user):
-        line = s.decode(errors="replace")
-        for prefix in ("stdout ", "stderr "):        # libngspice marks the stream; a log has none
-            if line.startswith(prefix):
-                line = line[len(prefix):]
-                break
+        line = ngshared.line_of(s)
         if not forked:
             text.append(line + "\n")
         sink[0].write(line + "\n")
@@ -62,8 +52,8 @@ def main():
         value[0] = sel[0]
         return 0
 
-    callbacks = [printer(on_print), status(lambda s, i, u: 0), leave(on_exit), bgrun(lambda r, i, u: 0),
-                 vsrc(on_vsrc)]
+    callbacks = [ngshared.SendChar(on_print), ngshared.SendStat(lambda s, i, u: 0), ngshared.ControlledExit(on_exit),
+                 ngshared.BGThreadRunning(lambda r, i, u: 0), ngshared.GetVSRCData(on_vsrc)]
     lib.ngSpice_Init(callbacks[0], callbacks[1], callbacks[2], None, None, callbacks[3], None)
     ident = ctypes.c_int(0)
     lib.ngSpice_Init_Sync(callbacks[4], None, None, ctypes.byref(ident), None)

@@ -28,10 +28,12 @@ text is in the output) or the deck names no windows.
 """
 import bisect
 import ctypes
+import os
 import re
 import sys
 
-LIB = "libngspice.so"
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ngshared  # noqa: E402
 
 
 def windows_of(text):
@@ -53,24 +55,12 @@ def main():
         print(f"pacedrun: error: {deck}: {why}")
         sys.exit(2)
     starts = [a for a, _ in wins]
-    lib = ctypes.CDLL(LIB)
+    lib = ctypes.CDLL(ngshared.LIB)
     quit = []
     cut = [0]
 
-    printer = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
-    status = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
-    leave = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
-    bgrun = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
-    sync = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_double, ctypes.POINTER(ctypes.c_double), ctypes.c_double,
-                            ctypes.c_int, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
-
     def on_print(s, ident, user):
-        line = s.decode(errors="replace")
-        for prefix in ("stdout ", "stderr "):        # libngspice marks the stream; a log has none
-            if line.startswith(prefix):
-                line = line[len(prefix):]
-                break
-        sys.stdout.write(line + "\n")
+        sys.stdout.write(ngshared.line_of(s) + "\n")
         sys.stdout.flush()
         return 0
 
@@ -95,8 +85,8 @@ def main():
             cut[0] += 1
         return 0
 
-    callbacks = [printer(on_print), status(lambda s, i, u: 0), leave(on_exit), bgrun(lambda r, i, u: 0),
-                 sync(on_sync)]
+    callbacks = [ngshared.SendChar(on_print), ngshared.SendStat(lambda s, i, u: 0), ngshared.ControlledExit(on_exit),
+                 ngshared.BGThreadRunning(lambda r, i, u: 0), ngshared.GetSyncData(on_sync)]
     lib.ngSpice_Init(callbacks[0], callbacks[1], callbacks[2], None, None, callbacks[3], None)
     ident = ctypes.c_int(0)
     lib.ngSpice_Init_Sync(None, None, callbacks[4], ctypes.byref(ident), None)
