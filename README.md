@@ -139,6 +139,10 @@ commit c6860e7) sets each band's code from its measured Kvco, with a channel ter
     make loop CORNER=tt     # the loop bench at one corner: settle run, ten-cycle runs, the model's step (progress every 30 s)
     make test               # lint, the Icarus benches, the model's unit tests, then sign-off of every row at every corner
 
+Their time on this machine's 8 cores: `make setup` seconds where everything is installed; `make loop CORNER=tt`
+44 minutes (the tt loop run of 2026-12-22, 01:07 to 01:51 UTC, beside up to twelve other ngspice runs; 93 CPU
+minutes); `make test` CI_TIME_PLACEHOLDER.
+
 Also: `make bench BLOCK=dtc CORNER=ss` (benches vco, mmd, dtc, pfdcp, loop, model, lfpm, logic; SAMPLES=24 for
 the mismatch rows), `make loop-transistor CORNER=tt` and `make dtc-whole CORNER=ss` (outside CI, with
 signoff/outside-ci.toml), `make model CHANNEL=2441.7` (the C++ model on tests/cases/tt, DTC on and off),
