@@ -22,15 +22,7 @@ loop and Verilated inside the C++ loop model.
 
 ## Results
 
-The last clean-clone CI run is that of **dd80df6** (2026-12-21, empty HOME, `.ci/run`): it ran to its end in 135
-minutes, past CI's 120 on this machine (docs/ci-cost.md, docs/notes/147, signoff/pending ci-time), and ended
-SIGNOFF FAIL on one bench error: the ss loop's lost-edge check read the plain twin's last fb edge, 9 ps before the
-record's end, as an edge the accumulator never saw. The check was mended in the next commit (an edge within half a
-reference period of the end is not judged), and the ss loop's records of that run were re-read with it (no
-simulation; the rows marked **CI, ss re-read**). Each figure below names its run: **CI** is that run; **sim** is
-`signoff sim signoff/mango.toml BENCH --corner C --samples 0` (loop at tt and ss on 9d89180, the single settle
-run before the twin came back). The blocks are those of 9d89180 in every run named here. Corners are the
-specification's: tt (1.2 V, 27 C), ss (1.14 V, 125 C, wcs), ff (1.26 V, -40 C, bcs). Every figure is from the
+The last clean-clone CI run is that of **8ff4924** (2026-12-22, empty HOME, `.ci/run`, 03:29 to 05:07 UTC): it ran 98 minutes, inside CI's 120 and past the issue's 90 on this machine (docs/ci-cost.md, docs/notes/148, signoff/pending ci-time), and ended SIGNOFF OPEN: every miss is on signoff/pending. Each figure below names its run: **CI** is that run; **sim** is `signoff sim signoff/mango.toml BENCH --corner C --samples 0` (loop at ss on 9d89180, the single settle run before the twin came back). The blocks are those of 9d89180 in every run named here. Corners are the specification's: tt (1.2 V, 27 C), ss (1.14 V, 125 C, wcs), ff (1.26 V, -40 C, bcs). Every figure is from the
 schematics (nothing is drawn yet). Rows not met or not built are listed, with their reasons, in
 [signoff/pending](signoff/pending), which `.ci/run` prints.
 
@@ -52,22 +44,22 @@ schematics (nothing is drawn yet). Rows not met or not built are listed, with th
 | dtc_gain, DR-7/11/18 (within 1 %) | dtc.gain_error_pct | 0.08578 | -0.1649 | 0.02759 | CI | met |
 | dtc_threshold_margin, DR-1 (at least 0 mV) | dtc.margin_255_mv | 292.6 | 304.9 | 267.9 | CI | met |
 | (DTC INL, fitted curve, LSB; target 0.4; memory, LSB) | dtc.inl_lsb, memory_lsb | 0.2965, 0.0217 | 0.4388, 0.0217 | 0.1358, 0.0408 | CI | see below |
-| dtc_inl (at most 1 LSB; ss, 24 mismatch seeds, fitted curve) | dtc.inl_lsb | | 0.318 to 0.973 (24 of 24 seeds; worst seed 9) | | CI | met |
+| dtc_inl (at most 1 LSB; ss, 24 mismatch seeds, fitted curve) | dtc.inl_lsb | | 0.3199 to 0.9732 (24 of 24 seeds; worst seed 9) | | CI | met |
 | lockdisc_threshold, DR-26 (260-600 ps) | lockdisc.threshold_ps | 375 | 505 | 285 | CI | met |
-| lock_typical, lock (within +-100 kHz; settle run started 200 kHz above the channel) | loop.freq_error_khz | -14.29 | 15.56 | -9.486 | CI; ss re-read | met |
+| lock_typical, lock (within +-100 kHz; settle run started 200 kHz above the channel) | loop.freq_error_khz | -14.29 | 15.56 | -9.486 | CI | met |
 | loop_count (0; ten-cycle runs, Nint checked, divider edges without fb counted) | loop.count_errors | 0 | 0 | 0 | CI | met |
-| loop_correction (at least 10 %; ten-cycle difference) | loop.correction_pct | 30.9 | 27 | 37.38 | CI | met |
-| loop_dtc_residual (at most 3 ps; plain ten-cycle run) | loop.dtc_residual_ps | 0.5113 | 0.5363 | 0.6515 | CI | met |
-| step_agreement (at most 20 %; model against the settle pair's fitted step and the ten-cycle drop) | loop.step_error_pct | 26.49 | not read | 14.67 | CI; ss re-read | met at ff; pending at tt (the overshoot 41.98 against 33.19 ps) and ss (the difference of the pair stays outside 10 % of the step late in the run: 233.9 ps at 950 ns) |
-| (step on the fit, the pair's difference, 200 ps: overshoot ps, first at the step ns, 10 % settling ns; model) | loop.step_*, model_step_* | 41.98, 220.8, 687.5; model 33.19, 234.1, 799.1 | peak 252.7 ps at 400 ns, not read; model 32.54, 204.6, 586.7 (sim) | 40.76, 193.9, 613; model 35.54, 199.5, 675.2 | CI; ss re-read | - |
-| (ten-cycle drop, ps; model) | loop.diff_drop_ps, model_diff_drop_ps | 37.55; 38.79 | 32.95; 41.56 (sim) | 45.25; 47.95 | CI | - |
+| loop_correction (at least 10 %; ten-cycle difference) | loop.correction_pct | 30.83 | 26.94 | 37.36 | CI | met |
+| loop_dtc_residual (at most 3 ps; plain ten-cycle run) | loop.dtc_residual_ps | 0.4641 | 0.5336 | 0.5986 | CI | met |
+| step_agreement (at most 20 %; model against the settle pair's fitted step and the ten-cycle drop) | loop.step_error_pct | 26.49 | not read | 14.67 | CI | met at ff; pending at tt (the overshoot 41.98 against 33.19 ps: damping, not gain, docs/notes/149) and ss (the difference of the pair stays outside 10 % of the step late in the run: 233.9 ps at 950 ns) |
+| (step on the fit, the pair's difference, 200 ps: overshoot ps, first at the step ns, 10 % settling ns; model) | loop.step_*, model_step_* | 41.98, 220.8, 687.5; model 33.19, 234.1, 799.1 | peak 252.7 ps at 400 ns, not read; model 32.54, 204.6, 586.7 (sim of 9d89180) | 40.76, 193.9, 613; model 35.54, 199.5, 675.2 | CI | - |
+| (ten-cycle drop, ps; model) | loop.diff_drop_ps, model_diff_drop_ps | 37.41; 38.79 | 32.92; 41.56 (model: sim of 9d89180) | 45.34; 47.95 | CI | - |
 | power (at most 90 mW at tt; plain ten-cycle run) | loop.power_mw | 30.15 | 23.83 | 37.89 | CI | met |
-| (loop bench: settle run ns a minute, CPU minutes of the bench) | loop.settle_rate_ns_min, cpu_min | 46.14, 109.2 | 47, 101.8 | 45.81, 116.8 | CI | - |
+| (loop bench: settle run ns a minute, CPU minutes of the bench) | loop.settle_rate_ns_min, cpu_min | 58.41, 91.42 | 61.23, 84.49 | 57.69, 93.1 | CI | - |
 | lock_time (at most 20 us, from reset, search included) | model.lock_time_us | 10.31 | 10.78 | 9.808 | CI | met |
 | bandwidth_low, bandwidth_high (1.6-2.4 MHz) | model.bw_min_mhz, bw_max_mhz | 1.793-2.157 | 1.866-2.236 | 1.722-2.135 | CI | met |
 | phase_margin (at least 55 deg) | model.pm_min_deg | 59.7 | 58.02 | 60.08 | CI | met |
 | lf_phase_margin (at least 55 deg, the filter as drawn at tt) | lfpm.pm_min_deg | 59.7 | | | CI | met |
-| frac_spur (at most -40 dBc at 2400.39 MHz, DTC on; largest line of a 2^17-cycle record) | model.frac_spur_dbc, frac_spur_khz | -48.64 at 195.1 kHz | -48.18 at 390 kHz | -48.66 at 195.1 kHz | CI | met |
+| frac_spur (at most -40 dBc at 2400.39 MHz, DTC on; largest line of a 2^17-cycle record) | model.frac_spur_dbc, frac_spur_khz | -48.64 at 195.1 kHz | -48.2 at 390 kHz | -48.66 at 195.1 kHz | CI | met |
 | frac_spur_mismatch (at most -40 dBc; ss, 10 seeds); stretch -50 | model.frac_spur_dbc | | -48.57 to -44.43 (10 of 10 seeds; 195, 390 and 780 kHz lines) | | CI | met; stretch missed |
 | (DTC off: the largest line against the total power, dB) | model.frac_spur_dtc_off_db_total | -1.075 | -1.05 | -1.275 | CI | - |
 | jitter (at most 1.5 ps at ss) | model.jitter_ps | | - | | | pending: the jitter budget (later issue) |
@@ -141,7 +133,7 @@ commit c6860e7) sets each band's code from its measured Kvco, with a channel ter
 
 Their time on this machine's 8 cores: `make setup` seconds where everything is installed; `make loop CORNER=tt`
 44 minutes (the tt loop run of 2026-12-22, 01:07 to 01:51 UTC, beside up to twelve other ngspice runs; 93 CPU
-minutes); `make test` CI_TIME_PLACEHOLDER.
+minutes); `make test` 98 minutes (the CI run of 8ff4924 above).
 
 Also: `make bench BLOCK=dtc CORNER=ss` (benches vco, mmd, dtc, pfdcp, loop, model, lfpm, logic; SAMPLES=24 for
 the mismatch rows), `make loop-transistor CORNER=tt` and `make dtc-whole CORNER=ss` (outside CI, with

@@ -46,6 +46,23 @@ oscillator's start-up at the 8 ps step) twice.
   both references, picked by its external source sel), the late branch first and then the plain one, one ngspice
   at a time as before.
 
+**Measured in CI.** The clean-clone CI run of cd1180f (2026-12-22, empty HOME) ran 94 minutes (01:53 to 03:27
+UTC). signoff started the loops 39 minutes in (64 in the run of dd80df6); their settle pairs ran at 58.6-62.5 ns a
+minute (46-47), the loop bench took 84.8-94.7 CPU minutes a corner (101.8-116.8), a dtc sample 5.1-5.7 (9.5-10.7),
+a model sample 7.8-9.5 (12.0-13.8), the model's nominal runs 18.2-21.1 (28-32). Every figure it read is as in the
+run of dd80df6 but for the ten-cycle rows, now read on the forked pair (correction 30.83 / 26.94 / 37.36 %,
+residual 0.46 / 0.53 / 0.60 ps at tt / ss / ff) and dtc_inl's worst seed (0.9732 LSB, the delays read at 11
+digits). It ended SIGNOFF FAIL on time-outs: the mmd bench (20 minutes, at tt, ss and ff) and lockdisc (10
+minutes) had not finished. Their rows come after the loop's, and at nice 5 beside the loops' nine processes a
+niced process got about a third of a core (the dtc bench's nominal runs: 11.4-11.9 CPU minutes in 29-38 minutes).
+The loops are the critical path, so the niced benches keep their priority and their time-outs are set for that
+share: mmd 50 minutes (about 20 CPU minutes on two processes), lockdisc 30, dtc 60.
+
+The clean-clone CI run of 8ff4924 (the same with those time-outs; 2026-12-22, 03:29 to 05:07 UTC) ran 98 minutes,
+705 CPU minutes (docs/ci-cost.md), and ended SIGNOFF OPEN: every figure as in the run of cd1180f, the mmd and
+lockdisc rows as before (mmd 20.8-23.3 CPU minutes in up to 38 minutes beside the loops). CI's 120 minutes hold;
+the issue's 90 do not (signoff/pending ci-time).
+
 **Not done.** The settle deck's idle oscillator edges (note 147, next (a)) and a leaner DTC control (issue 14)
 remain the larger cuts. A compiler cache for the ~25 model builds of a CI run was tried (a second build 10 s
 against 90) and left out: the house style keeps no cache between benches.
