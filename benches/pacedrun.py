@@ -22,9 +22,10 @@ The deck names its windows in comment lines, and sets its coarse step where the 
       tran 2p 2.57e-07 0 5p                   (`ngspice -b DECK.sp` runs the fine step throughout)
     end
 
-Any other ngspice deck runs as `ngspice -b` would run it. One thread: libngspice runs the transient in this
-process's own thread. The exit code is non-zero where ngspice could not run the deck to its end (its own error
-text is in the output) or the deck names no windows.
+A deck without these lines is refused (spicelib.argv runs it with `ngspice -b`). One thread: libngspice runs the
+transient in this process's own thread. The exit code is non-zero where a command of ngspice failed or it quit
+(its own error text is in the output; spicelib.check_log reads the log's error lines) or the deck names no
+windows.
 """
 import bisect
 import ctypes
