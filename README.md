@@ -50,7 +50,7 @@ schematics (nothing is drawn yet). Rows not met or not built are listed, with th
 | loop_count (0; ten-cycle runs, Nint checked, divider edges without fb counted) | loop.count_errors | 0 | 0 | 0 | CI | met |
 | loop_correction (at least 10 %; ten-cycle difference) | loop.correction_pct | 30.83 | 26.94 | 37.36 | CI | met |
 | loop_dtc_residual (at most 3 ps; plain ten-cycle run) | loop.dtc_residual_ps | 0.4641 | 0.5336 | 0.5986 | CI | met |
-| step_agreement (at most 20 %; model against the settle pair's fitted step and the ten-cycle drop) | loop.step_error_pct | 26.49 | not read | 14.67 | CI | met at ff; pending at tt (the overshoot 41.98 against 33.19 ps: damping, not gain, docs/notes/149) and ss (the difference of the pair stays outside 10 % of the step late in the run: 233.9 ps at 950 ns) |
+| step_agreement (at most 20 %; model against the settle pair's fitted step and the ten-cycle drop) | loop.step_error_pct | 26.49 | not read | 14.67 | CI | met at ff; pending at tt (the overshoot 41.98 against 33.19 ps: damping, not gain, docs/notes/149; the pump's servo reads the loop's own charge, and a scratch run with it held reads 12.69 %, docs/notes/152) and ss (the difference of the pair stays outside 10 % of the step late in the run: 233.9 ps at 950 ns) |
 | (step on the fit, the pair's difference, 200 ps: overshoot ps, first at the step ns, 10 % settling ns; model) | loop.step_*, model_step_* | 41.98, 220.8, 687.5; model 33.19, 234.1, 799.1 | peak 252.7 ps at 400 ns, not read; model 32.54, 204.6, 586.7 (sim of 9d89180) | 40.76, 193.9, 613; model 35.54, 199.5, 675.2 | CI | - |
 | (ten-cycle drop, ps; model) | loop.diff_drop_ps, model_diff_drop_ps | 37.41; 38.79 | 32.92; 41.56 (model: sim of 9d89180) | 45.34; 47.95 | CI | - |
 | power (at most 90 mW at tt; plain ten-cycle run) | loop.power_mw | 30.15 | 23.83 | 37.89 | CI | met |

@@ -205,3 +205,17 @@ and its clock keyed by SIGNOFF_PROCESS (notes 143-146). Runs of 2026-12-21 on ma
 The crossing is an own row, mmd_moduli_ff_hot (signoff/mango.toml, `at = { temp = 125, vdd = 1.14 }` on ff).
 Not rerun: (c) ff with wcs passives (signoff/crossings.toml ff_pwcs, whose first-cut failure was not probed),
 (a) and (d) on the new cell, and the clock at 2.49 GHz on hot ff devices.
+
+## Divider at crossings (a), (c), (d) on the mended cell (2026-12-22)
+Runs on main at 818be50 (blocks/div23.sp with three clock pairs a cell), outside CI, one after the other:
+`signoff sim signoff/crossings.toml mmd --corner C --samples 0 --out /tmp/xmmd/mmd-C`.
+
+| crossing | clock | moduli_ok | switched_ok | carry_latency_cycles | restart_skew_ps | reset_div_rt_v | power_mw | CPU min |
+|---|---|---|---|---|---|---|---|---|
+| (c) ff, wcs (ff_pwcs) | 2.39 GHz | 16 | 1 | 2 | 1.45 | 0.000 | 16.12 | 22.3 |
+| (a) ss -40 C (ss_cold) | 2.49 GHz | 16 | 1 | 2 | 2.72 | 0.000 | 12.59 | 23.0 |
+| (d) ss, bcs (ss_pbcs) | 2.49 GHz | 16 | 1 | 2 | 1.53 | 0.001 | 12.88 | 19.6 |
+
+The divider counts right at every crossing run; (c), which miscounted on the first cell (note 112), now meets
+every mmd row. Not run: (e), (f) and the clock at 2.49 GHz on hot ff devices (the bench picks 2.39 GHz for ff
+devices). The pump's match at the crossings is mended in a scratch tree (note 150), not in main.

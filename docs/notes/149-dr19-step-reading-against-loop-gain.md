@@ -28,5 +28,22 @@ loop gain is scaled by the pump's currents in a copy of the run's characterisati
 
 **Cause.** Not a reading fault: the step reading separates gain errors of 30-40 % and reads the tt miss as damping.
 
-**Fix.** None here: step_agreement stays pending with this note; the model's pump in pulses (model-pulse) is the
-repair to try. The second DR-19 check (two tt runs with the step 0.2 us apart, within 5 %) is not run.
+**Second check: the step 0.2 us later.** A scratch copy of 818be50 with benches/settle.py's lock window and
+step 0.2 us later (`t_open = t_ref0 + t_acquire + 0.2e-6`, the only change; the run 2.734 us against 2.534),
+`signoff sim signoff/mango.toml loop --corner tt --samples 0 --out /tmp/dr19/loop-tt-late` (2026-12-22), against the
+tt loop of the clean-clone CI run of 8ff4924:
+
+| figure | CI run of 8ff4924 | step 0.2 us later | apart |
+|---|---|---|---|
+| step_overshoot_ps | 41.98 | 42.05 | 0.2 % |
+| step_rise_ns | 220.8 | 221.9 | 0.5 % |
+| step_settle_ns | 687.5 | 678.8 | 1.3 % |
+| diff_drop_ps | 37.41 | 37.41 | 0 % |
+| step_error_pct | 26.49 | 26.68 | 0.7 % |
+
+Within 5 % of each other: the reading does not depend on where in the DTC's pattern the step falls. The later
+run's lock figure (-3.3 kHz against -14.3) and window wander (1.37 ps against 5.02) differ: the window sits on
+another stretch of the pattern.
+
+**Fix.** None to the reading. The tt miss is the loop's damping; its cause is the pump's servo (note 152), and a
+scratch run with the servo held meets the row at tt (12.69 %).
