@@ -26,6 +26,8 @@ Decks (at most two ngspice runs at once, one thread each):
            against fb - ref, divided by icp_ua (the loop gain's pump term against Icp times the phase, which
            the model uses; 1.0 is ideal); pump_offset_ps = the fb - ref at which the net charge is zero
            (interpolated between steps). Charge, widths and slope by step on stderr.
+  match    (bench cpmatch: python3 benches/pfdcp.py match) the icp and cp_lo/hi decks alone: cp_mismatch_pct and the
+           four currents, for the corner-crossing row cp_match_ss_cold (ss devices at -40 C).
   slope_25/50/75  (bench cpslope: python3 benches/pfdcp.py slope) each side's charge slope in pulses (DR-20): the gain deck's circuit and loads with vctrl held at
            0.25, 0.5 and 0.75 VDD, fb - ref stepped by 25 ps in the order 0, +25, -25, ..., +150, -150 (the error's
            mean near zero as in lock, so neither dmy nor the servo drifts one way; note 125), two cycles a step,
@@ -472,8 +474,36 @@ def slope_main():
     spicelib.figure("pump_slope_error_pct", 100 * worst)
 
 
+def match_main():
+    """bench cpmatch (python3 benches/pfdcp.py match): cp_match's decks alone (the icp deck and the two cp decks),
+    two runs at once: the short bench of the corner-crossing row cp_match_ss_cold. Figures as the pfdcp bench's:
+    i_up_lo_ua .. i_dn_hi_ua, cp_mismatch_pct, icp_ua."""
+    e = spicelib.env()
+    for cell in ("cp", "bias", "lf"):
+        if not has_devices(e["netlist"], cell):
+            spicelib.fail(f"blocks/{cell}.sp has no devices yet: no figure is measured without it")
+    try:
+        with cf.ThreadPoolExecutor(max_workers=2) as pool:
+            lo = pool.submit(cp_mismatch, e, 0.25)
+            hi = pool.submit(cp_mismatch, e, 0.75)
+            ic = pool.submit(icp_r1, e)
+            dlo, dhi = lo.result(), hi.result()
+            r1, iul, ium, iuh = ic.result()
+    except spicelib.BenchError as err:
+        spicelib.fail(str(err))
+    idl, idh = iul - dlo, iuh - dhi
+    spicelib.figure("i_up_lo_ua", iul * 1e6)
+    spicelib.figure("i_dn_lo_ua", idl * 1e6)
+    spicelib.figure("i_up_hi_ua", iuh * 1e6)
+    spicelib.figure("i_dn_hi_ua", idh * 1e6)
+    spicelib.figure("cp_mismatch_pct", 100 * max(abs(dlo) / ((iul + idl) / 2), abs(dhi) / ((iuh + idh) / 2)))
+    spicelib.figure("icp_ua", ium * 1e6)
+
+
 if __name__ == "__main__":
     if sys.argv[1:2] == ["slope"]:
         slope_main()
+    elif sys.argv[1:2] == ["match"]:
+        match_main()
     else:
         main()

@@ -219,3 +219,20 @@ Runs on main at 818be50 (blocks/div23.sp with three clock pairs a cell), outside
 The divider counts right at every crossing run; (c), which miscounted on the first cell (note 112), now meets
 every mmd row. Not run: (e), (f) and the clock at 2.49 GHz on hot ff devices (the bench picks 2.39 GHz for ff
 devices). The pump's match at the crossings is mended in a scratch tree (note 150), not in main.
+
+## The pump at crossings (a) and (b) on the replica servo (2026-12-22)
+Runs in the working tree of the commit that adds the pump of docs/notes/153 (branch pump4 on 9350060), outside CI:
+`signoff sim signoff/mango.toml cpmatch --corner ss --samples 0 --out /tmp/p4/c6-cpmatch-ssm40` (the row
+cp_match_ss_cold's own -40 C) and `signoff sim signoff/mango.toml pfdcp --corner ff --at temp=125 --at vdd=1.14
+--samples 0 --out /tmp/p4/c6-pfdcp-ff125`.
+
+| crossing | cp_mismatch_pct | up / dn at 0.25 VDD, uA | up / dn at 0.75 VDD, uA | icp_ua | ref_spur_dbc | hold taps, V |
+|---|---|---|---|---|---|---|
+| (a) ss -40 C (was 47.85 %) | 0.9696 | 244.6 / 242.3 | 232.6 / 233.9 | 243.0 | - (cpmatch has no spur deck) | - |
+| (b) ff 125 C 1.14 V (was 4.95 %) | 1.322 | 325.1 / 320.9 | 309.0 / 309.6 | 322.1 | -91.31 | 0.3692 0.5667 0.7913 0.7102 |
+
+The match at (a) is now an own row, cp_match_ss_cold (bench cpmatch: the pfdcp bench's icp and cp decks alone,
+about 3 CPU minutes), with the fault tests/faults/cp_sink_switches_quarter.patch (22.57 % there). Not run on this
+pump: (c) and (d), whose temperatures a short bench cannot take while its row's `at` sets -40 C on every corner it
+runs at (a scratch run at ff_pwcs and ss_pbcs read 1.372 and 0.5837 % on the cut before this one, but at -40 C,
+not the crossings' own temperatures).

@@ -51,4 +51,4 @@ than the old buffer and servo. pump_gain_ratio (the gain deck, held errors of th
 every corner; ref_spur_dbc moved by -4.3 to +6.2 dB and keeps 43 dB or more to its row. The loop and model
 benches, whose characterisation reads the pump, were not rerun.
 
-**Status in main (2026-12-22).** Measured on the scratch tree /work/pump (branch pump3, commits 1ca90a4 and 37037c0); not in main's blocks/: the loop and model benches, whose characterisations (tests/cases/) read the pump, were not rerun on it, and its servo still reads the buffer's output current, which carries the loop's own charge in a transient (note 152). The next cut of the pump joins this buffer with note 152's replica servo.
+**Status in main (2026-12-22).** Measured on the scratch tree /work/pump (branch pump3, commits 1ca90a4 and 37037c0, not kept). Not taken into blocks/ as such: the pump of note 153 moves the servo to a replica that never pulses, whose amplifier has the two input pairs and summing mirrors described here, so the cold crossing is held there (cp_mismatch_pct 0.676 % at ss -40 C, 1.321 % at ff 125 C 1.14 V; row cp_match_ss_cold); the dummy buffer stays the NMOS pair, since the servo no longer reads it.

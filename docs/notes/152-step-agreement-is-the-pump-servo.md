@@ -1,4 +1,4 @@
-# 152 step_agreement: the pump's servo and its dummy node carry the loop's own charge (open)
+# 152 step_agreement: the pump's servo and its dummy node carry the loop's own charge (mended: note 153)
 
 **Seen.** The tt miss is damping, not gain (note 149): the transistors' overshoot 41.98 ps against the model's
 33.19, their step slower than the model's over its first 150 ns and faster after it. At ss the step's difference
@@ -104,3 +104,5 @@ transistors' 41.98.
 **Next.** The replica servo into blocks/cp.sp with an amplifier of more gain and the rail-to-rail input pair of
 note 150, cp_match at the corners and crossings, then the characterisations (tests/cases/) regenerated and the
 loop at tt, ss and ff.
+
+**Status (2026-12-22).** Done in note 153: the replica servo is in blocks/cp.sp with a two-pair amplifier at l=2u; its loop runs are there.
