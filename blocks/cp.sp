@@ -107,7 +107,7 @@ XMP2C a  p2    vss vss sg13_lv_nmos w=1u l=2u m=1
 XAOP e   a     vdd vdd sg13_lv_pmos w=2u l=2u m=1
 XAON e   b     vss vss sg13_lv_nmos w=1u l=2u m=1
 * CE 20 pF: the servo's dominant pole (the amplifier's output integrates on it; 0.3 uA slews e 15 mV a us, and
-* e moves 0.07 V over the whole window).
+* e spans 0.06-0.20 V over 0.2-0.8 VDD by corner, so a jump across the window takes 4-13 us to trim again).
 XCE  e vss cap_cmim w=115u l=115u
 * CD 3 pF: a lone 0.5 ns pulse moves dmy by under 0.1 V (the buffer sources only its 10 uA tail).
 XCD  dmy vss cap_cmim w=45u l=45u

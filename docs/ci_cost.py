@@ -22,6 +22,7 @@ PROCESSES = {
     "model": "2 (characterisation); 1 a sample (its DTC deck paced)",
     "dtc": "1 (paced)",
     "vco": "2", "mmd": "2", "pfdcp": "2", "cpslope": "2", "lfpm": "1", "logic": "1 (no ngspice)", "lockdisc": "2",
+    "cpmatch": "2",
 }
 # the runs that `signoff run signoff/mango.toml` makes of each bench (rows' corners, samples, crossings, faults)
 RUNS = {
@@ -35,6 +36,7 @@ RUNS = {
     "lfpm": ["tt", "fault lf_c1_quarter"],
     "lockdisc": ["tt", "ss", "ff"],
     "cpslope": ["tt", "ss", "ff"],
+    "cpmatch": ["ss_temp_-40", "fault cp_sink_switches_quarter"],
 }
 CORES = 8
 

@@ -22,7 +22,7 @@ loop and Verilated inside the C++ loop model.
 
 ## Results
 
-The last clean-clone CI run is that of **8ff4924** (2026-12-22, empty HOME, `.ci/run`, 03:29 to 05:07 UTC): it ran 98 minutes, inside CI's 120 and past the issue's 90 on this machine (docs/ci-cost.md, docs/notes/148, signoff/pending ci-time), and ended SIGNOFF OPEN: every miss is on signoff/pending. Each figure below names its run: **CI** is that run, on the blocks of 9d89180 (the pump before the replica servo); **sim P** is `signoff sim signoff/mango.toml BENCH --corner C --samples 0` (cpmatch at ss with its row's -40 C) on 2026-12-22 in the working tree of the commit that brings the replica-servo pump (docs/notes/153), run folders /tmp/p4/c6-BENCH-C, on these blocks; **sim** is the same command on 9d89180 (loop at ss, the single settle run before the twin came back). The figures of the benches that read the pump (pfdcp, cpslope, cpmatch, loop, model) are sim P; the rest are CI: their blocks did not change, but lfpm, the logic bench and the seeded model runs read tests/cases/, regenerated on the new pump, so their CI figures are of the folders before. Corners are the specification's: tt (1.2 V, 27 C), ss (1.14 V, 125 C, wcs), ff (1.26 V, -40 C, bcs). Every figure is from the
+The last clean-clone CI run is that of **6fb2399** (2026-12-22, empty HOME, `.ci/run`, 15:33 to 17:09 UTC): it ran 96 minutes, inside CI's 120 and past the issue's 90 on this machine (docs/ci-cost.md, signoff/pending ci-time), and ended SIGNOFF OPEN: every miss is on signoff/pending. Each figure below names its run: **CI** is that run, on the pump of docs/notes/153 (the replica servo); its benches that read the pump (pfdcp, cpslope, cpmatch, loop, model) gave the same figures as the runs of the same day in the working tree before the commit (/tmp/p4/c6-BENCH-C). The commit after it changes one comment in blocks/cp.sp and regenerates tests/cases/ on it (the same devices; the folders' data lines unchanged but their elapsed time). **sim** is `signoff sim signoff/mango.toml BENCH --corner C --samples 0` on 9d89180 (loop at ss, the single settle run before the twin came back). Corners are the specification's: tt (1.2 V, 27 C), ss (1.14 V, 125 C, wcs), ff (1.26 V, -40 C, bcs). Every figure is from the
 schematics (nothing is drawn yet). Rows not met or not built are listed, with their reasons, in
 [signoff/pending](signoff/pending), which `.ci/run` prints.
 
@@ -32,13 +32,13 @@ schematics (nothing is drawn yet). Rows not met or not built are listed, with th
 | band_top (at least 2.49 GHz) | vco.f_top_ghz | 2.588 | 2.536 | 2.637 | CI | met |
 | band_overlap (at least 1 MHz) | vco.overlap_min_mhz | 28.75 | 25.98 | 31.81 | CI | met |
 | (oscillator core power, mW) | vco.power_mw | 7.949 | 6.508 | 9.563 | CI | - |
-| ref_spur (at most -45 dBc) | pfdcp.ref_spur_dbc | -90.15 | -90.26 | -86.08 | sim P | met |
-| cp_match, DR-10 (at most 2 %) | pfdcp.cp_mismatch_pct | 1.245 | 1.201 | 1.282 | sim P | met |
-| cp_match_ss_cold (at most 2 %; ss devices at -40 C, the crossing where the first pump died) | cpmatch.cp_mismatch_pct | | 0.9696 | | sim P | met; its fault 22.57 % |
-| (pump charge slope over Icp, monotonic +-200 ps sweep; static phase offset, ps) | pfdcp.pump_gain_ratio, pump_offset_ps | 0.9673, -9.215 | 0.9567, -5.222 | 0.9699, -7.542 | sim P | - |
-| (pump current at code 5, uA; PFD reset pulse, ps; fourth hold tap, V) | pfdcp.icp_ua, reset_ps, hold_tap4_v | 299, 260.6, 0.744 | 252.1, 359.8, 0.7035 | 359.2, 183.6, 0.7862 | sim P | - |
-| cp_pulse_slope, DR-20 (each side within 5 % of Icp) | cpslope.pump_slope_error_pct | 7.46 | 6.11 | 10.58 | sim P | pending (three attempts; best 5.745 % at ss, docs/notes/151) |
-| (each side's slope over Icp, up / dn at 0.25, 0.5, 0.75 VDD) | cpslope.pump_slope_* | 0.980 / 1.015, 1.019 / 1.025, 0.952 / 0.925 | 1.004 / 1.056, 1.046 / 1.061, 1.004 / 0.993 | 0.972 / 1.000, 1.006 / 1.001, 0.928 / 0.894 | sim P | - |
+| ref_spur (at most -45 dBc) | pfdcp.ref_spur_dbc | -90.15 | -90.26 | -86.08 | CI | met |
+| cp_match, DR-10 (at most 2 %) | pfdcp.cp_mismatch_pct | 1.245 | 1.201 | 1.282 | CI | met |
+| cp_match_ss_cold (at most 2 %; ss devices at -40 C, the crossing where the first pump died) | cpmatch.cp_mismatch_pct | | 0.9696 | | CI | met; its fault 22.57 % |
+| (pump charge slope over Icp, monotonic +-200 ps sweep; static phase offset, ps) | pfdcp.pump_gain_ratio, pump_offset_ps | 0.9673, -9.215 | 0.9567, -5.222 | 0.9699, -7.542 | CI | - |
+| (pump current at code 5, uA; PFD reset pulse, ps; fourth hold tap, V) | pfdcp.icp_ua, reset_ps, hold_tap4_v | 299, 260.6, 0.744 | 252.1, 359.8, 0.7035 | 359.2, 183.6, 0.7862 | CI | - |
+| cp_pulse_slope, DR-20 (each side within 5 % of Icp) | cpslope.pump_slope_error_pct | 7.46 | 6.11 | 10.58 | CI | pending (three attempts; best 5.745 % at ss, docs/notes/151) |
+| (each side's slope over Icp, up / dn at 0.25, 0.5, 0.75 VDD) | cpslope.pump_slope_* | 0.980 / 1.015, 1.019 / 1.025, 0.952 / 0.925 | 1.004 / 1.056, 1.046 / 1.061, 1.004 / 0.993 | 0.972 / 1.000, 1.006 / 1.001, 0.928 / 0.894 | CI | - |
 | mmd_moduli (16 of 16); mmd_switched; mmd_carry_latency (= 2) | mmd.moduli_ok, switched_ok, carry_latency_cycles | 16, 1, 2 | 16, 1, 2 | 16, 1, 2 | CI | met |
 | mmd_restart, DR-5 (at most 250 ps) | mmd.restart_skew_ps | 1.15 | 1.88 | 0.88 | CI | met |
 | mmd_moduli_ff_hot (16 of 16 at ff devices, 125 C, 1.14 V) | mmd.moduli_ok | | | 16 (the moduli decks alone at the design's latency 2; 3.9 CPU minutes) | CI | met |
@@ -47,22 +47,22 @@ schematics (nothing is drawn yet). Rows not met or not built are listed, with th
 | (DTC INL, fitted curve, LSB; target 0.4; memory, LSB) | dtc.inl_lsb, memory_lsb | 0.2965, 0.0217 | 0.4388, 0.0217 | 0.1358, 0.0408 | CI | see below |
 | dtc_inl (at most 1 LSB; ss, 24 mismatch seeds, fitted curve) | dtc.inl_lsb | | 0.3199 to 0.9732 (24 of 24 seeds; worst seed 9) | | CI | met |
 | lockdisc_threshold, DR-26 (260-600 ps) | lockdisc.threshold_ps | 375 | 505 | 285 | CI | met |
-| lock_typical, lock (within +-100 kHz; settle run started 200 kHz above the channel) | loop.freq_error_khz | -16.88 | -23.21 | -17.49 | sim P | met |
-| loop_count (0; ten-cycle runs, Nint checked, divider edges without fb counted) | loop.count_errors | 0 | 0 | 0 | sim P | met |
-| loop_correction (at least 10 %; ten-cycle difference) | loop.correction_pct | 29.32 | 27.76 | 35.59 | sim P | met |
-| loop_dtc_residual (at most 3 ps; plain ten-cycle run) | loop.dtc_residual_ps | 0.4999 | 0.4862 | 0.6303 | sim P | met |
-| step_agreement (at most 20 %; model against the settle pair's fitted step and the ten-cycle drop) | loop.step_error_pct | 9.756 | not read | 12.05 | sim P | met at tt and ff (26.49 / 14.67 % on the old servo, CI of 8ff4924; docs/notes/152, 153); pending at ss: the pair's difference swings between 213 and 238 ps to 950 ns, with the ss run's fb edge late by 60-285 ps in ten single cycles (not the pump; not traced) |
-| (step on the fit, the pair's difference, 200 ps: overshoot ps, first at the step ns, 10 % settling ns; model) | loop.step_*, model_step_* | 36.35, 256.5, 822.9; model 33.49, 233.7, 784.3 | 236 ps at 400 ns, then 213-238 ps, not read | 37.95, 216.2, 685.5; model 35.48, 198.8, 673.8 | sim P | - |
-| (ten-cycle drop, ps; model) | loop.diff_drop_ps, model_diff_drop_ps | 35.54; 38.96 | 33.78; - | 43.09; 48.29 | sim P | - |
-| power (at most 90 mW at tt; plain ten-cycle run) | loop.power_mw | 30.23 | 23.91 | 38.0 | sim P | met |
-| (loop bench: settle run ns a minute, CPU minutes of the bench) | loop.settle_rate_ns_min, cpu_min | 75.6, 77.79 | 77.68, 72.7 | 75.79, 80.39 | sim P | - |
-| lock_time (at most 20 us, from reset, search included) | model.lock_time_us | 10.31 | 10.77 | 9.808 | sim P | met |
-| bandwidth_low, bandwidth_high (1.6-2.4 MHz) | model.bw_min_mhz, bw_max_mhz | 1.804-2.178 | 1.879-2.254 | 1.732-2.153 | sim P | met |
-| phase_margin (at least 55 deg) | model.pm_min_deg | 59.64 | 57.92 | 60.05 | sim P | met |
-| lf_phase_margin (at least 55 deg, the filter as drawn at tt) | lfpm.pm_min_deg | 59.7 | | | CI | met |
-| frac_spur (at most -40 dBc at 2400.39 MHz, DTC on; largest line of a 2^17-cycle record) | model.frac_spur_dbc, frac_spur_khz | -48.64 at 195.1 kHz | -48.21 at 390 kHz | -48.66 at 195.1 kHz | sim P | met |
-| frac_spur_mismatch (at most -40 dBc; ss, 10 seeds); stretch -50 | model.frac_spur_dbc | | -48.57 to -44.43 (10 of 10 seeds; 195, 390 and 780 kHz lines) | | CI | met; stretch missed |
-| (DTC off: the largest line against the total power, dB) | model.frac_spur_dtc_off_db_total | -1.067 | -1.044 | -1.265 | sim P | - |
+| lock_typical, lock (within +-100 kHz; settle run started 200 kHz above the channel) | loop.freq_error_khz | -16.88 | -23.21 | -17.49 | CI | met |
+| loop_count (0; ten-cycle runs, Nint checked, divider edges without fb counted) | loop.count_errors | 0 | 0 | 0 | CI | met |
+| loop_correction (at least 10 %; ten-cycle difference) | loop.correction_pct | 29.32 | 27.76 | 35.59 | CI | met |
+| loop_dtc_residual (at most 3 ps; plain ten-cycle run) | loop.dtc_residual_ps | 0.4999 | 0.4862 | 0.6303 | CI | met |
+| step_agreement (at most 20 %; model against the settle pair's fitted step and the ten-cycle drop) | loop.step_error_pct | 9.756 | not read | 12.05 | CI | met at tt and ff (26.49 / 14.67 % on the old servo, CI of 8ff4924; docs/notes/152, 153); pending at ss: the pair's difference swings between 213 and 238 ps to 950 ns, with the ss run's fb edge late by 60-285 ps in ten single cycles: the DTC's delay, the divider's edge on time (not the pump; docs/notes/153) |
+| (step on the fit, the pair's difference, 200 ps: overshoot ps, first at the step ns, 10 % settling ns; model) | loop.step_*, model_step_* | 36.35, 256.5, 822.9; model 33.49, 233.7, 784.3 | 236 ps at 400 ns, then 213-238 ps, not read | 37.95, 216.2, 685.5; model 35.48, 198.8, 673.8 | CI | - |
+| (ten-cycle drop, ps; model) | loop.diff_drop_ps, model_diff_drop_ps | 35.54; 38.96 | 33.78; - | 43.09; 48.29 | CI | - |
+| power (at most 90 mW at tt; plain ten-cycle run) | loop.power_mw | 30.23 | 23.91 | 38.0 | CI | met |
+| (loop bench: settle run ns a minute, CPU minutes of the bench) | loop.settle_rate_ns_min, cpu_min | 58.25, 90.56 | 60.37, 84.83 | 57.9, 93.93 | CI | - |
+| lock_time (at most 20 us, from reset, search included) | model.lock_time_us | 10.31 | 10.77 | 9.808 | CI | met |
+| bandwidth_low, bandwidth_high (1.6-2.4 MHz) | model.bw_min_mhz, bw_max_mhz | 1.804-2.178 | 1.879-2.254 | 1.732-2.153 | CI | met |
+| phase_margin (at least 55 deg) | model.pm_min_deg | 59.64 | 57.92 | 60.05 | CI | met |
+| lf_phase_margin (at least 55 deg, the filter as drawn at tt) | lfpm.pm_min_deg | 59.64 | | | CI | met |
+| frac_spur (at most -40 dBc at 2400.39 MHz, DTC on; largest line of a 2^17-cycle record) | model.frac_spur_dbc, frac_spur_khz | -48.64 at 195.1 kHz | -48.21 at 390 kHz | -48.66 at 195.1 kHz | CI | met |
+| frac_spur_mismatch (at most -40 dBc; ss, 10 seeds); stretch -50 | model.frac_spur_dbc | | -48.58 to -44.44 (10 of 10 seeds; 195, 390 and 780 kHz lines) | | CI | met; stretch missed |
+| (DTC off: the largest line against the total power, dB) | model.frac_spur_dtc_off_db_total | -1.067 | -1.044 | -1.265 | CI | - |
 | jitter (at most 1.5 ps at ss) | model.jitter_ps | | - | | | pending: the jitter budget (later issue) |
 | logic_bench (0 failures) | logic.failures | 0 | | | CI | met |
 | flow_setup, flow_hold, flow_drc, flow_lvs | flow.* | | | | | pending: the flow (later issue) |

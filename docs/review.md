@@ -29,7 +29,7 @@ figure; "pending" means it is not met or not built yet (signoff/pending lists it
 | R2-1 | synchronous reset cannot restart cells 2-4 of the chain | level-sensitive reset in every div23, release on divider edge 0 | mmd bench restarts from several chain states (restart_skew_ps); docs/notes/20, 26-28 | shown: restart skew in the README (CI) |
 | R2-2 | a channel written before lock or after band_err gets no search | every accepted FCW write restarts the search (rtl/mango_seq.sv, docs/logic.md) | logic bench cases: write during acquisition, during a search, after band_err | shown: logic bench failures = 0 (CI) |
 | R2-3 | search keeps a band near its tuning edge | a race at the fourth hold tap (about 0.62 VDD, blocks/cp.sp hold code 4) picks the nearer of b and b+1 (rtl/mango_search.sv) | logic bench case 19 MHz above a band's centre; pfdcp's hold_tap4_v | shown: logic bench failures = 0 (CI); hold_tap4_v 0.744 / 0.7035 / 0.7862 V (CI) |
-| DR-19 | the step comparison was lenient and ill-conditioned | the overshoot above the step, the first time at the step and the 10 % settling, each on a least-squares fit to the reference instants of the microsecond after the step (benches/stepfit.py), and the ten-cycle drop; error max(a/b, b/a) - 1; one settle run with a 200 ps step (docs/notes/140) | step_agreement at tt, ss, ff (loop bench); the model against one transistor record at 0.7, 0.9, 1.0, 1.4 times its loop gain; two tt runs with the step 0.2 us apart | shown at tt and ff: step_error_pct 9.756 / 12.05 % on the replica-servo pump (loop runs of 2026-12-22, docs/notes/153); at ss not read (single-cycle fb outliers of 60-285 ps in the ss settle run, not the pump, not traced); DR-19's two checks made: the model at 0.7 / 0.9 / 1.0 / 1.4 times its loop gain against the tt record reads 34.6 / 9.7 / 9.8 / 59.8 % (benches/stepgain.py, note 153) and the step 0.2 us later moves every figure by 0.2-1.3 % (note 149) |
+| DR-19 | the step comparison was lenient and ill-conditioned | the overshoot above the step, the first time at the step and the 10 % settling, each on a least-squares fit to the reference instants of the microsecond after the step (benches/stepfit.py), and the ten-cycle drop; error max(a/b, b/a) - 1; one settle run with a 200 ps step (docs/notes/140) | step_agreement at tt, ss, ff (loop bench); the model against one transistor record at 0.7, 0.9, 1.0, 1.4 times its loop gain; two tt runs with the step 0.2 us apart | shown at tt and ff: step_error_pct 9.756 / 12.05 % on the replica-servo pump (loop runs of 2026-12-22, docs/notes/153); at ss not read (single-cycle fb outliers of 60-285 ps in the ss settle run: the DTC's delay, the divider's edge on time; not the pump); DR-19's two checks made: the model at 0.7 / 0.9 / 1.0 / 1.4 times its loop gain against the tt record reads 34.6 / 9.7 / 9.8 / 59.8 % (benches/stepgain.py, note 153) and the step 0.2 us later moves every figure by 0.2-1.3 % (note 149) |
 | DR-20 | the pump's charge in pulses is not its DC current | pfdcp's slope decks as the short bench cpslope: each side's charge slope at 0.25, 0.5, 0.75 VDD, own row cp_pulse_slope (within 5 % of Icp) | cpslope at tt, ss, ff; docs/notes/125-128 | partly: the pump's servo moved to a replica that never pulses (docs/notes/152, 153), so the loop's own charge no longer trims the sink: step_agreement met at tt and ff; cp_pulse_slope 7.46 / 6.11 / 10.58 % at tt / ss / ff (cpslope runs of 2026-12-22), unmet after three attempts (best 5.745 % at ss, note 151); the model keeps its static pump (model-pulse: not needed for the repair); the pump fault is caught by the new crossing row cp_match_ss_cold (22.57 %), since cp_pulse_slope misses on the clean pump (signoff/pending cp_pulse_slope, cp-fault) |
 | DR-21 | the model's fractional spur is one short record | the largest line of a 2^17-cycle record, the band folded, the carrier's bins out, with its frequency; a run with no line fails; DTC-off lines against the total power (model/src/spectrum.hpp, tasks.cpp) | model unit tests (`make -C model test`: a DTC error at fraction 0.7, an aliased line, the truncation line of acc[7:0]); frac_spur, frac_spur_mismatch | shown: the model's unit tests pass (`make -C model test`); frac_spur -48.64 / -48.18 / -48.66 dBc at 195 / 390 / 195 kHz (tt / ss / ff), frac_spur_mismatch -48.57 to -44.43 dBc over the 10 seeds (CI of 9d89180, part); the stretch row's -50 missed (docs/notes/132) |
 | DR-22 | the DTC's INL stood on a fit that misses codes | the next issue's (the DTC's repairs with its layout) | - | pending: signoff/pending dtc-repairs |

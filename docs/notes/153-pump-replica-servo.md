@@ -37,8 +37,11 @@ The servo's loop broken at MT's gate (a 1 MH inductor from e to MT's gate, the t
 
 The cold crossing at mid-window crosses fastest: there both pairs are alive, weak-inversion gm is highest and
 R_r is largest. Lower tails would leave the hot corners' servo under 0.1 MHz. The
-amplifier's 0.3 uA output slews e 15 mV a microsecond; e moves 0.07 V over the whole window, so a jump between the
-hold taps is trimmed again within a few microseconds.
+amplifier's 0.3 uA output slews e 15 mV a microsecond, and e spans 0.06-0.20 V over 0.2-0.8 VDD (0.08 V at tt,
+0.20 V at ff 125 C 1.14 V; DC table below), so a jump across the whole window is trimmed again after 4-13 us of
+slewing, and a smaller one sooner. The model does not have this: after the band search's hold taps the loop's
+first microseconds see the pump out of match by what the trim has not yet caught up (not measured; the transistor
+loop from reset, make loop-transistor, was not run on this pump).
 
 **Measured.**
 
@@ -115,9 +118,11 @@ step_agreement is met at tt and ff. At ss the pair's difference is not read ("th
 cause is not the pump's servo: the ss settle run's fb - ref has single-cycle outliers of +60 to +285 ps at ten
 reference cycles of the run (291.8, 511.8, 611.8, 661.8, 951.8, 1331.8, 1982, 2072, 2272, 2412 ns; scratch
 reading of settle.dat, /tmp/p4/pe.py), each back in the next cycle, and none at tt or ff; they put
-settle_pfd_error_rms_ps at 45.8 against 3.2 / 2.7 at tt / ff. A lone fb edge some half an oscillator period late
-points at the DTC or the divider's retime at ss 125 C, not at the pump; not traced (signoff/pending
-step_agreement).
+settle_pfd_error_rms_ps at 45.8 against 3.2 / 2.7 at tt / ff. In those cycles the divider's edge (div_rt) is on time and the DTC's
+delay (fb - div_rt) is 200-300 ps longer than the code asks (scratch /tmp/p4/pe2.py): the DTC at ss 125 C, not the
+pump. The codes show no single pattern: all ten are cycles where bit 7 changes, but 171 of the run's 205 cycles
+change bit 7 at this fraction (scratch /tmp/p4/vcd.py on settle.vcd). It belongs with the DTC's repairs (DR-22,
+DR-23; the next issue); not traced further here (signoff/pending step_agreement).
 
 **DR-19's first check on this pump** (benches/stepgain.py on the tt run above, /tmp/p4/stepgain, 2026-12-22): the
 model's step at 0.7 / 0.9 / 1.0 / 1.4 times its loop gain against the transistor record reads step_error_pct

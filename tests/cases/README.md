@@ -7,10 +7,12 @@ latency). They are generated files: the first line of each names the command, th
 run that wrote it; the generator is benches/characterise.py.
 
 - `tt/`, `ss/` and `ff/`: the tt, ss and ff runs of the model bench (`signoff sim signoff/mango.toml model --corner C
-  --samples 0 --out /tmp/p4/c6-model-C`, characterise.full) of 2026-12-22 14:39 UTC on the pump of docs/notes/153
-  (the replica servo), copied from those runs' char/ folders. They ran in a working tree on 9350060 before the
-  commit that adds them, so their first lines name 9350060 and its uncommitted files; blocks/cp.sp is the one
-  committed with them (blocks.sha256 names its content, and every other block file is 9350060's). `tt/` is read by
+  --samples 0 --out /tmp/p4/c7-model-C`, characterise.full) of 2026-12-22 17:13 UTC on the pump of docs/notes/153
+  (the replica servo), copied from those runs' char/ folders. They ran in the working tree on 6fb2399 before the
+  commit that adds them (one comment of blocks/cp.sp changed), so their first lines name 6fb2399 and its
+  uncommitted files; blocks/cp.sp is the one committed with them (blocks.sha256 names its content). Their data
+  lines but elapsed_s are those of the folders of 6fb2399 (runs /tmp/p4/c6-model-C of 14:39 UTC, the same devices), which
+  the clean-clone CI of 6fb2399 read. `tt/` is read by
   the logic bench (tb/), `make model`, the lfpm bench and the loop bench (the filter replaced by its measured
   elements); `ss/` by the model bench's seeded runs (the row frac_spur_mismatch at ss), which re-measure the DTC's
   curve at 2400.39 MHz and the pump at the logic's code with the sample's mismatch and take the rest from here
