@@ -151,6 +151,19 @@ def cp_mismatch(e, frac):
     return (q2 - q1) / (W2 - W1)         # pump current into vctrl flows on into Vc's + terminal
 
 
+def match_figures(dlo, dhi, iul, ium, iuh):
+    """Print the match figures (pfdcp and cpmatch benches) from I_up - I_dn at 0.25 / 0.75 VDD and the up currents
+    at 0.25 / 0.5 / 0.75 VDD: the four currents, cp_mismatch_pct (the larger side, over the two currents' mean)
+    and icp_ua."""
+    idl, idh = iul - dlo, iuh - dhi
+    spicelib.figure("i_up_lo_ua", iul * 1e6)
+    spicelib.figure("i_dn_lo_ua", idl * 1e6)
+    spicelib.figure("i_up_hi_ua", iuh * 1e6)
+    spicelib.figure("i_dn_hi_ua", idh * 1e6)
+    spicelib.figure("cp_mismatch_pct", 100 * max(abs(dlo) / ((iul + idl) / 2), abs(dhi) / ((iuh + idh) / 2)))
+    spicelib.figure("icp_ua", ium * 1e6)
+
+
 def r1_params(netlist):
     """The w= l= of the filter's R1, as the lf cell has it, so the bench follows the filter."""
     text = open(netlist).read()
@@ -425,15 +438,8 @@ def main():
         spicelib.fail(str(err))
     if v100 <= 0:
         spicelib.fail("no 100 MHz component found")
-    idl, idh = iul - dlo, iuh - dhi
-    mis = max(abs(dlo) / ((iul + idl) / 2), abs(dhi) / ((iuh + idh) / 2))
     spicelib.figure("kvco_mhz_v", abs(kvco) / 1e6)
-    spicelib.figure("i_up_lo_ua", iul * 1e6)
-    spicelib.figure("i_dn_lo_ua", idl * 1e6)
-    spicelib.figure("i_up_hi_ua", iuh * 1e6)
-    spicelib.figure("i_dn_hi_ua", idh * 1e6)
-    spicelib.figure("cp_mismatch_pct", 100 * mis)
-    spicelib.figure("icp_ua", ium * 1e6)
+    match_figures(dlo, dhi, iul, ium, iuh)
     spicelib.figure("r1_kohm", r1 / 1e3)
     spicelib.figure("icp_r1_v", ium * r1)
     spicelib.figure("reset_ps", pw * 1e12)
@@ -491,13 +497,7 @@ def match_main():
             r1, iul, ium, iuh = ic.result()
     except spicelib.BenchError as err:
         spicelib.fail(str(err))
-    idl, idh = iul - dlo, iuh - dhi
-    spicelib.figure("i_up_lo_ua", iul * 1e6)
-    spicelib.figure("i_dn_lo_ua", idl * 1e6)
-    spicelib.figure("i_up_hi_ua", iuh * 1e6)
-    spicelib.figure("i_dn_hi_ua", idh * 1e6)
-    spicelib.figure("cp_mismatch_pct", 100 * max(abs(dlo) / ((iul + idl) / 2), abs(dhi) / ((iuh + idh) / 2)))
-    spicelib.figure("icp_ua", ium * 1e6)
+    match_figures(dlo, dhi, iul, ium, iuh)
 
 
 if __name__ == "__main__":
