@@ -35,6 +35,6 @@ figure; "pending" means it is not met or not built yet (signoff/pending lists it
 | DR-22 | the DTC's INL stood on a fit that misses codes | the next issue's (the DTC's repairs with its layout) | - | pending: signoff/pending dtc-repairs |
 | DR-23 | clock-locked errors in the DTC | the next issue's | - | pending: signoff/pending dtc-repairs |
 | DR-24 | loop checks that could not fail | the settle run starts 200 kHz above the channel and prints freq_error_khz first, within +-100 kHz (the limits' new lower bound); count_errors checks Nint and counts a divider edge without fb (docs/notes/140, 141) | lock at tt, ss, ff; scratch settle runs with the pump's current off and its up source off (note 140) | shown: lock -14.29 / 15.56 / -9.486 kHz at tt / ss / ff (CI of dd80df6; ss re-read with the mended lost-edge check); the scratch runs read -4823 kHz (pump current off) and -23031 kHz (up source off), both failing the row (docs/notes/140); count_errors 0 at tt, ss and ff |
-| DR-25 | CI past its hour | the ten-cycle pair from the characterisation beside the settle run (one start-up probe; its two runs one after the other); the settle run and its plain twin one run forked 1 ns before the step (benches/forkrun.py); the loop's DTC curve for the model's step from tests/cases; the pump's slope decks in a short bench of their own; the mmd crossing's run only its moduli decks; the dtc bench's nominal decks one at a time; every bench prints cpu_min; docs/ci-cost.md (make ci-cost); the start-up run's merge not made (docs/notes/142); the solver attempts on the DTC's fit deck (docs/notes/147); every DTC deck at its fine step only while its conversions run (benches/pacedrun.py, libngspice's step callback), the carry latency measured once (the mmd bench), the ten-cycle pair one run forked before its first reference edge (docs/notes/148) | docs/ci-cost.md from the README's CI run; CI's time | partly: the clean-clone CI of 8ff4924 ran 98 minutes (705 CPU minutes; docs/ci-cost.md), inside 120, past the 90 asked (docs/notes/148, signoff/pending ci-time) |
+| DR-25 | CI past its hour | the ten-cycle pair from the characterisation beside the settle run (one start-up probe; its two runs one after the other); the settle run and its plain twin one run forked 1 ns before the step (benches/forkrun.py); the loop's DTC curve for the model's step from tests/cases; the pump's slope decks in a short bench of their own; the mmd crossing's run only its moduli decks; the dtc bench's nominal decks one at a time; every bench prints cpu_min; docs/ci-cost.md (make ci-cost); the start-up run's merge not made (docs/notes/142); the solver attempts on the DTC's fit deck (docs/notes/147); every DTC deck at its fine step only while its conversions run (benches/pacedrun.py, libngspice's step callback), the carry latency measured once (the mmd bench), the ten-cycle pair one run forked before its first reference edge (docs/notes/148) | docs/ci-cost.md from the README's CI run; CI's time | partly: the clean-clone CI of 6fb2399 ran 96 minutes (709 CPU minutes; docs/ci-cost.md), that of 8ff4924 98, inside 120, past the 90 asked (docs/notes/148, signoff/pending ci-time) |
 | DR-26 | the lock detector says locked off frequency | a width discriminator at the PFD (blocks/lockdisc.sp, wired in blocks/mango.sp) flags up XOR dn wider than its threshold; synchronised into clk_ref; 32 such cycles raise lol; the counting test stays for slips (docs/notes/135) | lockdisc bench, own row lockdisc_threshold (260-600 ps); logic bench cases 0.5, 5, 20 MHz above and below, lock held 100 us with the DTC on and off at 185 and 360 ps reset widths; the model's DTC-off runs | shown: lockdisc threshold 375 / 505 / 285 ps at tt / ss / ff; logic bench failures = 0 with the new cases (lol 5.3-5.9 us from start 0.5-20 MHz off, 0.4-3.1 us from lock; lock held 100 us DTC on and off at 185 and 360 ps); the model's DTC-off run locks (`make model CHANNEL=2441.7`); workers' runs of 2026-12-21 |
 | DR-27 | the logic is not ready for its flow | keep on the twin flops' own always_ff blocks (docs/notes/136); the channel term once a write (note 137); docs/logic.md's register map generated (rtl/regmap.py); Verilator lint in make test | Yosys read_slang (scratch): both flops kept before and after mapping; make lint; the logic bench | shown in part: both flops kept, mango_regs 17,968 um2 (was 19,680), make lint clean under -Wall (2026-12-21 runs of the logic's changes); the flow's netlist check comes with the flow (pending: flow) |

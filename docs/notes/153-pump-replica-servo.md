@@ -130,5 +130,9 @@ model's step at 0.7 / 0.9 / 1.0 / 1.4 times its loop gain against the transistor
 is still outside 10 % at the end of its record and its settling is read on the fit extrapolated to 2.9 us, as the
 script says). With the second check of note 149, both of DR-19's checks are made.
 
+**CI.** The clean-clone CI of 6fb2399 (2026-12-22, 96 minutes, SIGNOFF OPEN) gave every figure of the pfdcp,
+cpslope, cpmatch, loop and model runs above unchanged (its loop bench ran at 58-60 ns a minute, 85-94 CPU minutes a
+corner), and its fault check caught cp_sink_switches_quarter on cp_match_ss_cold.
+
 **Status.** In blocks/ (blocks/cp.sp, tests/cases/, signoff/mango.toml's row cp_match_ss_cold and its fault).
 Open: step_agreement at ss (the fb outliers above), cp_pulse_slope (signoff/pending).
