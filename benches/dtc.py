@@ -1,7 +1,10 @@
 """dtc bench: delay of the DTC for all 256 codes, its linearity, memory, window error, DR-1 margin, fb's edge.
 
 Stimulus (CMOS levels from {vdd}; the DTC's iref from the bias block, as in the loop):
-  div_rt   one VCO period wide, TOFF after a ck_vco rising edge, every NDIV VCO periods (the retime pulse).
+  div_rt   one VCO period wide, every NDIV VCO periods (the retime pulse), at the loop's own phase against
+           ck_vco (DR-28): div_delay_s - ckvco_delay_s from the ck_vco falling edge, as the corner's committed
+           characterisation measured the divider path (tests/cases/CORNER, loop_phase: 14 ps before the fall at
+           ss), half a period after the burst's first rising edge.
   ck_vco   gated as the settle run's behavioural oscillator gives it (DR-17): edges start with the rising edge
            at the divider edge and stop at the first low half after fb has risen plus MARGIN; between
            conversions ck_vco stays low. A latch of ideal switches does the gating (set before each divider
@@ -12,8 +15,10 @@ Stimulus (CMOS levels from {vdd}; the DTC's iref from the bias block, as in the 
   fb load  what fb drives in blocks/mango.sp: the pfd's fb flop (the kit's sg13g2_dfrbp_1, its clock pin) and
            10 fF of wire.
 Delay of a conversion = fb rising (vdd/2) minus the ck_vco falling edge that starts phase 1. The block arms on
-div_rt, its sync latch S0 takes the first falling edge (t0), and phase 1 runs from the second falling edge
-after div_rt (t1) to the third (t2): with div_rt inside a high half that is td + 1.5 T.
+div_rt; its start latch L takes arm in the next high half, S0 fires at the fall that ends it (t0), and phase 1
+runs from the next fall (t1) to the one after (t2). At the loop's phase arm rises in the low half after div_rt's
+fall, so t1 is START_PERIODS periods after that fall; each conversion checks it (S0's q0 rises within the
+period after t0 = t1 - T, else the bench fails).
 
 Conversion rate. In the loop the DTC converts once a reference period: N = 24.4 VCO periods at 2441.7 MHz
 (16-31 over the channels, 23.9 at the lowest channel). NDIV = 24 is that rate. Memory of the previous code is
@@ -26,7 +31,8 @@ NPAR ngspice runs at once (the two window decks follow the code decks). A deck: 
 a memory block, its REF code right after 255 and right after 0 (MEMREP times); the REF codes; the deck's
 codes; the REF codes again. The REF codes (both passes averaged) align decks 1.. onto deck 0; their change
 from the first pass to the last is the drift of the block's bias (stderr). Two short decks at 2.39 and
-2.49 GHz convert codes 0 and 255 in turn and time each bit's lines.
+2.49 GHz convert codes 0 and 255 in turn, then each bit firing alone (2^n at t1, 255 - 2^n at t2; DR-23), and
+time each bit's lines.
 
 The fitted curve (FIT_CODES in one deck at the finer step TMAX_FIT): the block's delay as D0 less each set
 bit's weight plus a smooth bow, D(c) = D0 + sum_n w_n b_n(c) + a2 x(1 - x) + a3 x(1 - x)(x - 1/2), x = c/255,
@@ -36,14 +42,22 @@ the ramp's bow, smooth in the code. A whole 256-code run costs about 46 core-min
 the fit about 5; a DTC_WHOLE run makes both and prints their INL side by side (inl_lsb, inl_fit_lsb), with the
 fit's rms residual.
 
-The 256-code decks run only with DTC_WHOLE=1 (make dtc-whole CORNER=ss, outside CI); a CI run measures the fitted
-curve with its memory block, the window decks, the DR-1 margin and fb's edge.
+Held-out codes (DR-22): every run converts HELD_CODES after the fit codes, in the same deck, each after a code
+with its own bit-7 state, and never fits them. Their residuals against the fitted curve are fit_check_lsb (the
+largest) and fit_check_rms_lsb; the run fails where they exceed 0.25 LSB or 0.1 LSB rms, since the fitted curve
+then does not stand for the 256 codes.
 
-A sample run (SIGNOFF_SEED set: the dtc_inl row's 24 mismatch seeds) measures the fitted curve alone and
-prints inl_lsb, dnl_lsb, lsb_ps and gain_error_pct of it (and fit_rms_lsb); delay.csv holds its 256 delays.
+The 256-code decks run only with DTC_WHOLE=1 (make dtc-whole CORNER=ss, outside CI); a CI run measures the fitted
+curve with its memory blocks and held-out codes, the window decks, the DR-1 margin and fb's edge.
+
+A sample run (SIGNOFF_SEED set: the dtc_inl row's 24 mismatch seeds) measures the fitted curve and the held-out
+codes and prints inl_lsb, dnl_lsb, lsb_ps, gain_error_pct, inl_fit_lsb, inl_codes_lsb, fit_rms_lsb and the fit
+check; delay.csv holds the fitted curve's 256 delays.
 
 Figures:
-  inl_lsb, dnl_lsb   largest |delay - best line| and |step/LSB - 1| over the 256 codes, in measured LSB
+  inl_lsb, dnl_lsb   largest |delay - best line| and |step/LSB - 1| over the 256 codes, in measured LSB; in a
+                     run without the 256-code decks inl_lsb is the larger of the fitted curve's (inl_fit_lsb) and
+                     every measured code's own distance from that curve's best line (inl_codes_lsb; DR-22)
   lsb_ps             slope of the best line (sign removed);  t_over_256_ps  T/256 of the clock used
   gain_error_pct     lsb_ps / (T/256) - 1, in %
   d0_ns              delay at E = 0 (the output buffer's delay is part of it)
@@ -52,8 +66,9 @@ Figures:
                      phase 1 is where the extra LSB cell's two steering lines cross at t2. Smallest over every
                      conversion of code 255.
   power_mw           mean supply power of the block (its vdd and the current it draws through iref)
-  memory_lsb         memory of the previous code: largest |D(c after 255) - D(c after 0)| over the decks (each
-                     its REF code), or the decks' disagreement on a REF code after
+  memory_lsb         memory of the previous code: largest |D(c after 255) - D(c after 0)| over the fit deck's
+                     codes 85 and 170 (and the decks' REF codes), and where bit 7 changes state, 128 after 64 and
+                     192 after 63 against each after 255 (DR-23); or the decks' disagreement on a REF code after
                      alignment if larger; in LSB of T/256
   fb_rise_ps         fb's 20-80 % rise time with the load above, the largest over the measured conversions
   window_error_239_ps, window_error_249_ps
@@ -61,7 +76,11 @@ Figures:
                      steering lines (gr falling, gd rising) cross each other, which is where the cell pair hands
                      its current over from the dump to the ramp; t1 from conversions of code 255 (the bit turns
                      on at t1), t2 from conversions of code 0 (at t2), both measured from the conversion's first
-                     phase-1 edge. The figure is the bit with the largest |error|, signed; every bit goes to stderr.
+                     phase-1 edge; and again with the bit firing alone (t1 in code 2^n, t2 in code 255 - 2^n).
+                     The figure is the largest |error| of both, signed; every bit goes to stderr.
+  window_b7_mean_239_ps, window_b7_mean_249_ps
+                     bit 7's window error less the eight bits' mean, the worse of with all and alone
+  fit_check_lsb, fit_check_rms_lsb, inl_codes_lsb  the held-out codes' residuals (above)
   inl_fit_lsb, fit_rms_lsb
                      INL of the fitted curve; rms of the fit's residual over FIT_CODES (LSB)
 curve(e, folder, f_vco) gives the 256 delays of the fitted curve at another VCO frequency (one ngspice run):
@@ -79,7 +98,8 @@ import spicelib
 
 F_VCO = 2441.7e6
 NDIV = 24          # VCO periods between divider edges: the loop's own conversion rate (N = 24.4 at 2441.7 MHz)
-TOFF = 60e-12      # div_rt after its ck_vco rising edge
+START_PERIODS = 2  # t1 after the first ck_vco fall that follows div_rt, at the loop's phase (blocks/dtc.sp: L
+                   # takes arm in the high half after that fall, S0 fires at the next fall, t1 one period later)
 TEDGE = 30e-12     # 10-90 % edges of the stimulus
 MARGIN = 0.5e-9    # ck_vco keeps running this long after fb
 E_AFTER = 0.3e-9   # E changes this long after fb
@@ -96,9 +116,22 @@ DECK_TOL = 2.0     # LSB of memory beyond which stderr says so
 TMAX = "10p"       # largest time step: repeats of a code agree within 0.1 LSB, but a code's own truncation
                    # error reaches ~0.5 LSB at ff (gone at 5 ps, which costs 1.5x: docs/notes/75)
 TRTOL = 7          # ngspice's truncation-error factor (its default)
-KWIN = 12          # ck_vco periods of the clock source a conversion: fb + MARGIN falls inside 10 at ss
+KWIN = 13          # ck_vco periods of the clock source a conversion: fb + MARGIN falls inside 11 at ss
 WIN_CODES = [0, 255] * 3
-FIT_CODES = [0, 1, 2, 4, 8, 16, 32, 64, 128, 255, 127, 63, 191, 85, 170, 31, 223, 96, 160, 0]
+# each bit firing alone (DR-23): at t1 in code 2^n, at t2 in code 255 - 2^n (the extra cell fires at t2 always)
+WIN_ALONE = [c for n in range(8) for c in (1 << n, 255 - (1 << n))]
+FIT_CODES = [0, 1, 2, 4, 8, 16, 32, 64, 128, 255, 127, 63, 191, 85, 170, 31, 239, 96, 160, 0]
+                   # 239 in the place of 223, which is held out (DR-22)
+# Held-out codes (DR-22): converted in every run after the fit codes, never fitted; the fit stands for the 256
+# codes only while their residuals are within FIT_CHECK_RMS and FIT_CHECK_MAX, else the run fails. Each comes
+# after a code with its own bit-7 state (bit 7's memory is read apart, FIT_MEM7): codes under 128 first (the fit
+# codes end at 0), then a code 255 not read, then those of 128 and over. HELD_WORST is the worst code of the
+# last 256-code run (make dtc-whole); 192, 223 and 224 the codes the fit missed by 0.3-0.46 LSB at ss and ff on
+# the fourth cut (DR-22); 37, 101 and 150 a fixed spread.
+HELD_WORST = 224
+HELD_CODES = sorted({37, 101, 150, 192, 223, 224, HELD_WORST}, key=lambda c: (c >= 128, c))
+FIT_CHECK_RMS = 0.1   # LSB
+FIT_CHECK_MAX = 0.25  # LSB
 WARM_FIT = 6       # conversions of code 0 before FIT_CODES (the bias settles in ~45 ns at ss)
 TMAX_FIT = "5p"    # the fit deck's largest step: a code's own truncation error within ~0.1 LSB (docs/notes/75)
 TMAX_IDLE = "100p" # largest step outside the conversions that a deck measures (benches/pacedrun.py): from one
@@ -133,13 +166,46 @@ def sequence(codes, g, sample=False):
     return seq, roles
 
 
-def deck(e, seq, name, f_vco, lines=False, margin255=False, rise=False, tmax=TMAX, warm=WARM):
-    """One deck converting the codes of seq in turn at VCO frequency f_vco."""
+def loop_phase(e):
+    """div_rt's rising edge against the ck_vco falling edge it precedes (s, negative: before the fall), as the
+    corner's committed characterisation measured the divider path (tests/cases/CORNER: div_delay_s -
+    ckvco_delay_s). The folder must have been measured on the divider path's block files as blocks/ holds them
+    (the DTC, pump, PFD and filter do not move it: the characterisation loads ck_vco and div_rt with the DTC's
+    input capacitance)."""
+    import characterise   # noqa: E402  (it imports this module)
+    case = os.path.join(spicelib.ROOT, "tests", "cases", e["corner"])
+    if not os.path.isdir(case):
+        raise spicelib.BenchError(f"no committed characterisation for corner {e['corner']} (tests/cases/): the "
+                                  "loop's div_rt phase is not known there")
+    characterise.check_blocks(case, remeasured=("pfd", "cp", "lf", "dtc"))
+    sc = {}
+    for line in open(os.path.join(case, "scalars.txt")):
+        m = re.match(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if m:
+            sc[m.group(1)] = float(m.group(2))
+    if "div_delay_s" not in sc or "ckvco_delay_s" not in sc:
+        raise spicelib.BenchError(f"{case}/scalars.txt has no div_delay_s or ckvco_delay_s")
+    return sc["div_delay_s"] - sc["ckvco_delay_s"]
+
+
+def loop_toff(dph, f_vco):
+    """div_rt's time after a burst's first rising edge for the phase dph against the following fall."""
+    T = 1.0 / f_vco
+    return (T / 2 + dph) % T
+
+
+def deck(e, seq, name, f_vco, toff, lines=False, margin255=False, rise=False, tmax=TMAX, warm=WARM, kwin=KWIN,
+         start=START_PERIODS):
+    """One deck converting the codes of seq in turn at VCO frequency f_vco, div_rt toff after each burst's first
+    rising edge (a number, or one a conversion). t1 (ta, printed) is start periods after the first fall that
+    follows div_rt; start None: no t1 check (a deck timed on the clock's grid: ta is then the burst's first
+    rising edge)."""
     T = 1.0 / f_vco
     P = NDIV * T
     t0 = 4 * T
     n = len(seq)
-    K = min(NDIV - 2, KWIN)
+    K = min(NDIV - 2, kwin)
+    toffs = list(toff) if isinstance(toff, (list, tuple)) else [toff] * n
     L = [f"* dtc bench deck {name}: {n} conversions at {f_vco / 1e6:.2f} MHz", spicelib.header_lines(e).rstrip()]
     A = L.append
     A("Vdd vdd 0 {vdd}")
@@ -162,9 +228,9 @@ def deck(e, seq, name, f_vco, lines=False, margin255=False, rise=False, tmax=TMA
     A("Vgset gset 0 PWL(" + " ".join(gs) + ")")
     pts = ["0 0"]
     for k in range(n):
-        td = t0 + k * P
-        pts += [f"{td + TOFF - TEDGE / 2:.6e} 0", f"{td + TOFF + TEDGE / 2:.6e} {{vdd}}",
-                f"{td + TOFF + T - TEDGE / 2:.6e} {{vdd}}", f"{td + TOFF + T + TEDGE / 2:.6e} 0"]
+        td = t0 + k * P + toffs[k]
+        pts += [f"{td - TEDGE / 2:.6e} 0", f"{td + TEDGE / 2:.6e} {{vdd}}",
+                f"{td + T - TEDGE / 2:.6e} {{vdd}}", f"{td + T + TEDGE / 2:.6e} 0"]
     A("Vdiv div 0 PWL(" + " ".join(pts) + ")")
     A(".model swm sw vt={vdd/2} vh=0.05 ron=100 roff=1e10")
     # cr: set by fb (not while gset), cleared by gset; crb its buffered copy; crd, cre delayed copies
@@ -223,7 +289,11 @@ def deck(e, seq, name, f_vco, lines=False, margin255=False, rise=False, tmax=TMA
     A("end")
     for j in range(n):
         td = t0 + j * P
-        a = td + 1.5 * T
+        if start is None:
+            a = td
+        else:
+            a = td + T / 2 + math.ceil((toffs[j] - T / 2) / T) * T + start * T
+            A(f"meas tran tq{j} when v(xd.q0)='vdd/2' rise=1 from={td:.6e} to={td + P - T:.6e}")
         # each time measure printed again at 11 digits: meas prints 7, 0.1 ps (0.06 LSB) at 100 ns
         A(f"meas tran tfb{j} when v(fb)='vdd/2' rise=1 from={td:.6e} to={td + P - T:.6e}")
         A(f"print tfb{j}")
@@ -236,7 +306,9 @@ def deck(e, seq, name, f_vco, lines=False, margin255=False, rise=False, tmax=TMA
                 A(f"meas tran th{b}_{j} when v(xd.gr{b})=v(xd.gd{b}) cross=1 from={td:.6e} to={td + P - T:.6e}")
                 A(f"print th{b}_{j}")
         if margin255 and seq[j] == 255:
-            A(f"meas tran te{j} when v(xd.grx)=v(xd.gdx) cross=1 from={a + T / 2:.6e} to={a + 2 * T:.6e}")
+            # the extra cell's lines cross once a conversion, ~1 period after t2 at ss (its slave's clock one stage
+            # after c, three line stages): the window reaches two periods past t2
+            A(f"meas tran te{j} when v(xd.grx)=v(xd.gdx) cross=1 from={a + T / 2:.6e} to={a + 3 * T:.6e}")
             A(f"meas tran vb{j} find v(xd.r) at=te{j}")
             A(f"meas tran tth{j} when v(xd.ca)='vdd/2' fall=1 from={a:.6e} to={td + P - T:.6e}")
             A(f"meas tran vth{j} find v(xd.r) at=tth{j}")
@@ -271,14 +343,15 @@ def finish(folder, job):
 
 def read_delays(m, name, seq, roles, full):
     """Delays by role; with full, the DR-1 margins of every code-255 conversion and fb's rise times."""
-    out = {"code": {}, "ref0": {}, "ref1": {}, "hi": [], "lo": [], "margin": [], "rise": []}
+    out = {"code": {}, "ref0": {}, "ref1": {}, "hi": [], "lo": [], "m7x": [], "m7s": [], "margin": [], "rise": []}
     for j, role in enumerate(roles):
         if role == "warm":
             continue
         if f"tfb{j}" not in m or f"ta{j}" not in m:
             raise spicelib.BenchError(f"{name}: no fb edge for code {seq[j]} (conversion {j})")
+        check_t1(m, name, j)
         d = m[f"tfb{j}"] - m[f"ta{j}"]
-        if role in ("hi", "lo"):
+        if role in ("hi", "lo", "m7x", "m7s"):
             out[role].append(d)
         elif role in ("code", "ref0", "ref1"):
             out[role][seq[j]] = d
@@ -293,6 +366,21 @@ def read_delays(m, name, seq, roles, full):
     return out
 
 
+def check_t1(m, name, j):
+    """S0's q0 rises within the period after t0 = ta - T (t1 = ta less one period), else phase 1 did not start
+    where the bench times it from (DR-28: the start latency at the loop's phase). q0 is three stages after t0's
+    fall (~200 ps at ss), so a start one period early or late falls outside by ~200 ps."""
+    if f"tq{j}" not in m:
+        raise spicelib.BenchError(f"{name}: q0 did not rise in conversion {j}")
+    T = 1.0 / F_VCO
+    late = m[f"tq{j}"] - (m[f"ta{j}"] - T)
+    if not 0 < late < T:
+        raise spicelib.BenchError(f"{name}: conversion {j}'s start latch fired {late * 1e12:.0f} ps from the fall "
+                                  f"t0 one period before where the bench times phase 1 (START_PERIODS = "
+                                  f"{START_PERIODS})")
+    return late
+
+
 def run_decks(folder, decks, npar=NPAR):
     """Run (name, text) decks, npar at a time, in the order given; return their measures by name."""
     pending, running, done = list(decks), [], {}
@@ -305,19 +393,19 @@ def run_decks(folder, decks, npar=NPAR):
     return done
 
 
-def code_decks(e, f_vco, sample):
-    """(name, text, seq, roles) of the NDECK code decks at f_vco."""
+def code_decks(e, f_vco, toff, sample):
+    """(name, text, seq, roles) of the NDECK code decks at f_vco, div_rt toff after each burst's start."""
     out = []
     for g, codes in enumerate(codes_order()):
         seq, roles = sequence(codes, g, sample)
         name = f"dtc_{g}_{f_vco / 1e6:.0f}"
-        out.append((name, deck(e, seq, name, f_vco, margin255=not sample, rise=not sample), seq, roles))
+        out.append((name, deck(e, seq, name, f_vco, toff, margin255=not sample, rise=not sample), seq, roles))
     return out
 
 
-def run_curve(e, folder, f_vco, extra=(), sample=False):
+def run_curve(e, folder, f_vco, toff, extra=(), sample=False):
     """Run the code decks, then any extra decks; return the per-deck results and the extras' measures."""
-    cds = code_decks(e, f_vco, sample)
+    cds = code_decks(e, f_vco, toff, sample)
     ms = run_decks(folder, [(n, t) for n, t, _, _ in cds] + list(extra))
     res = []
     for name, _, seq, roles in cds:
@@ -349,16 +437,29 @@ def align(res, T):
 
 FIT_MEM = [255, 85, 0, 85, 255, 170, 0, 170]     # memory block of a nominal fit deck: REF codes after 255, after 0
 FIT_MEM_ROLES = ["pre", "hi", "pre", "lo"] * 2
+# memory where bit 7 changes state (DR-23): 128 after 64 and after 255, 192 after 63 and after 255
+FIT_MEM7 = [64, 128, 255, 128, 63, 192, 255, 192]
+FIT_MEM7_ROLES = ["pre", "m7x", "pre", "m7s"] * 2
 
 
-def fit_deck(e, f_vco, full=False):
-    """The fit deck: WARM_FIT conversions of code 0, then (full: the memory block FIT_MEM, with the DR-1 margin
-    and fb's rise measured) FIT_CODES, at the finer step. Returns name, text, seq, roles."""
-    mem = FIT_MEM if full else []
-    seq = [0] * WARM_FIT + mem + FIT_CODES
-    roles = ["warm"] * WARM_FIT + (FIT_MEM_ROLES if full else []) + ["fit"] * len(FIT_CODES)
+def held_block():
+    """(codes, roles) of the held-out block: the codes under 128, a code 255 not read, the rest."""
+    lo = [c for c in HELD_CODES if c < 128]
+    hi = [c for c in HELD_CODES if c >= 128]
+    return lo + ([255] if hi else []) + hi, ["held"] * len(lo) + (["pre"] if hi else []) + ["held"] * len(hi)
+
+
+def fit_deck(e, f_vco, toff, full=False, held=False):
+    """The fit deck: WARM_FIT conversions of code 0, then (full: the memory blocks FIT_MEM and FIT_MEM7, with
+    the DR-1 margin and fb's rise measured) FIT_CODES, then (held) the held-out block, at the finer step. Returns
+    name, text, seq, roles."""
+    mem = FIT_MEM + FIT_MEM7 if full else []
+    hseq, hroles = held_block() if held else ([], [])
+    seq = [0] * WARM_FIT + mem + FIT_CODES + hseq
+    roles = (["warm"] * WARM_FIT + (FIT_MEM_ROLES + FIT_MEM7_ROLES if full else []) + ["fit"] * len(FIT_CODES)
+             + hroles)
     name = f"fit_{f_vco / 1e6:.0f}"
-    return name, deck(e, seq, name, f_vco, tmax=TMAX_FIT, warm=WARM_FIT, margin255=full, rise=full), seq, roles
+    return name, deck(e, seq, name, f_vco, toff, tmax=TMAX_FIT, warm=WARM_FIT, margin255=full, rise=full), seq, roles
 
 
 def solve(a, b):
@@ -382,25 +483,54 @@ def basis(c):
     return [1.0] + [float((c >> n) & 1) for n in range(8)] + [x * (1 - x), x * (1 - x) * (x - 0.5)]
 
 
-def fit_curve(m, name, seq, roles):
-    """The 256 delays of the fitted model and the fit's rms residual (s), from the fit deck's measures."""
-    codes, delays = [], []
-    for j in (j for j in range(len(seq)) if roles[j] == "fit"):
+def measured(m, name, seq, roles, role):
+    """(code, delay) of the conversions of one role."""
+    out = []
+    for j in (j for j in range(len(seq)) if roles[j] == role):
         if f"tfb{j}" not in m or f"ta{j}" not in m:
             raise spicelib.BenchError(f"{name}: no fb edge for code {seq[j]} (conversion {j})")
-        codes.append(seq[j])
-        delays.append(m[f"tfb{j}"] - m[f"ta{j}"])
-    x = solve([basis(c) for c in codes], delays)
-    res = [d - sum(p * q for p, q in zip(x, basis(c))) for c, d in zip(codes, delays)]
+        out.append((seq[j], m[f"tfb{j}"] - m[f"ta{j}"]))
+    return out
+
+
+def fit_curve(m, name, seq, roles):
+    """The 256 delays of the fitted model and the fit's rms residual (s), from the fit deck's measures."""
+    pts = measured(m, name, seq, roles, "fit")
+    x = solve([basis(c) for c, _ in pts], [d for _, d in pts])
+    res = [d - sum(p * q for p, q in zip(x, basis(c))) for c, d in pts]
     rms = math.sqrt(sum(r * r for r in res) / len(res))
     return [sum(p * q for p, q in zip(x, basis(c))) for c in range(256)], rms
 
 
-def curve(e, folder, f_vco):
+def fit_check(m, name, seq, roles, d, lsb):
+    """The held-out codes' residuals against the fitted curve d (DR-22): (max |r|, rms) in LSB of lsb, and the
+    (code, delay) pairs."""
+    pts = measured(m, name, seq, roles, "held")
+    if not pts:
+        raise spicelib.BenchError(f"{name}: no held-out code converted")
+    res = [(c, (v - d[c]) / lsb) for c, v in pts]
+    print("held-out residuals against the fit (LSB): " + ", ".join(f"{c}: {r:+.3f}" for c, r in res),
+          file=sys.stderr)
+    return max(abs(r) for _, r in res), math.sqrt(sum(r * r for _, r in res) / len(res)), pts
+
+
+def inl_measured(d, pts):
+    """The largest distance (LSB) of a measured code's own delay from the best straight line of the curve d."""
+    n = 256
+    xm = (n - 1) / 2
+    ym = sum(d) / n
+    slope = sum((c - xm) * (d[c] - ym) for c in range(n)) / sum((c - xm) ** 2 for c in range(n))
+    return max(abs(v - (ym + slope * (c - xm))) for c, v in pts) / abs(slope)
+
+
+def curve(e, folder, f_vco, dph=None):
     """The 256 delays (s) of the block at VCO frequency f_vco, the fitted curve: ck_vco falling edge that starts
-    phase 1 to fb rising at vdd/2. e is spicelib.env() of the caller's run; the deck goes into folder."""
+    phase 1 to fb rising at vdd/2, div_rt at the phase dph against the ck_vco fall (None: the loop's, from the
+    corner's committed characterisation). e is spicelib.env() of the caller's run; the deck goes into folder."""
     os.makedirs(folder, exist_ok=True)
-    name, text, seq, roles = fit_deck(e, f_vco)
+    if dph is None:
+        dph = loop_phase(e)
+    name, text, seq, roles = fit_deck(e, f_vco, loop_toff(dph, f_vco))
     m = run_decks(folder, [(name, text)])[name]
     d, rms = fit_curve(m, name, seq, roles)
     print(f"dtc curve at {f_vco / 1e6:.1f} MHz: fitted to {len(FIT_CODES)} codes, rms residual "
@@ -408,22 +538,28 @@ def curve(e, folder, f_vco):
     return d
 
 
-def window_deck(e, f_vco):
-    seq = [0] * 3 + WIN_CODES
-    return deck(e, seq, f"win_{f_vco / 1e6:.0f}", f_vco, lines=True), seq
+def window_deck(e, f_vco, dph):
+    seq = [0] * 3 + WIN_CODES + WIN_ALONE
+    return deck(e, seq, f"win_{f_vco / 1e6:.0f}", f_vco, loop_toff(dph, f_vco), lines=True), seq
 
 
 def window_error(m, seq, f_vco):
-    """Per bit t2 - t1 - T (s), t1 from code 255, t2 from code 0, after the 3 warm-up conversions."""
+    """Per bit t2 - t1 - T (s), after the 3 warm-up conversions: with all the others (t1 from code 255, t2 from
+    code 0) and firing alone (t1 from code 2^n, t2 from code 255 - 2^n). Returns (with all, alone)."""
     T = 1.0 / f_vco
-    err = {}
+
+    def line(b, code):
+        t = [m[f"th{b}_{j}"] - m[f"ta{j}"] for j in range(3, len(seq)) if seq[j] == code and f"th{b}_{j}" in m]
+        if len(t) != seq[3:].count(code):
+            raise spicelib.BenchError(f"window deck {f_vco / 1e6:.0f} MHz: bit {b} line crossing missing (code "
+                                      f"{code})")
+        return sum(t) / len(t)
+
+    err, alone = {}, {}
     for b in BITS[:8]:
-        t1 = [m[f"th{b}_{j}"] - m[f"ta{j}"] for j in range(3, len(seq)) if seq[j] == 255 and f"th{b}_{j}" in m]
-        t2 = [m[f"th{b}_{j}"] - m[f"ta{j}"] for j in range(3, len(seq)) if seq[j] == 0 and f"th{b}_{j}" in m]
-        if len(t1) != seq[3:].count(255) or len(t2) != seq[3:].count(0):
-            raise spicelib.BenchError(f"window deck {f_vco / 1e6:.0f} MHz: bit {b} line crossing missing")
-        err[b] = sum(t2) / len(t2) - sum(t1) / len(t1) - T
-    return err
+        err[b] = line(b, 0) - line(b, 255) - T
+        alone[b] = line(b, 255 - (1 << b)) - line(b, 1 << b) - T
+    return err, alone
 
 
 def linearity(d):
@@ -449,46 +585,67 @@ def main():
     # ss, past the bench's CI budget), the fitted curve checked against them; in CI the fit at its finer step
     # (docs/notes/75, 76)
     whole = not sample and os.environ.get("DTC_WHOLE") == "1"
-    fname, ftext, fseq, froles = fit_deck(e, F_VCO, full=not sample)
+    try:
+        dph = loop_phase(e)
+    except spicelib.BenchError as err:
+        spicelib.fail(str(err))
+    print(f"div_rt at the loop's phase: {dph * 1e12:+.1f} ps from the ck_vco fall (tests/cases/{e['corner']})",
+          file=sys.stderr)
+    fname, ftext, fseq, froles = fit_deck(e, F_VCO, loop_toff(dph, F_VCO), full=not sample, held=True)
     if sample:
         try:
             m = run_decks(folder, [(fname, ftext)])[fname]
             d, rms = fit_curve(m, fname, fseq, froles)
+            fr = read_delays(m, fname, fseq, froles, full=False)
+            inl_c, dnl, lsb = linearity(d)
+            fc_max, fc_rms, hpts = fit_check(m, fname, fseq, froles, d, lsb)
+            inl_m = inl_measured(d, measured(m, fname, fseq, froles, "fit") + hpts)
         except spicelib.BenchError as err:
             spicelib.fail(str(err))
         write_delays(folder, d)
-        inl, dnl, lsb = linearity(d)
-        spicelib.figure("inl_lsb", inl)
+        spicelib.figure("inl_lsb", max(inl_c, inl_m))
         spicelib.figure("dnl_lsb", dnl)
         spicelib.figure("lsb_ps", lsb * 1e12)
         spicelib.figure("gain_error_pct", (lsb / (T / 256) - 1) * 100)
+        spicelib.figure("inl_fit_lsb", inl_c)
+        spicelib.figure("inl_codes_lsb", inl_m)
         spicelib.figure("fit_rms_lsb", rms / (T / 256))
+        spicelib.figure("fit_check_lsb", fc_max)
+        spicelib.figure("fit_check_rms_lsb", fc_rms)
+        held_out_gate(fc_max, fc_rms)
         return
-    wins = {f: window_deck(e, f) for f in (2.39e9, 2.49e9)}
+    wins = {f: window_deck(e, f, dph) for f in (2.39e9, 2.49e9)}
     extra = [(f"win_{f / 1e6:.0f}", wins[f][0]) for f in wins] + [(fname, ftext)]
     try:
         if whole:
-            res, ms = run_curve(e, folder, F_VCO, extra=extra, sample=False)
+            res, ms = run_curve(e, folder, F_VCO, loop_toff(dph, F_VCO), extra=extra, sample=False)
         else:
             out = run_decks(folder, extra, NPAR_CI)
             res, ms = [], [out[n] for n, _ in extra]
         werr = {f: window_error(m, wins[f][1], f) for f, m in zip(wins, ms)}
         dfit, rms = fit_curve(ms[-1], fname, fseq, froles)
         fr = read_delays(ms[-1], fname, fseq, froles, full=True)
+        ifit = linearity(dfit)
+        fc_max, fc_rms, hpts = fit_check(ms[-1], fname, fseq, froles, dfit, ifit[2])
+        mpts = measured(ms[-1], fname, fseq, froles, "fit") + hpts
         idd, iin = spicelib.need(ms[-1], "idd", "iin")
     except spicelib.BenchError as err:
         spicelib.fail(str(err))
-    for f, w in werr.items():
-        print(f"window error at {f / 1e9:.2f} GHz per bit (ps): "
+    for f, (w, wa) in werr.items():
+        print(f"window error at {f / 1e9:.2f} GHz per bit, with all the others (ps): "
               + " ".join(f"{b}:{w[b] * 1e12:+.2f}" for b in w), file=sys.stderr)
-    ifit = linearity(dfit)
+        print(f"window error at {f / 1e9:.2f} GHz per bit, firing alone (ps): "
+              + " ".join(f"{b}:{wa[b] * 1e12:+.2f}" for b in wa), file=sys.stderr)
     print(f"fitted curve ({len(FIT_CODES)} codes at {TMAX_FIT}): inl {ifit[0]:.3f} LSB, lsb {ifit[2] * 1e12:.4f} ps, "
           f"rms residual {rms * 1e12:.3f} ps", file=sys.stderr)
     # memory from the fit deck's block: a REF code after 255 against after 0
     fmem = {c: (fr["hi"][k] - fr["lo"][k]) for k, c in enumerate((85, 170))}
     print("memory in the fit deck, a REF code after 255 minus after 0 (ps): "
           + ", ".join(f"{c}: {v * 1e12:+.3f}" for c, v in fmem.items()), file=sys.stderr)
-    memory = max(abs(v) for v in fmem.values())
+    fmem7 = {c: fr["m7x"][k] - fr["m7s"][k] for k, c in enumerate((128, 192))}
+    print("memory where bit 7 changes, 128 after 64 and 192 after 63, minus each after 255 (ps): "
+          + ", ".join(f"{c}: {v * 1e12:+.3f}" for c, v in fmem7.items()), file=sys.stderr)
+    memory = max(abs(v) for v in list(fmem.values()) + list(fmem7.values()))
     margins, rises, power = list(fr["margin"]), list(fr["rise"]), [e["vdd"] * (-idd + iin)]
     if whole:
         d, offset, drift, spread, prev = align(res, T)
@@ -513,17 +670,25 @@ def main():
         d = dfit
         print("INL from the fitted curve (this corner runs no 256-code decks)", file=sys.stderr)
     inl, dnl, lsb = linearity(d)
+    inl_m = inl_measured(d, mpts)
+    if whole:
+        print(f"INL of the 256 codes {inl:.3f} LSB; of the fitted curve {ifit[0]:.3f}, of its measured codes "
+              f"{inl_measured(dfit, mpts):.3f}: the reported INL in a CI run is the larger "
+              f"{max(ifit[0], inl_measured(dfit, mpts)):.3f}", file=sys.stderr)
     write_delays(folder, d)
     memory /= T / 256
     if memory > DECK_TOL:
         print(f"the block has memory: {memory:.2f} LSB beyond {DECK_TOL} LSB", file=sys.stderr)
     if not margins:
         spicelib.fail("no conversion of code 255 gave a DR-1 margin")
-    spicelib.figure("inl_lsb", inl)
+    spicelib.figure("inl_lsb", max(inl, inl_m))
     spicelib.figure("dnl_lsb", dnl)
     spicelib.figure("lsb_ps", lsb * 1e12)
     spicelib.figure("gain_error_pct", (lsb / (T / 256) - 1) * 100)
     spicelib.figure("inl_fit_lsb", ifit[0])
+    spicelib.figure("inl_codes_lsb", inl_m)
+    spicelib.figure("fit_check_lsb", fc_max)
+    spicelib.figure("fit_check_rms_lsb", fc_rms)
     spicelib.figure("fit_rms_lsb", rms / (T / 256))
     spicelib.figure("t_over_256_ps", T / 256 * 1e12)
     spicelib.figure("d0_ns", d[0] * 1e9)
@@ -532,9 +697,21 @@ def main():
     spicelib.figure("memory_lsb", memory)
     spicelib.figure("fb_rise_ps", max(rises) * 1e12)
     for f in (2.39e9, 2.49e9):
-        w = werr[f]
-        worst = max(w.values(), key=abs)
+        w, wa = werr[f]
+        worst = max(list(w.values()) + list(wa.values()), key=abs)
         spicelib.figure(f"window_error_{f / 1e7:.0f}_ps", worst * 1e12)
+        # bit 7 against the bits' mean, the worse of with all and alone (the issue's target: within 0.3 ps)
+        b7 = max((x[7] - sum(x.values()) / 8 for x in (w, wa)), key=abs)
+        spicelib.figure(f"window_b7_mean_{f / 1e7:.0f}_ps", b7 * 1e12)
+    held_out_gate(fc_max, fc_rms)
+
+
+def held_out_gate(fc_max, fc_rms):
+    """The run fails where the held-out codes leave the fit (DR-22): the fitted curve does not then stand for
+    the 256 codes."""
+    if fc_rms > FIT_CHECK_RMS or fc_max > FIT_CHECK_MAX:
+        spicelib.fail(f"the held-out codes leave the fitted curve: {fc_rms:.3f} LSB rms (at most {FIT_CHECK_RMS}), "
+                      f"{fc_max:.3f} LSB at most (at most {FIT_CHECK_MAX}); the fit does not stand for the 256 codes")
 
 
 def write_delays(folder, d):

@@ -1,0 +1,67 @@
+# 155 - The DTC's clocks and its fit (DR-22, DR-23)
+
+**Seen.** The third review: b1 and c toggle through the ramp (DR-23: 0.05 fF from c to the comparator's input
+would give 1.9 LSB of INL periodic in the code); ckb's edge moved with the number of slaves firing; the 20-code
+fit missed codes 192 and 224 by 0.3-0.46 LSB at ss and ff (DR-22), so the INL that CI reported stood on a fit
+that could not see them.
+
+**First cut: b1 and c stopped after t2 (blocks/dtc.sp, stp).** b1 = NOR(ck_vco, stp), stp = gdx's level through
+pxb and an inverter, up a few stages after t2 until the clear: b1 and c = NAND(b1, arm) then stop through the
+ramp. It is gated on t2's done and not on arm, so the start path (L, S0; note 154) sees b1 whatever div_rt's
+phase, as before. The per-bit windows then read, with the bench's new per-bit decks (a bit firing alone: 2^n at
+t1, 255 - 2^n at t2), 1.0-1.65 ps firing alone against 0.4-0.5 with all the others at tt, and the held-out codes
+192 and 224 off the fit by -0.367 and -0.529 LSB (fit_check_lsb 0.529, rms 0.271: run /tmp/scr/dtc2-tt,
+2026-12-23). The fit's misses are the slaves' shared clock: code 192 fires two slaves at t1 and seven at t2,
+code 224 three and six, and the edge of the one ckb moved with that count.
+
+**The extra cell's handover and the DR-1 margin's window.** On that cut the ss run failed to read the DR-1 margin
+(run /tmp/scr/dtc2-ss): the extra cell's lines crossed 407 ps after t2 (a scratch rerun of the deck's first
+conversions, /tmp/scr/te: ckb 202 ps after the fall, the slave 57 ps, three line stages ~150 ps), against a
+measurement window that ended 409.6 ps after t2, and the paced run's steps put it past the end. The lines cross
+once a conversion, so benches/dtc.py's window now reaches two periods past t2. The handover's lateness is common
+to every code (the extra cell is one unit of charge on every conversion).
+
+**Second cut: a clock NOR a slave (blocks/dtc.sp).** In place of the one 6u/12u NOR, each slave (the eight bits,
+the extra cell, S1) has its own ckbN = NOR(c, ckenb), 0.5u NMOS and 2u + 2u series PMOS, into its 1u clock gate.
+At its own timing edge each bit's clock now sees its own slave firing, at t1 and at t2 alike, whatever the other
+bits do: the load a dummy slave (DR-23's way) would make alike, for four devices a bit instead of the 17 of a
+dummy master and slave (about 136 devices more, some 40 % on every DTC deck: the settle run, the phase sweep and
+27 dtc runs in CI). The NOR's own offset is the same device at t1 and t2 and leaves the window. c and ckenb see the
+NORs' inputs, which switch alike at every edge.
+
+**The fit.** FIT_CODES keep 20 codes with 239 in the place of 223, which is held out. Every run, nominal and
+seeded, converts the held-out codes 37, 101, 150, 192, 223 and 224 after the fit codes in the same deck, each after
+a code with its own bit-7 state (those under 128 after the fit's last 0, then a 255 not read, then the rest), and
+prints fit_check_lsb (the largest residual) and fit_check_rms_lsb; the run fails above 0.25 or 0.1 LSB rms. The
+INL reported is the larger of the fitted curve's (inl_fit_lsb) and every measured code's own distance from that
+curve's best line (inl_codes_lsb). Memory is also read where bit 7 changes state (128 after 64, 192 after 63,
+each against after 255).
+
+**Measured on the second cut** (`signoff sim signoff/mango.toml dtc --corner C --samples 0`, runs
+/tmp/scr/dtc3-C, 2026-12-23; nominal devices):
+
+| figure | ss | tt | ff | target |
+|---|---|---|---|---|
+| gain_error_pct | -0.037 | 0.148 | 0.071 | within 1 |
+| inl_lsb (larger of the two) | 0.202 | 0.193 | 0.328 | 0.4 |
+| inl_fit_lsb / inl_codes_lsb | 0.139 / 0.202 | 0.193 / 0.185 | 0.278 / 0.328 | |
+| fit_check_lsb / rms | 0.166 / 0.081 | 0.132 / 0.058 | 0.083 / 0.049 | 0.25 / 0.1 |
+| held-out 192 / 224 (LSB) | -0.083 / -0.166 | +0.018 / -0.044 | +0.016 / +0.029 | |
+| memory_lsb | 0.022 | 0.022 | 0.041 | 0.2 |
+| memory at bit-7 changes, 128 / 192 (ps) | +0.035 / +0.035 | +0.035 / +0.035 | -0.065 / +0.035 | |
+| window error, with all / alone, 2.39 GHz (ps) | +0.62..+0.77 / +0.55..+1.05 | +0.50..+0.61 / +1.03..+1.45 | -0.04..-0.02 / +0.80..+1.25 | |
+| window error, with all / alone, 2.49 GHz (ps) | +0.02..+0.10 / -0.40..+0.04 | +0.64..+0.76 / +1.04..+1.44 | +0.04..+0.06 / +0.74..+1.04 | |
+| bit 7 less the bits' mean, 2.39 / 2.49 GHz (ps) | -0.129 / -0.183 | -0.085 / -0.224 | -0.106 / -0.165 | within 0.3 |
+| margin_255_mv | 304.1 | 291.7 | 267.1 | over 0 |
+| d0_ns | 2.700 | 2.186 | 1.781 | |
+| CPU minutes | 14.3 | 14.4 | 14.4 | |
+
+The issue's targets (gain within 1 %, INL at most 0.4 LSB, memory at most 0.2 LSB, bit 7 within 0.3 ps of the bits'
+mean) are met at the three corners on nominal devices; ss's INL, 0.44 LSB on the fourth cut's fit, is 0.20. A bit
+still reads 0.4-0.8 ps longer firing alone than with all the others at tt and ff: that is not the clock (each
+bit's clock is its own now) but the state of the ramp and the cascode nodes at t2, which differ between code
+255 - 2^n (seven bits on the ramp for a period) and code 0; it is part of each bit's weight, which the fit takes,
+and the held-out codes show no bit-7 pattern left.
+
+**Not done here.** The dummy slave itself (the NOR a slave stands in for it, argued above); the coupling of c to
+the comparator's input is a layout figure (under 0.003 fF, the next issue's drawing).
