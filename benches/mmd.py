@@ -11,12 +11,13 @@ registers than the carry, so that E meets the edge that the carry moved (docs/no
 
 p as in the loop: in the runs that measure L, p comes from the dsm itself (rtl/mango_dsm.sv in d_cosim,
 through benches/dsm_cosim.py's bridges, 0.3 ns clock to output), clocked on fb. fb is div_rt delayed by an ideal
-line: the DTC's delay, not the DTC block. Why a line: the latency depends only on when p changes after the
-divider edge; the DTC is being redesigned (D0 from about 1.0 to 2.1 ns), and a line lets every corner run both
+delay (dsm_lines: two XSPICE bridges, within one time step of the delay; an ideal line until docs/notes/156): the
+DTC's delay, not the DTC block. Why an ideal delay: the latency depends only on when p changes after the
+divider edge; the DTC is being redesigned (D0 from about 1.0 to 2.1 ns), and a delay lets every corner run both
 ends of the range instead of the one D0 of today's cut, without the DTC's 120 instances in each deck. The DTC
-puts fb at D0 + (div_rt to its first ck_vco falling edge, about 0.2 ns) - (E/256) T after div_rt: 0.6 to
-2.3 ns over the range. The runs take 0.5 ns (FB_EARLY) and 3.0 ns (FB_LATE) to hold that with margin; the
-window printed on stderr says how far it holds (to about 7.9 ns at tt, docs/notes/23).
+puts fb at D0 + (div_rt to its first ck_vco falling edge, about 0.2 ns) - (E/256) T after div_rt, and its start
+latch adds a period: up to about 3.6 ns after div_rt at ss. The runs take 0.5 ns (FB_EARLY) and 4.0 ns (FB_LATE)
+to hold that with margin; the window printed on stderr says how far it holds (to about 8.0 ns at tt, docs/notes/23).
 Decks, at most two ngspice runs at once:
   restart   mmd_rst asserted at 5 chain states (power-up included), each after a run at another p, p set to 8
             in the hold, released 0.25 T after a rising zero crossing of the clock (as a reference edge
@@ -26,24 +27,36 @@ Decks, at most two ngspice runs at once:
             restart_skew_ps = the largest spread of any of the three over the restarts; reset_div_rt_v =
             div_rt's highest level while mmd_rst holds the chain (from 1 ns after each assertion: the
             DTC must not convert then, note 24).                                             (DR-5)
-  dsm24_early, dsm24_late  the dsm at the loop's FCW (2441.7 MHz: Nint 24, dither on, p 8/9), fb 0.5 / 3.0 ns
+  dsm24_early, dsm24_late  the dsm at the loop's FCW (2441.7 MHz: Nint 24, dither on, p 8/9), fb 0.5 / 4.0 ns
             after div_rt: L found as the one latency at which every period equals 16 + p (DR-4, DR-13).
   dsm23_early, dsm23_late  the dsm at Nint 23, frac 1/2 (p 7/8: every bit of p toggles), the same.
-  switched  p from a PWL at random 7/8/9 (fixed seed), changed FB_LATE + 0.33 ns after each div_rt edge (the
-            latest the loop changes it): every period checked against 16 + p at L.
-  low/high  p stepped through 0-7 and 8-15 by PWL, one cycle each: each modulus's period (stderr), moduli_ok.
+            Each runs N_DSM = 8 divider cycles from the release. What a period can show is the change of p
+            before it at the run's fb timing: 8->8, 8->9 and 9->8 at Nint 24 (frac 0.42: never two carries in
+            a row), 7->8 and 8->7 at Nint 23; the dsm is the same from its reset in every run, so the first 8
+            cycles hold each change at least twice (p 8 8 9 8 9 8 8 9 and 7 8 7 8 ... at tt), and L = 1 and L = 3 fail
+            within the first four periods of both FCWs. 14 cycles (until docs/notes/156) repeated these.
+  switched  p from a PWL through SWITCHED (from 8 in the reset: 8 8 7 7 9 9 8 9 7 8), each of the 9 changes
+            among 7/8/9 once (the 13 random values before docs/notes/156 held 7 of them), changed
+            FB_LATE + 0.33 ns after each div_rt edge (the latest the loop changes it): every period checked
+            against 16 + p at L.
+  moduli    p stepped through 0-15 by PWL, one cycle each (one run since docs/notes/156, two before, 0-7 and
+            8-15): each modulus's period (stderr), moduli_ok.
 The PWL edge times come from a zero-delay model of the chain's logic (`chain_model`); periods are measured on
-the transistors in VCO periods.
-At a corner crossing (another temperature and supply on a corner's devices) only low and high run, held to the
-design's L = 2, and only moduli_ok is printed: the one row there is mmd_moduli_ff_hot.
+the transistors in VCO periods. Largest time step TMAX = 16 ps (25 points a period at 2.49 GHz; 8 ps until
+docs/notes/156): the clock is an ideal source, so the step cannot pull its frequency as it would a deck's own
+oscillator (note 52); against the 8 ps decks every div_rt and modout edge moved by under 1 ps, every period by
+at most 0.003 T, and every count is the same (note 156). ck_vco's 20-80 % edges, 26-56 ps read on a few
+points, read 1-2 ps long at 16 ps: the restart deck, which measures them, runs at TMAX_CK = 8 ps from 59 to
+61 T (benches/pacedrun.py).
+At a corner crossing (another temperature and supply on a corner's devices) only the moduli deck runs, held to
+the design's L = 2, and only moduli_ok is printed: the one row there is mmd_moduli_ff_hot.
 Figures: moduli_ok, switched_ok (every period of the dsm runs and the switched run right at L),
-carry_latency_cycles (L), restart_skew_ps, reset_div_rt_v, power_mw (divider path: cmlbuf, mmd, retime, both cml2cmos; the ideal
-ib reference excluded). On stderr also: the window after the div_rt edge in which p may change (from each cell's
-modout rises: its p-capture latch closes there, docs/notes/22) and the fb timing it allows, ck_vco's duty and
-edges, and how long after each divider edge cell 4 still reads p3.
+carry_latency_cycles (L), restart_skew_ps, reset_div_rt_v, power_mw (divider path: cmlbuf, mmd, retime, both
+cml2cmos; the ideal ib reference excluded). On stderr also: the window after the div_rt edge in which p may change
+(from each cell's modout rises: its p-capture latch closes there, docs/notes/22) and the fb timing it allows,
+ck_vco's duty and edges, and how long after each divider edge cell 4 still reads p3.
 """
 import os
-import random
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -57,14 +70,20 @@ CORNER_TV = {"tt": (27, 1.2), "ss": (125, 1.14), "ff": (-40, 1.26)}   # the spec
 AMP = 0.4           # V a side: tank 0.8 V differential peak, the middle of 0.6-1 V
 D_PATH = 0.15e-9    # s, nominal ck edge -> div_rt edge (retime latch + cml2cmos) for placing p changes
 FB_EARLY = 0.5e-9   # s, div_rt -> fb: the DTC's earliest (D0 1.0 ns, code 255) with 0.1 ns margin
-FB_LATE = 3.0e-9    # s, div_rt -> fb: the DTC's latest (D0 2.1 ns + 0.2 ns, code 0) with 0.7 ns margin
+FB_LATE = 4.0e-9    # s, div_rt -> fb: the DTC's latest (about 3.6 ns at ss: its start latch adds a period)
+                    # with 0.4 ns margin
 T_DSM = 0.33e-9     # s, fb -> p at vdd/2: the dsm's 0.3 ns and half the bridge's 30 ps edge (dsm_cosim.py)
 T_P = 2.5e-9        # s, div_rt edge -> p change in the moduli runs (the loop's typical, fb ~1.9 ns + T_DSM)
 HOLD_RST = 3e-9     # s, mmd_rst high before each release
 P_REL = 8           # p at each release of the restart run (N = 24)
 P_RUN = [9, 15, 0, 7]   # p of the run before each later restart (each differs from P_REL)
 P_AFTER = 8         # p after the last restart
-N_DSM = 14          # divider edges in each dsm run
+N_DSM = 8           # divider cycles in each dsm run: every change of p that its FCW makes, twice (docstring)
+SWITCHED = [8, 8, 7, 7, 9, 9, 8, 9, 7, 8]   # p of the switched run: each of the 9 changes among 7/8/9 once
+TMAX = 16e-12       # s, largest time step: 25 a period at 2.49 GHz; the clock is a source, not the deck's
+                    # oscillator: div_rt and modout edges within 1 ps of the 8 ps step (docs/notes/156)
+TMAX_CK = 8e-12     # s, largest time step over the ck_vco edges that the restart deck measures (59-61 T): a
+                    # 20-80 % edge of 26-56 ps read on a few points reads 1-2 ps long at 16 ps
 CARRY_LATENCY = 2   # the build of the dsm for d_cosim; E is not used here, p does not depend on it
 
 
@@ -139,11 +158,19 @@ def p_sources(p_pre, changes):
 
 
 def dsm_lines(e, fcw, fb_delay, model, t_rel):
-    """p from the dsm clocked on fb, fb = div_rt delayed by fb_delay (an ideal matched line)."""
+    """p from the dsm clocked on fb, fb = div_rt delayed by fb_delay (an ideal delay of two XSPICE bridges)."""
     vdd = e["vdd"]
-    lines = [f"* fb: the DTC's output, modelled as div_rt delayed {fb_delay * 1e9:.2f} ns by an ideal line",
-             "Efb1 fbs 0 div_rt 0 1", "Rfb1 fbs fbl 50", f"Tfb fbl 0 fbr 0 z0=50 td={fb_delay:.4e}",
-             "Rfb2 fbr 0 50", "Efb2 fb 0 fbr 0 2",
+    d = fb_delay - 15e-12     # the dac bridge's 30 ps edge crosses vdd/2 halfway
+    lines = [f"* fb: the DTC's output, modelled as div_rt delayed {fb_delay * 1e9:.2f} ns: div_rt's crossing of vdd/2",
+             "* (seen at the first time point after it, up to one step late) delayed as an event and turned back",
+             "* into a 30 ps edge; a transport delay, so each div_rt pulse (one VCO period) passes. Until note 156",
+             "* an ideal transmission line, whose breakpoints took a third of the deck's time points.",
+             "afbd [div_rt] [fbd] fbd_adc",
+             f".model fbd_adc adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay={d:.4e} "
+             f"fall_delay={d:.4e})",
+             "afbo [fbd] [fb] fbd_dac",
+             f".model fbd_dac dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} input_load=1e-15 "
+             "t_rise=3e-11 t_fall=3e-11)",
              "* the dsm's reset: a pulse, released with mmd_rst (as in the loop deck)",
              f"Vdsmr dsm_rst 0 pwl(0 {vdd} 1e-10 {vdd} 1.3e-10 0 {t_rel:.5e} 0 {t_rel + 30e-12:.5e} {vdd})"]
     lines += dsm_cosim.deck_lines("fb", "p", "e", vdd, fcw, mode="normal", dither=True,
@@ -171,11 +198,20 @@ def reset_ic(vdd):
     return "\n".join(".ic " + x for x in ic)
 
 
-def deck(e, name, f, rst_pts, p_lines, t_stop):
+def deck(e, name, f, rst_pts, p_lines, t_stop, ck_paced=False):
+    """ck_paced: the deck whose ck_vco measures are read runs at TMAX_CK over their edges (59-61 T) and TMAX
+    elsewhere, through benches/pacedrun.py (spicelib.run sees the pacedrun lines); `ngspice -b` runs it at
+    TMAX_CK throughout."""
     mmd_sp = os.path.join(spicelib.ROOT, "blocks", "mmd.sp")
     p_text = "\n".join(p_lines)
+    if ck_paced:
+        paced = f"* pacedrun fine {TMAX_CK:.3e}\n* pacedrun window {59 / f:.6e} {61 / f:.6e}\n"
+        tran, run = "", (f"if $?paced\n  tran 8p {t_stop:.5e} 0 {TMAX:.3e}\nelse\n  tran 8p {t_stop:.5e} 0 "
+                         f"{TMAX_CK:.3e}\nend")
+    else:
+        paced, tran, run = "", f".tran 8p {t_stop:.5e} 0 {TMAX:.3e}\n", "run"
     return f"""* mmd bench: {name}
-{spicelib.header_lines(e)}.include {mmd_sp}
+{paced}{spicelib.header_lines(e)}.include {mmd_sp}
 .param fvco={f:.6g} amp={AMP}
 * Divider path supply (measured) and the bench's own reference supply (not counted).
 Vdd vdd 0 {{vdd}}
@@ -204,11 +240,10 @@ Cl_ck ck_vco 0 20f
 Cl_div div_rt 0 20f
 * the transient's operating point from the reset state, not from zero (reset_ic)
 {reset_ic(e["vdd"])}
-.tran 8p {t_stop:.5e} 0 8p
-.control
+{tran}.control
 * an XSPICE device (the dsm's bridges) lowers trtol for the whole deck; 7 restores it (docs/notes/52)
 set xtrtol=7
-run
+{run}
 let c4 = v(xm.c4p) - v(xm.c4n)
 let mo1 = v(dp) - v(dn)
 let mo2 = v(xm.m2p) - v(xm.m2n)
@@ -301,10 +336,9 @@ def main():
     f = F_VCO[os.environ.get("SIGNOFF_PROCESS", e["corner"])]   # by the devices' corner: crossings too
     T = 1 / f
     vdd = e["vdd"]
-    rng = random.Random(20261220)
     decks = {}
     # A corner crossing (signoff's `at`: the devices' corner at another temperature and supply) holds one row,
-    # mmd_moduli_ff_hot: only the moduli decks run there, their periods held to the design's carry latency (the
+    # mmd_moduli_ff_hot: only the moduli deck runs there, its periods held to the design's carry latency (the
     # chain's own is measured at tt, ss and ff: mmd_carry_latency), so a chain slower by a cycle reads wrong.
     nominal = CORNER_TV.get(e["corner"])
     crossing = nominal is not None and (abs(e["temp"] - nominal[0]) > 0.01 or abs(e["vdd"] - nominal[1]) > 1e-4)
@@ -329,7 +363,8 @@ def main():
         releases.append(rel)
         asserts.append(a)
     p_pts.append((rel + 0.25 * T + D_PATH + FB_LATE + T_DSM, P_AFTER))
-    decks["restart"] = (deck(e, "restart", f, rst_pts, p_sources(P_REL, p_pts[1:]), rel + 50 * T), None)
+    decks["restart"] = (deck(e, "restart", f, rst_pts, p_sources(P_REL, p_pts[1:]), rel + 50 * T, ck_paced=True),
+                         None)
 
     # p from the dsm on a delayed div_rt: the loop's FCW and one where every bit of p toggles.
     fcws = {"dsm24": dsm_cosim.fcw_for(2441.7e6), "dsm23": (23, 1 << 15)}
@@ -340,11 +375,11 @@ def main():
             decks[f"{name}_{when}"] = (deck(e, f"{name}_{when}", f, [(0.0, 1), (rel, 0)],
                                             dsm_lines(e, fcw, dly, model, rel), t_stop), ("dsm", rel, dly))
 
-    # PWL runs: random 7/8/9 at the latest p change of the loop; the moduli at the typical one.
-    seq = [rng.choice((7, 8, 9)) for _ in range(13)]
+    # PWL runs: p switched among 7/8/9 at the latest p change of the loop; the moduli 16-31 in one run at the
+    # typical one (3 edges after the last p: room for a latency of 3).
+    seq = SWITCHED
     for name, p_pre, pseq, t_p in (("switched", 8, seq, FB_LATE + T_DSM),
-                                   ("low", 0, list(range(0, 8)) + [7], T_P),
-                                   ("high", 8, list(range(8, 16)) + [15], T_P)):
+                                   ("moduli", 0, list(range(16)), T_P)):
         rel, step = grid_release(HOLD_RST, T)
         edges, changes = chain_model(p_pre, pseq, step, len(pseq) + 3, T, t_p)
         decks[name] = (deck(e, name, f, [(0.0, 1), (rel, 0)], p_sources(p_pre, changes), edges[-1] + 1e-9),
@@ -354,9 +389,9 @@ def main():
         found = spicelib.measures(spicelib.run(e["dir"], name, decks[name][0]))
         return (name, found, *read_waves(e, name))
 
-    order = ["dsm23_late", "dsm24_late", "dsm23_early", "dsm24_early", "switched", "high", "restart", "low"]
+    order = ["moduli", "dsm23_late", "dsm24_late", "dsm23_early", "dsm24_early", "switched", "restart"]
     if crossing:
-        order = ["high", "low"]
+        order = ["moduli"]
         decks = {n: decks[n] for n in order}
     try:
         with ThreadPoolExecutor(max_workers=2) as pool:
@@ -392,11 +427,10 @@ def main():
         return latency_check(periods(name), p_set(name), lat)
 
     def moduli(lat):
-        """Moduli 16-31 each counted right in the low and high decks at carry latency lat (their count)."""
+        """Moduli 16-31 each counted right in the moduli deck at carry latency lat (their count)."""
         right = {}
-        for name in ("low", "high"):
-            for exp, meas, good in check(name, lat):
-                right.setdefault(exp, []).append((meas, good))
+        for exp, meas, good in check("moduli", lat):
+            right.setdefault(exp, []).append((meas, good))
         count = 0
         for n in range(16, 32):
             got = right.get(n, [])
@@ -408,7 +442,7 @@ def main():
 
     if crossing:
         moduli_ok = moduli(CARRY_LATENCY)
-        print(f"corner crossing ({e['corner']} devices at {e['temp']:g} C, {e['vdd']:g} V): the moduli decks "
+        print(f"corner crossing ({e['corner']} devices at {e['temp']:g} C, {e['vdd']:g} V): the moduli deck "
               f"alone, counted at the design's carry latency L = {CARRY_LATENCY}; the switched, carry-latency and "
               f"restart decks are not run here (no row reads them at a crossing)", file=sys.stderr)
         spicelib.figure("moduli_ok", moduli_ok, "{:d}")
@@ -462,15 +496,15 @@ def main():
     print(f"div_rt while mmd_rst holds the chain (from 1 ns after each assertion): at most "
           f"{max(held):.3f} V", file=sys.stderr)
     lo_all, hi_all = [], []
-    for name in ("low", "high", "switched", *dsm_runs):
+    for name in ("moduli", "switched", *dsm_runs):
         _, t, w = results[name]
         ed = edges_of(name)
         rd = read_window(ed, rising(t, w["c4"], 0.0))
         lo, hi = p_window(ed, [rising(t, w[f"mo{i}"], 0.0) for i in (1, 2, 3, 4)])
-        if lo is not None and name not in ("low", "high"):     # the loop's moduli, 23-25
+        if lo is not None and name != "moduli":     # the loop's moduli, 23-25
             lo_all.append(lo)
             hi_all.append(hi)
-        if rd and name in ("low", "high", "switched"):
+        if rd and name in ("moduli", "switched"):
             print(f"{name}: cell 4 reads its captured p3 until {min(rd) * 1e9:.2f} to {max(rd) * 1e9:.2f} ns "
                   f"after the div_rt edge", file=sys.stderr)
     if lo_all:
