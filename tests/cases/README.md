@@ -7,12 +7,14 @@ latency). They are generated files: the first line of each names the command, th
 run that wrote it; the generator is benches/characterise.py.
 
 - `tt/`, `ss/` and `ff/`: the tt, ss and ff runs of the model bench (`signoff sim signoff/mango.toml model --corner C
-  --samples 0 --out /tmp/p4/c7-model-C`, characterise.full) of 2026-12-22 17:13 UTC on the pump of docs/notes/153
-  (the replica servo), copied from those runs' char/ folders. They ran in the working tree on 6fb2399 before the
-  commit that adds them (one comment of blocks/cp.sp changed), so their first lines name 6fb2399 and its
-  uncommitted files; blocks/cp.sp is the one committed with them (blocks.sha256 names its content). Their data
-  lines but elapsed_s are those of the folders of 6fb2399 (runs /tmp/p4/c6-model-C of 14:39 UTC, the same devices), which
-  the clean-clone CI of 6fb2399 read. `tt/` is read by
+  --samples 0 --out /tmp/scr/model-C`, characterise.full) of 2026-12-23 01:10 UTC on the DTC's fifth cut (docs/notes/154,
+  155: the start latch L, b1 and c stopped after t2, a clock NOR a slave; the fit's code 223 replaced by 239),
+  copied from those runs' char/ folders. They ran in the working tree on 2196179 before the commit that adds the
+  fifth cut, so their first lines name 2196179 and its uncommitted files; blocks/dtc.sp is the one committed with
+  them (blocks.sha256 names its content). Against the folders of 6fb2399 only the DTC's curve moved: D0 2.1861 /
+  2.6997 / 1.7811 ns at tt / ss / ff against 2.1798 / 2.6929 / 1.7772, dtc_inl_lsb 0.1933 / 0.1254 / 0.2602
+  against 0.2939 / 0.4393 / 0.1208; the divider path's delays (and so the loop's div_rt phase that the dtc and
+  dtcphase benches read), the pump, the filter, the PFD and the oscillator's curves are unchanged. `tt/` is read by
   the logic bench (tb/), `make model`, the lfpm bench and the loop bench (the filter replaced by its measured
   elements); `ss/` by the model bench's seeded runs (the row frac_spur_mismatch at ss), which re-measure the DTC's
   curve at 2400.39 MHz and the pump at the logic's code with the sample's mismatch and take the rest from here
