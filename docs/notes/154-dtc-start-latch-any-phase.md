@@ -45,6 +45,9 @@ one-period jump included. On the fifth cut before the per-slave clock NORs (runs
 | tt | -9.6 ps | +172.8 ps | 172.8 ps | 7.7 |
 | ff | -5.9 ps | -182.4 ps | 182.4 ps | 7.5 |
 
+On the cut as committed (with the per-slave clock NORs of note 155): 64.79 ps at ss (run /tmp/scr/ph3-ss, 7.0 CPU
+minutes); tt and ff not rerun before CI, which runs all three.
+
 The boundary at ss is the one jump a period that every start path on ck_vco has: div_rt 53 ps after the fall, arm
 reaches L too late in the high half and the start moves one period on (at +76.8 ps the codes erred by 3-4 ps, a
 partial resolution, and from +89.6 ps by one period). It sits closest at ss, not at ff as the issue expected for
@@ -52,5 +55,11 @@ the fourth cut: arm's path (two NOR stages and the 3u/6u driver into ~30 fF) is 
 after t2 (note 155) the ss figure was the same, 67.19 ps (run /tmp/scr/ph2-ss).
 
 **Fault.** tests/faults/dtc_latch_clock_inverted.patch swaps ck_vco and b1 on L's four clocked devices, so L is
-transparent while S0 evaluates: margin 6.4 ps at ss (run /tmp/scr/fault-ss), the row missed; signoff/mango.toml
-lists it as the row's fault.
+transparent while S0 evaluates: margin 6.4 ps at ss before the clock NORs (run /tmp/scr/fault-ss) and 5.599 ps on
+the cut as committed (run /tmp/scr/fault2-ss: conversions off by 0.6-150 ps at every swept phase but the loop's
+own), the row missed; signoff/mango.toml lists it as the row's fault.
+
+**Also changed.** benches/dtc.py converts at the loop's phase (tests/cases/C) and checks every conversion's start;
+the model (model/src/loop.cpp) starts the DTC's phase 1 two periods after the first fall that follows div_rt, as
+the transistor DTC does at the loop's phase (make model-test passes: 0 failures, 2026-12-23). The mmd bench's late
+fb (FB_LATE) is 4.0 ns, past the fifth cut's latest fb (D0 2.70 ns at ss plus 0.83 ns from div_rt to t1).

@@ -63,5 +63,11 @@ bit's clock is its own now) but the state of the ramp and the cascode nodes at t
 255 - 2^n (seven bits on the ramp for a period) and code 0; it is part of each bit's weight, which the fit takes,
 and the held-out codes show no bit-7 pattern left.
 
+**The check catches what the fit cannot model.** A scratch copy of the tree with a delay switched by e7·e6 (two
+0.5u NMOS in series, gates e7 and e6, from the output buffer's node fbi to a 1u x 1u cap_cmim; not in the product)
+at tt (run /tmp/scr/e76-tt, 2026-12-23): held-out residuals 192 +1.012, 223 +0.538, 224 +0.544 LSB, fit_check_lsb
+1.012 and rms 0.521: the run failed, as it must. The fitted curve alone read 0.686 LSB of INL there and the
+measured codes 0.987, so a run that reported the fit's INL would have passed it.
+
 **Not done here.** The dummy slave itself (the NOR a slave stands in for it, argued above); the coupling of c to
 the comparator's input is a layout figure (under 0.003 fF, the next issue's drawing).
