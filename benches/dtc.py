@@ -126,9 +126,10 @@ FIT_CODES = [0, 1, 2, 4, 8, 16, 32, 64, 128, 255, 127, 63, 191, 85, 170, 31, 239
 # codes only while their residuals are within FIT_CHECK_RMS and FIT_CHECK_MAX, else the run fails. Each comes
 # after a code with its own bit-7 state (bit 7's memory is read apart, FIT_MEM7): codes under 128 first (the fit
 # codes end at 0), then a code 255 not read, then those of 128 and over. HELD_WORST is the worst code of the
-# last 256-code run (make dtc-whole); 192, 223 and 224 the codes the fit missed by 0.3-0.46 LSB at ss and ff on
-# the fourth cut (DR-22); 37, 101 and 150 a fixed spread.
-HELD_WORST = 224
+# last 256-code run (make dtc-whole CORNER=ss of 2026-12-23 on the fifth cut, build/signoff/dtc-whole-ss: code 5
+# at -0.205 LSB from the 256 codes' best line, 224 next at -0.191); 192, 223 and 224 the codes the fit missed by
+# 0.3-0.46 LSB at ss and ff on the fourth cut (DR-22); 37, 101 and 150 a fixed spread.
+HELD_WORST = 5
 HELD_CODES = sorted({37, 101, 150, 192, 223, 224, HELD_WORST}, key=lambda c: (c >= 128, c))
 FIT_CHECK_RMS = 0.1   # LSB
 FIT_CHECK_MAX = 0.25  # LSB

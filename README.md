@@ -96,14 +96,17 @@ those of this commit; a run on other block files fails: tests/cases/README.md). 
 a 2^17-cycle record, the whole band folded (DR-21, docs/notes/130-132): at 2400.39 MHz the truncation of
 acc[7:0] alone gives a line at 195 kHz near -48 dBc, which the seeds' DTC mismatch joins at 390 and 780 kHz.
 
-**The DTC's INL** in CI is that of its fitted curve: the bit weights and the ramp's bow fitted to 20 codes
-converted at a 5 ps step (docs/notes/76), held only while a conversion's clock runs (benches/pacedrun.py, 100 ps
-between them: the codes within 0.006 LSB of the 5 ps deck's, at about 0.6 of its CPU time; each delay read at 11
-digits: docs/notes/148); all 256 codes one by one cost about 46 core-minutes a run at ss and
-run outside CI (`make dtc-whole CORNER=ss`). On the same netlist at ss (fourth cut, commit e3455ee, the block
-unchanged since): 0.413 LSB on the 256 codes against 0.436 on the fit; seed 2, 0.471 against 0.460 (notes 74-76).
-The issue's target of 0.4 LSB at every corner is met at tt (0.2965 LSB) and ff (0.1358) and missed at ss (0.4388 on the fit, 0.413 on the
-256 codes): signoff/pending dtc-inl-target, attempts in notes 72 and 74 (the MSB's weight and a mid-code bow).
+**The DTC's INL** in CI is the larger of its fitted curve's and every measured code's own (DR-22): the bit weights
+and the ramp's bow fitted to 20 codes converted at a 5 ps step (docs/notes/76), held only while a conversion's clock
+runs (benches/pacedrun.py; docs/notes/148). Every run, nominal and seeded, also converts seven held-out codes (5,
+37, 101, 150, 192, 223, 224; 5 the worst of the last 256-code run), each after a code of its own bit-7 state, and fails where their residuals against the fit
+pass 0.25 LSB or 0.1 LSB rms (fit_check_lsb; docs/notes/155). All 256 codes one by one cost 41 core-minutes a
+run at ss (build/signoff/dtc-whole-ss of 2026-12-23: 0.206 LSB on the 256 codes, 0.202 reported) and run outside CI (`make dtc-whole CORNER=ss`). On the fifth cut (docs/notes/154, 155; runs
+/tmp/scr/dtc3-C of 2026-12-23, nominal devices): INL 0.193 / 0.202 / 0.328 LSB at tt / ss / ff, fit_check_lsb
+0.132 / 0.166 / 0.083, memory 0.022 / 0.022 / 0.041 LSB: the issue's target of 0.4 LSB is met at every corner
+(the fourth cut missed it at ss, 0.44 LSB on its fit). The DTC takes div_rt at any phase against ck_vco (its start
+latch, DR-28); the dtcphase bench sweeps div_rt over a period around the loop's own phase (row
+dtc_phase_margin_ps: 172.8 / 64.79 / 182.4 ps at tt / ss / ff, runs /tmp/scr/ph-tt, ph3-ss, ph-ff).
 
 **The whole transistor loop to lock** (`make loop-transistor CORNER=tt`, the first form, outside CI): run once after the repairs, on commit d9ae05c
 (the fourth-cut DTC, the pfd's second cut), 2026-12-20 21:53 to 00:03 UTC (130 minutes on one core beside other

@@ -20,9 +20,12 @@ the first deck's fb less the second's, on the same clock grid.
   slowly, and the bit masters that take q0 (the bits set) were timed from a slow edge, so the error grows with
   the code. The review's +-165 ps and the ss settle run's late cycles (note 153: 60-285 ps in ten cycles) are
   this race where the loop's phase noise moves div_rt a little: a partial discharge resolves either way.
-- The same scratch on the fifth cut (L and the stop of b1 and c, before the per-slave clock NORs of note 155;
-  run /tmp/scr/race-ss-new, 21.4 CPU minutes): 103 of the 104 within 0.5 LSB (0.8 ps); one, code 119 after 225,
-  off by +1.0 ps.
+- The same scratch on the fifth cut as committed (run /tmp/scr/race-ss-final, 20.0 CPU minutes): 103 of the 104
+  within 0.5 LSB (0.8 ps), 0.26 ps mean |error|; one, code 225 after 76 (bit 7 changed), off by +1.0 ps. On the cut
+  before the per-slave clock NORs (run /tmp/scr/race-ss-new) it was the same: one of 104, code 119 after 225, +1.0
+  ps. What is left is no race (a race moves a conversion by several ps or a period) but a sensitivity of a few
+  tenths of a ps to where div_rt's edge (and arm's, ~30 fF switched) falls against the clock, 130 ps apart in the
+  two decks; the loop holds div_rt at its own phase, where the dtc bench converts.
 
 **Fix (blocks/dtc.sp, fifth cut).** A latch L ahead of S0, transparent while ck_vco is high and holding while it is
 low (the issue's first way), both stages static: an input stage lb = NOT arm while ck_vco is high, a feedback

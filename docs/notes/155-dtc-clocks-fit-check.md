@@ -30,7 +30,7 @@ dummy master and slave (about 136 devices more, some 40 % on every DTC deck: the
 NORs' inputs, which switch alike at every edge.
 
 **The fit.** FIT_CODES keep 20 codes with 239 in the place of 223, which is held out. Every run, nominal and
-seeded, converts the held-out codes 37, 101, 150, 192, 223 and 224 after the fit codes in the same deck, each after
+seeded, converts the held-out codes 5 (the worst of the 256-code run below), 37, 101, 150, 192, 223 and 224 after the fit codes in the same deck, each after
 a code with its own bit-7 state (those under 128 after the fit's last 0, then a 255 not read, then the rest), and
 prints fit_check_lsb (the largest residual) and fit_check_rms_lsb; the run fails above 0.25 or 0.1 LSB rms. The
 INL reported is the larger of the fitted curve's (inl_fit_lsb) and every measured code's own distance from that
@@ -62,6 +62,14 @@ still reads 0.4-0.8 ps longer firing alone than with all the others at tt and ff
 bit's clock is its own now) but the state of the ramp and the cascode nodes at t2, which differ between code
 255 - 2^n (seven bits on the ramp for a period) and code 0; it is part of each bit's weight, which the fit takes,
 and the held-out codes show no bit-7 pattern left.
+
+**All 256 codes at ss** (`make dtc-whole CORNER=ss`, 2026-12-23, build/signoff/dtc-whole-ss, 41.1 CPU minutes on
+four runs at once): INL 0.206 LSB on the 256 codes, against 0.139 on the fitted curve and 0.202 on its measured
+codes (the reported figure); the whole curve less the fitted one 0.098 LSB rms; memory 0.015 ps on each deck's REF
+code; gain +0.017 %. So the 256-code INL is 0.004 LSB above the one reported, on the six held-out codes of the runs
+above: DR-22's condition (the whole run's INL no larger than the reported) is missed by that much at ss. The worst
+code there, 5 (-0.205 LSB from the 256 codes' best line; 224 next at -0.191), is held out from then on
+(HELD_WORST), so a CI run's measured codes include it; the runs in the table above held the six others only.
 
 **The check catches what the fit cannot model.** A scratch copy of the tree with a delay switched by e7·e6 (two
 0.5u NMOS in series, gates e7 and e6, from the output buffer's node fbi to a 1u x 1u cap_cmim; not in the product)
