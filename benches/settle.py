@@ -10,9 +10,11 @@ oscillator and the divider chain fitted to the corner's characterisation folder:
   divider     bench Verilog (benches/behav/settle_top.sv) in the accumulator's d_cosim top: counts 16 + p
               oscillator periods with the chain's carry latency, div_rt one oscillator period wide at the
               measured div_delay_s, and ck_vco at ckvco_delay_s (d_buffers and dac_bridges at the measured
-              edges) only in a window from 3 periods before the divider edge to the first ck_vco rise after
-              the comparator's decision (fb, retimed onto the oscillator as the cosim's inputs must be:
-              docs/notes/84), so that nothing switches at the VCO rate between conversions (DR-17).
+              edges) only in a window from PRE periods before the divider edge (two before div_rt rises) to
+              the first ck_vco rise after the comparator's decision (fb caught and retimed T_DEC after an
+              oscillator edge, as the cosim's inputs must be: docs/notes/84), half a period to one and a half
+              after fb; between conversions nothing switches at the VCO rate (DR-17) and the solver takes its
+              TMAX steps (docs/notes/157).
 Start near lock as benches/loop.py does: vtune from the curve; a start-up run with the pump held off finds the
 DTC's fb edges, and the reference's first edge is laid one period after the last of them, the PFD released
 1 ns before it. Two runs then go side by side, alike up to the step: both hold the lock window (the microsecond
@@ -65,7 +67,13 @@ T_ACQUIRE = 0.3e-6     # reference start to the lock window's opening: with the 
                        # (docs/notes/123; 0.5 us before it, docs/notes/81)
 WINDOW = 1.0e-6        # the lock window: the microsecond before the step (DR-9)
 RESPONSE = 1.0e-6      # after the step: the response to 10 % settling and the proof that it stays there
-PRE = 3                # ck_vco window opens this many oscillator periods before the divider edge
+PRE = 1                # ck_vco's window opens this many oscillator periods before the divider edge: its first fall
+                       # two periods before div_rt rises, whose arm the DTC's start latch takes in a later high half
+                       # (3 until 2026-12-23, the window then closing on the accumulator's clock ~1.1-1.5 ns after
+                       # fb; the deck now takes 23 % fewer time points at tt, 17 % at ss: docs/notes/157)
+T_DEC = 100e-12        # the decision's retiming flop (clk_dec, which closes the ck_vco window alone): on the
+                       # oscillator's rising edges, its output 101 ps after one (1 ps rise and fall), midway to the
+                       # falling edge at which the window closes
 T_CK_BUF = 20e-12      # ck_vco's buffer delay; div_rt's is set from it to the measured offset
 T_COSIM = 20e-12       # d_cosim's output delay: 1 ps lost input events that came within it (docs/notes/84)
 T_ADC = 5e-12          # fb, resets -> their retiming flops
@@ -75,8 +83,9 @@ T_RETIME = 100e-12     # retiming flops on the oscillator's rising edges: the co
                        # record, 2026-12-21): fb reaches the dsm 1.1-1.5 ns late, e 1.4-1.8 ns after fb, still
                        # ~6 ns before the next divider edge
 T_E = 0.3e-9           # the dsm's fb-to-output delay (as benches/dsm_cosim.py)
-TMAX = 200e-12         # step cap: about the oscillator's half period, whose edges are time points anyway;
-                       # the DTC's edges set the steps where it switches (docs/notes/81)
+TMAX = 200e-12         # step cap: about the oscillator's half period; the DTC's edges set the steps where it
+                       # switches (docs/notes/81). d_osc's own edges are events, not time points: with ck_vco's
+                       # window closed the solver steps at this cap (docs/notes/157)
 MODES = dsm_cosim.MODES
 P_NODES = ["s_p3", "s_p2", "s_p1", "s_p0"]
 E_NODES = [f"s_e{i}" for i in range(7, -1, -1)]
@@ -217,7 +226,7 @@ class Fit:
 def build(folder, dsm_latency=0):
     """Verilate benches/behav/settle_top.sv with rtl/mango_dsm.sv through ngspice's vlnggen (as
     benches/dsm_cosim.py builds the dsm alone); return the library's path."""
-    name = f"settle_top_l{dsm_latency}"
+    name = f"settle_top_l{dsm_latency}_pre{PRE}"
     cwd = os.path.join(os.path.abspath(folder), name + "_build")
     os.makedirs(cwd, exist_ok=True)
     shutil.copy(os.path.join(BEHAV, "settle_top.sv"), os.path.join(cwd, name + ".v"))
@@ -225,7 +234,7 @@ def build(folder, dsm_latency=0):
     if os.path.exists(out):
         os.remove(out)
     cmd = ["ngspice", "vlnggen", "--", "--timescale", "1fs/1fs", "--top-module", "settle_top",
-           f"-GDSM_LATENCY={dsm_latency}", os.path.join(ROOT, "rtl", "mango_dsm_pkg.sv"),
+           f"-GDSM_LATENCY={dsm_latency}", f"-GPRE={PRE}", os.path.join(ROOT, "rtl", "mango_dsm_pkg.sv"),
            os.path.join(cwd, name + ".v"), os.path.join(ROOT, "rtl", "mango_dsm.sv")]
     run = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True)
     if os.path.exists(os.path.join(cwd, name + ".so")):
@@ -243,8 +252,8 @@ def behavioural_lines(fit, model, vdd, fb="fb", rst="dsm_rst_a", mmd_rst="mmd_rs
     m = MODES[mode]
     word = (fit.nint << 16) | fit.frac
     lvl = lambda b: "s_one" if b else "s_zero"
-    bus_in = ["s_clk", "s_osc", "s_rstn", "s_mrst", *(lvl(b) for b in bits(fit.latency, 2)),
-              *(lvl(b) for b in bits(PRE, 2)), lvl(dither), lvl(m >> 1 & 1), lvl(m & 1),
+    bus_in = ["s_clk", "s_osc", "s_rstn", "s_mrst", *(lvl(b) for b in bits(fit.latency, 2)), "s_dec", "s_zero",
+              lvl(dither), lvl(m >> 1 & 1), lvl(m & 1),
               *(lvl(b) for b in bits(word, 21))]
     dig_e = [f"s_e{i}" for i in range(7, -1, -1)]
     dig_p = [f"s_p{i}" for i in range(3, -1, -1)]
@@ -269,6 +278,11 @@ def behavioural_lines(fit, model, vdd, fb="fb", rst="dsm_rst_a", mmd_rst="mmd_rs
         "as_rt2 s_rsta s_osc NULL NULL s_rstn NULL s_rt",
         "as_rt3 s_mrsta s_osc NULL NULL s_mrst NULL s_rt",
         f".model s_rt d_dff(clk_delay={T_RETIME:.4g} set_delay=1e-12 reset_delay=1e-12)",
+        "* the decision, retimed fast for the ck_vco window's close alone (the accumulator's clock stays s_clk): the",
+        "* window follows fb by events, whatever the DTC's latency (docs/notes/157)",
+        "as_rt4 s_fbq s_osc NULL NULL s_dec NULL s_rtd",
+        f".model s_rtd d_dff(clk_delay={T_DEC:.4g} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 "
+        "fall_delay=1e-12)",
         "as_one s_one s_pu", ".model s_pu d_pullup(load=0)",
         "as_zero s_zero s_pd", ".model s_pd d_pulldown(load=0)",
         "* accumulator and divider (benches/behav/settle_top.sv): outputs 1 ps after their inputs",
@@ -795,7 +809,8 @@ def check_divider(e, char_dir, channel_mhz=2441.7, t_stop=100e-6, log=sys.stderr
     per_cycle = [sum(1 for c in ck_dn if a < c <= b) for a, b in zip(dv_up[:200], dv_up[1:201])]
     check(max(per_cycle) <= PRE + 11,
           f"ck_vco falls {min(per_cycle)}-{max(per_cycle)} times a divider period (window from {PRE} before "
-          f"the divider edge to the first rise after the decision 2 ns after it, as the dsm sees it retimed)")
+          f"the divider edge to the first rise after the decision, fb 2 ns after div_rt, retimed {T_DEC * 1e12:.0f} "
+          f"ps after the next oscillator edge)")
     err = cosim_errors(vcd, T_REL, fit.latency, fit.frac)
     check(not any(err.values()), f"the co-simulated top's record: {err}")
     print(f"settle check: {t_stop * 1e6:.0f} us in {wall:.0f} s", file=log)
