@@ -77,5 +77,16 @@ at tt (run /tmp/scr/e76-tt, 2026-12-23): held-out residuals 192 +1.012, 223 +0.5
 1.012 and rms 0.521: the run failed, as it must. The fitted curve alone read 0.686 LSB of INL there and the
 measured codes 0.987, so a run that reported the fit's INL would have passed it.
 
+**The 24 seeds at ss** (`signoff sim signoff/mango.toml dtc --corner ss --samples 24 -j 3`, run /tmp/scr/seeds-ss,
+2026-12-23, six held-out codes; 4.2-4.5 CPU minutes a seed): the check fails in 13 of 24 (rms 0.101-0.154 LSB;
+seeds 12 and 15 also past 0.25 at most, 0.261 and 0.268), so those runs give no INL and dtc_inl is listed in
+signoff/pending; the INL of all 24 is 0.170-0.456 LSB (0.32-0.97 on the fourth cut's fit). Codes 192 and 224 still
+sit low at ss (-0.09 and -0.18 LSB nominal, to -0.25 in the seeds). The basis is near its limit: fitted to all 256
+codes of the make dtc-whole run it leaves 0.055 LSB rms (0.146 at most; with the products of the top bits 0.052),
+so the 20-code fit cannot be held to 0.1 LSB rms at six or seven codes once mismatch adds to it. Next: more fit
+codes, or a finer step for the fit deck (the 10 ps code decks of make dtc-whole carry their own step error).
+With code 5 added (runs /tmp/scr/dtc4-C) the nominal runs pass: fit_check 0.121 / 0.177 / 0.084 LSB, rms 0.062 /
+0.082 / 0.046 at tt / ss / ff, INL 0.193 / 0.213 / 0.328 LSB, 10.2 CPU minutes a run.
+
 **Not done here.** The dummy slave itself (the NOR a slave stands in for it, argued above); the coupling of c to
 the comparator's input is a layout figure (under 0.003 fF, the next issue's drawing).
