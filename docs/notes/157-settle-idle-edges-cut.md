@@ -90,8 +90,19 @@ run less the start-up run, which is its first 225 ns):
 
 The host's load moves CPU seconds by up to a third (note 147); the points are the firmer measure.
 
-**In the loop bench.** The loop bench at ss on the fifth-cut DTC with this cut: to be run once the main
-checkout's tests/cases name that DTC.
+**In the loop bench** (`signoff sim signoff/mango.toml loop --corner ss -j 3 --out /tmp/settle/r-loop-ss`, this
+cut with the main checkout's fifth-cut DTC, its benches/dtc.py, dtcphase.py and tests/cases copied in, not
+committed: blocks/dtc.sp sha256 e0aee5c4..., 2026-12-23 02:01-02:31 UTC). A first run (/tmp/settle/r-loop-ss-first)
+stopped at the ten-cycle plot: matplotlib was not installed on this machine (make setup installs it); installed,
+the run was repeated. Figures: freq_error_khz -16.54 (lock met), count_errors 0, correction_pct 27.51,
+dtc_residual_ps 0.4703, power_mw 23.89 (all met); the pair's step: overshoot 30.17 ps, first at the step
+253.1 ns, 10 % settling 760.8 ns, fit residual 0.85 ps (no single-cycle outlier: the response 230 ps at 440 ns,
+213.9 at 950 ns); settle_pfd_error_rms_ps 3.266, settle_phase_offset_ps -13.96; cosim check 0 / 0 / 0 / 0.
+step_agreement is read at ss and misses: 30.18 % (at most 20): overshoot 7.6 %, first time 24.2 %, settling
+30.2 %, and the ten-cycle drop 24.7 % (33.57 ps against the model's 41.86), a run that this cut does not touch.
+The settle run: 2.529 us in 891 s (170 ns a minute; the start-up 185), 16.06 minutes; the bench 35.37 CPU
+minutes (CI's ss, 6fb2399, fourth-cut DTC, beside CI's other runs: 60.37 ns a minute, 84.83 CPU minutes; not a
+like-for-like figure: the load and the DTC differ).
 
 **Not done.** The issue aimed at about 80 CPU minutes over the three corners, on the premise that 44 % of the
 deck's points were idle oscillator edges. Ungated ck_vco outside the conversion was 26 % of them at tt (3,736 of
