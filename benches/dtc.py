@@ -44,8 +44,9 @@ fit's rms residual.
 
 Held-out codes (DR-22): every run converts HELD_CODES after the fit codes, in the same deck, each after a code
 with its own bit-7 state, and never fits them. Their residuals against the fitted curve are fit_check_lsb (the
-largest) and fit_check_rms_lsb; the run fails where they exceed 0.25 LSB or 0.1 LSB rms, since the fitted curve
-then does not stand for the 256 codes.
+largest) and fit_check_rms_lsb; where they exceed 0.25 LSB or 0.1 LSB rms the fitted curve does not stand for
+the 256 codes, and the run gives no INL: inl_lsb is not printed (stderr says why), so the row dtc_inl fails
+for that run; the figures that do not rest on the fit are printed as ever.
 
 The 256-code decks run only with DTC_WHOLE=1 (make dtc-whole CORNER=ss, outside CI); a CI run measures the fitted
 curve with its memory blocks and held-out codes, the window decks, the DR-1 margin and fb's edge.
@@ -123,7 +124,7 @@ WIN_ALONE = [c for n in range(8) for c in (1 << n, 255 - (1 << n))]
 FIT_CODES = [0, 1, 2, 4, 8, 16, 32, 64, 128, 255, 127, 63, 191, 85, 170, 31, 239, 96, 160, 0]
                    # 239 in the place of 223, which is held out (DR-22)
 # Held-out codes (DR-22): converted in every run after the fit codes, never fitted; the fit stands for the 256
-# codes only while their residuals are within FIT_CHECK_RMS and FIT_CHECK_MAX, else the run fails. Each comes
+# codes only while their residuals are within FIT_CHECK_RMS and FIT_CHECK_MAX, else the run gives no INL. Each comes
 # after a code with its own bit-7 state (bit 7's memory is read apart, FIT_MEM7): codes under 128 first (the fit
 # codes end at 0), then a code 255 not read, then those of 128 and over. HELD_WORST is the worst code of the
 # last 256-code run (make dtc-whole CORNER=ss of 2026-12-23 on the fifth cut, build/signoff/dtc-whole-ss: code 5
@@ -604,7 +605,8 @@ def main():
         except spicelib.BenchError as err:
             spicelib.fail(str(err))
         write_delays(folder, d)
-        spicelib.figure("inl_lsb", max(inl_c, inl_m))
+        if fit_stands(fc_max, fc_rms):
+            spicelib.figure("inl_lsb", max(inl_c, inl_m))
         spicelib.figure("dnl_lsb", dnl)
         spicelib.figure("lsb_ps", lsb * 1e12)
         spicelib.figure("gain_error_pct", (lsb / (T / 256) - 1) * 100)
@@ -613,7 +615,6 @@ def main():
         spicelib.figure("fit_rms_lsb", rms / (T / 256))
         spicelib.figure("fit_check_lsb", fc_max)
         spicelib.figure("fit_check_rms_lsb", fc_rms)
-        held_out_gate(fc_max, fc_rms)
         return
     wins = {f: window_deck(e, f, dph) for f in (2.39e9, 2.49e9)}
     extra = [(f"win_{f / 1e6:.0f}", wins[f][0]) for f in wins] + [(fname, ftext)]
@@ -682,7 +683,8 @@ def main():
         print(f"the block has memory: {memory:.2f} LSB beyond {DECK_TOL} LSB", file=sys.stderr)
     if not margins:
         spicelib.fail("no conversion of code 255 gave a DR-1 margin")
-    spicelib.figure("inl_lsb", max(inl, inl_m))
+    if whole or fit_stands(fc_max, fc_rms):
+        spicelib.figure("inl_lsb", max(inl, inl_m))
     spicelib.figure("dnl_lsb", dnl)
     spicelib.figure("lsb_ps", lsb * 1e12)
     spicelib.figure("gain_error_pct", (lsb / (T / 256) - 1) * 100)
@@ -704,15 +706,18 @@ def main():
         # bit 7 against the bits' mean, the worse of with all and alone (the issue's target: within 0.3 ps)
         b7 = max((x[7] - sum(x.values()) / 8 for x in (w, wa)), key=abs)
         spicelib.figure(f"window_b7_mean_{f / 1e7:.0f}_ps", b7 * 1e12)
-    held_out_gate(fc_max, fc_rms)
 
 
-def held_out_gate(fc_max, fc_rms):
-    """The run fails where the held-out codes leave the fit (DR-22): the fitted curve does not then stand for
-    the 256 codes."""
+def fit_stands(fc_max, fc_rms):
+    """Whether the fitted curve stands for the 256 codes (DR-22): the held-out codes within FIT_CHECK_RMS and
+    FIT_CHECK_MAX. Where it does not, the run gives no INL (inl_lsb is not printed, so the row dtc_inl fails for
+    that run, never reads a value from an unchecked fit); its other figures, which do not rest on the fit, stand."""
     if fc_rms > FIT_CHECK_RMS or fc_max > FIT_CHECK_MAX:
-        spicelib.fail(f"the held-out codes leave the fitted curve: {fc_rms:.3f} LSB rms (at most {FIT_CHECK_RMS}), "
-                      f"{fc_max:.3f} LSB at most (at most {FIT_CHECK_MAX}); the fit does not stand for the 256 codes")
+        print(f"the held-out codes leave the fitted curve: {fc_rms:.3f} LSB rms (at most {FIT_CHECK_RMS}), "
+              f"{fc_max:.3f} LSB at most (at most {FIT_CHECK_MAX}); the fit does not stand for the 256 codes: no "
+              "inl_lsb from this run", file=sys.stderr)
+        return False
+    return True
 
 
 def write_delays(folder, d):

@@ -22,7 +22,7 @@ PROCESSES = {
     "model": "2 (characterisation); 1 a sample (its DTC deck paced)",
     "dtc": "1 (paced)",
     "vco": "2", "mmd": "2", "pfdcp": "2", "cpslope": "2", "lfpm": "1", "logic": "1 (no ngspice)", "lockdisc": "2",
-    "cpmatch": "2",
+    "cpmatch": "2", "dtcphase": "1",
 }
 # the runs that `signoff run signoff/mango.toml` makes of each bench (rows' corners, samples, crossings, faults)
 RUNS = {
@@ -37,6 +37,7 @@ RUNS = {
     "lockdisc": ["tt", "ss", "ff"],
     "cpslope": ["tt", "ss", "ff"],
     "cpmatch": ["ss_temp_-40", "fault cp_sink_switches_quarter"],
+    "dtcphase": ["tt", "ss", "ff", "fault dtc_latch_clock_inverted"],
 }
 CORES = 8
 
@@ -57,9 +58,11 @@ def read(folder):
     for log in glob.glob(os.path.join(folder, "faults", "*", "run", "spec", "*", "*", "command.log")):
         parts = os.path.relpath(log, os.path.join(folder, "faults")).split(os.sep)
         m = re.findall(r"^cpu_min = (\S+)$", open(log, errors="replace").read(), re.M)
-        if m:
-            out[(parts[3], f"fault {parts[0]}")] = dict(cpu=float(m[-1]), start=os.path.getmtime(log),
-                                                       end=os.path.getmtime(log), src=folder)
+        if m:   # a fault whose row has several corners reruns each: their CPU minutes summed
+            k = (parts[3], f"fault {parts[0]}")
+            prev = out.get(k, dict(cpu=0.0))
+            out[k] = dict(cpu=prev["cpu"] + float(m[-1]), start=os.path.getmtime(log), end=os.path.getmtime(log),
+                          src=folder)
     return out
 
 

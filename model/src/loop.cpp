@@ -4,11 +4,6 @@
 #include <algorithm>
 #include <stdexcept>
 
-namespace {
-// ck_vco falls from the first one after div_rt to the DTC's t1 (blocks/dtc.sp, fifth cut: L, then S0, then t1)
-constexpr double kDtcStartPeriods = 2;
-}  // namespace
-
 Loop::Loop(const Char& c, Ctrl& ctl)
     : chr(c),
       ctrl(ctl),
@@ -106,16 +101,14 @@ void Loop::handle_ref_rise() {
 }
 
 // One divider edge at crossing cross_cyc (time t_cross_s): div_rt div_delay_s later (not before now: edge 0's
-// crossing may lie behind the release); the DTC's phase 1 from the ck_vco fall (a crossing + ckvco_delay_s)
-// kDtcStartPeriods after the first fall that follows div_rt, to the next: blocks/dtc.sp's start latch takes arm
-// in the high half after that first fall and S0 fires at the fall that ends it (t0), t1 one period later, at the
-// loop's div_rt phase at every corner (docs/notes/154; benches/dtc.py START_PERIODS).
+// crossing may lie behind the release); the DTC's phase 1 from the first ck_vco fall (a crossing +
+// ckvco_delay_s) after div_rt to the next, as blocks/dtc.sp's gated clock does.
 void Loop::divider_edge(double cross_cyc, double t_cross_s) {
   const double f = vco_f_hz();
   const double t_divrt = std::max(t_s_, t_cross_s + div_delay_s);
   timed_.push({t_divrt, Kind::kDivRt});
   if (pins_.en && pins_.dtc_en) {
-    const double m1 = std::floor(cross_cyc + (t_divrt - t_cross_s - ckvco_delay_s) * f) + 1 + kDtcStartPeriods;
+    const double m1 = std::floor(cross_cyc + (t_divrt - t_cross_s - ckvco_delay_s) * f) + 1;
     if (m1 > vco.phase_cyc) {
       dtc_m1_ = m1;
     } else {                   // that crossing has passed, its ck_vco fall has not

@@ -38,7 +38,7 @@ figure; "pending" means it is not met or not built yet (signoff/pending lists it
 | DR-25 | CI past its hour | the ten-cycle pair from the characterisation beside the settle run (one start-up probe; its two runs one after the other); the settle run and its plain twin one run forked 1 ns before the step (benches/forkrun.py); the loop's DTC curve for the model's step from tests/cases; the pump's slope decks in a short bench of their own; the mmd crossing's run only its moduli decks; the dtc bench's nominal decks one at a time; every bench prints cpu_min; docs/ci-cost.md (make ci-cost); the start-up run's merge not made (docs/notes/142); the solver attempts on the DTC's fit deck (docs/notes/147); every DTC deck at its fine step only while its conversions run (benches/pacedrun.py, libngspice's step callback), the carry latency measured once (the mmd bench), the ten-cycle pair one run forked before its first reference edge (docs/notes/148) | docs/ci-cost.md from the README's CI run; CI's time | partly: the clean-clone CI of 6fb2399 ran 96 minutes (709 CPU minutes; docs/ci-cost.md), that of 8ff4924 98, inside 120, past the 90 asked (docs/notes/148, signoff/pending ci-time) |
 | DR-26 | the lock detector says locked off frequency | a width discriminator at the PFD (blocks/lockdisc.sp, wired in blocks/mango.sp) flags up XOR dn wider than its threshold; synchronised into clk_ref; 32 such cycles raise lol; the counting test stays for slips (docs/notes/135) | lockdisc bench, own row lockdisc_threshold (260-600 ps); logic bench cases 0.5, 5, 20 MHz above and below, lock held 100 us with the DTC on and off at 185 and 360 ps reset widths; the model's DTC-off runs | shown: lockdisc threshold 375 / 505 / 285 ps at tt / ss / ff; logic bench failures = 0 with the new cases (lol 5.3-5.9 us from start 0.5-20 MHz off, 0.4-3.1 us from lock; lock held 100 us DTC on and off at 185 and 360 ps); the model's DTC-off run locks (`make model CHANNEL=2441.7`); workers' runs of 2026-12-21 |
 | DR-27 | the logic is not ready for its flow | keep on the twin flops' own always_ff blocks (docs/notes/136); the channel term once a write (note 137); docs/logic.md's register map generated (rtl/regmap.py); Verilator lint in make test | Yosys read_slang (scratch): both flops kept before and after mapping; make lint; the logic bench | shown in part: both flops kept, mango_regs 17,968 um2 (was 19,680), make lint clean under -Wall (2026-12-21 runs of the logic's changes); the flow's netlist check comes with the flow (pending: flow) |
-| DR-28 | the DTC's start latch races ck_vco at the loop's divider phase | a latch L transparent while ck_vco is high ahead of S0, both static (blocks/dtc.sp fifth cut; latency D0 + T where arm rises in a low half); the dtc bench converts at the loop's div_rt phase from tests/cases and checks each conversion's start; the model's t1 two periods after the first fall (docs/notes/154) | dtcphase bench and row dtc_phase_margin_ps (at least 50 ps at tt, ss, ff) with its fault dtc_latch_clock_inverted; a scratch deck of 104 E-sequence conversions at ss on the old and new DTC; step_agreement at ss | shown on the schematic: margin 172.8 / 64.79 / 182.4 ps at tt / ss / ff (runs /tmp/scr/ph-tt, ph3-ss, ph-ff), the fault 5.599 ps (run /tmp/scr/fault2-ss); the old DTC erred in all 104 conversions at the loop's phase (+4.5 to +10.8 ps), the new in 1 (+1.0 ps; runs /tmp/scr/race-ss-old, race-ss-new); step_agreement at ss: see the README's CI run |
+| DR-28 | the DTC's start latch races ck_vco at the loop's divider phase | a latch L transparent while ck_vco is high ahead of S0, both static (blocks/dtc.sp fifth cut; latency D0 + T where arm rises in a low half); the dtc bench converts at the loop's div_rt phase from tests/cases and checks each conversion's start (docs/notes/154; the model keeps its t1 at the first fall: pending model-dtc-start) | dtcphase bench and row dtc_phase_margin_ps (at least 50 ps at tt, ss, ff) with its fault dtc_latch_clock_inverted; a scratch deck of 104 E-sequence conversions at ss on the old and new DTC; step_agreement at ss | shown on the schematic: margin 172.8 / 64.79 / 182.4 ps at tt / ss / ff (runs /tmp/scr/ph-tt, ph3-ss, ph-ff), the fault 5.599 ps (run /tmp/scr/fault2-ss); the old DTC erred in all 104 conversions at the loop's phase (+4.5 to +10.8 ps), the new in 1 (+1.0 ps; runs /tmp/scr/race-ss-old, race-ss-new); step_agreement at ss: see the README's CI run |
 | DR-29 | the pump's servo starts from nothing | the pump's start-up issue | - | pending: signoff/pending DR-29 |
 | DR-30 | the model's spur away from 2400.39 MHz is the dither's walk | that issue | - | pending: signoff/pending DR-30 |
 | DR-31 | the PFD's up - dn width gain is not one for one | that issue | - | pending: signoff/pending DR-31 |

@@ -63,6 +63,8 @@ the cut as committed (run /tmp/scr/fault2-ss: conversions off by 0.6-150 ps at e
 own), the row missed; signoff/mango.toml lists it as the row's fault.
 
 **Also changed.** benches/dtc.py converts at the loop's phase (tests/cases/C) and checks every conversion's start;
-the model (model/src/loop.cpp) starts the DTC's phase 1 two periods after the first fall that follows div_rt, as
-the transistor DTC does at the loop's phase (make model-test passes: 0 failures, 2026-12-23). The mmd bench's late
+the model (model/src/loop.cpp) was changed to start the DTC's phase 1 two periods after the first fall that follows
+div_rt, as the transistor DTC does at the loop's phase, and changed back: with it the model locked band 10 at
+2400.39 MHz at ss where the seeded frac_spur runs had re-measured the pump at band 9, and 9 of their 10 runs
+failed (the clean-clone CI of c7a6b64); the model keeps the first fall (signoff/pending model-dtc-start). The mmd bench's late
 fb (FB_LATE) is 4.0 ns, past the fifth cut's latest fb (D0 2.70 ns at ss plus 0.83 ns from div_rt to t1).
