@@ -22,7 +22,7 @@ loop and Verilated inside the C++ loop model.
 
 ## Results
 
-The last clean-clone CI run is that of **6fb2399** (2026-12-22, empty HOME, `.ci/run`, 15:33 to 17:09 UTC): it ran 96 minutes, inside CI's 120 and past the issue's 90 on this machine (docs/ci-cost.md, signoff/pending ci-time), and ended SIGNOFF OPEN: every miss is on signoff/pending. Each figure below names its run: **CI** is that run, on the pump of docs/notes/153 (the replica servo); its benches that read the pump (pfdcp, cpslope, cpmatch, loop, model) gave the same figures as the runs of the same day in the working tree before the commit (/tmp/p4/c6-BENCH-C). The commit after it changes one comment in blocks/cp.sp and regenerates tests/cases/ on it (the same devices; the folders' data lines unchanged but their elapsed time). **sim** is `signoff sim signoff/mango.toml BENCH --corner C --samples 0` on 9d89180 (loop at ss, the single settle run before the twin came back). Corners are the specification's: tt (1.2 V, 27 C), ss (1.14 V, 125 C, wcs), ff (1.26 V, -40 C, bcs). Every figure is from the
+The last clean-clone CI run is that of **c7a6b64** (2026-12-23, empty HOME, `.ci/run`, 02:38 to 04:02 UTC): it ran 84 minutes for 453 CPU minutes (docs/ci-cost.md), inside the issue's 100 and 720, and ended **SIGNOFF FAIL** on two benches' errors that the commit after it repairs (4fb0395): the C++ model with the DTC's new start locked band 10 at 2400.39 MHz at ss, so 9 of the 10 seeded frac_spur runs stopped (the model keeps its start now: signoff/pending model-dtc-start), and a dtc run whose held-out codes left the fit exited 1 (4 of the 24 seeds: such a run now gives no INL and keeps its other figures; signoff/pending dtc_inl). Every other miss was on signoff/pending and its four faults were caught. Each figure below names its run: **CI** is that run; **sim** is `signoff sim signoff/mango.toml BENCH --corner C --samples 0` in the working tree (/tmp/scr/model-C: the model bench of 2026-12-23 01:10 UTC on the model as committed, which wrote tests/cases; /tmp/scr/fix-model: its samples 1-2 after the repair). Corners are the specification's: tt (1.2 V, 27 C), ss (1.14 V, 125 C, wcs), ff (1.26 V, -40 C, bcs). Every figure is from the
 schematics (nothing is drawn yet). Rows not met or not built are listed, with their reasons, in
 [signoff/pending](signoff/pending), which `.ci/run` prints.
 
@@ -40,29 +40,30 @@ schematics (nothing is drawn yet). Rows not met or not built are listed, with th
 | cp_pulse_slope, DR-20 (each side within 5 % of Icp) | cpslope.pump_slope_error_pct | 7.46 | 6.11 | 10.58 | CI | pending (three attempts; best 5.745 % at ss, docs/notes/151) |
 | (each side's slope over Icp, up / dn at 0.25, 0.5, 0.75 VDD) | cpslope.pump_slope_* | 0.980 / 1.015, 1.019 / 1.025, 0.952 / 0.925 | 1.004 / 1.056, 1.046 / 1.061, 1.004 / 0.993 | 0.972 / 1.000, 1.006 / 1.001, 0.928 / 0.894 | CI | - |
 | mmd_moduli (16 of 16); mmd_switched; mmd_carry_latency (= 2) | mmd.moduli_ok, switched_ok, carry_latency_cycles | 16, 1, 2 | 16, 1, 2 | 16, 1, 2 | CI | met |
-| mmd_restart, DR-5 (at most 250 ps) | mmd.restart_skew_ps | 1.15 | 1.88 | 0.88 | CI | met |
-| mmd_moduli_ff_hot (16 of 16 at ff devices, 125 C, 1.14 V) | mmd.moduli_ok | | | 16 (the moduli decks alone at the design's latency 2; 3.9 CPU minutes) | CI | met |
-| dtc_gain, DR-7/11/18 (within 1 %) | dtc.gain_error_pct | 0.08578 | -0.1649 | 0.02759 | CI | met |
-| dtc_threshold_margin, DR-1 (at least 0 mV) | dtc.margin_255_mv | 292.6 | 304.9 | 267.9 | CI | met |
-| (DTC INL, fitted curve, LSB; target 0.4; memory, LSB) | dtc.inl_lsb, memory_lsb | 0.2965, 0.0217 | 0.4388, 0.0217 | 0.1358, 0.0408 | CI | see below |
-| dtc_inl (at most 1 LSB; ss, 24 mismatch seeds, fitted curve) | dtc.inl_lsb | | 0.3199 to 0.9732 (24 of 24 seeds; worst seed 9) | | CI | met |
+| mmd_restart, DR-5 (at most 250 ps) | mmd.restart_skew_ps | 1.13 | 1.89 | 0.93 | CI | met |
+| mmd_moduli_ff_hot (16 of 16 at ff devices, 125 C, 1.14 V) | mmd.moduli_ok | | | 16 (the moduli deck alone at the design's latency 2; 0.69 CPU minutes) | CI | met |
+| dtc_gain, DR-7/11/18 (within 1 %) | dtc.gain_error_pct | 0.1483 | -0.03685 | 0.07076 | CI | met |
+| dtc_threshold_margin, DR-1 (at least 0 mV) | dtc.margin_255_mv | 291.7 | 304.1 | 267.1 | CI | met |
+| (DTC INL, the larger of the fit's and the measured codes', LSB; target 0.4; held-out check fit_check_lsb / rms; memory, LSB; bit 7's window less the bits' mean at 2.39 / 2.49 GHz, ps) | dtc.inl_lsb, fit_check_*, memory_lsb, window_b7_mean_* | 0.1934; 0.1209 / 0.0625; 0.0217; -0.085 / -0.224 | 0.2128; 0.1772 / 0.0821; 0.0217; -0.129 / -0.183 | 0.3281; 0.0836 / 0.0460; 0.0408; -0.106 / -0.165 | CI | met (DR-22, DR-23; docs/notes/155) |
+| dtc_inl (at most 1 LSB; ss, 24 mismatch seeds) | dtc.inl_lsb | | 0.170 to 0.425 on the 20 seeds whose held-out codes hold (all 24: 0.170 to 0.456); seeds 6, 12, 15, 21 fail the check (0.102-0.119 LSB rms) | | CI | pending (the fit's check, docs/notes/155) |
+| dtc_phase_margin_ps, DR-28 (at least 50 ps) | dtcphase.phase_margin_ps | 172.8 | 64.79 | 181.6 | CI | met; its fault 5.599 ps at ss (run /tmp/scr/fault2-ss) and caught in CI (docs/notes/154) |
 | lockdisc_threshold, DR-26 (260-600 ps) | lockdisc.threshold_ps | 375 | 505 | 285 | CI | met |
-| lock_typical, lock (within +-100 kHz; settle run started 200 kHz above the channel) | loop.freq_error_khz | -16.88 | -23.21 | -17.49 | CI | met |
+| lock_typical, lock (within +-100 kHz; settle run started 200 kHz above the channel) | loop.freq_error_khz | -12.86 | -16.54 | -19.34 | CI | met |
 | loop_count (0; ten-cycle runs, Nint checked, divider edges without fb counted) | loop.count_errors | 0 | 0 | 0 | CI | met |
-| loop_correction (at least 10 %; ten-cycle difference) | loop.correction_pct | 29.32 | 27.76 | 35.59 | CI | met |
-| loop_dtc_residual (at most 3 ps; plain ten-cycle run) | loop.dtc_residual_ps | 0.4999 | 0.4862 | 0.6303 | CI | met |
-| step_agreement (at most 20 %; model against the settle pair's fitted step and the ten-cycle drop) | loop.step_error_pct | 9.756 | not read | 12.05 | CI | met at tt and ff (26.49 / 14.67 % on the old servo, CI of 8ff4924; docs/notes/152, 153); pending at ss: the pair's difference swings between 213 and 238 ps to 950 ns, with the ss run's fb edge late by 60-285 ps in ten single cycles: the DTC's delay, the divider's edge on time (not the pump; docs/notes/153) |
-| (step on the fit, the pair's difference, 200 ps: overshoot ps, first at the step ns, 10 % settling ns; model) | loop.step_*, model_step_* | 36.35, 256.5, 822.9; model 33.49, 233.7, 784.3 | 236 ps at 400 ns, then 213-238 ps, not read | 37.95, 216.2, 685.5; model 35.48, 198.8, 673.8 | CI | - |
-| (ten-cycle drop, ps; model) | loop.diff_drop_ps, model_diff_drop_ps | 35.54; 38.96 | 33.78; - | 43.09; 48.29 | CI | - |
-| power (at most 90 mW at tt; plain ten-cycle run) | loop.power_mw | 30.23 | 23.91 | 38.0 | CI | met |
-| (loop bench: settle run ns a minute, CPU minutes of the bench) | loop.settle_rate_ns_min, cpu_min | 58.25, 90.56 | 60.37, 84.83 | 57.9, 93.93 | CI | - |
-| lock_time (at most 20 us, from reset, search included) | model.lock_time_us | 10.31 | 10.77 | 9.808 | CI | met |
-| bandwidth_low, bandwidth_high (1.6-2.4 MHz) | model.bw_min_mhz, bw_max_mhz | 1.804-2.178 | 1.879-2.254 | 1.732-2.153 | CI | met |
-| phase_margin (at least 55 deg) | model.pm_min_deg | 59.64 | 57.92 | 60.05 | CI | met |
-| lf_phase_margin (at least 55 deg, the filter as drawn at tt) | lfpm.pm_min_deg | 59.64 | | | CI | met |
-| frac_spur (at most -40 dBc at 2400.39 MHz, DTC on; largest line of a 2^17-cycle record) | model.frac_spur_dbc, frac_spur_khz | -48.64 at 195.1 kHz | -48.21 at 390 kHz | -48.66 at 195.1 kHz | CI | met |
-| frac_spur_mismatch (at most -40 dBc; ss, 10 seeds); stretch -50 | model.frac_spur_dbc | | -48.58 to -44.44 (10 of 10 seeds; 195, 390 and 780 kHz lines) | | CI | met; stretch missed |
-| (DTC off: the largest line against the total power, dB) | model.frac_spur_dtc_off_db_total | -1.067 | -1.044 | -1.265 | CI | - |
+| loop_correction (at least 10 %; ten-cycle difference) | loop.correction_pct | 29.19 | 27.51 | 35.98 | CI | met |
+| loop_dtc_residual (at most 3 ps; plain ten-cycle run) | loop.dtc_residual_ps | 0.5008 | 0.4703 | 0.6728 | CI | met |
+| step_agreement (at most 20 %; model against the settle pair's fitted step and the ten-cycle drop) | loop.step_error_pct | 14.57 | 30.18 | 10.79 | CI | met at tt and ff; missed at ss, read there since the DTC's start latch (the ss settle run's PFD error 3.27 ps rms, 45.8 before; docs/notes/154): pending |
+| (step on the fit, the pair's difference, 200 ps: overshoot ps, first at the step ns, 10 % settling ns; model) | loop.step_*, model_step_* | 38.37, 254.6, 802; model 33.49, 233.7, 784.3 | 30.17, 253.1, 760.8; model 32.47, 203.8, 584.4 | 38.6, 212.9, 662.7; model 35.49, 198.8, 673.8 | CI | - |
+| (ten-cycle drop, ps; model) | loop.diff_drop_ps, model_diff_drop_ps | 35.49; 38.95 | 33.57; 41.86 | 43.59; 48.29 | CI | - |
+| power (at most 90 mW at tt; plain ten-cycle run) | loop.power_mw | 30.26 | 23.89 | 38.05 | CI | met |
+| (loop bench: settle run ns a minute, CPU minutes of the bench) | loop.settle_rate_ns_min, cpu_min | 137.4, 41.25 | 133.6, 40.73 | 137.8, 43.28 | CI | - (the settle deck's ck_vco window cut, docs/notes/157) |
+| lock_time (at most 20 us, from reset, search included) | model.lock_time_us | 10.31 | 10.77 | 9.808 | sim | met |
+| bandwidth_low, bandwidth_high (1.6-2.4 MHz) | model.bw_min_mhz, bw_max_mhz | 1.804-2.178 | 1.879-2.254 | 1.732-2.154 | sim | met |
+| phase_margin (at least 55 deg) | model.pm_min_deg | 59.63 | 57.92 | 60.05 | sim | met |
+| lf_phase_margin (at least 55 deg, the filter as drawn at tt) | lfpm.pm_min_deg | 59.63 | | | CI (its model with the start repaired after; sim's model bench at tt the same, 59.63) | met |
+| frac_spur (at most -40 dBc at 2400.39 MHz, DTC on; largest line of a 2^17-cycle record) | model.frac_spur_dbc, frac_spur_khz | -48.69 | -48.61 | -48.68 | sim | met |
+| frac_spur_mismatch (at most -40 dBc; ss, 10 seeds); stretch -50 | model.frac_spur_dbc | | -48.61, -48.60 (samples 1-2 after the repair, /tmp/scr/fix-model); 9 of 10 stopped in CI (the model's band) | | sim | met on the two rerun; the ten in the landing CI; stretch missed |
+| (DTC off: the largest line against the total power, dB) | model.frac_spur_dtc_off_db_total | -1.067 | -1.044 | -1.265 | sim | - |
 | jitter (at most 1.5 ps at ss) | model.jitter_ps | | - | | | pending: the jitter budget (later issue) |
 | logic_bench (0 failures) | logic.failures | 0 | | | CI | met |
 | flow_setup, flow_hold, flow_drc, flow_lvs | flow.* | | | | | pending: the flow (later issue) |
@@ -137,7 +138,7 @@ commit c6860e7) sets each band's code from its measured Kvco, with a channel ter
 
 Their time on this machine's 8 cores: `make setup` seconds where everything is installed; `make loop CORNER=tt`
 44 minutes (the tt loop run of 2026-12-22, 01:07 to 01:51 UTC, beside up to twelve other ngspice runs; 93 CPU
-minutes); `make test` 98 minutes (the CI run of 8ff4924 above).
+minutes, before the settle cut of docs/notes/157: the loop bench now takes 41-43 CPU minutes a corner); `make test` 84 minutes (the CI run of c7a6b64 above).
 
 Also: `make bench BLOCK=dtc CORNER=ss` (benches vco, mmd, dtc, pfdcp, loop, model, lfpm, logic; SAMPLES=24 for
 the mismatch rows), `make loop-transistor CORNER=tt` and `make dtc-whole CORNER=ss` (outside CI, with

@@ -18,7 +18,7 @@ figure; "pending" means it is not met or not built yet (signoff/pending lists it
 | DR-8 | dither at the ends of the fraction | d in {0,1} at the LSB, its mean taken out of the FCW | make -C tb cases frac 0 and 0xFFFF; logic bench cases frac 0 and 0xFFFF with dither; model frac_jitter_delta_db | shown: tb and logic bench (CI); frac_jitter_delta_db comes with the jitter budget (pending) |
 | DR-9 | simulation budget; lock window overlapping the step | lock window ends before the step; superseded by DR-12's two-run form | signoff's per-bench times; CI time in the closing note | superseded by DR-12: the lock window ends before the step in the settle run; CI time in the closing note (past the issue's 60 minutes: signoff/pending ci-time) |
 | DR-10 | pump compliance at ss | tuning window 0.25-0.75 VDD in the vco bench and the pump's match | pfdcp bench cp_mismatch_pct (own row cp_match, max 2 %) | shown: cp_mismatch_pct 0.8759 / 0.9159 / 0.9002 % (CI); at the corner crossings ss -40 C, ff 125 C 1.14 V and ff with wcs passives it read 47.9 / 4.95 / 2.53 % (docs/corners.md): mended on branch cpx, not merged (pending: crossings) |
-| DR-11 | DTC gain short: shared l1/l2 handover | per-bit control (calibration-free DTC paper, section 3.3): each bit's own master and slave, every cell dumped during reset, bit n on at t1 or t2 = t1 + T (docs/notes/64-79) | dtc bench gain_error_pct (own row dtc_gain, within 1 %), inl_lsb, memory_lsb at tt, ss, ff; dtc_inl; loop_dtc_residual | shown: gain 0.08578 / -0.1649 / 0.02759 %, INL 0.2965 / 0.4388 / 0.1358 LSB (fitted curve; the target 0.4 missed at ss: pending dtc-inl-target), memory 0.02169 / 0.02169 / 0.04082 LSB (CI); dtc_inl 0.318 to 0.973 (24 of 24 seeds) LSB; loop_dtc_residual 0.6984 / 0.4574 / 0.6827 ps |
+| DR-11 | DTC gain short: shared l1/l2 handover | per-bit control (calibration-free DTC paper, section 3.3): each bit's own master and slave, every cell dumped during reset, bit n on at t1 or t2 = t1 + T (docs/notes/64-79) | dtc bench gain_error_pct (own row dtc_gain, within 1 %), inl_lsb, memory_lsb at tt, ss, ff; dtc_inl; loop_dtc_residual | shown: gain 0.1483 / -0.03685 / 0.07076 %, INL 0.1934 / 0.2128 / 0.3281 LSB (the larger of the fit's and the measured codes'; the target 0.4 met at every corner on the fifth cut), memory 0.02169 / 0.02169 / 0.04082 LSB (CI of c7a6b64); dtc_inl 0.170 to 0.425 LSB on the 20 seeds whose held-out check holds (pending dtc_inl); loop_dtc_residual 0.5008 / 0.4703 / 0.6728 ps |
 | DR-12 | the loop could not be signed off inside CI | the specification's two-run form: settle run (behavioural oscillator and divider fitted at the corner) and two ten-cycle runs on the whole transistor deck; `make loop-transistor` outside CI | loop bench in CI at tt, ss, ff; `make loop-transistor CORNER=tt` recorded in the README | shown: the loop bench in CI at tt, ss, ff (band, pump code, settle deck's rate in ns a minute, settle run's minutes: 8, 5, 67.13, 42.1 / 12, 6, 66.54, 42.73 / 5, 6, 66.3, 43.74); `make loop-transistor CORNER=tt` recorded in the README (87.6 kHz); the loop bench's time is past the 45 minutes planned (pending: loop-budget); lock at ss and ff came with two mends of the settle run (fb's edge lost at ff, the DTC's start-up at ss: docs/notes/122, 123), lock 7.646 / 1.055 / 3.644 kHz (CI) |
 | DR-13 | E meets the wrong divider edge | carry latency counted from the divider edge everywhere (CARRY_LATENCY 2; docs/notes/23); the mmd bench applies p from the dsm on fb as the loop does | loop_count (count_errors), loop_dtc_residual; mmd_carry_latency | shown: count_errors 0 / 0 / 0, dtc_residual_ps 0.6984 / 0.4574 / 0.6827 (CI); mmd carry latency 2 at every corner |
 | DR-14 | loop_correction read the start's frequency offset | two ten-cycle runs from one start, plain and 100 ps late; the row reads their difference | loop_correction at tt, ss, ff | shown: correction_pct 30.8 / 26.9 / 37.44 % at tt / ss / ff (CI) |
@@ -35,10 +35,10 @@ figure; "pending" means it is not met or not built yet (signoff/pending lists it
 | DR-22 | the DTC's INL stood on a fit that misses codes | held-out codes 5 (the worst of make dtc-whole at ss), 37, 101, 150, 192, 223, 224 in every run (nominal and seeded), each after a code of its own bit-7 state; fit_check_lsb and its rms, the run failing above 0.25 / 0.1 LSB; INL reported as the larger of the fit's and every measured code's own; 223 out of the fit, 239 in (benches/dtc.py, docs/notes/155) | dtc bench at tt, ss, ff and the 24 seeds at ss (fit_check_lsb); a scratch delay switched by e7·e6 (run /tmp/scr/e76-tt); make dtc-whole at ss | shown on the schematic: fit_check_lsb 0.132 / 0.166 / 0.083 LSB (rms 0.058 / 0.081 / 0.049) at tt / ss / ff, INL 0.193 / 0.202 / 0.328 (runs /tmp/scr/dtc3-C, 2026-12-23); the e7·e6 scratch fails the check (1.012 LSB, rms 0.521); make dtc-whole at ff and on the worst seed not run (pending: dtc-whole) |
 | DR-23 | clock-locked errors in the DTC | b1 = NOR(ck_vco, stp) and c stop after t2 (stp, up after the extra cell fires); a clock NOR a slave in place of the shared ckb, so each bit's timing edge sees its own slave firing at t1 and t2 alike (the dummy slave's effect for 4 devices a bit; blocks/dtc.sp, docs/notes/155); the bench times each bit's window firing alone and with all the others at 2.39 and 2.49 GHz, and reads memory at bit-7 changes | dtc bench at tt, ss, ff: window figures, memory_lsb, the held-out codes 192 and 224 | shown on the schematic: bit 7 within 0.085-0.224 ps of the bits' mean, memory 0.022 / 0.022 / 0.041 LSB, 128 and 192 after a bit-7 change within 0.065 ps; held-out 192 / 224 at -0.083 / -0.166 LSB at ss, against -0.367 / -0.529 at tt on the shared ckb (runs /tmp/scr/dtc3-C, dtc2-tt); the coupling of c to the comparator's input is the layout's (next issue) |
 | DR-24 | loop checks that could not fail | the settle run starts 200 kHz above the channel and prints freq_error_khz first, within +-100 kHz (the limits' new lower bound); count_errors checks Nint and counts a divider edge without fb (docs/notes/140, 141) | lock at tt, ss, ff; scratch settle runs with the pump's current off and its up source off (note 140) | shown: lock -14.29 / 15.56 / -9.486 kHz at tt / ss / ff (CI of dd80df6; ss re-read with the mended lost-edge check); the scratch runs read -4823 kHz (pump current off) and -23031 kHz (up source off), both failing the row (docs/notes/140); count_errors 0 at tt, ss and ff |
-| DR-25 | CI past its hour | the ten-cycle pair from the characterisation beside the settle run (one start-up probe; its two runs one after the other); the settle run and its plain twin one run forked 1 ns before the step (benches/forkrun.py); the loop's DTC curve for the model's step from tests/cases; the pump's slope decks in a short bench of their own; the mmd crossing's run only its moduli decks; the dtc bench's nominal decks one at a time; every bench prints cpu_min; docs/ci-cost.md (make ci-cost); the start-up run's merge not made (docs/notes/142); the solver attempts on the DTC's fit deck (docs/notes/147); every DTC deck at its fine step only while its conversions run (benches/pacedrun.py, libngspice's step callback), the carry latency measured once (the mmd bench), the ten-cycle pair one run forked before its first reference edge (docs/notes/148) | docs/ci-cost.md from the README's CI run; CI's time | partly: the clean-clone CI of 6fb2399 ran 96 minutes (709 CPU minutes; docs/ci-cost.md), that of 8ff4924 98, inside 120, past the 90 asked (docs/notes/148, signoff/pending ci-time) |
+| DR-25 | CI past its hour | the ten-cycle pair from the characterisation beside the settle run (one start-up probe; its two runs one after the other); the settle run and its plain twin one run forked 1 ns before the step (benches/forkrun.py); the loop's DTC curve for the model's step from tests/cases; the pump's slope decks in a short bench of their own; the mmd crossing's run only its moduli decks; the dtc bench's nominal decks one at a time; every bench prints cpu_min; docs/ci-cost.md (make ci-cost); the start-up run's merge not made (docs/notes/142); the solver attempts on the DTC's fit deck (docs/notes/147); every DTC deck at its fine step only while its conversions run (benches/pacedrun.py, libngspice's step callback), the carry latency measured once (the mmd bench), the ten-cycle pair one run forked before its first reference edge (docs/notes/148); the settle deck's ck_vco window only around each conversion (docs/notes/157) and the mmd bench's decks cut (docs/notes/156) | docs/ci-cost.md from the README's CI run; CI's time | shown: the clean-clone CI of c7a6b64 ran 84 minutes for 453 CPU minutes (docs/ci-cost.md), within the 90 asked before and the 100 and 720 of the DTC's repairs issue, after the settle deck's ck_vco window was cut to the conversion (docs/notes/157: the loop bench 41-43 CPU minutes a corner, 85-94 before) and the mmd bench to a third (docs/notes/156) |
 | DR-26 | the lock detector says locked off frequency | a width discriminator at the PFD (blocks/lockdisc.sp, wired in blocks/mango.sp) flags up XOR dn wider than its threshold; synchronised into clk_ref; 32 such cycles raise lol; the counting test stays for slips (docs/notes/135) | lockdisc bench, own row lockdisc_threshold (260-600 ps); logic bench cases 0.5, 5, 20 MHz above and below, lock held 100 us with the DTC on and off at 185 and 360 ps reset widths; the model's DTC-off runs | shown: lockdisc threshold 375 / 505 / 285 ps at tt / ss / ff; logic bench failures = 0 with the new cases (lol 5.3-5.9 us from start 0.5-20 MHz off, 0.4-3.1 us from lock; lock held 100 us DTC on and off at 185 and 360 ps); the model's DTC-off run locks (`make model CHANNEL=2441.7`); workers' runs of 2026-12-21 |
 | DR-27 | the logic is not ready for its flow | keep on the twin flops' own always_ff blocks (docs/notes/136); the channel term once a write (note 137); docs/logic.md's register map generated (rtl/regmap.py); Verilator lint in make test | Yosys read_slang (scratch): both flops kept before and after mapping; make lint; the logic bench | shown in part: both flops kept, mango_regs 17,968 um2 (was 19,680), make lint clean under -Wall (2026-12-21 runs of the logic's changes); the flow's netlist check comes with the flow (pending: flow) |
-| DR-28 | the DTC's start latch races ck_vco at the loop's divider phase | a latch L transparent while ck_vco is high ahead of S0, both static (blocks/dtc.sp fifth cut; latency D0 + T where arm rises in a low half); the dtc bench converts at the loop's div_rt phase from tests/cases and checks each conversion's start (docs/notes/154; the model keeps its t1 at the first fall: pending model-dtc-start) | dtcphase bench and row dtc_phase_margin_ps (at least 50 ps at tt, ss, ff) with its fault dtc_latch_clock_inverted; a scratch deck of 104 E-sequence conversions at ss on the old and new DTC; step_agreement at ss | shown on the schematic: margin 172.8 / 64.79 / 182.4 ps at tt / ss / ff (runs /tmp/scr/ph-tt, ph3-ss, ph-ff), the fault 5.599 ps (run /tmp/scr/fault2-ss); the old DTC erred in all 104 conversions at the loop's phase (+4.5 to +10.8 ps), the new in 1 (+1.0 ps; runs /tmp/scr/race-ss-old, race-ss-new); step_agreement at ss: see the README's CI run |
+| DR-28 | the DTC's start latch races ck_vco at the loop's divider phase | a latch L transparent while ck_vco is high ahead of S0, both static (blocks/dtc.sp fifth cut; latency D0 + T where arm rises in a low half); the dtc bench converts at the loop's div_rt phase from tests/cases and checks each conversion's start (docs/notes/154; the model keeps its t1 at the first fall: pending model-dtc-start) | dtcphase bench and row dtc_phase_margin_ps (at least 50 ps at tt, ss, ff) with its fault dtc_latch_clock_inverted; a scratch deck of 104 E-sequence conversions at ss on the old and new DTC; step_agreement at ss | shown on the schematic: margin 172.8 / 64.79 / 182.4 ps at tt / ss / ff (runs /tmp/scr/ph-tt, ph3-ss, ph-ff), the fault 5.599 ps (run /tmp/scr/fault2-ss); the old DTC erred in all 104 conversions at the loop's phase (+4.5 to +10.8 ps), the new in 1 (+1.0 ps; runs /tmp/scr/race-ss-old, race-ss-new); step_agreement read at ss in the CI of c7a6b64: 30.18 %, missed (pending step_agreement); dtc_phase_margin_ps 172.8 / 64.79 / 181.6 ps there and its fault caught |
 | DR-29 | the pump's servo starts from nothing | the pump's start-up issue | - | pending: signoff/pending DR-29 |
 | DR-30 | the model's spur away from 2400.39 MHz is the dither's walk | that issue | - | pending: signoff/pending DR-30 |
 | DR-31 | the PFD's up - dn width gain is not one for one | that issue | - | pending: signoff/pending DR-31 |
