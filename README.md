@@ -60,7 +60,7 @@ schematics (nothing is drawn yet). Rows not met or not built are listed, with th
 | lock_time (at most 20 us, from reset, search included) | model.lock_time_us | 10.31 | 10.77 | 9.808 | sim | met |
 | bandwidth_low, bandwidth_high (1.6-2.4 MHz) | model.bw_min_mhz, bw_max_mhz | 1.804-2.178 | 1.879-2.254 | 1.732-2.154 | sim | met |
 | phase_margin (at least 55 deg) | model.pm_min_deg | 59.63 | 57.92 | 60.05 | sim | met |
-| lf_phase_margin (at least 55 deg, the filter as drawn at tt) | lfpm.pm_min_deg | 59.63 | | | CI (its model with the start repaired after; sim's model bench at tt the same, 59.63) | met |
+| lf_phase_margin (at least 55 deg, the filter as drawn at tt) | lfpm.pm_min_deg | 59.63 | | | sim (/tmp/scr/final-logic on 14ed0d1, with the logic bench: 0 failures; CI's 59.63 too) | met |
 | frac_spur (at most -40 dBc at 2400.39 MHz, DTC on; largest line of a 2^17-cycle record) | model.frac_spur_dbc, frac_spur_khz | -48.69 | -48.61 | -48.68 | sim | met |
 | frac_spur_mismatch (at most -40 dBc; ss, 10 seeds); stretch -50 | model.frac_spur_dbc | | -48.61, -48.60 (samples 1-2 after the repair, /tmp/scr/fix-model); 9 of 10 stopped in CI (the model's band) | | sim | met on the two rerun; the ten in the landing CI; stretch missed |
 | (DTC off: the largest line against the total power, dB) | model.frac_spur_dtc_off_db_total | -1.067 | -1.044 | -1.265 | sim | - |
