@@ -16,8 +16,8 @@ Stimulus (CMOS levels from {vdd}; the DTC's iref from the bias block, as in the 
            10 fF of wire.
 Delay of a conversion = fb rising (vdd/2) minus the ck_vco falling edge that starts phase 1. The block arms on
 div_rt; its start latch L takes arm in the next high half, S0 fires at the fall that ends it (t0), and phase 1
-runs from the next fall (t1) to the one after (t2). At the loop's phase arm rises in the low half after div_rt's
-fall, so t1 is START_PERIODS periods after that fall; each conversion checks it (S0's q0 rises within the
+runs from the next fall (t1) to the one after (t2). At the loop's phase div_rt rises just before a ck_vco fall
+and arm reaches L within the period after that fall, so t1 is START_PERIODS periods after it; each conversion checks it (S0's q0 rises within the
 period after t0 = t1 - T, else the bench fails).
 
 Conversion rate. In the loop the DTC converts once a reference period: N = 24.4 VCO periods at 2441.7 MHz
@@ -518,11 +518,8 @@ def fit_check(m, name, seq, roles, d, lsb):
 
 def inl_measured(d, pts):
     """The largest distance (LSB) of a measured code's own delay from the best straight line of the curve d."""
-    n = 256
-    xm = (n - 1) / 2
-    ym = sum(d) / n
-    slope = sum((c - xm) * (d[c] - ym) for c in range(n)) / sum((c - xm) ** 2 for c in range(n))
-    return max(abs(v - (ym + slope * (c - xm))) for c, v in pts) / abs(slope)
+    line, slope = best_line(d)
+    return max(abs(v - line(c)) for c, v in pts) / abs(slope)
 
 
 def curve(e, folder, f_vco, dph=None):
@@ -564,16 +561,24 @@ def window_error(m, seq, f_vco):
     return err, alone
 
 
-def linearity(d):
-    """Best straight line through the 256 delays: (inl, dnl, lsb) with inl and dnl in measured LSB."""
-    n = 256
+def best_line(d):
+    """The least-squares straight line through the 256 delays d: (the line as a function of the code, its
+    slope)."""
+    n = len(d)
     xm = (n - 1) / 2
     ym = sum(d) / n
     slope = sum((c - xm) * (d[c] - ym) for c in range(n)) / sum((c - xm) ** 2 for c in range(n))
+    return (lambda c: ym + slope * (c - xm)), slope
+
+
+def linearity(d):
+    """Best straight line through the 256 delays: (inl, dnl, lsb) with inl and dnl in measured LSB."""
+    n = 256
+    line, slope = best_line(d)
     lsb = abs(slope)
     if lsb == 0:
         spicelib.fail("delay does not depend on the code")
-    inl = max(abs(d[c] - (ym + slope * (c - xm))) for c in range(n)) / lsb
+    inl = max(abs(d[c] - line(c)) for c in range(n)) / lsb
     dnl = max(abs(abs(d[c + 1] - d[c]) / lsb - 1) for c in range(n - 1))
     return inl, dnl, lsb
 
@@ -598,7 +603,7 @@ def main():
         try:
             m = run_decks(folder, [(fname, ftext)])[fname]
             d, rms = fit_curve(m, fname, fseq, froles)
-            fr = read_delays(m, fname, fseq, froles, full=False)
+            read_delays(m, fname, fseq, froles, full=False)   # its start check on every conversion (check_t1)
             inl_c, dnl, lsb = linearity(d)
             fc_max, fc_rms, hpts = fit_check(m, fname, fseq, froles, d, lsb)
             inl_m = inl_measured(d, measured(m, fname, fseq, froles, "fit") + hpts)
@@ -674,9 +679,9 @@ def main():
     inl, dnl, lsb = linearity(d)
     inl_m = inl_measured(d, mpts)
     if whole:
+        inl_fm = inl_measured(dfit, mpts)
         print(f"INL of the 256 codes {inl:.3f} LSB; of the fitted curve {ifit[0]:.3f}, of its measured codes "
-              f"{inl_measured(dfit, mpts):.3f}: the reported INL in a CI run is the larger "
-              f"{max(ifit[0], inl_measured(dfit, mpts)):.3f}", file=sys.stderr)
+              f"{inl_fm:.3f}: the reported INL in a CI run is the larger {max(ifit[0], inl_fm):.3f}", file=sys.stderr)
     write_delays(folder, d)
     memory /= T / 256
     if memory > DECK_TOL:

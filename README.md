@@ -100,8 +100,8 @@ acc[7:0] alone gives a line at 195 kHz near -48 dBc, which the seeds' DTC mismat
 **The DTC's INL** in CI is the larger of its fitted curve's and every measured code's own (DR-22): the bit weights
 and the ramp's bow fitted to 20 codes converted at a 5 ps step (docs/notes/76), held only while a conversion's clock
 runs (benches/pacedrun.py; docs/notes/148). Every run, nominal and seeded, also converts seven held-out codes (5,
-37, 101, 150, 192, 223, 224; 5 the worst of the last 256-code run), each after a code of its own bit-7 state, and fails where their residuals against the fit
-pass 0.25 LSB or 0.1 LSB rms (fit_check_lsb; docs/notes/155). All 256 codes one by one cost 41 core-minutes a
+37, 101, 150, 192, 223, 224; 5 the worst of the last 256-code run), each after a code of its own bit-7 state; where their residuals against the fit
+pass 0.25 LSB or 0.1 LSB rms (fit_check_lsb) the run gives no INL and the row dtc_inl fails for it (docs/notes/155). All 256 codes one by one cost 41 core-minutes a
 run at ss (build/signoff/dtc-whole-ss of 2026-12-23: 0.206 LSB on the 256 codes, 0.202 reported) and run outside CI (`make dtc-whole CORNER=ss`). On the fifth cut (docs/notes/154, 155; runs
 /tmp/scr/dtc3-C of 2026-12-23, nominal devices): INL 0.193 / 0.202 / 0.328 LSB at tt / ss / ff, fit_check_lsb
 0.132 / 0.166 / 0.083, memory 0.022 / 0.022 / 0.041 LSB: the issue's target of 0.4 LSB is met at every corner

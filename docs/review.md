@@ -32,7 +32,7 @@ figure; "pending" means it is not met or not built yet (signoff/pending lists it
 | DR-19 | the step comparison was lenient and ill-conditioned | the overshoot above the step, the first time at the step and the 10 % settling, each on a least-squares fit to the reference instants of the microsecond after the step (benches/stepfit.py), and the ten-cycle drop; error max(a/b, b/a) - 1; one settle run with a 200 ps step (docs/notes/140) | step_agreement at tt, ss, ff (loop bench); the model against one transistor record at 0.7, 0.9, 1.0, 1.4 times its loop gain; two tt runs with the step 0.2 us apart | shown at tt and ff: step_error_pct 9.756 / 12.05 % on the replica-servo pump (loop runs of 2026-12-22, docs/notes/153); at ss not read (single-cycle fb outliers of 60-285 ps in the ss settle run: the DTC's delay, the divider's edge on time; not the pump); DR-19's two checks made: the model at 0.7 / 0.9 / 1.0 / 1.4 times its loop gain against the tt record reads 34.6 / 9.7 / 9.8 / 59.8 % (benches/stepgain.py, note 153) and the step 0.2 us later moves every figure by 0.2-1.3 % (note 149) |
 | DR-20 | the pump's charge in pulses is not its DC current | pfdcp's slope decks as the short bench cpslope: each side's charge slope at 0.25, 0.5, 0.75 VDD, own row cp_pulse_slope (within 5 % of Icp) | cpslope at tt, ss, ff; docs/notes/125-128 | partly: the pump's servo moved to a replica that never pulses (docs/notes/152, 153), so the loop's own charge no longer trims the sink: step_agreement met at tt and ff; cp_pulse_slope 7.46 / 6.11 / 10.58 % at tt / ss / ff (cpslope runs of 2026-12-22), unmet after three attempts (best 5.745 % at ss, note 151); the model keeps its static pump (model-pulse: not needed for the repair); the pump fault is caught by the new crossing row cp_match_ss_cold (22.57 %), since cp_pulse_slope misses on the clean pump (signoff/pending cp_pulse_slope, cp-fault) |
 | DR-21 | the model's fractional spur is one short record | the largest line of a 2^17-cycle record, the band folded, the carrier's bins out, with its frequency; a run with no line fails; DTC-off lines against the total power (model/src/spectrum.hpp, tasks.cpp) | model unit tests (`make -C model test`: a DTC error at fraction 0.7, an aliased line, the truncation line of acc[7:0]); frac_spur, frac_spur_mismatch | shown: the model's unit tests pass (`make -C model test`); frac_spur -48.64 / -48.18 / -48.66 dBc at 195 / 390 / 195 kHz (tt / ss / ff), frac_spur_mismatch -48.57 to -44.43 dBc over the 10 seeds (CI of 9d89180, part); the stretch row's -50 missed (docs/notes/132) |
-| DR-22 | the DTC's INL stood on a fit that misses codes | held-out codes 5 (the worst of make dtc-whole at ss), 37, 101, 150, 192, 223, 224 in every run (nominal and seeded), each after a code of its own bit-7 state; fit_check_lsb and its rms, the run failing above 0.25 / 0.1 LSB; INL reported as the larger of the fit's and every measured code's own; 223 out of the fit, 239 in (benches/dtc.py, docs/notes/155) | dtc bench at tt, ss, ff and the 24 seeds at ss (fit_check_lsb); a scratch delay switched by e7·e6 (run /tmp/scr/e76-tt); make dtc-whole at ss | shown on the schematic: fit_check_lsb 0.132 / 0.166 / 0.083 LSB (rms 0.058 / 0.081 / 0.049) at tt / ss / ff, INL 0.193 / 0.202 / 0.328 (runs /tmp/scr/dtc3-C, 2026-12-23); the e7·e6 scratch fails the check (1.012 LSB, rms 0.521); make dtc-whole at ff and on the worst seed not run (pending: dtc-whole) |
+| DR-22 | the DTC's INL stood on a fit that misses codes | held-out codes 5 (the worst of make dtc-whole at ss), 37, 101, 150, 192, 223, 224 in every run (nominal and seeded), each after a code of its own bit-7 state; fit_check_lsb and its rms, a run giving no INL above 0.25 / 0.1 LSB; INL reported as the larger of the fit's and every measured code's own; 223 out of the fit, 239 in (benches/dtc.py, docs/notes/155) | dtc bench at tt, ss, ff and the 24 seeds at ss (fit_check_lsb); a scratch delay switched by e7·e6 (run /tmp/scr/e76-tt); make dtc-whole at ss | shown on the schematic: fit_check_lsb 0.132 / 0.166 / 0.083 LSB (rms 0.058 / 0.081 / 0.049) at tt / ss / ff, INL 0.193 / 0.202 / 0.328 (runs /tmp/scr/dtc3-C, 2026-12-23); the e7·e6 scratch fails the check (1.012 LSB, rms 0.521); make dtc-whole at ff and on the worst seed not run (pending: dtc-whole) |
 | DR-23 | clock-locked errors in the DTC | b1 = NOR(ck_vco, stp) and c stop after t2 (stp, up after the extra cell fires); a clock NOR a slave in place of the shared ckb, so each bit's timing edge sees its own slave firing at t1 and t2 alike (the dummy slave's effect for 4 devices a bit; blocks/dtc.sp, docs/notes/155); the bench times each bit's window firing alone and with all the others at 2.39 and 2.49 GHz, and reads memory at bit-7 changes | dtc bench at tt, ss, ff: window figures, memory_lsb, the held-out codes 192 and 224 | shown on the schematic: bit 7 within 0.085-0.224 ps of the bits' mean, memory 0.022 / 0.022 / 0.041 LSB, 128 and 192 after a bit-7 change within 0.065 ps; held-out 192 / 224 at -0.083 / -0.166 LSB at ss, against -0.367 / -0.529 at tt on the shared ckb (runs /tmp/scr/dtc3-C, dtc2-tt); the coupling of c to the comparator's input is the layout's (next issue) |
 | DR-24 | loop checks that could not fail | the settle run starts 200 kHz above the channel and prints freq_error_khz first, within +-100 kHz (the limits' new lower bound); count_errors checks Nint and counts a divider edge without fb (docs/notes/140, 141) | lock at tt, ss, ff; scratch settle runs with the pump's current off and its up source off (note 140) | shown: lock -14.29 / 15.56 / -9.486 kHz at tt / ss / ff (CI of dd80df6; ss re-read with the mended lost-edge check); the scratch runs read -4823 kHz (pump current off) and -23031 kHz (up source off), both failing the row (docs/notes/140); count_errors 0 at tt, ss and ff |
 | DR-25 | CI past its hour | the ten-cycle pair from the characterisation beside the settle run (one start-up probe; its two runs one after the other); the settle run and its plain twin one run forked 1 ns before the step (benches/forkrun.py); the loop's DTC curve for the model's step from tests/cases; the pump's slope decks in a short bench of their own; the mmd crossing's run only its moduli decks; the dtc bench's nominal decks one at a time; every bench prints cpu_min; docs/ci-cost.md (make ci-cost); the start-up run's merge not made (docs/notes/142); the solver attempts on the DTC's fit deck (docs/notes/147); every DTC deck at its fine step only while its conversions run (benches/pacedrun.py, libngspice's step callback), the carry latency measured once (the mmd bench), the ten-cycle pair one run forked before its first reference edge (docs/notes/148); the settle deck's ck_vco window only around each conversion (docs/notes/157) and the mmd bench's decks cut (docs/notes/156) | docs/ci-cost.md from the README's CI run; CI's time | shown: the clean-clone CI of c7a6b64 ran 84 minutes for 453 CPU minutes (docs/ci-cost.md), within the 90 asked before and the 100 and 720 of the DTC's repairs issue, after the settle deck's ck_vco window was cut to the conversion (docs/notes/157: the loop bench 41-43 CPU minutes a corner, 85-94 before) and the mmd bench to a third (docs/notes/156) |
