@@ -26,7 +26,8 @@ setup:
 	@echo "setup: the tools and the kit are here"
 
 # One bench at one corner, nominal devices: make bench BLOCK=dtc CORNER=ss (BLOCK is a bench of signoff/mango.toml:
-# vco mmd dtc pfdcp loop model logic). Add SAMPLES=24 for the mismatch samples of the rows that have them.
+# vco mmd dtc pfdcp loop model logic). Add SAMPLES=24 for the mismatch samples of the rows that have them. The window
+# bench: make bench CONFIG=signoff/window.toml BLOCK=window CORNER=ss_pbcs_cold (any corner of signoff/crossed.toml).
 SAMPLES ?= 0
 bench:
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) --samples $(SAMPLES)
@@ -72,18 +73,23 @@ dsm:
 lint:
 	$(MAKE) -s -C tb lint
 
-# The project's test: the Icarus benches and the model's unit tests, then sign-off. Only SIGNOFF PASS is signed
-# off; SIGNOFF OPEN (every miss on signoff/pending) lets CI pass, SIGNOFF FAIL or ERROR fails it.
+# The project's test: the Icarus benches and the model's unit tests, then sign-off of both configurations: the
+# band search's window at every corner and crossing (signoff/window.toml, a few minutes), then every row of the
+# specification (signoff/mango.toml). Only SIGNOFF PASS of both is signed off; SIGNOFF OPEN (every miss on
+# signoff/pending) lets CI pass, SIGNOFF FAIL or ERROR of either fails it.
+WINDOW_CONFIG := signoff/window.toml
 test: lint dsm model-test
 	mkdir -p build
+	signoff run $(WINDOW_CONFIG) 2>&1 | tee build/signoff-window.log
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
-	@last=$$(tail -n 1 build/signoff.log); case "$$last" in \
-	  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) echo "make test: $$last" ;; \
-	  *) echo "make test: sign-off did not pass or stay open: $$last"; exit 1 ;; esac
+	@rc=0; for log in build/signoff-window.log build/signoff.log; do last=$$(tail -n 1 $$log); \
+	  case "$$last" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) echo "make test: $$last" ;; \
+	    *) echo "make test: sign-off did not pass or stay open: $$last"; rc=1 ;; esac; done; exit $$rc
 
 # docs/ci-cost.md from sign-off run folders, the CI run's first (the one the README names), then runs of single
 # benches for what it did not finish: make ci-cost NAME="..." RUN="build/signoff/mango build/signoff/..."
-RUN ?= build/signoff/mango
+RUN ?= build/signoff/mango+build/signoff/window
 ci-cost:
 	python3 docs/ci_cost.py "$(NAME)" $(RUN) > docs/ci-cost.md
 

@@ -2,7 +2,8 @@
 
 Each bench run under signoff leaves spec/<bench>/<where>/command.log, whose last figure is cpu_min
 (benches/spicelib.py, benches/cpu.py: the run's own and its children's user and system time). The first folder
-is the CI run's; a bench or a corner that run did not finish is taken from the later folders (runs of
+is the CI run's (its configurations' folders joined by '+': build/signoff/mango+build/signoff/window); a bench
+or a corner that run did not finish is taken from the later folders (runs of
 `signoff sim ... --out FOLDER`), and the table says which. For every row's bench the runs CI makes are counted
 (RUNS: corners, samples, crossings and the faults' reruns), a run missing everywhere is estimated from the
 bench's other runs and marked so. Its wall time is read from the folder's files: header.spice (written when
@@ -22,9 +23,10 @@ PROCESSES = {
     "model": "2 (characterisation); 1 a sample (its DTC deck paced)",
     "dtc": "1 (paced)",
     "vco": "2", "mmd": "2", "pfdcp": "2", "cpslope": "2", "lfpm": "1", "logic": "1 (no ngspice)", "lockdisc": "2",
-    "cpmatch": "2", "dtcphase": "1",
+    "cpmatch": "2", "dtcphase": "1", "window": "2",
 }
-# the runs that `signoff run signoff/mango.toml` makes of each bench (rows' corners, samples, crossings, faults)
+# the runs that `signoff run signoff/mango.toml` and `signoff run signoff/window.toml` make of each bench (rows'
+# corners, samples, crossings, faults)
 RUNS = {
     "vco": ["tt", "ss", "ff"],
     "model": ["tt", "ss", "ff"] + [f"ss_sample_{k}" for k in range(1, 11)],
@@ -38,6 +40,7 @@ RUNS = {
     "cpslope": ["tt", "ss", "ff"],
     "cpmatch": ["ss_temp_-40", "fault cp_sink_switches_quarter"],
     "dtcphase": ["tt", "ss", "ff", "fault dtc_latch_clock_inverted"],
+    "window": ["tt", "ss", "ff", "ss_cold", "ff_hot_lv", "ff_pwcs", "ss_pbcs", "ss_pbcs_cold", "ff_pwcs_hot"],
 }
 CORES = 8
 
@@ -68,13 +71,16 @@ def read(folder):
 
 def main():
     name, folders = sys.argv[1], sys.argv[2:]
-    ci = read(folders[0])
+    ci_folders = folders[0].split("+")
+    ci = {}
+    for f in ci_folders:
+        ci.update(read(f))
     rest = {}
     for f in folders[1:]:
         for k, v in read(f).items():
             rest.setdefault(k, v)
     if not ci:
-        sys.exit(f"ci_cost: no run in {folders[0]} printed cpu_min")
+        sys.exit(f"ci_cost: no run in {' '.join(ci_folders)} printed cpu_min")
     t0, t1 = min(r["start"] for r in ci.values()), max(r["end"] for r in ci.values())
     rows, total, estimated = [], 0.0, []
     for bench, wheres in RUNS.items():
@@ -87,7 +93,7 @@ def main():
                  or (rest.get((bench, base)) if w.startswith("fault") else None))
             if r:
                 got.append(r["cpu"])
-                sources.add("CI" if r["src"] == folders[0] else os.path.basename(r["src"].rstrip("/")))
+                sources.add("CI" if r["src"] in ci_folders else os.path.basename(r["src"].rstrip("/")))
             else:
                 est += 1
         if not got:

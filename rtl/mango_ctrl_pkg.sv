@@ -44,17 +44,18 @@ package mango_ctrl_pkg;
 
   // Reset values: the FCW of 2400 MHz; the pump table and its channel term (DR-6) of
   // model/icp_table.txt, which `make -C model icp-table CHAR=../tests/cases/tt` generates from the
-  // tt run that folder names (characterise.py full, commit c6860e7, carry latency 2, 2026-12-20),
+  // tt run that folder names (characterise.full in the model bench, the oscillator of docs/notes/158,
+  // carry latency 2, 2026-12-23),
   // with the search of this logic (the edge-0 restart, docs/notes/120): each band's entry
   // gives the sampled loop 2.0 MHz at the measured Kvco, the channel term Icp ~ 1/N^2 about N0.
   // One table for every corner, in force from reset; software may write others. Regenerate both
   // here and in that file together (the logic bench checks that they agree).
   localparam logic [20:0]      FcwReset       = {5'd24, 16'h0000};
   // ICP_TABLE: band b in bits 5b+4:5b (a flat vector: Icarus has no packed array parameters)
-  localparam logic [79:0]      IcpTableReset  = {5'd6, 5'd6, 5'd5, 5'd6,     // bands 15 .. 12
-                                                 5'd6, 5'd5, 5'd5, 5'd5,     // bands 11 .. 8
-                                                 5'd5, 5'd5, 5'd6, 5'd4,     // bands 7 .. 4
-                                                 5'd4, 5'd4, 5'd3, 5'd3};    // bands 3 .. 0
+  localparam logic [79:0]      IcpTableReset  = {5'd6, 5'd6, 5'd5, 5'd5,     // bands 15 .. 12
+                                                 5'd5, 5'd6, 5'd5, 5'd5,     // bands 11 .. 8
+                                                 5'd6, 5'd5, 5'd4, 5'd4,     // bands 7 .. 4
+                                                 5'd4, 5'd3, 5'd3, 5'd3};    // bands 3 .. 0
   localparam logic [7:0]       ChanSlopeReset = 8'sh15;            // +1.3125 code a unit of N0 - N
                                                                    // (Q3.4)
   localparam logic [12:0]      ChanN0Reset    = {5'd24, 8'd102};   // 24.398 (Q5.8)

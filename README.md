@@ -118,23 +118,28 @@ step's response read as fb - ref (the first form's reading, the DTC's residual i
 does not make them), so the make target exits 1; its figures are in
 build/signoff/loop-transistor-tt/ of that run (not committed).
 
-**Corner crossings** (docs/corners.md; ss at -40 C, ff at 125 C and 1.14 V, the passives crossed): the divider,
-which miscounted at ff 125 C 1.14 V, is mended (div23's L3 and L4 on their own clock pairs: docs/notes/143-146)
-and holds an own row there (mmd_moduli_ff_hot); the other crossings are not rerun on the new cell, and the pump's
-match at ss -40 C (47.9 % on the first cut) is not mended yet (signoff/pending, crossings).
+**Corner crossings** (docs/corners.md; the six of signoff/crossed.toml: ss at -40 C, ff at 125 C and 1.14 V, and
+the passives crossed with the devices at both temperatures): the divider, which miscounted at ff 125 C 1.14 V, is
+mended and holds an own row there (mmd_moduli_ff_hot); the pump's match at ss -40 C is the row cp_match_ss_cold.
+The oscillator's range is read where the band search reads it, the 16 bands at the pump's hold 1 and hold 3 taps,
+at tt, ss, ff and all six crossings (signoff/window.toml, its own configuration so that only this short bench
+runs at the crossings; rows search_bottom, search_top, search_overlap): on the first oscillator no band passed
+the window test at 2390 or 2490 MHz at the four passive crossings, and the wider, re-centred bank of docs/notes/158
+leaves 8.7 MHz or more at every one. The model at those four crossings (outside CI) locks every channel from
+reset and leaves the bandwidth rows there (signoff/pending, crossings-loop).
 
 The loop filter (blocks/lf.sp) was designed by benches/lfdesign.py from the measured Kvco (80 MHz/V at the
 first vco bench run, tt; 77-93 MHz/V over the 16 bands) and the pump current of code 5 (300 uA nominal, 296 uA
 measured by the pfdcp bench at tt): R1 7.99 kOhm, C1 79.7 pF, C2 3.32 pF, R3 5.75 kOhm, C3 0.36 pF plus the
 varactors; closed-loop bandwidth 2 MHz by design (open-loop crossover 1.25 MHz, zero at fc/5, pole at 5 fc,
 R3-C3 at 20 fc). The pump table (model/icp_table.txt, generated from tests/cases/tt, the tt characterisation of
-commit c6860e7) sets each band's code from its measured Kvco, with a channel term Icp ~ 1/N^2 (DR-6).
+docs/notes/158's oscillator) sets each band's code from its measured Kvco, with a channel term Icp ~ 1/N^2 (DR-6).
 
 ## Commands
 
     make setup              # installs what the project uses where missing (.ci/run calls it); checks the EDA tools and the kit
     make loop CORNER=tt     # the loop bench at one corner: settle run, ten-cycle runs, the model's step (progress every 30 s)
-    make test               # lint, the Icarus benches, the model's unit tests, then sign-off of every row at every corner
+    make test               # lint, the Icarus benches, the model's unit tests, then sign-off: signoff/window.toml, signoff/mango.toml
 
 Their time on this machine's 8 cores: `make setup` seconds where everything is installed; `make loop CORNER=tt`
 44 minutes (the tt loop run of 2026-12-22, 01:07 to 01:51 UTC, beside up to twelve other ngspice runs; 93 CPU
@@ -149,7 +154,8 @@ signoff/outside-ci.toml), `make model CHANNEL=2441.7` (the C++ model on tests/ca
 ## Tools it needs
 
 - **signoff**, the project's sign-off command (`signoff help`). `make test` runs `signoff run
-  signoff/mango.toml`; its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every
+  signoff/window.toml` and `signoff run signoff/mango.toml`; the last line of each decides, and only `SIGNOFF PASS`
+  of both is signed off. `SIGNOFF OPEN` means every
   miss is on signoff/pending (CI passes then, and the IP is not signed off); `SIGNOFF FAIL` fails CI.
 - ngspice 45 with the kit's OSDI models and XSPICE d_cosim; Verilator (through ngspice's vlnggen, and for the
   C++ model) and Icarus Verilog; g++; Python 3 with matplotlib (installed by .ci/run); the IHP SG13G2 kit under

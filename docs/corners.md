@@ -73,25 +73,32 @@ signoff/mango.toml and no row:
 "Scratch" below means a copy of a bench script in /tmp/xcorner/root/benches with the change named, run by hand
 with the SIGNOFF_* variables pointing at the header and cells that signoff wrote for that crossing.
 
-## vco (rows band_bottom at most 2.39 GHz, band_top at least 2.49 GHz, band_overlap at least 1 MHz)
+## vco and the band search's window (rows band_bottom, band_top, band_overlap; search_bottom, search_top, search_overlap)
 
-| crossing | f_bottom GHz | f_top GHz | overlap MHz | Kvco MHz/V | start-up gm ratio | core mW | rows |
-|---|---|---|---|---|---|---|---|
-| spec ss / ff (README, CI) | 2.229 / 2.344 | 2.536 / 2.637 | 25.98 / 31.81 | 78.5-93.1 / 74.4-88.9 | 3.20 / 5.41 | 6.51 / 9.56 | met |
-| (a) ss -40 C | 2.2359 | 2.5443 | 25.56 | 75.2-88.6 | 3.75 | 6.38 | met |
-| (b) ff 125 C 1.14 V | 2.3484 | 2.6399 | 30.62 | 83.2-100.0 | 4.23 | 7.75 | met |
-| (c) ff, wcs | 2.1917 | **2.4914** | 29.03 | 75.8-89.0 | 4.29 | 8.56 | met by 1.4 MHz |
-| (d) ss, bcs | **2.3893** | 2.6894 | 28.62 | 79.5-95.0 | 4.04 | 7.31 | met by 0.7 MHz |
-| (e) ss, bcs, -40 C, 1.14 V | **2.3963** | 2.6972 | 27.88 | 75.4-89.7 | 4.74 | 7.20 | **band_bottom missed by 6.3 MHz** |
-| (e) at 1.26 V | 2.3844 | 2.6847 | 28.92 | 69.6-83.5 | 5.32 | 9.08 | met |
-| (f) ff, wcs, 125 C, 1.14 V | 2.1947 | 2.4919 | 26.73 | 80.5-97.4 | 3.35 | 6.90 | met by 1.9 MHz |
-| (f) at 1.26 V | 2.1877 | **2.4837** | 26.64 | 72.7-88.9 | 3.66 | 8.63 | **band_top missed by 6.3 MHz** |
+The six crossings are corners of signoff/crossed.toml: signoff/crossings.toml runs any bench at them outside CI,
+and signoff/window.toml runs the window bench (benches/window.py: the 16 bands at the pump's hold 1 and hold 3
+taps, where the search's window test reads them) at them and at tt, ss and ff in CI. On the first oscillator
+the window test missed the channel plan's ends at (c)-(f) (band 0 at tap 1 up to 9.4 MHz above 2390, band 15 at
+tap 3 up to 13.0 MHz below 2490), while the band rows, read over 0.25-0.75 VDD, missed only at (e) and (f);
+the bank was widened and re-centred (docs/notes/110, 158). Runs of 2026-12-23 on the mended oscillator, outside
+CI: `signoff sim signoff/window.toml window --corner C --samples 0 --out /tmp/m1/window-C` and `signoff sim
+signoff/crossings.toml vco --corner C --samples 0 --out /tmp/m1/vco-C`; margins in MHz (rows: at least 4 at each
+end, at least 8 between bands, the race's resolution, docs/notes/158):
 
-Commands: (a)-(d) as above with BENCH = vco; (e), (f) the sweeps above. The oscillator starts and every band
-oscillates at every crossing; what breaks is the range. The 16 bands span about 300 MHz at any one corner,
-while the spread of the whole tuning curve between ss-devices-bcs-cold and ff-devices-wcs-hot is about 210 MHz
-(MIM +-10 % alone moves it about +-5 %), and the range must be 100 MHz: the centring of note 11 left 45.6 MHz
-each side at the spec's corners, which the crossings use up. Cause and mend: note 110.
+| corner | window: bottom / top margin, least overlap | f_bottom / f_top GHz (0.25 / 0.75 VDD) | overlap MHz | Kvco MHz/V | start-up gm ratio | core mW |
+|---|---|---|---|---|---|---|
+| tt | 120.6 / 111.1, 16.4 | 2.2664 / 2.6089 | 26.09 | 76.0-92.7 | 4.149 | 7.96 |
+| ss | 178.7 / 60.8, 13.9 | 2.2086 / 2.5583 | 23.24 | 77.6-94.5 | 3.139 | 6.52 |
+| ff | 61.7 / 159.2, 19.3 | 2.3248 / 2.6570 | 29.07 | 73.4-90.5 | 5.333 | 9.57 |
+| (a) ss -40 C | 171.3 / 69.8, 13.2 | 2.2154 / 2.5671 | 22.72 | 74.4-89.3 | 3.686 | 6.39 |
+| (b) ff 125 C 1.14 V | 58.0 / 162.3, 18.3 | 2.3288 / 2.6598 | 27.93 | 82.2-101.6 | 4.164 | 7.77 |
+| (c) ff, wcs | 215.1 / 16.4, 17.8 | 2.1723 / 2.5132 | 26.35 | 74.6-90.0 | 4.224 | 8.57 |
+| (d) ss, bcs | 18.1 / 211.4, 15.4 | 2.3688 / 2.7100 | 25.97 | 78.5-96.4 | 3.977 | 7.31 |
+| (e) ss, bcs, -40 C | 11.3 / 219.4, 14.8 | 2.3756 / 2.7179 | 25.11 | 74.3-90.9 | 4.664 | 7.18 |
+| (f) ff, wcs, 125 C | 219.9 / 8.7, 16.6 | 2.1683 / 2.5055 | 23.96 | 71.5-90.4 | 3.598 | 8.64 |
+
+Every row holds at every corner and crossing run. The oscillator starts at every one (the least ratio, 3.14, at
+ss). Not run: (e) at 1.26 V and (f) at 1.14 V, which note 110 found milder than the supplies above.
 
 ## mmd (rows mmd_moduli 16, mmd_switched 1, mmd_carry_latency 2, mmd_restart at most 250 ps)
 
@@ -149,8 +156,7 @@ run at any crossing).
 
 | what | where | seen | cause (short) | proposed mend | note |
 |---|---|---|---|---|---|
-| vco range, band_bottom | (e) ss, bcs, -40 C, 1.14 V | 2.3963 GHz (limit 2.39) | the spec's corners pair device and MIM corners so that they partly cancel; crossed, they add | bank MIM 10.4 % larger, fixed MIM re-centred (28.31 -> 28.03 um); scratch: bottom 2.3811 at (e), top 2.4986 at (f), about 9 MHz inside each; least overlap about 24 MHz | 110 |
-| vco range, band_top | (f) ff, wcs, 125 C, 1.26 V | 2.4837 GHz (limit 2.49) | the same | the same | 110 |
+| vco range at the search's window | (c)-(f): band 0 at hold 1 above 2390 MHz at (d), (e); band 15 at hold 3 below 2490 MHz at (c), (f) | margins -2.5 to -13.0 MHz | the spec's corners pair device and MIM corners so that they partly cancel; crossed, they add | **mended in main, 2026-12-23**: bank 16.5 % larger, switches with it, fixed MIM 27.78 um; margins 8.7 MHz and more at every corner (section vco above) | 110, 158 |
 | pump match, cp_match | (a) ss -40 C | 47.85 % | dummy buffer's NMOS pair dead at vctrl 0.25 VDD; servo falls to off | PMOS (complementary) input for the lower half | 111 |
 | pump match, cp_match | (b) ff 125 C 1.14 V | 4.95 % | servo at its rail: N1 in weak inversion, MT too narrow | N1/ND smaller W/L, MT wider | 111 |
 | pump match, cp_match | (c) ff, wcs | 2.53 % (scratch) | buffer tail at its floor, dmy 12 mV off; not traced further | to be traced (XMTL wider a guess) | 111 |

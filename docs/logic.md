@@ -59,7 +59,7 @@ STATUS; prdata is 0 outside a read's access phase. Unlisted bits read 0 and are 
 |  |  | [7:4] band | 0 | band_o |
 |  |  | [11:8] state | 0 | sequencer state: 0 Idle, 1 Bias, 2 Cfg, 3 Search, 4 Align, 5 Acq, 6 Track, 7 Park |
 |  |  | [20:16] icp | 4 | icp_o: ICP_TABLE[band] plus the channel term, from reset band 0's |
-| 0x10 + 4b | ICP_TABLE[b], b = 0..15 | [4:0] | 3, 3, 4, 4, 4, 6, 5, 5, 5, 5, 5, 6, 6, 5, 6, 6 (b = 0..15) | band b's pump code (Icp = 20 uA·(code + 10)); the reset table is model/icp_table.txt's |
+| 0x10 + 4b | ICP_TABLE[b], b = 0..15 | [4:0] | 3, 3, 3, 4, 4, 4, 5, 6, 5, 5, 6, 5, 5, 5, 6, 6 (b = 0..15) | band b's pump code (Icp = 20 uA·(code + 10)); the reset table is model/icp_table.txt's |
 | 0x50 | CHAN | [7:0] slope, [28:16] N0 | 0x15 (+1.3125), 0x1866 (24.398) | channel term of the pump code: slope signed Q3.4 codes per unit of N, N0 unsigned Q5.8 |
 <!-- regmap: end -->
 

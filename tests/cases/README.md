@@ -7,30 +7,22 @@ latency). They are generated files: the first line of each names the command, th
 run that wrote it; the generator is benches/characterise.py.
 
 - `tt/`, `ss/` and `ff/`: the tt, ss and ff runs of the model bench (`signoff sim signoff/mango.toml model --corner C
-  --samples 0 --out /tmp/scr/model-C`, characterise.full) of 2026-12-23 01:10 UTC on the DTC's fifth cut (docs/notes/154,
-  155: the start latch L, b1 and c stopped after t2, a clock NOR a slave; the fit's code 223 replaced by 239),
-  copied from those runs' char/ folders. They ran in the working tree on 2196179 before the commit that adds the
-  fifth cut, so their first lines name 2196179 and its uncommitted files; blocks/dtc.sp is the one committed with
-  them (blocks.sha256 names its content). Against the folders of 6fb2399 only the DTC's curve moved: D0 2.1861 /
-  2.6997 / 1.7811 ns at tt / ss / ff against 2.1798 / 2.6929 / 1.7772, dtc_inl_lsb 0.1933 / 0.1254 / 0.2602
-  against 0.2939 / 0.4393 / 0.1208; the divider path's delays (and so the loop's div_rt phase that the dtc and
-  dtcphase benches read), the pump, the filter, the PFD and the oscillator's curves are unchanged. `tt/` is read by
-  the logic bench (tb/), `make model`, the lfpm bench and the loop bench (the filter replaced by its measured
-  elements); `ss/` by the model bench's seeded runs (the row frac_spur_mismatch at ss), which re-measure the DTC's
-  curve at 2400.39 MHz and the pump at the logic's code with the sample's mismatch and take the rest from here
-  (benches/characterise.py, for_spur_sample). With them the loop bench takes the DTC's curve at 2441.7 MHz for the
-  model's step (characterise.dtc_from_case). Against the folders of commits 34bd024 (tt, ss) and 9d89180 (ff) the
-  pump's currents moved (code 5 at 0.5 VDD: 299.0 / 252.1 / 359.2 uA against 296.2 / 249.9 / 356.0: the steering
-  switches drawn as four units); the PFD's reset widths moved by 0.2-3.5 ps (its load, the pump's switch gates); the
-  DTC's delays by 1 fs or less (the same deck, its steps moved with the cells beside it; dtc_inl_lsb 0.2924 to
-  0.2939 at tt, 0.4357 to 0.4393 at ss); the oscillator's curves not at all.
-- The pump table model/icp_table.txt stays the one generated from the tt folder of commit c6860e7: on the new
-  folder the generator (`mango_model --char tests/cases/tt icp_table`) moves bands 6-8 by one code and the
-  channel slope from 21 to 22, because the search's lock points at the bands' edges moved with the divider's
-  delay; mango_ctrl's reset values come from the table, and the bandwidth and phase-margin rows are met with it
-  (the model bench runs that wrote these folders: bw 1.804-2.178 / 1.879-2.254 / 1.732-2.153 MHz, PM 59.64 /
-  57.92 / 60.05 deg at tt / ss / ff). On this tt folder the generator moves bands 6-8 by one code as on the
-  folder before it, and keeps the channel slope at 21 (22 on the folder before; the pump's step at code 5 moved).
+  --samples 0 --out /tmp/mod/model-C`, characterise.full) of 2026-12-23 15:44 UTC on the oscillator of
+  docs/notes/158 (the bank 16.5 % larger, the fixed MIM 27.78 um), copied from those runs' char/ folders. They ran
+  in a scratch copy of 8b46d48 with that blocks/vco.sp (the one committed with them: blocks.sha256 names its
+  content) and the folders before these, whose blocks.sha256 named it, so that the DTC's deck took its divider
+  phase from them: their first lines name 8b46d48 and those uncommitted files. The phase the new folders measure
+  (div_delay_s - ckvco_delay_s) is within 0.09 ps of the old one at each corner, and every DTC delay, pump current
+  and hold tap is as before: only vco.csv and the scalars that follow the oscillator moved (vco_cvar_f, vco_amp_v,
+  kvco_*, the divider path's band and delays by under 0.2 ps). `tt/` is read by the logic bench (tb/), `make model`,
+  the lfpm bench and the loop bench (the filter replaced by its measured elements); `ss/` by the model bench's
+  seeded runs (the row frac_spur_mismatch at ss), which re-measure the DTC's curve at 2400.39 MHz and the pump at
+  the logic's code with the sample's mismatch and take the rest from here (benches/characterise.py,
+  for_spur_sample). With them the loop bench takes the DTC's curve at 2441.7 MHz for the model's step
+  (characterise.dtc_from_case), and the dtc and dtcphase benches the loop's div_rt phase.
+- The pump table model/icp_table.txt is generated from this tt folder (`make -C model icp-table
+  CHAR=../tests/cases/tt`), and mango_ctrl's reset values (rtl/mango_ctrl_pkg.sv) are its numbers: the wider band
+  step moved bands 2, 7, 10, 11 and 12 by one code and band 5 by two; the channel slope stays 21 and N0 24.398.
 - blocks.sha256 in each folder names the block files it was measured on (sha256sum's form, written by
   benches/characterise.py); a run that reads the folder on other block files fails (characterise.check_blocks:
   the seeded model runs, the lfpm bench, the logic bench, `make model`).
