@@ -529,9 +529,13 @@ def kvco_mid(pts):
     return (f1 - f0) / (v1 - v0)
 
 
-def channel_band(e, folder, channel_mhz, pool=None):
-    """The channel's band (nearest at mid-window), its curve, and vtune and Kvco at the channel."""
-    band, mids = nearest_band(e, folder, channel_mhz * 1e6)
+def channel_band(e, folder, channel_mhz, pool=None, band_for=None):
+    """The channel's band, its curve, and vtune and Kvco at the channel. band_for(): the band, where the caller
+    knows the one the search gives (the loop bench); without it, the band nearest the channel at mid-window."""
+    if band_for is None:
+        band, mids = nearest_band(e, folder, channel_mhz * 1e6)
+    else:
+        band, mids = int(band_for()), {}
     pts = vco_curve(e, folder, band, pool)
     at = on_curve(pts, channel_mhz * 1e6)
     if at is None:
@@ -639,14 +643,15 @@ def for_settle(e, folder, channel_mhz):
                 elapsed_s=time.time() - t0)
 
 
-def for_spur(e, folder, channel_mhz=CH_SPUR_MHZ, icp_for=None, dtc_curve=True):
+def for_spur(e, folder, channel_mhz=CH_SPUR_MHZ, icp_for=None, dtc_curve=True, band_for=None):
     """What a seeded frac_spur run reads: dtc.csv (the sample's mismatch), vco.csv of the band at 2400.39 MHz,
     cp.csv of the pump's code, cp_hold.csv, scalars.txt (filter, PFD, divider path, latency). At another channel
     it is what the loop bench reads for its settle run and the model's step at that channel.
     icp_for(band): the pump code that the logic drives in lock at this band and channel (the model's icp_code
     task: ICP_TABLE[band] + the channel term); the pump is measured at that code. Without it, ICP_CODE.
     dtc_curve False: no DTC curve (no dtc.csv, no dtc_* scalars); dtc_from_case() adds the committed curve (the
-    loop bench: only the model's step reads it; the settle run does not)."""
+    loop bench: only the model's step reads it; the settle run does not).
+    band_for(): the channel's band (channel_band); without it, the band nearest the channel at mid-window."""
     t0 = time.time()
     os.makedirs(folder, exist_ok=True)
     first = run_line(e, f"for_spur at {channel_mhz} MHz")
@@ -654,7 +659,7 @@ def for_spur(e, folder, channel_mhz=CH_SPUR_MHZ, icp_for=None, dtc_curve=True):
     with cf.ThreadPoolExecutor(PARALLEL) as pool:
         djobs, djoin = dtc_jobs(e, folder, f_ch) if dtc_curve else ([], None)
         dfut = [pool.submit(j) for j in djobs]
-        vb = pool.submit(channel_band, e, folder, channel_mhz)      # one run at a time inside
+        vb = pool.submit(channel_band, e, folder, channel_mhz, band_for=band_for)   # one run at a time inside
         lat = pool.submit(carry_latency, e, folder)
         hold = pool.submit(pfdcp.hold_taps, e, os.path.join(folder, "runs", "hold"))
         lff = pool.submit(lf_values, e, folder)

@@ -245,6 +245,20 @@ def run_model(e, exe, char_dir, task, *args):
     return spicelib.measures(r.stdout)
 
 
+def search_band(e, exe, channel_mhz):
+    """The band that the logic's search gives the channel from reset: the model's run task (mango_ctrl Verilated,
+    seed fixed) on the corner's committed characterisation of these blocks (tests/cases/CORNER), as the model
+    bench's lock points are found. The loop is read on that band, where the IP locks, not on the band nearest the
+    channel at mid-window: the two differ where a channel lies near a band's edge (2441.7 MHz at tt: band 8 at
+    0.60 VDD against band 9 at 0.41 VDD, docs/notes/158)."""
+    import characterise
+    case = os.path.join(spicelib.ROOT, "tests", "cases", e["corner"])
+    characterise.check_blocks(case)
+    band = int(spicelib.need(run_model(e, exe, case, "run", "--channel", str(channel_mhz)), "band")[0])
+    print(f"band {band}: the search's, at {channel_mhz} MHz on tests/cases/{e['corner']}", file=sys.stderr)
+    return band
+
+
 def logic_icp(e, exe, channel_mhz, band):
     """The pump code that the logic drives in lock at this band and channel: ICP_TABLE[band] + the channel term,
     the model's icp_code task on the pump table that mango_ctrl's reset values come from (DR-6)."""
@@ -317,8 +331,8 @@ STEP_FIGS = ("step_overshoot_ps", "step_rise_ns", "step_settle_ns")   # read on 
 
 def loop_bench():
     """The two-run form, all at the corner that signoff gives, at 2441.7 MHz:
-     1. the channel's characterisation (benches/characterise.py for_spur at the channel: its band and tuning
-        curve, the divider path's delays and latency, the pump at its code, the filter, the PFD), the model built
+     1. the channel's characterisation (benches/characterise.py for_spur at the channel: the band the logic's
+        search gives it (search_band) and that band's tuning curve, the divider path's delays and latency, the pump at its code, the filter, the PFD), the model built
         beside it; the pump at the code that the logic drives there (ICP_TABLE[band] + the channel term, the
         model's icp_code task);
      2. the runs side by side, one thread each (DR-25):
@@ -351,7 +365,8 @@ def loop_bench():
         with ThreadPoolExecutor(1) as pool:
             exe = pool.submit(build_model, e)
             characterise.for_spur(e, char_dir, CHANNEL_MHZ, dtc_curve=False,
-                                  icp_for=lambda band: logic_icp(e, exe.result(), CHANNEL_MHZ, band))
+                                  icp_for=lambda band: logic_icp(e, exe.result(), CHANNEL_MHZ, band),
+                                  band_for=lambda: search_band(e, exe.result(), CHANNEL_MHZ))
             exe = exe.result()
         scalars, _ = settle.read_char(char_dir)
         fit = settle.Fit(char_dir, CHANNEL_MHZ, e["vdd"])

@@ -28,10 +28,11 @@ schematics (nothing is drawn yet). Rows not met or not built are listed, with th
 
 | row (limit) | figure | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
-| band_bottom (at most 2.39 GHz) | vco.f_bottom_ghz | 2.286 | 2.229 | 2.344 | CI | met |
-| band_top (at least 2.49 GHz) | vco.f_top_ghz | 2.588 | 2.536 | 2.637 | CI | met |
-| band_overlap (at least 1 MHz) | vco.overlap_min_mhz | 28.75 | 25.98 | 31.81 | CI | met |
-| (oscillator core power, mW) | vco.power_mw | 7.949 | 6.508 | 9.563 | CI | - |
+| band_bottom (at most 2.39 GHz) | vco.f_bottom_ghz | 2.266 | 2.209 | 2.325 | CI | met |
+| band_top (at least 2.49 GHz) | vco.f_top_ghz | 2.609 | 2.558 | 2.657 | CI | met |
+| band_overlap (at least 1 MHz) | vco.overlap_min_mhz | 26.09 | 23.24 | 29.07 | CI | met |
+| search_bottom, search_top (at least 4 MHz), search_overlap (at least 8 MHz): signoff/window.toml, the bands at the pump's hold 1 and hold 3 taps (docs/notes/158) | window.bottom_margin_mhz, top_margin_mhz, overlap_min_mhz | 120.6, 111.1, 16.43 | 178.7, 60.77, 13.89 | 61.72, 159.2, 19.26 | CI | met; at the crossings (same run) the least: 11.25 bottom at ss_pbcs_cold, 8.65 top at ff_pwcs_hot, 13.24 overlap at ss_cold |
+| (oscillator core power, mW; start-up gm ratio) | vco.power_mw, startup_gm_ratio | 7.960, 4.149 | 6.517, 3.139 | 9.574, 5.333 | CI | - |
 | ref_spur (at most -45 dBc) | pfdcp.ref_spur_dbc | -90.15 | -90.26 | -86.08 | CI | met |
 | cp_match, DR-10 (at most 2 %) | pfdcp.cp_mismatch_pct | 1.245 | 1.201 | 1.282 | CI | met |
 | cp_match_ss_cold (at most 2 %; ss devices at -40 C, the crossing where the first pump died) | cpmatch.cp_mismatch_pct | | 0.9696 | | CI | met; its fault 22.57 % |
