@@ -73,16 +73,22 @@ dsm:
 lint:
 	$(MAKE) -s -C tb lint
 
-# The project's test: the Icarus benches and the model's unit tests, then sign-off of both configurations: the
-# band search's window at every corner and crossing (signoff/window.toml, a few minutes), then every row of the
-# specification (signoff/mango.toml). Only SIGNOFF PASS of both is signed off; SIGNOFF OPEN (every miss on
-# signoff/pending) lets CI pass, SIGNOFF FAIL or ERROR of either fails it.
+# The project's test: the lint, the Icarus benches and the model's unit tests (one process, beside sign-off; their
+# output in build/checks.log, printed at the end), and sign-off of both configurations: the band search's window at
+# every corner and crossing (signoff/window.toml, a few minutes), then every row of the specification
+# (signoff/mango.toml). Only SIGNOFF PASS of both is signed off; SIGNOFF OPEN (every miss on signoff/pending) lets
+# CI pass; SIGNOFF FAIL or ERROR of either, or a failed lint, Icarus bench or unit test, fails it.
 WINDOW_CONFIG := signoff/window.toml
-test: lint dsm model-test
-	mkdir -p build
-	signoff run $(WINDOW_CONFIG) 2>&1 | tee build/signoff-window.log
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
-	@rc=0; for log in build/signoff-window.log build/signoff.log; do last=$$(tail -n 1 $$log); \
+test:
+	@mkdir -p build; \
+	( $(MAKE) --no-print-directory lint dsm model-test > build/checks.log 2>&1; echo $$? > build/checks.rc ) & \
+	checks=$$!; \
+	signoff run $(WINDOW_CONFIG) 2>&1 | tee build/signoff-window.log; \
+	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; \
+	wait $$checks; \
+	echo "== make lint dsm model-test (build/checks.log)"; cat build/checks.log; \
+	rc=0; [ "$$(cat build/checks.rc 2>/dev/null)" = 0 ] || { echo "make test: make lint dsm model-test failed"; rc=1; }; \
+	for log in build/signoff-window.log build/signoff.log; do last=$$(tail -n 1 $$log); \
 	  case "$$last" in \
 	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) echo "make test: $$last" ;; \
 	    *) echo "make test: sign-off did not pass or stay open: $$last"; rc=1 ;; esac; done; exit $$rc

@@ -12,10 +12,12 @@ running from LEAD periods before div_rt's loop position through the conversion, 
 starts with a rising edge NDIV periods after the last. div_rt is shifted by s against the loop's phase; a
 conversion's error is its fb against the burst's grid less the same code's fb at s = 0, so a clean start one
 period later reads +T.
-  sweep   codes 0, 127, 128 and 255 at s = -T/2, -3T/8, ..., +3T/8 (8 phases, s = 0 the loop's).
+  sweep   codes 0, 127, 128 and 255 at s = -T/2, -3T/8, ..., +3T/8 (8 phases, s = 0 the loop's), in two decks
+          run at once (the phases below 0, and 0 with those above it).
   bisect  every pair of neighbouring phases (the pair +3T/8, +T/2 included: s + T is s's conversion one period
           later, so its error is s's plus T) of which one errs and the other does not is narrowed, BISECT_POINTS
-          phases a round on the four codes, until the bracket is at most RESOLUTION wide.
+          phases a round on the four codes, one deck a bracket (at most NPAR at once), until the bracket is at
+          most RESOLUTION wide: 51.2 ps, 17.1, 5.7, 1.9 (three rounds).
 A phase errs where any of the four codes errs by more than 0.5 LSB (T/256). The boundary is the bracket's erring
 end; the figure is the distance from s = 0 to the nearest boundary or its image one period away.
 
@@ -38,26 +40,34 @@ NPHASE = 8
 LEAD = 2                # ck_vco periods of the burst before div_rt's loop position (the loop's clock runs)
 KWIN = 15               # burst length in periods: fb + MARGIN falls inside 14 from the burst's start at ss
 WARM = 4                # conversions of code 0 at the loop's phase before a deck's first measured one
-BISECT_POINTS = 3       # phases a bracket a round: a round narrows it four times
+BISECT_POINTS = 2       # phases a bracket a round: a round narrows it three times
+NPAR = 2                # decks at once: the sweep's two halves, or one bracket's round each (the planted latch
+                        # fault has two brackets, either side of the loop's phase; the clean DTC one)
 RESOLUTION = 2e-12      # the bracket's width at which bisection stops (the row's 2 ps)
 TMAX = "10p"            # a code's repeats agree within 0.1 LSB at 10 ps (benches/dtc.py TMAX)
 
 
-def run_deck(e, name, shifts_codes, dph):
-    """Convert (s, code) pairs in turn after WARM conversions at the loop's phase; return each pair's fb against
-    its burst's first rising edge (s)."""
+def run_decks(e, jobs, dph):
+    """jobs: (name, [(s, code), ...]) decks, NPAR at once. Each deck converts its pairs in turn after WARM
+    conversions at the loop's phase; return every pair's fb against its burst's first rising edge (s), the
+    decks' pairs in the order given."""
     T = 1.0 / F_VCO
     base = LEAD * T + dtc.loop_toff(dph, F_VCO)
-    seq = [0] * WARM + [c for _, c in shifts_codes]
-    toffs = [base] * WARM + [base + s for s, _ in shifts_codes]
-    text = dtc.deck(e, seq, name, F_VCO, toffs, tmax=TMAX, warm=WARM, kwin=KWIN, start=None)
-    m = dtc.run_decks(e["dir"], [(name, text)], 1)[name]
+    texts = []
+    for name, shifts_codes in jobs:
+        seq = [0] * WARM + [c for _, c in shifts_codes]
+        toffs = [base] * WARM + [base + s for s, _ in shifts_codes]
+        texts.append((name, dtc.deck(e, seq, name, F_VCO, toffs, tmax=TMAX, warm=WARM, kwin=KWIN, start=None)))
+    ms = dtc.run_decks(e["dir"], texts, NPAR)
     out = []
-    for k, (s, c) in enumerate(shifts_codes):
-        j = WARM + k
-        if f"tfb{j}" not in m or f"ta{j}" not in m:
-            raise spicelib.BenchError(f"{name}: no fb edge for code {c} at s = {s * 1e12:+.1f} ps (conversion {j})")
-        out.append(m[f"tfb{j}"] - m[f"ta{j}"])
+    for name, shifts_codes in jobs:
+        m = ms[name]
+        for k, (s, c) in enumerate(shifts_codes):
+            j = WARM + k
+            if f"tfb{j}" not in m or f"ta{j}" not in m:
+                raise spicelib.BenchError(f"{name}: no fb edge for code {c} at s = {s * 1e12:+.1f} ps "
+                                          f"(conversion {j})")
+            out.append(m[f"tfb{j}"] - m[f"ta{j}"])
     return out
 
 
@@ -72,8 +82,10 @@ def main():
     print(f"loop's phase: div_rt {dph * 1e12:+.1f} ps from the ck_vco fall (tests/cases/{e['corner']}); "
           f"T = {T * 1e12:.1f} ps, 0.5 LSB = {0.5 * lsb * 1e12:.3f} ps", file=sys.stderr)
     phases = [(i - NPHASE // 2) * T / NPHASE for i in range(NPHASE)]
+    half = NPHASE // 2
     try:
-        fb = run_deck(e, "sweep", [(s, c) for s in phases for c in CODES], dph)
+        fb = run_decks(e, [("sweep_lo", [(s, c) for s in phases[:half] for c in CODES]),
+                           ("sweep_hi", [(s, c) for s in phases[half:] for c in CODES])], dph)
     except spicelib.BenchError as err:
         spicelib.fail(str(err))
     i0 = phases.index(0.0)
@@ -103,12 +115,14 @@ def main():
     rnd = 0
     while any(abs(b - a) > RESOLUTION for a, b in brackets):
         rnd += 1
-        pts = []
+        jobs, pts = [], []
         for a, b in brackets:
             if abs(b - a) > RESOLUTION:
-                pts += [a + (b - a) * (k + 1) / (BISECT_POINTS + 1) for k in range(BISECT_POINTS)]
+                mids = [a + (b - a) * (k + 1) / (BISECT_POINTS + 1) for k in range(BISECT_POINTS)]
+                jobs.append((f"bisect{rnd}_{len(jobs)}", [(s, c) for s in mids for c in CODES]))
+                pts += mids
         try:
-            vals = run_deck(e, f"bisect{rnd}", [(s, c) for s in pts for c in CODES], dph)
+            vals = run_decks(e, jobs, dph)
         except spicelib.BenchError as err:
             spicelib.fail(str(err))
         for k, s in enumerate(pts):

@@ -23,7 +23,7 @@ PROCESSES = {
     "model": "2 (characterisation); 1 a sample (its DTC deck paced)",
     "dtc": "1 (paced)",
     "vco": "2", "mmd": "2", "pfdcp": "2", "cpslope": "2", "lfpm": "1", "logic": "1 (no ngspice)", "lockdisc": "2",
-    "cpmatch": "2", "dtcphase": "1", "window": "2",
+    "cpmatch": "2", "dtcphase": "2 (the sweep's halves; a deck a bracket)", "window": "2",
 }
 # the runs that `signoff run signoff/mango.toml` and `signoff run signoff/window.toml` make of each bench (rows'
 # corners, samples, crossings, faults)
