@@ -22,7 +22,7 @@ loop and Verilated inside the C++ loop model.
 
 ## Results
 
-The last clean-clone CI run is that of **c7a6b64** (2026-12-23, empty HOME, `.ci/run`, 02:38 to 04:02 UTC): it ran 84 minutes for 453 CPU minutes (docs/ci-cost.md), inside the issue's 100 and 720, and ended **SIGNOFF FAIL** on two benches' errors that the commit after it repairs (4fb0395): the C++ model with the DTC's new start locked band 10 at 2400.39 MHz at ss, so 9 of the 10 seeded frac_spur runs stopped (the model keeps its start now: signoff/pending model-dtc-start), and a dtc run whose held-out codes left the fit exited 1 (4 of the 24 seeds: such a run now gives no INL and keeps its other figures; signoff/pending dtc_inl). Every other miss was on signoff/pending and its four faults were caught. Each figure below names its run: **CI** is that run; **sim** is `signoff sim signoff/mango.toml BENCH --corner C --samples 0` in the working tree (/tmp/scr/model-C: the model bench of 2026-12-23 01:10 UTC on the model as committed, which wrote tests/cases; /tmp/scr/fix-model: its samples 1-2 after the repair). Corners are the specification's: tt (1.2 V, 27 C), ss (1.14 V, 125 C, wcs), ff (1.26 V, -40 C, bcs). Every figure is from the
+The last clean-clone CI run is that of **ecaeabf** (2026-12-23/24, empty HOME, `.ci/run`, 23:46 to 01:04 UTC): it ran 78 minutes for 543 CPU minutes (docs/ci-cost.md) and ended **SIGNOFF PASS** for signoff/window.toml and **SIGNOFF OPEN** for signoff/mango.toml: every miss on signoff/pending, its four faults caught. The submission before it (555499c, 2a890c9) stopped at CI's 7200 s; on that afternoon's host the same work took 2.0-2.3 times its CPU time (docs/notes/160; signoff/pending ci-time). Each figure below names its run: **CI** is that run; a named folder is a `signoff sim signoff/mango.toml BENCH --corner C --samples 0` run in the working tree. Corners are the specification's: tt (1.2 V, 27 C), ss (1.14 V, 125 C, wcs), ff (1.26 V, -40 C, bcs). Every figure is from the
 schematics (nothing is drawn yet). Rows not met or not built are listed, with their reasons, in
 [signoff/pending](signoff/pending), which `.ci/run` prints.
 
@@ -33,7 +33,7 @@ schematics (nothing is drawn yet). Rows not met or not built are listed, with th
 | band_overlap (at least 1 MHz) | vco.overlap_min_mhz | 26.09 | 23.24 | 29.07 | CI | met |
 | search_bottom, search_top (at least 4 MHz), search_overlap (at least 8 MHz): signoff/window.toml, the bands at the pump's hold 1 and hold 3 taps (docs/notes/158) | window.bottom_margin_mhz, top_margin_mhz, overlap_min_mhz | 120.6, 111.1, 16.43 | 178.7, 60.77, 13.89 | 61.72, 159.2, 19.26 | CI | met; at the crossings (same run) the least: 11.25 bottom at ss_pbcs_cold, 8.65 top at ff_pwcs_hot, 13.24 overlap at ss_cold |
 | (oscillator core power, mW; start-up gm ratio) | vco.power_mw, startup_gm_ratio | 7.960, 4.149 | 6.517, 3.139 | 9.574, 5.333 | CI | - |
-| ref_spur (at most -45 dBc) | pfdcp.ref_spur_dbc | -90.15 | -90.26 | -86.08 | CI | met |
+| ref_spur (at most -45 dBc) | pfdcp.ref_spur_dbc | -90.12 | -90.26 | -86.03 | CI | met |
 | cp_match, DR-10 (at most 2 %) | pfdcp.cp_mismatch_pct | 1.245 | 1.201 | 1.282 | CI | met |
 | cp_match_ss_cold (at most 2 %; ss devices at -40 C, the crossing where the first pump died) | cpmatch.cp_mismatch_pct | | 0.9696 | | CI | met; its fault 22.57 % |
 | (pump charge slope over Icp, monotonic +-200 ps sweep; static phase offset, ps) | pfdcp.pump_gain_ratio, pump_offset_ps | 0.9673, -9.215 | 0.9567, -5.222 | 0.9699, -7.542 | CI | - |
@@ -46,27 +46,27 @@ schematics (nothing is drawn yet). Rows not met or not built are listed, with th
 | dtc_gain, DR-7/11/18 (within 1 %) | dtc.gain_error_pct | 0.1483 | -0.03685 | 0.07076 | CI | met |
 | dtc_threshold_margin, DR-1 (at least 0 mV) | dtc.margin_255_mv | 291.7 | 304.1 | 267.1 | CI | met |
 | (DTC INL, the larger of the fit's and the measured codes', LSB; target 0.4; held-out check fit_check_lsb / rms; memory, LSB; bit 7's window less the bits' mean at 2.39 / 2.49 GHz, ps) | dtc.inl_lsb, fit_check_*, memory_lsb, window_b7_mean_* | 0.1934; 0.1209 / 0.0625; 0.0217; -0.085 / -0.224 | 0.2128; 0.1772 / 0.0821; 0.0217; -0.129 / -0.183 | 0.3281; 0.0836 / 0.0460; 0.0408; -0.106 / -0.165 | CI | met (DR-22, DR-23; docs/notes/155) |
-| dtc_inl (at most 1 LSB; ss, 24 mismatch seeds) | dtc.inl_lsb | | 0.170 to 0.425 on the 20 seeds whose held-out codes hold (all 24: 0.170 to 0.456); seeds 6, 12, 15, 21 fail the check (0.102-0.119 LSB rms) | | CI | pending (the fit's check, docs/notes/155) |
-| dtc_phase_margin_ps, DR-28 (at least 50 ps) | dtcphase.phase_margin_ps | 172.8 | 64.79 | 181.6 | CI | met; its fault 5.599 ps at ss (run /tmp/scr/fault2-ss) and caught in CI (docs/notes/154) |
+| dtc_inl (at most 1 LSB; ss, 24 mismatch seeds) | dtc.inl_lsb | | 0.170 to 0.425 on the 20 seeds whose held-out codes hold; seeds 6, 12, 15, 21 fail the check (0.102-0.119 LSB rms) and give no INL | | CI | pending (the fit's check, docs/notes/155) |
+| dtc_phase_margin_ps, DR-28 (at least 50 ps) | dtcphase.phase_margin_ps | 174.4 | 64.47 | 182.0 | CI | met; its fault caught (1.896 / 5.688 / 18.96 ps, same run; docs/notes/154, 160) |
 | lockdisc_threshold, DR-26 (260-600 ps) | lockdisc.threshold_ps | 375 | 505 | 285 | CI | met |
-| lock_typical, lock (within +-100 kHz; settle run started 200 kHz above the channel) | loop.freq_error_khz | -12.86 | -16.54 | -19.34 | CI | met |
+| lock_typical, lock (within +-100 kHz; settle run started 200 kHz above the channel) | loop.freq_error_khz | -16.9 | -14.57 | -32.76 | CI | met (bands 8 / 11 / 5, the search's: docs/notes/159) |
 | loop_count (0; ten-cycle runs, Nint checked, divider edges without fb counted) | loop.count_errors | 0 | 0 | 0 | CI | met |
-| loop_correction (at least 10 %; ten-cycle difference) | loop.correction_pct | 29.19 | 27.51 | 35.98 | CI | met |
-| loop_dtc_residual (at most 3 ps; plain ten-cycle run) | loop.dtc_residual_ps | 0.5008 | 0.4703 | 0.6728 | CI | met |
-| step_agreement (at most 20 %; model against the settle pair's fitted step and the ten-cycle drop) | loop.step_error_pct | 14.57 | 30.18 | 10.79 | CI | met at tt and ff; missed at ss, read there since the DTC's start latch (the ss settle run's PFD error 3.27 ps rms, 45.8 before; docs/notes/154): pending |
-| (step on the fit, the pair's difference, 200 ps: overshoot ps, first at the step ns, 10 % settling ns; model) | loop.step_*, model_step_* | 38.37, 254.6, 802; model 33.49, 233.7, 784.3 | 30.17, 253.1, 760.8; model 32.47, 203.8, 584.4 | 38.6, 212.9, 662.7; model 35.49, 198.8, 673.8 | CI | - |
-| (ten-cycle drop, ps; model) | loop.diff_drop_ps, model_diff_drop_ps | 35.49; 38.95 | 33.57; 41.86 | 43.59; 48.29 | CI | - |
-| power (at most 90 mW at tt; plain ten-cycle run) | loop.power_mw | 30.26 | 23.89 | 38.05 | CI | met |
-| (loop bench: settle run ns a minute, CPU minutes of the bench) | loop.settle_rate_ns_min, cpu_min | 137.4, 41.25 | 133.6, 40.73 | 137.8, 43.28 | CI | - (the settle deck's ck_vco window cut, docs/notes/157) |
-| lock_time (at most 20 us, from reset, search included) | model.lock_time_us | 10.31 | 10.77 | 9.808 | sim | met |
-| bandwidth_low, bandwidth_high (1.6-2.4 MHz) | model.bw_min_mhz, bw_max_mhz | 1.804-2.178 | 1.879-2.254 | 1.732-2.154 | sim | met |
-| phase_margin (at least 55 deg) | model.pm_min_deg | 59.63 | 57.92 | 60.05 | sim | met |
-| lf_phase_margin (at least 55 deg, the filter as drawn at tt) | lfpm.pm_min_deg | 59.63 | | | sim (/tmp/scr/final-logic on 14ed0d1, with the logic bench: 0 failures; CI's 59.63 too) | met |
-| frac_spur (at most -40 dBc at 2400.39 MHz, DTC on; largest line of a 2^17-cycle record) | model.frac_spur_dbc, frac_spur_khz | -48.69 | -48.61 | -48.68 | sim | met |
-| frac_spur_mismatch (at most -40 dBc; ss, 10 seeds); stretch -50 | model.frac_spur_dbc | | -48.61, -48.60 (samples 1-2 after the repair, /tmp/scr/fix-model); 9 of 10 stopped in CI (the model's band) | | sim | met on the two rerun; the ten in the landing CI; stretch missed |
-| (DTC off: the largest line against the total power, dB) | model.frac_spur_dtc_off_db_total | -1.067 | -1.044 | -1.265 | sim | - |
+| loop_correction (at least 10 %; ten-cycle difference) | loop.correction_pct | 27.59 | 27.07 | 29.65 | CI | met |
+| loop_dtc_residual (at most 3 ps; plain ten-cycle run) | loop.dtc_residual_ps | 0.5337 | 0.4714 | 0.6203 | CI | met |
+| step_agreement (at most 20 %; model against the settle pair's fitted step and the ten-cycle drop) | loop.step_error_pct | 12.94 | 28.84 | 12.37 | CI | met at tt and ff; missed at ss, read there since the DTC's start latch (the ss settle run's PFD error 3.27 ps rms, 45.8 before; docs/notes/154): pending |
+| (step on the fit, the pair's difference, 200 ps: overshoot ps, first at the step ns, 10 % settling ns; model) | loop.step_*, model_step_* | 38.11, 258.8, 830.6; model 33.74, 239.4, 810.5 | 34.62, 246, 840.7; model 31.6, 218.6, 652.5 | 39.81, 249.8, 827.9; model 38.09, 236, 817.5 | CI | - |
+| (ten-cycle drop, ps; model) | loop.diff_drop_ps, model_diff_drop_ps | 33.69; 37.92 | 32.96; 38.69 | 36.07; 40.53 | CI | - |
+| power (at most 90 mW at tt; plain ten-cycle run) | loop.power_mw | 30.26 | 23.85 | 37.9 | CI | met |
+| (loop bench: settle run ns a minute, CPU minutes of the bench) | loop.settle_rate_ns_min, cpu_min | 114.4, 49.69 | 116.3, 47.4 | 118.7, 49.88 | CI | - (the settle deck's ck_vco window cut, docs/notes/157) |
+| lock_time (at most 20 us, from reset, search included) | model.lock_time_us | 10.34 | 10.86 | 9.903 | CI | met |
+| bandwidth_low, bandwidth_high (1.6-2.4 MHz) | model.bw_min_mhz, bw_max_mhz | 1.81-2.272 | 1.797-2.292 | 1.726-2.249 | CI | met |
+| phase_margin (at least 55 deg) | model.pm_min_deg | 59.32 | 57.72 | 59.9 | CI | met |
+| lf_phase_margin (at least 55 deg, the filter as drawn at tt) | lfpm.pm_min_deg | 59.32 | | | CI | met; its fault 34.41 deg |
+| frac_spur (at most -40 dBc at 2400.39 MHz, DTC on; largest line of a 2^17-cycle record) | model.frac_spur_dbc, frac_spur_khz | -48.62 (195.1 kHz) | -48.63 (195.1) | -48.69 (195.1) | CI | met |
+| frac_spur_mismatch (at most -40 dBc; ss, 10 seeds); stretch -50 | model.frac_spur_dbc | | -48.66 to -48.62 (the 10 seeds) | | CI | met; stretch missed |
+| (DTC off: the largest line against the total power, dB) | model.frac_spur_dtc_off_db_total | -1.174 | -1.02 | -1.243 | CI | - |
 | jitter (at most 1.5 ps at ss) | model.jitter_ps | | - | | | pending: the jitter budget (later issue) |
-| logic_bench (0 failures) | logic.failures | 0 | | | CI | met |
+| logic_bench (0 failures) | logic.failures | 0 | | | CI | met; its fault 3 failures |
 | flow_setup, flow_hold, flow_drc, flow_lvs | flow.* | | | | | pending: the flow (later issue) |
 
 How the loop rows are made (the specification's two-run form, DR-12), the settle pair and the ten-cycle runs side
@@ -93,8 +93,8 @@ drop. The decks' pump code is the one the logic drives in lock (ICP_TABLE[band] 
 **The seeded model runs** (frac_spur_mismatch, 10 seeds at ss) re-measure, with each sample's mismatch, the two
 blocks whose mismatch moves the fractional spur, the DTC's 256 delays at 2400.39 MHz and the pump at the code
 the logic drives there; the oscillator, divider path, filter, PFD and hold taps come from the ss corner's
-committed nominal characterisation (tests/cases/ss, the model bench's ss run of commit 34bd024, whose blocks are
-those of this commit; a run on other block files fails: tests/cases/README.md). The spur is the largest line of
+committed nominal characterisation (tests/cases/ss, the model bench's ss run on these blocks: tests/cases/README.md;
+a run on other block files fails). The spur is the largest line of
 a 2^17-cycle record, the whole band folded (DR-21, docs/notes/130-132): at 2400.39 MHz the truncation of
 acc[7:0] alone gives a line at 195 kHz near -48 dBc, which the seeds' DTC mismatch joins at 390 and 780 kHz.
 
@@ -108,7 +108,7 @@ run at ss (build/signoff/dtc-whole-ss of 2026-12-23: 0.206 LSB on the 256 codes,
 0.132 / 0.166 / 0.083, memory 0.022 / 0.022 / 0.041 LSB: the issue's target of 0.4 LSB is met at every corner
 (the fourth cut missed it at ss, 0.44 LSB on its fit). The DTC takes div_rt at any phase against ck_vco (its start
 latch, DR-28); the dtcphase bench sweeps div_rt over a period around the loop's own phase (row
-dtc_phase_margin_ps: 172.8 / 64.79 / 182.4 ps at tt / ss / ff, runs /tmp/scr/ph-tt, ph3-ss, ph-ff).
+dtc_phase_margin_ps: 174.4 / 64.47 / 182.0 ps at tt / ss / ff in the CI run of ecaeabf).
 
 **The whole transistor loop to lock** (`make loop-transistor CORNER=tt`, the first form, outside CI): run once after the repairs, on commit d9ae05c
 (the fourth-cut DTC, the pfd's second cut), 2026-12-20 21:53 to 00:03 UTC (130 minutes on one core beside other
@@ -140,11 +140,12 @@ docs/notes/158's oscillator) sets each band's code from its measured Kvco, with 
 
     make setup              # installs what the project uses where missing (.ci/run calls it); checks the EDA tools and the kit
     make loop CORNER=tt     # the loop bench at one corner: settle run, ten-cycle runs, the model's step (progress every 30 s)
-    make test               # lint, the Icarus benches, the model's unit tests, then sign-off: signoff/window.toml, signoff/mango.toml
+    make test               # sign-off of signoff/window.toml then signoff/mango.toml, with the lint, the Icarus benches and the model's unit tests beside it
 
 Their time on this machine's 8 cores: `make setup` seconds where everything is installed; `make loop CORNER=tt`
-44 minutes (the tt loop run of 2026-12-22, 01:07 to 01:51 UTC, beside up to twelve other ngspice runs; 93 CPU
-minutes, before the settle cut of docs/notes/157: the loop bench now takes 41-43 CPU minutes a corner); `make test` 84 minutes (the CI run of c7a6b64 above).
+about 26 minutes of the CI run of ecaeabf (the loop bench at tt, 49.69 CPU minutes beside the other runs; alone it
+is shorter); `make test` 78 minutes (the CI run of ecaeabf above, 543 CPU minutes; the same work has taken up to
+twice as long on a slower host: docs/notes/160).
 
 Also: `make bench BLOCK=dtc CORNER=ss` (benches vco, mmd, dtc, pfdcp, loop, model, lfpm, logic; SAMPLES=24 for
 the mismatch rows), `make loop-transistor CORNER=tt` and `make dtc-whole CORNER=ss` (outside CI, with
