@@ -29,7 +29,7 @@ PROCESSES = {
 # corners, samples, crossings, faults)
 RUNS = {
     "vco": ["tt", "ss", "ff"],
-    "model": ["tt", "ss", "ff"] + [f"ss_sample_{k}" for k in range(1, 11)],
+    "model": ["tt", "ss", "ff", "ss_temp_-40"] + [f"ss_sample_{k}" for k in range(1, 11)],
     "pfdcp": ["tt", "ss", "ff"],
     "dtc": ["tt", "ss", "ff"] + [f"ss_sample_{k}" for k in range(1, 25)],
     "loop": ["tt", "ss", "ff"],

@@ -1,6 +1,6 @@
 // main.cpp - mango_model --char DIR <task> [options]: prints name = value lines, and nothing it did not compute.
-//   lock_time                              lock_time_us: worst channel of 2390-2490 MHz (5 MHz grid) from reset
-//   loopgain                               bw_min_mhz bw_max_mhz pm_min_deg: every band at its lock points
+//   lock_time                              lock_time_us: worst channel of 2390-2490 MHz (1 MHz grid) from reset
+//   loopgain                               bw_min_mhz bw_max_mhz pm_min_deg: every band at its lock points (1 MHz grid)
 //   spur --channel 2400.39 [--dtc off]     frac_spur_dbc frac_spur_khz: the largest line of a 2^17-cycle record,
 //                                          the band folded (DTC off: against the total power)
 //   step --channel 2441.7 [--band B] [--icp C] [--step-ps S] [--trace FILE]

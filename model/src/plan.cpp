@@ -100,8 +100,8 @@ double lock_vtune(const Vco& vco, int band, double f_hz, double vdd_v) {
   return 0.5 * (lo + hi);
 }
 
-std::vector<double> channel_grid_hz() {
+std::vector<double> channel_grid_hz(int step_mhz) {
   std::vector<double> g;
-  for (int mhz = 2390; mhz <= 2490; mhz += 5) g.push_back(mhz * 1e6);
+  for (int mhz = 2390; mhz <= 2490; mhz += step_mhz) g.push_back(mhz * 1e6);
   return g;
 }

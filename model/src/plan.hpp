@@ -40,5 +40,8 @@ int band_by_rule(const Vco& vco, const Cp& cp, double f_hz);
 // vtune at which band b makes f_hz (bisection on the tuning curve over 0-VDD); NaN if it cannot.
 double lock_vtune(const Vco& vco, int band, double f_hz, double vdd_v);
 
-// The channels of the figures: 2390-2490 MHz on a 5 MHz grid.
-std::vector<double> channel_grid_hz();
+// 2390-2490 MHz every step_mhz. The rows (lock_time, loopgain) read every channel the search can be given, on
+// kRowGridMhz; the pump table is fitted to the lock points of kTableGridMhz (model/icp_table.txt).
+constexpr int kRowGridMhz = 1;
+constexpr int kTableGridMhz = 5;
+std::vector<double> channel_grid_hz(int step_mhz);

@@ -99,11 +99,12 @@ uint64_t seed_of(int channel_index, int k) { return 0x6d616e67ULL + 1000ULL * ch
 // --- lock points: the band the search gives each channel of the grid ---------------------------------------
 struct LockPoint { int band; double f_hz, v; uint32_t fcw; bool grid; };
 
-std::vector<LockPoint> lock_points(const Char& c, const Vco& vco, const Cp& cp, const IcpTable* table) {
+std::vector<LockPoint> lock_points(const Char& c, const Vco& vco, const Cp& cp, const IcpTable* table,
+                                   int step_mhz) {
   const double f_ref = c.need("f_ref_hz"), vdd = c.vdd_v();
   std::vector<LockPoint> pts;
   std::array<bool, 16> used{};
-  const auto grid = channel_grid_hz();
+  const auto grid = channel_grid_hz(step_mhz);
   for (size_t i = 0; i < grid.size(); ++i) {
     const uint32_t fcw = fcw_for(grid[i], f_ref);
     const double fx = fcw_f_hz(fcw, f_ref);
@@ -235,7 +236,7 @@ int task_lock_time(const Options& o) {
                              "in this tree yet; no figure is printed");
   const IcpTable table = table_of(o);
   const double f_ref = c.need("f_ref_hz");
-  const auto grid = channel_grid_hz();
+  const auto grid = channel_grid_hz(kRowGridMhz);
   double worst = -1, worst_mhz = 0;
   std::string failed;
   std::fprintf(stderr, "lock_time: from reset with mango_ctrl, 1 us mean frequency within 100 kHz from then on\n");
@@ -273,7 +274,7 @@ int task_loopgain(const Options& o) {
   const Dtc dtc(c);
   const Lf lf = lf_of(c);
   const double f_ref = c.need("f_ref_hz");
-  const auto pts = lock_points(c, vco, cp, &table);
+  const auto pts = lock_points(c, vco, cp, &table, kRowGridMhz);
   std::fprintf(stderr, "loopgain: the sampled loop at each lock point (bands from the search of %s)\n", logic_name());
   std::fprintf(stderr, "band  f_MHz     vtune_V  Kvco_MHz/V  N        code  Icp_uA  delay_ns  fc_MHz  bw_MHz  pm_deg\n");
   double bw_min = 1e99, bw_max = 0, pm_min = 1e99;
@@ -531,7 +532,7 @@ int task_icp_table(const Options& o) {
   const Lf lf = lf_of(c);
   const double f_ref = c.need("f_ref_hz");
   const double bw_target = 2.0e6;   // the centre of the 1.6-2.4 MHz window
-  const auto pts = lock_points(c, vco, cp, nullptr);
+  const auto pts = lock_points(c, vco, cp, nullptr, kTableGridMhz);
   // each point's pump current for the target bandwidth (bisection; the bandwidth rises with Icp)
   std::vector<double> want(pts.size()), kvco(pts.size());
   std::vector<std::array<double, 32>> have(pts.size());

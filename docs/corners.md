@@ -148,9 +148,10 @@ everywhere, and the hold taps stay within 0.025 VDD of their targets (tap 1 at (
 vctrl = 0.25 VDD and the servo falls to its off state; at ff 125 C 1.14 V the servo reaches its rail short of the
 trim; at ff with wcs passives 2.5 % remains with the servo mid-range. Cause and proposed mends: note 111. The
 reset pulse on dn passes 300 ps at (a) and (d), as it does at ss (README; no row). The loop gain's product
-Kvco * Icp * R1, against tt's 193 MHz: (a) 164 (-15 %), (b) 205 (+6 %), (d) 186 (-4 %), (c) 203 (+5 %): at (a) a
-bandwidth near 2.0 MHz would fall towards 1.7 MHz, close to bandwidth_low's 1.6 (an estimate; the model was not
-run at any crossing).
+Kvco * Icp * R1, against tt's 193 MHz: (a) 164 (-15 %), (b) 205 (+6 %), (d) 186 (-4 %), (c) 203 (+5 %) (first
+oscillator). The model at (a) on that oscillator read 1.578 MHz at 2484 MHz on band 13 (1 MHz grid); on the
+oscillator of note 158 it holds 1.6-2.4 MHz there, a row of its own (bandwidth_low_ss_cold, docs/notes/161), and at
+(b) outside CI; at (c)-(f) it misses (signoff/pending crossings-loop).
 
 ## What stops working, and the proposed mends (blocks/ not edited: the owners and the lead decide)
 
@@ -172,8 +173,8 @@ ngspice at once (icp and hold in its main thread while its pool of two runs cp_2
 its docstring says.
 
 ## Not run, not shown
-- The dtc bench (the lead runs it), the model and loop benches: no model row (bandwidth, phase margin, lock
-  time, fractional spur) is known at a crossing.
+- The dtc and loop benches at a crossing; the model's rows at a crossing other than (a) (its runs at (b)-(f) are
+  outside CI: docs/notes/158, 161).
 - The mmd bench at 2.49 GHz with ff devices at 125 C: the bench picks 2.39 GHz for any corner named ff.
 - tt devices at the passive corners; ss at 1.26 V other than (e); mismatch samples at a crossing.
 

@@ -61,8 +61,8 @@ the record grows to 2^19); the tests 16 s (three records of 2^17 cycles).
 
 | task | prints | how |
 |---|---|---|
-| lock_time | lock_time_us, lock_time_channel_mhz | every channel of 2390-2490 MHz (5 MHz grid), 2 seeds each (the VCO's and the reference's phase at power-up, fixed seeds), from power-on reset: reset released at 50 ns, 4 clk_ref cycles, the APB writes (ICP_TABLE, 0x50, FCW, CTRL = en, dtc_en, dither_en, auto_relock, start), read back; the filter starts discharged. Lock time: from the reset's release to the end of the first 1 µs window from which every 1 µs mean frequency is within 100 kHz of the channel (held ≥ 5 µs; a run is 40 µs). Worst over all runs; a run that does not lock fails the task. Needs mango_ctrl |
-| loopgain | bw_min_mhz, bw_max_mhz, pm_min_deg | each band at each lock point the search gives it on the grid (mango_ctrl's search from reset; with the stand-in the rule of plan.hpp on the tuning table), a band with none at 0.5 VDD; the sampled loop at the pump code of the table, Icp = (i_up + i_dn)/2 and Kvco = df_b/dv at the lock vtune, N, delays counted |
+| lock_time | lock_time_us, lock_time_channel_mhz | every channel of 2390-2490 MHz (1 MHz grid), 2 seeds each (the VCO's and the reference's phase at power-up, fixed seeds), from power-on reset: reset released at 50 ns, 4 clk_ref cycles, the APB writes (ICP_TABLE, 0x50, FCW, CTRL = en, dtc_en, dither_en, auto_relock, start), read back; the filter starts discharged. Lock time: from the reset's release to the end of the first 1 µs window from which every 1 µs mean frequency is within 100 kHz of the channel (held ≥ 5 µs; a run is 40 µs). Worst over all runs; a run that does not lock fails the task. Needs mango_ctrl |
+| loopgain | bw_min_mhz, bw_max_mhz, pm_min_deg | each band at each lock point the search gives it on the 1 MHz grid (every channel the search can be given; mango_ctrl's search from reset; with the stand-in the rule of plan.hpp on the tuning table), a band with none at 0.5 VDD; the sampled loop at the pump code of the table, Icp = (i_up + i_dn)/2 and Kvco = df_b/dv at the lock vtune, N, delays counted |
 | spur | frac_spur_dbc, frac_spur_khz, frac_spur_carrier_db | default 2400.39 MHz, DTC on (`--dtc off`: E frozen). The VCO phase at 2^17 reference edges (1.31 ms; longer, to 2^20, when the fractional offset min(frac, 1 − frac) f_ref would lie within 4 bins of the carrier) from 10 µs after locked_o rose; its phasor under a periodic 3-term Blackman window, one FFT (spectrum.hpp). The reference samples the output, so every line at any offset is in the record, folded into 0..f_ref/2. A line is its peak bin ±2 (a tone between bins puts 99.99 % there); the carrier is bins −2..2 (all of a pure carrier under this window) and is left out. frac_spur_dbc: the largest line, against the carrier's five bins with the DTC on, against the TOTAL power with the DTC off (the sawtooth pulls the carrier down by up to 22 dB: frac_spur_carrier_db says by how much; stderr says which); frac_spur_khz: its frequency (the five bins' centroid). The six largest lines go to stderr. Next to the carrier's bins the dither's random walk, a 1/f² continuum, reads about −58 dBc in five bins of 2^17 cycles (3 dB more for each doubling; docs/notes/131): a channel without a larger fractional line reports it there. A record with no line (nothing above −200 dBc outside the carrier's bins), a NaN, or a loop whose lock detector let go fails with a non-zero exit |
 | step | step_peak_ps, step_peak_ns, step_settle_ns, phase_offset_ps, diff_drop_ps | default 2441.7 MHz, DTC on, `--band`, `--icp` as the settle run's. 6 µs after lock a 50 ps reference step; r = 50 + (fb − ref) − mean(fb − ref over the 100 ns before): peak, its time, the last time \|r − 50\| > 5 ps within 0.6 µs (benches/loop.py's figures). Ten-cycle case: two runs alike to the first counted edge, the second with the reference 100 ps late from it on; planted error d_k = (fb − ref)_plain − (fb − ref)_late, diff_drop_ps = d_1 − d_10 |
 | run | lock_detector_us_*, settle_100khz_us_*, freq_error_khz_*, pfd_error_rms_ps_*, phase_offset_ps_*, vtune_v_* (suffix _dtc_on, _dtc_off), band, icp_code | one channel, DTC on and off (or `--dtc`). lock_detector_us: when the lock detector raised locked_o; settle_100khz_us: lock_time's settling (the end of the first 1 µs window from which every 1 µs mean frequency is within 100 kHz, held to the run's end; not printed when it is not); both from the reset's release (the stand-in: from its near-lock start, and no lock detector). The other figures over the microsecond ending 20 µs after locked_o rose; `--trace FILE` writes the transient (plot_lock.py draws it) |
@@ -76,11 +76,13 @@ period after the last fb edge before 100 ns (as benches/loop.py starts the trans
 `icp_table.txt` is generated (`make -C model icp-table CHAR=<tt folder>`, task icp_table) and committed; the model
 loads no other, at any corner. mango_ctrl applies it as `icp = clamp(ICP_TABLE[band] + round(slope·(N0 − N)),
 0, 31)` (mango_ctrl_pkg::icp_code: slope Q3.4 and N0 Q5.8 in register 0x50, N = FCW[20:8]). The generator takes
-each lock point of the grid (the search's band; a band with none at 0.5 VDD), finds by bisection the pump current
+each lock point of the 5 MHz grid (the search's band; a band with none at 0.5 VDD), finds by bisection the pump current
 that gives the sampled loop a 2.0 MHz closed-loop bandwidth there with the measured Kvco, sets the channel term to
 Icp ∝ 1/N² about N0 = the grid's mean N (slope = 16·2·Icp0/(N0·the pump's step at Icp0)), and gives each band the
 entry with the least worst |ln(Icp/Icp_wanted)| over its points. The logic's reset values and the logic bench's
-APB writes take the file's numbers; the model writes them through APB in every run from reset.
+APB writes take the file's numbers; the model writes them through APB in every run from reset. The rows check the
+table on the 1 MHz grid, every channel the search can be given (lock_time, loopgain; docs/notes/161); fitted on that
+grid it would move bands 6, 7 and 8 by one code (worst 14.8 % against 13.0 %), which the rows do not ask for.
 
 ## Harness for a logic bench (loop.hpp)
 ```cpp
