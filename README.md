@@ -22,7 +22,7 @@ loop and Verilated inside the C++ loop model.
 
 ## Results
 
-The last clean-clone CI run is that of **ecaeabf** (2026-12-23/24, empty HOME, `.ci/run`, 23:46 to 01:04 UTC): it ran 78 minutes for 543 CPU minutes (docs/ci-cost.md) and ended **SIGNOFF PASS** for signoff/window.toml and **SIGNOFF OPEN** for signoff/mango.toml: every miss on signoff/pending, its four faults caught. The submission before it (555499c, 2a890c9) stopped at CI's 7200 s; on that afternoon's host the same work took 2.0-2.3 times its CPU time (docs/notes/160; signoff/pending ci-time). Each figure below names its run: **CI** is that run; a named folder is a `signoff sim signoff/mango.toml BENCH --corner C --samples 0` run in the working tree. Corners are the specification's: tt (1.2 V, 27 C), ss (1.14 V, 125 C, wcs), ff (1.26 V, -40 C, bcs). Every figure is from the
+The last clean-clone CI run is that of **6fadaf9** (2026-12-24, empty HOME, `.ci/run`, 01:25 to 02:42 UTC): it ran 77 minutes for 547 CPU minutes (docs/ci-cost.md) and ended **SIGNOFF PASS** for signoff/window.toml and **SIGNOFF OPEN** for signoff/mango.toml: every miss on signoff/pending, its four faults caught. That of ecaeabf before it (78 minutes) read the same figures but for the model's rows, which it read on a 5 MHz grid. The submission before it (555499c, 2a890c9) stopped at CI's 7200 s; on that afternoon's host the same work took 2.0-2.3 times its CPU time (docs/notes/160; signoff/pending ci-time). Each figure below names its run: **CI** is that run; a named folder is a `signoff sim signoff/mango.toml BENCH --corner C --samples 0` run in the working tree. Corners are the specification's: tt (1.2 V, 27 C), ss (1.14 V, 125 C, wcs), ff (1.26 V, -40 C, bcs). Every figure is from the
 schematics (nothing is drawn yet). Rows not met or not built are listed, with their reasons, in
 [signoff/pending](signoff/pending), which `.ci/run` prints.
 
@@ -57,11 +57,12 @@ schematics (nothing is drawn yet). Rows not met or not built are listed, with th
 | (step on the fit, the pair's difference, 200 ps: overshoot ps, first at the step ns, 10 % settling ns; model) | loop.step_*, model_step_* | 38.11, 258.8, 830.6; model 33.74, 239.4, 810.5 | 34.62, 246, 840.7; model 31.6, 218.6, 652.5 | 39.81, 249.8, 827.9; model 38.09, 236, 817.5 | CI | - |
 | (ten-cycle drop, ps; model) | loop.diff_drop_ps, model_diff_drop_ps | 33.69; 37.92 | 32.96; 38.69 | 36.07; 40.53 | CI | - |
 | power (at most 90 mW at tt; plain ten-cycle run) | loop.power_mw | 30.26 | 23.85 | 37.9 | CI | met |
-| (loop bench: settle run ns a minute, CPU minutes of the bench) | loop.settle_rate_ns_min, cpu_min | 114.4, 49.69 | 116.3, 47.4 | 118.7, 49.88 | CI | - (the settle deck's ck_vco window cut, docs/notes/157) |
-| lock_time (at most 20 us, from reset, search included) | model.lock_time_us | 10.34 | 10.86 | 9.903 | CI | met |
-| bandwidth_low, bandwidth_high (1.6-2.4 MHz) | model.bw_min_mhz, bw_max_mhz | 1.81-2.272 | 1.797-2.292 | 1.726-2.249 | CI | met |
-| phase_margin (at least 55 deg) | model.pm_min_deg | 59.32 | 57.72 | 59.9 | CI | met |
-| lf_phase_margin (at least 55 deg, the filter as drawn at tt) | lfpm.pm_min_deg | 59.32 | | | CI | met; its fault 34.41 deg |
+| (loop bench: settle run ns a minute, CPU minutes of the bench) | loop.settle_rate_ns_min, cpu_min | 112.5, 49.22 | 110.7, 48.54 | 117.5, 50.27 | CI | - (the settle deck's ck_vco window cut, docs/notes/157) |
+| lock_time (at most 20 us, from reset, search included; every channel on a 1 MHz grid, two seeds) | model.lock_time_us | 10.39 | 10.86 | 9.936 | CI | met |
+| bandwidth_low, bandwidth_high (1.6-2.4 MHz; every lock point the search gives a channel of a 1 MHz grid) | model.bw_min_mhz, bw_max_mhz | 1.761-2.309 | 1.797-2.292 | 1.68-2.249 | CI | met |
+| phase_margin (at least 55 deg) | model.pm_min_deg | 59.19 | 57.72 | 59.9 | CI | met |
+| bandwidth_low_ss_cold, bandwidth_high_ss_cold, phase_margin_ss_cold (as above, ss devices at -40 C) | model.bw_min_mhz, bw_max_mhz, pm_min_deg | | 1.648-2.141, 59.05 (lock_time 11.01 us) | | CI | met (docs/notes/161; 1.578 MHz on the first oscillator, run /tmp/i30old/run) |
+| lf_phase_margin (at least 55 deg, the filter as drawn at tt) | lfpm.pm_min_deg | 59.19 | | | CI | met; its fault 34.06 deg |
 | frac_spur (at most -40 dBc at 2400.39 MHz, DTC on; largest line of a 2^17-cycle record) | model.frac_spur_dbc, frac_spur_khz | -48.62 (195.1 kHz) | -48.63 (195.1) | -48.69 (195.1) | CI | met |
 | frac_spur_mismatch (at most -40 dBc; ss, 10 seeds); stretch -50 | model.frac_spur_dbc | | -48.66 to -48.62 (the 10 seeds) | | CI | met; stretch missed |
 | (DTC off: the largest line against the total power, dB) | model.frac_spur_dtc_off_db_total | -1.174 | -1.02 | -1.243 | CI | - |
@@ -108,7 +109,7 @@ run at ss (build/signoff/dtc-whole-ss of 2026-12-23: 0.206 LSB on the 256 codes,
 0.132 / 0.166 / 0.083, memory 0.022 / 0.022 / 0.041 LSB: the issue's target of 0.4 LSB is met at every corner
 (the fourth cut missed it at ss, 0.44 LSB on its fit). The DTC takes div_rt at any phase against ck_vco (its start
 latch, DR-28); the dtcphase bench sweeps div_rt over a period around the loop's own phase (row
-dtc_phase_margin_ps: 174.4 / 64.47 / 182.0 ps at tt / ss / ff in the CI run of ecaeabf).
+dtc_phase_margin_ps: 174.4 / 64.47 / 182.0 ps at tt / ss / ff in the CI run of 6fadaf9).
 
 **The whole transistor loop to lock** (`make loop-transistor CORNER=tt`, the first form, outside CI): run once after the repairs, on commit d9ae05c
 (the fourth-cut DTC, the pfd's second cut), 2026-12-20 21:53 to 00:03 UTC (130 minutes on one core beside other
@@ -127,7 +128,9 @@ at tt, ss, ff and all six crossings (signoff/window.toml, its own configuration 
 runs at the crossings; rows search_bottom, search_top, search_overlap): on the first oscillator no band passed
 the window test at 2390 or 2490 MHz at the four passive crossings, and the wider, re-centred bank of docs/notes/158
 leaves 8.7 MHz or more at every one. The model at those four crossings (outside CI) locks every channel from
-reset and leaves the bandwidth rows there (signoff/pending, crossings-loop).
+reset and leaves the bandwidth rows there (signoff/pending, crossings-loop). At (a), ss devices at -40 C, the model's
+bandwidth and phase margin are rows of their own (bandwidth_low_ss_cold and its pair, docs/notes/161); at (b) they
+hold in a run outside CI (1.779-2.322 MHz, 59.47 deg).
 
 The loop filter (blocks/lf.sp) was designed by benches/lfdesign.py from the measured Kvco (80 MHz/V at the
 first vco bench run, tt; 77-93 MHz/V over the 16 bands) and the pump current of code 5 (300 uA nominal, 296 uA
@@ -143,8 +146,8 @@ docs/notes/158's oscillator) sets each band's code from its measured Kvco, with 
     make test               # sign-off of signoff/window.toml then signoff/mango.toml, with the lint, the Icarus benches and the model's unit tests beside it
 
 Their time on this machine's 8 cores: `make setup` seconds where everything is installed; `make loop CORNER=tt`
-about 26 minutes of the CI run of ecaeabf (the loop bench at tt, 49.69 CPU minutes beside the other runs; alone it
-is shorter); `make test` 78 minutes (the CI run of ecaeabf above, 543 CPU minutes; the same work has taken up to
+about 26 minutes of the CI run of 6fadaf9 (the loop bench at tt, 49.22 CPU minutes beside the other runs; alone it
+is shorter); `make test` 77 minutes (the CI run of 6fadaf9 above, 547 CPU minutes; the same work has taken up to
 twice as long on a slower host: docs/notes/160).
 
 Also: `make bench BLOCK=dtc CORNER=ss` (benches vco, mmd, dtc, pfdcp, loop, model, lfpm, logic; SAMPLES=24 for

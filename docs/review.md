@@ -44,3 +44,4 @@ figure; "pending" means it is not met or not built yet (signoff/pending lists it
 | DR-31 | the PFD's up - dn width gain is not one for one | that issue | - | pending: signoff/pending DR-31 |
 | DR-32 | the logic's flow: the release flop, its SDC | the flow's issue | - | pending: signoff/pending DR-32, flow |
 | I29 | channel plan's ends outside the search's window at passive crossings | bank 16.5 % larger, fixed MIM 27.78 um (docs/notes/158) | signoff/window.toml rows at tt, ss, ff and six crossings | shown: margins 8.7 MHz or more (runs /tmp/m1, CI of ecaeabf) |
+| I30 | bandwidth under 1.6 MHz at ss -40 C between the 5 MHz channels | rows read a 1 MHz grid; rows at ss -40 C (docs/notes/161) | bandwidth_low_ss_cold | shown: 1.578 on 8b46d48, 1.648 now (runs /tmp/i30old, /tmp/i30new) |

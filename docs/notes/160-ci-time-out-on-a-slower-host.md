@@ -28,8 +28,7 @@ the work larger by more than about 3 %.
   fault 5.688 ps (5.599 before), 15.2 CPU minutes in 12.6. The boundaries move within the 2 ps resolution,
   as the bisection's points moved.
 
-**Measured in CI.** The clean-clone CI run of ecaeabf (2026-12-23 23:46 to 2026-12-24 01:04 UTC, empty HOME;
-docs/ci-cost.md) ran 78 minutes for 543 CPU minutes and ended SIGNOFF PASS (window) and SIGNOFF OPEN (mango),
+**Measured in CI.** The clean-clone CI run of ecaeabf (2026-12-23 23:46 to 2026-12-24 01:04 UTC, empty HOME) ran 78 minutes for 543 CPU minutes and ended SIGNOFF PASS (window) and SIGNOFF OPEN (mango),
 the four faults caught. Minutes from its start, read off the run folders: the window configuration 0.2-2.4; the
 mango runs from 2.4, the dtc samples 16.4-38.9, the three loops 32.1-58.4 (26 minutes, 47.4-49.9 CPU minutes
 each), the last rows (dtcphase, 7.3-7.5 CPU minutes a corner) to 64.9; the faults 66.1-77.6 (signoff: 690 s),
@@ -37,7 +36,8 @@ the dtcphase fault's reruns at tt and ss side by side (12.27, 12.2 CPU minutes),
 minutes against 40.6 in the run of c7a6b64, its margins 1.896 / 5.688 / 18.96 ps; the clean rows 174.4 / 64.47 /
 182.0 ps. Every other figure equals that of the clean-clone CI of 555499c (note 158) or, for the loop at tt and ff, the runs of note 159. The same work was 453
 CPU minutes in the run of c7a6b64: this host ran about 1.2 times slower than that one, 1.7 times faster than the
-afternoon's.
+afternoon's. The run of 6fadaf9 (issue 30's rows added, one model run) took 77 minutes for 547 CPU minutes
+(docs/ci-cost.md), with the same order and tail.
 
 **Not done.** The large parts are unchanged: the 24 dtc_inl and 10 frac_spur samples (about a third of the
 work, each a DTC fit deck at its 5 ps step, sample counts locked) and the three transistor loops, which signoff
